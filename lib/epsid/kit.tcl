@@ -1,0 +1,98 @@
+package provide epsid::kit 0.1
+
+namespace eval epsid::kit {
+    variable known {asap7}
+    variable corners {
+        tt {model TT process 1 temp 25}
+        ff {model FF process 1 temp 0}
+        ss {model SS process 1 temp 100}
+    }
+}
+
+proc epsid::kit::pdk_root {} {
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        return $::env(PDK_ROOT)
+    }
+    return /opt/pdk
+}
+
+proc epsid::kit::flow_home {} {
+    if {[info exists ::env(FLOW_HOME)] && $::env(FLOW_HOME) ne ""} {
+        return $::env(FLOW_HOME)
+    }
+    return /opt/orfs/flow
+}
+
+proc epsid::kit::check {kit} {
+    variable known
+    if {$kit ni $known} {
+        error "unknown kit '$kit': EPSID characterises [join $known {, }] only"
+    }
+}
+
+proc epsid::kit::need {path what} {
+    if {![file readable $path]} {
+        error "$what not found: $path"
+    }
+    return $path
+}
+
+proc epsid::kit::netlist {kit {flavour R}} {
+    check $kit
+    need [file join [pdk_root] asap7 netlist asap7sc7p5t_28_$flavour.sp] "cell netlist"
+}
+
+proc epsid::kit::model_card {kit corner} {
+    variable corners
+    check $kit
+    if {![dict exists $corners $corner]} {
+        error "unknown corner '$corner'"
+    }
+    set model [dict get $corners $corner model]
+    need [file join [pdk_root] asap7 models ngspice 7nm_$model.pm] "model card"
+}
+
+proc epsid::kit::osdi {kit} {
+    check $kit
+    need [file join [pdk_root] asap7 models osdi bsimcmg.osdi] "OSDI model"
+}
+
+proc epsid::kit::corner_temp {corner} {
+    variable corners
+    dict get $corners $corner temp
+}
+
+# Shipped sequential Liberty of a corner; its header gives nom_voltage
+proc epsid::kit::seq_liberty {kit corner} {
+    check $kit
+    set model [string toupper $corner]
+    need [file join [flow_home] platforms asap7 lib NLDM asap7sc7p5t_SEQ_RVT_${model}_nldm_220123.lib] \
+        "kit Liberty"
+}
+
+# Shipped Liberty files of a corner, for the arc-set comparison only
+proc epsid::kit::shipped_liberties {kit corner} {
+    check $kit
+    set model [string toupper $corner]
+    set dir [file join [flow_home] platforms asap7 lib NLDM]
+    set files [list [seq_liberty $kit $corner]]
+    foreach group {INVBUF SIMPLE AO OA} {
+        set found [lsort [glob -nocomplain -directory $dir asap7sc7p5t_${group}_RVT_${model}_nldm_*.lib*]]
+        if {[llength $found] == 0} {
+            error "kit Liberty for $group at $corner not found in $dir"
+        }
+        lappend files [lindex $found 0]
+    }
+    return $files
+}
+
+proc epsid::kit::nominal_voltage {kit} {
+    set path [seq_liberty $kit tt]
+    set channel [open $path r]
+    set head [read $channel 20000]
+    close $channel
+    if {![regexp {nom_voltage\s*:\s*([0-9.eE+-]+)\s*;} $head -> volts]} {
+        error "no nom_voltage in the header of $path"
+    }
+    return $volts
+}

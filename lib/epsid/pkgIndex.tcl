@@ -1,0 +1,18 @@
+foreach {name file} {
+    epsid::util      util.tcl
+    epsid::kit       kit.tcl
+    epsid::netlist   netlist.tcl
+    epsid::structure structure.tcl
+    epsid::deck      deck.tcl
+    epsid::cache     cache.tcl
+    epsid::runner    runner.tcl
+    epsid::logic     logic.tcl
+    epsid::discovery discovery.tcl
+    epsid::interp    interp.tcl
+    epsid::nldm      nldm.tcl
+    epsid::liberty   liberty.tcl
+    epsid::libread   libread.tcl
+    epsid::arcset    arcset.tcl
+} {
+    package ifneeded $name 0.1 [list source [file join $dir $file]]
+}
