@@ -13,6 +13,7 @@ foreach {name file} {
     epsid::liberty   liberty.tcl
     epsid::libread   libread.tcl
     epsid::arcset    arcset.tcl
+    epsid::pending   pending.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

@@ -1,0 +1,42 @@
+KIT    ?= asap7
+CORNER ?= tt
+VDD    ?= 0.70
+JOBS   ?= $(shell nproc)
+OUT    ?= build
+CELLS  ?= INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R
+
+LIBRARY ?= epsid_$(CORNER)_$(subst .,p,$(VDD))v
+LIB     ?= $(OUT)/lib/$(CORNER)_$(subst .,p,$(VDD))v/$(LIBRARY).lib
+
+# GNU parallel reads its options from PARALLEL; this keeps the citation
+# notice from waiting on a terminal without writing to HOME.
+PARALLEL ?= --will-cite
+export PARALLEL
+
+.PHONY: lib unit sta yosys signoff test clean
+
+lib:
+	bin/epsid characterise --kit $(KIT) --corner $(CORNER) --vdd $(VDD) \
+	    --cells "$(CELLS)" --jobs $(JOBS) --out $(OUT)
+
+unit:
+	tclsh tests/all.tcl
+
+sta:
+	tclsh tests/flow/check_sta.tcl $(LIB) $(LIBRARY) "$(CELLS)"
+
+# ABC hangs under a long TMPDIR when TERM is unset or dumb, as it is in CI.
+yosys:
+	@mkdir -p $(OUT)/flow
+	TMPDIR=/tmp EPSID_LIB=$(LIB) timeout 600 \
+	    yosys -q -l $(OUT)/flow/map.log -c tests/flow/map.tcl
+
+signoff:
+	signoff run signoff/epsid.toml
+
+test:
+	rm -rf $(OUT)/cache
+	tclsh tests/ci.tcl lib unit sta yosys signoff
+
+clean:
+	rm -rf $(OUT)

@@ -1,0 +1,62 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+fconfigure stdout -buffering line
+cd $root
+
+set make [expr {[info exists ::env(MAKE)] && $::env(MAKE) ne "" ? $::env(MAKE) : "make"}]
+set steps [expr {[llength $argv] > 0 ? $argv : {lib unit sta yosys signoff}}]
+
+# steps that read the Liberty that lib writes
+set needs {sta lib yosys lib signoff lib}
+
+proc seconds_since {start} {
+    expr {round(([clock milliseconds] - $start) / 1000.0)}
+}
+
+set verdicts {}
+set times {}
+set started [clock milliseconds]
+foreach step $steps {
+    if {[dict exists $needs $step]} {
+        set before [dict get $needs $step]
+        if {[dict exists $verdicts $before] && [dict get $verdicts $before] ne "pass"} {
+            puts "step $step: not run, $before failed"
+            dict set verdicts $step "not run"
+            continue
+        }
+    }
+
+    puts "== $step"
+    set begin [clock milliseconds]
+    set failed [catch {exec $make --no-print-directory $step >@stdout 2>@stderr} message]
+    dict set times $step [seconds_since $begin]
+    puts "step $step: [dict get $times $step] s"
+    if {!$failed} {
+        dict set verdicts $step pass
+    } elseif {[lindex $::errorCode 0] eq "CHILDSTATUS"} {
+        puts "step $step failed with exit status [lindex $::errorCode end]"
+        dict set verdicts $step fail
+    } else {
+        puts "step $step failed: $message"
+        dict set verdicts $step fail
+    }
+}
+
+puts "\n== summary"
+set passed 0
+dict for {step verdict} $verdicts {
+    set time [expr {[dict exists $times $step] ? "[dict get $times $step] s" : ""}]
+    puts [string trimright [format "  %-8s %-8s %7s" $step $verdict $time]]
+    if {$verdict eq "pass"} {
+        incr passed
+    }
+}
+puts [format "  %-8s %-8s %7s" total "" "[seconds_since $started] s"]
+set failed [expr {[dict size $verdicts] - $passed}]
+puts "steps: $passed passed, $failed failed"
+
+puts ""
+set pending_failed [catch {
+    exec [info nameofexecutable] [file join $root tests check_pending.tcl] >@stdout 2>@stderr
+}]
+
+exit [expr {$failed > 0 || $pending_failed}]

@@ -1,0 +1,38 @@
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh check_sta.tcl LIBERTY LIBRARY CELLS"
+    exit 2
+}
+lassign $argv path library cells
+
+if {![file isfile $path] || ![file readable $path]} {
+    puts "sta: FAIL, cannot read $path"
+    exit 1
+}
+
+set ::env(EPSID_LIB) [file normalize $path]
+set ::env(EPSID_LIBRARY) $library
+set ::env(EPSID_CELLS) $cells
+set script [file join [file dirname [file normalize [info script]]] sta_read.tcl]
+
+set failed [catch {exec timeout 120 sta -no_init -no_splash -exit $script 2>@1} output]
+regsub {\nchild process exited abnormally$} $output {} output
+puts $output
+
+set complaints [lsearch -all -inline -regexp -nocase [split $output \n] {warning|error}]
+if {$failed} {
+    if {[lindex $::errorCode 0] eq "CHILDSTATUS"} {
+        puts "sta: FAIL, OpenSTA exited with status [lindex $::errorCode end]"
+    } else {
+        puts "sta: FAIL, OpenSTA did not run: $output"
+    }
+    exit 1
+}
+if {[llength $complaints] > 0} {
+    puts "sta: FAIL, [llength $complaints] lines with a warning or an error"
+    exit 1
+}
+if {![string match "*sta_read: $library holds*" $output]} {
+    puts "sta: FAIL, the read script did not finish"
+    exit 1
+}
+puts "sta: PASS, $library read with no warning"

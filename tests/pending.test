@@ -1,0 +1,97 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require epsid::pending
+
+set scratch [file join [temporaryDirectory] pending.[pid]]
+file mkdir $scratch
+
+proc pending_file {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc problems_of {text} {
+    epsid::pending::problems [pending_file pending $text]
+}
+
+set clean {# Open items of signoff/epsid.toml
+
+epsid:liberty:DHLx1_ASAP7_75t_R/tt/present   latch tables are not written yet
+epsid:logic   tool: the latch bench needs a longer step
+epsid:faults:*	no fault list yet
+cache/warm-start    the cache is rebuilt on every run
+}
+
+test pending-clean {comments, blank lines, tabs and project rows pass} -body {
+    problems_of $clean
+} -result {}
+
+test pending-empty {a file of comments alone passes} -body {
+    problems_of "# no open items\n"
+} -result {}
+
+test pending-reference {a reference row fails} -body {
+    llength [problems_of "epsid:reference   some reason\n"]
+} -result 1
+
+test pending-arcs {an arcs row fails} -body {
+    llength [problems_of "epsid:arcs:INVx1_ASAP7_75t_R/A/Y   retimed later\n"]
+} -result 1
+
+test pending-wildcard {an accuracy row with a wildcard name fails} -body {
+    llength [problems_of "epsid-*:arcs:*   tables still coarse\n"]
+} -result 1
+
+test pending-case {an accuracy check in capitals fails} -body {
+    llength [problems_of "epsid:Reference   not yet\n"]
+} -result 1
+
+foreach {name reason} {
+    kit-median        {the kit median is 30% off}
+    median-error      {median error above the bar}
+    unseen-points     {tables miss at unseen points}
+    between-points    {delays between points are 7% off}
+    between-grid      {slews between grid points drift}
+    kits-median       {above the kit's median}
+    timed-paths       {timed paths through DFFHQNx2 disagree}
+    goal-figure       {bound on kit_median_error_tt_constraints_pct}
+} {
+    test pending-$name "a row that mentions $name fails" -body {
+        llength [problems_of "epsid:goals   $reason\n"]
+    } -result 1
+}
+
+test pending-own-key {a project key mentioning an accuracy phrase still fails} -body {
+    llength [problems_of "flow/sta   Median  Error is not read\n"]
+} -result 1
+
+test pending-garbled {a key without a reason fails} -body {
+    llength [problems_of "epsid:logic\n"]
+} -result 1
+
+test pending-garbled-message {the garbled line is named} -body {
+    lindex [problems_of "# head\nepsid:logic   fine\nepsid:liberty   \n"] 0
+} -match glob -result {*line 3 is not KEY REASON*}
+
+test pending-missing {a missing file fails} -body {
+    lindex [epsid::pending::problems [file join $scratch absent]] 0
+} -match glob -result {cannot read *}
+
+test pending-directory {a directory in place of the file fails} -body {
+    llength [epsid::pending::problems $scratch]
+} -result 1
+
+test pending-command {check_pending.tcl exits non-zero on an accuracy row} -body {
+    set path [pending_file command "epsid:arcs   coarse grid\n"]
+    catch {exec [info nameofexecutable] [file join $::epsid_root tests check_pending.tcl] $path} output
+} -result 1
+
+test pending-command-clean {check_pending.tcl exits zero on a clean file} -body {
+    set path [pending_file command $clean]
+    catch {exec [info nameofexecutable] [file join $::epsid_root tests check_pending.tcl] $path} output
+} -result 0
+
+file delete -force $scratch
+cleanupTests
