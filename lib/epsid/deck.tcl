@@ -1,0 +1,95 @@
+package require epsid::util
+package provide epsid::deck 0.1
+
+namespace eval epsid::deck {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable options "klu method=gear reltol=1e-3 chgtol=1e-18 noinit"
+}
+
+proc epsid::deck::template {name} {
+    variable root
+    epsid::util::read_file [file join $root templates $name.sp.tpl]
+}
+
+# Replaces @NAME@ placeholders. A placeholder left over or a value never used is an error.
+proc epsid::deck::render {text values} {
+    set map {}
+    dict for {key value} $values {
+        if {[string first "@$key@" $text] < 0} {
+            error "template has no placeholder @$key@"
+        }
+        lappend map "@$key@" $value
+    }
+    set result [string map $map $text]
+    if {[regexp {@[A-Z_]+@} $result leftover]} {
+        error "placeholder $leftover has no value"
+    }
+    return $result
+}
+
+# Cell subcircuit for simulation: devices renamed to start with N and without W=,
+# every resistor and capacitor kept.
+proc epsid::deck::cell_netlist {netlist} {
+    set cell [dict get $netlist cell]
+    set lines [list ".subckt $cell [join [dict get $netlist ports]]"]
+    foreach device [dict get $netlist devices] {
+        set name [dict get $device name]
+        if {![string match -nocase n* $name]} {
+            set name N$name
+        }
+        lappend lines [format "%s %s %s %s %s %s L=%s nfin=%s" $name \
+            [dict get $device d] [dict get $device g] [dict get $device s] [dict get $device b] \
+            [dict get $device model] [dict get $device l] [dict get $device nfin]]
+    }
+    foreach resistor [dict get $netlist resistors] {
+        lassign $resistor name a b value
+        if {![string match -nocase r* $name]} { set name R$name }
+        lappend lines "$name $a $b [epsid::util::fmt $value 8]"
+    }
+    foreach capacitor [dict get $netlist capacitors] {
+        lassign $capacitor name a b value
+        if {![string match -nocase c* $name]} { set name C$name }
+        lappend lines "$name $a $b [epsid::util::fmt $value 8]"
+    }
+    lappend lines ".ends $cell"
+    join $lines \n
+}
+
+proc epsid::deck::header {netlist model temp vdd title} {
+    variable options
+    set rails [dict get $netlist rails]
+    render [template header] [dict create \
+        TITLE $title MODEL $model TEMP $temp OPTIONS $options \
+        NETLIST [cell_netlist $netlist] \
+        POWER [dict get $rails power] GROUND [dict get $rails ground] VDD $vdd \
+        PORTS [join [dict get $netlist ports]] CELL [dict get $netlist cell]]
+}
+
+# .ic lines for every node of every net with a known level
+proc epsid::deck::initial {netlist levels vdd} {
+    set lines {}
+    set ports [dict get $netlist ports]
+    set rails [dict values [dict get $netlist rails]]
+    dict for {net level} $levels {
+        if {$level ni {0 1} || $net in $rails} { continue }
+        set volts [expr {$level ? $vdd : 0}]
+        foreach node [dict get $netlist net_nodes $net] {
+            set port [lsearch -exact -inline -nocase $ports $node]
+            if {$port ne ""} {
+                lappend lines ".ic v($port)=$volts"
+            } else {
+                lappend lines ".ic v(x1.$node)=$volts"
+            }
+        }
+    }
+    join $lines \n
+}
+
+# Piecewise-linear source text from a list of time value pairs
+proc epsid::deck::pwl {points} {
+    set items {}
+    foreach {time value} $points {
+        lappend items "[epsid::util::fmt $time 9] [epsid::util::fmt $value 6]"
+    }
+    return "pwl([join $items { }])"
+}

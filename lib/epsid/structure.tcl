@@ -1,0 +1,346 @@
+package require epsid::util
+package provide epsid::structure 0.1
+
+namespace eval epsid::structure {}
+
+# CCC GRAPH
+# Edge from component a to b when a net of a drives a gate of b (a == b allowed).
+proc epsid::structure::graph {cccs} {
+    set edges {}
+    set count [llength $cccs]
+    for {set a 0} {$a < $count} {incr a} {
+        set targets {}
+        set nets [dict get [lindex $cccs $a] nets]
+        for {set b 0} {$b < $count} {incr b} {
+            foreach net [dict get [lindex $cccs $b] inputs] {
+                if {$net in $nets} {
+                    lappend targets $b
+                    break
+                }
+            }
+        }
+        dict set edges $a $targets
+    }
+    return $edges
+}
+
+# Tarjan's strongly connected components, iterative over a dict node -> successors
+proc epsid::structure::scc {edges} {
+    set index 0
+    set stack {}
+    set order {}
+    set low {}
+    set onStack {}
+    set components {}
+    foreach root [lsort -integer [dict keys $edges]] {
+        if {[dict exists $order $root]} { continue }
+        set work [list [list $root 0]]
+        while {[llength $work] > 0} {
+            lassign [lindex $work end] node next
+            if {$next == 0} {
+                dict set order $node $index
+                dict set low $node $index
+                incr index
+                lappend stack $node
+                dict set onStack $node 1
+            }
+            set successors [dict get $edges $node]
+            if {$next < [llength $successors]} {
+                lset work end 1 [expr {$next + 1}]
+                set peer [lindex $successors $next]
+                if {![dict exists $order $peer]} {
+                    lappend work [list $peer 0]
+                } elseif {[dict exists $onStack $peer]} {
+                    dict set low $node [expr {min([dict get $low $node], [dict get $order $peer])}]
+                }
+                continue
+            }
+            set work [lrange $work 0 end-1]
+            if {[llength $work] > 0} {
+                set caller [lindex $work end 0]
+                dict set low $caller [expr {min([dict get $low $caller], [dict get $low $node])}]
+            }
+            if {[dict get $low $node] == [dict get $order $node]} {
+                set component {}
+                while 1 {
+                    set top [lindex $stack end]
+                    set stack [lrange $stack 0 end-1]
+                    dict unset onStack $top
+                    lappend component $top
+                    if {$top == $node} { break }
+                }
+                lappend components [lsort -integer $component]
+            }
+        }
+    }
+    return $components
+}
+
+# STORAGE LOOPS
+proc epsid::structure::loops {cccs} {
+    set edges [graph $cccs]
+    set loops {}
+    foreach component [scc $edges] {
+        set selfLoop [expr {[llength $component] == 1 && $component in [dict get $edges $component]}]
+        if {[llength $component] < 2 && !$selfLoop} { continue }
+        set nodes {}
+        foreach a $component {
+            foreach net [dict get [lindex $cccs $a] nets] {
+                foreach b $component {
+                    if {$net in [dict get [lindex $cccs $b] inputs] && $net ni $nodes} {
+                        lappend nodes $net
+                    }
+                }
+            }
+        }
+        lappend loops [dict create cccs $component nodes [lsort $nodes]]
+    }
+    return $loops
+}
+
+# Static inverters: a component with one gate net, one output and one pull-up and pull-down path
+proc epsid::structure::inverters {netlist} {
+    set byName {}
+    foreach device [dict get $netlist devices] {
+        dict set byName [dict get $device name] $device
+    }
+    set pairs {}
+    foreach ccc [dict get $netlist cccs] {
+        set inputs [dict get $ccc inputs]
+        set outputs [dict get $ccc outputs]
+        if {[llength $inputs] != 1 || [llength $outputs] != 1 || [llength [dict get $ccc nets]] != 1} {
+            continue
+        }
+        set types [lsort -unique [lmap name [dict get $ccc devices] {dict get $byName $name type}]]
+        if {$types eq {n p}} {
+            dict set pairs [lindex $inputs 0] [lindex $outputs 0]
+        }
+    }
+    return $pairs
+}
+
+# Nets reached from a net through inverters and buffers
+proc epsid::structure::cone {inverters net} {
+    set cone [list $net]
+    set frontier [list $net]
+    while {[llength $frontier] > 0} {
+        set next {}
+        foreach item $frontier {
+            if {[dict exists $inverters $item]} {
+                set out [dict get $inverters $item]
+                if {$out ni $cone} {
+                    lappend cone $out
+                    lappend next $out
+                }
+            }
+        }
+        set frontier $next
+    }
+    return $cone
+}
+
+proc epsid::structure::complementary {inverters a b} {
+    expr {([dict exists $inverters $a] && [dict get $inverters $a] eq $b) ||
+          ([dict exists $inverters $b] && [dict get $inverters $b] eq $a)}
+}
+
+# CANDIDATES
+# A pass device sits in a loop, is gated by a net that is no loop node, and has a
+# device of the other type in the same component gated by that net's complement
+# (transmission gates and clocked stacks). A data stack gated by one net on both
+# types is no pass device.
+proc epsid::structure::analyse {netlist} {
+    set cccs [dict get $netlist cccs]
+    set rails [dict values [dict get $netlist rails]]
+    set directions [dict get $netlist directions]
+    set inverters [inverters $netlist]
+    set loops [loops $cccs]
+    set byName {}
+    foreach device [dict get $netlist devices] {
+        dict set byName [dict get $device name] $device
+    }
+
+    set loopRecords {}
+    foreach loop $loops {
+        set nodes [dict get $loop nodes]
+        set pass {}
+        set pullers {}
+        foreach which [dict get $loop cccs] {
+            set members [dict get [lindex $cccs $which] devices]
+            foreach name $members {
+                set device [dict get $byName $name]
+                set gate [dict get $device net_g]
+                if {$gate in $nodes} { continue }
+                foreach peerName $members {
+                    set peer [dict get $byName $peerName]
+                    if {[dict get $peer type] ne [dict get $device type] &&
+                        [complementary $inverters $gate [dict get $peer net_g]]} {
+                        lappend pass $name
+                        break
+                    }
+                }
+                set channel [list [dict get $device net_d] [dict get $device net_s]]
+                foreach node $nodes {
+                    foreach rail $rails {
+                        if {[lsort $channel] eq [lsort [list $node $rail]]} {
+                            lappend pullers $name
+                        }
+                    }
+                }
+            }
+        }
+        dict set loop pass_devices [lsort -unique $pass]
+        dict set loop pull_devices [lsort -unique $pullers]
+        dict set loop pass_gates [lsort -unique [lmap name $pass {dict get $byName $name net_g}]]
+        dict set loop pull_gates [lsort -unique [lmap name [dict get $loop pull_devices] {dict get $byName $name net_g}]]
+        lappend loopRecords $loop
+    }
+
+    set clocks {}
+    set asyncs {}
+    dict for {port direction} $directions {
+        if {$direction ne "input"} { continue }
+        set reach [cone $inverters $port]
+        set every [expr {[llength $loopRecords] > 0}]
+        set any 0
+        foreach loop $loopRecords {
+            set hit 0
+            foreach gate [dict get $loop pass_gates] {
+                if {$gate in $reach} { set hit 1 }
+            }
+            if {!$hit} { set every 0 }
+            foreach gate [dict get $loop pull_gates] {
+                if {$gate in $reach} { set any 1 }
+            }
+        }
+        if {$every} { lappend clocks $port }
+        if {$any} { lappend asyncs $port }
+    }
+
+    return [dict create loops $loopRecords clock_candidates $clocks async_candidates $asyncs \
+        inverters $inverters]
+}
+
+# SWITCH-LEVEL SETTLING
+# Gives every net a value from the inputs and chosen loop seeds. Used only to
+# write consistent .ic lines; every role is decided by simulation.
+proc epsid::structure::evaluate {netlist values} {
+    set rails [dict get $netlist rails]
+    set power [dict get $rails power]
+    set ground [dict get $rails ground]
+    dict set values $power 1
+    dict set values $ground 0
+    foreach ccc [dict get $netlist cccs] {
+        set devices [dict get $ccc devices]
+        set sure {}
+        set maybe {}
+        foreach device [dict get $netlist devices] {
+            if {[dict get $device name] ni $devices} { continue }
+            set gate X
+            if {[dict exists $values [dict get $device net_g]]} {
+                set gate [dict get $values [dict get $device net_g]]
+            }
+            set on [expr {[dict get $device type] eq "n" ? "1" : "0"}]
+            set ends [list [dict get $device net_d] [dict get $device net_s]]
+            if {$gate eq $on} {
+                lappend sure $ends
+                lappend maybe $ends
+            } elseif {$gate eq "X"} {
+                lappend maybe $ends
+            }
+        }
+        set sureUp [reach $sure $power]
+        set sureDown [reach $sure $ground]
+        set maybeUp [reach $maybe $power]
+        set maybeDown [reach $maybe $ground]
+        # a net keeps a known value unless it is surely driven
+        foreach net [dict get $ccc nets] {
+            set known [expr {[dict exists $values $net] && [dict get $values $net] ne "X"}]
+            if {$net in $sureUp && $net ni $maybeDown} {
+                dict set values $net 1
+            } elseif {$net in $sureDown && $net ni $maybeUp} {
+                dict set values $net 0
+            } elseif {!$known && ($net in $maybeUp || $net in $maybeDown)} {
+                dict set values $net X
+            }
+        }
+    }
+    return $values
+}
+
+proc epsid::structure::reach {links start} {
+    set seen [list $start]
+    set changed 1
+    while {$changed} {
+        set changed 0
+        foreach link $links {
+            lassign $link a b
+            if {$a in $seen && $b ni $seen} {
+                lappend seen $b
+                set changed 1
+            } elseif {$b in $seen && $a ni $seen} {
+                lappend seen $a
+                set changed 1
+            }
+        }
+    }
+    return $seen
+}
+
+proc epsid::structure::fixpoint {netlist values} {
+    for {set round 0} {$round < 100} {incr round} {
+        set next [evaluate $netlist $values]
+        if {$next eq $values} {
+            return $values
+        }
+        set values $next
+    }
+    error "switch-level settling of [dict get $netlist cell] does not converge"
+}
+
+# Every consistent state of the loops for one input vector. The first loop node
+# left at X takes a seed of 0 and of 1 in turn, until no loop node is X.
+proc epsid::structure::states {netlist structure inputs} {
+    set loopNodes {}
+    foreach loop [dict get $structure loops] {
+        lappend loopNodes {*}[dict get $loop nodes]
+    }
+    set pending [list [list $inputs {}]]
+    set results {}
+    while {[llength $pending] > 0} {
+        lassign [lindex $pending 0] values seeds
+        set pending [lrange $pending 1 end]
+        set values [fixpoint $netlist $values]
+        set open {}
+        foreach node $loopNodes {
+            if {![dict exists $values $node] || [dict get $values $node] eq "X"} {
+                lappend open $node
+            }
+        }
+        if {[llength $open] == 0} {
+            lappend results [dict create values $values seeds $seeds]
+            continue
+        }
+        if {[llength $seeds] >= 4} {
+            error "loops of [dict get $netlist cell] stay undefined after seeding [join [dict keys $seeds] {, }]"
+        }
+        set node [lindex $open 0]
+        foreach level {0 1} {
+            lappend pending [list [dict replace $values $node $level] [dict replace $seeds $node $level]]
+        }
+    }
+    return $results
+}
+
+# JSON
+proc epsid::structure::to_json {structure} {
+    namespace path ::epsid::util
+    set loops [lmap loop [dict get $structure loops] {
+        jobj cccs [jnums [dict get $loop cccs]] nodes [jstrs [dict get $loop nodes]] \
+            pass_devices [jstrs [dict get $loop pass_devices]] pull_devices [jstrs [dict get $loop pull_devices]] \
+            pass_gates [jstrs [dict get $loop pass_gates]] pull_gates [jstrs [dict get $loop pull_gates]]
+    }]
+    jobj loops [jarr $loops] clock_candidates [jstrs [dict get $structure clock_candidates]] \
+        async_candidates [jstrs [dict get $structure async_candidates]] \
+        inverters [jstrdict [dict get $structure inverters]]
+}
