@@ -93,3 +93,8 @@ proc epsid::deck::pwl {points} {
     }
     return "pwl([join $items { }])"
 }
+
+proc epsid::deck::describe_side {levels} {
+    if {[dict size $levels] == 0} { return "no side inputs" }
+    join [lmap {pin value} $levels {string cat $pin = $value}] " "
+}

@@ -1,0 +1,395 @@
+package require epsid::util
+package require epsid::deck
+package require epsid::runner
+package require epsid::structure
+package require epsid::interp
+package provide epsid::nldm 0.1
+
+namespace eval epsid::nldm {
+    variable slews {5 10 20 40 80 160 320}
+    variable small_loads {0.72 1.44 2.88 5.76 11.52 23.04 46.08}
+    variable large_loads {1.44 2.88 5.76 11.52 23.04 46.08 92.16}
+    variable limit 12
+    variable bound_percent 5.0
+    variable bound_ps 2.0
+    variable settle 100e-12
+    variable capacitance_slew 20
+}
+
+# Load index by the drive strength in the cell's name (x2 and up take the larger one)
+proc epsid::nldm::load_index {cell} {
+    variable small_loads
+    variable large_loads
+    if {[regexp {x(\d+)(?:p\d+)?(?:[A-Z]+)?_} $cell -> drive] && $drive >= 2} {
+        return $large_loads
+    }
+    return $small_loads
+}
+
+# Input sources: side inputs constant, the related input ramps once at start
+proc epsid::nldm::sources {inputs side input startLevel vdd start full} {
+    set lines {}
+    foreach pin $inputs {
+        if {$pin eq $input} {
+            set from [expr {$startLevel * $vdd}]
+            set to [expr {(1 - $startLevel) * $vdd}]
+            lappend lines "vin_$pin $pin 0 [epsid::deck::pwl [list 0 $from $start $from [expr {$start + $full}] $to]]"
+        } else {
+            lappend lines "vin_$pin $pin 0 [expr {[dict get $side $pin] * $vdd}]"
+        }
+    }
+    join $lines \n
+}
+
+proc epsid::nldm::initial_lines {ctx side input startLevel seeds} {
+    set netlist [dict get $ctx netlist]
+    set vector [dict replace $side $input $startLevel]
+    set levels [epsid::structure::fixpoint $netlist [dict merge $vector $seeds]]
+    epsid::deck::initial $netlist $levels [dict get $ctx vdd]
+}
+
+# Window after the input ramp, long enough for the slowest point of the grid
+proc epsid::nldm::window {ctx loadFf} {
+    expr {[dict get $ctx scale] * (400e-12 + 40e-12 * $loadFf)}
+}
+
+proc epsid::nldm::point_job {ctx output stimulus slewPs loadFf} {
+    variable settle
+    set netlist [dict get $ctx netlist]
+    set vdd [dict get $ctx vdd]
+    set input [dict get $stimulus input]
+    set full [expr {$slewPs * 1e-12 / 0.8}]
+    set start [expr {$settle * [dict get $ctx scale]}]
+    set tail [window $ctx $loadFf]
+    set stop [expr {$start + $full + $tail}]
+    set rising [expr {[dict get $stimulus output_edge] eq "rise"}]
+    set label "[dict get $netlist cell] $input->$output [dict get $stimulus output_edge] [epsid::deck::describe_side [dict get $stimulus side]] slew $slewPs ps load $loadFf fF"
+    set deck [epsid::deck::render [epsid::deck::template delay] [dict create \
+        HEADER [epsid::deck::header $netlist [dict get $ctx model] [dict get $ctx temp] $vdd $label] \
+        SOURCES [sources [dict get $ctx inputs] [dict get $stimulus side] $input [dict get $stimulus start] $vdd $start $full] \
+        OUTPUT $output LOAD [epsid::util::fmt [expr {$loadFf * 1e-15}] 8] \
+        IC [initial_lines $ctx [dict get $stimulus side] $input [dict get $stimulus start] [dict get $stimulus seeds]] \
+        STEP [epsid::util::fmt [expr {$stop / 100.0}] 6] STOP [epsid::util::fmt $stop 9] \
+        HOLD [epsid::util::fmt [expr {$stop - $tail / 3.0}] 9] \
+        FINAL [epsid::util::fmt [expr {$stop - $tail / 100.0}] 9] \
+        INPUT $input HALF [expr {$vdd / 2.0}] START [epsid::util::fmt [expr {$start * 0.5}] 9] \
+        INPUT_EDGE [dict get $stimulus input_edge] OUTPUT_EDGE [dict get $stimulus output_edge] \
+        FIRST [expr {$rising ? 0.1 * $vdd : 0.9 * $vdd}] SECOND [expr {$rising ? 0.9 * $vdd : 0.1 * $vdd}]]]
+    return [dict create deck $deck expect {delay transition final held} label $label \
+        rising $rising vdd $vdd]
+}
+
+# Delay and transition in ps; the output must settle within 10% of its rail and stay
+proc epsid::nldm::point_value {job values} {
+    set vdd [dict get $job vdd]
+    set target [expr {[dict get $job rising] ? $vdd : 0.0}]
+    foreach name {held final} {
+        if {abs([dict get $values $name] - $target) > 0.1 * $vdd} {
+            error "output does not settle at its rail ($name [format %.3f [dict get $values $name]] V) in [dict get $job label]"
+        }
+    }
+    list [expr {[dict get $values delay] * 1e12}] [expr {[dict get $values transition] * 1e12}]
+}
+
+# Slowest side state: largest delay, with its own transition. Ties keep the first.
+proc epsid::nldm::slowest {pairs} {
+    if {[llength $pairs] == 0} {
+        error "no side state to choose from"
+    }
+    set best [lindex $pairs 0]
+    foreach pair [lrange $pairs 1 end] {
+        if {[lindex $pair 0] > [lindex $best 0]} {
+            set best $pair
+        }
+    }
+    return $best
+}
+
+proc epsid::nldm::bound {value} {
+    variable bound_percent
+    variable bound_ps
+    expr {max(abs($value) * $bound_percent / 100.0, $bound_ps)}
+}
+
+# Worst miss among centres: list {ratio i j quantity} or empty when every centre
+# is within half of the bound. Ties keep the first cell.
+proc epsid::nldm::worst_centre {xs ys delays transitions centres} {
+    set worst {}
+    set count 0
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
+            set x [expr {([lindex $xs $i] + [lindex $xs [expr {$i + 1}]]) / 2.0}]
+            set y [expr {([lindex $ys $j] + [lindex $ys [expr {$j + 1}]]) / 2.0}]
+            lassign [dict get $centres [list $i $j]] delay transition
+            foreach quantity {delay transition} table [list $delays $transitions] simulated [list $delay $transition] {
+                set estimate [epsid::interp::bilinear $xs $ys $table $x $y]
+                set ratio [expr {abs($estimate - $simulated) / [bound $simulated]}]
+                if {$ratio > 0.5 && ($worst eq "" || $ratio > [lindex $worst 0])} {
+                    set worst [list $ratio $i $j $quantity]
+                }
+            }
+        }
+    }
+    return $worst
+}
+
+proc epsid::nldm::midpoint {axis i} {
+    expr {([lindex $axis $i] + [lindex $axis [expr {$i + 1}]]) / 2.0}
+}
+
+proc epsid::nldm::round_value {value} {
+    expr {double([format %.4g $value])}
+}
+
+# TABLES
+# One table per arc and output edge, refined in rounds shared by every table so
+# that each round is one batch for the runner.
+proc epsid::nldm::new_table {ctx arcIndex arc edge} {
+    set stimuli [lmap stimulus [dict get $arc stimuli] {
+        expr {[dict get $stimulus output_edge] eq $edge ? $stimulus : [continue]}
+    }]
+    if {[llength $stimuli] == 0} {
+        error "arc [dict get $arc related_pin]->[dict get $arc pin] of [dict get $ctx netlist cell] has no stimulus for a $edge output"
+    }
+    variable slews
+    dict create ctx $ctx arc $arcIndex pin [dict get $arc pin] edge $edge stimuli $stimuli \
+        xs $slews ys [load_index [dict get $ctx netlist cell]] values {} state fill probe {} \
+        worst {} rounds 0
+}
+
+proc epsid::nldm::grid_points {table} {
+    set points {}
+    foreach x [dict get $table xs] {
+        foreach y [dict get $table ys] {
+            lappend points [list $x $y]
+        }
+    }
+    return $points
+}
+
+proc epsid::nldm::centre_points {table} {
+    set xs [dict get $table xs]
+    set ys [dict get $table ys]
+    set points {}
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
+            lappend points [list [midpoint $xs $i] [midpoint $ys $j]]
+        }
+    }
+    return $points
+}
+
+proc epsid::nldm::needed {table} {
+    switch -- [dict get $table state] {
+        fill { set points [grid_points $table] }
+        centres { set points [centre_points $table] }
+        probe {
+            lassign [dict get $table probe] i j
+            set xs [dict get $table xs]
+            set ys [dict get $table ys]
+            set points [list [list [midpoint $xs $i] [lindex $ys $j]] [list [lindex $xs $i] [midpoint $ys $j]]]
+        }
+        default { return {} }
+    }
+    set requests {}
+    set index 0
+    foreach stimulus [dict get $table stimuli] {
+        foreach point $points {
+            set key [list $index {*}$point]
+            if {![dict exists $table values $key]} {
+                lappend requests $key
+            }
+        }
+        incr index
+    }
+    return $requests
+}
+
+proc epsid::nldm::value_at {table x y} {
+    set pairs {}
+    for {set index 0} {$index < [llength [dict get $table stimuli]]} {incr index} {
+        lappend pairs [dict get $table values [list $index $x $y]]
+    }
+    slowest $pairs
+}
+
+proc epsid::nldm::grids {table} {
+    set delays {}
+    set transitions {}
+    foreach x [dict get $table xs] {
+        set delayRow {}
+        set transitionRow {}
+        foreach y [dict get $table ys] {
+            lassign [value_at $table $x $y] delay transition
+            lappend delayRow $delay
+            lappend transitionRow $transition
+        }
+        lappend delays $delayRow
+        lappend transitions $transitionRow
+    }
+    list $delays $transitions
+}
+
+proc epsid::nldm::advance {table} {
+    variable limit
+    set xs [dict get $table xs]
+    set ys [dict get $table ys]
+    switch -- [dict get $table state] {
+        fill {
+            dict set table state centres
+        }
+        centres {
+            lassign [grids $table] delays transitions
+            set centres {}
+            for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+                for {set j 0} {$j < [llength $ys] - 1} {incr j} {
+                    dict set centres [list $i $j] [value_at $table [midpoint $xs $i] [midpoint $ys $j]]
+                }
+            }
+            set worst [worst_centre $xs $ys $delays $transitions $centres]
+            dict set table worst $worst
+            if {$worst eq ""} {
+                dict set table state done
+            } else {
+                dict set table probe [lrange $worst 1 2]
+                dict set table state probe
+            }
+        }
+        probe {
+            lassign [dict get $table probe] i j
+            set quantity [expr {[lindex [dict get $table worst] 3] eq "delay" ? 0 : 1}]
+            set xm [midpoint $xs $i]
+            set ym [midpoint $ys $j]
+            set alongX [lindex [value_at $table $xm [lindex $ys $j]] $quantity]
+            set alongY [lindex [value_at $table [lindex $xs $i] $ym] $quantity]
+            set lineX [expr {([lindex [value_at $table [lindex $xs $i] [lindex $ys $j]] $quantity] +
+                              [lindex [value_at $table [lindex $xs [expr {$i + 1}]] [lindex $ys $j]] $quantity]) / 2.0}]
+            set lineY [expr {([lindex [value_at $table [lindex $xs $i] [lindex $ys $j]] $quantity] +
+                              [lindex [value_at $table [lindex $xs $i] [lindex $ys [expr {$j + 1}]]] $quantity]) / 2.0}]
+            set errorX [expr {abs($lineX - $alongX) / [bound $alongX]}]
+            set errorY [expr {abs($lineY - $alongY) / [bound $alongY]}]
+            set insertX [expr {$errorX >= $errorY || max($errorX, $errorY) < 0.25}]
+            set insertY [expr {$errorY > $errorX || max($errorX, $errorY) < 0.25}]
+            if {$insertX} { dict set table xs [lsort -real [linsert $xs end $xm]] }
+            if {$insertY} { dict set table ys [lsort -real [linsert $ys end $ym]] }
+            dict incr table rounds
+            if {[llength [dict get $table xs]] > $limit || [llength [dict get $table ys]] > $limit} {
+                dict set table xs $xs
+                dict set table ys $ys
+                dict set table state failed
+            } else {
+                dict set table state fill
+            }
+        }
+    }
+    return $table
+}
+
+proc epsid::nldm::fill_tables {tables} {
+    set round 0
+    while 1 {
+        set jobs {}
+        set owners {}
+        set position 0
+        foreach table $tables {
+            foreach key [needed $table] {
+                lassign $key index x y
+                set ctx [dict get $table ctx]
+                lappend jobs [point_job $ctx [dict get $table pin] [lindex [dict get $table stimuli] $index] $x $y]
+                lappend owners [list $position $key]
+            }
+            incr position
+        }
+        set active 0
+        foreach table $tables {
+            if {[dict get $table state] ni {done failed}} { set active 1 }
+        }
+        if {!$active} { break }
+        incr round
+        if {[llength $jobs] > 0} {
+            set results [epsid::runner::run nldm $jobs]
+            foreach owner $owners job $jobs values $results {
+                lassign $owner position key
+                set table [lindex $tables $position]
+                dict set table values $key [point_value $job $values]
+                lset tables $position $table
+            }
+        }
+        set tables [lmap table $tables {advance $table}]
+    }
+    return $tables
+}
+
+# PIN CAPACITANCE
+# Charge drawn from the input source over a full ramp and the settling after it,
+# divided by the swing, in every side state and stored state. The largest is kept.
+proc epsid::nldm::charge_job {ctx pin side startLevel seeds {write ""}} {
+    variable settle
+    variable capacitance_slew
+    set netlist [dict get $ctx netlist]
+    set vdd [dict get $ctx vdd]
+    set full [expr {$capacitance_slew * 1e-12 / 0.8}]
+    set start [expr {$settle * [dict get $ctx scale]}]
+    set stop [expr {$start + $full + [window $ctx 0]}]
+    set edge [expr {$startLevel ? "fall" : "rise"}]
+    set label "[dict get $netlist cell] $pin $edge charge [epsid::deck::describe_side $side]"
+    set writeLine ""
+    if {$write ne ""} {
+        set writeLine "wrdata $write i(vin_$pin)"
+    }
+    set deck [epsid::deck::render [epsid::deck::template charge] [dict create \
+        HEADER [epsid::deck::header $netlist [dict get $ctx model] [dict get $ctx temp] $vdd $label] \
+        SOURCES [sources [dict get $ctx inputs] $side $pin $startLevel $vdd $start $full] \
+        IC [initial_lines $ctx $side $pin $startLevel $seeds] PIN $pin \
+        STEP [epsid::util::fmt [expr {$stop / 100.0}] 6] STOP [epsid::util::fmt $stop 9] \
+        START [epsid::util::fmt [expr {$start * 0.5}] 9] WRITE $writeLine]]
+    dict create deck $deck expect {charge} label $label edge $edge vdd $vdd
+}
+
+# Capacitance in fF from the measured source charge. The source current is
+# negative while it charges the pin, so a rising ramp gives a negative integral.
+proc epsid::nldm::capacitance_of {job values} {
+    set charge [dict get $values charge]
+    set sign [expr {[dict get $job edge] eq "rise" ? -1.0 : 1.0}]
+    set farads [expr {$sign * $charge / [dict get $job vdd]}]
+    if {$farads <= 0} {
+        error "pin charge has the wrong sign ($charge C) in [dict get $job label]"
+    }
+    expr {$farads * 1e15}
+}
+
+proc epsid::nldm::capacitances {ctx variantsCommand} {
+    set inputs [dict get $ctx inputs]
+    set jobs {}
+    set owners {}
+    foreach pin $inputs {
+        set side [lsearch -all -inline -not -exact $inputs $pin]
+        for {set index 0} {$index < (1 << [llength $side])} {incr index} {
+            set levels {}
+            set position 0
+            foreach other $side {
+                dict set levels $other [expr {($index >> ([llength $side] - 1 - $position)) & 1}]
+                incr position
+            }
+            foreach startLevel {0 1} {
+                foreach state [{*}$variantsCommand $ctx [dict replace $levels $pin $startLevel]] {
+                    lappend jobs [charge_job $ctx $pin $levels $startLevel [dict get $state seeds]]
+                    lappend owners $pin
+                }
+            }
+        }
+    }
+    set results [epsid::runner::run capacitance $jobs]
+    set table {}
+    foreach pin $inputs {
+        dict set table $pin [dict create rise 0.0 fall 0.0]
+    }
+    foreach owner $owners job $jobs values $results {
+        set value [capacitance_of $job $values]
+        set edge [dict get $job edge]
+        if {$value > [dict get $table $owner $edge]} {
+            dict set table $owner $edge $value
+        }
+    }
+    return $table
+}
