@@ -7,8 +7,10 @@ package provide epsid::nldm 0.1
 
 namespace eval epsid::nldm {
     variable slews {5 10 20 40 80 160 320}
-    variable small_loads {0.72 1.44 2.88 5.76 11.52 23.04 46.08}
-    variable large_loads {1.44 2.88 5.76 11.52 23.04 46.08 92.16}
+    # the kit's load indices, each with 0.18 fF in front so that a fanout of one
+    # smallest pin (0.32 fF on NAND2xp33) lies inside every table
+    variable small_loads {0.18 0.72 1.44 2.88 5.76 11.52 23.04 46.08}
+    variable large_loads {0.18 1.44 2.88 5.76 11.52 23.04 46.08 92.16}
     variable limit 12
     variable bound_percent 5.0
     variable bound_ps 2.0
