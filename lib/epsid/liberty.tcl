@@ -115,6 +115,9 @@ proc epsid::liberty::cell {discovery tables capacitances} {
         set index 0
         foreach arc [dict get $discovery arcs] {
             if {[dict get $arc pin] eq $pin} {
+                if {[llength [dict get $arc stimuli]] == 0} {
+                    error "arc [dict get $arc related_pin]->$pin of $cell has no stimulus"
+                }
                 lappend lines "      timing () \{" "        related_pin : \"[dict get $arc related_pin]\";" \
                     "        timing_type : [dict get $arc timing_type];" \
                     "        timing_sense : [dict get $arc timing_sense];"
@@ -136,4 +139,45 @@ proc epsid::liberty::cell {discovery tables capacitances} {
     }
     lappend lines "  \}"
     join $lines \n
+}
+
+# LOAD COVERAGE
+# Every table must start at or below the smallest input capacitance of the
+# library, so that a fanout of one is never extrapolated.
+proc epsid::liberty::load_coverage {tree} {
+    package require epsid::libread
+    set smallest ""
+    set firsts {}
+    foreach cell [epsid::libread::groups $tree cell] {
+        set name [epsid::libread::node_name $cell]
+        foreach pin [epsid::libread::groups $cell pin] {
+            foreach key {capacitance rise_capacitance fall_capacitance} {
+                set value [epsid::libread::attribute $pin $key]
+                if {$value ne "" && ($smallest eq "" || $value < $smallest)} {
+                    set smallest $value
+                }
+            }
+            foreach timing [epsid::libread::groups $pin timing] {
+                foreach table [epsid::libread::groups $timing] {
+                    set index [lindex [epsid::libread::complex $table index_2] 0]
+                    if {$index eq ""} {
+                        error "table [epsid::libread::node_type $table] of $name has no index_2"
+                    }
+                    set first [lindex [split [string trim [lindex $index 0] \"] ,] 0]
+                    lappend firsts [list $name [epsid::libread::node_type $table] [string trim $first]]
+                }
+            }
+        }
+    }
+    if {$smallest eq "" || [llength $firsts] == 0} {
+        error "library has no input capacitance or no timing table"
+    }
+    set problems {}
+    foreach entry $firsts {
+        lassign $entry name table first
+        if {$first > $smallest} {
+            lappend problems "$name $table starts at $first fF, above the smallest input capacitance $smallest fF"
+        }
+    }
+    return $problems
 }

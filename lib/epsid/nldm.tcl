@@ -47,6 +47,13 @@ proc epsid::nldm::initial_lines {ctx side input startLevel seeds} {
     set netlist [dict get $ctx netlist]
     set vector [dict replace $side $input $startLevel]
     set levels [epsid::structure::fixpoint $netlist [dict merge $vector $seeds]]
+    foreach loop [dict get $ctx structure loops] {
+        foreach node [dict get $loop nodes] {
+            if {![dict exists $levels $node] || [dict get $levels $node] ni {0 1}} {
+                error "storage node $node of [dict get $netlist cell] has no defined level for [epsid::deck::describe_side $vector]"
+            }
+        }
+    }
     epsid::deck::initial $netlist $levels [dict get $ctx vdd]
 }
 

@@ -1,0 +1,88 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $::epsid_root tests sim.tcl]
+package require epsid::libread
+package require epsid::liberty
+
+proc coverage {name} {
+    epsid::liberty::load_coverage [epsid::libread::parse_file [file join $::epsid_root tests cases liberty $name.lib]]
+}
+
+# LOAD COVERAGE
+test coverage-built-library {every table of the written library starts at or below the smallest pin} -body {
+    set path [file join $::epsid_root build lib tt_0p70v epsid_tt_0p70v.lib]
+    epsid::liberty::load_coverage [epsid::libread::parse_file $path]
+} -result {}
+
+test coverage-just-above {a first load of 0.33 fF above a 0.32 fF pin is reported} -body {
+    llength [coverage coverage_above]
+} -result 1
+
+test coverage-at-limit {a first load equal to the smallest pin passes} -body {
+    coverage coverage_equal
+} -result {}
+
+test coverage-no-index {a table without index_2 fails} -body {
+    coverage coverage_no_index
+} -returnCodes error -match glob -result {*has no index_2*}
+
+# WRITER
+test writer-needs-stimulus {an arc without a stimulus is never written} -body {
+    set discovery [dict create cell ONE power VDD ground VSS kind combinational inputs A outputs Y \
+        functions {Y !A} clock_pins {} \
+        arcs [list [dict create pin Y related_pin A timing_type combinational timing_sense negative_unate when "" stimuli {}]]]
+    epsid::liberty::cell $discovery {} {A {rise 0.5 fall 0.5}}
+} -returnCodes error -match glob -result {*no stimulus*}
+
+# DEFINED STORAGE STATES
+# Every delay and charge deck of a sequential cell sets each node of each loop
+# net with .ic and starts from it with uic.
+proc defined_states {cell} {
+    lassign [sim::discovered $cell] ctx result
+    set netlist [dict get $ctx netlist]
+    set decks {}
+    foreach arc [dict get $result arcs] {
+        foreach stimulus [dict get $arc stimuli] {
+            lappend decks [dict get [epsid::nldm::point_job $ctx [dict get $arc pin] $stimulus 20 1.44] deck]
+        }
+    }
+    foreach pin [dict get $ctx inputs] {
+        set side {}
+        foreach other [dict get $ctx inputs] {
+            if {$other ne $pin} { dict set side $other 0 }
+        }
+        foreach state [epsid::discovery::variants $ctx [dict replace $side $pin 0]] {
+            lappend decks [dict get [epsid::nldm::charge_job $ctx $pin $side 0 [dict get $state seeds]] deck]
+        }
+    }
+    set missing {}
+    foreach deck $decks {
+        if {![regexp -line {^tran .* uic$} $deck]} {
+            lappend missing "no uic"
+        }
+        foreach loop [dict get $ctx structure loops] {
+            foreach net [dict get $loop nodes] {
+                foreach node [dict get $netlist net_nodes $net] {
+                    if {![regexp -nocase -- "\\.ic v\\(x1\\.[string map {. \\.} $node]\\)=" $deck]} {
+                        lappend missing $node
+                    }
+                }
+            }
+        }
+    }
+    list [llength $decks] [lsort -unique $missing]
+}
+
+test defined-states-DFFHQNx2 {flop decks set every loop node} -body {
+    lindex [defined_states DFFHQNx2_ASAP7_75t_R] 1
+} -result {}
+
+test defined-states-DHLx1 {latch decks set every loop node} -body {
+    lindex [defined_states DHLx1_ASAP7_75t_R] 1
+} -result {}
+
+test undefined-state {a deck whose loop is left open by its seeds is refused} -body {
+    lassign [sim::discovered DHLx1_ASAP7_75t_R] ctx result
+    epsid::nldm::charge_job $ctx CLK {D 0} 0 {}
+} -returnCodes error -match glob -result {*has no defined level*}
+
+cleanupTests

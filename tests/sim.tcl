@@ -1,0 +1,37 @@
+# Shared set-up for tests that simulate: runner and cache in build/test/sim,
+# discovery of a cell run once per test file.
+package require epsid::util
+package require epsid::kit
+package require epsid::netlist
+package require epsid::structure
+package require epsid::cache
+package require epsid::runner
+package require epsid::discovery
+package require epsid::nldm
+
+namespace eval sim {
+    variable out [file join $::epsid_root build test sim]
+    variable cells {INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R}
+    variable found {}
+    epsid::cache::configure [file join $out cache]
+    epsid::runner::configure -dir [file join $out runs] \
+        -model [epsid::kit::model_card asap7 tt] -osdi [epsid::kit::osdi asap7]
+}
+
+proc sim::context {cell} {
+    set netlist [epsid::netlist::read [epsid::kit::netlist asap7] $cell]
+    set structure [epsid::structure::analyse $netlist]
+    dict create netlist $netlist structure $structure \
+        model [epsid::kit::model_card asap7 tt] temp 25 vdd 0.7 scale 1.0 \
+        inputs [epsid::discovery::pins $netlist input]
+}
+
+# Context and discovery result of a cell, computed once
+proc sim::discovered {cell} {
+    variable found
+    if {![dict exists $found $cell]} {
+        set ctx [context $cell]
+        dict set found $cell [list $ctx [epsid::discovery::discover $ctx]]
+    }
+    dict get $found $cell
+}
