@@ -1,0 +1,6 @@
+* Inverter whose NMOS has no fin count
+
+.subckt INVx1_test VSS VDD A Y
+M0 Y A VSS VSS nmos_rvt L=2e-08 W=8.1e-08
+M1 Y A VDD VDD pmos_rvt L=2e-08 W=8.1e-08 nfin=3
+.ends

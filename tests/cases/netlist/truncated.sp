@@ -1,0 +1,5 @@
+* Inverter cut short at the end of the file
+
+.subckt INVx1_test VSS VDD A Y
+M0 Y A VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3
+M1 Y A VDD VDD pmos_rvt L=2e-08 W=8.1e-08 nfin=3

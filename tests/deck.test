@@ -1,0 +1,70 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require epsid::kit
+package require epsid::netlist
+package require epsid::deck
+
+set inverter [epsid::netlist::read [epsid::kit::netlist asap7] INVx1_ASAP7_75t_R]
+
+proc element_lines {text letter} {
+    lsearch -all -inline -nocase -glob [split $text \n] "$letter*"
+}
+
+# Rendering
+
+test deck-render-1 {every placeholder filled} -body {
+    epsid::deck::render {tran @STEP@ @STOP@} {STEP 1p STOP 2n}
+} -result {tran 1p 2n}
+
+test deck-render-2 {a placeholder without a value} -body {
+    epsid::deck::render {tran @STEP@ @STOP@} {STEP 1p}
+} -returnCodes error -result {placeholder @STOP@ has no value}
+
+test deck-render-3 {a value without a placeholder} -body {
+    epsid::deck::render {tran @STEP@ @STOP@} {STEP 1p STOP 2n START 0}
+} -returnCodes error -result {template has no placeholder @START@}
+
+# Cell subcircuit
+
+test deck-cell-1 {transistors renamed for OSDI, without W and with L and nfin} -body {
+    set text [epsid::deck::cell_netlist $inverter]
+    list [lmap line [element_lines $text n] {lrange $line 0 0}] \
+        [regexp -nocase {\mW=} $text] \
+        [lmap line [element_lines $text n] {lrange $line 6 end}]
+} -result {{NM0 NM1} 0 {{L=2e-08 nfin=3} {L=2e-08 nfin=3}}}
+
+test deck-cell-2 {every resistor and capacitor of the reader is kept} -body {
+    set text [epsid::deck::cell_netlist $inverter]
+    set kept {}
+    foreach letter {r c} kind {resistors capacitors} {
+        set names [lsort [lmap line [element_lines $text $letter] {lindex $line 0}]]
+        set read [lsort [lmap element [dict get $inverter $kind] {lindex $element 0}]]
+        lappend kept [llength $names] [expr {$names eq $read}]
+    }
+    return $kept
+} -result {36 1 18 1}
+
+test deck-cell-3 {subcircuit header and end carry the ports} -body {
+    set lines [split [epsid::deck::cell_netlist $inverter] \n]
+    list [lindex $lines 0] [lindex $lines end]
+} -result {{.subckt INVx1_ASAP7_75t_R VSS VDD A Y} {.ends INVx1_ASAP7_75t_R}}
+
+# Initial conditions
+
+test deck-initial-1 {every node of a net gets a line, a port by its top-level name} -body {
+    set lines [split [epsid::deck::initial $inverter {A 0 Y 1 VDD 1 VSS 0} 0.7] \n]
+    set expected {}
+    foreach {net volts} {A 0 Y 0.7} {
+        foreach node [dict get $inverter net_nodes $net] {
+            if {$node eq $net} {
+                lappend expected ".ic v($net)=$volts"
+            } else {
+                lappend expected ".ic v(x1.$node)=$volts"
+            }
+        }
+    }
+    list [llength $lines] [expr {[lsort $lines] eq [lsort $expected]}] \
+        [lsearch -all -inline -glob $lines {*v(A)*}] [lsearch -all -inline -glob $lines {*v(Y)*}] \
+        [llength [lsearch -all -glob $lines {*V[DS][DS]*}]]
+} -result {38 1 {{.ic v(A)=0}} {{.ic v(Y)=0.7}} 0}
+
+cleanupTests

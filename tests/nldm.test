@@ -1,0 +1,77 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require epsid::nldm
+
+# Slowest side state
+
+test nldm-slowest-1 {the larger delay wins with its own transition, in either order} -body {
+    list [epsid::nldm::slowest {{10 4} {12 6}}] [epsid::nldm::slowest {{12 6} {10 4}}]
+} -result {{12 6} {12 6}}
+
+test nldm-slowest-2 {no side state} -body {
+    epsid::nldm::slowest {}
+} -returnCodes error -result {no side state to choose from}
+
+# Error bound: 5 % of the value, 2 ps at least
+
+test nldm-bound-1 {the floor holds up to 40 ps and the percentage above} -body {
+    lmap value {10 40 60 -60} {format %.6g [epsid::nldm::bound $value]}
+} -result {2 2 3 3}
+
+# Centre check on two cells along x. Delays are 20 ps and transitions 10 ps
+# everywhere, so the bound at every centre is 2 ps and a miss needs 1 ps.
+
+set xs {0 10 20}
+set ys {0 10}
+set delays {{20 20} {20 20} {20 20}}
+set transitions {{10 10} {10 10} {10 10}}
+
+proc worst {first second} {
+    set centres [dict create {0 0} $first {1 0} $second]
+    set worst [epsid::nldm::worst_centre $::xs $::ys $::delays $::transitions $centres]
+    if {$worst eq ""} { return none }
+    list [format %.3f [lindex $worst 0]] {*}[lrange $worst 1 end]
+}
+
+test nldm-centre-1 {a centre just past half of the bound is a miss} -body {
+    list [worst {21.01 10} {20 10}] [worst {20 10} {20 8.99}]
+} -result {{0.505 0 0 delay} {0.505 1 0 transition}}
+
+test nldm-centre-2 {a centre just inside half of the bound is no miss} -body {
+    list [worst {20.99 10} {20 10}] [worst {20 10} {19.01 10.99}]
+} -result {none none}
+
+test nldm-centre-3 {the larger of two misses is reported wherever it lies} -body {
+    list [worst {22 10} {21.5 10}] [worst {21.5 10} {22 10}] \
+        [worst {20 11.5} {22 10}] [worst {22 10} {20 11.5}]
+} -result {{1.000 0 0 delay} {1.000 1 0 delay} {1.000 1 0 delay} {1.000 0 0 delay}}
+
+# Load index by drive strength
+
+test nldm-load-1 {x1 and xp33 take the small index, x2 the large one} -body {
+    lmap cell {INVx1_ASAP7_75t_R NAND2xp33_ASAP7_75t_R BUFx2_ASAP7_75t_R DFFHQNx2_ASAP7_75t_R} {
+        set loads [epsid::nldm::load_index $cell]
+        expr {$loads eq $epsid::nldm::small_loads ? "small" :
+              $loads eq $epsid::nldm::large_loads ? "large" : $loads}
+    }
+} -result {small small large large}
+
+# Pin capacitance from the source charge
+
+proc charge_job {edge} {
+    dict create edge $edge vdd 0.7 label "A $edge charge"
+}
+
+test nldm-capacitance-1 {a rising ramp draws negative charge, a falling one positive} -body {
+    list [format %.6g [epsid::nldm::capacitance_of [charge_job rise] {charge -0.7e-15}]] \
+        [format %.6g [epsid::nldm::capacitance_of [charge_job fall] {charge 0.35e-15}]]
+} -result {1 0.5}
+
+test nldm-capacitance-2 {positive charge on a rising ramp} -body {
+    epsid::nldm::capacitance_of [charge_job rise] {charge 0.7e-15}
+} -returnCodes error -match glob -result {pin charge has the wrong sign*A rise charge}
+
+test nldm-capacitance-3 {negative charge on a falling ramp} -body {
+    epsid::nldm::capacitance_of [charge_job fall] {charge -0.35e-15}
+} -returnCodes error -match glob -result {pin charge has the wrong sign*A fall charge}
+
+cleanupTests
