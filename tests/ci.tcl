@@ -14,6 +14,7 @@ proc seconds_since {start} {
 
 set verdicts {}
 set times {}
+set unitCount {0 1}
 set started [clock milliseconds]
 foreach step $steps {
     if {[dict exists $needs $step]} {
@@ -27,7 +28,15 @@ foreach step $steps {
 
     puts "== $step"
     set begin [clock milliseconds]
-    set failed [catch {exec $make --no-print-directory $step >@stdout 2>@stderr} message]
+    if {$step eq "unit"} {
+        set failed [catch {exec $make --no-print-directory $step 2>@1} message]
+        puts $message
+        if {[regexp -line {^(\d+) passed, (\d+) failed$} $message -> unitPassed unitFailed]} {
+            set unitCount [list $unitPassed $unitFailed]
+        }
+    } else {
+        set failed [catch {exec $make --no-print-directory $step >@stdout 2>@stderr} message]
+    }
     dict set times $step [seconds_since $begin]
     puts "step $step: [dict get $times $step] s"
     if {!$failed} {
@@ -59,4 +68,7 @@ set pending_failed [catch {
     exec [info nameofexecutable] [file join $root tests check_pending.tcl] >@stdout 2>@stderr
 }]
 
+# unit tests and steps together, as the closing count
+lassign $unitCount unitPassed unitFailed
+puts "\ntotal: [expr {$unitPassed + $passed}] passed, [expr {$unitFailed + $failed + $pending_failed}] failed"
 exit [expr {$failed > 0 || $pending_failed}]

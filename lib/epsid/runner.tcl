@@ -48,12 +48,23 @@ proc epsid::runner::slots {count} {
     return $dir
 }
 
+# The kit's model cards carry parameters that the OSDI model does not know; ngspice
+# warns about them on every run. Every other warning fails the run, because ngspice
+# drops a malformed element with only a warning and simulates the rest.
+proc epsid::runner::benign {line} {
+    set line [string trim $line]
+    expr {[regexp {^Warning: Model issue on line \d+ :$} $line] ||
+          [regexp {^unrecognized parameter \(\w+\) - ignored$} $line]}
+}
+
 # Measurements printed as 'name = value'; lines that report an error fail the run
 proc epsid::runner::parse {text expect} {
     set values {}
     set problems {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)\b|\merror:|timestep too small|singular matrix|simulation interrupted|run simulation\(s\) aborted} $line]} {
+            lappend problems [string trim $line]
+        } elseif {[regexp -nocase {warning|ignored} $line] && ![benign $line]} {
             lappend problems [string trim $line]
         }
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(\s|$)} $line -> name value]} {
@@ -166,6 +177,9 @@ proc epsid::runner::run {stage jobList} {
         set stored [lindex [epsid::cache::lookup $key] 0]
         set ordered {}
         foreach name [dict get $job expect] {
+            if {![dict exists $stored $name]} {
+                error "stage $stage: stored result [epsid::cache::path $key] of ([dict get $job label]) has no measurement $name"
+            }
             dict set ordered $name [dict get $stored $name]
         }
         lappend results $ordered
