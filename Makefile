@@ -13,9 +13,17 @@ LIB     ?= $(OUT)/lib/$(CORNER)_$(subst .,p,$(VDD))v/$(LIBRARY).lib
 PARALLEL ?= --will-cite
 export PARALLEL
 
-.PHONY: lib unit sta yosys signoff test clean
+.PHONY: setup lib unit sta yosys signoff test clean
 
-lib:
+# Debian packages the flow runs; the rest comes with the machine image
+setup:
+	@command -v parallel >/dev/null && echo 'package require json' | tclsh >/dev/null 2>&1 || { \
+	    apt-get update -q && DEBIAN_FRONTEND=noninteractive \
+	    apt-get install -y -q --no-install-recommends parallel tcllib; }
+	@for tool in ngspice sta yosys signoff; do \
+	    command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH" >&2; exit 1; }; done
+
+lib: setup
 	bin/epsid characterise --kit $(KIT) --corner $(CORNER) --vdd $(VDD) \
 	    --cells "$(CELLS)" --jobs $(JOBS) --out $(OUT)
 
@@ -34,7 +42,7 @@ yosys:
 signoff:
 	signoff run signoff/epsid.toml
 
-test:
+test: setup
 	rm -rf $(OUT)/cache
 	tclsh tests/ci.tcl lib unit sta yosys signoff
 

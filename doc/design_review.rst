@@ -20,7 +20,7 @@ The design review of the architecture notes looked for faults of three kinds: in
    * - R2
      - The DFFHQNx2 clock arc toggles only where D differs from the stored state, which gives ``(D & !IQ) | (!D & IQ)``. The DHLx1 D-to-Q arc would carry ``CLK``. The kit's arcs have no ``when``.
      - high
-     - The stored state is quantified out and the arc's own enabling condition is dropped. A ``when`` is written only where another input blocks the arc.
+     - The stored state is quantified out and the arc's own enabling condition is dropped. A ``when`` is written only where the arc has more than one sense between the same pins, or more than one side state but not all of them (``doc/method.md``, Discovery).
      - ``tests/discovery.test`` and ``tests/arcset_kit.test``.
    * - R3
      - With INVx1 as the only combinational cell, ``dfflibmap`` maps the flops and ABC then stops with "Current library is not available". A two-flop design maps once BUFx2 and NAND2xp33 are added.

@@ -33,6 +33,15 @@ test gray-order {neighbouring vectors differ in one bit} -body {
     list [llength [lsort -unique $codes]] $bad
 } -result {8 0}
 
+test level-limits {outputs within 10% of a rail read as levels, just past it they stop discovery} -body {
+    list [epsid::discovery::level 0.631 0.7 deck out] [epsid::discovery::level 0.069 0.7 deck out] \
+        [catch {epsid::discovery::level 0.629 0.7 deck out}] [catch {epsid::discovery::level 0.071 0.7 deck out}]
+} -result {1 0 1 1}
+
+test level-message {an unsettled output names the deck} -body {
+    epsid::discovery::level 0.35 0.7 /path/deck.sp "output Y"
+} -returnCodes error -match glob -result {*unsettled*/path/deck.sp}
+
 # FUNCTIONS AND ROLES FOUND BY SIMULATION
 foreach {cell kind expected} {
     INVx1_ASAP7_75t_R combinational {Y {!A}}

@@ -25,6 +25,37 @@ test coverage-no-index {a table without index_2 fails} -body {
     coverage coverage_no_index
 } -returnCodes error -match glob -result {*has no index_2*}
 
+proc two_pins {first second} {
+    epsid::libread::parse [string map [list @FIRST@ $first @SECOND@ $second] {library (two) {
+  cell (ONE) {
+    pin (A) {
+      direction : input;
+      capacitance : @FIRST@;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : @SECOND@;
+    }
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        cell_rise (t) {
+          index_1 ("5, 10");
+          index_2 ("0.4, 1.0");
+          values ("1, 2", "3, 4");
+        }
+      }
+    }
+  }
+}}]
+}
+
+test coverage-smallest-both-orders {the smaller of two pins sets the limit, in either order} -body {
+    list [llength [epsid::liberty::load_coverage [two_pins 0.32 0.5]]] \
+        [llength [epsid::liberty::load_coverage [two_pins 0.5 0.32]]]
+} -result {1 1}
+
 # WRITER
 test writer-needs-stimulus {an arc without a stimulus is never written} -body {
     set discovery [dict create cell ONE power VDD ground VSS kind combinational inputs A outputs Y \

@@ -74,4 +74,61 @@ test nldm-capacitance-3 {negative charge on a falling ramp} -body {
     epsid::nldm::capacitance_of [charge_job fall] {charge -0.35e-15}
 } -returnCodes error -match glob -result {pin charge has the wrong sign*A fall charge}
 
+# LARGEST CAPACITANCE OVER SIDE STATES
+test nldm-largest-1 {the larger of two side states wins, in either order} -body {
+    list [dict get [epsid::nldm::largest A {{A rise 0.4} {A rise 0.6} {A fall 0.5}}] A rise] \
+        [dict get [epsid::nldm::largest A {{A rise 0.6} {A rise 0.4} {A fall 0.5}}] A rise]
+} -result {0.6 0.6}
+
+test nldm-largest-2 {a pin without a falling measurement fails} -body {
+    epsid::nldm::largest A {{A rise 0.4}}
+} -returnCodes error -match glob -result {no fall capacitance*}
+
+# SETTLING AT THE RAIL
+proc settle_job {rising} {
+    dict create rising $rising vdd 0.7 label test
+}
+
+test nldm-settle-1 {an output 9.9% short of its rail counts} -body {
+    epsid::nldm::point_value [settle_job 1] {delay 1e-11 transition 2e-11 final 0.6307 held 0.6307}
+} -result {10.0 20.0}
+
+test nldm-settle-2 {an output 10.1% short of its rail fails} -body {
+    epsid::nldm::point_value [settle_job 1] {delay 1e-11 transition 2e-11 final 0.7 held 0.6293}
+} -returnCodes error -match glob -result {*does not settle*held*}
+
+test nldm-settle-3 {a falling output 10.1% above ground at the end fails} -body {
+    epsid::nldm::point_value [settle_job 0] {delay 1e-11 transition 2e-11 final 0.0707 held 0.0}
+} -returnCodes error -match glob -result {*does not settle*final*}
+
+# REFINEMENT CAP
+# A table in its probe state whose slew axis already has the most values it may
+# have fails instead of growing.
+proc probe_table {count} {
+    set xs {}
+    for {set index 0} {$index < $count} {incr index} { lappend xs [expr {10 * ($index + 1)}] }
+    set ys {1 2}
+    set values {}
+    set points {}
+    foreach x $xs { foreach y $ys { lappend points [list $x $y] } }
+    lappend points [list 15.0 1] [list 10 1.5]
+    foreach point $points {
+        lassign $point x y
+        set delay [expr {$x * $x / 10.0 + $y}]
+        dict set values [list 0 $x $y] [list $delay 1.0]
+    }
+    dict create xs $xs ys $ys values $values stimuli {one} state probe probe {0 0} \
+        worst {2.0 0 0 delay} rounds 0
+}
+
+test nldm-cap-1 {eleven slews grow to twelve} -body {
+    set table [epsid::nldm::advance [probe_table 11]]
+    list [dict get $table state] [llength [dict get $table xs]]
+} -result {fill 12}
+
+test nldm-cap-2 {twelve slews cannot grow and the table fails} -body {
+    set table [epsid::nldm::advance [probe_table 12]]
+    list [dict get $table state] [llength [dict get $table xs]]
+} -result {failed 12}
+
 cleanupTests

@@ -389,15 +389,27 @@ proc epsid::nldm::capacitances {ctx variantsCommand} {
         }
     }
     set results [epsid::runner::run capacitance $jobs]
-    set table {}
-    foreach pin $inputs {
-        dict set table $pin [dict create rise 0.0 fall 0.0]
-    }
+    set entries {}
     foreach owner $owners job $jobs values $results {
-        set value [capacitance_of $job $values]
-        set edge [dict get $job edge]
-        if {$value > [dict get $table $owner $edge]} {
-            dict set table $owner $edge $value
+        lappend entries [list $owner [dict get $job edge] [capacitance_of $job $values]]
+    }
+    largest $inputs $entries
+}
+
+# Largest capacitance of each pin and edge over entries {pin edge fF}
+proc epsid::nldm::largest {inputs entries} {
+    set table {}
+    foreach entry $entries {
+        lassign $entry pin edge value
+        if {![dict exists $table $pin $edge] || $value > [dict get $table $pin $edge]} {
+            dict set table $pin $edge $value
+        }
+    }
+    foreach pin $inputs {
+        foreach edge {rise fall} {
+            if {![dict exists $table $pin $edge]} {
+                error "no $edge capacitance measured on pin $pin"
+            }
         }
     }
     return $table

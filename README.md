@@ -1,50 +1,48 @@
 # EPSID
 
-EPSID is a standard-cell characteriser for the ASAP7 kit, written in Tcl 8.6. It reads a cell's SPICE subcircuit from the kit's netlist, simulates it in ngspice to find the cell's function and timing arcs, and writes NLDM Liberty. Monte Carlo delay distributions, SDC derates, histograms and a report are planned on top of the same simulations.
+EPSID characterises ASAP7 standard cells from their extracted SPICE subcircuits alone. It reads a cell from the kit's `asap7sc7p5t_28_R.sp`, finds the cell's function, state groups and timing arcs by simulating it in ngspice 45, and writes NLDM Liberty that OpenSTA and Yosys read. It is written in Tcl 8.6. Per-arc delay distributions from per-transistor threshold Monte Carlo, SDC derates, histograms and a report, at every supply from nominal to below threshold, are the next stages (see `signoff/pending`).
 
-## Running
+No function, pin list or arc list is given to the tool. Discovery, the table method and the simulator settings are described in `doc/method.md`, and `doc/design_review.rst` tracks every finding of the design review.
 
-| command | result |
+## Commands
+
+| command | what it does |
 | --- | --- |
-| `make lib` | characterises the default cell set at tt, 0.70 V and 25 C into `build/lib/tt_0p70v/epsid_tt_0p70v.lib` |
-| `make test` | characterises the same set from a cold cache and runs every check below |
+| `make lib` | the main job: characterises the default cell set at TT, 0.70 V, 25 C into `build/lib/tt_0p70v/epsid_tt_0p70v.lib` |
+| `make test` | characterises the same set from a cold cache, then runs the unit tests, the OpenSTA and Yosys checks and `signoff run signoff/epsid.toml` |
 
-`make lib` runs as many simulations at once as `nproc` reports. Set `JOBS=N` to change that, and `CELLS="..."` for another cell set. Simulation results are cached in `build/cache`.
+Both commands install what they need on a fresh machine (the Debian packages `parallel` and `tcllib`, through the `setup` target), so nothing else must be run first. `make lib` runs as many ngspice processes as `nproc` reports, one thread each. Set `JOBS=N` to change that and `CELLS="..."` for another cell set. Results of every ngspice run are cached in `build/cache` under the SHA-256 of the deck, the model card, the OSDI file and the ngspice version.
 
-The default cell set is:
+The default cell set:
 
-| cell | inputs | output | kind |
+| cell | inputs | output | kind found |
 | --- | --- | --- | --- |
-| INVx1_ASAP7_75t_R | A | Y | inverter |
-| BUFx2_ASAP7_75t_R | A | Y | buffer |
-| NAND2xp33_ASAP7_75t_R | A, B | Y | NAND |
-| DFFHQNx2_ASAP7_75t_R | CLK, D | QN | flip-flop on the rising edge |
+| INVx1_ASAP7_75t_R | A | Y | `!A` |
+| BUFx2_ASAP7_75t_R | A | Y | `A` |
+| NAND2xp33_ASAP7_75t_R | A, B | Y | `!A \| !B` |
+| DFFHQNx2_ASAP7_75t_R | CLK, D | QN | flip-flop on the rising edge, `QN = IQN` |
 | DHLx1_ASAP7_75t_R | CLK, D | Q | latch, transparent while CLK is high |
 
-The installed kit is release 28, which has no ASYNC_DFFHx1. DFFASRHQNx1_ASAP7_75t_R stands in for it.
+INVx1, BUFx2 and NAND2xp33 are part of every library written, because Yosys needs an inverter to map a flop with only a QN output and ABC refuses a library whose only combinational cell is INVx1.
 
-## Set-up
+The installed kit is release 28, which has no ASYNC_DFFHx1. DFFASRHQNx1_ASAP7_75t_R, the nearest cell with asynchronous set and reset, stands in for it. No package the plan names has been substituted so far: GNU parallel comes from Debian's `parallel` package.
 
-`.ci/run` does every install and then runs `make test`, so it is also the way to prepare a new machine. It installs these Debian packages with apt-get: `make`, `tcl`, `tcllib` and `parallel`. Neither `make lib` nor `make test` installs anything.
+## Requirements
 
-The machine image must already provide ngspice 45, OpenSTA (`sta`), Yosys, `signoff`, the ASAP7 kit under `$PDK_ROOT` (default `/opt/pdk`) and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), whose shipped Liberty is used for comparison. `.ci/run` fails when one of the tools is missing.
+The machine image must provide ngspice 45 with OSDI, OpenSTA (`sta`), Yosys, `signoff`, the ASAP7 kit under `$PDK_ROOT` (default `/opt/pdk`) and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`). The flow's shipped ASAP7 Liberty is read for two things only: `nom_voltage` from the header of the sequential TT file, and the arc sets that the tests compare with. No table of it is used.
 
-## Tests
+## Tests and sign-off
 
-`make test` removes `build/cache` and then runs these steps in order, printing the wall time of each:
+`make test` runs these steps in order and prints the wall time of each:
 
 | step | passes when |
 | --- | --- |
 | `lib` | the characterisation finishes and writes the Liberty |
 | `unit` | `tclsh tests/all.tcl` reports no failed or skipped test |
-| `sta` | OpenSTA reads the Liberty without a warning or an error, and finds the library and all five cells |
+| `sta` | OpenSTA reads the Liberty with no warning or error and finds all five cells |
 | `yosys` | `tests/flow/two_flop.v` maps with `dfflibmap` and `abc` to library cells alone, with exactly two flip-flops |
 | `signoff` | `signoff run signoff/epsid.toml` exits with status 0 |
 
-A failed step fails `make test`, but the steps after it still run unless they need the Liberty that a failed `lib` step did not write. Each step is also a make target of its own. `make sta` and `make yosys` take `LIB=path` to check another Liberty file.
+`signoff` is the project's sign-off tool, and every machine that runs the tests needs it. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, so a green `make test` alone is no sign-off. `make test` prints `signoff/pending` last and fails if a row is garbled or names an accuracy check (signoff's `arcs` and `reference` checks, the kit median, unseen points or timed paths). A model that misses an accuracy bound is left out of the library instead.
 
-## Sign-off
-
-The Liberty is judged by `signoff`, which the project needs on every machine. Its last line gives the verdict, and only SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`. The `signoff` step passes then, so a green `make test` is not a sign-off.
-
-`make test` ends by printing `signoff/pending`, and fails if a row is garbled or names an accuracy check. Accuracy checks are the `arcs` and `reference` checks of signoff, and rows that mention the kit median, a median error, unseen points, points between the grid points or timed paths. Such failures must be fixed in the characteriser.
+`liberty/epsid_tt_0p70v.lib` is a committed sample written by `make lib`. Its first line gives the command, and signoff's `rebuilt` check compares it with the library each run builds. Measured figures and the runs that produced them are in `doc/results.md`.

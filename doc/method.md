@@ -1,0 +1,61 @@
+# Method notes
+
+EPSID characterises a cell from its extracted subcircuit in the kit's `asap7sc7p5t_28_R.sp` and nothing else. Each stage writes JSON under `build/cells/CELL/` (`netlist.json`, `structure.json`, `discovery.json`, `nldm_CORNER.json`), and the Liberty writer collects the cells of one corner into `build/lib/CORNER/epsid_CORNER.lib`. These notes give the rules the code follows where the architecture notes leave a choice, and the numbers a reviewer needs to check them.
+
+## Netlist and structure
+
+- The cell's `.subckt` and its `PM_CELL%NET` blocks are read with continuation lines joined and Calibre's `$` annotations dropped. Node names are compared without case, as ngspice does (the PM blocks name the ground rail `vss`).
+- The PM blocks are flattened into the cell. An internal PM node becomes `NET__LOCAL`, after the net its block belongs to. Every R and C is kept for simulation. For topology the resistor terminals are merged by a union-find, and the merged net takes the port it holds, else its first top-level name.
+- A transistor line needs a model starting with `nmos` or `pmos`, `L` and `nfin`. Any other element in the cell, a PM instance of an unknown block, a missing `.ends` or a port that reaches no transistor stops the reader with the line number.
+- Storage loops are the strongly connected components of the CCC graph (more than one CCC, or a CCC driving its own gate). DFFHQNx2 has one loop of three CCCs, because the master's output inverter shares a CCC with the slave's transmission gate.
+- A pass device is a loop device gated by a net that is not a loop node and that has a device of the other type in the same CCC gated by its complement (through an inverter). This keeps data-gated stacks, which carry the same net on both types, out of the clock candidates. Asynchronous candidates reach a device that joins a loop node straight to a rail.
+
+## Defined storage states
+
+Every deck starts with `uic` and an `.ic` on every RC node of every net whose level is known. The levels come from a switch-level evaluation of the CCCs: a net is 1 when an on path reaches power and no possible path reaches ground, and the reverse for 0. The inputs are set first. Then the first loop node left undefined takes a seed of 0 and of 1 in turn, until every loop node is defined, and the states are kept without duplicates. A deck whose loop would still be open is refused. Simulation alone decides every role, so the switch-level model only writes initial conditions.
+
+## Simulator settings
+
+Every deck and signoff's own runs (through `[spice] options` in `signoff/epsid.toml`) use `klu method=gear reltol=1e-3 chgtol=1e-18`. The default charge tolerance of 1e-14 C is larger than the whole charge of most extracted nodes (a few fF at 0.7 V), and with it, or with 1e-16 or 1e-17, discovery decks of INVx1, NAND2xp33, DFFHQNx2 and DHLx1 stopped with "Timestep too small" at input edges. With 1e-18 none of 24 discovery passes (four cells, six edge timings) failed. The step is left to truncation control with breakpoints at the source corners, and the `tran` print step is a fiftieth of the window or less, so no fine maximum step is forced.
+
+A run fails when ngspice exits non-zero, prints an error, any warning other than the model card's unknown-parameter notices, or lacks an expected measurement. ngspice drops a malformed element with only a warning and simulates the rest, so a warning is never passed over. A failed run is never cached, and the stage stops with the deck's path.
+
+Each NLDM point is a deck of its own. Loading the models and a DFFHQNx2 netlist takes about 24 ms, far less than one transient, and one deck per point lets the cache serve every point that a refinement round asks for again.
+
+## Discovery
+
+| Step | Decks | Result |
+|---|---|---|
+| Truth table | all input vectors in Gray order, twice forward and twice backward | function, or sequential where a vector gives two outputs |
+| Clock role | each clock candidate held low, held high, and pulsed after each data vector | latch (transparent at one level, holding at the other) or flip-flop (holding at both, taking data on one edge) |
+| State function | the held or pulsed decks | `next_state` or `data_in`, and IQ or IQN for each output |
+| Sensitisation | every input, side assignment, start level and stored state | arcs with type, sense, `when` and stimuli |
+
+Outputs are sampled at the end of each step and must lie within 10% of a rail. Each vector deck runs twice, with a 1 MOhm probe to either rail on every output, and an output that follows the probe is three-state, which stops discovery until such cells are supported. IQ is chosen so that `next_state` or `data_in` reads with the fewest negations (DFFHQNx2 gives `next_state : "D"` and `QN : "IQN"`).
+
+In the sensitisation decks the input toggles twice, but only the first edge makes an arc, because only its start state is defined. Both start levels are run, so every edge is seen from every stored state.
+
+- The timing type of a clock or enable pin is `rising_edge` or `falling_edge` by the input edge that moved the output. Other pins are `combinational`, or `combinational_rise` / `combinational_fall` where only one output edge is ever caused.
+- The sense of an edge arc is `non_unate` where both output edges occur. A combinational arc takes its sense per side state, and side states of different sense become separate timing groups.
+- The stored state is quantified out: a side state counts when the arc toggles for some stored value. A latch's enable pin is dropped from the `when` of its data arc.
+- A `when` is written where the arc has more than one sense between the same pins, or more than one side state but not all of them. An arc with a single side state (NAND2xp33 A to Y needs B high) or with every side state has none, which is how the kit's Liberty writes them and what the arc-set comparison expects.
+
+## NLDM tables
+
+- Slews are 5 to 320 ps (10 to 90% of a straight ramp). Loads are 0.18 fF followed by the kit's index, 0.72 to 46.08 fF, or 1.44 to 92.16 fF for drive x2 and up (read from the cell name). The first load lies below the smallest input capacitance of the library (0.32 fF, NAND2xp33 A), so a fanout of one is never extrapolated.
+- The input ramp starts at 100 ps. The window after the ramp is 400 ps plus 40 ps per fF of load at 0.70 V. The output must be within 10% of its final rail two thirds into the window and at its end, or the point fails.
+- Where an arc and edge have several stimuli (side states in its `when`), every one is simulated and each point keeps the largest delay, with that state's transition.
+- After the grid is filled, the centre of every cell is simulated. If bilinear interpolation misses a centre by more than half of max(5%, 2 ps), the worst centre is taken and the two edge midpoints of its cell are simulated. The axis whose midpoint misses more gets the new index value, and both axes get one where neither edge shows the miss. An axis may hold 12 values. A table that still misses is left out of the library and listed with its miss.
+- Every table size gets its own `lu_table_template`, because Yosys's ABC asserts that a table's index is as long as its template's.
+
+Pin capacitance is the charge the input source delivers from half the settling time to the end of the window, over a 20 ps ramp, divided by the swing. Every side state and stored state is run for both edges, and the largest of each edge is written as `rise_capacitance` and `fall_capacitance`, with the larger of the two as `capacitance`.
+
+## Rules for parts not built yet
+
+These come from the second reading of the plan (rows S2-1 to S2-5 of `doc/design_review.rst`) and from the design review. Each is listed in `signoff/pending` until its part exists.
+
+- SDC derates: each arc's and edge's quantile is divided by its own nominal value at the reference point first, then the smallest ratio is the early derate and the largest the late one.
+- Constraint search: where the output must stay still, a trial fails if the output leaves its rail by more than 10% of the swing at any time. Latch setup limits the D-to-Q delay.
+- Monte Carlo failures: a late derate is written only where the 95% upper bound of the failure fraction is below 0.135%, from importance samples shifted towards failure or about 2,220 plain samples.
+- Statistics: the sample-minimum test is not applied to the 0.135% quantile, which is checked with importance samples shifted to the fast tail.
+- CI at 0.40 V: the 0.40 V library has its own signoff configuration, and `make test` runs `signoff run` on it too.
