@@ -16,6 +16,10 @@ namespace eval epsid::nldm {
     variable bound_ps 2.0
     variable settle 100e-12
     variable capacitance_slew 20
+    # The print step, and so the largest step, is this fraction of a delay
+    # deck's window, because coarser steps move 10-90% transitions by most of
+    # the 5% / 2 ps bound (measured in doc/method.md).
+    variable steps_per_window 400
 }
 
 # Load index by the drive strength in the cell's name (x2 and up take the larger one)
@@ -64,6 +68,7 @@ proc epsid::nldm::window {ctx loadFf} {
 
 proc epsid::nldm::point_job {ctx output stimulus slewPs loadFf} {
     variable settle
+    variable steps_per_window
     set netlist [dict get $ctx netlist]
     set vdd [dict get $ctx vdd]
     set input [dict get $stimulus input]
@@ -78,7 +83,7 @@ proc epsid::nldm::point_job {ctx output stimulus slewPs loadFf} {
         SOURCES [sources [dict get $ctx inputs] [dict get $stimulus side] $input [dict get $stimulus start] $vdd $start $full] \
         OUTPUT $output LOAD [epsid::util::fmt [expr {$loadFf * 1e-15}] 8] \
         IC [initial_lines $ctx [dict get $stimulus side] $input [dict get $stimulus start] [dict get $stimulus seeds]] \
-        STEP [epsid::util::fmt [expr {$stop / 100.0}] 6] STOP [epsid::util::fmt $stop 9] \
+        STEP [epsid::util::fmt [expr {$stop / $steps_per_window}] 6] STOP [epsid::util::fmt $stop 9] \
         HOLD [epsid::util::fmt [expr {$stop - $tail / 3.0}] 9] \
         FINAL [epsid::util::fmt [expr {$stop - $tail / 100.0}] 9] \
         INPUT $input HALF [expr {$vdd / 2.0}] START [epsid::util::fmt [expr {$start * 0.5}] 9] \

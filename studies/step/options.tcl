@@ -1,0 +1,53 @@
+#!/usr/bin/env tclsh
+# usage: tclsh studies/step/options.tcl "OPTIONS" ?"OPTIONS" ...?
+# Discovery of four cells at six edge timings with each set of solver options,
+# from an empty cache, counting the passes that stop on a failed run.
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root lib]
+package require epsid::kit
+package require epsid::netlist
+package require epsid::structure
+package require epsid::cache
+package require epsid::runner
+package require epsid::discovery
+
+set cells {INVx1_ASAP7_75t_R NAND2xp33_ASAP7_75t_R DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R}
+set timings {}
+foreach settle {310e-12 290e-12 330e-12} {
+    foreach ramp {15e-12 25e-12} {
+        lappend timings [dict create settle $settle ramp $ramp period 400e-12]
+    }
+}
+
+set contexts {}
+foreach cell $cells {
+    set netlist [epsid::netlist::read [epsid::kit::netlist asap7] $cell]
+    set structure [epsid::structure::analyse $netlist]
+    dict set contexts $cell [dict create netlist $netlist structure $structure \
+        model [epsid::kit::model_card asap7 tt] temp 25 vdd 0.7 scale 1.0 \
+        inputs [epsid::discovery::pins $netlist input]]
+}
+
+set run 0
+foreach options $argv {
+    set failed 0
+    set first ""
+    incr run
+    set out [file join $root build study-options set$run]
+    file delete -force $out
+    epsid::cache::configure [file join $out cache]
+    epsid::runner::configure -dir [file join $out runs] \
+        -model [epsid::kit::model_card asap7 tt] -osdi [epsid::kit::osdi asap7]
+    set epsid::deck::options "$options noinit"
+    foreach timing $timings {
+        set epsid::discovery::timing $timing
+        foreach cell $cells {
+            if {[catch {epsid::discovery::discover [dict get $contexts $cell]} message]} {
+                incr failed
+                if {$first eq ""} { set first [lindex [split $message \n] end] }
+            }
+        }
+    }
+    puts "$failed of [expr {[llength $timings] * [llength $cells]}] passes failed with '$options'"
+    if {$first ne ""} { puts "  first: [string range $first 0 200]" }
+}
