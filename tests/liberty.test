@@ -56,6 +56,29 @@ test coverage-smallest-both-orders {the smaller of two pins sets the limit, in e
         [llength [epsid::liberty::load_coverage [two_pins 0.5 0.32]]]
 } -result {1 1}
 
+proc limit_cell {firstLast secondLast} {
+    set stimulus [dict create input A start 0 side {B 1} seeds {} input_edge rise output_edge fall]
+    set arcs {}
+    foreach related {A B} {
+        lappend arcs [dict create pin Y related_pin $related timing_type combinational \
+            timing_sense negative_unate when "" stimuli [list $stimulus]]
+    }
+    set tables {}
+    foreach index {0 1} last [list $firstLast $secondLast] {
+        dict set tables $index fall [dict create xs {5 10} ys [list 0.18 $last] \
+            delays {{1 2} {3 4}} transitions {{1 2} {3 4}}]
+    }
+    set discovery [dict create cell TWO power VDD ground VSS kind combinational inputs {A B} outputs Y \
+        functions {Y {!A | !B}} clock_pins {} arcs $arcs]
+    set text [epsid::liberty::cell $discovery $tables {A {rise 0.3 fall 0.3} B {rise 0.3 fall 0.3}}]
+    regexp {max_capacitance : ([0-9.]+);} $text -> limit
+    return $limit
+}
+
+test writer-max-capacitance {the smaller last load of two tables limits the output, in either order} -body {
+    list [limit_cell 46.08 92.16] [limit_cell 92.16 46.08]
+} -result {46.08 46.08}
+
 # WRITER
 test writer-needs-stimulus {an arc without a stimulus is never written} -body {
     set discovery [dict create cell ONE power VDD ground VSS kind combinational inputs A outputs Y \

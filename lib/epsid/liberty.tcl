@@ -96,6 +96,23 @@ proc epsid::liberty::cell {discovery tables capacitances} {
         }
     }
 
+    # table limits: the smallest last index over the tables a pin is part of
+    set limits {}
+    set index 0
+    foreach arc [dict get $discovery arcs] {
+        foreach edge {rise fall} {
+            if {![dict exists $tables $index $edge]} { continue }
+            set table [dict get $tables $index $edge]
+            foreach {key pin axis} [list transition [dict get $arc related_pin] xs load [dict get $arc pin] ys] {
+                set last [lindex [dict get $table $axis] end]
+                if {![dict exists $limits $key $pin] || $last < [dict get $limits $key $pin]} {
+                    dict set limits $key $pin $last
+                }
+            }
+        }
+        incr index
+    }
+
     foreach pin [dict get $discovery inputs] {
         set rise [dict get $capacitances $pin rise]
         set fall [dict get $capacitances $pin fall]
@@ -105,13 +122,20 @@ proc epsid::liberty::cell {discovery tables capacitances} {
         }
         lappend lines "      related_power_pin : $power;" "      related_ground_pin : $ground;" \
             "      capacitance : [number [expr {max($rise, $fall)}]];" \
-            "      rise_capacitance : [number $rise];" "      fall_capacitance : [number $fall];" "    \}"
+            "      rise_capacitance : [number $rise];" "      fall_capacitance : [number $fall];"
+        if {[dict exists $limits transition $pin]} {
+            lappend lines "      max_transition : [number [dict get $limits transition $pin]];"
+        }
+        lappend lines "    \}"
     }
 
     foreach pin [dict get $discovery outputs] {
         lappend lines "    pin ($pin) \{" "      direction : output;" \
             "      function : \"[dict get $discovery functions $pin]\";" \
             "      related_power_pin : $power;" "      related_ground_pin : $ground;"
+        if {[dict exists $limits load $pin]} {
+            lappend lines "      max_capacitance : [number [dict get $limits load $pin]];"
+        }
         set index 0
         foreach arc [dict get $discovery arcs] {
             if {[dict get $arc pin] eq $pin} {
