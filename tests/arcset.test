@@ -164,9 +164,8 @@ test arcset-fail-5 {cell in none of the files} -setup {
 # Shipped sequential Liberty of the kit
 
 set seqPath [file join [epsid::kit::flow_home] platforms asap7 lib NLDM asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib]
-testConstraint kitLiberty [file readable $seqPath]
 
-test arcset-kit-1 {DFFHQNx2 and DHLx1 of the shipped Liberty} -constraints kitLiberty -body {
+test arcset-kit-1 {DFFHQNx2 and DHLx1 of the shipped Liberty} -body {
     set kit [epsid::libread::parse_file $seqPath -cells {DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R}]
     set flop [epsid::arcset::from_liberty $kit DFFHQNx2_ASAP7_75t_R delay]
     set latch [epsid::arcset::from_liberty $kit DHLx1_ASAP7_75t_R]
@@ -174,7 +173,7 @@ test arcset-kit-1 {DFFHQNx2 and DHLx1 of the shipped Liberty} -constraints kitLi
         [dict get $latch inputs]
 } -result {{{QN CLK rising_edge non_unate} 1} {{CLK CLK min_pulse_width {}} {D CLK hold_falling {}} {D CLK setup_falling {}} {Q CLK rising_edge non_unate} {Q D combinational positive_unate}} {CLK D}}
 
-test arcset-kit-2 {from_files finds the cell and agrees with a full parse} -constraints kitLiberty -body {
+test arcset-kit-2 {from_files finds the cell and agrees with a full parse} -body {
     set full [epsid::libread::parse_file $seqPath]
     epsid::arcset::compare [epsid::arcset::from_files [list $seqPath] DFFHQNx2_ASAP7_75t_R] \
         [epsid::arcset::from_liberty $full DFFHQNx2_ASAP7_75t_R]

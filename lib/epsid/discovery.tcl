@@ -376,7 +376,7 @@ proc epsid::discovery::toggle_jobs {ctx} {
                 set variantNumber 0
                 foreach state [variants $ctx $first] {
                     set seeds [dict get $state seeds]
-                    set label "$input from $start, [describe $sideLevels], state $variantNumber"
+                    set label "$input from $start, [epsid::deck::describe_side $sideLevels], state $variantNumber"
                     lappend jobs [sequence_job $ctx [list $first $toggled $first] $seeds up $label]
                     lappend records [dict create input $input side $sideLevels start $start seeds $seeds]
                     incr variantNumber
@@ -385,11 +385,6 @@ proc epsid::discovery::toggle_jobs {ctx} {
         }
     }
     return [list $jobs $records]
-}
-
-proc epsid::discovery::describe {levels} {
-    if {[dict size $levels] == 0} { return "no side inputs" }
-    join [lmap {pin value} $levels {string cat $pin = $value}] " "
 }
 
 proc epsid::discovery::events {ctx} {
@@ -596,12 +591,4 @@ proc epsid::discovery::to_json {result} {
     }
     lappend fields arcs [jarr $arcs]
     jobj {*}$fields
-}
-
-proc epsid::util::jnumdict {table} {
-    set pairs {}
-    dict for {key value} $table {
-        lappend pairs $key [jnum $value]
-    }
-    jobj {*}$pairs
 }

@@ -65,6 +65,15 @@ proc epsid::util::jstrdict {table} {
     json::write object {*}$pairs
 }
 
+# dict of numbers to a JSON object
+proc epsid::util::jnumdict {table} {
+    set pairs {}
+    dict for {key value} $table {
+        lappend pairs $key [jnum $value]
+    }
+    jobj {*}$pairs
+}
+
 proc epsid::util::write_json {path text} {
     write_file $path "$text\n"
 }
