@@ -4,7 +4,7 @@ package provide epsid::runner 0.1
 
 namespace eval epsid::runner {
     variable settings [dict create jobs 0 dir build/runs model "" osdi ""]
-    variable counts [dict create runs 0 hits 0 seconds 0]
+    variable counts [dict create runs 0 hits 0 seconds 0 batches 0 stages {}]
 }
 
 proc epsid::runner::configure {args} {
@@ -28,6 +28,18 @@ proc epsid::runner::jobs {} {
         return $::env(EPSID_JOBS)
     }
     exec nproc
+}
+
+# Runs and core-seconds of each stage, from the job logs
+proc epsid::runner::add_stage_time {stage seconds} {
+    variable counts
+    set stages [dict get $counts stages]
+    if {![dict exists $stages $stage]} {
+        dict set stages $stage {runs 0 core_seconds 0.0}
+    }
+    dict set stages $stage runs [expr {[dict get $stages $stage runs] + 1}]
+    dict set stages $stage core_seconds [expr {[dict get $stages $stage core_seconds] + $seconds}]
+    dict set counts stages $stages
 }
 
 proc epsid::runner::counts {} {
@@ -118,8 +130,10 @@ proc epsid::runner::run {stage jobList} {
         }
         set count [jobs]
         slots $count
-        set listFile [file join $dir $stage.jobs]
-        set logFile [file join $dir $stage.joblog]
+        dict incr counts batches
+        set batch [format %s-%03d $stage [dict get $counts batches]]
+        set listFile [file join $dir $batch.jobs]
+        set logFile [file join $dir $batch.joblog]
         epsid::util::write_file $listFile "[join $listing \n]\n"
         set start [clock milliseconds]
         set ::env(OMP_NUM_THREADS) 1
@@ -138,6 +152,7 @@ proc epsid::runner::run {stage jobList} {
             set command [lindex $fields 8]
             if {[regexp {ngspice -b (\S+\.sp)} $command -> deckPath]} {
                 dict set exits $deckPath [list [lindex $fields 6] [lindex $fields 7]]
+                add_stage_time $stage [lindex $fields 3]
             }
         }
 
