@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
-# Runs every tests/*.test in its own tclsh and sums tcltest's totals.
-# A file that crashes or prints no totals counts as one failure.
+# A test file that crashes or prints no totals counts as one failure.
 
 set here [file dirname [file normalize [info script]]]
 set files [lsort [glob -directory $here *.test]]

@@ -1,5 +1,3 @@
-# Shared set-up for tests that simulate: runner and cache in build/test/sim,
-# discovery of a cell run once per test file.
 package require epsid::util
 package require epsid::kit
 package require epsid::netlist

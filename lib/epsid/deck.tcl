@@ -4,6 +4,7 @@ package provide epsid::deck 0.1
 namespace eval epsid::deck {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable options "klu method=gear reltol=1e-3 chgtol=1e-18 noinit"
+    variable rendered {}
 }
 
 proc epsid::deck::template {name} {
@@ -30,7 +31,12 @@ proc epsid::deck::render {text values} {
 # Cell subcircuit for simulation: devices renamed to start with N and without W=,
 # every resistor and capacitor kept.
 proc epsid::deck::cell_netlist {netlist} {
+    variable rendered
     set cell [dict get $netlist cell]
+    set key [list $cell [dict get $netlist source]]
+    if {[dict exists $rendered $key]} {
+        return [dict get $rendered $key]
+    }
     set lines [list ".subckt $cell [join [dict get $netlist ports]]"]
     foreach device [dict get $netlist devices] {
         set name [dict get $device name]
@@ -52,7 +58,8 @@ proc epsid::deck::cell_netlist {netlist} {
         lappend lines "$name $a $b [epsid::util::fmt $value 8]"
     }
     lappend lines ".ends $cell"
-    join $lines \n
+    dict set rendered $key [join $lines \n]
+    return [dict get $rendered $key]
 }
 
 proc epsid::deck::header {netlist model temp vdd title} {

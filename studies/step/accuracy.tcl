@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
 # usage: tclsh studies/step/accuracy.tcl ?COUNT? ?SEED?
-# Runs delay decks of the last make lib again at several largest steps and
-# prints each reading's distance from a 0.1 ps run, as a share of the bound.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path [file join $root lib]
 package require epsid::util

@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
 # usage: tclsh studies/step/options.tcl "OPTIONS" ?"OPTIONS" ...?
-# Discovery of four cells at six edge timings with each set of solver options,
-# from an empty cache, counting the passes that stop on a failed run.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path [file join $root lib]
 package require epsid::kit
