@@ -42,6 +42,30 @@ test level-message {an unsettled output names the deck} -body {
     epsid::discovery::level 0.35 0.7 /path/deck.sp "output Y"
 } -returnCodes error -match glob -result {*unsettled*/path/deck.sp}
 
+# Rows are {output level} dicts sampled before the rising edge, after it and
+# after the falling edge, for data vectors 0 and 1 in the order given.
+proc edge_rows {triples} {
+    lmap level [concat {*}$triples] {dict create Q $level}
+}
+
+test edge-rising {the output takes D at the rising edge} -body {
+    lassign [epsid::discovery::edge_role {0 1 1 0} [edge_rows {{1 0 0} {0 1 1} {1 1 1} {1 0 0}}]] level table
+    list $level [dict keys $table]
+} -result {1 {0 1}}
+
+test edge-falling {the output takes D at the falling edge} -body {
+    lassign [epsid::discovery::edge_role {0 1 1 0} [edge_rows {{1 1 0} {0 0 1} {1 1 1} {1 1 0}}]] level table
+    list $level [dict keys $table]
+} -result {0 {0 1}}
+
+test edge-two-ways {a vector captured as 1 once and as 0 later is no flop} -body {
+    epsid::discovery::edge_role {0 1 1 0} [edge_rows {{1 0 0} {0 1 1} {1 0 0} {0 0 0}}]
+} -result {}
+
+test edge-both {an output moving at both edges is no flop} -body {
+    epsid::discovery::edge_role {0 1} [edge_rows {{1 0 1} {1 1 0}}]
+} -result {}
+
 # FUNCTIONS AND ROLES FOUND BY SIMULATION
 foreach {cell kind expected} {
     INVx1_ASAP7_75t_R combinational {Y {!A}}

@@ -231,12 +231,10 @@ proc epsid::discovery::clock_role {ctx clock} {
 
     # data set while the clock is low, then a rising and a falling clock edge
     set edgeSteps {}
-    set edgeIndices {}
     foreach index $indices {
         set vector [assign $data $index]
         foreach clockLevel {0 1 0} {
             lappend edgeSteps [dict replace $vector $clock $clockLevel]
-            lappend edgeIndices $index
         }
     }
     set seeds [dict get [lindex [variants $ctx [lindex $edgeSteps 0]] 0] seeds]
@@ -277,29 +275,39 @@ proc epsid::discovery::clock_role {ctx clock} {
         return [dict create kind none pin $clock]
     }
 
-    # flip-flop: which edge takes the data
+    set edge [edge_role $indices $edgeRows]
+    if {$edge eq ""} {
+        return [dict create kind none pin $clock]
+    }
+    lassign $edge level table
+    return [dict create kind ff pin $clock level $level data $data table $table]
+}
+
+# Which clock edge takes the data, from rows sampled before, after the rising
+# and after the falling edge of each data vector: {level table}, or empty when
+# neither edge alone does, or one vector is captured two ways.
+proc epsid::discovery::edge_role {indices edgeRows} {
     set afterRise {}
     set afterFall {}
     set riseMoves 0
     set fallMoves 0
     set count [llength $indices]
     for {set step 0} {$step < $count} {incr step} {
-        set index [lindex $indices $step]
         lassign [lrange $edgeRows [expr {3 * $step}] [expr {3 * $step + 2}]] before risen fallen
-        lappend afterRise $index $risen
-        lappend afterFall $index $fallen
+        lappend afterRise $risen
+        lappend afterFall $fallen
         if {$risen ne $before} { incr riseMoves }
         if {$fallen ne $risen} { incr fallMoves }
     }
-    set riseSeen [tabulate [dict keys $afterRise] [dict values $afterRise]]
-    set fallSeen [tabulate [dict keys $afterFall] [dict values $afterFall]]
+    set riseSeen [tabulate $indices $afterRise]
+    set fallSeen [tabulate $indices $afterFall]
     if {$riseMoves > 0 && $fallMoves == 0 && [single $riseSeen]} {
-        return [dict create kind ff pin $clock level 1 data $data table $riseSeen]
+        return [list 1 $riseSeen]
     }
     if {$fallMoves > 0 && $riseMoves == 0 && [single $fallSeen]} {
-        return [dict create kind ff pin $clock level 0 data $data table $fallSeen]
+        return [list 0 $fallSeen]
     }
-    return [dict create kind none pin $clock]
+    return {}
 }
 
 proc epsid::discovery::single {seen} {
