@@ -109,6 +109,11 @@ test when-DHLx1 {D to Q without the enable level, CLK to Q on the opening edge} 
     }]
 } -result {{Q CLK rising_edge non_unate {}} {Q D combinational positive_unate {}}}
 
+test discovery-deck-undefined-state {a discovery deck whose loop is left open by its seeds is refused} -body {
+    lassign [sim::discovered DHLx1_ASAP7_75t_R] ctx result
+    epsid::discovery::sequence_job $ctx [list {CLK 0 D 0} {CLK 0 D 1}] {} up "open loop"
+} -returnCodes error -match glob -result {*has no defined level*}
+
 # REPLAY OF EVERY STIMULUS
 # Each stored stimulus is run again with other edge times and must move the
 # output the way it was recorded.

@@ -75,9 +75,7 @@ proc epsid::discovery::variants {ctx vector} {
 
 # Levels of every net for a vector and seeds, as the switch-level model settles them
 proc epsid::discovery::settled {ctx vector seeds} {
-    set netlist [dict get $ctx netlist]
-    set values [dict merge $vector $seeds]
-    epsid::structure::fixpoint $netlist $values
+    epsid::structure::defined_levels [dict get $ctx netlist] [dict get $ctx structure] $vector $seeds
 }
 
 # DECKS

@@ -50,14 +50,7 @@ proc epsid::nldm::sources {inputs side input startLevel vdd start full} {
 proc epsid::nldm::initial_lines {ctx side input startLevel seeds} {
     set netlist [dict get $ctx netlist]
     set vector [dict replace $side $input $startLevel]
-    set levels [epsid::structure::fixpoint $netlist [dict merge $vector $seeds]]
-    foreach loop [dict get $ctx structure loops] {
-        foreach node [dict get $loop nodes] {
-            if {![dict exists $levels $node] || [dict get $levels $node] ni {0 1}} {
-                error "storage node $node of [dict get $netlist cell] has no defined level for [epsid::deck::describe_side $vector]"
-            }
-        }
-    }
+    set levels [epsid::structure::defined_levels $netlist [dict get $ctx structure] $vector $seeds]
     epsid::deck::initial $netlist $levels [dict get $ctx vdd]
 }
 

@@ -24,9 +24,6 @@ proc epsid::runner::jobs {} {
     if {$count > 0} {
         return $count
     }
-    if {[info exists ::env(EPSID_JOBS)] && [string is integer -strict $::env(EPSID_JOBS)]} {
-        return $::env(EPSID_JOBS)
-    }
     exec nproc
 }
 
@@ -111,12 +108,13 @@ proc epsid::runner::run {stage jobList} {
     foreach job $jobList {
         set key [epsid::cache::key [dict get $job deck] $model $osdi]
         lappend keys $key
-        if {[epsid::cache::lookup $key] eq "" && ![dict exists $misses $key]} {
+        if {![file exists [epsid::cache::path $key]] && ![dict exists $misses $key]} {
             dict set misses $key $job
         }
     }
     dict incr counts hits [expr {[llength $jobList] - [dict size $misses]}]
 
+    set fresh {}
     if {[dict size $misses] > 0} {
         set dir [file normalize [dict get $settings dir]]
         set deckDir [file join $dir decks]
@@ -180,6 +178,7 @@ proc epsid::runner::run {stage jobList} {
                 lappend failures "$path ([dict get $job label]): [join [lrange $problems 0 2] {; }]"
             } else {
                 epsid::cache::store $key $values
+                dict set fresh $key $values
             }
         }
         if {[llength $failures] > 0} {
@@ -189,7 +188,11 @@ proc epsid::runner::run {stage jobList} {
 
     set results {}
     foreach key $keys job $jobList {
-        set stored [lindex [epsid::cache::lookup $key] 0]
+        if {[dict exists $fresh $key]} {
+            set stored [dict get $fresh $key]
+        } else {
+            set stored [lindex [epsid::cache::lookup $key] 0]
+        }
         set ordered {}
         foreach name [dict get $job expect] {
             if {![dict exists $stored $name]} {

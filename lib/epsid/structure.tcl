@@ -298,6 +298,20 @@ proc epsid::structure::fixpoint {netlist values} {
     error "switch-level settling of [dict get $netlist cell] does not converge"
 }
 
+# Levels of every net for an input vector and loop seeds. Every loop node must
+# come out at 0 or 1, because a deck must start from a defined storage state.
+proc epsid::structure::defined_levels {netlist structure vector seeds} {
+    set levels [fixpoint $netlist [dict merge $vector $seeds]]
+    foreach loop [dict get $structure loops] {
+        foreach node [dict get $loop nodes] {
+            if {![dict exists $levels $node] || [dict get $levels $node] ni {0 1}} {
+                error "storage node $node of [dict get $netlist cell] has no defined level for [join [lmap {pin value} $vector {string cat $pin = $value}] { }]"
+            }
+        }
+    }
+    return $levels
+}
+
 # Every consistent state of the loops for one input vector. The first loop node
 # left at X takes a seed of 0 and of 1 in turn, until no loop node is X.
 proc epsid::structure::states {netlist structure inputs} {
