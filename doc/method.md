@@ -20,7 +20,7 @@ Every deck and signoff's own runs (through `[spice] options` in `signoff/epsid.t
 
 A run fails when ngspice exits non-zero, prints an error, any warning other than the model card's unknown-parameter notices, or lacks an expected measurement. ngspice drops a malformed element with only a warning and simulates the rest, so a warning is never passed over. A failed run is never cached, and the stage stops with the deck's path.
 
-Each NLDM point is a deck of its own. Loading the models and a DFFHQNx2 netlist takes about 24 ms, far less than one transient, and one deck per point lets the cache serve every point that a refinement round asks for again.
+Each NLDM point is a deck of its own rather than one load of a `.control` loop, so that the cache serves every point that a refinement round asks for again. The model load this repeats was not timed on its own; the cost of the whole stage is in `doc/results.md`.
 
 ## Discovery
 
