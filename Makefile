@@ -20,12 +20,16 @@ setup:
 	@command -v parallel >/dev/null && echo 'package require json' | tclsh >/dev/null 2>&1 || { \
 	    apt-get update -q && DEBIAN_FRONTEND=noninteractive \
 	    apt-get install -y -q --no-install-recommends parallel tcllib; }
-	@for tool in ngspice sta yosys signoff; do \
+	@for tool in ngspice sta yosys signoff setpriv flock sha256sum; do \
 	    command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH" >&2; exit 1; }; done
 
+# Status 3 means that some cells were left out and listed in misses.txt beside
+# the library; the library of the others is written and judged.
 lib: setup
-	bin/epsid characterise --kit $(KIT) --corner $(CORNER) --vdd $(VDD) \
-	    --cells "$(CELLS)" --jobs $(JOBS) --out $(OUT)
+	@status=0; bin/epsid characterise --kit $(KIT) --corner $(CORNER) --vdd $(VDD) \
+	    --cells "$(CELLS)" --jobs $(JOBS) --out $(OUT) || status=$$?; \
+	if [ $$status -eq 3 ]; then echo "lib: cells left out, listed in $(dir $(LIB))misses.txt"; \
+	elif [ $$status -ne 0 ]; then exit $$status; fi
 
 unit:
 	tclsh tests/all.tcl

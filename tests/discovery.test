@@ -133,7 +133,7 @@ proc replay {cell} {
         }
     }
     set failures {}
-    foreach job $jobs values [epsid::runner::run replay $jobs] expected $wanted {
+    foreach job $jobs values [epsid::runner::values replay [epsid::runner::run replay $jobs]] expected $wanted {
         lassign [epsid::discovery::levels_of $ctx $job $values] before after
         lassign $expected pin edge
         set moved [expr {[dict get $before $pin] != [dict get $after $pin]}]

@@ -8,8 +8,10 @@ proc coverage {name} {
 }
 
 # LOAD COVERAGE
-test coverage-built-library {every table of the written library starts at or below the smallest pin} -body {
-    set path [file join $::epsid_root build lib tt_0p70v epsid_tt_0p70v.lib]
+# The committed sample stands for the built library here, because signoff's
+# rebuilt check holds the two equal in every CI run.
+test coverage-sample-library {every table of the committed library starts at or below the smallest pin} -body {
+    set path [file join $::epsid_root liberty epsid_tt_0p70v.lib]
     epsid::liberty::load_coverage [epsid::libread::parse_file $path]
 } -result {}
 
@@ -64,8 +66,8 @@ proc limit_cell {firstLast secondLast} {
             timing_sense negative_unate when "" stimuli [list $stimulus]]
     }
     set tables {}
-    foreach index {0 1} last [list $firstLast $secondLast] {
-        dict set tables $index fall [dict create xs {5 10} ys [list 0.18 $last] \
+    foreach arc $arcs last [list $firstLast $secondLast] {
+        dict set tables [epsid::discovery::arc_key $arc] fall [dict create xs {5 10} ys [list 0.18 $last] \
             delays {{1 2} {3 4}} transitions {{1 2} {3 4}}]
     }
     set discovery [dict create cell TWO power VDD ground VSS kind combinational inputs {A B} outputs Y \
@@ -78,6 +80,36 @@ proc limit_cell {firstLast secondLast} {
 test writer-max-capacitance {the smaller last load of two tables limits the output, in either order} -body {
     list [limit_cell 46.08 92.16] [limit_cell 92.16 46.08]
 } -result {46.08 46.08}
+
+# Tables are found by their arc, whatever the order of the arc list
+proc timing_groups {arcs tables} {
+    set discovery [dict create cell TWO power VDD ground VSS kind combinational inputs {A B} outputs Y \
+        functions {Y {!A | !B}} clock_pins {} arcs $arcs]
+    set text [epsid::liberty::cell $discovery $tables {A {rise 0.3 fall 0.3} B {rise 0.3 fall 0.3}}]
+    set groups {}
+    foreach part [lrange [split [string map [list "      timing () \{" \u0001] $text] \u0001] 1 end] {
+        regexp {related_pin : "(\w)";} $part -> related
+        dict set groups $related [string range $part 0 [string first "\n      \}" $part]]
+    }
+    return $groups
+}
+
+test writer-arc-order {arcs in either order get the same tables} -body {
+    set stimulus [dict create input A start 0 side {B 1} seeds {} input_edge rise output_edge fall]
+    set arcs {}
+    set tables {}
+    foreach related {A B} first {1 10} {
+        set arc [dict create pin Y related_pin $related timing_type combinational \
+            timing_sense negative_unate when "" stimuli [list $stimulus]]
+        lappend arcs $arc
+        dict set tables [epsid::discovery::arc_key $arc] fall [dict create xs {5 10} ys {0.18 0.72} \
+            delays [list [list $first 2] {3 4}] transitions {{1 2} {3 4}}]
+    }
+    set forward [timing_groups $arcs $tables]
+    set backward [timing_groups [lreverse $arcs] $tables]
+    list [dict size $forward] [expr {[dict get $forward A] eq [dict get $backward A]}] \
+        [expr {[dict get $forward B] eq [dict get $backward B]}] [expr {[dict get $forward A] ne [dict get $forward B]}]
+} -result {2 1 1 1}
 
 # WRITER
 test writer-needs-stimulus {an arc without a stimulus is never written} -body {

@@ -8,7 +8,7 @@ proc hand_capacitance {startLevel} {
     set path [file join $sim::out pincap-[pid]-$startLevel.txt]
     file delete -force $path
     set job [epsid::nldm::charge_job $ctx A {} $startLevel {} $path]
-    set values [lindex [epsid::runner::run pincap [list $job]] 0]
+    set values [lindex [epsid::runner::values pincap [epsid::runner::run pincap [list $job]]] 0]
     set measured [epsid::nldm::capacitance_of $job $values]
 
     # same window as the measurement: from half the settling time to the end

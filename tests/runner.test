@@ -3,7 +3,8 @@ package require epsid::kit
 package require epsid::cache
 package require epsid::runner
 
-set testDir [file join $::epsid_root build test runner-[pid]]
+# A folder name with a space and a semicolon, which must reach no shell
+set testDir [file join $::epsid_root build test "runner [pid];touch runner-injected;"]
 set model [epsid::kit::model_card asap7 tt]
 set osdi [epsid::kit::osdi asap7]
 epsid::cache::configure [file join $testDir cache]
@@ -13,6 +14,7 @@ epsid::runner::configure -jobs 2 -dir [file join $testDir runs] -model $model -o
 # it scaled by r2 / (1k + r2).
 proc divider {lower {element ""} {measure ""}} {
     string map [list @LOWER@ $lower @ELEMENT@ $element @MEASURE@ $measure] {* divider
+.option klu
 v1 in 0 pwl(0 0 1n 1)
 r1 in out 1k
 r2 out 0 @LOWER@
@@ -31,24 +33,29 @@ proc job {deck {expect {level cross}}} {
     dict create deck $deck expect $expect label divider
 }
 
+proc key_of {deck} {
+    epsid::cache::key $deck $::model $::osdi [file join $::testDir runs]
+}
+
 proc deck_path {deck} {
-    file join $::testDir runs decks [epsid::cache::key $deck $::model $::osdi].sp
+    file join $::testDir runs decks [key_of $deck].sp
 }
 
 proc values {result} {
-    lmap {name value} $result {format %s=%.4g $name $value}
+    lmap {name value} [dict get $result values] {format %s=%.4g $name $value}
 }
 
 proc delta {before name} {
     expr {[dict get [epsid::runner::counts] $name] - [dict get $before $name]}
 }
 
-# Good decks
-
-test runner-good-1 {measurements come back in job order} -body {
+# GOOD DECKS
+test runner-good-1 {measurements come back in job order, and no shell ran the folder name} -body {
     set results [epsid::runner::run divider [list [job [divider 3k]] [job [divider 1k]]]]
-    lmap result $results {values $result}
-} -result {{level=0.75 cross=5e-10} {level=0.5 cross=7.5e-10}}
+    list [lmap result $results {values $result}] [lmap result $results {dict get $result solver}] \
+        [llength [glob -nocomplain -directory [pwd] runner-injected]] \
+        [llength [glob -nocomplain -directory [file join $::testDir runs slot1] runner-injected]]
+} -result {{{level=0.75 cross=5e-10} {level=0.5 cross=7.5e-10}} {main main} 0 0}
 
 test runner-good-2 {a second run of a deck is a cache hit with the same numbers} -body {
     set first [epsid::runner::run divider [list [job [divider 2k]]]]
@@ -57,38 +64,114 @@ test runner-good-2 {a second run of a deck is a cache hit with the same numbers}
     list [delta $before runs] [delta $before hits] [expr {$first eq $second}] [values [lindex $second 0]]
 } -result {0 1 1 {level=0.6667 cross=5.625e-10}}
 
-# Failing decks
+test runner-keys {one call hashes every deck, and equal decks share a key} -body {
+    set decks [list [divider 3k] [divider 1k] [divider 3k]]
+    set keys [epsid::cache::keys $decks $model $osdi [file join $testDir runs]]
+    list [llength $keys] [expr {[lindex $keys 0] eq [lindex $keys 2]}] [expr {[lindex $keys 0] ne [lindex $keys 1]}] \
+        [expr {[lindex $keys 1] eq [key_of [divider 1k]]}] [regexp {^[0-9a-f]{64}$} [lindex $keys 1]]
+} -result {3 1 1 1 1}
+
+# FAILING DECKS
+proc failure {results} {
+    dict get [lindex $results 0] failure
+}
 
 test runner-fail-1 {a measurement that never triggers fails and names the deck} -body {
     set deck [divider 3k "" "meas tran never when v(out)=0.9 rise=1"]
-    set failed [catch {epsid::runner::run never [list [job $deck {level never}]]} message]
-    list $failed [expr {[string first [deck_path $deck] $message] >= 0}]
-} -result {1 1}
+    set text [failure [epsid::runner::run never [list [job $deck {level never}]]]]
+    expr {[string first [deck_path $deck] $text] >= 0}
+} -result 1
 
 test runner-fail-2 {an undefined model fails} -body {
-    epsid::runner::run model [list [job [divider 3k "d1 out 0 nodiode"]]]
-} -returnCodes error -match glob -result {stage model: 1 ngspice run(s) failed*}
+    failure [epsid::runner::run model [list [job [divider 3k "d1 out 0 nodiode"]]]]
+} -match glob -result {*divider*}
 
 test runner-fail-3 {a resistor with one node fails} -body {
-    epsid::runner::run nodes [list [job [divider 3k "r3 out 3k"]]]
-} -returnCodes error -match glob -result {stage nodes: 1 ngspice run(s) failed*}
+    failure [epsid::runner::run nodes [list [job [divider 3k "r3 out 3k"]]]]
+} -match glob -result {*divider*}
 
 test runner-fail-4 {a missing measurement name fails} -body {
-    epsid::runner::run missing [list [job [divider 4k] {level cross slope}]]
-} -returnCodes error -match glob -result {stage missing: 1 ngspice run(s) failed*no measurement slope*}
+    failure [epsid::runner::run missing [list [job [divider 4k] {level cross slope}]]]
+} -match glob -result {*no measurement slope*}
 
-test runner-fail-5 {a cached deck asked for a measurement it lacks fails} -body {
-    epsid::runner::run missing [list [job [divider 3k] {level cross slope}]]
-} -returnCodes error -match glob -result {*slope*}
+test runner-fail-5 {a cached deck asked for a measurement it lacks is simulated again and fails} -body {
+    failure [epsid::runner::run missing [list [job [divider 3k] {level cross slope}]]]
+} -match glob -result {*no measurement slope*}
 
 test runner-fail-6 {a failed deck is run again and never cached} -body {
     set deck [divider 3k "d1 out 0 nodiode"]
     set before [epsid::runner::counts]
-    set first [catch {epsid::runner::run model [list [job $deck]]}]
-    set second [catch {epsid::runner::run model [list [job $deck]]}]
-    set key [epsid::cache::key $deck $model $osdi]
-    list $first $second [delta $before runs] [delta $before hits] [file exists [epsid::cache::path $key]]
+    set first [dict exists [lindex [epsid::runner::run model [list [job $deck]]] 0] failure]
+    set second [dict exists [lindex [epsid::runner::run model [list [job $deck]]] 0] failure]
+    list $first $second [delta $before runs] [delta $before hits] [file exists [epsid::cache::path [key_of $deck]]]
 } -result {1 1 2 0 0}
+
+test runner-fail-7 {values raises the failure of a batch with the deck named} -body {
+    set deck [divider 3k "d1 out 0 nodiode"]
+    epsid::runner::values model [epsid::runner::run model [list [job [divider 3k]] [job $deck]]]
+} -returnCodes error -match glob -result "stage model: 1 ngspice run(s) failed\n*[key_of [divider 3k d1\ out\ 0\ nodiode]]*"
+
+test runner-fail-8 {one failed deck leaves the results of the others} -body {
+    set results [epsid::runner::run model [list [job [divider 3k]] [job [divider 3k "d1 out 0 nodiode"]]]]
+    list [values [lindex $results 0]] [dict exists [lindex $results 1] failure]
+} -result {{level=0.75 cross=5e-10} 1}
+
+# UNREADABLE CACHE ENTRIES
+proc spoil {deck text} {
+    set path [epsid::cache::path [key_of $deck]]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+foreach {name text} [list \
+    truncated "\{\"solver\": \"main\", \"measurements\": \{\"level\": 7.5e-01, \"cr" \
+    garbage   {#%&garbage} \
+    empty     {} \
+    no-number {{"solver": "main", "measurements": {"level": "high", "cross": 5e-10}}} \
+    no-solver {{"measurements": {"level": 0.75, "cross": 5e-10}}} \
+] {
+    test runner-corrupt-$name "a $name cache entry is reported, simulated again and replaced" -body {
+        set deck [divider 5k]
+        epsid::runner::run corrupt [list [job $deck]]
+        set path [spoil $deck $text]
+        set before [epsid::runner::counts]
+        set results [epsid::runner::run corrupt [list [job $deck]]]
+        list [values [lindex $results 0]] [delta $before runs] [expr {$path in $epsid::cache::corrupt}] \
+            [epsid::cache::entry_problem $path {level cross}]
+    } -result {{level=0.8333 cross=4.5e-10} 1 1 {}}
+}
+
+test runner-entry-problem {entry checks: a good entry, and a value taken from no bad one} -body {
+    set path [file join $testDir entry.json]
+    set found {}
+    foreach text [list {{"solver": "fallback", "measurements": {"level": 1}}} \
+                      {{"solver": "other", "measurements": {"level": 1}}} \
+                      {{"solver": "main", "measurements": {"other": 1}}} \
+                      {{"solver": "main", "measurements": 3}}] {
+        epsid::util::write_file $path $text
+        lappend found [epsid::cache::entry_problem $path level]
+    }
+    return $found
+} -result {{} {unknown solver 'other'} {no measurement level} {measurements are not an object}}
+
+# SOLVER FALLBACK
+# A one-ohm resistor to a node held only by a 1e-22 F capacitor and a diode
+# with a steep exponential stops the main setting with "Timestep too small".
+# A deck that fails both ways keeps its failure with both texts.
+test runner-fallback-options {the fallback deck differs only in its .option line} -body {
+    set deck "* t\n.option klu method=gear\nv1 a 0 1\n.end\n"
+    set other [epsid::deck::with_options $deck "klu method=trap"]
+    list [lindex [split $other \n] 1] [expr {[lrange [split $other \n] 2 end] eq [lrange [split $deck \n] 2 end]}] \
+        [catch {epsid::deck::with_options "* none\nv1 a 0 1\n" klu}]
+} -result {{.option klu method=trap} 1 1}
+
+test runner-converges {convergence messages pick the decks that get the fallback} -body {
+    list [epsid::runner::converges {{no measurement delay}}] \
+        [epsid::runner::converges {{doAnalyses: TRAN:  Timestep too small; time = 1e-9}}] \
+        [epsid::runner::converges {{singular matrix:  check node x1.a}}]
+} -result {1 0 0}
 
 file delete -force $testDir
 cleanupTests

@@ -12,7 +12,7 @@ namespace eval sim {
     variable cells {INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R}
     variable found {}
     epsid::cache::configure [file join $out cache]
-    epsid::runner::configure -dir [file join $out runs] \
+    epsid::runner::configure -jobs [exec nproc] -dir [file join $out runs] \
         -model [epsid::kit::model_card asap7 tt] -osdi [epsid::kit::osdi asap7]
 }
 

@@ -3,8 +3,28 @@ package provide epsid::deck 0.1
 
 namespace eval epsid::deck {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable options "klu method=gear reltol=1e-3 chgtol=1e-18 noinit"
+    variable solvers {
+        main     "klu method=gear reltol=1e-3 chgtol=1e-18 noinit"
+        fallback "klu method=gear reltol=1e-4 chgtol=1e-18 noinit"
+    }
     variable rendered {}
+}
+
+proc epsid::deck::solver_options {solver} {
+    variable solvers
+    if {![dict exists $solvers $solver]} {
+        error "unknown solver setting '$solver'"
+    }
+    dict get $solvers $solver
+}
+
+# The same deck with another .option line
+proc epsid::deck::with_options {deck options} {
+    set count [regsub -all -line {^\.option .*$} $deck ".option $options" result]
+    if {$count != 1} {
+        error "deck has $count .option lines, not one"
+    }
+    return $result
 }
 
 proc epsid::deck::template {name} {
@@ -63,10 +83,9 @@ proc epsid::deck::cell_netlist {netlist} {
 }
 
 proc epsid::deck::header {netlist model temp vdd title} {
-    variable options
     set rails [dict get $netlist rails]
     render [template header] [dict create \
-        TITLE $title MODEL $model TEMP $temp OPTIONS $options \
+        TITLE $title MODEL $model TEMP $temp OPTIONS [solver_options main] \
         NETLIST [cell_netlist $netlist] \
         POWER [dict get $rails power] GROUND [dict get $rails ground] VDD $vdd \
         PORTS [join [dict get $netlist ports]] CELL [dict get $netlist cell]]

@@ -163,7 +163,7 @@ proc epsid::discovery::run_sequences {ctx stage sequences} {
             lappend jobs [sequence_job $ctx $steps $seeds $probe "$label, probe $probe"]
         }
     }
-    set values [epsid::runner::run $stage $jobs]
+    set values [epsid::runner::values $stage [epsid::runner::run $stage $jobs]]
     set results {}
     foreach {up down} $jobs {upValues downValues} $values {
         set upLevels [levels_of $ctx $up $upValues]
@@ -196,7 +196,7 @@ proc epsid::discovery::tabulate {indices rows} {
     return $seen
 }
 
-# STEP 1: COMBINATIONAL TRUTH TABLE
+# TRUTH TABLE
 proc epsid::discovery::truth_table {ctx} {
     set netlist [dict get $ctx netlist]
     set inputs [pins $netlist input]
@@ -212,7 +212,7 @@ proc epsid::discovery::truth_table {ctx} {
     return [dict create sequential $sequential seen $seen]
 }
 
-# STEP 2: CLOCK, EDGE AND NEXT STATE
+# CLOCK, EDGE AND NEXT STATE
 proc epsid::discovery::clock_role {ctx clock} {
     set netlist [dict get $ctx netlist]
     set inputs [pins $netlist input]
@@ -335,7 +335,7 @@ proc epsid::discovery::negations {expression} {
     regexp -all {!} $expression
 }
 
-# STEP 3: STATE FUNCTION
+# STATE FUNCTION
 # IQ is chosen so that next_state or data_in reads with the fewest negations.
 proc epsid::discovery::state_functions {role outputs} {
     set data [dict get $role data]
@@ -364,7 +364,7 @@ proc epsid::discovery::state_functions {role outputs} {
     return [list $expression $functions]
 }
 
-# STEP 5: SENSITISATION SEARCH
+# SENSITISATION SEARCH
 # Every input, every side assignment, both start levels and every stored state.
 # Only the first edge of a run makes an arc, because its start state is defined.
 proc epsid::discovery::toggle_jobs {ctx} {
@@ -395,7 +395,7 @@ proc epsid::discovery::toggle_jobs {ctx} {
 
 proc epsid::discovery::events {ctx} {
     lassign [toggle_jobs $ctx] jobs records
-    set values [epsid::runner::run discover $jobs]
+    set values [epsid::runner::values discover [epsid::runner::run discover $jobs]]
     set events {}
     foreach job $jobs record $records measured $values {
         set rows [levels_of $ctx $job $measured]
@@ -569,32 +569,92 @@ proc epsid::discovery::discover {ctx} {
     return $result
 }
 
+# ARC KEY
+# Tables and Liberty groups find their arc by what it is, never by position
+proc epsid::discovery::arc_key {arc} {
+    list [dict get $arc related_pin] [dict get $arc pin] [dict get $arc timing_type] \
+        [dict get $arc timing_sense] [dict get $arc when]
+}
+
+proc epsid::discovery::describe_key {key} {
+    lassign $key related pin type sense when
+    set text "$related->$pin $type $sense"
+    if {$when ne ""} {
+        append text " when $when"
+    }
+    return $text
+}
+
 # JSON
 proc epsid::discovery::to_json {result} {
-    namespace path ::epsid::util
     set arcs {}
     foreach arc [dict get $result arcs] {
         set stimuli {}
         foreach stimulus [dict get $arc stimuli] {
-            lappend stimuli [jobj input [jstr [dict get $stimulus input]] \
+            lappend stimuli [epsid::util::json_object input [epsid::util::json_string [dict get $stimulus input]] \
                 start [dict get $stimulus start] \
-                side [jnumdict [dict get $stimulus side]] \
-                seeds [jnumdict [dict get $stimulus seeds]] \
-                input_edge [jstr [dict get $stimulus input_edge]] \
-                output_edge [jstr [dict get $stimulus output_edge]]]
+                side [epsid::util::json_number_dict [dict get $stimulus side]] \
+                seeds [epsid::util::json_number_dict [dict get $stimulus seeds]] \
+                input_edge [epsid::util::json_string [dict get $stimulus input_edge]] \
+                output_edge [epsid::util::json_string [dict get $stimulus output_edge]]]
         }
-        lappend arcs [jobj pin [jstr [dict get $arc pin]] related_pin [jstr [dict get $arc related_pin]] \
-            timing_type [jstr [dict get $arc timing_type]] timing_sense [jstr [dict get $arc timing_sense]] \
-            when [jstr [dict get $arc when]] stimuli [jarr $stimuli]]
+        set pairs {}
+        foreach name {pin related_pin timing_type timing_sense when} {
+            lappend pairs $name [epsid::util::json_string [dict get $arc $name]]
+        }
+        lappend arcs [epsid::util::json_object {*}$pairs stimuli [epsid::util::json_array $stimuli]]
     }
-    set fields [list cell [jstr [dict get $result cell]] kind [jstr [dict get $result kind]] \
-        inputs [jstrs [dict get $result inputs]] outputs [jstrs [dict get $result outputs]] \
-        power [jstr [dict get $result power]] ground [jstr [dict get $result ground]] \
-        functions [jstrdict [dict get $result functions]] \
-        clock_pins [jstrs [dict get $result clock_pins]]]
+    set fields [list cell [epsid::util::json_string [dict get $result cell]] \
+        kind [epsid::util::json_string [dict get $result kind]] \
+        inputs [epsid::util::json_strings [dict get $result inputs]] \
+        outputs [epsid::util::json_strings [dict get $result outputs]] \
+        power [epsid::util::json_string [dict get $result power]] \
+        ground [epsid::util::json_string [dict get $result ground]] \
+        functions [epsid::util::json_string_dict [dict get $result functions]] \
+        clock_pins [epsid::util::json_strings [dict get $result clock_pins]]]
     if {[dict exists $result state]} {
-        lappend fields state [jstrdict [dict get $result state]]
+        lappend fields state [epsid::util::json_string_dict [dict get $result state]]
     }
-    lappend fields arcs [jarr $arcs]
-    jobj {*}$fields
+    lappend fields arcs [epsid::util::json_array $arcs]
+    epsid::util::json_object {*}$fields
+}
+
+# Result of a discovery.json, with its fields in the order discover gives them
+proc epsid::discovery::from_json {text} {
+    set data [json::json2dict $text]
+    set result {}
+    foreach name {cell inputs outputs power ground kind functions clock_pins} {
+        if {![dict exists $data $name]} {
+            error "discovery file has no '$name'"
+        }
+        dict set result $name [dict get $data $name]
+    }
+    if {[dict exists $data state]} {
+        dict set result state [dict get $data state]
+    }
+    set arcs {}
+    foreach arc [dict get $data arcs] {
+        set record {}
+        foreach name {pin related_pin timing_type timing_sense when} {
+            if {![dict exists $arc $name]} {
+                error "discovery file: an arc of [dict get $data cell] has no '$name'"
+            }
+            dict set record $name [dict get $arc $name]
+        }
+        set stimuli {}
+        foreach stimulus [dict get $arc stimuli] {
+            set item {}
+            foreach name {input start side seeds input_edge output_edge} {
+                if {![dict exists $stimulus $name]} {
+                    error "discovery file: a stimulus of [dict get $data cell] has no '$name'"
+                }
+                dict set item $name [dict get $stimulus $name]
+            }
+            lappend stimuli $item
+        }
+        dict set record stimuli $stimuli
+        lappend arcs $record
+    }
+    dict set result arcs $arcs
+    return $result
 }

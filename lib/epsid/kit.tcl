@@ -3,9 +3,9 @@ package provide epsid::kit 0.1
 namespace eval epsid::kit {
     variable known {asap7}
     variable corners {
-        tt {model TT process 1 temp 25}
-        ff {model FF process 1 temp 0}
-        ss {model SS process 1 temp 100}
+        tt {model TT temp 25}
+        ff {model FF temp 0}
+        ss {model SS temp 100}
     }
 }
 
@@ -55,6 +55,11 @@ proc epsid::kit::model_card {kit corner} {
 proc epsid::kit::osdi {kit} {
     check $kit
     need [file join [pdk_root] asap7 models osdi bsimcmg.osdi] "OSDI model"
+}
+
+proc epsid::kit::corner_names {} {
+    variable corners
+    dict keys $corners
 }
 
 proc epsid::kit::corner_temp {corner} {

@@ -1,8 +1,8 @@
 package require epsid::util
+package require epsid::discovery
 package provide epsid::liberty 0.1
 
 namespace eval epsid::liberty {
-    variable templates {}
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
@@ -32,24 +32,39 @@ proc epsid::liberty::table {name template xs ys rows indent} {
     join $lines \n
 }
 
-# Yosys's ABC wants every table's index as long as its template's, so each
-# table size gets its own template.
-proc epsid::liberty::template_name {xs ys} {
-    variable templates
-    set name delay_template_[llength $xs]x[llength $ys]
-    if {![dict exists $templates $name]} {
-        dict set templates $name [list $xs $ys]
+# Tables of a cell in the order they are written: outputs, their arcs, rise then fall
+proc epsid::liberty::ordered_tables {discovery tables} {
+    set result {}
+    foreach pin [dict get $discovery outputs] {
+        foreach arc [dict get $discovery arcs] {
+            if {[dict get $arc pin] ne $pin} { continue }
+            set key [epsid::discovery::arc_key $arc]
+            foreach edge {rise fall} {
+                if {[dict exists $tables $key $edge]} {
+                    lappend result [dict get $tables $key $edge]
+                }
+            }
+        }
     }
-    return $name
+    return $result
 }
 
-proc epsid::liberty::reset {} {
-    variable templates
+# Yosys's ABC wants every table's index as long as its template's, so each
+# table size gets its own template, with the index of its first table.
+proc epsid::liberty::template_name {xs ys} {
+    return delay_template_[llength $xs]x[llength $ys]
+}
+
+proc epsid::liberty::template_groups {cells} {
     set templates {}
-}
-
-proc epsid::liberty::template_groups {} {
-    variable templates
+    foreach cell $cells {
+        foreach table [ordered_tables [dict get $cell discovery] [dict get $cell tables]] {
+            set name [template_name [dict get $table xs] [dict get $table ys]]
+            if {![dict exists $templates $name]} {
+                dict set templates $name [list [dict get $table xs] [dict get $table ys]]
+            }
+        }
+    }
     set lines {}
     foreach name [lsort -dictionary [dict keys $templates]] {
         lassign [dict get $templates $name] xs ys
@@ -62,17 +77,23 @@ proc epsid::liberty::template_groups {} {
     join $lines \n
 }
 
-# Library header from our own conditions
-proc epsid::liberty::header {name conditions command} {
-    set vdd [dict get $conditions vdd]
-    set temp [dict get $conditions temp]
-    set operating [dict get $conditions operating]
-    set power [dict get $conditions power]
-    set ground [dict get $conditions ground]
-    set template [epsid::util::read_file [file join $::epsid::liberty::root templates library.lib.tpl]]
-    string trimright [string map [list @NAME@ $name @VDD@ $vdd @TEMP@ $temp @OPERATING@ $operating \
-        @POWER@ $power @GROUND@ $ground @COMMAND@ $command \
-        @TEMPLATES@ [template_groups]] $template]
+# LIBRARY
+# Cells are dicts of discovery, tables (arc key -> edge -> table) and
+# capacitances. The header comes from our own conditions.
+proc epsid::liberty::library {name conditions command cells} {
+    variable root
+    if {[llength $cells] == 0} {
+        error "library $name has no cell"
+    }
+    set template [epsid::util::read_file [file join $root templates library.lib.tpl]]
+    set text [string trimright [string map [list @NAME@ $name @VDD@ [dict get $conditions vdd] \
+        @TEMP@ [dict get $conditions temp] @OPERATING@ [dict get $conditions operating] \
+        @POWER@ [dict get $conditions power] @GROUND@ [dict get $conditions ground] @COMMAND@ $command \
+        @TEMPLATES@ [template_groups $cells]] $template]]
+    foreach cell $cells {
+        append text \n [cell [dict get $cell discovery] [dict get $cell tables] [dict get $cell capacitances]]
+    }
+    append text \n "\}" \n
 }
 
 proc epsid::liberty::cell {discovery tables capacitances} {
@@ -98,19 +119,18 @@ proc epsid::liberty::cell {discovery tables capacitances} {
 
     # table limits: the smallest last index over the tables a pin is part of
     set limits {}
-    set index 0
     foreach arc [dict get $discovery arcs] {
+        set key [epsid::discovery::arc_key $arc]
         foreach edge {rise fall} {
-            if {![dict exists $tables $index $edge]} { continue }
-            set table [dict get $tables $index $edge]
-            foreach {key pin axis} [list transition [dict get $arc related_pin] xs load [dict get $arc pin] ys] {
+            if {![dict exists $tables $key $edge]} { continue }
+            set table [dict get $tables $key $edge]
+            foreach {limit pin axis} [list transition [dict get $arc related_pin] xs load [dict get $arc pin] ys] {
                 set last [lindex [dict get $table $axis] end]
-                if {![dict exists $limits $key $pin] || $last < [dict get $limits $key $pin]} {
-                    dict set limits $key $pin $last
+                if {![dict exists $limits $limit $pin] || $last < [dict get $limits $limit $pin]} {
+                    dict set limits $limit $pin $last
                 }
             }
         }
-        incr index
     }
 
     foreach pin [dict get $discovery inputs] {
@@ -136,28 +156,26 @@ proc epsid::liberty::cell {discovery tables capacitances} {
         if {[dict exists $limits load $pin]} {
             lappend lines "      max_capacitance : [number [dict get $limits load $pin]];"
         }
-        set index 0
         foreach arc [dict get $discovery arcs] {
-            if {[dict get $arc pin] eq $pin} {
-                if {[llength [dict get $arc stimuli]] == 0} {
-                    error "arc [dict get $arc related_pin]->$pin of $cell has no stimulus"
-                }
-                lappend lines "      timing () \{" "        related_pin : \"[dict get $arc related_pin]\";" \
-                    "        timing_type : [dict get $arc timing_type];" \
-                    "        timing_sense : [dict get $arc timing_sense];"
-                if {[dict get $arc when] ne ""} {
-                    lappend lines "        when : \"[dict get $arc when]\";"
-                }
-                foreach edge {rise fall} {
-                    if {![dict exists $tables $index $edge]} { continue }
-                    set table [dict get $tables $index $edge]
-                    set template [template_name [dict get $table xs] [dict get $table ys]]
-                    lappend lines [table cell_$edge $template [dict get $table xs] [dict get $table ys] [dict get $table delays] 8]
-                    lappend lines [table ${edge}_transition $template [dict get $table xs] [dict get $table ys] [dict get $table transitions] 8]
-                }
-                lappend lines "      \}"
+            if {[dict get $arc pin] ne $pin} { continue }
+            if {[llength [dict get $arc stimuli]] == 0} {
+                error "arc [dict get $arc related_pin]->$pin of $cell has no stimulus"
             }
-            incr index
+            set key [epsid::discovery::arc_key $arc]
+            lappend lines "      timing () \{" "        related_pin : \"[dict get $arc related_pin]\";" \
+                "        timing_type : [dict get $arc timing_type];" \
+                "        timing_sense : [dict get $arc timing_sense];"
+            if {[dict get $arc when] ne ""} {
+                lappend lines "        when : \"[dict get $arc when]\";"
+            }
+            foreach edge {rise fall} {
+                if {![dict exists $tables $key $edge]} { continue }
+                set table [dict get $tables $key $edge]
+                set template [template_name [dict get $table xs] [dict get $table ys]]
+                lappend lines [table cell_$edge $template [dict get $table xs] [dict get $table ys] [dict get $table delays] 8]
+                lappend lines [table ${edge}_transition $template [dict get $table xs] [dict get $table ys] [dict get $table transitions] 8]
+            }
+            lappend lines "      \}"
         }
         lappend lines "    \}"
     }

@@ -1,7 +1,9 @@
 package require epsid::util
 package provide epsid::netlist 0.1
 
-namespace eval epsid::netlist {}
+namespace eval epsid::netlist {
+    variable libraries {}
+}
 
 # LOGICAL LINES
 # Joins '+' continuations, drops '*' comments and Calibre's '$' annotations.
@@ -31,11 +33,11 @@ proc epsid::netlist::logical_lines {text} {
     return $lines
 }
 
-# SUBCIRCUIT BLOCKS
-# Returns a dict name -> {ports LIST body {{line text} ...}} for the cell and its PM_ blocks.
-proc epsid::netlist::blocks {text cell} {
-    set wanted [string tolower $cell]
+# SUBCIRCUIT INDEX
+# Every .subckt of a file by its lower-case name: {name ports body line}
+proc epsid::netlist::index {text} {
     set blocks {}
+    set bodies {}
     set current ""
     foreach entry [logical_lines $text] {
         lassign $entry number line
@@ -43,16 +45,11 @@ proc epsid::netlist::blocks {text cell} {
         set head [string tolower [lindex $words 0]]
         if {$head eq ".subckt"} {
             if {$current ne ""} {
-                error "line $number: .subckt inside $current, which has no .ends"
+                error "line $number: .subckt inside [dict get $blocks $current name], which has no .ends"
             }
-            set name [lindex $words 1]
-            set lower [string tolower $name]
-            if {$lower eq $wanted || [string first "pm_${wanted}%" $lower] == 0} {
-                set current $name
-                dict set blocks $name ports [lrange $words 2 end]
-                dict set blocks $name body {}
-                dict set blocks $name line $number
-            }
+            set current [string tolower [lindex $words 1]]
+            dict set blocks $current [dict create name [lindex $words 1] ports [lrange $words 2 end] line $number]
+            dict set bodies $current {}
             continue
         }
         if {$head eq ".ends"} {
@@ -60,20 +57,47 @@ proc epsid::netlist::blocks {text cell} {
             continue
         }
         if {$current ne ""} {
-            set body [dict get $blocks $current body]
-            dict set blocks $current body {}
-            lappend body [list $number $line]
-            dict set blocks $current body $body
+            dict lappend bodies $current [list $number $line]
         }
     }
     if {$current ne ""} {
-        error "subcircuit $current is truncated: no .ends"
+        error "subcircuit [dict get $blocks $current name] is truncated: no .ends"
     }
-    set found [lsearch -inline -nocase [dict keys $blocks] $cell]
-    if {$found eq ""} {
+    dict for {key body} $bodies {
+        dict set blocks $key body $body
+    }
+    return $blocks
+}
+
+# The kit netlist is read and indexed once a run
+proc epsid::netlist::library {path} {
+    variable libraries
+    if {![dict exists $libraries $path]} {
+        dict set libraries $path [index [epsid::util::read_file $path]]
+    }
+    dict get $libraries $path
+}
+
+# Cells of a list that the file does not hold
+proc epsid::netlist::absent {path cells} {
+    set blocks [library $path]
+    lmap cell $cells {
+        expr {[dict exists $blocks [string tolower $cell]] ? [continue] : $cell}
+    }
+}
+
+# The cell and its PM_ blocks: name as written in the file, and the blocks
+proc epsid::netlist::blocks {path cell} {
+    set index [library $path]
+    set wanted [string tolower $cell]
+    if {![dict exists $index $wanted]} {
         error "cell $cell not found in the netlist"
     }
-    return [list $found $blocks]
+    set blocks [dict create $wanted [dict get $index $wanted]]
+    foreach name [dict keys $index "pm_${wanted}%*"] {
+        dict set blocks $name [dict get $index $name]
+    }
+    list $wanted $blocks
 }
 
 proc epsid::netlist::number {text} {
@@ -91,11 +115,12 @@ proc epsid::netlist::number {text} {
 # FLATTENING
 # Expands PM_ instances into the cell. Internal nodes of an instance are named
 # SUFFIX__LOCAL after the net the instance belongs to.
-proc epsid::netlist::flatten {blocks cell} {
+proc epsid::netlist::flatten {blocks key} {
+    set cell [dict get $blocks $key name]
     set devices {}
     set resistors {}
     set capacitors {}
-    foreach entry [dict get $blocks $cell body] {
+    foreach entry [dict get $blocks $key body] {
         lassign $entry number line
         set words [regexp -all -inline {\S+} $line]
         set name [lindex $words 0]
@@ -116,8 +141,8 @@ proc epsid::netlist::flatten {blocks cell} {
             x {
                 set master [lindex $words end]
                 set actuals [lrange $words 1 end-1]
-                set block [lsearch -inline -nocase [dict keys $blocks] $master]
-                if {$block eq ""} {
+                set block [string tolower $master]
+                if {![dict exists $blocks $block]} {
                     error "line $number: instance $name of unknown subcircuit $master"
                 }
                 set formals [dict get $blocks $block ports]
@@ -204,10 +229,10 @@ proc epsid::netlist::find {parentVar node} {
 }
 
 proc epsid::netlist::read {path cell} {
-    set text [epsid::util::read_file $path]
-    lassign [blocks $text $cell] cell blocks
-    set ports [dict get $blocks $cell ports]
-    lassign [flatten $blocks $cell] devices resistors capacitors
+    lassign [blocks $path $cell] key blocks
+    set cell [dict get $blocks $key name]
+    set ports [dict get $blocks $key ports]
+    lassign [flatten $blocks $key] devices resistors capacitors
     if {[llength $devices] == 0} {
         error "cell $cell has no transistors"
     }
@@ -404,31 +429,50 @@ proc epsid::netlist::cccs {devices ports rails} {
 
 # JSON
 proc epsid::netlist::to_json {netlist} {
-    namespace path ::epsid::util
     set devices [lmap device [dict get $netlist devices] {
         set pairs {}
         foreach key {name type model d g s b l nfin net_d net_g net_s net_b} {
-            lappend pairs $key [jstr [dict get $device $key]]
+            lappend pairs $key [epsid::util::json_string [dict get $device $key]]
         }
-        jobj {*}$pairs
+        epsid::util::json_object {*}$pairs
     }]
     set elements {}
     foreach kind {resistors capacitors} {
-        lappend elements $kind [jarr [lmap element [dict get $netlist $kind] {
+        lappend elements $kind [epsid::util::json_array [lmap element [dict get $netlist $kind] {
             lassign $element name a b value
-            jarr [list [jstr $name] [jstr $a] [jstr $b] [jnum $value]]
+            epsid::util::json_array [list [epsid::util::json_string $name] [epsid::util::json_string $a] \
+                [epsid::util::json_string $b] [epsid::util::json_number $value]]
         }]]
     }
     set nodes {}
     dict for {net members} [dict get $netlist net_nodes] {
-        lappend nodes $net [jstrs $members]
+        lappend nodes $net [epsid::util::json_strings $members]
     }
     set cccs [lmap ccc [dict get $netlist cccs] {
-        jobj nets [jstrs [dict get $ccc nets]] devices [jstrs [dict get $ccc devices]] \
-            inputs [jstrs [dict get $ccc inputs]] outputs [jstrs [dict get $ccc outputs]]
+        set pairs {}
+        foreach key {nets devices inputs outputs} {
+            lappend pairs $key [epsid::util::json_strings [dict get $ccc $key]]
+        }
+        epsid::util::json_object {*}$pairs
     }]
-    jobj cell [jstr [dict get $netlist cell]] source [jstr [dict get $netlist source]] \
-        ports [jstrs [dict get $netlist ports]] rails [jstrdict [dict get $netlist rails]] \
-        directions [jstrdict [dict get $netlist directions]] devices [jarr $devices] \
-        {*}$elements net_nodes [jobj {*}$nodes] cccs [jarr $cccs]
+    epsid::util::json_object cell [epsid::util::json_string [dict get $netlist cell]] \
+        source [epsid::util::json_string [dict get $netlist source]] \
+        ports [epsid::util::json_strings [dict get $netlist ports]] \
+        rails [epsid::util::json_string_dict [dict get $netlist rails]] \
+        directions [epsid::util::json_string_dict [dict get $netlist directions]] \
+        devices [epsid::util::json_array $devices] {*}$elements \
+        net_nodes [epsid::util::json_object {*}$nodes] cccs [epsid::util::json_array $cccs]
+}
+
+# Netlist of a netlist.json, with its fields in the order read gives them
+proc epsid::netlist::from_json {text} {
+    set data [json::json2dict $text]
+    set result {}
+    foreach name {cell ports devices resistors capacitors net_nodes source rails directions cccs} {
+        if {![dict exists $data $name]} {
+            error "netlist file has no '$name'"
+        }
+        dict set result $name [dict get $data $name]
+    }
+    return $result
 }

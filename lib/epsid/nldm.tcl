@@ -3,6 +3,7 @@ package require epsid::deck
 package require epsid::runner
 package require epsid::structure
 package require epsid::interp
+package require epsid::discovery
 package provide epsid::nldm 0.1
 
 namespace eval epsid::nldm {
@@ -20,6 +21,7 @@ namespace eval epsid::nldm {
     # deck's window, because coarser steps move 10-90% transitions by most of
     # the 5% / 2 ps bound (measured in doc/method.md).
     variable steps_per_window 400
+    variable initial {}
 }
 
 # Load index by the drive strength in the cell's name (x2 and up take the larger one)
@@ -47,11 +49,18 @@ proc epsid::nldm::sources {inputs side input startLevel vdd start full} {
     join $lines \n
 }
 
+# The switch-level settling behind these lines is the same for every point of a
+# stimulus, so it is done once per stimulus and supply.
 proc epsid::nldm::initial_lines {ctx side input startLevel seeds} {
+    variable initial
     set netlist [dict get $ctx netlist]
     set vector [dict replace $side $input $startLevel]
-    set levels [epsid::structure::defined_levels $netlist [dict get $ctx structure] $vector $seeds]
-    epsid::deck::initial $netlist $levels [dict get $ctx vdd]
+    set key [list [dict get $netlist cell] [dict get $netlist source] $vector $seeds [dict get $ctx vdd]]
+    if {![dict exists $initial $key]} {
+        set levels [epsid::structure::defined_levels $netlist [dict get $ctx structure] $vector $seeds]
+        dict set initial $key [epsid::deck::initial $netlist $levels [dict get $ctx vdd]]
+    }
+    dict get $initial $key
 }
 
 # Window after the input ramp, long enough for the slowest point of the grid
@@ -144,14 +153,10 @@ proc epsid::nldm::midpoint {axis i} {
     expr {([lindex $axis $i] + [lindex $axis [expr {$i + 1}]]) / 2.0}
 }
 
-proc epsid::nldm::round_value {value} {
-    expr {double([format %.4g $value])}
-}
-
 # TABLES
 # One table per arc and output edge, refined in rounds shared by every table so
 # that each round is one batch for the runner.
-proc epsid::nldm::new_table {ctx arcIndex arc edge} {
+proc epsid::nldm::new_table {ctx arc edge} {
     set stimuli [lmap stimulus [dict get $arc stimuli] {
         expr {[dict get $stimulus output_edge] eq $edge ? $stimulus : [continue]}
     }]
@@ -159,9 +164,9 @@ proc epsid::nldm::new_table {ctx arcIndex arc edge} {
         error "arc [dict get $arc related_pin]->[dict get $arc pin] of [dict get $ctx netlist cell] has no stimulus for a $edge output"
     }
     variable slews
-    dict create ctx $ctx arc $arcIndex pin [dict get $arc pin] edge $edge stimuli $stimuli \
-        xs $slews ys [load_index [dict get $ctx netlist cell]] values {} state fill probe {} \
-        worst {} rounds 0
+    dict create ctx $ctx key [epsid::discovery::arc_key $arc] pin [dict get $arc pin] edge $edge \
+        stimuli $stimuli xs $slews ys [load_index [dict get $ctx netlist cell]] values {} state fill \
+        probe {} worst {} rounds 0 failure "" fallbacks 0
 }
 
 proc epsid::nldm::grid_points {table} {
@@ -292,8 +297,9 @@ proc epsid::nldm::advance {table} {
     return $table
 }
 
+# A point whose deck fails, or whose output does not settle, fails its table
+# with the reason. No value is ever put in its place.
 proc epsid::nldm::fill_tables {tables} {
-    set round 0
     while 1 {
         set jobs {}
         set owners {}
@@ -301,8 +307,7 @@ proc epsid::nldm::fill_tables {tables} {
         foreach table $tables {
             foreach key [needed $table] {
                 lassign $key index x y
-                set ctx [dict get $table ctx]
-                lappend jobs [point_job $ctx [dict get $table pin] [lindex [dict get $table stimuli] $index] $x $y]
+                lappend jobs [point_job [dict get $table ctx] [dict get $table pin] [lindex [dict get $table stimuli] $index] $x $y]
                 lappend owners [list $position $key]
             }
             incr position
@@ -312,19 +317,46 @@ proc epsid::nldm::fill_tables {tables} {
             if {[dict get $table state] ni {done failed}} { set active 1 }
         }
         if {!$active} { break }
-        incr round
         if {[llength $jobs] > 0} {
             set results [epsid::runner::run nldm $jobs]
-            foreach owner $owners job $jobs values $results {
+            foreach owner $owners job $jobs result $results {
                 lassign $owner position key
                 set table [lindex $tables $position]
-                dict set table values $key [point_value $job $values]
+                if {[dict get $table state] eq "failed"} { continue }
+                if {[dict exists $result failure]} {
+                    set problem [dict get $result failure]
+                } elseif {[catch {point_value $job [dict get $result values]} value]} {
+                    set problem $value
+                } else {
+                    set problem ""
+                    dict set table values $key $value
+                    if {[dict get $result solver] ne "main"} {
+                        dict incr table fallbacks
+                    }
+                }
+                if {$problem ne ""} {
+                    dict set table state failed
+                    dict set table failure $problem
+                }
                 lset tables $position $table
             }
         }
         set tables [lmap table $tables {advance $table}]
     }
     return $tables
+}
+
+# Text of a table that is left out, or "" for a finished one
+proc epsid::nldm::miss {table} {
+    set name "[epsid::discovery::describe_key [dict get $table key]] [dict get $table edge]"
+    if {[dict get $table state] eq "done"} {
+        return ""
+    }
+    if {[dict get $table failure] ne ""} {
+        return "$name: [dict get $table failure]"
+    }
+    set worst [dict get $table worst]
+    return "$name: centre misses by [format %.2f [lindex $worst 0]] of the bound after [llength [dict get $table xs]] x [llength [dict get $table ys]] points"
 }
 
 # PIN CAPACITANCE
@@ -365,10 +397,10 @@ proc epsid::nldm::capacitance_of {job values} {
     expr {$farads * 1e15}
 }
 
-proc epsid::nldm::capacitances {ctx variantsCommand} {
+# Every charge deck of a cell: each pin, side state, start level and stored state
+proc epsid::nldm::capacitance_jobs {ctx} {
     set inputs [dict get $ctx inputs]
     set jobs {}
-    set owners {}
     foreach pin $inputs {
         set side [lsearch -all -inline -not -exact $inputs $pin]
         for {set index 0} {$index < (1 << [llength $side])} {incr index} {
@@ -379,17 +411,23 @@ proc epsid::nldm::capacitances {ctx variantsCommand} {
                 incr position
             }
             foreach startLevel {0 1} {
-                foreach state [{*}$variantsCommand $ctx [dict replace $levels $pin $startLevel]] {
-                    lappend jobs [charge_job $ctx $pin $levels $startLevel [dict get $state seeds]]
-                    lappend owners $pin
+                foreach state [epsid::discovery::variants $ctx [dict replace $levels $pin $startLevel]] {
+                    lappend jobs [dict replace [charge_job $ctx $pin $levels $startLevel [dict get $state seeds]] pin $pin]
                 }
             }
         }
     }
-    set results [epsid::runner::run capacitance $jobs]
+    return $jobs
+}
+
+# Capacitances of a cell from its charge jobs and their results; a failed deck fails the cell
+proc epsid::nldm::capacitances {inputs jobs results} {
     set entries {}
-    foreach owner $owners job $jobs values $results {
-        lappend entries [list $owner [dict get $job edge] [capacitance_of $job $values]]
+    foreach job $jobs result $results {
+        if {[dict exists $result failure]} {
+            error "pin capacitance: [dict get $result failure]"
+        }
+        lappend entries [list [dict get $job pin] [dict get $job edge] [capacitance_of $job [dict get $result values]]]
     }
     largest $inputs $entries
 }
@@ -411,4 +449,78 @@ proc epsid::nldm::largest {inputs entries} {
         }
     }
     return $table
+}
+
+# STORED TABLES
+# A finished table keeps what the Liberty writer and the report need
+proc epsid::nldm::finish {table} {
+    if {[catch {grids $table} found]} {
+        set found {{} {}}
+    }
+    lassign $found delays transitions
+    set worst [dict get $table worst]
+    dict create key [dict get $table key] edge [dict get $table edge] state [dict get $table state] \
+        xs [dict get $table xs] ys [dict get $table ys] delays $delays transitions $transitions \
+        worst_ratio [expr {$worst eq "" ? 0 : [lindex $worst 0]}] \
+        points [dict size [dict get $table values]] fallbacks [dict get $table fallbacks] \
+        failure [dict get $table failure]
+}
+
+proc epsid::nldm::to_json {cell tag vdd tables capacitances misses} {
+    set items {}
+    dict for {key edges} $tables {
+        dict for {edge table} $edges {
+            lassign $key related pin type sense when
+            set pairs {}
+            foreach name {related_pin pin timing_type timing_sense when} value [list $related $pin $type $sense $when] {
+                lappend pairs $name [epsid::util::json_string $value]
+            }
+            foreach name {edge state failure} {
+                lappend pairs $name [epsid::util::json_string [dict get $table $name]]
+            }
+            foreach name {xs ys} {
+                lappend pairs $name [epsid::util::json_numbers [dict get $table $name]]
+            }
+            foreach name {delays transitions} {
+                lappend pairs $name [epsid::util::json_array [lmap row [dict get $table $name] {epsid::util::json_numbers $row}]]
+            }
+            foreach name {worst_ratio points fallbacks} {
+                lappend pairs $name [epsid::util::json_number [dict get $table $name]]
+            }
+            lappend items [epsid::util::json_object {*}$pairs]
+        }
+    }
+    set pins {}
+    dict for {pin edges} $capacitances {
+        lappend pins $pin [epsid::util::json_number_dict $edges]
+    }
+    epsid::util::json_object cell [epsid::util::json_string $cell] corner [epsid::util::json_string $tag] \
+        vdd [epsid::util::json_number $vdd] capacitances [epsid::util::json_object {*}$pins] \
+        misses [epsid::util::json_strings $misses] tables [epsid::util::json_array $items]
+}
+
+# Tables (arc key -> edge -> table), capacitances and misses of a stored file
+proc epsid::nldm::from_json {text} {
+    set data [json::json2dict $text]
+    foreach name {cell corner vdd capacitances misses tables} {
+        if {![dict exists $data $name]} {
+            error "table file has no '$name'"
+        }
+    }
+    set tables {}
+    foreach item [dict get $data tables] {
+        set table {}
+        foreach name {related_pin pin timing_type timing_sense when edge state failure xs ys delays transitions worst_ratio points fallbacks} {
+            if {![dict exists $item $name]} {
+                error "a table of [dict get $data cell] has no '$name'"
+            }
+        }
+        set key [lmap name {related_pin pin timing_type timing_sense when} {dict get $item $name}]
+        dict set table key $key
+        foreach name {edge state xs ys delays transitions worst_ratio points fallbacks failure} {
+            dict set table $name [dict get $item $name]
+        }
+        dict set tables $key [dict get $item edge] $table
+    }
+    dict create tables $tables capacitances [dict get $data capacitances] miss [dict get $data misses]
 }

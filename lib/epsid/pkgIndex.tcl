@@ -14,6 +14,8 @@ foreach {name file} {
     epsid::libread   libread.tcl
     epsid::arcset    arcset.tcl
     epsid::pending   pending.tcl
+    epsid::flow      flow.tcl
+    epsid::command   command.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]
 }

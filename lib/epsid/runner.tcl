@@ -1,11 +1,26 @@
 package require epsid::util
 package require epsid::cache
+package require epsid::deck
 package provide epsid::runner 0.1
 
 namespace eval epsid::runner {
-    variable settings [dict create jobs 0 dir build/runs model "" osdi ""]
-    variable counts [dict create runs 0 hits 0 seconds 0 batches 0 stages {}]
+    variable settings [dict create jobs 1 dir build/runs model "" osdi ""]
+    variable counts {}
+    variable convergence {timestep too small|singular matrix|gmin stepping failed|source stepping failed|iteration limit reached|transient op failed}
+    # A job's command. Folder names reach the shell only through EPSID_RUN_DIR in
+    # double quotes, and deck names are hashes, so no user path is ever parsed by it.
+    variable command {cd "$EPSID_RUN_DIR/slot{%}" && exec ngspice -b "$EPSID_RUN_DIR/decks/{}" > "$EPSID_RUN_DIR/decks/{.}.out" 2>&1}
+    # GNU parallel gets SIGTERM when this process dies, and then ends its jobs.
+    # The shell in between gives up when its parent is already gone.
+    variable guard {[ "$PPID" = "$1" ] || exit 97; shift; exec "$@"}
 }
+
+proc epsid::runner::reset {} {
+    variable counts
+    set counts [dict create runs 0 hits 0 batches 0 fallbacks {} stages {}]
+    set epsid::cache::corrupt {}
+}
+epsid::runner::reset
 
 proc epsid::runner::configure {args} {
     variable settings
@@ -14,20 +29,19 @@ proc epsid::runner::configure {args} {
         if {![dict exists $settings $key]} {
             error "unknown runner setting '$key'"
         }
+        if {$key eq "jobs" && !([string is integer -strict $value] && $value > 0)} {
+            error "runner jobs must be a positive whole number, not '$value'"
+        }
         dict set settings $key $value
     }
 }
 
-proc epsid::runner::jobs {} {
-    variable settings
-    set count [dict get $settings jobs]
-    if {$count > 0} {
-        return $count
-    }
-    exec nproc
+proc epsid::runner::counts {} {
+    variable counts
+    dict set counts corrupt $epsid::cache::corrupt
+    return $counts
 }
 
-# Runs and core-seconds of each stage, from the job logs
 proc epsid::runner::add_stage_time {stage seconds} {
     variable counts
     set stages [dict get $counts stages]
@@ -39,22 +53,15 @@ proc epsid::runner::add_stage_time {stage seconds} {
     dict set counts stages $stages
 }
 
-proc epsid::runner::counts {} {
-    variable counts
-    return $counts
-}
-
 # One folder per worker slot, each with its own .spiceinit
-proc epsid::runner::slots {count} {
+proc epsid::runner::slots {dir count} {
     variable settings
-    set dir [file normalize [dict get $settings dir]]
     for {set slot 1} {$slot <= $count} {incr slot} {
         set folder [file join $dir slot$slot]
         file mkdir $folder
         epsid::util::write_file [file join $folder .spiceinit] \
             "set num_threads=1\nosdi [dict get $settings osdi]\n"
     }
-    return $dir
 }
 
 # The kit's model cards carry parameters that the OSDI model does not know; ngspice
@@ -92,8 +99,100 @@ proc epsid::runner::parse {text expect} {
     return [list $result $problems]
 }
 
-# Runs decks through GNU parallel and returns one measurement dict per job.
-# A job is a dict with deck (text), expect (names) and label.
+proc epsid::runner::converges {problems} {
+    variable convergence
+    expr {![regexp -nocase -- $convergence [join $problems \n]]}
+}
+
+# BATCH
+# Runs the decks of a dict key -> job once with the given solver setting.
+# Returns a dict key -> {values DICT} or {problems LIST}.
+proc epsid::runner::simulate {stage misses solver} {
+    variable settings
+    variable counts
+    variable command
+    variable guard
+    set dir [file normalize [dict get $settings dir]]
+    set deckDir [file join $dir decks]
+    file mkdir $deckDir
+    set suffix [expr {$solver eq "main" ? "" : ".$solver"}]
+
+    set names {}
+    dict for {key job} $misses {
+        set deck [dict get $job deck]
+        if {$solver ne "main"} {
+            set deck [epsid::deck::with_options $deck [epsid::deck::solver_options $solver]]
+        }
+        set name $key$suffix.sp
+        epsid::util::write_file [file join $deckDir $name] $deck
+        file delete -force [file join $deckDir [file rootname $name].out]
+        dict set names $key $name
+    }
+
+    set count [expr {min([dict get $settings jobs], [dict size $misses])}]
+    slots $dir $count
+    dict incr counts batches
+    set batch [format %s-%03d $stage [dict get $counts batches]]
+    set listFile [file join $dir $batch.jobs]
+    set logFile [file join $dir $batch.joblog]
+    file delete -force $logFile
+    epsid::util::write_file $listFile "[join [dict values $names] \n]\n"
+    set ::env(OMP_NUM_THREADS) 1
+    set ::env(EPSID_RUN_DIR) $dir
+    catch {
+        exec setpriv --pdeathsig TERM -- sh -c $guard sh [pid] \
+            parallel --will-cite -j $count --joblog $logFile $command :::: $listFile </dev/null 2>@1
+    } parallelOutput
+    dict incr counts runs [dict size $misses]
+    if {![file exists $logFile]} {
+        error "stage $stage: GNU parallel wrote no job log: $parallelOutput"
+    }
+
+    set exits {}
+    foreach line [lrange [split [epsid::util::read_file $logFile] \n] 1 end] {
+        set fields [split $line \t]
+        if {[llength $fields] < 9} { continue }
+        if {[regexp {/decks/([0-9a-f]+(?:\.[a-z]+)?\.sp)"} [lindex $fields 8] -> name]} {
+            dict set exits $name [list [lindex $fields 6] [lindex $fields 7]]
+            add_stage_time $stage [lindex $fields 3]
+        }
+    }
+
+    set outcome {}
+    dict for {key job} $misses {
+        set name [dict get $names $key]
+        set out [file join $deckDir [file rootname $name].out]
+        set problems {}
+        set values {}
+        if {![dict exists $exits $name]} {
+            lappend problems "not run"
+        } else {
+            lassign [dict get $exits $name] exitCode signal
+            if {$exitCode != 0 || $signal != 0} {
+                lappend problems "ngspice exit $exitCode signal $signal"
+            }
+        }
+        if {![file exists $out]} {
+            lappend problems "no output"
+        } else {
+            lassign [parse [epsid::util::read_file $out] [dict get $job expect]] values more
+            lappend problems {*}$more
+        }
+        set path [file join $deckDir $name]
+        if {[llength $problems] > 0} {
+            dict set outcome $key [dict create problems $problems path $path]
+        } else {
+            dict set outcome $key [dict create values $values path $path]
+        }
+    }
+    return $outcome
+}
+
+# RUN
+# Runs a list of jobs (dicts with deck, expect and label) through the cache and
+# GNU parallel. Each result is {values DICT solver main|fallback}, or {failure
+# TEXT} for a deck that failed. A deck that does not converge gets one retry
+# with the fallback solver setting, which its result records.
 proc epsid::runner::run {stage jobList} {
     variable settings
     variable counts
@@ -102,105 +201,78 @@ proc epsid::runner::run {stage jobList} {
     if {$model eq "" || $osdi eq ""} {
         error "runner has no model card or OSDI file set"
     }
+    if {[llength $jobList] == 0} {
+        return {}
+    }
 
-    set keys {}
+    set dir [file normalize [dict get $settings dir]]
+    set keys [epsid::cache::keys [lmap job $jobList {dict get $job deck}] $model $osdi $dir]
+    set known {}
     set misses {}
-    foreach job $jobList {
-        set key [epsid::cache::key [dict get $job deck] $model $osdi]
-        lappend keys $key
-        if {![file exists [epsid::cache::path $key]] && ![dict exists $misses $key]} {
+    foreach key $keys job $jobList {
+        if {[dict exists $known $key] || [dict exists $misses $key]} { continue }
+        set entry [epsid::cache::lookup $key [dict get $job expect]]
+        if {$entry eq ""} {
             dict set misses $key $job
+        } else {
+            dict set known $key [dict create values [dict get $entry measurements] solver [dict get $entry solver]]
         }
     }
     dict incr counts hits [expr {[llength $jobList] - [dict size $misses]}]
 
-    set fresh {}
+    set failed {}
     if {[dict size $misses] > 0} {
-        set dir [file normalize [dict get $settings dir]]
-        set deckDir [file join $dir decks]
-        file mkdir $deckDir
-        set listing {}
-        dict for {key job} $misses {
-            set path [file join $deckDir $key.sp]
-            epsid::util::write_file $path [dict get $job deck]
-            file delete -force [file join $deckDir $key.out]
-            lappend listing $path
-        }
-        set count [jobs]
-        slots $count
-        dict incr counts batches
-        set batch [format %s-%03d $stage [dict get $counts batches]]
-        set listFile [file join $dir $batch.jobs]
-        set logFile [file join $dir $batch.joblog]
-        epsid::util::write_file $listFile "[join $listing \n]\n"
-        set start [clock milliseconds]
-        set ::env(OMP_NUM_THREADS) 1
-        set command "cd [file join $dir slot]{%} && exec ngspice -b {} > {.}.out 2>&1"
-        catch {exec parallel --will-cite -j $count --joblog $logFile $command :::: $listFile 2>@1} parallelOutput
-        dict set counts seconds [expr {[dict get $counts seconds] + ([clock milliseconds] - $start) / 1000.0}]
-        dict incr counts runs [dict size $misses]
-
-        set exits {}
-        if {![file exists $logFile]} {
-            error "stage $stage: GNU parallel wrote no job log: $parallelOutput"
-        }
-        foreach line [lrange [split [epsid::util::read_file $logFile] \n] 1 end] {
-            set fields [split $line \t]
-            if {[llength $fields] < 9} { continue }
-            set command [lindex $fields 8]
-            if {[regexp {ngspice -b (\S+\.sp)} $command -> deckPath]} {
-                dict set exits $deckPath [list [lindex $fields 6] [lindex $fields 7]]
-                add_stage_time $stage [lindex $fields 3]
+        set retry {}
+        dict for {key outcome} [simulate $stage $misses main] {
+            if {[dict exists $outcome values]} {
+                epsid::cache::store $key main [dict get $outcome values]
+                dict set known $key [dict create values [dict get $outcome values] solver main]
+            } elseif {![converges [dict get $outcome problems]]} {
+                dict set retry $key [dict get $misses $key]
+                dict set failed $key "main solver: [join [lrange [dict get $outcome problems] 0 2] {; }]"
+            } else {
+                dict set failed $key "[join [lrange [dict get $outcome problems] 0 2] {; }]"
             }
         }
-
-        set failures {}
-        dict for {key job} $misses {
-            set path [file join $deckDir $key.sp]
-            set out [file rootname $path].out
-            set problems {}
-            if {![dict exists $exits $path]} {
-                lappend problems "not run"
-            } else {
-                lassign [dict get $exits $path] exitCode signal
-                if {$exitCode != 0 || $signal != 0} {
-                    lappend problems "ngspice exit $exitCode signal $signal"
+        if {[dict size $retry] > 0} {
+            dict for {key outcome} [simulate $stage $retry fallback] {
+                set job [dict get $retry $key]
+                if {[dict exists $outcome values]} {
+                    epsid::cache::store $key fallback [dict get $outcome values]
+                    dict set known $key [dict create values [dict get $outcome values] solver fallback]
+                    dict unset failed $key
+                    dict lappend counts fallbacks [list $stage [dict get $job label] [dict get $outcome path]]
+                } else {
+                    dict append failed $key "; fallback solver: [join [lrange [dict get $outcome problems] 0 2] {; }]"
                 }
             }
-            if {![file exists $out]} {
-                lappend problems "no output"
-                set values {}
-            } else {
-                lassign [parse [epsid::util::read_file $out] [dict get $job expect]] values more
-                lappend problems {*}$more
-            }
-            if {[llength $problems] > 0} {
-                lappend failures "$path ([dict get $job label]): [join [lrange $problems 0 2] {; }]"
-            } else {
-                epsid::cache::store $key $values
-                dict set fresh $key $values
-            }
-        }
-        if {[llength $failures] > 0} {
-            error "stage $stage: [llength $failures] ngspice run(s) failed\n[join [lrange $failures 0 4] \n]"
         }
     }
 
     set results {}
     foreach key $keys job $jobList {
-        if {[dict exists $fresh $key]} {
-            set stored [dict get $fresh $key]
+        if {[dict exists $failed $key]} {
+            set path [file join $dir decks $key.sp]
+            lappend results [dict create failure "$path ([dict get $job label]): [dict get $failed $key]"]
         } else {
-            set stored [lindex [epsid::cache::lookup $key] 0]
-        }
-        set ordered {}
-        foreach name [dict get $job expect] {
-            if {![dict exists $stored $name]} {
-                error "stage $stage: stored result [epsid::cache::path $key] of ([dict get $job label]) has no measurement $name"
+            set found [dict get $known $key]
+            set ordered {}
+            foreach name [dict get $job expect] {
+                dict set ordered $name [dict get $found values $name]
             }
-            dict set ordered $name [dict get $stored $name]
+            lappend results [dict create values $ordered solver [dict get $found solver]]
         }
-        lappend results $ordered
     }
     return $results
+}
+
+# Measurements of every result, or an error naming the first failed decks
+proc epsid::runner::values {stage results} {
+    set failures [lmap result $results {
+        expr {[dict exists $result failure] ? [dict get $result failure] : [continue]}
+    }]
+    if {[llength $failures] > 0} {
+        error "stage $stage: [llength $failures] ngspice run(s) failed\n[join [lrange $failures 0 4] \n]"
+    }
+    lmap result $results {dict get $result values}
 }

@@ -348,13 +348,27 @@ proc epsid::structure::states {netlist structure inputs} {
 
 # JSON
 proc epsid::structure::to_json {structure} {
-    namespace path ::epsid::util
     set loops [lmap loop [dict get $structure loops] {
-        jobj cccs [jnums [dict get $loop cccs]] nodes [jstrs [dict get $loop nodes]] \
-            pass_devices [jstrs [dict get $loop pass_devices]] pull_devices [jstrs [dict get $loop pull_devices]] \
-            pass_gates [jstrs [dict get $loop pass_gates]] pull_gates [jstrs [dict get $loop pull_gates]]
+        set pairs [list cccs [epsid::util::json_numbers [dict get $loop cccs]]]
+        foreach key {nodes pass_devices pull_devices pass_gates pull_gates} {
+            lappend pairs $key [epsid::util::json_strings [dict get $loop $key]]
+        }
+        epsid::util::json_object {*}$pairs
     }]
-    jobj loops [jarr $loops] clock_candidates [jstrs [dict get $structure clock_candidates]] \
-        async_candidates [jstrs [dict get $structure async_candidates]] \
-        inverters [jstrdict [dict get $structure inverters]]
+    epsid::util::json_object loops [epsid::util::json_array $loops] \
+        clock_candidates [epsid::util::json_strings [dict get $structure clock_candidates]] \
+        async_candidates [epsid::util::json_strings [dict get $structure async_candidates]] \
+        inverters [epsid::util::json_string_dict [dict get $structure inverters]]
+}
+
+proc epsid::structure::from_json {text} {
+    set data [json::json2dict $text]
+    set result {}
+    foreach name {loops clock_candidates async_candidates inverters} {
+        if {![dict exists $data $name]} {
+            error "structure file has no '$name'"
+        }
+        dict set result $name [dict get $data $name]
+    }
+    return $result
 }

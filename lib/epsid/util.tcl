@@ -2,9 +2,7 @@ package require json
 package require json::write
 package provide epsid::util 0.1
 
-namespace eval epsid::util {
-    namespace export *
-}
+namespace eval epsid::util {}
 
 proc epsid::util::read_file {path} {
     if {![file readable $path]} {
@@ -16,12 +14,14 @@ proc epsid::util::read_file {path} {
     return $text
 }
 
+# Written under a name of this process first, so that a reader never sees half a file
 proc epsid::util::write_file {path text} {
     file mkdir [file dirname $path]
-    set channel [open $path.tmp w]
+    set scratch $path.[pid].tmp
+    set channel [open $scratch w]
     puts -nonewline $channel $text
     close $channel
-    file rename -force $path.tmp $path
+    file rename -force $scratch $path
 }
 
 proc epsid::util::read_json {path} {
@@ -32,32 +32,33 @@ proc epsid::util::read_json {path} {
     return $value
 }
 
-# JSON builders over json::write
-proc epsid::util::jstr {text} { json::write string $text }
+proc epsid::util::write_json {path text} {
+    write_file $path "$text\n"
+}
 
-proc epsid::util::jnum {value} {
+# JSON BUILDERS
+proc epsid::util::json_string {text} { json::write string $text }
+
+proc epsid::util::json_number {value} {
     if {![string is double -strict $value]} {
         error "not a number: '$value'"
     }
     return $value
 }
 
-proc epsid::util::jbool {value} { expr {$value ? "true" : "false"} }
-
-proc epsid::util::jstrs {items} {
+proc epsid::util::json_strings {items} {
     json::write array {*}[lmap item $items {json::write string $item}]
 }
 
-proc epsid::util::jnums {items} {
-    json::write array {*}[lmap item $items {jnum $item}]
+proc epsid::util::json_numbers {items} {
+    json::write array {*}[lmap item $items {json_number $item}]
 }
 
-proc epsid::util::jarr {items} { json::write array {*}$items }
+proc epsid::util::json_array {items} { json::write array {*}$items }
 
-proc epsid::util::jobj {args} { json::write object {*}$args }
+proc epsid::util::json_object {args} { json::write object {*}$args }
 
-# dict of strings to a JSON object
-proc epsid::util::jstrdict {table} {
+proc epsid::util::json_string_dict {table} {
     set pairs {}
     dict for {key value} $table {
         lappend pairs $key [json::write string $value]
@@ -65,24 +66,15 @@ proc epsid::util::jstrdict {table} {
     json::write object {*}$pairs
 }
 
-# dict of numbers to a JSON object
-proc epsid::util::jnumdict {table} {
+proc epsid::util::json_number_dict {table} {
     set pairs {}
     dict for {key value} $table {
-        lappend pairs $key [jnum $value]
+        lappend pairs $key [json_number $value]
     }
-    jobj {*}$pairs
+    json::write object {*}$pairs
 }
 
-proc epsid::util::write_json {path text} {
-    write_file $path "$text\n"
-}
-
-proc epsid::util::sh {args} {
-    exec {*}$args
-}
-
-# Format a number for decks and Liberty
+# Number for decks and Liberty
 proc epsid::util::fmt {value {digits 6}} {
     set text [format "%.${digits}g" $value]
     if {[string match *e* $text]} {

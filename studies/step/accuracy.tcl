@@ -11,7 +11,7 @@ if {$count eq ""} { set count 40 }
 if {$seed eq ""} { set seed 1 }
 expr {srand($seed)}
 
-set decks [lsort [glob -nocomplain -directory [file join $root build runs decks] *.sp]]
+set decks [lsearch -all -inline -not [lsort [glob -nocomplain -directory [file join $root build runs decks] *.sp]] *.fallback.sp]
 set delayDecks {}
 foreach path $decks {
     set text [epsid::util::read_file $path]
@@ -42,12 +42,12 @@ foreach index $chosen {
     }
 }
 
-epsid::runner::configure -dir [file join $root build study-step runs] \
+epsid::runner::configure -jobs [exec nproc] -dir [file join $root build study-step runs] \
     -model [lindex [regexp -inline -line {^\.include "(.*)"$} [lindex $delayDecks 0]] 1] \
     -osdi [file join $::env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]
 package require epsid::cache
 epsid::cache::configure [file join $root build study-step cache]
-set results [epsid::runner::run step $jobs]
+set results [epsid::runner::values step [epsid::runner::run step $jobs]]
 
 set worst {}
 foreach variant {100 400} { dict set worst $variant {delay 0 transition 0} }

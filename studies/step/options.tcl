@@ -34,9 +34,11 @@ foreach options $argv {
     set out [file join $root build study-options set$run]
     file delete -force $out
     epsid::cache::configure [file join $out cache]
-    epsid::runner::configure -dir [file join $out runs] \
+    epsid::runner::configure -jobs [exec nproc] -dir [file join $out runs] \
         -model [epsid::kit::model_card asap7 tt] -osdi [epsid::kit::osdi asap7]
-    set epsid::deck::options "$options noinit"
+    # the same setting as fallback, so that a failure is counted and not retried
+    dict set epsid::deck::solvers main "$options noinit"
+    dict set epsid::deck::solvers fallback "$options noinit"
     foreach timing $timings {
         set epsid::discovery::timing $timing
         foreach cell $cells {

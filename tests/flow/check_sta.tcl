@@ -9,6 +9,26 @@ if {![file isfile $path] || ![file readable $path]} {
     exit 1
 }
 
+# Cells that the run left out are listed beside the library, and signoff's
+# pending list must name them. Every other cell must be in the library.
+set misses [file join [file dirname $path] misses.txt]
+if {![file readable $misses]} {
+    puts "sta: FAIL, cannot read $misses"
+    exit 1
+}
+set channel [open $misses r]
+set leftOut {}
+foreach line [split [read $channel] \n] {
+    if {[regexp {^([A-Za-z0-9_]+)/} $line -> cell] && $cell ni $leftOut} {
+        lappend leftOut $cell
+    }
+}
+close $channel
+foreach cell $leftOut {
+    puts "sta: $cell was left out of the library"
+}
+set cells [lmap cell $cells {expr {$cell in $leftOut ? [continue] : $cell}}]
+
 set ::env(EPSID_LIB) [file normalize $path]
 set ::env(EPSID_LIBRARY) $library
 set ::env(EPSID_CELLS) $cells

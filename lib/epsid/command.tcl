@@ -1,0 +1,197 @@
+package require epsid::kit
+package require epsid::netlist
+package require epsid::flow
+package provide epsid::command 0.1
+
+namespace eval epsid::command {
+    # exit statuses
+    variable done 0
+    variable failed 1
+    variable misuse 2
+    variable left_out 3
+    variable most_jobs 1024
+    variable supply_range {0.1 1.0}
+}
+
+proc epsid::command::usage {commands options} {
+    set lines [list "usage: epsid COMMAND --cells \"CELL ...\" ?option value ...?" "" "commands:"]
+    dict for {name command} $commands {
+        lappend lines [format "  %-13s %s" $name [dict get $command help]]
+    }
+    lappend lines "" "options:"
+    dict for {name option} $options {
+        lappend lines [format "  %-20s %s" "--$name [dict get $option value]" [dict get $option help]]
+    }
+    lappend lines "" "exit status: 0 every cell written, $::epsid::command::left_out some cells left out," \
+        "$::epsid::command::failed failure, $::epsid::command::misuse bad command or option"
+    join $lines \n
+}
+
+# OPTION PARSING
+# Every option is checked before any folder is made or any deck is written.
+proc epsid::command::parse {options arguments} {
+    set given {}
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        if {![string match --* $word]} {
+            error "unexpected argument '$word' (cells go in --cells)"
+        }
+        set name [string range $word 2 end]
+        if {![dict exists $options $name]} {
+            error "unknown option $word"
+        }
+        if {[dict exists $given $name]} {
+            error "option $word is given twice"
+        }
+        if {[llength $arguments] == 0 || [string match --* [lindex $arguments 0]]} {
+            error "option $word needs a value ([dict get $options $name value])"
+        }
+        set arguments [lassign $arguments value]
+        dict set given $name $value
+    }
+
+    set settings {}
+    dict for {name option} $options {
+        if {[dict exists $given $name]} {
+            set value [dict get $given $name]
+        } elseif {[dict exists $option default]} {
+            set value [dict get $option default]
+        } else {
+            error "option --$name is required"
+        }
+        dict set settings $name $value
+    }
+    dict for {name option} $options {
+        dict set settings $name [check_[dict get $option check] $settings $name [dict get $settings $name]]
+    }
+    return $settings
+}
+
+proc epsid::command::check_kit {settings name value} {
+    epsid::kit::check $value
+    return $value
+}
+
+proc epsid::command::check_corner {settings name value} {
+    if {$value ni [epsid::kit::corner_names]} {
+        error "--corner must be one of [join [epsid::kit::corner_names] {, }], not '$value'"
+    }
+    return $value
+}
+
+proc epsid::command::check_supply {settings name value} {
+    variable supply_range
+    if {$value eq ""} {
+        return [epsid::kit::nominal_voltage [dict get $settings kit]]
+    }
+    lassign $supply_range low high
+    if {![string is double -strict $value] || $value < $low || $value > $high} {
+        error "--vdd must be a supply in volts from $low to $high, not '$value'"
+    }
+    return $value
+}
+
+proc epsid::command::check_jobs {settings name value} {
+    variable most_jobs
+    if {$value eq ""} {
+        return [exec nproc]
+    }
+    if {![string is digit -strict $value] || [scan $value %d] < 1 || [scan $value %d] > $most_jobs} {
+        error "--jobs must be a whole number from 1 to $most_jobs, not '$value'"
+    }
+    return [scan $value %d]
+}
+
+proc epsid::command::check_folder {settings name value} {
+    if {$value eq ""} {
+        error "--out needs a folder name"
+    }
+    if {[file exists $value] && ![file isdirectory $value]} {
+        error "--out $value is a file, not a folder"
+    }
+    return $value
+}
+
+# Cell names are looked up in the kit netlist before the first simulation
+proc epsid::command::check_cells {settings name value} {
+    if {[catch {llength $value} count] || $count == 0} {
+        error "--cells needs at least one cell name"
+    }
+    set seen {}
+    foreach cell $value {
+        if {![regexp {^[A-Za-z0-9_]+$} $cell]} {
+            error "--cells: '$cell' is not a cell name"
+        }
+        if {[string tolower $cell] in $seen} {
+            error "--cells names $cell twice"
+        }
+        lappend seen [string tolower $cell]
+    }
+    set path [epsid::kit::netlist [dict get $settings kit]]
+    set absent [epsid::netlist::absent $path $value]
+    if {[llength $absent] > 0} {
+        error "--cells: [join $absent {, }] not found in $path"
+    }
+    return $value
+}
+
+# DISPATCH
+proc epsid::command::main {commands options arguments} {
+    variable done
+    variable failed
+    variable misuse
+    variable left_out
+    set arguments [lassign $arguments name]
+    if {$name in {"" help -h --help}} {
+        puts [usage $commands $options]
+        return [expr {$name eq "" ? $misuse : $done}]
+    }
+    if {![dict exists $commands $name]} {
+        puts stderr "epsid: unknown command '$name'\n\n[usage $commands $options]"
+        return $misuse
+    }
+    if {[catch {parse $options $arguments} settings]} {
+        puts stderr "epsid: $settings"
+        return $misuse
+    }
+    if {[catch {run $settings [dict get $commands $name stages]} written]} {
+        puts stderr "epsid: $written"
+        return $failed
+    }
+    return [expr {$written ? $done : $left_out}]
+}
+
+# Runs the stages of a command; returns 1 when no cell was left out
+proc epsid::command::run {settings stages} {
+    set started [clock milliseconds]
+    epsid::flow::lock [dict get $settings out]
+    epsid::flow::configure $settings
+    set first [lindex $stages 0]
+    set records [lmap cell [dict get $settings cells] {
+        switch -- $first {
+            netlist  { dict create cell $cell miss "" }
+            discover { epsid::flow::load $settings $cell structure }
+            nldm     { epsid::flow::load $settings $cell discovery }
+            liberty  { epsid::flow::load $settings $cell nldm }
+        }
+    }]
+    foreach stage $stages {
+        switch -- $stage {
+            netlist  { set records [epsid::flow::read_netlists $settings $records] }
+            discover { set records [epsid::flow::discover $settings $records] }
+            nldm     { set records [epsid::flow::characterise_tables $settings $records] }
+            liberty  { epsid::flow::write_liberty $settings $records [epsid::flow::command_line $settings] }
+        }
+    }
+    epsid::flow::summary $started
+    set misses 0
+    foreach record $records {
+        if {[dict get $record miss] ne ""} {
+            incr misses
+            if {"liberty" ni $stages} {
+                puts "left out: [dict get $record cell] [join [dict get $record miss] {; }]"
+            }
+        }
+    }
+    expr {$misses == 0}
+}

@@ -1,0 +1,291 @@
+package require epsid::util
+package require epsid::kit
+package require epsid::netlist
+package require epsid::structure
+package require epsid::cache
+package require epsid::runner
+package require epsid::discovery
+package require epsid::nldm
+package require epsid::liberty
+package provide epsid::flow 0.1
+
+namespace eval epsid::flow {
+    variable lock ""
+}
+
+# RUN SETTINGS
+# A dict of kit, corner, vdd, cells, jobs and out, checked by the command line.
+proc epsid::flow::configure {settings} {
+    set kit [dict get $settings kit]
+    set corner [dict get $settings corner]
+    set out [dict get $settings out]
+    epsid::cache::configure [file join $out cache]
+    epsid::runner::configure -jobs [dict get $settings jobs] -dir [file join $out runs] \
+        -model [epsid::kit::model_card $kit $corner] -osdi [epsid::kit::osdi $kit]
+    epsid::runner::reset
+}
+
+proc epsid::flow::volts {settings} {
+    format %.2f [dict get $settings vdd]
+}
+
+proc epsid::flow::corner_tag {settings} {
+    return "[dict get $settings corner]_[string map {. p} [volts $settings]]v"
+}
+
+proc epsid::flow::library_name {settings} {
+    return epsid_[corner_tag $settings]
+}
+
+proc epsid::flow::operating_name {settings} {
+    return "PVT_[string map {. P} [volts $settings]]V_[epsid::kit::corner_temp [dict get $settings corner]]C"
+}
+
+proc epsid::flow::library_path {settings} {
+    set tag [corner_tag $settings]
+    file join [dict get $settings out] lib $tag [library_name $settings].lib
+}
+
+proc epsid::flow::misses_path {settings} {
+    file join [dict get $settings out] lib [corner_tag $settings] misses.txt
+}
+
+# STAGE FILES
+proc epsid::flow::stage_file {settings cell stage} {
+    set dir [file join [dict get $settings out] cells $cell]
+    switch -- $stage {
+        netlist   { file join $dir netlist.json }
+        structure { file join $dir structure.json }
+        discovery { file join $dir discovery.json }
+        nldm      { file join $dir nldm_[corner_tag $settings].json }
+        default   { error "unknown stage '$stage'" }
+    }
+}
+
+# The file a stage left, or an error that names the command that writes it
+proc epsid::flow::stored {settings cell stage} {
+    set path [stage_file $settings $cell $stage]
+    if {![file exists $path]} {
+        set writer [dict get {netlist netlist structure netlist discovery discover nldm nldm} $stage]
+        error "$cell has no $stage file ($path): run 'bin/epsid $writer' on it first"
+    }
+    epsid::util::read_file $path
+}
+
+# Record of a cell from the stored files up to and including a stage
+proc epsid::flow::load {settings cell stage} {
+    set record [dict create cell $cell miss ""]
+    set order {netlist structure discovery nldm}
+    foreach name [lrange $order 0 [lsearch -exact $order $stage]] {
+        set text [stored $settings $cell $name]
+        if {[catch {
+            switch -- $name {
+                netlist   { dict set record netlist [epsid::netlist::from_json $text] }
+                structure { dict set record structure [epsid::structure::from_json $text] }
+                discovery { dict set record discovery [epsid::discovery::from_json $text] }
+                nldm      { set record [dict merge $record [epsid::nldm::from_json $text]] }
+            }
+        } message]} {
+            error "cannot read the $name file of $cell ([stage_file $settings $cell $name]): $message"
+        }
+    }
+    return $record
+}
+
+# Simulation context of a cell at the run's corner and supply
+proc epsid::flow::context {settings record} {
+    set kit [dict get $settings kit]
+    set corner [dict get $settings corner]
+    set netlist [dict get $record netlist]
+    dict create netlist $netlist structure [dict get $record structure] \
+        model [epsid::kit::model_card $kit $corner] temp [epsid::kit::corner_temp $corner] \
+        vdd [dict get $settings vdd] scale 1.0 inputs [epsid::discovery::pins $netlist input]
+}
+
+# STAGES
+# Each stage takes and returns the records of the run. A record whose stage
+# fails gets a miss and is carried to the end without further work.
+proc epsid::flow::read_netlists {settings records} {
+    set path [epsid::kit::netlist [dict get $settings kit]]
+    lmap record $records {
+        set cell [dict get $record cell]
+        set netlist [epsid::netlist::read $path $cell]
+        dict set record netlist $netlist
+        dict set record structure [epsid::structure::analyse $netlist]
+        epsid::util::write_json [stage_file $settings $cell netlist] [epsid::netlist::to_json $netlist]
+        epsid::util::write_json [stage_file $settings $cell structure] \
+            [epsid::structure::to_json [dict get $record structure]]
+        set record
+    }
+}
+
+proc epsid::flow::discover {settings records} {
+    lmap record $records {
+        if {[dict get $record miss] ne ""} { set record }
+        set cell [dict get $record cell]
+        if {[catch {epsid::discovery::discover [context $settings $record]} result]} {
+            dict set record miss [list "discovery: $result"]
+        } else {
+            dict set record discovery $result
+            epsid::util::write_json [stage_file $settings $cell discovery] [epsid::discovery::to_json $result]
+            puts "discovery $cell: [dict get $result kind], [llength [dict get $result arcs]] arcs"
+        }
+        set record
+    }
+}
+
+# Delay and transition tables of every arc and edge, refined in rounds shared by
+# all cells, and the pin capacitances, in one batch for all cells
+proc epsid::flow::characterise_tables {settings records} {
+    set tables {}
+    set chargeJobs {}
+    set owners {}
+    set position 0
+    foreach record $records {
+        if {[dict get $record miss] eq ""} {
+            set context [context $settings $record]
+            foreach arc [dict get $record discovery arcs] {
+                foreach edge {rise fall} {
+                    set stimuli [lmap stimulus [dict get $arc stimuli] {
+                        expr {[dict get $stimulus output_edge] eq $edge ? 1 : [continue]}
+                    }]
+                    if {[llength $stimuli] > 0} {
+                        lappend tables [dict replace [epsid::nldm::new_table $context $arc $edge] owner $position]
+                    }
+                }
+            }
+            foreach job [epsid::nldm::capacitance_jobs $context] {
+                lappend chargeJobs $job
+                lappend owners $position
+            }
+        }
+        incr position
+    }
+    set tables [epsid::nldm::fill_tables $tables]
+    set chargeResults [epsid::runner::run capacitance $chargeJobs]
+
+    set position 0
+    set result {}
+    foreach record $records {
+        if {[dict get $record miss] ne ""} {
+            lappend result $record
+            incr position
+            continue
+        }
+        set cell [dict get $record cell]
+        set finished {}
+        set misses {}
+        foreach table $tables {
+            if {[dict get $table owner] != $position} { continue }
+            set key [dict get $table key]
+            set edge [dict get $table edge]
+            if {[dict exists $finished $key $edge]} {
+                error "$cell has two arcs [epsid::discovery::describe_key $key]"
+            }
+            dict set finished $key $edge [epsid::nldm::finish $table]
+            set miss [epsid::nldm::miss $table]
+            if {$miss ne ""} {
+                lappend misses $miss
+            }
+        }
+        set jobs {}
+        set results {}
+        foreach job $chargeJobs owner $owners chargeResult $chargeResults {
+            if {$owner == $position} {
+                lappend jobs $job
+                lappend results $chargeResult
+            }
+        }
+        set capacitances {}
+        if {[catch {epsid::nldm::capacitances [dict get $record discovery inputs] $jobs $results} found]} {
+            lappend misses $found
+        } else {
+            set capacitances $found
+        }
+        dict set record tables $finished
+        dict set record capacitances $capacitances
+        dict set record miss $misses
+        epsid::util::write_json [stage_file $settings $cell nldm] \
+            [epsid::nldm::to_json $cell [corner_tag $settings] [dict get $settings vdd] $finished $capacitances $misses]
+        lappend result $record
+        incr position
+    }
+    return $result
+}
+
+# LIBERTY
+# Written from the records without a miss; a library with no cell is never
+# written. Returns the number of cells written.
+proc epsid::flow::write_liberty {settings records command} {
+    set tag [corner_tag $settings]
+    set written {}
+    set missLines {}
+    foreach record $records {
+        if {[dict get $record miss] eq ""} {
+            lappend written [dict create discovery [dict get $record discovery] \
+                tables [dict get $record tables] capacitances [dict get $record capacitances]]
+        } else {
+            foreach line [dict get $record miss] {
+                lappend missLines "[dict get $record cell]/$tag $line"
+            }
+        }
+    }
+    epsid::util::write_file [misses_path $settings] [join $missLines \n]\n
+    foreach line $missLines {
+        puts "left out: $line"
+    }
+    if {[llength $written] == 0} {
+        error "every cell was left out, so no library was written (misses in [misses_path $settings])"
+    }
+    set discovery [dict get [lindex $written 0] discovery]
+    set conditions [dict create vdd [dict get $settings vdd] \
+        temp [epsid::kit::corner_temp [dict get $settings corner]] operating [operating_name $settings] \
+        power [dict get $discovery power] ground [dict get $discovery ground]]
+    set path [library_path $settings]
+    epsid::util::write_file $path [epsid::liberty::library [library_name $settings] $conditions $command $written]
+    puts "wrote $path ([llength $written] of [llength $records] cells)"
+    return [llength $written]
+}
+
+# The command line that the Liberty header names
+proc epsid::flow::command_line {settings} {
+    list bin/epsid characterise --kit [dict get $settings kit] --corner [dict get $settings corner] \
+        --vdd [dict get $settings vdd] --cells [dict get $settings cells]
+}
+
+# RUN SUMMARY
+proc epsid::flow::summary {started} {
+    set counts [epsid::runner::counts]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    puts [format "ngspice runs %d, cache hits %d, wall time %.1f s" [dict get $counts runs] [dict get $counts hits] $seconds]
+    dict for {stage figures} [dict get $counts stages] {
+        puts [format "  %-12s %5d runs %8.1f core-seconds" $stage [dict get $figures runs] [dict get $figures core_seconds]]
+    }
+    set fallbacks [dict get $counts fallbacks]
+    puts "decks that needed the fallback solver setting: [llength $fallbacks]"
+    foreach item $fallbacks {
+        lassign $item stage label path
+        puts "  $stage: $label ($path)"
+    }
+    set corrupt [dict get $counts corrupt]
+    if {[llength $corrupt] > 0} {
+        puts "corrupt cache entries simulated again: [llength $corrupt]"
+    }
+}
+
+# OUTPUT FOLDER LOCK
+# A child flock holds the lock for as long as this process lives, so that a
+# run that is killed never leaves a stale lock behind.
+proc epsid::flow::lock {out} {
+    variable lock
+    file mkdir $out
+    set path [file join $out lock]
+    set holder [open |[list flock --nonblock $path sh -c {echo held; exec cat >/dev/null} 2>@1] r+]
+    fconfigure $holder -buffering line
+    set line [gets $holder]
+    if {$line ne "held"} {
+        catch {close $holder}
+        error "output folder $out is in use by another run"
+    }
+    set lock $holder
+}

@@ -1,0 +1,199 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require epsid::command
+
+set base [file join $::epsid_root build test command-[pid]]
+file delete -force $base
+file mkdir $base
+
+# Exit status and output of bin/epsid
+proc epsid {args} {
+    set script [file join $::epsid_root bin epsid]
+    if {[catch {exec [info nameofexecutable] $script {*}$args 2>@1} output]} {
+        if {[lindex $::errorCode 0] ne "CHILDSTATUS"} {
+            error "bin/epsid did not run: $output"
+        }
+        return [list [lindex $::errorCode end] $output]
+    }
+    list 0 $output
+}
+
+proc cell_text {path cell} {
+    set text [epsid::util::read_file $path]
+    set first [string first "  cell ($cell) \{" $text]
+    if {$first < 0} {
+        error "$path has no cell $cell"
+    }
+    set last [string first "\n  \}\n" $text $first]
+    string range $text $first $last
+}
+
+# Processes whose command line names a folder
+proc leftovers {folder} {
+    set count 0
+    foreach entry [glob -nocomplain -directory /proc -type d {[0-9]*}] {
+        if {[catch {open [file join $entry cmdline] r} channel]} { continue }
+        set line [string map {\0 " "} [read $channel]]
+        close $channel
+        if {[string first $folder $line] >= 0 && [regexp {ngspice|parallel|epsid} $line]} {
+            incr count
+        }
+    }
+    return $count
+}
+
+set inverter INVx1_ASAP7_75t_R
+set sample [file join $::epsid_root liberty epsid_tt_0p70v.lib]
+
+# BAD OPTIONS
+# Each is refused with status 2 and a message naming the option, before the
+# output folder is made.
+set number 0
+foreach {arguments message} [list \
+    {--jobs abc}              {*--jobs must be a whole number*'abc'*} \
+    {--jobs -1}               {*--jobs must be a whole number*'-1'*} \
+    {--jobs 2x}               {*--jobs must be a whole number*'2x'*} \
+    {--jobs 0}                {*--jobs must be a whole number*'0'*} \
+    {--jobs 1025}             {*--jobs must be a whole number from 1 to 1024*} \
+    {--vdd abc}               {*--vdd must be a supply*'abc'*} \
+    {--vdd 0}                 {*--vdd must be a supply*'0'*} \
+    {--vdd -0.7}              {*--vdd must be a supply*'-0.7'*} \
+    {--vdd 7}                 {*--vdd must be a supply*'7'*} \
+    {--vdd 1.001}             {*--vdd must be a supply in volts from 0.1 to 1.0*} \
+    {--kit nokit}             {*unknown kit 'nokit'*} \
+    {--corner xx}             {*--corner must be one of tt, ff, ss*} \
+    {--colour red}            {*unknown option --colour*} \
+    {--jobs 2 --jobs 3}       {*--jobs is given twice*} \
+    [list --cells "$inverter NOPE_cell"]       {*--cells: NOPE_cell not found*} \
+    [list --cells "$inverter $inverter"]       {*--cells names INVx1_ASAP7_75t_R twice*} \
+    [list --cells "$inverter x;y"]             {*--cells: 'x;y' is not a cell name*} \
+    {--cells {}}              {*--cells needs at least one cell name*} \
+    [list $inverter]          {*unexpected argument*} \
+] {
+    incr number
+    test command-refused-$number "characterise $arguments is refused before any folder is made" -body {
+        set out [file join $base refused-$number]
+        set all [concat [list --out $out] $arguments]
+        if {"--cells" ni $arguments && $inverter ni $arguments} {
+            lappend all --cells $inverter
+        }
+        lassign [epsid characterise {*}$all] status output
+        list $status [string match $message $output] [file exists $out]
+    } -result {2 1 0}
+}
+
+test command-refused-no-value {an option without its value does not take the next option} -body {
+    set out [file join $base refused-no-value]
+    lassign [epsid characterise --cells $inverter --vdd --out $out] status output
+    list $status [string match {*option --vdd needs a value*} $output] [file exists $out]
+} -result {2 1 0}
+
+test command-refused-command {an unknown command prints the usage} -body {
+    lassign [epsid characterize --cells $inverter] status output
+    list $status [string match {*unknown command 'characterize'*usage: epsid*} $output]
+} -result {2 1}
+
+test command-refused-file {an output folder that is a file is refused} -body {
+    set out [file join $base plain-file]
+    epsid::util::write_file $out text
+    lassign [epsid characterise --cells $inverter --out $out] status output
+    list $status [string match {*is a file, not a folder*} $output]
+} -result {2 1}
+
+test command-limits-inside {values at each limit are taken} -body {
+    set settings [epsid::command::parse {
+        kit    {value KIT check kit default asap7 help ""}
+        corner {value CORNER check corner default tt help ""}
+        vdd    {value VOLTS check supply default "" help ""}
+        jobs   {value N check jobs default "" help ""}
+        out    {value FOLDER check folder default build help ""}
+    } {--vdd 0.1 --jobs 1024}]
+    list [dict get $settings vdd] [dict get $settings jobs] \
+        [catch {epsid::command::check_supply {} vdd 0.0999}] [catch {epsid::command::check_supply {} vdd 1.0}]
+} -result {0.1 1024 1 0}
+
+# QUOTING
+# A folder name with a space and a semicolon runs no command of its own.
+test command-folder-name {a run into a folder named with a space and ';' works and runs nothing else} -body {
+    set out [file join $base "name with space;touch cli-injected;"]
+    set first [lindex [epsid netlist --cells $inverter --out $out] 0]
+    set second [lindex [epsid discover --cells $inverter --jobs 2 --out $out] 0]
+    set injected [exec find $base $::epsid_root -maxdepth 1 -name cli-injected]
+    append injected [exec find $base -name cli-injected]
+    list $first $second [file exists [file join $out cells $inverter discovery.json]] $injected
+} -result {0 0 1 {}}
+
+# INTERRUPTION
+# Each signal goes to the bin/epsid process alone, during its first table
+# batch. A second run into the same folder is refused while the first lives.
+proc interrupted {signal} {
+    set out [file join $::base signal-$signal]
+    set log [file join $::base signal-$signal.log]
+    set script [file join $::epsid_root bin epsid]
+    set pid [exec [info nameofexecutable] $script characterise --cells $::inverter --jobs 2 --out $out >$log 2>@1 &]
+    set running 0
+    for {set try 0} {$try < 600 && !$running} {incr try} {
+        after 100
+        set running [llength [glob -nocomplain -directory [file join $out runs] nldm-*.jobs]]
+    }
+    after 500
+    set second [epsid characterise --cells $::inverter --out $out]
+    set before [leftovers $out]
+    exec kill -$signal $pid
+    set seen {}
+    for {set check 0} {$check < 20} {incr check} {
+        after 100
+        lappend seen [leftovers $out]
+    }
+    list $running [expr {$before > 0}] [lindex $second 0] [string match {*is in use by another run*} [lindex $second 1]] \
+        [lindex $seen end] [expr {[lsearch -not [lrange $seen 10 end] 0] < 0}]
+}
+
+foreach signal {TERM INT HUP} {
+    test command-signal-$signal "SIG$signal to bin/epsid ends its GNU parallel and ngspice runs" -body {
+        interrupted $signal
+    } -result {1 1 1 1 0 1}
+}
+
+test command-rerun {a rerun after an interruption writes the tables of an uninterrupted run} -body {
+    set out [file join $base signal-TERM]
+    lassign [epsid characterise --cells $inverter --out $out] status output
+    set built [file join $out lib tt_0p70v epsid_tt_0p70v.lib]
+    list $status [expr {[cell_text $built $inverter] eq [cell_text $sample $inverter]}]
+} -result {0 1}
+
+# STAGES FROM STORED FILES
+test command-stored-stages {table and Liberty stages from the stored files write the same Liberty} -body {
+    set out [file join $base signal-TERM]
+    set built [file join $out lib tt_0p70v epsid_tt_0p70v.lib]
+    set first [epsid::util::read_file $built]
+    set nldm [lindex [epsid nldm --cells $inverter --out $out] 0]
+    file delete $built
+    set liberty [lindex [epsid liberty --cells $inverter --out $out] 0]
+    list $nldm $liberty [expr {[epsid::util::read_file $built] eq $first}]
+} -result {0 0 1}
+
+test command-stored-missing {a stage without the files of the one before names the command to run} -body {
+    epsid liberty --cells BUFx2_ASAP7_75t_R --out [file join $base signal-TERM]
+} -match glob -result {1 {*BUFx2_ASAP7_75t_R has no netlist file*run 'bin/epsid netlist' on it first*}}
+
+# LEFT OUT CELLS
+# AO333x1 has nine inputs, more than discovery takes, so it is left out.
+test command-left-out-some {a cell left out gives status 3 and a library of the others} -body {
+    set out [file join $base signal-TERM]
+    lassign [epsid characterise --cells "$inverter AO333x1_ASAP7_75t_R" --out $out] status output
+    set built [file join $out lib tt_0p70v epsid_tt_0p70v.lib]
+    list $status [regexp -all {\n  cell \(} [epsid::util::read_file $built]] \
+        [string match {AO333x1_ASAP7_75t_R/tt_0p70v discovery:*inputs*} [epsid::util::read_file [file join $out lib tt_0p70v misses.txt]]]
+} -result {3 1 1}
+
+test command-left-out-all {a run whose only cell is left out fails and keeps the library it had} -body {
+    set out [file join $base signal-TERM]
+    set built [file join $out lib tt_0p70v epsid_tt_0p70v.lib]
+    set before [epsid::util::read_file $built]
+    lassign [epsid characterise --cells AO333x1_ASAP7_75t_R --out $out] status output
+    list $status [string match {*every cell was left out, so no library was written*} $output] \
+        [expr {[epsid::util::read_file $built] eq $before}]
+} -result {1 1 1}
+
+file delete -force $base
+cleanupTests

@@ -1,0 +1,118 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $::epsid_root tests sim.tcl]
+package require epsid::flow
+package require epsid::logic
+
+set base [file join $::epsid_root build test flow-[pid]]
+file delete -force $base
+
+proc settings {name cells} {
+    dict create kit asap7 corner tt vdd 0.70 cells $cells jobs [exec nproc] out [file join $::base $name]
+}
+
+proc fallback_labels {} {
+    lsort [lmap item [dict get [epsid::runner::counts] fallbacks] {lindex $item 1}]
+}
+
+# DECKS THAT NEED THE FALLBACK
+# Both decks stop with "Timestep too small" under the main setting, on kit
+# cells outside the release set.
+test flow-fallback-NAND3xp33 {NAND3xp33 discovery converges with the fallback, which its result records} -body {
+    set settings [settings fallback NAND3xp33_ASAP7_75t_R]
+    epsid::flow::configure $settings
+    set records [epsid::flow::discover $settings [epsid::flow::read_netlists $settings {{cell NAND3xp33_ASAP7_75t_R miss ""}}]]
+    set record [lindex $records 0]
+    set function [dict get $record discovery functions Y]
+    set solvers {}
+    foreach item [dict get [epsid::runner::counts] fallbacks] {
+        set key [file rootname [file rootname [file tail [lindex $item 2]]]]
+        lappend solvers [dict get [epsid::util::read_json [epsid::cache::path $key]] solver]
+    }
+    list [dict get $record miss] [epsid::logic::equal $function {!(A & B & C)} {A B C}] [fallback_labels] $solvers
+} -result {{} 1 {{all vectors in two orders, probe down} {all vectors in two orders, probe up}} {fallback fallback}}
+
+test flow-fallback-AO21x1 {the AO21x1 B to Y fall point at 15 ps and 8.64 fF converges with the fallback} -body {
+    set settings [settings fallback AO21x1_ASAP7_75t_R]
+    epsid::flow::configure $settings
+    set record [lindex [epsid::flow::discover $settings [epsid::flow::read_netlists $settings {{cell AO21x1_ASAP7_75t_R miss ""}}]] 0]
+    set context [epsid::flow::context $settings $record]
+    foreach arc [dict get $record discovery arcs] {
+        if {[dict get $arc related_pin] ne "B"} { continue }
+        foreach stimulus [dict get $arc stimuli] {
+            if {[dict get $stimulus output_edge] eq "fall" && [dict get $stimulus side] eq {A1 0 A2 1}} {
+                set job [epsid::nldm::point_job $context Y $stimulus 15.0 8.64]
+            }
+        }
+    }
+    set result [lindex [epsid::runner::run nldm [list $job]] 0]
+    lassign [epsid::nldm::point_value $job [dict get $result values]] delay transition
+    list [dict get $result solver] [expr {$delay > 5 && $delay < 100}] [expr {$transition > 5 && $transition < 100}]
+} -result {fallback 1 1}
+
+# A DECK THAT FAILS BOTH WAYS
+# The test sets the fallback equal to the main setting, so that the NAND3xp33
+# decks fail both times. The cell is left out and listed with its deck.
+test flow-fails-both-ways {a cell whose deck fails with both settings is left out and listed} -body {
+    set saved $epsid::deck::solvers
+    dict set epsid::deck::solvers fallback [epsid::deck::solver_options main]
+    set settings [settings both NAND3xp33_ASAP7_75t_R]
+    epsid::flow::configure $settings
+    set failed [catch {
+        set records [epsid::flow::discover $settings [epsid::flow::read_netlists $settings {{cell NAND3xp33_ASAP7_75t_R miss ""}}]]
+    } message]
+    set epsid::deck::solvers $saved
+    if {$failed} { error $message }
+    set miss [lindex [dict get [lindex $records 0] miss] 0]
+    set written [catch {epsid::flow::write_liberty $settings $records [epsid::flow::command_line $settings]} message]
+    set listed [epsid::util::read_file [epsid::flow::misses_path $settings]]
+    list [string match {discovery: stage discover: 2 ngspice run(s) failed*decks/*.sp (all vectors*main solver:*Timestep too small*fallback solver:*Timestep too small*} $miss] \
+        $written [string match {*no library was written*} $message] \
+        [string match "NAND3xp33_ASAP7_75t_R/tt_0p70v discovery:*" $listed] \
+        [file exists [epsid::flow::library_path $settings]] [llength [dict get [epsid::runner::counts] fallbacks]]
+} -result {1 1 1 1 0 0}
+
+# STAGE FILES
+# Each file is written, read and written again, and the two texts are equal.
+foreach cell {INVx1_ASAP7_75t_R DHLx1_ASAP7_75t_R} {
+    test flow-round-trip-$cell "netlist, structure and discovery files of $cell survive a round trip" -body {
+        lassign [sim::discovered $cell] context result
+        set netlist [dict get $context netlist]
+        set structure [dict get $context structure]
+        set texts {}
+        foreach {name data} [list netlist $netlist structure $structure discovery $result] {
+            set text [epsid::${name}::to_json $data]
+            set back [epsid::${name}::from_json $text]
+            lappend texts [expr {[epsid::${name}::to_json $back] eq $text}] [expr {$back eq $data}]
+        }
+        return $texts
+    } -result {1 1 1 1 1 1}
+}
+
+test flow-round-trip-tables {a table file survives a round trip, failed tables and misses included} -body {
+    set key {A Y combinational negative_unate {}}
+    set done [dict create key $key edge fall state done xs {5 10.5} ys {0.18 0.72} \
+        delays {{1.25 2.5} {3 4.125}} transitions {{1 2} {3 4}} worst_ratio 0.31 points 8 fallbacks 1 failure ""]
+    set failed [dict create key $key edge rise state failed xs {5 10.5} ys {0.18 0.72} \
+        delays {} transitions {} worst_ratio 0 points 3 fallbacks 0 failure "deck x.sp (label): no output"]
+    set tables [dict create $key [dict create fall $done rise $failed]]
+    set capacitances {A {rise 0.5123 fall 0.498}}
+    set misses {{A->Y combinational negative_unate rise: deck x.sp (label): no output}}
+    set text [epsid::nldm::to_json ONE_test tt_0p70v 0.70 $tables $capacitances $misses]
+    set back [epsid::nldm::from_json $text]
+    list [expr {[epsid::nldm::to_json ONE_test tt_0p70v 0.70 [dict get $back tables] [dict get $back capacitances] [dict get $back miss]] eq $text}] \
+        [expr {[dict get $back tables] eq $tables}] [dict get $back capacitances] [dict get $back miss]
+} -result [list 1 1 {A {rise 0.5123 fall 0.498}} {{A->Y combinational negative_unate rise: deck x.sp (label): no output}}]
+
+test flow-garbled-file {a garbled or incomplete stage file fails with the file named} -body {
+    set settings [settings garbled INVx1_ASAP7_75t_R]
+    set path [epsid::flow::stage_file $settings INVx1_ASAP7_75t_R netlist]
+    epsid::util::write_file $path "\{\"cell\": \"INVx1_ASAP7_75t_R\", \"ports\": \["
+    set first [catch {epsid::flow::load $settings INVx1_ASAP7_75t_R netlist} message]
+    epsid::util::write_file $path "\{\"cell\": \"INVx1_ASAP7_75t_R\"\}"
+    set second [catch {epsid::flow::load $settings INVx1_ASAP7_75t_R netlist} other]
+    list $first [string match "cannot read the netlist file of INVx1_ASAP7_75t_R ($path)*" $message] \
+        $second [string match {*netlist file has no 'ports'*} $other]
+} -result {1 1 1 1}
+
+file delete -force $base
+cleanupTests

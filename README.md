@@ -13,6 +13,20 @@ No function, pin list or arc list is given to the tool. Discovery, the table met
 
 Both commands install what they need on a fresh machine (the Debian packages `parallel` and `tcllib`, through the `setup` target), so nothing else must be run first. `make lib` runs as many ngspice processes as `nproc` reports, one thread each. Set `JOBS=N` to change that and `CELLS="..."` for another cell set. Results of every ngspice run are cached in `build/cache` under the SHA-256 of the deck, the model card, the OSDI file and the ngspice version.
 
+`bin/epsid` runs the stages behind `make lib`, together or one at a time. Each stage writes its files under `OUT/cells/CELL/` and the next stage can start from them.
+
+| command | reads | writes |
+| --- | --- | --- |
+| `bin/epsid netlist` | the kit netlist | `netlist.json`, `structure.json` |
+| `bin/epsid discover` | `structure.json` | `discovery.json` |
+| `bin/epsid nldm` | `discovery.json` | `nldm_CORNER.json` (tables, pin capacitance and misses) |
+| `bin/epsid liberty` | `discovery.json`, `nldm_CORNER.json` | `OUT/lib/CORNER/epsid_CORNER.lib` and `misses.txt` |
+| `bin/epsid characterise` | the kit netlist | all of the above |
+
+Every command takes `--cells "CELL ..."` and the options `--kit`, `--corner`, `--vdd`, `--jobs` and `--out` that `bin/epsid help` lists with their limits. Every option and cell name is checked before any folder is made. One run at a time may use an output folder, and a second one stops at once. A run that is interrupted by a signal ends its GNU parallel and ngspice processes with it, and a rerun continues from the cache.
+
+A cell whose discovery, table or pin capacitance fails is left out of the library and listed with its reason and deck in `misses.txt`. The exit status is 0 when every cell is written, 3 when some cells are left out, 1 when none is written or the run fails (no library is written then), and 2 for a bad command or option. `make lib` accepts status 3, so that the library of the other cells is judged, and `signoff/pending` must name each cell left out.
+
 The default cell set:
 
 | cell | inputs | output | kind found |
@@ -29,7 +43,7 @@ The installed kit is release 28, which has no ASYNC_DFFHx1. DFFASRHQNx1_ASAP7_75
 
 ## Requirements
 
-The machine image must provide ngspice 45 with OSDI, OpenSTA (`sta`), Yosys, `signoff`, the ASAP7 kit under `$PDK_ROOT` (default `/opt/pdk`) and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`). The flow's shipped ASAP7 Liberty is read for two things only: `nom_voltage` from the header of the sequential TT file, and the arc sets that the tests compare with. No table of it is used.
+The machine image must provide ngspice 45 with OSDI, OpenSTA (`sta`), Yosys, `signoff`, `setpriv` and `flock` from util-linux, the ASAP7 kit under `$PDK_ROOT` (default `/opt/pdk`) and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`). The flow's shipped ASAP7 Liberty is read for two things only: `nom_voltage` from the header of the sequential TT file, and the arc sets that the tests compare with. No table of it is used.
 
 ## Tests and sign-off
 
@@ -37,9 +51,9 @@ The machine image must provide ngspice 45 with OSDI, OpenSTA (`sta`), Yosys, `si
 
 | step | passes when |
 | --- | --- |
-| `lib` | the characterisation finishes and writes the Liberty |
+| `lib` | the characterisation finishes and writes the Liberty (exit status 0 or 3) |
 | `unit` | `tclsh tests/all.tcl` reports no failed or skipped test |
-| `sta` | OpenSTA reads the Liberty with no warning or error and finds all five cells |
+| `sta` | OpenSTA reads the Liberty with no warning or error and finds every cell that `misses.txt` does not list |
 | `yosys` | `tests/flow/two_flop.v` maps with `dfflibmap` and `abc` to library cells alone, with exactly two flip-flops |
 | `signoff` | `signoff run signoff/epsid.toml` exits with status 0 |
 
