@@ -17,9 +17,10 @@ export PARALLEL
 
 # Debian packages the flow runs; the rest comes with the machine image
 setup:
-	@command -v parallel >/dev/null && echo 'package require json' | tclsh >/dev/null 2>&1 || { \
+	@command -v parallel >/dev/null && \
+	    echo 'package require json; package require sha256; exit [expr {!$$::sha2::accel(critcl)}]' | tclsh >/dev/null 2>&1 || { \
 	    apt-get update -q && DEBIAN_FRONTEND=noninteractive \
-	    apt-get install -y -q --no-install-recommends parallel tcllib; }
+	    apt-get install -y -q --no-install-recommends parallel tcllib tcllib-critcl; }
 	@for tool in ngspice sta yosys signoff setpriv flock sha256sum; do \
 	    command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH" >&2; exit 1; }; done
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture notes looked for faults of three kinds: in ordinary operation (R), in limits, errors and mode changes (L), and in the CI budget (B). Each row below gives the case that failed, its severity, the change made to the method and the test or run that covers it. A second reading of the architecture notes gave five more cases (S2-1 to S2-5). All five lie in parts that are not built yet, so none was simulated. Their figures were recomputed and hold for the method as written, and their fix column gives the rule the part must follow. A row whose check is not built yet is also listed in ``signoff/pending``.
+The design review of the method looked for faults of three kinds: in ordinary operation (R), in limits, errors and mode changes (L), and in the CI budget (B). Each row below gives the case that failed, its severity, the fix and the test or run that covers it. The fix column says which part of the fix is built and which is not. A second reading of the method gave five more cases (S2-1 to S2-5). All five lie in parts that are not built yet, so none was simulated. Their figures were recomputed and hold for the method as written, and their fix column is the rule the part must follow, given here and nowhere else. A row whose check is not built yet is also listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -15,85 +15,85 @@ The design review of the architecture notes looked for faults of three kinds: in
    * - R1
      - The kit's Liberty writes a default group without ``when`` beside the conditional ones, so the union of all groups of a tuple is 1 for 41 of the 44 shipped tuples of these cells. A correct ``!SE`` on the SDFHx1 D setup would compare unequal, and a fault that drops it would compare equal.
      - high
-     - Arcs are compared as (pin, related pin, timing type, timing sense) with a condition. Where a tuple has conditional groups, its default group is ignored. A tuple with only a default group has condition 1.
+     - Built: arcs are compared as (pin, related pin, timing type, timing sense) with a condition. Where a tuple has conditional groups, its default group is ignored. A tuple with only a default group has condition 1.
      - ``tests/arcset.test`` for the rule, ``tests/arcset_kit.test`` for the five cells. The SDFHx1 fault that drops the scan-enable ``when`` must fail the arc-set test: not built yet; listed in ``signoff/pending``.
    * - R2
      - The DFFHQNx2 clock arc toggles only where D differs from the stored state, which gives ``(D & !IQ) | (!D & IQ)``. The DHLx1 D-to-Q arc would carry ``CLK``. The kit's arcs have no ``when``.
      - high
-     - The stored state is quantified out and the arc's own enabling condition is dropped. A ``when`` is written only where the arc has more than one sense between the same pins, or more than one side state but not all of them (``doc/method.md``, Discovery).
+     - Built: the stored state is quantified out and the arc's own enabling condition is dropped. A ``when`` is written only where the arc has more than one sense between the same pins, or more than one side state but not all of them (``doc/method.md``, Discovery).
      - ``tests/discovery.test`` and ``tests/arcset_kit.test``.
    * - R3
      - With INVx1 as the only combinational cell, ``dfflibmap`` maps the flops and ABC then stops with "Current library is not available". A two-flop design maps once BUFx2 and NAND2xp33 are added.
      - high
-     - INVx1, BUFx2 and NAND2xp33 are characterised with the first cells and are part of every library written.
+     - Built: INVx1, BUFx2 and NAND2xp33 are characterised with the first cells and are part of every library written.
      - ``make yosys`` in CI (``tests/flow/map.tcl``).
    * - R4
      - Scaling the load index with supply makes the DFFHQNx2 axis start at 14.7 fF at 0.35 V. Extrapolating to 1.44 fF then misses simulation by up to 14%, the Monte Carlo reference load becomes 58.8 fF, and one NLDM point at 995 fF ran for over 900 s.
      - high
-     - Only the slew index scales with supply. The load index stays in fF, starts at 0.18 fF, and gives the Monte Carlo reference load.
+     - Built: the load index is in fF and starts at 0.18 fF at 0.70 V. Not built yet: the slew index scaled with supply, the supplies below 0.70 V, and the Monte Carlo reference load taken from the load index.
      - ``tests/liberty.test`` at 0.70 V (first load index 0.18 fF against the smallest input capacitance, 0.32 fF on NAND2xp33 A). The same test and signoff's arcs check on the 0.40 V library: not built yet; listed in ``signoff/pending``.
    * - R5
      - The DFFASRHQNx1 SETN pin raises QN (40.6 ps) while RESETN is held low, a ``preset`` beside the ``clear``. Written as ``clear`` alone, OpenSTA drops the rising edge without a warning. ICGx1 has both ``combinational`` and ``combinational_fall`` from CLK to GCLK.
      - medium
-     - The timing type follows the output edges seen in the sensitisation runs, and one pin can carry several types. Discovery already does this for ``combinational_rise`` and ``combinational_fall``.
+     - Built: the timing type follows the output edges seen in the sensitisation runs, and one pin can carry several types, for ``combinational_rise`` and ``combinational_fall``. Not built yet: ``preset`` and ``clear``, and clock gating.
      - Arc-set equality on DFFASRHQNx1 and ICGx1: not built yet; listed in ``signoff/pending``.
    * - L1
      - DFFHQNx2 at 0.35 V: one sample's QN crossed 50% at 1.26 ns and fell back, yet a delay was measured. 4 of 95 samples did not store, 5 to 8 of 100 operating points failed without defined states, and the shared-shift fault crashed with "Timestep too small" instead of being caught.
      - high
-     - Every deck sets the loop nodes with ``.ic`` and runs with ``uic``. A delay counts only once the output settles within 10% of the rail and holds. A miss is rerun once with a window four times longer and is then a functional failure, reported as a fraction and kept as a censored value. A convergence failure gets one fixed solver fallback and then fails the stage.
-     - ``tests/liberty.test`` for the NLDM and capacitance decks of DFFHQNx2 and DHLx1. A Monte Carlo deck whose forced shift stops the flop, which must count as a failure and give no delay, and the shared-shift fault caught by the chain study's square-root check: not built yet; listed in ``signoff/pending``.
+     - Built: every deck sets the loop nodes with ``.ic`` and runs with ``uic``. A delay point counts only once the output is within 10% of its rail two thirds into the window and at its end, and a point that misses fails its table. A deck that stops with a convergence message is run once more with the fixed fallback solver setting, which its cached result records, and a deck that fails both ways leaves its cell out of the library with the deck named (``doc/method.md``, Simulator settings). Not built yet: in Monte Carlo, a miss rerun once with a window four times longer and then counted as a functional failure, reported as a fraction and kept as a censored value.
+     - ``tests/liberty.test`` for the NLDM and capacitance decks of DFFHQNx2 and DHLx1. ``tests/flow.test`` for the fallback on a NAND3xp33 discovery deck and an AO21x1 table point, and for a cell whose deck fails both ways. A Monte Carlo deck whose forced shift stops the flop, which must count as a failure and give no delay, and the shared-shift fault caught by the chain study's square-root check: not built yet; listed in ``signoff/pending``.
    * - L2
      - INVx1 at 0.35 V (99 samples, skew 5.6): the method-of-moments log-normal put tau below zero and gave a 0.135% quantile of -60.2 ps and an early derate of -0.370.
      - high
-     - tau is fitted by profile likelihood and held in [0, smallest sample). The arc fails when a fitted figure leaves the bootstrap interval of the plain figure. The sample-minimum test on quantiles is replaced as S2-4 gives.
+     - Not built yet: tau is fitted by profile likelihood and held in [0, smallest sample). The arc fails when a fitted figure leaves the bootstrap interval of the plain figure. The sample-minimum test on quantiles is replaced as S2-4 gives.
      - Statistics unit tests on fixed samples, one with skew above 5 that must give positive quantiles and one that must fail the fit: not built yet; listed in ``signoff/pending``.
    * - L3
      - Two plain 100-sample sigmas of the DFFHQNx2 clock-to-QN fall at 0.35 V were 1,061 ps and 883 ps (16.8% apart). One sigma reproduces within 15% with probability 0.86 for normal data and 0.46 for log-normal data with sigma_ln 0.7, and all 12 CI sigmas pass together about 16% of the time even for normal data.
      - high
-     - The written statistics come from a fitted shifted log-normal whose log-domain mean and variance use a regression on the known threshold draws. The release sample count is set per supply from the residual variance.
+     - Not built yet: the written statistics come from a fitted shifted log-normal whose log-domain mean and variance use a regression on the known threshold draws. The release sample count is set per supply from the residual variance.
      - The fresh-seed check in CI at 0.70 V and 0.40 V, an arc that misses being left out and listed: not built yet; listed in ``signoff/pending``.
    * - L4
      - DFFHQNx2 followed by two INVx1 at 0.70 V with the one-sigma reading: the derated late arrival is 174.2 ps against a path quantile of 154.6 ps (+12.6%). The early arrival is just inside (-9.5%).
      - high
-     - Only the one-arc path (flop straight into flop) is gated, which shows that the derates land on the right cells and edges and carry from the reference load to the real one. The gap on deeper paths is measured and reported, and it is the case for LVF with the skew-normal mode of OpenSTA.
+     - Not built yet: only the one-arc path (flop straight into flop) is gated, which shows that the derates land on the right cells and edges and carry from the reference load to the real one. The gap on deeper paths is measured and reported, and it is the case for LVF with the skew-normal mode of OpenSTA.
      - The path study in CI at 0.70 V: not built yet; listed in ``signoff/pending``.
    * - B1
      - CI would take about 150 minutes on two cores, not 41. A 16-stage chain sample takes 36 s (27 s at a 5 ps step) against 5 s planned, the sampler fault reruns the chain without a cache hit, constraints had no budget line, and NLDM needs about 85 runs per arc and supply, not 49.
      - high
-     - Decks force no fine maximum step. CI runs a chain of 8 at 0.70 V with 50 samples and the sampler fault on 20. Constraints have their own line, and the budget is about 6,100 core-seconds (51 minutes on two cores).
+     - Built: discovery and capacitance decks take a largest step of a fiftieth and a hundredth of their window. Delay decks take a largest step of a four-hundredth of the window, not truncation control alone, because coarser steps moved 10-90% transitions by up to 0.93 of the table bound (``doc/method.md``, Simulator settings). The budget of about 6,100 core-seconds (51 minutes on two cores) stands. Not built yet: the chain of 8 at 0.70 V with 50 samples and the sampler fault on 20, and the constraint stage with its own line.
      - ``.ci/run`` prints the time of each step, and every closing note compares it with the budget lines. A stage's line is measured when the stage is built.
    * - B2
      - DFFHQNx2 at 0.35 V has a median of 2.3 to 2.7 ns, a largest sample of 15 ns and one sample that never switched in 60 ns. Decks long enough for the tail take 13 to 26 s.
      - high
-     - Windows come from a 20-sample pilot, four times its largest delay and at least 20 times the nominal delay, with the rerun and failure rule of L1.
+     - Not built yet: windows come from a 20-sample pilot, four times its largest delay and at least 20 times the nominal delay, with the rerun and failure rule of L1.
      - The Monte Carlo run at 0.40 V in CI, which reports its failure fraction: not built yet; listed in ``signoff/pending``.
    * - B3
      - At 100 samples, N = 50 gives only 2 sampled maxima, and the gap between the normal and log-normal predictions of the maximum (0.22 sigma) is below the spread of the mean sampled maximum (0.41 sigma). This concerns equations 3.14 and 3.15 of "Design Technologies for Nanoelectronic Systems Beyond Ultimately Scaled CMOS", chapter 3, section "Impact of Within-Die Variations on the Maximum Critical Path Delay Distribution".
      - medium
-     - The whole-sample F to the power N is compared with a bootstrap interval. Sampled maxima come from 2,000 single-stage samples in the release run, which prints the smallest gap its count resolves. In CI the comparison is a smoke test and gates nothing.
+     - Not built yet: the whole-sample F to the power N is compared with a bootstrap interval. Sampled maxima come from 2,000 single-stage samples in the release run, which prints the smallest gap its count resolves. In CI the comparison is a smoke test and gates nothing.
      - The chain study's release run: not built yet; listed in ``signoff/pending``.
    * - S2-1
      - The late derate divides the largest 99.865% quantile of the cell by a nominal value, so the arc with the largest delay sets it. With a DFFASRHQNx1 clock arc of 60 ps nominal and 78 ps quantile (1.30) and a SETN arc of 30 ps and 48 ps (1.60), the cell gets 1.30 and OpenSTA times SETN at 39 ps late instead of 48 ps. The early derate fails the same way, and the one-arc path study cannot show it because DFFHQNx2 has a single delay arc.
      - high
-     - Each arc's and edge's quantile is divided by its own nominal value at the reference point. The smallest ratio is the early derate and the largest ratio is the late derate.
+     - Not built yet: each arc's and edge's quantile is divided by its own nominal value at the reference point. The smallest ratio is the early derate and the largest ratio is the late derate.
      - An SDC writer unit test on a hand-built two-arc cell with the figures of the case, which must write 1.60 late: not built yet; listed in ``signoff/pending``.
    * - S2-2
      - On ICGx1 with the enable latched at 1, ENA falls just before CLK rises, so GCLK starts to rise and falls back as the latch reaches 0. The trial passes because the output ends at 0, and the 10% delay limit has no output edge to compare with, so the setup written is too short and admits a runt clock pulse. On DHLx1 before the closing edge Q follows D, so the clock-to-output delay moves with the offset and says nothing about setup.
      - high
-     - Where the output must stay still, a trial fails if the output leaves its rail by more than 10% of the swing at any time. Latch setup holds the D-to-Q delay, not the clock-to-output delay, to the 10% limit.
+     - Not built yet: where the output must stay still, a trial fails if the output leaves its rail by more than 10% of the swing at any time. Latch setup holds the D-to-Q delay, not the clock-to-output delay, to the 10% limit.
      - Constraint unit tests with an ICGx1 trial at an offset that clips GCLK, which must fail, and a DHLx1 setup search judged on D-to-Q: not built yet; listed in ``signoff/pending``.
    * - S2-3
      - No late derate is written where the failure fraction can exceed 0.135%. With no failure in 200 samples the 95% upper bound is still about 1.5%, so read with the interval the rule removes every late derate. Read with the measured fraction, a cell that fails in 0.5% of samples shows no failure in 200 with probability 37% and gets a finite late derate. About 2,220 failure-free samples are needed to show 0.135% at 95% confidence.
      - high
-     - The failure fraction is bounded with importance samples shifted towards failure, or with about 2,220 plain samples. A late derate is written only where the 95% upper bound is below 0.135%.
+     - Not built yet: the failure fraction is bounded with importance samples shifted towards failure, or with about 2,220 plain samples. A late derate is written only where the 95% upper bound is below 0.135%.
      - A unit test of the derate rule on failure counts just either side of the bound, and the Monte Carlo run that reports the bound: not built yet; listed in ``signoff/pending``.
    * - S2-4
      - The fit fails when a fitted quantile lies below the sample minimum. For an exact fit, the 0.135% quantile lies below the fastest of 200 samples with probability 76% (87% for 100 samples), so most correct arcs fail. Those that pass have early quantiles that are too slow, which raises the early derate and hides hold violations. Only the upper quantile gets an importance-sampling check.
      - high
-     - The sample-minimum test is dropped for the 0.135% quantile. That quantile is checked with importance samples shifted to the fast tail, as the upper one is.
+     - Not built yet: the sample-minimum test is dropped for the 0.135% quantile. That quantile is checked with importance samples shifted to the fast tail, as the upper one is.
      - A statistics unit test on a sample from a known shifted log-normal whose 0.135% quantile lies below the sample minimum, which must pass the fit, and the fast-tail importance check in the release run: not built yet; listed in ``signoff/pending``.
    * - S2-5
      - The five cells at 0.40 V need a signoff configuration of their own, because signoff judges every listed cell at every corner, yet ``make test`` runs signoff only on ``signoff/epsid.toml``. A change that breaks the slew scaling or the tables at 0.40 V alone leaves CI green, and no low-supply table is judged before the release run.
      - medium
-     - The 0.40 V configuration is its own file (``signoff/epsid-0p40v.toml``). ``make test`` runs ``signoff run`` on both files and requires from each the verdict it requires from ``signoff/epsid.toml``.
+     - Not built yet: the 0.40 V configuration is its own file (``signoff/epsid-0p40v.toml``). ``make test`` runs ``signoff run`` on both files and requires from each the verdict it requires from ``signoff/epsid.toml``.
      - The signoff step of ``make test`` on both files, once the 0.40 V library exists: not built yet; listed in ``signoff/pending``.

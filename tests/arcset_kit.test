@@ -16,7 +16,7 @@ proc listed_misses {} {
 }
 
 proc kit_comparison {cell} {
-    lassign [sim::discovered $cell] ctx result
+    lassign [sim::discovered $cell] context result
     set ours [epsid::arcset::from_discovery $result delay]
     set shipped [epsid::arcset::from_files [epsid::kit::shipped_liberties asap7 tt] $cell delay]
     set differences [epsid::arcset::compare $ours $shipped]

@@ -73,7 +73,7 @@ foreach {cell kind expected} {
     NAND2xp33_ASAP7_75t_R combinational {Y {!(A & B)}}
 } {
     test function-$cell "truth table of $cell" -body {
-        lassign [sim::discovered $cell] ctx result
+        lassign [sim::discovered $cell] context result
         set same {}
         foreach {pin function} $expected {
             lappend same [epsid::logic::equal [dict get $result functions $pin] $function [dict get $result inputs]]
@@ -83,18 +83,18 @@ foreach {cell kind expected} {
 }
 
 test role-DFFHQNx2 {rising-edge flop, QN the inverse of the stored D} -body {
-    lassign [sim::discovered DFFHQNx2_ASAP7_75t_R] ctx result
+    lassign [sim::discovered DFFHQNx2_ASAP7_75t_R] context result
     list [dict get $result kind] [dict get $result state] [dict get $result functions] [dict get $result clock_pins]
 } -result {ff {clocked_on CLK next_state D} {QN IQN} CLK}
 
 test role-DHLx1 {latch transparent while CLK is high} -body {
-    lassign [sim::discovered DHLx1_ASAP7_75t_R] ctx result
+    lassign [sim::discovered DHLx1_ASAP7_75t_R] context result
     list [dict get $result kind] [dict get $result state] [dict get $result functions] [dict get $result clock_pins]
 } -result {latch {enable CLK data_in D} {Q IQ} CLK}
 
 # The stored state and the arc's own enabling level stay out of `when`
 test when-DFFHQNx2-clock {one clock arc, no when} -body {
-    lassign [sim::discovered DFFHQNx2_ASAP7_75t_R] ctx result
+    lassign [sim::discovered DFFHQNx2_ASAP7_75t_R] context result
     lmap arc [dict get $result arcs] {
         list [dict get $arc pin] [dict get $arc related_pin] [dict get $arc timing_type] \
             [dict get $arc timing_sense] [dict get $arc when]
@@ -102,7 +102,7 @@ test when-DFFHQNx2-clock {one clock arc, no when} -body {
 } -result {{QN CLK rising_edge non_unate {}}}
 
 test when-DHLx1 {D to Q without the enable level, CLK to Q on the opening edge} -body {
-    lassign [sim::discovered DHLx1_ASAP7_75t_R] ctx result
+    lassign [sim::discovered DHLx1_ASAP7_75t_R] context result
     lsort [lmap arc [dict get $result arcs] {
         list [dict get $arc pin] [dict get $arc related_pin] [dict get $arc timing_type] \
             [dict get $arc timing_sense] [dict get $arc when]
@@ -110,16 +110,16 @@ test when-DHLx1 {D to Q without the enable level, CLK to Q on the opening edge} 
 } -result {{Q CLK rising_edge non_unate {}} {Q D combinational positive_unate {}}}
 
 test discovery-deck-undefined-state {a discovery deck whose loop is left open by its seeds is refused} -body {
-    lassign [sim::discovered DHLx1_ASAP7_75t_R] ctx result
-    epsid::discovery::sequence_job $ctx [list {CLK 0 D 0} {CLK 0 D 1}] {} up "open loop"
+    lassign [sim::discovered DHLx1_ASAP7_75t_R] context result
+    epsid::discovery::sequence_job $context [list {CLK 0 D 0} {CLK 0 D 1}] {} up "open loop"
 } -returnCodes error -match glob -result {*has no defined level*}
 
 # REPLAY OF EVERY STIMULUS
 # Each stored stimulus is run again with other edge times and must move the
 # output the way it was recorded.
 proc replay {cell} {
-    lassign [sim::discovered $cell] ctx result
-    dict set ctx scale 1.7
+    lassign [sim::discovered $cell] context result
+    dict set context scale 1.7
     set jobs {}
     set wanted {}
     foreach arc [dict get $result arcs] {
@@ -127,14 +127,14 @@ proc replay {cell} {
             set input [dict get $stimulus input]
             set first [dict replace [dict get $stimulus side] $input [dict get $stimulus start]]
             set toggled [dict replace [dict get $stimulus side] $input [expr {![dict get $stimulus start]}]]
-            lappend jobs [epsid::discovery::sequence_job $ctx [list $first $toggled] \
+            lappend jobs [epsid::discovery::sequence_job $context [list $first $toggled] \
                 [dict get $stimulus seeds] down "replay [dict get $arc related_pin]->[dict get $arc pin]"]
             lappend wanted [list [dict get $arc pin] [dict get $stimulus output_edge]]
         }
     }
     set failures {}
     foreach job $jobs values [epsid::runner::values replay [epsid::runner::run replay $jobs]] expected $wanted {
-        lassign [epsid::discovery::levels_of $ctx $job $values] before after
+        lassign [epsid::discovery::levels_of $context $job $values] before after
         lassign $expected pin edge
         set moved [expr {[dict get $before $pin] != [dict get $after $pin]}]
         set rose [expr {[dict get $after $pin] == 1}]

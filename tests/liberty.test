@@ -123,21 +123,21 @@ test writer-needs-stimulus {an arc without a stimulus is never written} -body {
 # Every delay and charge deck of a sequential cell sets each node of each loop
 # net with .ic and starts from it with uic.
 proc defined_states {cell} {
-    lassign [sim::discovered $cell] ctx result
-    set netlist [dict get $ctx netlist]
+    lassign [sim::discovered $cell] context result
+    set netlist [dict get $context netlist]
     set decks {}
     foreach arc [dict get $result arcs] {
         foreach stimulus [dict get $arc stimuli] {
-            lappend decks [dict get [epsid::nldm::point_job $ctx [dict get $arc pin] $stimulus 20 1.44] deck]
+            lappend decks [dict get [epsid::nldm::point_job $context [dict get $arc pin] $stimulus 20 1.44] deck]
         }
     }
-    foreach pin [dict get $ctx inputs] {
+    foreach pin [dict get $context inputs] {
         set side {}
-        foreach other [dict get $ctx inputs] {
+        foreach other [dict get $context inputs] {
             if {$other ne $pin} { dict set side $other 0 }
         }
-        foreach state [epsid::discovery::variants $ctx [dict replace $side $pin 0]] {
-            lappend decks [dict get [epsid::nldm::charge_job $ctx $pin $side 0 [dict get $state seeds]] deck]
+        foreach state [epsid::discovery::variants $context [dict replace $side $pin 0]] {
+            lappend decks [dict get [epsid::nldm::charge_job $context $pin $side 0 [dict get $state seeds]] deck]
         }
     }
     set missing {}
@@ -145,7 +145,7 @@ proc defined_states {cell} {
         if {![regexp -line {^tran .* uic$} $deck]} {
             lappend missing "no uic"
         }
-        foreach loop [dict get $ctx structure loops] {
+        foreach loop [dict get $context structure loops] {
             foreach net [dict get $loop nodes] {
                 foreach node [dict get $netlist net_nodes $net] {
                     if {![regexp -nocase -- "\\.ic v\\(x1\\.[string map {. \\.} $node]\\)=" $deck]} {
@@ -167,8 +167,8 @@ test defined-states-DHLx1 {latch decks set every loop node} -body {
 } -result {}
 
 test undefined-state {a deck whose loop is left open by its seeds is refused} -body {
-    lassign [sim::discovered DHLx1_ASAP7_75t_R] ctx result
-    epsid::nldm::charge_job $ctx CLK {D 0} 0 {}
+    lassign [sim::discovered DHLx1_ASAP7_75t_R] context result
+    epsid::nldm::charge_job $context CLK {D 0} 0 {}
 } -returnCodes error -match glob -result {*has no defined level*}
 
 cleanupTests

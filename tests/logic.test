@@ -49,12 +49,12 @@ foreach {name text} {
 
 test logic-eval-1 {evaluation with an assignment} -body {
     set ast [epsid::logic::parse {A B + C'}]
-    list [epsid::logic::eval $ast {A 1 B 1 C 1}] [epsid::logic::eval $ast {A 0 B 1 C 1}] \
-        [epsid::logic::eval $ast {A 0 B 0 C 0}]
+    list [epsid::logic::evaluate $ast {A 1 B 1 C 1}] [epsid::logic::evaluate $ast {A 0 B 1 C 1}] \
+        [epsid::logic::evaluate $ast {A 0 B 0 C 0}]
 } -result {1 0 1}
 
 test logic-eval-2 {unassigned identifier is an error} -body {
-    epsid::logic::eval [epsid::logic::parse {0 & A}] {B 1}
+    epsid::logic::evaluate [epsid::logic::parse {0 & A}] {B 1}
 } -returnCodes error -result {no value assigned to 'A'}
 
 # Truth tables

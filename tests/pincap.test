@@ -4,10 +4,10 @@ source [file join $::epsid_root tests sim.tcl]
 # INVx1 pin capacitance against a charge hand calculation: the source current
 # is written out and summed by the trapezoid rule here, then divided by the swing.
 proc hand_capacitance {startLevel} {
-    set ctx [sim::context INVx1_ASAP7_75t_R]
+    set context [sim::context INVx1_ASAP7_75t_R]
     set path [file join $sim::out pincap-[pid]-$startLevel.txt]
     file delete -force $path
-    set job [epsid::nldm::charge_job $ctx A {} $startLevel {} $path]
+    set job [epsid::nldm::charge_job $context A {} $startLevel {} $path]
     set values [lindex [epsid::runner::values pincap [epsid::runner::run pincap [list $job]]] 0]
     set measured [epsid::nldm::capacitance_of $job $values]
 

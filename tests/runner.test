@@ -34,7 +34,7 @@ proc job {deck {expect {level cross}}} {
 }
 
 proc key_of {deck} {
-    epsid::cache::key $deck $::model $::osdi [file join $::testDir runs]
+    epsid::cache::key $deck $::model $::osdi
 }
 
 proc deck_path {deck} {
@@ -64,12 +64,14 @@ test runner-good-2 {a second run of a deck is a cache hit with the same numbers}
     list [delta $before runs] [delta $before hits] [expr {$first eq $second}] [values [lindex $second 0]]
 } -result {0 1 1 {level=0.6667 cross=5.625e-10}}
 
-test runner-keys {one call hashes every deck, and equal decks share a key} -body {
+test runner-keys {equal decks share a key, and a key is the SHA-256 that sha256sum gives} -body {
     set decks [list [divider 3k] [divider 1k] [divider 3k]]
-    set keys [epsid::cache::keys $decks $model $osdi [file join $testDir runs]]
+    set keys [epsid::cache::keys $decks $model $osdi]
+    set text "[divider 1k]\n[epsid::cache::fixed_part $model $osdi]"
+    set second [lindex [exec sha256sum << [encoding convertto utf-8 $text]] 0]
     list [llength $keys] [expr {[lindex $keys 0] eq [lindex $keys 2]}] [expr {[lindex $keys 0] ne [lindex $keys 1]}] \
-        [expr {[lindex $keys 1] eq [key_of [divider 1k]]}] [regexp {^[0-9a-f]{64}$} [lindex $keys 1]]
-} -result {3 1 1 1 1}
+        [expr {[lindex $keys 1] eq $second}]
+} -result {3 1 1 1}
 
 # FAILING DECKS
 proc failure {results} {
@@ -139,7 +141,7 @@ foreach {name text} [list \
         set before [epsid::runner::counts]
         set results [epsid::runner::run corrupt [list [job $deck]]]
         list [values [lindex $results 0]] [delta $before runs] [expr {$path in $epsid::cache::corrupt}] \
-            [epsid::cache::entry_problem $path {level cross}]
+            [lindex [epsid::cache::entry_problem $path {level cross}] 0]
     } -result {{level=0.8333 cross=4.5e-10} 1 1 {}}
 }
 
@@ -151,7 +153,7 @@ test runner-entry-problem {entry checks: a good entry, and a value taken from no
                       {{"solver": "main", "measurements": {"other": 1}}} \
                       {{"solver": "main", "measurements": 3}}] {
         epsid::util::write_file $path $text
-        lappend found [epsid::cache::entry_problem $path level]
+        lappend found [lindex [epsid::cache::entry_problem $path level] 0]
     }
     return $found
 } -result {{} {unknown solver 'other'} {no measurement level} {measurements are not an object}}

@@ -28,8 +28,8 @@ proc sim::context {cell} {
 proc sim::discovered {cell} {
     variable found
     if {![dict exists $found $cell]} {
-        set ctx [context $cell]
-        dict set found $cell [list $ctx [epsid::discovery::discover $ctx]]
+        set context [context $cell]
+        dict set found $cell [list $context [epsid::discovery::discover $context]]
     }
     dict get $found $cell
 }

@@ -1,4 +1,5 @@
 package require epsid::util
+package require sha256
 package provide epsid::cache 0.1
 
 namespace eval epsid::cache {
@@ -33,44 +34,20 @@ proc epsid::cache::fixed_part {model osdi} {
 }
 
 # KEYS
-# Every deck of a batch is hashed by one sha256sum call, because one call per
-# deck costs several milliseconds each.
-proc epsid::cache::keys {decks model osdi scratch} {
+# tcllib's SHA-256 runs in C only with its critcl accelerator from the
+# tcllib-critcl package. The Tcl version takes about 90 ms a deck.
+proc epsid::cache::keys {decks model osdi} {
+    if {!$::sha2::accel(critcl)} {
+        error "tcllib's sha256 has no critcl accelerator: install the Debian package tcllib-critcl"
+    }
     set fixedPart [fixed_part $model $osdi]
-    set folder [file join $scratch hash-[pid]]
-    file delete -force $folder
-    file mkdir $folder
-    set paths {}
-    set number 0
-    foreach deck $decks {
-        set path [file join $folder [incr number]]
-        set channel [open $path w]
-        fconfigure $channel -translation binary -encoding utf-8
-        puts -nonewline $channel "$deck\n$fixedPart"
-        close $channel
-        lappend paths $path
-    }
-    set found {}
-    for {set first 0} {$first < [llength $paths]} {incr first 500} {
-        set chunk [lrange $paths $first [expr {$first + 499}]]
-        foreach line [split [string trim [exec sha256sum -- {*}$chunk]] \n] {
-            if {![regexp {^([0-9a-f]{64}) [ *](.+)$} $line -> hash path]} {
-                error "cannot read sha256sum line: $line"
-            }
-            dict set found $path $hash
-        }
-    }
-    file delete -force $folder
-    lmap path $paths {
-        if {![dict exists $found $path]} {
-            error "sha256sum gave no hash for $path"
-        }
-        dict get $found $path
+    lmap deck $decks {
+        sha2::sha256 -hex -- [encoding convertto utf-8 "$deck\n$fixedPart"]
     }
 }
 
-proc epsid::cache::key {deck model osdi scratch} {
-    lindex [keys [list $deck] $model $osdi $scratch] 0
+proc epsid::cache::key {deck model osdi} {
+    lindex [keys [list $deck] $model $osdi] 0
 }
 
 proc epsid::cache::path {key} {
@@ -88,9 +65,9 @@ proc epsid::cache::lookup {key expect} {
     if {![file exists $path]} {
         return ""
     }
-    set problem [entry_problem $path $expect]
+    lassign [entry_problem $path $expect] problem entry
     if {$problem eq ""} {
-        return [epsid::util::read_json $path]
+        return $entry
     }
     puts stderr "epsid: cache entry $path is corrupt ($problem), simulated again"
     file delete -force $path
@@ -98,30 +75,31 @@ proc epsid::cache::lookup {key expect} {
     return ""
 }
 
+# What is wrong with an entry ("" when nothing is) and the entry read
 proc epsid::cache::entry_problem {path expect} {
     variable solvers
     if {[catch {epsid::util::read_json $path} entry]} {
-        return "not JSON"
+        return [list "not JSON" {}]
     }
     if {[catch {dict size $entry}] || ![dict exists $entry solver] || ![dict exists $entry measurements]} {
-        return "no solver or measurements"
+        return [list "no solver or measurements" {}]
     }
     if {[dict get $entry solver] ni $solvers} {
-        return "unknown solver '[dict get $entry solver]'"
+        return [list "unknown solver '[dict get $entry solver]'" {}]
     }
     set measurements [dict get $entry measurements]
     if {[catch {dict size $measurements}]} {
-        return "measurements are not an object"
+        return [list "measurements are not an object" {}]
     }
     foreach name $expect {
         if {![dict exists $measurements $name]} {
-            return "no measurement $name"
+            return [list "no measurement $name" {}]
         }
         if {![string is double -strict [dict get $measurements $name]]} {
-            return "measurement $name is not a number"
+            return [list "measurement $name is not a number" {}]
         }
     }
-    return ""
+    list "" $entry
 }
 
 proc epsid::cache::store {key solver measurements} {

@@ -8,6 +8,7 @@ namespace eval epsid::deck {
         fallback "klu method=gear reltol=1e-4 chgtol=1e-18 noinit"
     }
     variable rendered {}
+    variable templates {}
 }
 
 proc epsid::deck::solver_options {solver} {
@@ -29,7 +30,11 @@ proc epsid::deck::with_options {deck options} {
 
 proc epsid::deck::template {name} {
     variable root
-    epsid::util::read_file [file join $root templates $name.sp.tpl]
+    variable templates
+    if {![dict exists $templates $name]} {
+        dict set templates $name [epsid::util::read_file [file join $root templates $name.sp.tpl]]
+    }
+    dict get $templates $name
 }
 
 # Replaces @NAME@ placeholders. A placeholder left over or a value never used is an error.

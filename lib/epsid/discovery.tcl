@@ -54,9 +54,9 @@ proc epsid::discovery::level {value vdd deck what} {
 }
 
 # Loop states for one input vector, without duplicates
-proc epsid::discovery::variants {ctx vector} {
-    set netlist [dict get $ctx netlist]
-    set structure [dict get $ctx structure]
+proc epsid::discovery::variants {context vector} {
+    set netlist [dict get $context netlist]
+    set structure [dict get $context structure]
     set nodes {}
     foreach loop [dict get $structure loops] {
         lappend nodes {*}[dict get $loop nodes]
@@ -74,19 +74,19 @@ proc epsid::discovery::variants {ctx vector} {
 }
 
 # Levels of every net for a vector and seeds, as the switch-level model settles them
-proc epsid::discovery::settled {ctx vector seeds} {
-    epsid::structure::defined_levels [dict get $ctx netlist] [dict get $ctx structure] $vector $seeds
+proc epsid::discovery::settled {context vector seeds} {
+    epsid::structure::defined_levels [dict get $context netlist] [dict get $context structure] $vector $seeds
 }
 
 # DECKS
 # A step is a dict of input levels. Inputs move at the start of a step and every
 # output is sampled just before the next one.
-proc epsid::discovery::sequence_job {ctx steps seeds probe label} {
+proc epsid::discovery::sequence_job {context steps seeds probe label} {
     variable timing
     variable probe_resistance
-    set netlist [dict get $ctx netlist]
-    set vdd [dict get $ctx vdd]
-    set scale [dict get $ctx scale]
+    set netlist [dict get $context netlist]
+    set vdd [dict get $context vdd]
+    set scale [dict get $context scale]
     set settle [expr {[dict get $timing settle] * $scale}]
     set ramp [expr {[dict get $timing ramp] * $scale}]
     set period [expr {[dict get $timing period] * $scale}]
@@ -129,9 +129,9 @@ proc epsid::discovery::sequence_job {ctx steps seeds probe label} {
         }
     }
     set stop [expr {$settle + ([llength $steps] - 1) * $period}]
-    set levels [settled $ctx [lindex $steps 0] $seeds]
+    set levels [settled $context [lindex $steps 0] $seeds]
     set deck [epsid::deck::render [epsid::deck::template transient] [dict create \
-        HEADER [epsid::deck::header $netlist [dict get $ctx model] [dict get $ctx temp] $vdd \
+        HEADER [epsid::deck::header $netlist [dict get $context model] [dict get $context temp] $vdd \
             "[dict get $netlist cell] discovery: $label"] \
         SOURCES [join $sources \n] LOADS [join $loads \n] \
         IC [epsid::deck::initial $netlist $levels $vdd] \
@@ -141,8 +141,8 @@ proc epsid::discovery::sequence_job {ctx steps seeds probe label} {
 }
 
 # Sampled output levels of a finished sequence job: list of dicts output -> level
-proc epsid::discovery::levels_of {ctx job values} {
-    set vdd [dict get $ctx vdd]
+proc epsid::discovery::levels_of {context job values} {
+    set vdd [dict get $context vdd]
     set result {}
     for {set step 0} {$step < [llength [dict get $job steps]]} {incr step} {
         set row {}
@@ -155,21 +155,21 @@ proc epsid::discovery::levels_of {ctx job values} {
     return $result
 }
 
-proc epsid::discovery::run_sequences {ctx stage sequences} {
+proc epsid::discovery::run_sequences {context stage sequences} {
     set jobs {}
     foreach sequence $sequences {
         lassign $sequence steps seeds label
         foreach probe {up down} {
-            lappend jobs [sequence_job $ctx $steps $seeds $probe "$label, probe $probe"]
+            lappend jobs [sequence_job $context $steps $seeds $probe "$label, probe $probe"]
         }
     }
     set values [epsid::runner::values $stage [epsid::runner::run $stage $jobs]]
     set results {}
     foreach {up down} $jobs {upValues downValues} $values {
-        set upLevels [levels_of $ctx $up $upValues]
-        set downLevels [levels_of $ctx $down $downValues]
+        set upLevels [levels_of $context $up $upValues]
+        set downLevels [levels_of $context $down $downValues]
         if {$upLevels ne $downLevels} {
-            error "discovery: an output of [dict get $ctx netlist cell] follows the weak probe in '[dict get $up label]' (three-state outputs are not characterised yet)"
+            error "discovery: an output of [dict get $context netlist cell] follows the weak probe in '[dict get $up label]' (three-state outputs are not characterised yet)"
         }
         lappend results $upLevels
     }
@@ -197,13 +197,13 @@ proc epsid::discovery::tabulate {indices rows} {
 }
 
 # TRUTH TABLE
-proc epsid::discovery::truth_table {ctx} {
-    set netlist [dict get $ctx netlist]
+proc epsid::discovery::truth_table {context} {
+    set netlist [dict get $context netlist]
     set inputs [pins $netlist input]
     set indices [passes [llength $inputs]]
     set steps [lmap index $indices {assign $inputs $index}]
-    set seeds [dict get [lindex [variants $ctx [lindex $steps 0]] 0] seeds]
-    set rows [lindex [run_sequences $ctx discover [list [list $steps $seeds "all vectors in two orders"]]] 0]
+    set seeds [dict get [lindex [variants $context [lindex $steps 0]] 0] seeds]
+    set rows [lindex [run_sequences $context discover [list [list $steps $seeds "all vectors in two orders"]]] 0]
     set seen [tabulate $indices $rows]
     set sequential 0
     dict for {index options} $seen {
@@ -213,8 +213,8 @@ proc epsid::discovery::truth_table {ctx} {
 }
 
 # CLOCK, EDGE AND NEXT STATE
-proc epsid::discovery::clock_role {ctx clock} {
-    set netlist [dict get $ctx netlist]
+proc epsid::discovery::clock_role {context clock} {
+    set netlist [dict get $context netlist]
     set inputs [pins $netlist input]
     set outputs [pins $netlist output]
     set data [lsearch -all -inline -not -exact $inputs $clock]
@@ -223,7 +223,7 @@ proc epsid::discovery::clock_role {ctx clock} {
     set sequences {}
     foreach clockLevel {0 1} {
         set steps [lmap index $indices {dict replace [assign $data $index] $clock $clockLevel}]
-        set seeds [dict get [lindex [variants $ctx [lindex $steps 0]] 0] seeds]
+        set seeds [dict get [lindex [variants $context [lindex $steps 0]] 0] seeds]
         lappend sequences [list $steps $seeds "$clock held at $clockLevel"]
     }
 
@@ -235,10 +235,10 @@ proc epsid::discovery::clock_role {ctx clock} {
             lappend edgeSteps [dict replace $vector $clock $clockLevel]
         }
     }
-    set seeds [dict get [lindex [variants $ctx [lindex $edgeSteps 0]] 0] seeds]
+    set seeds [dict get [lindex [variants $context [lindex $edgeSteps 0]] 0] seeds]
     lappend sequences [list $edgeSteps $seeds "$clock pulsed after each data vector"]
 
-    lassign [run_sequences $ctx discover $sequences] lowRows highRows edgeRows
+    lassign [run_sequences $context discover $sequences] lowRows highRows edgeRows
 
     set behaviour {}
     foreach clockLevel {0 1} rows [list $lowRows $highRows] {
@@ -367,8 +367,8 @@ proc epsid::discovery::state_functions {role outputs} {
 # SENSITISATION SEARCH
 # Every input, every side assignment, both start levels and every stored state.
 # Only the first edge of a run makes an arc, because its start state is defined.
-proc epsid::discovery::toggle_jobs {ctx} {
-    set netlist [dict get $ctx netlist]
+proc epsid::discovery::toggle_jobs {context} {
+    set netlist [dict get $context netlist]
     set inputs [pins $netlist input]
     set jobs {}
     set records {}
@@ -380,10 +380,10 @@ proc epsid::discovery::toggle_jobs {ctx} {
                 set first [dict replace $sideLevels $input $start]
                 set toggled [dict replace $sideLevels $input [expr {!$start}]]
                 set variantNumber 0
-                foreach state [variants $ctx $first] {
+                foreach state [variants $context $first] {
                     set seeds [dict get $state seeds]
                     set label "$input from $start, [epsid::deck::describe_side $sideLevels], state $variantNumber"
-                    lappend jobs [sequence_job $ctx [list $first $toggled $first] $seeds up $label]
+                    lappend jobs [sequence_job $context [list $first $toggled $first] $seeds up $label]
                     lappend records [dict create input $input side $sideLevels start $start seeds $seeds]
                     incr variantNumber
                 }
@@ -393,12 +393,12 @@ proc epsid::discovery::toggle_jobs {ctx} {
     return [list $jobs $records]
 }
 
-proc epsid::discovery::events {ctx} {
-    lassign [toggle_jobs $ctx] jobs records
+proc epsid::discovery::events {context} {
+    lassign [toggle_jobs $context] jobs records
     set values [epsid::runner::values discover [epsid::runner::run discover $jobs]]
     set events {}
     foreach job $jobs record $records measured $values {
-        set rows [levels_of $ctx $job $measured]
+        set rows [levels_of $context $job $measured]
         lassign $rows before after back
         foreach output [dict get $job outputs] {
             set from [dict get $before $output]
@@ -441,8 +441,8 @@ proc epsid::discovery::project {levels variables} {
     return $result
 }
 
-proc epsid::discovery::arcs {ctx role events} {
-    set netlist [dict get $ctx netlist]
+proc epsid::discovery::arcs {context role events} {
+    set netlist [dict get $context netlist]
     set inputs [pins $netlist input]
     set arcs {}
     foreach output [pins $netlist output] {
@@ -517,9 +517,9 @@ proc epsid::discovery::stimuli {events} {
 }
 
 # WHOLE CELL
-proc epsid::discovery::discover {ctx} {
-    set netlist [dict get $ctx netlist]
-    set structure [dict get $ctx structure]
+proc epsid::discovery::discover {context} {
+    set netlist [dict get $context netlist]
+    set structure [dict get $context structure]
     set cell [dict get $netlist cell]
     set inputs [pins $netlist input]
     set outputs [pins $netlist output]
@@ -533,7 +533,7 @@ proc epsid::discovery::discover {ctx} {
     set result [dict create cell $cell inputs $inputs outputs $outputs \
         power [dict get $netlist rails power] ground [dict get $netlist rails ground]]
 
-    set table [truth_table $ctx]
+    set table [truth_table $context]
     if {![dict get $table sequential]} {
         set functions {}
         foreach output $outputs {
@@ -546,7 +546,7 @@ proc epsid::discovery::discover {ctx} {
     } else {
         set role [dict create kind none]
         foreach candidate [dict get $structure clock_candidates] {
-            set role [clock_role $ctx $candidate]
+            set role [clock_role $context $candidate]
             if {[dict get $role kind] ne "none"} { break }
         }
         if {[dict get $role kind] eq "none"} {
@@ -565,7 +565,7 @@ proc epsid::discovery::discover {ctx} {
         }
     }
 
-    dict set result arcs [arcs $ctx $role [events $ctx]]
+    dict set result arcs [arcs $context $role [events $context]]
     return $result
 }
 

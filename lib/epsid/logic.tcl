@@ -177,7 +177,7 @@ proc epsid::logic::Collect {ast listName} {
 
 # Every operand is evaluated, so an unassigned name is reported even
 # where a short cut would hide it.
-proc epsid::logic::eval {ast assignment} {
+proc epsid::logic::evaluate {ast assignment} {
     set operands [lrange $ast 1 end]
     switch -- [lindex $ast 0] {
         const { return [lindex $ast 1] }
@@ -192,25 +192,25 @@ proc epsid::logic::eval {ast assignment} {
             }
             return $value
         }
-        not { return [expr {![eval [lindex $operands 0] $assignment]}] }
+        not { return [expr {![evaluate [lindex $operands 0] $assignment]}] }
         and {
             set result 1
             foreach operand $operands {
-                set result [expr {$result & [eval $operand $assignment]}]
+                set result [expr {$result & [evaluate $operand $assignment]}]
             }
             return $result
         }
         or {
             set result 0
             foreach operand $operands {
-                set result [expr {$result | [eval $operand $assignment]}]
+                set result [expr {$result | [evaluate $operand $assignment]}]
             }
             return $result
         }
         xor {
             set result 0
             foreach operand $operands {
-                set result [expr {$result ^ [eval $operand $assignment]}]
+                set result [expr {$result ^ [evaluate $operand $assignment]}]
             }
             return $result
         }

@@ -7,9 +7,9 @@ namespace eval epsid::netlist {
 
 # LOGICAL LINES
 # Joins '+' continuations, drops '*' comments and Calibre's '$' annotations.
-proc epsid::netlist::logical_lines {text} {
+proc epsid::netlist::logical_lines {text {first 1}} {
     set lines {}
-    set number 0
+    set number [expr {$first - 1}]
     foreach raw [split $text \n] {
         incr number
         set line [string trim $raw]
@@ -34,39 +34,49 @@ proc epsid::netlist::logical_lines {text} {
 }
 
 # SUBCIRCUIT INDEX
-# Every .subckt of a file by its lower-case name: {name ports body line}
+# The .subckt lines of a file are found by one search over its text, and only
+# the blocks that a cell needs are parsed. Each block runs to the next .subckt.
 proc epsid::netlist::index {text} {
+    set spans [regexp -all -inline -indices -line -nocase {^[ \t]*\.subckt[ \t]+([^ \t\r\n]+)} $text]
     set blocks {}
-    set bodies {}
-    set current ""
-    foreach entry [logical_lines $text] {
+    set line 1
+    set previous 0
+    set count [expr {[llength $spans] / 2}]
+    for {set number 0} {$number < $count} {incr number} {
+        lassign [lindex $spans [expr {2 * $number}]] start
+        lassign [lindex $spans [expr {2 * $number + 1}]] nameStart nameEnd
+        incr line [regexp -all {\n} [string range $text $previous [expr {$start - 1}]]]
+        set previous $start
+        if {$number + 1 < $count} {
+            set end [expr {[lindex $spans [expr {2 * $number + 2}] 0] - 1}]
+        } else {
+            set end [expr {[string length $text] - 1}]
+        }
+        set name [string range $text $nameStart $nameEnd]
+        dict set blocks [string tolower $name] [dict create name $name start $start end $end line $line \
+            last [expr {$number + 1 == $count}]]
+    }
+    list $text $blocks
+}
+
+# Ports and body lines of one block
+proc epsid::netlist::parse_block {text block} {
+    set lines [logical_lines [string range $text [dict get $block start] [dict get $block end]] [dict get $block line]]
+    set name [dict get $block name]
+    set ports [lrange [regexp -all -inline {\S+} [lindex $lines 0 1]] 2 end]
+    set body {}
+    foreach entry [lrange $lines 1 end] {
         lassign $entry number line
-        set words [regexp -all -inline {\S+} $line]
-        set head [string tolower [lindex $words 0]]
-        if {$head eq ".subckt"} {
-            if {$current ne ""} {
-                error "line $number: .subckt inside [dict get $blocks $current name], which has no .ends"
-            }
-            set current [string tolower [lindex $words 1]]
-            dict set blocks $current [dict create name [lindex $words 1] ports [lrange $words 2 end] line $number]
-            dict set bodies $current {}
-            continue
+        if {[string tolower [lindex [regexp -all -inline {\S+} $line] 0]] eq ".ends"} {
+            return [dict create name $name ports $ports body $body line [dict get $block line]]
         }
-        if {$head eq ".ends"} {
-            set current ""
-            continue
-        }
-        if {$current ne ""} {
-            dict lappend bodies $current [list $number $line]
-        }
+        lappend body $entry
     }
-    if {$current ne ""} {
-        error "subcircuit [dict get $blocks $current name] is truncated: no .ends"
+    if {[dict get $block last]} {
+        error "subcircuit $name is truncated: no .ends"
     }
-    dict for {key body} $bodies {
-        dict set blocks $key body $body
-    }
-    return $blocks
+    set next [expr {[dict get $block line] + [regexp -all {\n} [string range $text [dict get $block start] [dict get $block end]]]}]
+    error "line $next: .subckt inside $name, which has no .ends"
 }
 
 # The kit netlist is read and indexed once a run
@@ -80,7 +90,7 @@ proc epsid::netlist::library {path} {
 
 # Cells of a list that the file does not hold
 proc epsid::netlist::absent {path cells} {
-    set blocks [library $path]
+    lassign [library $path] text blocks
     lmap cell $cells {
         expr {[dict exists $blocks [string tolower $cell]] ? [continue] : $cell}
     }
@@ -88,14 +98,14 @@ proc epsid::netlist::absent {path cells} {
 
 # The cell and its PM_ blocks: name as written in the file, and the blocks
 proc epsid::netlist::blocks {path cell} {
-    set index [library $path]
+    lassign [library $path] text index
     set wanted [string tolower $cell]
     if {![dict exists $index $wanted]} {
         error "cell $cell not found in the netlist"
     }
-    set blocks [dict create $wanted [dict get $index $wanted]]
+    set blocks [dict create $wanted [parse_block $text [dict get $index $wanted]]]
     foreach name [dict keys $index "pm_${wanted}%*"] {
-        dict set blocks $name [dict get $index $name]
+        dict set blocks $name [parse_block $text [dict get $index $name]]
     }
     list $wanted $blocks
 }
@@ -407,7 +417,6 @@ proc epsid::netlist::cccs {devices ports rails} {
 
     # outputs: nets reaching another component's gate or a port
     set result {}
-    set which 0
     foreach component $components {
         set outputs {}
         foreach net [dict get $component nets] {
@@ -422,7 +431,6 @@ proc epsid::netlist::cccs {devices ports rails} {
         dict set component outputs $outputs
         dict set component inputs [lsort [dict get $component inputs]]
         lappend result $component
-        incr which
     }
     return $result
 }

@@ -51,40 +51,40 @@ proc epsid::nldm::sources {inputs side input startLevel vdd start full} {
 
 # The switch-level settling behind these lines is the same for every point of a
 # stimulus, so it is done once per stimulus and supply.
-proc epsid::nldm::initial_lines {ctx side input startLevel seeds} {
+proc epsid::nldm::initial_lines {context side input startLevel seeds} {
     variable initial
-    set netlist [dict get $ctx netlist]
+    set netlist [dict get $context netlist]
     set vector [dict replace $side $input $startLevel]
-    set key [list [dict get $netlist cell] [dict get $netlist source] $vector $seeds [dict get $ctx vdd]]
+    set key [list [dict get $netlist cell] [dict get $netlist source] $vector $seeds [dict get $context vdd]]
     if {![dict exists $initial $key]} {
-        set levels [epsid::structure::defined_levels $netlist [dict get $ctx structure] $vector $seeds]
-        dict set initial $key [epsid::deck::initial $netlist $levels [dict get $ctx vdd]]
+        set levels [epsid::structure::defined_levels $netlist [dict get $context structure] $vector $seeds]
+        dict set initial $key [epsid::deck::initial $netlist $levels [dict get $context vdd]]
     }
     dict get $initial $key
 }
 
 # Window after the input ramp, long enough for the slowest point of the grid
-proc epsid::nldm::window {ctx loadFf} {
-    expr {[dict get $ctx scale] * (400e-12 + 40e-12 * $loadFf)}
+proc epsid::nldm::window {context loadFf} {
+    expr {[dict get $context scale] * (400e-12 + 40e-12 * $loadFf)}
 }
 
-proc epsid::nldm::point_job {ctx output stimulus slewPs loadFf} {
+proc epsid::nldm::point_job {context output stimulus slewPs loadFf} {
     variable settle
     variable steps_per_window
-    set netlist [dict get $ctx netlist]
-    set vdd [dict get $ctx vdd]
+    set netlist [dict get $context netlist]
+    set vdd [dict get $context vdd]
     set input [dict get $stimulus input]
     set full [expr {$slewPs * 1e-12 / 0.8}]
-    set start [expr {$settle * [dict get $ctx scale]}]
-    set tail [window $ctx $loadFf]
+    set start [expr {$settle * [dict get $context scale]}]
+    set tail [window $context $loadFf]
     set stop [expr {$start + $full + $tail}]
     set rising [expr {[dict get $stimulus output_edge] eq "rise"}]
     set label "[dict get $netlist cell] $input->$output [dict get $stimulus output_edge] [epsid::deck::describe_side [dict get $stimulus side]] slew $slewPs ps load $loadFf fF"
     set deck [epsid::deck::render [epsid::deck::template delay] [dict create \
-        HEADER [epsid::deck::header $netlist [dict get $ctx model] [dict get $ctx temp] $vdd $label] \
-        SOURCES [sources [dict get $ctx inputs] [dict get $stimulus side] $input [dict get $stimulus start] $vdd $start $full] \
+        HEADER [epsid::deck::header $netlist [dict get $context model] [dict get $context temp] $vdd $label] \
+        SOURCES [sources [dict get $context inputs] [dict get $stimulus side] $input [dict get $stimulus start] $vdd $start $full] \
         OUTPUT $output LOAD [epsid::util::fmt [expr {$loadFf * 1e-15}] 8] \
-        IC [initial_lines $ctx [dict get $stimulus side] $input [dict get $stimulus start] [dict get $stimulus seeds]] \
+        IC [initial_lines $context [dict get $stimulus side] $input [dict get $stimulus start] [dict get $stimulus seeds]] \
         STEP [epsid::util::fmt [expr {$stop / $steps_per_window}] 6] STOP [epsid::util::fmt $stop 9] \
         HOLD [epsid::util::fmt [expr {$stop - $tail / 3.0}] 9] \
         FINAL [epsid::util::fmt [expr {$stop - $tail / 100.0}] 9] \
@@ -156,16 +156,16 @@ proc epsid::nldm::midpoint {axis i} {
 # TABLES
 # One table per arc and output edge, refined in rounds shared by every table so
 # that each round is one batch for the runner.
-proc epsid::nldm::new_table {ctx arc edge} {
+proc epsid::nldm::new_table {context arc edge} {
     set stimuli [lmap stimulus [dict get $arc stimuli] {
         expr {[dict get $stimulus output_edge] eq $edge ? $stimulus : [continue]}
     }]
     if {[llength $stimuli] == 0} {
-        error "arc [dict get $arc related_pin]->[dict get $arc pin] of [dict get $ctx netlist cell] has no stimulus for a $edge output"
+        error "arc [dict get $arc related_pin]->[dict get $arc pin] of [dict get $context netlist cell] has no stimulus for a $edge output"
     }
     variable slews
-    dict create ctx $ctx key [epsid::discovery::arc_key $arc] pin [dict get $arc pin] edge $edge \
-        stimuli $stimuli xs $slews ys [load_index [dict get $ctx netlist cell]] values {} state fill \
+    dict create context $context key [epsid::discovery::arc_key $arc] pin [dict get $arc pin] edge $edge \
+        stimuli $stimuli xs $slews ys [load_index [dict get $context netlist cell]] values {} state fill \
         probe {} worst {} rounds 0 failure "" fallbacks 0
 }
 
@@ -307,7 +307,7 @@ proc epsid::nldm::fill_tables {tables} {
         foreach table $tables {
             foreach key [needed $table] {
                 lassign $key index x y
-                lappend jobs [point_job [dict get $table ctx] [dict get $table pin] [lindex [dict get $table stimuli] $index] $x $y]
+                lappend jobs [point_job [dict get $table context] [dict get $table pin] [lindex [dict get $table stimuli] $index] $x $y]
                 lappend owners [list $position $key]
             }
             incr position
@@ -362,14 +362,14 @@ proc epsid::nldm::miss {table} {
 # PIN CAPACITANCE
 # Charge drawn from the input source over a full ramp and the settling after it,
 # divided by the swing, in every side state and stored state. The largest is kept.
-proc epsid::nldm::charge_job {ctx pin side startLevel seeds {write ""}} {
+proc epsid::nldm::charge_job {context pin side startLevel seeds {write ""}} {
     variable settle
     variable capacitance_slew
-    set netlist [dict get $ctx netlist]
-    set vdd [dict get $ctx vdd]
+    set netlist [dict get $context netlist]
+    set vdd [dict get $context vdd]
     set full [expr {$capacitance_slew * 1e-12 / 0.8}]
-    set start [expr {$settle * [dict get $ctx scale]}]
-    set stop [expr {$start + $full + [window $ctx 0]}]
+    set start [expr {$settle * [dict get $context scale]}]
+    set stop [expr {$start + $full + [window $context 0]}]
     set edge [expr {$startLevel ? "fall" : "rise"}]
     set label "[dict get $netlist cell] $pin $edge charge [epsid::deck::describe_side $side]"
     set writeLine ""
@@ -377,9 +377,9 @@ proc epsid::nldm::charge_job {ctx pin side startLevel seeds {write ""}} {
         set writeLine "wrdata $write i(vin_$pin)"
     }
     set deck [epsid::deck::render [epsid::deck::template charge] [dict create \
-        HEADER [epsid::deck::header $netlist [dict get $ctx model] [dict get $ctx temp] $vdd $label] \
-        SOURCES [sources [dict get $ctx inputs] $side $pin $startLevel $vdd $start $full] \
-        IC [initial_lines $ctx $side $pin $startLevel $seeds] PIN $pin \
+        HEADER [epsid::deck::header $netlist [dict get $context model] [dict get $context temp] $vdd $label] \
+        SOURCES [sources [dict get $context inputs] $side $pin $startLevel $vdd $start $full] \
+        IC [initial_lines $context $side $pin $startLevel $seeds] PIN $pin \
         STEP [epsid::util::fmt [expr {$stop / 100.0}] 6] STOP [epsid::util::fmt $stop 9] \
         START [epsid::util::fmt [expr {$start * 0.5}] 9] WRITE $writeLine]]
     dict create deck $deck expect {charge} label $label edge $edge vdd $vdd
@@ -398,8 +398,8 @@ proc epsid::nldm::capacitance_of {job values} {
 }
 
 # Every charge deck of a cell: each pin, side state, start level and stored state
-proc epsid::nldm::capacitance_jobs {ctx} {
-    set inputs [dict get $ctx inputs]
+proc epsid::nldm::capacitance_jobs {context} {
+    set inputs [dict get $context inputs]
     set jobs {}
     foreach pin $inputs {
         set side [lsearch -all -inline -not -exact $inputs $pin]
@@ -411,8 +411,8 @@ proc epsid::nldm::capacitance_jobs {ctx} {
                 incr position
             }
             foreach startLevel {0 1} {
-                foreach state [epsid::discovery::variants $ctx [dict replace $levels $pin $startLevel]] {
-                    lappend jobs [dict replace [charge_job $ctx $pin $levels $startLevel [dict get $state seeds]] pin $pin]
+                foreach state [epsid::discovery::variants $context [dict replace $levels $pin $startLevel]] {
+                    lappend jobs [dict replace [charge_job $context $pin $levels $startLevel [dict get $state seeds]] pin $pin]
                 }
             }
         }

@@ -206,7 +206,7 @@ proc epsid::runner::run {stage jobList} {
     }
 
     set dir [file normalize [dict get $settings dir]]
-    set keys [epsid::cache::keys [lmap job $jobList {dict get $job deck}] $model $osdi $dir]
+    set keys [epsid::cache::keys [lmap job $jobList {dict get $job deck}] $model $osdi]
     set known {}
     set misses {}
     foreach key $keys job $jobList {

@@ -11,7 +11,7 @@ No function, pin list or arc list is given to the tool. Discovery, the table met
 | `make lib` | the main job: characterises the default cell set at TT, 0.70 V, 25 C into `build/lib/tt_0p70v/epsid_tt_0p70v.lib` |
 | `make test` | characterises the same set from a cold cache, then runs the unit tests, the OpenSTA and Yosys checks and `signoff run signoff/epsid.toml` |
 
-Both commands install what they need on a fresh machine (the Debian packages `parallel` and `tcllib`, through the `setup` target), so nothing else must be run first. `make lib` runs as many ngspice processes as `nproc` reports, one thread each. Set `JOBS=N` to change that and `CELLS="..."` for another cell set. Results of every ngspice run are cached in `build/cache` under the SHA-256 of the deck, the model card, the OSDI file and the ngspice version.
+Both commands install what they need on a fresh machine (the Debian packages `parallel`, `tcllib` and `tcllib-critcl`, through the `setup` target), so nothing else must be run first. `make lib` runs as many ngspice processes as `nproc` reports, one thread each. Set `JOBS=N` to change that and `CELLS="..."` for another cell set. Results of every ngspice run are cached in `build/cache` under the SHA-256 of the deck, the model card, the OSDI file and the ngspice version.
 
 `bin/epsid` runs the stages behind `make lib`, together or one at a time. Each stage writes its files under `OUT/cells/CELL/` and the next stage can start from them.
 
@@ -39,7 +39,7 @@ The default cell set:
 
 INVx1, BUFx2 and NAND2xp33 are part of every library written, because Yosys needs an inverter to map a flop with only a QN output and ABC refuses a library whose only combinational cell is INVx1.
 
-The installed kit is release 28, which has no ASYNC_DFFHx1. DFFASRHQNx1_ASAP7_75t_R, the nearest cell with asynchronous set and reset, stands in for it. No package the plan names has been substituted so far: GNU parallel comes from Debian's `parallel` package.
+The installed kit is release 28, which has no ASYNC_DFFHx1. DFFASRHQNx1_ASAP7_75t_R, the nearest cell with asynchronous set and reset, stands in for it. GNU parallel comes from Debian's `parallel` package.
 
 ## Requirements
 

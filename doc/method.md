@@ -49,13 +49,3 @@ In the sensitisation decks the input toggles twice, but only the first edge make
 - Every table size gets its own `lu_table_template`, because Yosys's ABC asserts that a table's index is as long as its template's.
 
 Pin capacitance is the charge the input source delivers from half the settling time to the end of the window, over a 20 ps ramp, divided by the swing. Every side state and stored state is run for both edges, and the largest of each edge is written as `rise_capacitance` and `fall_capacitance`, with the larger of the two as `capacitance`.
-
-## Rules for parts not built yet
-
-These come from the second reading of the plan (rows S2-1 to S2-5 of `doc/design_review.rst`) and from the design review. Each is listed in `signoff/pending` until its part exists.
-
-- SDC derates: each arc's and edge's quantile is divided by its own nominal value at the reference point first, then the smallest ratio is the early derate and the largest the late one.
-- Constraint search: where the output must stay still, a trial fails if the output leaves its rail by more than 10% of the swing at any time. Latch setup limits the D-to-Q delay.
-- Monte Carlo failures: a late derate is written only where the 95% upper bound of the failure fraction is below 0.135%, from importance samples shifted towards failure or about 2,220 plain samples.
-- Statistics: the sample-minimum test is not applied to the 0.135% quantile, which is checked with importance samples shifted to the fast tail.
-- CI at 0.40 V: the 0.40 V library has its own signoff configuration, and `make test` runs `signoff run` on it too.
