@@ -29,7 +29,7 @@ test flow-fallback-NAND3xp33 {NAND3xp33 discovery converges with the fallback, w
         lappend solvers [dict get [epsid::util::read_json [epsid::cache::path $key]] solver]
     }
     list [dict get $record miss] [epsid::logic::equal $function {!(A & B & C)} {A B C}] [fallback_labels] $solvers
-} -result {{} 1 {{all vectors in two orders, probe down} {all vectors in two orders, probe up}} {fallback fallback}}
+} -result {{} 1 {{NAND3xp33_ASAP7_75t_R discovery: all vectors in two orders, probe down} {NAND3xp33_ASAP7_75t_R discovery: all vectors in two orders, probe up}} {fallback fallback}}
 
 test flow-fallback-AO21x1 {the AO21x1 B to Y fall point at 15 ps and 8.64 fF converges with the fallback} -body {
     set settings [settings fallback AO21x1_ASAP7_75t_R]
@@ -65,7 +65,7 @@ test flow-fails-both-ways {a cell whose deck fails with both settings is left ou
     set miss [lindex [dict get [lindex $records 0] miss] 0]
     set written [catch {epsid::flow::write_liberty $settings $records [epsid::flow::command_line $settings]} message]
     set listed [epsid::util::read_file [epsid::flow::misses_path $settings]]
-    list [string match {discovery: stage discover: 2 ngspice run(s) failed*decks/*.sp (all vectors*main solver:*Timestep too small*fallback solver:*Timestep too small*} $miss] \
+    list [string match {discovery: stage discover: 2 ngspice run(s) failed*decks/*.sp (NAND3xp33_ASAP7_75t_R discovery: all vectors*main solver:*Timestep too small*fallback solver:*Timestep too small*} $miss] \
         $written [string match {*no library was written*} $message] \
         [string match "NAND3xp33_ASAP7_75t_R/tt_0p70v discovery:*" $listed] \
         [file exists [epsid::flow::library_path $settings]] [llength [dict get [epsid::runner::counts] fallbacks]]

@@ -5,7 +5,7 @@ namespace eval epsid::deck {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable solvers {
         main     "klu method=gear reltol=1e-3 chgtol=1e-18 noinit"
-        fallback "klu method=gear reltol=1e-4 chgtol=1e-18 noinit"
+        fallback "klu method=gear reltol=1e-3 chgtol=1e-18 trtol=1 ramptime=1e-12 noinit"
     }
     variable rendered {}
     variable templates {}

@@ -130,14 +130,14 @@ proc epsid::discovery::sequence_job {context steps seeds probe label} {
     }
     set stop [expr {$settle + ([llength $steps] - 1) * $period}]
     set levels [settled $context [lindex $steps 0] $seeds]
+    set title "[dict get $netlist cell] discovery: $label"
     set deck [epsid::deck::render [epsid::deck::template transient] [dict create \
-        HEADER [epsid::deck::header $netlist [dict get $context model] [dict get $context temp] $vdd \
-            "[dict get $netlist cell] discovery: $label"] \
+        HEADER [epsid::deck::header $netlist [dict get $context model] [dict get $context temp] $vdd $title] \
         SOURCES [join $sources \n] LOADS [join $loads \n] \
         IC [epsid::deck::initial $netlist $levels $vdd] \
         STEP [epsid::util::fmt [expr {$stop / 50.0}] 6] STOP [epsid::util::fmt $stop 9] \
         MEASURES [join $measures \n]]]
-    return [dict create deck $deck expect $expect label $label steps $steps outputs $outputs]
+    return [dict create deck $deck expect $expect label $title steps $steps outputs $outputs]
 }
 
 # Sampled output levels of a finished sequence job: list of dicts output -> level
@@ -169,7 +169,7 @@ proc epsid::discovery::run_sequences {context stage sequences} {
         set upLevels [levels_of $context $up $upValues]
         set downLevels [levels_of $context $down $downValues]
         if {$upLevels ne $downLevels} {
-            error "discovery: an output of [dict get $context netlist cell] follows the weak probe in '[dict get $up label]' (three-state outputs are not characterised yet)"
+            error "discovery: an output follows the weak probe in '[dict get $up label]' (three-state outputs are not characterised yet)"
         }
         lappend results $upLevels
     }

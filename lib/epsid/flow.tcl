@@ -109,29 +109,42 @@ proc epsid::flow::read_netlists {settings records} {
     set path [epsid::kit::netlist [dict get $settings kit]]
     lmap record $records {
         set cell [dict get $record cell]
-        set netlist [epsid::netlist::read $path $cell]
-        dict set record netlist $netlist
-        dict set record structure [epsid::structure::analyse $netlist]
-        epsid::util::write_json [stage_file $settings $cell netlist] [epsid::netlist::to_json $netlist]
-        epsid::util::write_json [stage_file $settings $cell structure] \
-            [epsid::structure::to_json [dict get $record structure]]
+        if {[catch {
+            set netlist [epsid::netlist::read $path $cell]
+            set structure [epsid::structure::analyse $netlist]
+        } message]} {
+            dict set record miss [list "netlist: $message"]
+            file delete [stage_file $settings $cell netlist] [stage_file $settings $cell structure]
+        } else {
+            dict set record netlist $netlist
+            dict set record structure $structure
+            epsid::util::write_json [stage_file $settings $cell netlist] [epsid::netlist::to_json $netlist]
+            epsid::util::write_json [stage_file $settings $cell structure] [epsid::structure::to_json $structure]
+        }
         set record
     }
 }
 
 proc epsid::flow::discover {settings records} {
     lmap record $records {
-        if {[dict get $record miss] ne ""} { set record }
-        set cell [dict get $record cell]
-        if {[catch {epsid::discovery::discover [context $settings $record]} result]} {
-            dict set record miss [list "discovery: $result"]
-        } else {
-            dict set record discovery $result
-            epsid::util::write_json [stage_file $settings $cell discovery] [epsid::discovery::to_json $result]
-            puts "discovery $cell: [dict get $result kind], [llength [dict get $result arcs]] arcs"
+        if {[dict get $record miss] eq ""} {
+            set record [discover_cell $settings $record]
         }
         set record
     }
+}
+
+proc epsid::flow::discover_cell {settings record} {
+    set cell [dict get $record cell]
+    if {[catch {epsid::discovery::discover [context $settings $record]} result]} {
+        dict set record miss [list "discovery: $result"]
+        file delete [stage_file $settings $cell discovery]
+        return $record
+    }
+    dict set record discovery $result
+    epsid::util::write_json [stage_file $settings $cell discovery] [epsid::discovery::to_json $result]
+    puts "discovery $cell: [dict get $result kind], [llength [dict get $result arcs]] arcs"
+    return $record
 }
 
 # Delay and transition tables of every arc and edge, refined in rounds shared by
@@ -257,7 +270,8 @@ proc epsid::flow::command_line {settings} {
 proc epsid::flow::summary {started} {
     set counts [epsid::runner::counts]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    puts [format "ngspice runs %d, cache hits %d, wall time %.1f s" [dict get $counts runs] [dict get $counts hits] $seconds]
+    puts [format "ngspice runs %d, cache hits %d, wall time %.1f s, %.1f s of it in GNU parallel batches" \
+        [dict get $counts runs] [dict get $counts hits] $seconds [dict get $counts seconds]]
     dict for {stage figures} [dict get $counts stages] {
         puts [format "  %-12s %5d runs %8.1f core-seconds" $stage [dict get $figures runs] [dict get $figures core_seconds]]
     }

@@ -439,16 +439,6 @@ proc epsid::libread::pin_info {cell name} {
         clock [expr {[string is true -strict $clock] ? 1 : 0}]
 }
 
-proc epsid::libread::pins_by_direction {cell direction} {
-    set names {}
-    foreach name [pins $cell] {
-        if {[attribute [pin $cell $name] direction] eq $direction} {
-            lappend names $name
-        }
-    }
-    return $names
-}
-
 # Timing groups of a pin, each a dict: related_pin, timing_type
 # (combinational when absent), timing_sense ("" when absent), when
 # ("" when absent) and node

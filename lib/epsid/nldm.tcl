@@ -166,7 +166,7 @@ proc epsid::nldm::new_table {context arc edge} {
     variable slews
     dict create context $context key [epsid::discovery::arc_key $arc] pin [dict get $arc pin] edge $edge \
         stimuli $stimuli xs $slews ys [load_index [dict get $context netlist cell]] values {} state fill \
-        probe {} worst {} rounds 0 failure "" fallbacks 0
+        probe {} worst {} failure "" fallbacks 0
 }
 
 proc epsid::nldm::grid_points {table} {
@@ -284,7 +284,6 @@ proc epsid::nldm::advance {table} {
             set insertY [expr {$errorY > $errorX || max($errorX, $errorY) < 0.25}]
             if {$insertX} { dict set table xs [lsort -real [linsert $xs end $xm]] }
             if {$insertY} { dict set table ys [lsort -real [linsert $ys end $ym]] }
-            dict incr table rounds
             if {[llength [dict get $table xs]] > $limit || [llength [dict get $table ys]] > $limit} {
                 dict set table xs $xs
                 dict set table ys $ys

@@ -17,7 +17,7 @@ namespace eval epsid::runner {
 
 proc epsid::runner::reset {} {
     variable counts
-    set counts [dict create runs 0 hits 0 batches 0 fallbacks {} stages {}]
+    set counts [dict create runs 0 hits 0 batches 0 seconds 0.0 fallbacks {} stages {}]
     set epsid::cache::corrupt {}
 }
 epsid::runner::reset
@@ -139,10 +139,12 @@ proc epsid::runner::simulate {stage misses solver} {
     epsid::util::write_file $listFile "[join [dict values $names] \n]\n"
     set ::env(OMP_NUM_THREADS) 1
     set ::env(EPSID_RUN_DIR) $dir
+    set begin [clock milliseconds]
     catch {
         exec setpriv --pdeathsig TERM -- sh -c $guard sh [pid] \
             parallel --will-cite -j $count --joblog $logFile $command :::: $listFile </dev/null 2>@1
     } parallelOutput
+    dict set counts seconds [expr {[dict get $counts seconds] + ([clock milliseconds] - $begin) / 1000.0}]
     dict incr counts runs [dict size $misses]
     if {![file exists $logFile]} {
         error "stage $stage: GNU parallel wrote no job log: $parallelOutput"
