@@ -106,7 +106,7 @@ proc epsid::runner::converges {problems} {
 
 # BATCH
 # Runs the decks of a dict key -> job once with the given solver setting.
-# Returns a dict key -> {values DICT} or {problems LIST}.
+# Returns a dict key -> {values DICT path DECK} or {problems LIST path DECK}.
 proc epsid::runner::simulate {stage misses solver} {
     variable settings
     variable counts

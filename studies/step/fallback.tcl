@@ -6,6 +6,8 @@ package require epsid::util
 package require epsid::kit
 package require epsid::runner
 package require epsid::nldm
+package require epsid::deck
+package require epsid::cache
 
 proc usage {} {
     puts stderr {usage: tclsh studies/step/fallback.tcl ?-jobs N? DIR ?DIR ...? -- "OPTIONS" ?"OPTIONS" ...?}
@@ -41,10 +43,6 @@ foreach folder $folders {
     foreach path [lsort [glob -nocomplain -directory $folder -types f *.sp]] {
         if {[string match *.fallback.* [file tail $path]]} { continue }
         set text [epsid::util::read_file $path]
-        set count [regexp -all -line -nocase {^\s*\.options?\M} $text]
-        if {$count != 1} {
-            error "$path has $count .option lines, expected exactly one"
-        }
         set names [lmap {whole name} [regexp -all -inline -line -nocase {^\s*meas\s+tran\s+(\w+)} $text] {set name}]
         set vdd ""
         regexp -line -nocase {^vpower\s+\S+\s+\S+\s+(\S+)\s*$} $text -> vdd
@@ -71,76 +69,34 @@ proc level {value vdd} {
 }
 
 # RUN ONE OPTIONS SET
-# Decks are copied under numbered names, so that no path from the command line
-# reaches the shell that GNU parallel starts.
+# Each set runs through the project's runner as both its main and its fallback
+# setting. A deck that does not converge is then run twice with the same
+# setting and counted as one failure.
 proc run_set {out options} {
     global decks jobs
     file delete -force $out
-    set deckDir [file join $out decks]
-    file mkdir $deckDir
-    set listing {}
-    set index 0
-    foreach deck $decks {
-        incr index
-        set name [format %05d.sp $index]
-        regsub -line -nocase {^\s*\.options?\M.*$} [dict get $deck text] [string map {\\ \\\\ & \\&} ".option $options"] text
-        epsid::util::write_file [file join $deckDir $name] $text
-        lappend listing "$name\t[dict get $deck path]"
-    }
-    epsid::util::write_file [file join $out decks.txt] "[join $listing \n]\n"
-    epsid::util::write_file [file join $out jobs.txt] "[join [lmap line $listing {lindex [split $line \t] 0}] \n]\n"
-
-    for {set slot 1} {$slot <= $jobs} {incr slot} {
-        epsid::util::write_file [file join $out slot$slot .spiceinit] \
-            "set num_threads=1\nosdi [epsid::kit::osdi asap7]\n"
-    }
-    set ::env(OMP_NUM_THREADS) 1
-    set ::env(FALLBACK_DIR) $out
-    set command {cd "$FALLBACK_DIR"/slot{%} && exec ngspice -b "$FALLBACK_DIR"/decks/{} > "$FALLBACK_DIR"/decks/{.}.out 2>&1}
-    set log [file join $out joblog]
-    catch {exec parallel --will-cite -j $jobs --joblog $log $command :::: [file join $out jobs.txt] 2>@1} message
-    if {![file exists $log]} {
-        error "GNU parallel wrote no job log: $message"
-    }
-
-    set exits {}
-    set seconds 0.0
-    foreach line [lrange [split [epsid::util::read_file $log] \n] 1 end] {
-        set fields [split $line \t]
-        if {[llength $fields] < 9} { continue }
-        if {[regexp {/decks/(\d+)\.sp} [lindex $fields 8] -> number]} {
-            dict set exits $number [lrange $fields 6 7]
-            set seconds [expr {$seconds + [lindex $fields 3]}]
-        }
-    }
-
+    dict set epsid::deck::solvers main $options
+    dict set epsid::deck::solvers fallback $options
+    epsid::cache::configure [file join $out cache]
+    epsid::runner::configure -jobs $jobs -dir [file join $out runs] \
+        -model [epsid::kit::model_card asap7 tt] -osdi [epsid::kit::osdi asap7]
+    epsid::runner::reset
+    set runs [lmap deck $decks {
+        dict create deck [epsid::deck::with_options [dict get $deck text] $options] \
+            expect [dict get $deck expect] label [dict get $deck path]
+    }]
     set results {}
-    set index 0
-    foreach deck $decks {
-        incr index
-        set number [format %05d $index]
-        set problems {}
-        set values {}
-        set output [file join $deckDir $number.out]
-        if {![file exists $output]} {
-            lappend problems "no output"
+    foreach result [epsid::runner::run study $runs] {
+        if {[dict exists $result values]} {
+            lappend results [dict create kind pass values [dict get $result values] problems {}]
         } else {
-            lassign [epsid::runner::parse [epsid::util::read_file $output] [dict get $deck expect]] values problems
+            set problem [dict get $result failure]
+            set kind [expr {[epsid::runner::converges [list $problem]] ? "other" : "convergence"}]
+            lappend results [dict create kind $kind values {} problems [list $problem]]
         }
-        if {![dict exists $exits $number]} {
-            lappend problems "not run"
-        } else {
-            lassign [dict get $exits $number] exitCode signal
-            if {$exitCode != 0 || $signal != 0} {
-                lappend problems "ngspice exit $exitCode signal $signal"
-            }
-        }
-        set kind pass
-        if {[llength $problems] > 0} {
-            set kind [expr {[epsid::runner::converges $problems] ? "other" : "convergence"}]
-        }
-        lappend results [dict create kind $kind values $values problems $problems]
     }
+    set stages [dict get [epsid::runner::counts] stages]
+    set seconds [expr {[dict exists $stages study] ? [dict get $stages study core_seconds] : 0.0}]
     return [list $results $seconds]
 }
 

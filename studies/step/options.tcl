@@ -36,7 +36,7 @@ foreach options $argv {
     epsid::cache::configure [file join $out cache]
     epsid::runner::configure -jobs [exec nproc] -dir [file join $out runs] \
         -model [epsid::kit::model_card asap7 tt] -osdi [epsid::kit::osdi asap7]
-    # the same setting as fallback, so that a failure is counted and not retried
+    # the same setting as fallback, so that a failure stays a failure
     dict set epsid::deck::solvers main "$options noinit"
     dict set epsid::deck::solvers fallback "$options noinit"
     foreach timing $timings {
