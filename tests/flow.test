@@ -71,6 +71,25 @@ test flow-fails-both-ways {a cell whose deck fails with both settings is left ou
         [file exists [epsid::flow::library_path $settings]] [llength [dict get [epsid::runner::counts] fallbacks]]
 } -result {1 1 1 1 0 0}
 
+# A TABLE THAT CANNOT BE SET UP
+# Stored stimuli without seeds leave the DHLx1 loop open while CLK is low, so
+# the decks of the two CLK to Q tables are refused. Those tables fail with the
+# reason and the cell is left out; the D to Q tables are still simulated.
+test flow-table-refused {a table whose decks are refused fails and leaves its cell out} -body {
+    lassign [sim::discovered DHLx1_ASAP7_75t_R] context result
+    set settings [settings refused DHLx1_ASAP7_75t_R]
+    epsid::flow::configure $settings
+    set arcs [lmap arc [dict get $result arcs] {
+        dict set arc stimuli [lmap stimulus [dict get $arc stimuli] {dict replace $stimulus seeds {}}]
+    }]
+    set record [dict create cell DHLx1_ASAP7_75t_R miss "" netlist [dict get $context netlist] \
+        structure [dict get $context structure] discovery [dict replace $result arcs $arcs]]
+    set record [lindex [epsid::flow::characterise_tables $settings [list $record]] 0]
+    set misses [dict get $record miss]
+    list [llength $misses] [llength [lsearch -all -glob $misses {CLK->Q *has no defined level*}]] \
+        [dict exists [dict get [epsid::runner::counts] stages] nldm]
+} -result {2 2 1}
+
 # STAGE FILES
 # Each file is written, read and written again, and the two texts are equal.
 foreach cell {INVx1_ASAP7_75t_R DHLx1_ASAP7_75t_R} {

@@ -154,26 +154,35 @@ proc epsid::flow::characterise_tables {settings records} {
     set chargeJobs {}
     set owners {}
     set position 0
-    foreach record $records {
+    set records [lmap record $records {
         if {[dict get $record miss] eq ""} {
-            set context [context $settings $record]
-            foreach arc [dict get $record discovery arcs] {
-                foreach edge {rise fall} {
-                    set stimuli [lmap stimulus [dict get $arc stimuli] {
-                        expr {[dict get $stimulus output_edge] eq $edge ? 1 : [continue]}
-                    }]
-                    if {[llength $stimuli] > 0} {
-                        lappend tables [dict replace [epsid::nldm::new_table $context $arc $edge] owner $position]
+            if {[catch {
+                set context [context $settings $record]
+                set cellTables {}
+                foreach arc [dict get $record discovery arcs] {
+                    foreach edge {rise fall} {
+                        set stimuli [lmap stimulus [dict get $arc stimuli] {
+                            expr {[dict get $stimulus output_edge] eq $edge ? 1 : [continue]}
+                        }]
+                        if {[llength $stimuli] > 0} {
+                            lappend cellTables [dict replace [epsid::nldm::new_table $context $arc $edge] owner $position]
+                        }
                     }
                 }
-            }
-            foreach job [epsid::nldm::capacitance_jobs $context] {
-                lappend chargeJobs $job
-                lappend owners $position
+                set cellJobs [epsid::nldm::capacitance_jobs $context]
+            } message]} {
+                dict set record miss [list "tables: $message"]
+            } else {
+                lappend tables {*}$cellTables
+                foreach job $cellJobs {
+                    lappend chargeJobs $job
+                    lappend owners $position
+                }
             }
         }
         incr position
-    }
+        set record
+    }]
     set tables [epsid::nldm::fill_tables $tables]
     set chargeResults [epsid::runner::run capacitance $chargeJobs]
 

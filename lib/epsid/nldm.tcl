@@ -303,14 +303,25 @@ proc epsid::nldm::fill_tables {tables} {
         set jobs {}
         set owners {}
         set position 0
-        foreach table $tables {
-            foreach key [needed $table] {
-                lassign $key index x y
-                lappend jobs [point_job [dict get $table context] [dict get $table pin] [lindex [dict get $table stimuli] $index] $x $y]
-                lappend owners [list $position $key]
+        set tables [lmap table $tables {
+            if {[catch {
+                set tableJobs {}
+                set tableOwners {}
+                foreach key [needed $table] {
+                    lassign $key index x y
+                    lappend tableJobs [point_job [dict get $table context] [dict get $table pin] [lindex [dict get $table stimuli] $index] $x $y]
+                    lappend tableOwners [list $position $key]
+                }
+            } message]} {
+                dict set table state failed
+                dict set table failure $message
+            } else {
+                lappend jobs {*}$tableJobs
+                lappend owners {*}$tableOwners
             }
             incr position
-        }
+            set table
+        }]
         set active 0
         foreach table $tables {
             if {[dict get $table state] ni {done failed}} { set active 1 }
