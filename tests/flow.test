@@ -123,6 +123,14 @@ test flow-round-trip-tables {a table file survives a round trip, failed tables a
         [expr {[dict get $back tables] eq $tables}] [dict get $back capacitances] [dict get $back miss]
 } -result [list 1 1 {A {rise 0.5123 fall 0.498}} {{A->Y combinational negative_unate rise: deck x.sp (label): no output}}]
 
+test flow-incomplete-files {discovery and table files without a field fail and name it} -body {
+    set discovery {{"cell": "ONE_test", "inputs": ["A"], "outputs": ["Y"], "power": "VDD", "ground": "VSS",
+        "kind": "combinational", "functions": {"Y": "!A"}, "clock_pins": []}}
+    set table {{"cell": "ONE_test", "corner": "tt_0p70v", "vdd": 0.70, "capacitances": {}, "misses": []}}
+    list [catch {epsid::discovery::from_json $discovery} first] $first \
+        [catch {epsid::nldm::from_json $table} second] $second
+} -result {1 {discovery file has no 'arcs'} 1 {table file has no 'tables'}}
+
 test flow-garbled-file {a garbled or incomplete stage file fails with the file named} -body {
     set settings [settings garbled INVx1_ASAP7_75t_R]
     set path [epsid::flow::stage_file $settings INVx1_ASAP7_75t_R netlist]

@@ -6,6 +6,7 @@ package require epsid::cache
 package require epsid::runner
 package require epsid::discovery
 package require epsid::nldm
+package require epsid::flow
 
 namespace eval sim {
     variable out [file join $::epsid_root build test sim]
@@ -18,10 +19,8 @@ namespace eval sim {
 
 proc sim::context {cell} {
     set netlist [epsid::netlist::read [epsid::kit::netlist asap7] $cell]
-    set structure [epsid::structure::analyse $netlist]
-    dict create netlist $netlist structure $structure \
-        model [epsid::kit::model_card asap7 tt] temp 25 vdd 0.7 scale 1.0 \
-        inputs [epsid::discovery::pins $netlist input]
+    epsid::flow::context {kit asap7 corner tt vdd 0.7} \
+        [dict create netlist $netlist structure [epsid::structure::analyse $netlist]]
 }
 
 # Context and discovery result of a cell, computed once

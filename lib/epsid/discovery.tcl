@@ -623,11 +623,13 @@ proc epsid::discovery::to_json {result} {
 proc epsid::discovery::from_json {text} {
     set data [json::json2dict $text]
     set result {}
-    foreach name {cell inputs outputs power ground kind functions clock_pins} {
+    foreach name {cell inputs outputs power ground kind functions clock_pins arcs} {
         if {![dict exists $data $name]} {
             error "discovery file has no '$name'"
         }
-        dict set result $name [dict get $data $name]
+        if {$name ne "arcs"} {
+            dict set result $name [dict get $data $name]
+        }
     }
     if {[dict exists $data state]} {
         dict set result state [dict get $data state]

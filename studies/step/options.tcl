@@ -8,6 +8,7 @@ package require epsid::structure
 package require epsid::cache
 package require epsid::runner
 package require epsid::discovery
+package require epsid::flow
 
 set cells {INVx1_ASAP7_75t_R NAND2xp33_ASAP7_75t_R DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R}
 set timings {}
@@ -20,10 +21,8 @@ foreach settle {310e-12 290e-12 330e-12} {
 set contexts {}
 foreach cell $cells {
     set netlist [epsid::netlist::read [epsid::kit::netlist asap7] $cell]
-    set structure [epsid::structure::analyse $netlist]
-    dict set contexts $cell [dict create netlist $netlist structure $structure \
-        model [epsid::kit::model_card asap7 tt] temp 25 vdd 0.7 scale 1.0 \
-        inputs [epsid::discovery::pins $netlist input]]
+    dict set contexts $cell [epsid::flow::context {kit asap7 corner tt vdd 0.7} \
+        [dict create netlist $netlist structure [epsid::structure::analyse $netlist]]]
 }
 
 set run 0
