@@ -16,11 +16,11 @@ The design review of the method looked for faults of three kinds: in ordinary op
      - The kit's Liberty writes a default group without ``when`` beside the conditional ones, so the union of all groups of a tuple is 1 for 41 of the 44 shipped tuples of these cells. A correct ``!SE`` on the SDFHx1 D setup would compare unequal, and a fault that drops it would compare equal.
      - high
      - Built: arcs are compared as (pin, related pin, timing type, timing sense) with a condition. Where a tuple has conditional groups, its default group is ignored. A tuple with only a default group has condition 1.
-     - ``tests/arcset.test`` for the rule, ``tests/arcset_kit.test`` for the five cells. The SDFHx1 fault that drops the scan-enable ``when`` must fail the arc-set test: not built yet; listed in ``signoff/pending``.
+     - ``tests/arcset.test`` for the rule, ``tests/arcset_kit.test`` for the delay and constraint arcs of all nine cells. The planted fault ``tests/faults/sdfh_scan_enable_when.patch`` drops the scan-enable ``when`` and must fail ``tests/arcset_kit.test`` on SDFHx1 (a ``[[fault]]`` of ``signoff/epsid.toml``).
    * - R2
      - The DFFHQNx2 clock arc toggles only where D differs from the stored state, which gives ``(D & !IQ) | (!D & IQ)``. The DHLx1 D-to-Q arc would carry ``CLK``. The kit's arcs have no ``when``.
      - high
-     - Built: the stored state is quantified out and the arc's own enabling condition is dropped. A ``when`` is written only where the arc has more than one sense between the same pins, or more than one side state but not all of them (``doc/method.md``, Discovery).
+     - Built: the stored state is quantified out and the arc's own enabling condition is dropped. A ``when`` is written only where the arc has more than one group between the same pins, or more than one side state but not all of them (``doc/method.md``, Discovery).
      - ``tests/discovery.test`` and ``tests/arcset_kit.test``.
    * - R3
      - With INVx1 as the only combinational cell, ``dfflibmap`` maps the flops and ABC then stops with "Current library is not available". A two-flop design maps once BUFx2 and NAND2xp33 are added.
@@ -35,8 +35,8 @@ The design review of the method looked for faults of three kinds: in ordinary op
    * - R5
      - The DFFASRHQNx1 SETN pin raises QN (40.6 ps) while RESETN is held low, a ``preset`` beside the ``clear``. Written as ``clear`` alone, OpenSTA drops the rising edge without a warning. ICGx1 has both ``combinational`` and ``combinational_fall`` from CLK to GCLK.
      - medium
-     - Built: the timing type follows the output edges seen in the sensitisation runs, and one pin can carry several types, for ``combinational_rise`` and ``combinational_fall``. Not built yet: ``preset`` and ``clear``, and clock gating.
-     - Arc-set equality on DFFASRHQNx1 and ICGx1: not built yet; listed in ``signoff/pending``.
+     - Built: the timing type follows the output edges seen in the sensitisation runs. An asynchronous pin is a ``preset`` where it drives the output up and a ``clear`` where it drives it down, and a side state that causes only one edge adds a one-edge arc beside the ``combinational`` one (``doc/method.md``, Delay arcs).
+     - ``tests/arcset_kit.test`` on DFFASRHQNx1 and ICGx1, and the unit tests ``async-preset-and-clear`` and ``one-edge-arc`` in ``tests/discovery.test``.
    * - L1
      - DFFHQNx2 at 0.35 V: one sample's QN crossed 50% at 1.26 ns and fell back, yet a delay was measured. 4 of 95 samples did not store, 5 to 8 of 100 operating points failed without defined states, and the shared-shift fault crashed with "Timestep too small" instead of being caught.
      - high

@@ -23,6 +23,109 @@ test condition-subset {one side state of two gives its literal} -body {
     epsid::discovery::condition [list {A 1 B 0} {A 1 B 1}] {A B}
 } -result {A}
 
+test condition-dont-care {a side input that never blocks the arc stays out of when} -body {
+    set sides {}
+    foreach se {0 1} {
+        lappend sides [list D 1 SE $se SI 0] [list D 0 SE $se SI 1]
+    }
+    epsid::discovery::condition $sides {D SE SI}
+} -result {(D & !SI) | (!D & SI)}
+
+# Events as the sensitisation search records them
+proc event {input side start outputEdge {kept 1}} {
+    dict create input $input side $side start $start seeds {} output Q \
+        input_edge [expr {$start ? "fall" : "rise"}] output_edge $outputEdge initial [expr {$outputEdge eq "fall"}] kept $kept
+}
+
+proc group_summary {groups variables} {
+    lmap group $groups {
+        lassign $group type sense members
+        set sides [lsort -unique [lmap member $members {epsid::discovery::project [dict get $member side] $variables}]]
+        list $type $sense [epsid::discovery::condition $sides $variables]
+    }
+}
+
+test async-preset-and-clear {a set pin that lowers the output and raises it under reset is a clear and a preset} -body {
+    set clear [event SETN {RESETN 1} 1 fall]
+    set clearUnderReset [event SETN {RESETN 0} 1 fall]
+    set preset [event SETN {RESETN 0} 0 rise]
+    list [group_summary [epsid::discovery::async_groups [list $clear $clearUnderReset $preset]] RESETN] \
+        [group_summary [epsid::discovery::async_groups [list $preset $clearUnderReset $clear]] RESETN]
+} -result [lrepeat 2 {{preset positive_unate !RESETN} {clear positive_unate {}}}]
+
+test async-reset-negative {a reset pin falling raises QN: a negative preset} -body {
+    group_summary [epsid::discovery::async_groups [list [event RESETN {SETN 1} 1 rise]]] SETN
+} -result {{preset negative_unate SETN}}
+
+test one-edge-arc {sides that cause only a fall add a combinational_fall arc over every falling side} -body {
+    set events [list [event CLK {ENA 1} 0 rise] [event CLK {ENA 1} 1 fall] [event CLK {ENA 0} 1 fall]]
+    list [group_summary [epsid::discovery::combinational_groups $events ENA] ENA] \
+        [group_summary [epsid::discovery::combinational_groups [lreverse $events] ENA] ENA]
+} -result [lrepeat 2 {{combinational positive_unate {}} {combinational_fall positive_unate {}}}]
+
+test one-edge-only {an input that only ever raises the output has a combinational_rise arc alone} -body {
+    group_summary [epsid::discovery::combinational_groups [list [event A {B 1} 0 rise] [event A {B 0} 0 rise]] B] B
+} -result {{combinational_rise positive_unate {}}}
+
+test both-edges-everywhere {no one-edge arc where every side causes both edges} -body {
+    set events [list [event A {B 1} 0 fall] [event A {B 1} 1 rise] [event A {B 0} 0 fall] [event A {B 0} 1 rise]]
+    group_summary [epsid::discovery::combinational_groups $events B] B
+} -result {{combinational negative_unate {}}}
+
+# Rows sampled with the clock low, high and low again after each data vector
+proc gating_rows {triples} {
+    lmap level [concat {*}$triples] {dict create GCLK $level}
+}
+
+test gating-found {0 while the clock is low, the enable value while it is high} -body {
+    set seen [epsid::discovery::gating_role {0 1 1 0} [gating_rows {{0 0 0} {0 1 0} {0 1 0} {0 0 0}}] GCLK]
+    dict keys $seen
+} -result {0 1}
+
+test gating-high-while-low {an output high while the clock is low is no AND gate} -body {
+    epsid::discovery::gating_role {0 1} [gating_rows {{1 0 1} {1 1 1}}] GCLK
+} -result {}
+
+test gating-constant {an output that never follows the enable is no gate} -body {
+    epsid::discovery::gating_role {0 1} [gating_rows {{0 1 0} {0 1 0}}] GCLK
+} -result {}
+
+test gating-two-ways {one enable vector seen as 1 and as 0 is no gate} -body {
+    epsid::discovery::gating_role {0 1 0} [gating_rows {{0 0 0} {0 1 0} {0 1 0}}] GCLK
+} -result {}
+
+test async-state-var {clear and preset by the state they force, and both asserted from the output} -body {
+    set async [dict create pins [dict create RESETN {level 0 forced {QN 1}} SETN {level 0 forced {QN 0}}] \
+        inactive {RESETN 1 SETN 1} both {QN 0}]
+    epsid::discovery::async_state $async {QN IQN}
+} -result {clear !RESETN preset !SETN clear_preset_var1 H clear_preset_var2 L}
+
+test async-state-var-other-order {the pin order does not change the state group} -body {
+    set async [dict create pins [dict create SETN {level 0 forced {QN 0}} RESETN {level 0 forced {QN 1}}] \
+        inactive {SETN 1 RESETN 1} both {QN 1}]
+    epsid::discovery::async_state $async {QN IQN}
+} -result {preset !SETN clear !RESETN clear_preset_var1 L clear_preset_var2 H}
+
+test stored-value-missing {no output showing the state fails} -body {
+    epsid::discovery::stored_value {Y 1} {Y {CLK & IQ}}
+} -returnCodes error -match glob -result {*no output shows the stored state*}
+
+test gating-state-roles {ENA | SE: SE is the test pin by its scan name} -body {
+    set role [dict create pin CLK data {ENA SE} table [dict create 0 {{GCLK 0}} 1 {{GCLK 1}} 2 {{GCLK 1}} 3 {{GCLK 1}}]]
+    set state [epsid::discovery::gating_state $role GCLK]
+    list [dict get $state gating] [dict get $state enable_pin] [dict get $state test_pin] [dict get $state enable]
+} -result {latch_posedge_precontrol ENA SE !CLK}
+
+test gating-state-no-scan-name {two enables with no scan name fail} -body {
+    set role [dict create pin CLK data {A B} table [dict create 0 {{GCLK 0}} 1 {{GCLK 1}} 2 {{GCLK 1}} 3 {{GCLK 1}}]]
+    epsid::discovery::gating_state $role GCLK
+} -returnCodes error -match glob -result {*no single scan-enable name*}
+
+test gating-state-and {an AND of two enables is no precontrol gate} -body {
+    set role [dict create pin CLK data {ENA SE} table [dict create 0 {{GCLK 0}} 1 {{GCLK 0}} 2 {{GCLK 0}} 3 {{GCLK 1}}]]
+    epsid::discovery::gating_state $role GCLK
+} -returnCodes error -match glob -result {*not an OR of inputs*}
+
 test gray-order {neighbouring vectors differ in one bit} -body {
     set codes [epsid::discovery::gray 3]
     set bad 0
@@ -145,10 +248,64 @@ proc replay {cell} {
     list [llength $jobs] $failures
 }
 
-foreach {cell count} {INVx1_ASAP7_75t_R 2 BUFx2_ASAP7_75t_R 2 NAND2xp33_ASAP7_75t_R 4 DFFHQNx2_ASAP7_75t_R 2 DHLx1_ASAP7_75t_R 4} {
+foreach {cell count} {INVx1_ASAP7_75t_R 2 BUFx2_ASAP7_75t_R 2 NAND2xp33_ASAP7_75t_R 4 DFFHQNx2_ASAP7_75t_R 2 DHLx1_ASAP7_75t_R 4
+                      DFFLQNx1_ASAP7_75t_R 2 ICGx1_ASAP7_75t_R 11 SDFHx1_ASAP7_75t_R 8 DFFASRHQNx1_ASAP7_75t_R 18} {
     test replay-$cell "every stimulus of $cell toggles again" -body {
         replay $cell
     } -result [list $count {}]
 }
+
+# Each constraint stimulus is its stored sequence, whose two compared rows must
+# differ again with other edge times
+proc replay_constraints {cell} {
+    lassign [sim::discovered $cell] context result
+    dict set context scale 1.7
+    set jobs {}
+    set compares {}
+    foreach arc [dict get $result constraints] {
+        foreach stimulus [dict get $arc stimuli] {
+            lappend jobs [epsid::discovery::sequence_job $context [dict get $stimulus steps] \
+                [dict get $stimulus seeds] down "replay [dict get $arc timing_type] [dict get $arc related_pin]->[dict get $arc pin]"]
+            lappend compares [dict get $stimulus compare]
+        }
+    }
+    set failures {}
+    foreach job $jobs values [epsid::runner::values replay [epsid::runner::run replay $jobs]] compare $compares {
+        set rows [epsid::discovery::levels_of $context $job $values]
+        lassign $compare first second
+        if {[lindex $rows $first] eq [lindex $rows $second]} {
+            lappend failures "[dict get $job label]: rows $first and $second are both [lindex $rows $first]"
+        }
+    }
+    list [llength $jobs] $failures
+}
+
+foreach {cell count} {DFFHQNx2_ASAP7_75t_R 4 DHLx1_ASAP7_75t_R 4 DFFLQNx1_ASAP7_75t_R 4 ICGx1_ASAP7_75t_R 11
+                      SDFHx1_ASAP7_75t_R 20 DFFASRHQNx1_ASAP7_75t_R 32} {
+    test replay-constraints-$cell "every constraint stimulus of $cell shows its pin again" -body {
+        replay_constraints $cell
+    } -result [list $count {}]
+}
+
+# JSON
+test discovery-json-constraints {constraint arcs and their sequences come back from the file} -body {
+    lassign [sim::discovered ICGx1_ASAP7_75t_R] context result
+    set back [epsid::discovery::from_json [epsid::discovery::to_json $result]]
+    list [expr {[dict get $back constraints] eq [dict get $result constraints]}] [dict get $back state]
+} -result {1 {enable !CLK data_in {ENA | SE} clock_pin CLK out_pin GCLK gating latch_posedge_precontrol test_pin SE enable_pin ENA}}
+
+test discovery-json-no-compare {a constraint stimulus without its compared steps fails} -body {
+    lassign [sim::discovered DFFHQNx2_ASAP7_75t_R] context result
+    set text [epsid::discovery::to_json $result]
+    regsub {"compare"\s*:} $text {"kompare":} text
+    epsid::discovery::from_json $text
+} -returnCodes error -match glob -result {*constraint stimulus of DFFHQNx2_ASAP7_75t_R has no 'compare'*}
+
+test discovery-json-no-constraints {a file without the constraint list fails} -body {
+    lassign [sim::discovered DFFHQNx2_ASAP7_75t_R] context result
+    set text [epsid::discovery::to_json $result]
+    regsub {"constraints"\s*:} $text {"constrains":} text
+    epsid::discovery::from_json $text
+} -returnCodes error -match glob -result {*discovery file has no 'constraints'*}
 
 cleanupTests

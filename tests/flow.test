@@ -15,8 +15,9 @@ proc fallback_labels {} {
 }
 
 # DECKS THAT NEED THE FALLBACK
-# Both decks stop with "Timestep too small" under the main setting, on kit
-# cells outside the release set.
+# The NAND3xp33 deck with the probe down stops with "Timestep too small" under
+# the main setting. Its twin with the probe up needed the fallback too until
+# abstol=1e-10 joined the main setting.
 test flow-fallback-NAND3xp33 {NAND3xp33 discovery converges with the fallback, which its result records} -body {
     set settings [settings fallback NAND3xp33_ASAP7_75t_R]
     epsid::flow::configure $settings
@@ -29,22 +30,32 @@ test flow-fallback-NAND3xp33 {NAND3xp33 discovery converges with the fallback, w
         lappend solvers [dict get [epsid::util::read_json [epsid::cache::path $key]] solver]
     }
     list [dict get $record miss] [epsid::logic::equal $function {!(A & B & C)} {A B C}] [fallback_labels] $solvers
-} -result {{} 1 {{NAND3xp33_ASAP7_75t_R discovery: all vectors in two orders, probe down} {NAND3xp33_ASAP7_75t_R discovery: all vectors in two orders, probe up}} {fallback fallback}}
+} -result {{} 1 {{NAND3xp33_ASAP7_75t_R discovery: all vectors in two orders, probe down}} fallback}
 
+# The AO21x1 point converges with the main setting since abstol=1e-10 joined
+# it, and stops with "Timestep too small" under the setting before that one.
+# The test puts the earlier setting in as the main one, so that the point must
+# be rescued by the product's fallback.
 test flow-fallback-AO21x1 {the AO21x1 B to Y fall point at 15 ps and 8.64 fF converges with the fallback} -body {
-    set settings [settings fallback AO21x1_ASAP7_75t_R]
-    epsid::flow::configure $settings
-    set record [lindex [epsid::flow::discover $settings [epsid::flow::read_netlists $settings {{cell AO21x1_ASAP7_75t_R miss ""}}]] 0]
-    set context [epsid::flow::context $settings $record]
-    foreach arc [dict get $record discovery arcs] {
-        if {[dict get $arc related_pin] ne "B"} { continue }
-        foreach stimulus [dict get $arc stimuli] {
-            if {[dict get $stimulus output_edge] eq "fall" && [dict get $stimulus side] eq {A1 0 A2 1}} {
-                set job [epsid::nldm::point_job $context Y $stimulus 15.0 8.64]
+    set saved $epsid::deck::solvers
+    dict set epsid::deck::solvers main "klu method=gear reltol=1e-3 chgtol=1e-18 noinit"
+    try {
+        set settings [settings fallback AO21x1_ASAP7_75t_R]
+        epsid::flow::configure $settings
+        set record [lindex [epsid::flow::discover $settings [epsid::flow::read_netlists $settings {{cell AO21x1_ASAP7_75t_R miss ""}}]] 0]
+        set context [epsid::flow::context $settings $record]
+        foreach arc [dict get $record discovery arcs] {
+            if {[dict get $arc related_pin] ne "B"} { continue }
+            foreach stimulus [dict get $arc stimuli] {
+                if {[dict get $stimulus output_edge] eq "fall" && [dict get $stimulus side] eq {A1 0 A2 1}} {
+                    set job [epsid::nldm::point_job $context Y $stimulus 15.0 8.64]
+                }
             }
         }
+        set result [lindex [epsid::runner::run nldm [list $job]] 0]
+    } finally {
+        set epsid::deck::solvers $saved
     }
-    set result [lindex [epsid::runner::run nldm [list $job]] 0]
     lassign [epsid::nldm::point_value $job [dict get $result values]] delay transition
     list [dict get $result solver] [expr {$delay > 5 && $delay < 100}] [expr {$transition > 5 && $transition < 100}]
 } -result {fallback 1 1}
@@ -65,7 +76,7 @@ test flow-fails-both-ways {a cell whose deck fails with both settings is left ou
     set miss [lindex [dict get [lindex $records 0] miss] 0]
     set written [catch {epsid::flow::write_liberty $settings $records [epsid::flow::command_line $settings]} message]
     set listed [epsid::util::read_file [epsid::flow::misses_path $settings]]
-    list [string match {discovery: stage discover: 2 ngspice run(s) failed*decks/*.sp (NAND3xp33_ASAP7_75t_R discovery: all vectors*main solver:*Timestep too small*fallback solver:*Timestep too small*} $miss] \
+    list [string match {discovery: stage discover: 1 ngspice run(s) failed*decks/*.sp (NAND3xp33_ASAP7_75t_R discovery: all vectors*main solver:*Timestep too small*fallback solver:*Timestep too small*} $miss] \
         $written [string match {*no library was written*} $message] \
         [string match "NAND3xp33_ASAP7_75t_R/tt_0p70v discovery:*" $listed] \
         [file exists [epsid::flow::library_path $settings]] [llength [dict get [epsid::runner::counts] fallbacks]]

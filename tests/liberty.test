@@ -171,4 +171,37 @@ test undefined-state {a deck whose loop is left open by its seeds is refused} -b
     epsid::nldm::charge_job $context CLK {D 0} 0 {}
 } -returnCodes error -match glob -result {*has no defined level*}
 
+# STATE GROUPS
+test state-lines-async {clear and preset follow the named attributes, the vars unquoted} -body {
+    epsid::liberty::state_lines {clear_preset_var2 L preset !SETN next_state D clear !RESETN clocked_on CLK clear_preset_var1 H} \
+        {clocked_on next_state}
+} -result {{      clocked_on : "CLK";} {      next_state : "D";} {      clear : "!RESETN";} {      preset : "!SETN";} {      clear_preset_var1 : H;} {      clear_preset_var2 : L;}}
+
+proc gate {enable data} {
+    dict create inputs {ENA SE CLK} state [dict create enable $enable data_in $data clock_pin CLK]
+}
+
+# Backslashes shown as | so that the expected text holds no line continuation
+test statetable-precontrol {every data vector while CLK is low, hold while it is high} -body {
+    string map {\\ |} [join [epsid::liberty::statetable [gate !CLK {ENA | SE}]] \n]
+} -result {    statetable ("CLK ENA SE", "IQ") {
+      table : "L L L : - : L, |
+               L L H : - : H, |
+               L H L : - : H, |
+               L H H : - : H, |
+               H - - : - : N";
+    }}
+
+test statetable-high-enable {a latch open while CLK is high swaps the levels} -body {
+    string map {\\ |} [join [lrange [epsid::liberty::statetable [gate CLK {ENA & !SE}]] 1 end-1] \n]
+} -result {      table : "H L L : - : L, |
+               H L H : - : L, |
+               H H L : - : H, |
+               H H H : - : L, |
+               L - - : - : N";}
+
+test statetable-bad-enable {an enable that is not a level of the clock fails} -body {
+    epsid::liberty::statetable [gate {!CLK & ENA} {ENA | SE}]
+} -returnCodes error -match glob -result {*is not a level of CLK*}
+
 cleanupTests

@@ -38,10 +38,56 @@ proc measured_structure {cell} {
 # Kit cells
 
 foreach cell {INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R
-              DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R} {
+              DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R
+              ICGx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R DFFASRHQNx1_ASAP7_75t_R} {
     test netlist-structure-$cell "structure of $cell matches its case file" -body {
         measured_structure $cell
     } -result [expected_structure $cell]
+}
+
+# The case files are written by the reader itself, so they are held against
+# the kit's Liberty: the same pin directions, and every clock pin and every
+# pin of clear and preset among the candidates (structure may propose more)
+package require epsid::libread
+proc shipped_roles {cell} {
+    foreach path [epsid::kit::shipped_liberties asap7 tt] {
+        set tree [epsid::libread::parse_file $path -cells [list $cell]]
+        if {$cell ni [epsid::libread::cells $tree]} { continue }
+        set group [epsid::libread::cell $tree $cell]
+        set directions {}
+        set clocks {}
+        foreach name [epsid::libread::pins $group] {
+            set pin [epsid::libread::pin $group $name]
+            set direction [epsid::libread::attribute $pin direction]
+            if {$direction ni {input output}} { continue }
+            dict set directions $name $direction
+            if {[epsid::libread::attribute $pin clock] eq "true"} {
+                lappend clocks $name
+            }
+        }
+        set asyncs {}
+        foreach ff [epsid::libread::groups $group ff] {
+            foreach key {clear preset} {
+                if {[regexp {[A-Za-z_]\w*} [epsid::libread::attribute $ff $key] asyncPin]} {
+                    lappend asyncs $asyncPin
+                }
+            }
+        }
+        return [list [lsort -stride 2 -index 0 $directions] [lsort $clocks] [lsort $asyncs]]
+    }
+    error "$cell is in no shipped Liberty"
+}
+
+foreach cell {DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R ICGx1_ASAP7_75t_R
+              SDFHx1_ASAP7_75t_R DFFASRHQNx1_ASAP7_75t_R} {
+    test netlist-roles-$cell "directions and candidates of $cell agree with the kit's Liberty" -body {
+        set expected [expected_structure $cell]
+        lassign [shipped_roles $cell] directions clocks asyncs
+        list [expr {$directions eq [dict get $expected directions]}] \
+            [lmap pin $clocks {expr {$pin in [dict get $expected clock_candidates] ? [continue] : $pin}}] \
+            [lmap pin $asyncs {expr {$pin in [dict get $expected async_candidates] ? [continue] : $pin}}] \
+            [llength $clocks]
+    } -result {1 {} {} 1}
 }
 
 # Well-formed small netlist

@@ -131,4 +131,51 @@ test nldm-cap-2 {twelve slews cannot grow and the table fails} -body {
     list [dict get $table state] [llength [dict get $table xs]]
 } -result {failed 12}
 
+# SIDE-STATE SCREENING
+proc screen_values {pairs} {
+    set values {}
+    set index 0
+    foreach pair $pairs {
+        dict set values $index {5 1} [list [lindex $pair 0] 1.0]
+        dict set values $index {320 46} [list [lindex $pair 1] 1.0]
+        incr index
+    }
+    return $values
+}
+
+test screen-slower-by-little {a state 0.01 ps faster everywhere is dropped} -body {
+    epsid::nldm::contenders [screen_values {{100 200} {99.99 199.99}}] {{5 1} {320 46}} 2
+} -result {0}
+
+test screen-both-orders {the slowest is kept in either position} -body {
+    list [epsid::nldm::contenders [screen_values {{90 150} {100 200}}] {{5 1} {320 46}} 2] \
+        [epsid::nldm::contenders [screen_values {{100 200} {90 150}}] {{5 1} {320 46}} 2]
+} -result {1 0}
+
+test screen-crossing {a state slowest at one corner only is kept too} -body {
+    list [epsid::nldm::contenders [screen_values {{100 150} {90 200}}] {{5 1} {320 46}} 2] \
+        [epsid::nldm::contenders [screen_values {{90 200} {100 150}}] {{5 1} {320 46}} 2]
+} -result {{0 1} {0 1}}
+
+test screen-tie {equal delays keep the first state} -body {
+    epsid::nldm::contenders [screen_values {{100 200} {100 200}}] {{5 1} {320 46}} 2
+} -result {0}
+
+test screen-missing {a side state without a screening value fails} -body {
+    epsid::nldm::contenders [dict remove [screen_values {{100 200} {90 150}}] 1] {{5 1} {320 46}} 2
+} -returnCodes error -match glob -result {*key*}
+
+test screen-advance {screening keeps the slow state's values under its new index} -body {
+    set values {}
+    set stimuli {fast slow}
+    set table [dict create xs {5 10 320} ys {1 2 46} stimuli $stimuli state screen values {}]
+    foreach point [epsid::nldm::screen_points $table] {
+        dict set values [list 0 {*}$point] {10.0 1.0}
+        dict set values [list 1 {*}$point] {50.0 2.0}
+    }
+    dict set table values $values
+    set table [epsid::nldm::advance $table]
+    list [dict get $table state] [dict get $table stimuli] [dict get $table values {0 5 1}] [dict size [dict get $table values]]
+} -result {fill slow {50.0 2.0} 5}
+
 cleanupTests

@@ -10,16 +10,18 @@ package require epsid::flow
 
 namespace eval sim {
     variable out [file join $::epsid_root build test sim]
-    variable cells {INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R}
+    variable cells {INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R
+                    DFFLQNx1_ASAP7_75t_R ICGx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R DFFASRHQNx1_ASAP7_75t_R}
     variable found {}
-    epsid::cache::configure [file join $out cache]
+    # the cache of make lib, so that tests after it in make test rerun no deck
+    epsid::cache::configure [file join $::epsid_root build cache]
     epsid::runner::configure -jobs [exec nproc] -dir [file join $out runs] \
         -model [epsid::kit::model_card asap7 tt] -osdi [epsid::kit::osdi asap7]
 }
 
 proc sim::context {cell} {
     set netlist [epsid::netlist::read [epsid::kit::netlist asap7] $cell]
-    epsid::flow::context {kit asap7 corner tt vdd 0.7} \
+    epsid::flow::context {kit asap7 corner tt vdd 0.70} \
         [dict create netlist $netlist structure [epsid::structure::analyse $netlist]]
 }
 

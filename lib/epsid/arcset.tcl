@@ -117,7 +117,11 @@ proc epsid::arcset::from_discovery {discovery {kinds all}} {
 
     set tuples {}
     set number 0
-    foreach arc [dict get $discovery arcs] {
+    set all [dict get $discovery arcs]
+    if {[dict exists $discovery constraints]} {
+        lappend all {*}[dict get $discovery constraints]
+    }
+    foreach arc $all {
         if {[catch {dict size $arc}] || ![dict exists $arc pin] || ![dict exists $arc related_pin]} {
             error "discovery result of $cellName: arc $number has no pin or related_pin"
         }

@@ -212,17 +212,77 @@ proc epsid::discovery::truth_table {context} {
     return [dict create sequential $sequential seen $seen]
 }
 
+# ASYNCHRONOUS PINS
+# Every assignment of the candidates is held while the other inputs run through
+# all vectors. An assignment under which no output moves forces the state.
+# Returns pins (pin -> active level and forced output row), inactive (pin ->
+# level) and both (output row with every pin asserted), all empty without pins.
+proc epsid::discovery::async_roles {context candidates} {
+    set netlist [dict get $context netlist]
+    set inputs [pins $netlist input]
+    set none [dict create pins {} inactive {} both {}]
+    if {[llength $candidates] == 0} {
+        return $none
+    }
+    set free [lmap pin $inputs {expr {$pin in $candidates ? [continue] : $pin}}]
+    set indices [passes [llength $free]]
+    set sequences {}
+    set assignments {}
+    for {set index 0} {$index < (1 << [llength $candidates])} {incr index} {
+        set held [assign $candidates $index]
+        set steps [lmap vector $indices {dict merge [assign $free $vector] $held}]
+        set seeds [dict get [lindex [variants $context [lindex $steps 0]] 0] seeds]
+        lappend sequences [list $steps $seeds "[epsid::deck::describe_side $held] held"]
+        lappend assignments $held
+    }
+    set behaviour {}
+    foreach held $assignments rows [run_sequences $context discover $sequences] {
+        set distinct [lsort -unique $rows]
+        dict set behaviour $held [expr {[llength $distinct] == 1 ? [lindex $distinct 0] : "free"}]
+    }
+    set inactive ""
+    foreach held $assignments {
+        if {[dict get $behaviour $held] eq "free"} {
+            set inactive $held
+            break
+        }
+    }
+    if {$inactive eq ""} {
+        error "discovery: every level of [join $candidates {, }] holds the outputs, so no clock can act"
+    }
+    set found {}
+    foreach pin $candidates {
+        set asserted [dict replace $inactive $pin [expr {![dict get $inactive $pin]}]]
+        set row [dict get $behaviour $asserted]
+        if {$row ne "free"} {
+            dict set found $pin [dict create level [dict get $asserted $pin] forced $row]
+        }
+    }
+    if {[dict size $found] == 0} {
+        return $none
+    }
+    set levels {}
+    set all $inactive
+    dict for {pin record} $found {
+        dict set levels $pin [dict get $inactive $pin]
+        dict set all $pin [dict get $record level]
+    }
+    set both [dict get $behaviour $all]
+    dict create pins $found inactive $levels both [expr {$both eq "free" ? "" : $both}]
+}
+
 # CLOCK, EDGE AND NEXT STATE
-proc epsid::discovery::clock_role {context clock} {
+# The asynchronous pins are held at their inactive levels (fixed) throughout.
+proc epsid::discovery::clock_role {context clock {fixed {}}} {
     set netlist [dict get $context netlist]
     set inputs [pins $netlist input]
     set outputs [pins $netlist output]
-    set data [lsearch -all -inline -not -exact $inputs $clock]
+    set data [lmap pin $inputs {expr {$pin eq $clock || [dict exists $fixed $pin] ? [continue] : $pin}}]
     set indices [passes [llength $data]]
 
     set sequences {}
     foreach clockLevel {0 1} {
-        set steps [lmap index $indices {dict replace [assign $data $index] $clock $clockLevel}]
+        set steps [lmap index $indices {dict merge [assign $data $index] $fixed [list $clock $clockLevel]}]
         set seeds [dict get [lindex [variants $context [lindex $steps 0]] 0] seeds]
         lappend sequences [list $steps $seeds "$clock held at $clockLevel"]
     }
@@ -230,7 +290,7 @@ proc epsid::discovery::clock_role {context clock} {
     # data set while the clock is low, then a rising and a falling clock edge
     set edgeSteps {}
     foreach index $indices {
-        set vector [assign $data $index]
+        set vector [dict merge [assign $data $index] $fixed]
         foreach clockLevel {0 1 0} {
             lappend edgeSteps [dict replace $vector $clock $clockLevel]
         }
@@ -261,24 +321,53 @@ proc epsid::discovery::clock_role {context clock} {
         }
     }
 
+    set common [dict create pin $clock data $data fixed $fixed]
     set low [dict get $behaviour 0]
     set high [dict get $behaviour 1]
     if {$low eq "hold" && $high eq "transparent"} {
-        return [dict create kind latch pin $clock level 1 data $data table [dict get $behaviour table1]]
+        return [dict merge $common [dict create kind latch level 1 table [dict get $behaviour table1]]]
     }
     if {$low eq "transparent" && $high eq "hold"} {
-        return [dict create kind latch pin $clock level 0 data $data table [dict get $behaviour table0]]
+        return [dict merge $common [dict create kind latch level 0 table [dict get $behaviour table0]]]
     }
     if {$low ne "hold" || $high ne "hold"} {
         return [dict create kind none pin $clock]
     }
 
     set edge [edge_role $indices $edgeRows]
-    if {$edge eq ""} {
-        return [dict create kind none pin $clock]
+    if {$edge ne ""} {
+        lassign $edge level table
+        return [dict merge $common [dict create kind ff level $level table $table]]
     }
-    lassign $edge level table
-    return [dict create kind ff pin $clock level $level data $data table $table]
+    set gated [gating_role $indices $edgeRows $outputs]
+    if {$gated ne ""} {
+        return [dict merge $common [dict create kind clock_gating level 0 table $gated]]
+    }
+    return [dict create kind none pin $clock]
+}
+
+# Clock gating: every output is 0 while the clock is low and shows the value
+# taken while it was low once it is high. Returns the table of that value over
+# the data vectors, or empty.
+proc epsid::discovery::gating_role {indices edgeRows outputs} {
+    set zero {}
+    foreach output $outputs {
+        dict set zero $output 0
+    }
+    set risen {}
+    set count [llength $indices]
+    for {set step 0} {$step < $count} {incr step} {
+        lassign [lrange $edgeRows [expr {3 * $step}] [expr {3 * $step + 2}]] before after fallen
+        if {$before ne $zero || $fallen ne $zero} {
+            return {}
+        }
+        lappend risen $after
+    }
+    set seen [tabulate $indices $risen]
+    if {![single $seen] || [llength [lsort -unique $risen]] < 2} {
+        return {}
+    }
+    return $seen
 }
 
 # Which clock edge takes the data, from rows sampled before, after the rising
@@ -407,7 +496,8 @@ proc epsid::discovery::events {context} {
             set inputEdge [expr {[dict get $record start] ? "fall" : "rise"}]
             set outputEdge [expr {$to ? "rise" : "fall"}]
             lappend events [dict merge $record [dict create output $output \
-                input_edge $inputEdge output_edge $outputEdge initial $from]]
+                input_edge $inputEdge output_edge $outputEdge initial $from \
+                kept [expr {[dict get $back $output] == $to}]]]
         }
     }
     return $events
@@ -441,9 +531,77 @@ proc epsid::discovery::project {levels variables} {
     return $result
 }
 
+proc epsid::discovery::edge_pairs {events} {
+    concat {*}[lmap event $events {list [dict get $event input_edge] [dict get $event output_edge]}]
+}
+
+# Arcs of an input that is neither clock nor asynchronous. Side states are
+# grouped by sense. A group whose sides all cause both output edges is one
+# combinational arc. Where some sides cause only one edge, that edge also gets
+# its own arc over every side that causes it (ICGx1's CLK to GCLK fall from a
+# stored 1 while ENA and SE are low).
+proc epsid::discovery::combinational_groups {events variables} {
+    set bySide {}
+    foreach event $events {
+        dict lappend bySide [project [dict get $event side] $variables] $event
+    }
+    set bySense {}
+    dict for {key group} $bySide {
+        dict lappend bySense [sense_of [edge_pairs $group]] $key
+    }
+    set groups {}
+    dict for {sense keys} $bySense {
+        set members {}
+        set only {rise 0 fall 0}
+        foreach key $keys {
+            set group [dict get $bySide $key]
+            lappend members {*}$group
+            set edges [lsort -unique [lmap event $group {dict get $event output_edge}]]
+            if {[llength $edges] == 1} {
+                dict set only $edges 1
+            }
+        }
+        set edges [lsort -unique [lmap event $members {dict get $event output_edge}]]
+        if {[llength $edges] == 1} {
+            lappend groups [list combinational_$edges $sense $members]
+            continue
+        }
+        lappend groups [list combinational $sense $members]
+        foreach edge {rise fall} {
+            if {[dict get $only $edge]} {
+                set one [lmap event $members {expr {[dict get $event output_edge] eq $edge ? $event : [continue]}}]
+                lappend groups [list combinational_$edge $sense $one]
+            }
+        }
+    }
+    return $groups
+}
+
+# An asynchronous pin is a preset where it drives the output up and a clear
+# where it drives it down, and can be both (DFFASRHQNx1's SETN)
+proc epsid::discovery::async_groups {events} {
+    set groups {}
+    foreach edge {rise fall} type {preset clear} {
+        set members [lmap event $events {expr {[dict get $event output_edge] eq $edge ? $event : [continue]}}]
+        if {[llength $members] > 0} {
+            lappend groups [list $type [sense_of [edge_pairs $members]] $members]
+        }
+    }
+    return $groups
+}
+
+proc epsid::discovery::async_pins {role} {
+    if {![dict exists $role async]} {
+        return {}
+    }
+    dict keys [dict get $role async pins]
+}
+
 proc epsid::discovery::arcs {context role events} {
     set netlist [dict get $context netlist]
     set inputs [pins $netlist input]
+    set asyncPins [async_pins $role]
+    set clockPin [expr {[dict get $role kind] in {ff latch} ? [dict get $role pin] : ""}]
     set arcs {}
     foreach output [pins $netlist output] {
         foreach input $inputs {
@@ -453,38 +611,23 @@ proc epsid::discovery::arcs {context role events} {
             if {[llength $mine] == 0} { continue }
 
             set variables [lsearch -all -inline -not -exact $inputs $input]
-            set clockPin [expr {[dict get $role kind] ne "none" ? [dict get $role pin] : ""}]
             if {$input eq $clockPin} {
+                # clear and preset override the clock in the state group
+                set variables [lmap pin $variables {expr {$pin in $asyncPins ? [continue] : $pin}}]
                 set edges [lsort -unique [lmap event $mine {dict get $event input_edge}]]
                 if {[llength $edges] != 1} {
                     error "discovery: $output of [dict get $netlist cell] changes at both edges of $input"
                 }
                 set type [expr {$edges eq "rise" ? "rising_edge" : "falling_edge"}]
-                set pairs [concat {*}[lmap event $mine {list [dict get $event input_edge] [dict get $event output_edge]}]]
-                set groups [list [list $type [sense_of $pairs] $mine]]
+                set groups [list [list $type [sense_of [edge_pairs $mine]] $mine]]
+            } elseif {$input in $asyncPins} {
+                set groups [async_groups $mine]
             } else {
                 # a latch's own enable level is no side condition
                 if {[dict get $role kind] eq "latch"} {
                     set variables [lsearch -all -inline -not -exact $variables $clockPin]
                 }
-                set bySide {}
-                foreach event $mine {
-                    set key [project [dict get $event side] $variables]
-                    dict lappend bySide $key $event
-                }
-                set bySense {}
-                dict for {key group} $bySide {
-                    set pairs [concat {*}[lmap event $group {list [dict get $event input_edge] [dict get $event output_edge]}]]
-                    dict lappend bySense [sense_of $pairs] {*}$group
-                }
-                set groups {}
-                dict for {sense group} $bySense {
-                    set outputEdges [lsort -unique [lmap event $group {dict get $event output_edge}]]
-                    set type combinational
-                    if {$outputEdges eq "rise"} { set type combinational_rise }
-                    if {$outputEdges eq "fall"} { set type combinational_fall }
-                    lappend groups [list $type $sense $group]
-                }
+                set groups [combinational_groups $mine $variables]
             }
 
             foreach group $groups {
@@ -516,6 +659,243 @@ proc epsid::discovery::stimuli {events} {
     dict values $chosen
 }
 
+# CONSTRAINT ARCS
+# Each is found from a sequence whose two sampled rows differ exactly when the
+# pin matters under that side state. The sequence is stored as the stimulus.
+proc epsid::discovery::closing_levels {role} {
+    set level [dict get $role level]
+    switch -- [dict get $role kind] {
+        ff { return [list [expr {!$level}] $level] }
+        latch - clock_gating { return [list $level [expr {!$level}]] }
+    }
+    error "discovery: no closing edge for a [dict get $role kind] role"
+}
+
+proc epsid::discovery::edge_name {level} {
+    expr {$level ? "rising" : "falling"}
+}
+
+# One probe per pin: the blocks of every side state in one deck, each block
+# with its own seeds so that it can be replayed alone
+proc epsid::discovery::block_search {context name blocks} {
+    if {[llength $blocks] == 0} {
+        return {}
+    }
+    set steps {}
+    foreach block $blocks {
+        lappend steps {*}[dict get $block steps]
+    }
+    set seeds [dict get [lindex [variants $context [lindex $steps 0]] 0] seeds]
+    set rows [lindex [run_sequences $context discover [list [list $steps $seeds $name]]] 0]
+    set found {}
+    set offset 0
+    foreach block $blocks {
+        lassign [dict get $block compare] first second
+        set a [lindex $rows [expr {$offset + $first}]]
+        set b [lindex $rows [expr {$offset + $second}]]
+        if {$a ne $b} {
+            set blockSeeds [dict get [lindex [variants $context [lindex [dict get $block steps] 0]] 0] seeds]
+            lappend found [dict create side [dict get $block side] steps [dict get $block steps] \
+                seeds $blockSeeds compare [dict get $block compare]]
+        }
+        incr offset [llength [dict get $block steps]]
+    }
+    return $found
+}
+
+proc epsid::discovery::side_assignments {variables} {
+    set result {}
+    for {set index 0} {$index < (1 << [llength $variables])} {incr index} {
+        lappend result [assign $variables $index]
+    }
+    return $result
+}
+
+proc epsid::discovery::constraint_arc {pin related type found variables} {
+    set sides [lmap item $found {project [dict get $item side] $variables}]
+    dict create pin $pin related_pin $related timing_type $type timing_sense "" \
+        when [condition $sides $variables] \
+        stimuli [lmap item $found {dict remove $item side}]
+}
+
+proc epsid::discovery::constraints {context role events} {
+    set netlist [dict get $context netlist]
+    set inputs [pins $netlist input]
+    if {[dict get $role kind] ni {ff latch clock_gating}} {
+        return {}
+    }
+    set clock [dict get $role pin]
+    set asyncPins [async_pins $role]
+    lassign [closing_levels $role] open close
+    set edge [edge_name $close]
+    set result {}
+
+    # setup and hold: data set before the closing edge, then the other level
+    foreach pin $inputs {
+        if {$pin eq $clock || $pin in $asyncPins} { continue }
+        set variables [lmap other $inputs {expr {$other in [list $pin $clock] ? [continue] : $other}}]
+        set blocks {}
+        foreach side [side_assignments $variables] {
+            set steps {}
+            foreach level {0 1} {
+                lappend steps [dict merge $side [list $pin $level $clock $open]]
+                lappend steps [dict merge $side [list $pin $level $clock $close]]
+            }
+            lappend blocks [dict create side $side steps $steps compare {1 3}]
+        }
+        set found [block_search $context "$pin captured at the $edge edge of $clock" $blocks]
+        if {[llength $found] > 0} {
+            foreach type [list setup_$edge hold_$edge] {
+                lappend result [constraint_arc $pin $clock $type $found $variables]
+            }
+        }
+    }
+
+    # recovery and removal: the closing edge after the release moves the state
+    foreach pin $asyncPins {
+        set active [dict get $role async pins $pin level]
+        set variables [lmap other $inputs {expr {$other in [list $pin $clock] ? [continue] : $other}}]
+        set blocks {}
+        foreach side [side_assignments $variables] {
+            set steps [list [dict merge $side [list $pin $active $clock $open]] \
+                [dict merge $side [list $pin [expr {!$active}] $clock $open]] \
+                [dict merge $side [list $pin [expr {!$active}] $clock $close]]]
+            lappend blocks [dict create side $side steps $steps compare {1 2}]
+        }
+        set found [block_search $context "$pin released before the $edge edge of $clock" $blocks]
+        if {[llength $found] > 0} {
+            foreach type [list recovery_$edge removal_$edge] {
+                lappend result [constraint_arc $pin $clock $type $found $variables]
+            }
+        }
+    }
+
+    # set against reset: the one released last decides
+    foreach first $asyncPins {
+        foreach second $asyncPins {
+            if {[string compare $first $second] >= 0} { continue }
+            set firstActive [dict get $role async pins $first level]
+            set secondActive [dict get $role async pins $second level]
+            set variables [lmap other $inputs {expr {$other in [list $first $second] ? [continue] : $other}}]
+            set blocks {}
+            foreach side [side_assignments $variables] {
+                set both [dict merge $side [list $first $firstActive $second $secondActive]]
+                set neither [dict merge $side [list $first [expr {!$firstActive}] $second [expr {!$secondActive}]]]
+                set steps [list $both [dict replace $both $first [expr {!$firstActive}]] $neither \
+                    $both [dict replace $both $second [expr {!$secondActive}]] $neither]
+                lappend blocks [dict create side $side steps $steps compare {2 5}]
+            }
+            set found [block_search $context "$first and $second released in both orders" $blocks]
+            if {[llength $found] == 0} { continue }
+            foreach {pin related active} [list $first $second $secondActive $second $first $firstActive] {
+                set release [edge_name [expr {!$active}]]
+                foreach type [list non_seq_setup_$release non_seq_hold_$release] {
+                    lappend result [constraint_arc $pin $related $type $found $variables]
+                }
+            }
+        }
+    }
+
+    # pulse width: the clock wherever it moves an output, an asynchronous pin
+    # wherever its pulse leaves the state it forced
+    foreach pin [concat [list $clock] $asyncPins] {
+        set mine [lmap event $events {
+            expr {[dict get $event input] eq $pin ? $event : [continue]}
+        }]
+        if {$pin ne $clock} {
+            set active [dict get $role async pins $pin level]
+            set mine [lmap event $mine {
+                expr {[dict get $event start] != $active && [dict get $event kept] ? $event : [continue]}
+            }]
+        }
+        if {[llength $mine] == 0} { continue }
+        set variables [lsearch -all -inline -not -exact $inputs $pin]
+        set found {}
+        set seen {}
+        foreach event $mine {
+            set key [list [dict get $event side] [dict get $event start]]
+            if {$key in $seen} { continue }
+            lappend seen $key
+            set first [dict replace [dict get $event side] $pin [dict get $event start]]
+            set toggled [dict replace [dict get $event side] $pin [expr {![dict get $event start]}]]
+            lappend found [dict create side [dict get $event side] steps [list $first $toggled $first] \
+                seeds [dict get $event seeds] compare {0 1}]
+        }
+        lappend result [constraint_arc $pin $pin min_pulse_width $found $variables]
+    }
+    return $result
+}
+
+# STATE GROUPS
+proc epsid::discovery::level_expression {pin level} {
+    expr {$level ? $pin : "!$pin"}
+}
+
+# clear and preset by the state each one forces, and the state with both asserted
+proc epsid::discovery::async_state {async functions} {
+    set state {}
+    dict for {pin record} [dict get $async pins] {
+        set stored [stored_value [dict get $record forced] $functions]
+        dict set state [expr {$stored ? "preset" : "clear"}] [level_expression $pin [dict get $record level]]
+    }
+    if {[dict size $state] == 2 && [dict get $async both] ne ""} {
+        set stored [stored_value [dict get $async both] $functions]
+        dict set state clear_preset_var1 [expr {$stored ? "H" : "L"}]
+        dict set state clear_preset_var2 [expr {$stored ? "L" : "H"}]
+    }
+    return $state
+}
+
+# IQ from an output row, through any output that shows IQ or IQN
+proc epsid::discovery::stored_value {row functions} {
+    dict for {output function} $functions {
+        if {$function eq "IQ"} { return [dict get $row $output] }
+        if {$function eq "IQN"} { return [expr {![dict get $row $output]}] }
+    }
+    error "discovery: no output shows the stored state"
+}
+
+# The test input of a precontrol gate ORs into the enable exactly as the enable
+# does, so simulation cannot tell the two apart and the scan name decides.
+proc epsid::discovery::gating_state {role outputs} {
+    set data [dict get $role data]
+    set clock [dict get $role pin]
+    set bits [bits [dict get $role table] [llength $data] [lindex $outputs 0]]
+    foreach output $outputs {
+        if {[bits [dict get $role table] [llength $data] $output] ne $bits} {
+            error "discovery: gated outputs [join $outputs {, }] differ"
+        }
+    }
+    set expression [epsid::logic::from_truth $bits $data]
+    set literals [lmap term [split $expression |] {string trim $term}]
+    foreach literal $literals {
+        if {$literal ni $data} {
+            error "discovery: the gate enable '$expression' is not an OR of inputs"
+        }
+    }
+    set state [dict create enable [level_expression $clock 0] data_in $expression \
+        clock_pin $clock out_pin [lindex $outputs 0]]
+    switch -- [llength $literals] {
+        1 {
+            dict set state gating latch_posedge
+            dict set state enable_pin [lindex $literals 0]
+        }
+        2 {
+            set tests [lmap literal $literals {expr {[regexp {^(SE|TE|SCE|TEST)$} $literal] ? $literal : [continue]}}]
+            if {[llength $tests] != 1} {
+                error "discovery: the gate enable '$expression' has no single scan-enable name to take as its test pin"
+            }
+            dict set state gating latch_posedge_precontrol
+            dict set state test_pin [lindex $tests 0]
+            dict set state enable_pin [lsearch -inline -not -exact $literals [lindex $tests 0]]
+        }
+        default {
+            error "discovery: the gate enable '$expression' has more than two inputs"
+        }
+    }
+    return $state
+}
+
 # WHOLE CELL
 proc epsid::discovery::discover {context} {
     set netlist [dict get $context netlist]
@@ -544,28 +924,49 @@ proc epsid::discovery::discover {context} {
         dict set result clock_pins {}
         set role [dict create kind none]
     } else {
+        set async [async_roles $context [dict get $structure async_candidates]]
         set role [dict create kind none]
         foreach candidate [dict get $structure clock_candidates] {
-            set role [clock_role $context $candidate]
+            if {[dict exists $async pins $candidate]} { continue }
+            set role [clock_role $context $candidate [dict get $async inactive]]
             if {[dict get $role kind] ne "none"} { break }
         }
         if {[dict get $role kind] eq "none"} {
             error "discovery: $cell is sequential but no clock candidate ([join [dict get $structure clock_candidates] {, }]) acts as a clock or enable"
         }
-        lassign [state_functions $role $outputs] expression functions
+        dict set role async $async
         set pin [dict get $role pin]
-        set clockExpression [expr {[dict get $role level] ? $pin : "!$pin"}]
         dict set result kind [dict get $role kind]
+        switch -- [dict get $role kind] {
+            ff {
+                lassign [state_functions $role $outputs] expression functions
+                set state [dict merge [dict create clocked_on [level_expression $pin [dict get $role level]] \
+                    next_state $expression] [async_state $async $functions]]
+            }
+            latch {
+                lassign [state_functions $role $outputs] expression functions
+                set state [dict merge [dict create enable [level_expression $pin [dict get $role level]] \
+                    data_in $expression] [async_state $async $functions]]
+            }
+            clock_gating {
+                if {[llength [dict get $structure loops]] != 1} {
+                    error "discovery: $cell gates its clock through [llength [dict get $structure loops]] storage loops, where a gating latch has one"
+                }
+                set state [gating_state $role $outputs]
+                set functions {}
+                foreach output $outputs {
+                    dict set functions $output "$pin & IQ"
+                }
+            }
+        }
         dict set result functions $functions
         dict set result clock_pins [list $pin]
-        if {[dict get $role kind] eq "ff"} {
-            dict set result state [dict create clocked_on $clockExpression next_state $expression]
-        } else {
-            dict set result state [dict create enable $clockExpression data_in $expression]
-        }
+        dict set result state $state
     }
 
-    dict set result arcs [arcs $context $role [events $context]]
+    set events [events $context]
+    dict set result arcs [arcs $context $role $events]
+    dict set result constraints [constraints $context $role $events]
     return $result
 }
 
@@ -616,6 +1017,22 @@ proc epsid::discovery::to_json {result} {
         lappend fields state [epsid::util::json_string_dict [dict get $result state]]
     }
     lappend fields arcs [epsid::util::json_array $arcs]
+    set constraints {}
+    foreach arc [dict get $result constraints] {
+        set stimuli {}
+        foreach stimulus [dict get $arc stimuli] {
+            lappend stimuli [epsid::util::json_object \
+                steps [epsid::util::json_array [lmap step [dict get $stimulus steps] {epsid::util::json_number_dict $step}]] \
+                seeds [epsid::util::json_number_dict [dict get $stimulus seeds]] \
+                compare [epsid::util::json_numbers [dict get $stimulus compare]]]
+        }
+        set pairs {}
+        foreach name {pin related_pin timing_type when} {
+            lappend pairs $name [epsid::util::json_string [dict get $arc $name]]
+        }
+        lappend constraints [epsid::util::json_object {*}$pairs stimuli [epsid::util::json_array $stimuli]]
+    }
+    lappend fields constraints [epsid::util::json_array $constraints]
     epsid::util::json_object {*}$fields
 }
 
@@ -623,11 +1040,11 @@ proc epsid::discovery::to_json {result} {
 proc epsid::discovery::from_json {text} {
     set data [json::json2dict $text]
     set result {}
-    foreach name {cell inputs outputs power ground kind functions clock_pins arcs} {
+    foreach name {cell inputs outputs power ground kind functions clock_pins arcs constraints} {
         if {![dict exists $data $name]} {
             error "discovery file has no '$name'"
         }
-        if {$name ne "arcs"} {
+        if {$name ni {arcs constraints}} {
             dict set result $name [dict get $data $name]
         }
     }
@@ -658,5 +1075,35 @@ proc epsid::discovery::from_json {text} {
         lappend arcs $record
     }
     dict set result arcs $arcs
+    set constraints {}
+    foreach arc [dict get $data constraints] {
+        set record {}
+        foreach name {pin related_pin timing_type when stimuli} {
+            if {![dict exists $arc $name]} {
+                error "discovery file: a constraint arc of [dict get $data cell] has no '$name'"
+            }
+        }
+        foreach name {pin related_pin timing_type} {
+            dict set record $name [dict get $arc $name]
+        }
+        dict set record timing_sense ""
+        dict set record when [dict get $arc when]
+        set stimuli {}
+        foreach stimulus [dict get $arc stimuli] {
+            foreach name {steps seeds compare} {
+                if {![dict exists $stimulus $name]} {
+                    error "discovery file: a constraint stimulus of [dict get $data cell] has no '$name'"
+                }
+            }
+            if {[llength [dict get $stimulus compare]] != 2} {
+                error "discovery file: a constraint stimulus of [dict get $data cell] compares [llength [dict get $stimulus compare]] steps, not two"
+            }
+            lappend stimuli [dict create steps [dict get $stimulus steps] seeds [dict get $stimulus seeds] \
+                compare [dict get $stimulus compare]]
+        }
+        dict set record stimuli $stimuli
+        lappend constraints $record
+    }
+    dict set result constraints $constraints
     return $result
 }

@@ -143,7 +143,7 @@ proc epsid::flow::discover_cell {settings record} {
     }
     dict set record discovery $result
     epsid::util::write_json [stage_file $settings $cell discovery] [epsid::discovery::to_json $result]
-    puts "discovery $cell: [dict get $result kind], [llength [dict get $result arcs]] arcs"
+    puts "discovery $cell: [dict get $result kind], [llength [dict get $result arcs]] delay arcs, [llength [dict get $result constraints]] constraint arcs"
     return $record
 }
 

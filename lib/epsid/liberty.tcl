@@ -104,16 +104,27 @@ proc epsid::liberty::cell {discovery tables capacitances} {
     lappend lines "    pg_pin ($power) \{" "      pg_type : primary_power;" "      voltage_name : \"$power\";" "    \}"
     lappend lines "    pg_pin ($ground) \{" "      pg_type : primary_ground;" "      voltage_name : \"$ground\";" "    \}"
 
+    set state {}
+    if {[dict exists $discovery state]} {
+        set state [dict get $discovery state]
+    }
+    set roles {}
     switch -- [dict get $discovery kind] {
         ff {
-            lappend lines "    ff (IQ,IQN) \{" \
-                "      clocked_on : \"[dict get $discovery state clocked_on]\";" \
-                "      next_state : \"[dict get $discovery state next_state]\";" "    \}"
+            lappend lines "    ff (IQ,IQN) \{" {*}[state_lines $state {clocked_on next_state}] "    \}"
         }
         latch {
-            lappend lines "    latch (IQ,IQN) \{" \
-                "      enable : \"[dict get $discovery state enable]\";" \
-                "      data_in : \"[dict get $discovery state data_in]\";" "    \}"
+            lappend lines "    latch (IQ,IQN) \{" {*}[state_lines $state {enable data_in}] "    \}"
+        }
+        clock_gating {
+            lappend lines "    clock_gating_integrated_cell : [dict get $state gating];"
+            lappend lines {*}[statetable $discovery]
+            lappend lines "    pin (IQ) \{" "      direction : internal;" "      internal_node : \"IQ\";" "    \}"
+            foreach role {clock enable test out} {
+                if {[dict exists $state ${role}_pin]} {
+                    dict set roles [dict get $state ${role}_pin] clock_gate_${role}_pin
+                }
+            }
         }
     }
 
@@ -140,6 +151,9 @@ proc epsid::liberty::cell {discovery tables capacitances} {
         if {$pin in [dict get $discovery clock_pins]} {
             lappend lines "      clock : true;"
         }
+        if {[dict exists $roles $pin]} {
+            lappend lines "      [dict get $roles $pin] : true;"
+        }
         lappend lines "      related_power_pin : $power;" "      related_ground_pin : $ground;" \
             "      capacitance : [number [expr {max($rise, $fall)}]];" \
             "      rise_capacitance : [number $rise];" "      fall_capacitance : [number $fall];"
@@ -150,9 +164,14 @@ proc epsid::liberty::cell {discovery tables capacitances} {
     }
 
     foreach pin [dict get $discovery outputs] {
-        lappend lines "    pin ($pin) \{" "      direction : output;" \
-            "      function : \"[dict get $discovery functions $pin]\";" \
-            "      related_power_pin : $power;" "      related_ground_pin : $ground;"
+        lappend lines "    pin ($pin) \{" "      direction : output;"
+        if {[dict exists $roles $pin]} {
+            lappend lines "      [dict get $roles $pin] : true;" \
+                "      state_function : \"[dict get $discovery functions $pin]\";"
+        } else {
+            lappend lines "      function : \"[dict get $discovery functions $pin]\";"
+        }
+        lappend lines "      related_power_pin : $power;" "      related_ground_pin : $ground;"
         if {[dict exists $limits load $pin]} {
             lappend lines "      max_capacitance : [number [dict get $limits load $pin]];"
         }
@@ -181,6 +200,59 @@ proc epsid::liberty::cell {discovery tables capacitances} {
     }
     lappend lines "  \}"
     join $lines \n
+}
+
+# STATE GROUPS
+# The named attributes first, then clear and preset where discovery found them
+proc epsid::liberty::state_lines {state names} {
+    set lines {}
+    foreach name [concat $names {clear preset clear_preset_var1 clear_preset_var2}] {
+        if {![dict exists $state $name]} { continue }
+        set value [dict get $state $name]
+        if {$name in {clear_preset_var1 clear_preset_var2}} {
+            lappend lines "      $name : $value;"
+        } else {
+            lappend lines "      $name : \"$value\";"
+        }
+    }
+    return $lines
+}
+
+# Latch of a gating cell as a statetable: every data vector while the latch is
+# transparent, and N (hold) at the other clock level
+proc epsid::liberty::statetable {discovery} {
+    package require epsid::logic
+    set state [dict get $discovery state]
+    set clock [dict get $state clock_pin]
+    set data [lmap pin [dict get $discovery inputs] {expr {$pin eq $clock ? [continue] : $pin}}]
+    if {[dict get $state enable] eq "!$clock"} {
+        lassign {L H} open closed
+    } elseif {[dict get $state enable] eq $clock} {
+        lassign {H L} open closed
+    } else {
+        error "gating latch enable '[dict get $state enable]' is not a level of $clock"
+    }
+    set values [epsid::logic::truth [dict get $state data_in] $data]
+    set rows {}
+    for {set index 0} {$index < (1 << [llength $data])} {incr index} {
+        set levels {}
+        for {set bit [llength $data]} {$bit > 0} {incr bit -1} {
+            lappend levels [expr {($index >> ($bit - 1)) & 1 ? "H" : "L"}]
+        }
+        lappend rows "$open [join $levels] : - : [expr {[lindex $values $index] ? "H" : "L"}]"
+    }
+    lappend rows "$closed [lrepeat [llength $data] -] : - : N"
+    set lines [list "    statetable (\"[join [concat $clock $data]]\", \"IQ\") \{"]
+    set last [expr {[llength $rows] - 1}]
+    set index 0
+    foreach row $rows {
+        set head [expr {$index == 0 ? "      table : \"" : "               "}]
+        set tail [expr {$index < $last ? ", \\" : "\";"}]
+        lappend lines "$head$row$tail"
+        incr index
+    }
+    lappend lines "    \}"
+    return $lines
 }
 
 # LOAD COVERAGE

@@ -165,7 +165,8 @@ proc epsid::nldm::new_table {context arc edge} {
     }
     variable slews
     dict create context $context key [epsid::discovery::arc_key $arc] pin [dict get $arc pin] edge $edge \
-        stimuli $stimuli xs $slews ys [load_index [dict get $context netlist cell]] values {} state fill \
+        stimuli $stimuli xs $slews ys [load_index [dict get $context netlist cell]] values {} \
+        state [expr {[llength $stimuli] > 1 ? "screen" : "fill"}] \
         probe {} worst {} failure "" fallbacks 0
 }
 
@@ -191,8 +192,43 @@ proc epsid::nldm::centre_points {table} {
     return $points
 }
 
+# Grid points at which every side state is simulated before the fill: the four
+# corners and one inside point
+proc epsid::nldm::screen_points {table} {
+    set xs [dict get $table xs]
+    set ys [dict get $table ys]
+    set points {}
+    foreach x [list [lindex $xs 0] [lindex $xs end]] {
+        foreach y [list [lindex $ys 0] [lindex $ys end]] {
+            lappend points [list $x $y]
+        }
+    }
+    lappend points [list [lindex $xs [expr {[llength $xs] / 2}]] [lindex $ys [expr {[llength $ys] / 2}]]]
+}
+
+# The side state with the largest delay at each screening point, ties to the
+# first. Values are {stimulus index -> point -> {delay transition}}.
+proc epsid::nldm::contenders {values points count} {
+    set kept {}
+    foreach point $points {
+        set slowest ""
+        for {set index 0} {$index < $count} {incr index} {
+            set delay [lindex [dict get $values $index $point] 0]
+            if {$slowest eq "" || $delay > $slowest} {
+                set slowest $delay
+                set chosen $index
+            }
+        }
+        if {$chosen ni $kept} {
+            lappend kept $chosen
+        }
+    }
+    lsort -integer $kept
+}
+
 proc epsid::nldm::needed {table} {
     switch -- [dict get $table state] {
+        screen { set points [screen_points $table] }
         fill { set points [grid_points $table] }
         centres { set points [centre_points $table] }
         probe {
@@ -247,6 +283,29 @@ proc epsid::nldm::advance {table} {
     set xs [dict get $table xs]
     set ys [dict get $table ys]
     switch -- [dict get $table state] {
+        screen {
+            set points [screen_points $table]
+            set count [llength [dict get $table stimuli]]
+            set byStimulus {}
+            for {set index 0} {$index < $count} {incr index} {
+                foreach point $points {
+                    dict set byStimulus $index $point [dict get $table values [list $index {*}$point]]
+                }
+            }
+            set kept [contenders $byStimulus $points $count]
+            set values {}
+            set position 0
+            foreach index $kept {
+                foreach point $points {
+                    dict set values [list $position {*}$point] [dict get $byStimulus $index $point]
+                }
+                incr position
+            }
+            dict set table stimuli [lmap index $kept {lindex [dict get $table stimuli] $index}]
+            dict set table values $values
+            dict set table screened $count
+            dict set table state fill
+        }
         fill {
             dict set table state centres
         }

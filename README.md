@@ -36,6 +36,10 @@ The default cell set:
 | NAND2xp33_ASAP7_75t_R | A, B | Y | `!A \| !B` |
 | DFFHQNx2_ASAP7_75t_R | CLK, D | QN | flip-flop on the rising edge, `QN = IQN` |
 | DHLx1_ASAP7_75t_R | CLK, D | Q | latch, transparent while CLK is high |
+| DFFLQNx1_ASAP7_75t_R | CLK, D | QN | flip-flop on the falling edge, `QN = IQN` |
+| ICGx1_ASAP7_75t_R | ENA, SE, CLK | GCLK | clock gate `latch_posedge_precontrol`, `GCLK = CLK & IQ` |
+| SDFHx1_ASAP7_75t_R | CLK, D, SE, SI | QN | scan flip-flop, `next_state : "(SE & SI) \| (!SE & D)"` |
+| DFFASRHQNx1_ASAP7_75t_R | CLK, D, RESETN, SETN | QN | flip-flop with `clear : "!RESETN"` and `preset : "!SETN"` |
 
 INVx1, BUFx2 and NAND2xp33 are part of every library written, because Yosys needs an inverter to map a flop with only a QN output and ABC refuses a library whose only combinational cell is INVx1.
 

@@ -20,11 +20,13 @@ Every deck starts with `uic` and an `.ic` on every RC node of every net whose le
 
 ## Simulator settings
 
-Every deck and signoff's own runs (through `[spice] options` in `signoff/epsid.toml`) use `klu method=gear reltol=1e-3 chgtol=1e-18`. The default charge tolerance of 1e-14 C is larger than the whole charge of most extracted nodes (a few fF at 0.7 V). `tclsh studies/step/options.tcl` (run on 2026-12-19) repeats the discovery of INVx1, NAND2xp33, DFFHQNx2 and DHLx1 at six edge timings from an empty cache, and runs stopped with "Timestep too small" near input edges in 17 of the 24 passes with the default tolerance, 9 with 1e-16, 2 with 1e-17 and none with 1e-18. The step is left to truncation control with breakpoints at the source corners, below a largest step of a fiftieth of the window in discovery decks, a hundredth in capacitance decks and a four-hundredth in delay decks. In `tclsh studies/step/accuracy.tcl 40 1` (run on 2026-12-19 over the decks that `make lib` wrote with this step), 40 random delay decks at a hundredth of the window read 10-90% transitions up to 0.93 of the 5% / 2 ps bound away from runs with a 0.1 ps step, and at a four-hundredth at most 0.17 of it (delays 0.30 and 0.02). Decks with a small load and a slow input ramp are worse: the fallback study below found up to 0.31 of the bound on transitions at a four-hundredth.
+Every deck and signoff's own runs (through `[spice] options` in `signoff/epsid.toml`) use `klu method=gear reltol=1e-3 chgtol=1e-18 abstol=1e-10`. The default charge tolerance of 1e-14 C is larger than the whole charge of most extracted nodes (a few fF at 0.7 V). `tclsh studies/step/options.tcl` (run on 2026-12-19) repeats the discovery of INVx1, NAND2xp33, DFFHQNx2 and DHLx1 at six edge timings from an empty cache, and runs stopped with "Timestep too small" near input edges in 17 of the 24 passes with the default tolerance, 9 with 1e-16, 2 with 1e-17 and none with 1e-18. The step is left to truncation control with breakpoints at the source corners, below a largest step of a fiftieth of the window in discovery decks, a hundredth in capacitance decks and a four-hundredth in delay decks. In `tclsh studies/step/accuracy.tcl 40 1` (run on 2026-12-19 over the decks that `make lib` wrote with this step), 40 random delay decks at a hundredth of the window read 10-90% transitions up to 0.93 of the 5% / 2 ps bound away from runs with a 0.1 ps step, and at a four-hundredth at most 0.17 of it (delays 0.30 and 0.02). Decks with a small load and a slow input ramp are worse: the fallback study below found up to 0.31 of the bound on transitions at a four-hundredth.
 
 A run fails when ngspice exits non-zero, prints an error, any warning other than the model card's unknown-parameter notices, or lacks an expected measurement. ngspice drops a malformed element with only a warning and simulates the rest, so a warning is never passed over. A failed run is never cached and never gets a value. Its failure names the deck's path and goes to the stage that asked for it: discovery and pin capacitance fail the cell, and a delay point fails its table, which leaves the cell out.
 
-A deck that stops with a convergence message ("Timestep too small", a singular matrix, failed gmin or source stepping) is run once more with one fixed fallback setting, `klu method=gear reltol=1e-3 chgtol=1e-18 trtol=1 ramptime=1e-12`. Its cached result records the setting, and the run prints every deck that needed it. A deck that fails both ways fails as above, with both messages. The main setting stays the one that signoff shares.
+The current tolerance is raised from ngspice's 1 pA to 100 pA because SDFHx1 decks spent about 24 Newton iterations per time point on it: one CLK to QN deck took 20.6 s with the default and 0.8 s with `abstol=1e-10`, and its delay moved by 0.004%. `tclsh studies/step/fallback.tcl -jobs 5` (run on 2026-12-20) over 400 decks drawn from a `characterise` run of DFFLQNx1, ICGx1, SDFHx1 and DFFASRHQNx1 took 565 core-seconds with the old setting and 290 with the new one, and moved delays by at most 0.066% (0.007 of the 5% / 2 ps bound), 10-90% transitions by at most 0.78% (0.033 of the bound) and no discovery level. Over 290 decks of the five first cells (all 40 capacitance decks and 250 others, six jobs, the same day) it moved delays by at most 0.020 of the bound, transitions by 0.033 of it and pin charge by 0.18%, and changed no level.
+
+A deck that stops with a convergence message ("Timestep too small", a singular matrix, failed gmin or source stepping) is run once more with one fixed fallback setting, the main one with `trtol=1 ramptime=1e-12` added. Its cached result records the setting, and the run prints every deck that needed it. A deck that fails both ways fails as above, with both messages. The main setting stays the one that signoff shares.
 
 The fallback was chosen with `tclsh studies/step/fallback.tcl` (run on 2026-12-20, four jobs) over 23 decks that fail with the main setting and the 1,767 decks of a cold `make lib` of the five cells. The failing decks came from `characterise` runs of the runner without a fallback on 28 kit cells outside the release set, which stopped at the first failing batch: 18 discovery decks of AND4x1, AO211x2, AO22x1, AOI22xp5, NAND3x1, NAND3xp33, NAND4xp25, OA211x2, OA21x2 and OAI22xp5, and five delay decks of AO21x1 and AND3x1. Every one printed "Timestep too small". Ten of the discovery decks fail at the first time point on a series-stack node without an `.ic`, and `ramptime` is what rescues them.
 
@@ -44,7 +46,7 @@ The fallback was chosen with `tclsh studies/step/fallback.tcl` (run on 2026-12-2
 | `maxord=1 ramptime=1e-11` | 0 |
 | `maxord=1 reltol=1e-4 ramptime=1e-11` | 0 |
 
-Over the 1,767 release decks, which pass both ways, the chosen setting moves delays by at most 0.54% (0.031 of the 5% / 2 ps bound) and 10-90% transitions by at most 5.6% (0.245 of the bound), and changes no discovery level. Backward Euler (`maxord=1`) lengthens transitions by about 2.7% throughout, up to 0.66 of the bound, so it was not taken. Against runs with a 0.1 ps step on 25 delay decks (the worst of each candidate and the five rescued ones), the chosen setting lies within 0.014 of the bound on delays and 0.096 on transitions, and the main setting within 0.028 and 0.312. The setting is narrow: `trtol=1` with a ramp time of 2, 5 or 10 ps leaves one to three AND3x1 decks unconverged. With the fallback in place, `bin/epsid characterise` on 14 of these cells (2026-12-20, six jobs) needed it for 19 decks, 18 in discovery and the AO21x1 point, and each converged. A cold `make lib` of the five cells needs it for none.
+Over the 1,767 release decks, which pass both ways, the chosen setting moves delays by at most 0.54% (0.031 of the 5% / 2 ps bound) and 10-90% transitions by at most 5.6% (0.245 of the bound), and changes no discovery level. Backward Euler (`maxord=1`) lengthens transitions by about 2.7% throughout, up to 0.66 of the bound, so it was not taken. Against runs with a 0.1 ps step on 25 delay decks (the worst of each candidate and the five rescued ones), the chosen setting lies within 0.014 of the bound on delays and 0.096 on transitions, and the main setting within 0.028 and 0.312. The setting is narrow: `trtol=1` with a ramp time of 2, 5 or 10 ps leaves one to three AND3x1 decks unconverged. With the fallback in place, `bin/epsid characterise` on 14 of these cells (2026-12-20, six jobs) needed it for 19 decks, 18 in discovery and the AO21x1 point, and each converged. A cold `make lib` of the five cells needs it for none. These figures were measured before `abstol=1e-10` joined both settings. With it, the fallback moved delays on the 400 decks of the four later cells by at most 0.038 of the bound and transitions by 0.249 of it against the main setting, and converged on all of them.
 
 ## Runs, cache and interruption
 
@@ -61,24 +63,48 @@ Each NLDM point is a deck of its own rather than one load of a `.control` loop, 
 | Step | Decks | Result |
 |---|---|---|
 | Truth table | all input vectors in Gray order, twice forward and twice backward | function, or sequential where a vector gives two outputs |
-| Clock role | each clock candidate held low, held high, and pulsed after each data vector | latch (transparent at one level, holding at the other) or flip-flop (holding at both, taking data on one edge) |
+| Asynchronous pins | every assignment of the asynchronous candidates held while the other inputs run through all vectors | `clear` and `preset` with their active levels, and the state with both asserted |
+| Clock role | each clock candidate held low, held high, and pulsed after each data vector, with the asynchronous pins inactive | latch, flip-flop or clock gate |
 | State function | the held or pulsed decks | `next_state` or `data_in`, and IQ or IQN for each output |
-| Sensitisation | every input, side assignment, start level and stored state | arcs with type, sense, `when` and stimuli |
+| Sensitisation | every input, side assignment, start level and stored state | delay arcs with type, sense, `when` and stimuli |
+| Constraint search | one deck per data or asynchronous pin, and one per pair of asynchronous pins, over every side assignment | constraint arcs with `when` and stimuli |
 
 Outputs are sampled at the end of each step and must lie within 10% of a rail. Each vector deck runs twice, with a 1 MOhm probe to either rail on every output, and an output that follows the probe is three-state, which stops discovery until such cells are supported. IQ is chosen so that `next_state` or `data_in` reads with the fewest negations (DFFHQNx2 gives `next_state : "D"` and `QN : "IQN"`).
 
+### Roles
+
+- An asynchronous candidate whose assertion holds every output still while the other inputs run through all vectors is a `clear` where the state it forces is IQ = 0 and a `preset` where it is IQ = 1. The assignment under which the outputs move gives the inactive levels, and every later deck holds the pins there unless it moves them itself. With two such pins, the state with both asserted gives `clear_preset_var1` and `clear_preset_var2`. Where only one of IQ and IQN reaches an output (DFFASRHQNx1 has QN alone), the other is written as its complement.
+- A clock candidate that holds the outputs at both levels and moves them at one edge is a flip-flop on that edge (`clocked_on : "!CLK"` on DFFLQNx1). One that holds them at one level and lets data through at the other is a latch.
+- A candidate whose outputs are 0 while it is low and, once it is high, show a value taken while it was low, is a clock gate: a latch transparent while the clock is low, ANDed with the clock. It is written as `clock_gating_integrated_cell`, with a `statetable` of the latch over every data vector and `state_function : "CLK & IQ"` on the output. The latch must be the cell's only storage loop, because the pulsed decks alone cannot tell it from a flip-flop on the rising edge. An enable of one input is `latch_posedge`, and an OR of two is `latch_posedge_precontrol`. The two inputs of ICGx1 (ENA and SE) are interchangeable in its function, so simulation cannot tell the test pin from the enable, and the input named as a scan enable (SE, TE or SCE) is taken as `clock_gate_test_pin`.
+
+### Delay arcs
+
 In the sensitisation decks the input toggles twice, but only the first edge makes an arc, because only its start state is defined. Both start levels are run, so every edge is seen from every stored state.
 
-- The timing type of a clock or enable pin is `rising_edge` or `falling_edge` by the input edge that moved the output. Other pins are `combinational`, or `combinational_rise` / `combinational_fall` where only one output edge is ever caused.
+- The timing type of a flip-flop's clock or a latch's enable is `rising_edge` or `falling_edge` by the input edge that moved the output. Asynchronous pins are `preset` where they drive the output up and `clear` where they drive it down, so one pin can have both (DFFASRHQNx1's SETN lowers QN, and raises it while RESETN is asserted). Every other pin, a gate's clock among them, is `combinational`.
+- Side states are grouped by sense. Where every side state of a group causes both output edges, the group is one `combinational` arc. Where some cause only one edge, that edge gets its own `combinational_rise` or `combinational_fall` arc over every side state that causes it, beside the `combinational` one (ICGx1's CLK to GCLK falls from a stored 1 while ENA and SE are low, and the kit writes `combinational_fall` there too). A pin that only ever causes one edge has the one-edge arc alone.
 - The sense of an edge arc is `non_unate` where both output edges occur. A combinational arc takes its sense per side state, and side states of different sense become separate timing groups.
-- The stored state is quantified out: a side state counts when the arc toggles for some stored value. A latch's enable pin is dropped from the `when` of its data arc.
-- A `when` is written where the arc has more than one sense between the same pins, or more than one side state but not all of them. An arc with a single side state (NAND2xp33 A to Y needs B high) or with every side state has none, which is how the kit's Liberty writes them and what the arc-set comparison expects.
+- The stored state is quantified out: a side state counts when the arc toggles for some stored value. A latch's enable pin is dropped from the `when` of its data arc, and the asynchronous pins from the `when` of the clock arc, because the state group already says that they override the clock.
+- A `when` is written where the arc has more than one group between the same pins, or more than one side state but not all of them. An arc with a single side state (NAND2xp33 A to Y needs B high) or with every side state has none, which is how the kit's Liberty writes them and what the arc-set comparison expects.
+
+### Constraint arcs
+
+Each constraint arc is found from a deck in which two sampled rows differ exactly when the pin matters under that side state, and that sequence is stored as its stimulus. The closing edge is the edge of a flip-flop's clock, the edge that makes a latch opaque (falling for DHLx1, rising for ICGx1's latch), and names the type (`setup_rising`, `hold_falling`).
+
+| Arcs | Pins | Side state counts where |
+|---|---|---|
+| `setup_*`, `hold_*` | every input but the clock and the asynchronous pins, against the clock | the value taken at the closing edge differs between the pin at 0 and at 1 |
+| `recovery_*`, `removal_*` | every asynchronous pin, against the clock | a closing edge after the release moves the state |
+| `non_seq_setup_*`, `non_seq_hold_*` | each pair of asynchronous pins, both ways, on the release edge of the related pin | the state after both are released depends on which was released last |
+| `min_pulse_width` | the clock, and every asynchronous pin | the clock moves an output, or the pin's pulse leaves the state it forced |
+
+The `when` is formed from these side states over the other inputs with the clock left out, by the same rule as for delay arcs, so SDFHx1's D gets `!SE`, SI gets `SE` and SE gets `(D & !SI) | (!D & SI)`. Constraint values are measured by the constraint stage, which is not built yet, so the Liberty does not carry these arcs.
 
 ## NLDM tables
 
 - Slews are 5 to 320 ps (10 to 90% of a straight ramp). Loads are 0.18 fF followed by the kit's index, 0.72 to 46.08 fF, or 1.44 to 92.16 fF for drive x2 and up (read from the cell name). The first load lies below the smallest input capacitance of the library (0.32 fF, NAND2xp33 A), so a fanout of one is never extrapolated.
 - The input ramp starts at 100 ps. The window after the ramp is 400 ps plus 40 ps per fF of load at 0.70 V. The output must be within 10% of its final rail two thirds into the window and at its end, or the point fails.
-- Where an arc and edge have several stimuli (side states in its `when`), every one is simulated and each point keeps the largest delay, with that state's transition.
+- Where an arc and edge have several stimuli (side states in its `when`), each point keeps the largest delay, with that state's transition. Every stimulus is first simulated at the four corners of the grid and one inside point, and only those that are the slowest at one of these five points fill the grid. Side states that differ only in an input the arc does not pass (SI while SE is low on SDFHx1) give delays within a few hundredths of a picosecond, so most tables keep one or two of them.
 - After the grid is filled, the centre of every cell is simulated. If bilinear interpolation misses a centre by more than half of max(5%, 2 ps), the worst centre is taken and the two edge midpoints of its cell are simulated. The axis whose midpoint misses more gets the new index value, and both axes get one where neither edge shows the miss. An axis may hold 12 values. A table that still misses is left out of the library and listed with its miss.
 - Every table size gets its own `lu_table_template`, because Yosys's ABC asserts that a table's index is as long as its template's.
 
