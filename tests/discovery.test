@@ -195,6 +195,18 @@ test role-DHLx1 {latch transparent while CLK is high} -body {
     list [dict get $result kind] [dict get $result state] [dict get $result functions] [dict get $result clock_pins]
 } -result {latch {enable CLK data_in D} {Q IQ} CLK}
 
+# SDFLx1 is outside the release set. CLK is its first pin, so the truth-table
+# deck lets it fall twice, both times capturing 0, and the table looks static.
+# Its storage loop sends it to the role search, which finds the falling edge.
+test role-SDFLx1-static-table {a flop whose truth-table deck shows no order still gets its clock role} -body {
+    set netlist [epsid::netlist::read [epsid::kit::netlist asap7] SDFLx1_ASAP7_75t_R]
+    set structure [epsid::structure::analyse $netlist]
+    set context [epsid::flow::context {kit asap7 corner tt vdd 0.70} [dict create netlist $netlist structure $structure]]
+    set role [epsid::discovery::clock_role $context CLK]
+    list [dict get [epsid::discovery::truth_table $context] sequential] [llength [dict get $structure loops]] \
+        [dict get $role kind] [dict get $role level] [lindex [epsid::discovery::state_functions $role QN] 0]
+} -result {0 1 ff 0 {(SE & SI) | (!SE & D)}}
+
 # The stored state and the arc's own enabling level stay out of `when`
 test when-DFFHQNx2-clock {one clock arc, no when} -body {
     lassign [sim::discovered DFFHQNx2_ASAP7_75t_R] context result

@@ -913,8 +913,23 @@ proc epsid::discovery::discover {context} {
     set result [dict create cell $cell inputs $inputs outputs $outputs \
         power [dict get $netlist rails power] ground [dict get $netlist rails ground]]
 
+    # A clock that is the first pin of the Gray order falls only twice in the
+    # truth-table deck, and SDFLx1 captured 0 both times there, so a cell with
+    # a storage loop gets the role search even when the table looked static.
     set table [truth_table $context]
-    if {![dict get $table sequential]} {
+    set role [dict create kind none]
+    if {[dict get $table sequential] || [llength [dict get $structure loops]] > 0} {
+        set async [async_roles $context [dict get $structure async_candidates]]
+        foreach candidate [dict get $structure clock_candidates] {
+            if {[dict exists $async pins $candidate]} { continue }
+            set role [clock_role $context $candidate [dict get $async inactive]]
+            if {[dict get $role kind] ne "none"} { break }
+        }
+        if {[dict get $role kind] eq "none" && [dict get $table sequential]} {
+            error "discovery: $cell is sequential but no clock candidate ([join [dict get $structure clock_candidates] {, }]) acts as a clock or enable"
+        }
+    }
+    if {[dict get $role kind] eq "none"} {
         set functions {}
         foreach output $outputs {
             dict set functions $output [epsid::logic::from_truth [bits [dict get $table seen] [llength $inputs] $output] $inputs]
@@ -922,18 +937,7 @@ proc epsid::discovery::discover {context} {
         dict set result kind combinational
         dict set result functions $functions
         dict set result clock_pins {}
-        set role [dict create kind none]
     } else {
-        set async [async_roles $context [dict get $structure async_candidates]]
-        set role [dict create kind none]
-        foreach candidate [dict get $structure clock_candidates] {
-            if {[dict exists $async pins $candidate]} { continue }
-            set role [clock_role $context $candidate [dict get $async inactive]]
-            if {[dict get $role kind] ne "none"} { break }
-        }
-        if {[dict get $role kind] eq "none"} {
-            error "discovery: $cell is sequential but no clock candidate ([join [dict get $structure clock_candidates] {, }]) acts as a clock or enable"
-        }
         dict set role async $async
         set pin [dict get $role pin]
         dict set result kind [dict get $role kind]
