@@ -90,6 +90,28 @@ foreach cell {DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R ICGx1_
     } -result {1 {} {} 1}
 }
 
+# SEEDS
+# Each keeper pair needs a seed of its own. Four seeds are the most a state
+# may take, so four pairs give 16 states and five pairs fail.
+test states-four-seeds {four undefined loops take one seed each} -body {
+    set netlist [epsid::netlist::read [case four_keepers] KEEP4_test]
+    set structure [epsid::structure::analyse $netlist]
+    list [llength [dict get $structure loops]] [llength [epsid::structure::states $netlist $structure {A 0}]]
+} -result {4 16}
+
+test states-five-seeds {a fifth undefined loop fails} -body {
+    set netlist [epsid::netlist::read [case five_keepers] KEEP5_test]
+    epsid::structure::states $netlist [epsid::structure::analyse $netlist] {A 0}
+} -returnCodes error -match glob -result {*stay undefined after seeding*}
+
+test clock-beside-unclocked-loops {loops without pass devices do not hide the clock of ICGx4DC} -body {
+    set netlist [epsid::netlist::read [epsid::kit::netlist asap7] ICGx4DC_ASAP7_75t_R]
+    set structure [epsid::structure::analyse $netlist]
+    list [llength [dict get $structure loops]] \
+        [llength [lmap loop [dict get $structure loops] {expr {[llength [dict get $loop pass_gates]] ? $loop : [continue]}}]] \
+        [dict get $structure clock_candidates] [llength [epsid::structure::states $netlist $structure {CLK 1 ENA 0 SE 0}]]
+} -result {3 1 CLK 8}
+
 # Well-formed small netlist
 
 test netlist-good-1 {continuation lines carry nfin and the instance master} -body {

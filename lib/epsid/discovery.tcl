@@ -953,8 +953,11 @@ proc epsid::discovery::discover {context} {
                     data_in $expression] [async_state $async $functions]]
             }
             clock_gating {
-                if {[llength [dict get $structure loops]] != 1} {
-                    error "discovery: $cell gates its clock through [llength [dict get $structure loops]] storage loops, where a gating latch has one"
+                set clocked [lmap loop [dict get $structure loops] {
+                    expr {[llength [dict get $loop pass_gates]] > 0 ? $loop : [continue]}
+                }]
+                if {[llength $clocked] != 1} {
+                    error "discovery: $cell gates its clock through [llength $clocked] clocked storage loops, where a gating latch has one"
                 }
                 set state [gating_state $role $outputs]
                 set functions {}

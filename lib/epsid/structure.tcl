@@ -201,19 +201,22 @@ proc epsid::structure::analyse {netlist} {
     dict for {port direction} $directions {
         if {$direction ne "input"} { continue }
         set reach [cone $inverters $port]
-        set every [expr {[llength $loopRecords] > 0}]
+        set every 0
         set any 0
         foreach loop $loopRecords {
+            foreach gate [dict get $loop pull_gates] {
+                if {$gate in $reach} { set any 1 }
+            }
+            # a loop written through no pass device has no clock to find
+            if {[llength [dict get $loop pass_gates]] == 0} { continue }
+            if {$every == 0} { set every 1 }
             set hit 0
             foreach gate [dict get $loop pass_gates] {
                 if {$gate in $reach} { set hit 1 }
             }
-            if {!$hit} { set every 0 }
-            foreach gate [dict get $loop pull_gates] {
-                if {$gate in $reach} { set any 1 }
-            }
+            if {!$hit} { set every -1 }
         }
-        if {$every} { lappend clocks $port }
+        if {$every == 1} { lappend clocks $port }
         if {$any} { lappend asyncs $port }
     }
 
@@ -335,7 +338,7 @@ proc epsid::structure::states {netlist structure inputs} {
             lappend results [dict create values $values seeds $seeds]
             continue
         }
-        if {[llength $seeds] >= 4} {
+        if {[dict size $seeds] >= 4} {
             error "loops of [dict get $netlist cell] stay undefined after seeding [join [dict keys $seeds] {, }]"
         }
         set node [lindex $open 0]

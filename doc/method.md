@@ -16,7 +16,7 @@ The stages run in `lib/epsid/flow.tcl` on one record per cell, and `bin/epsid` o
 
 ## Defined storage states
 
-Every deck starts with `uic` and an `.ic` on every RC node of every net whose level is known. The levels come from a switch-level evaluation of the CCCs: a net is 1 when an on path reaches power and no possible path reaches ground, and the reverse for 0. The inputs are set first. Then the first loop node left undefined takes a seed of 0 and of 1 in turn, until every loop node is defined, and the states are kept without duplicates. A deck whose loop would still be open is refused. Simulation alone decides every role, so the switch-level model only writes initial conditions.
+Every deck starts with `uic` and an `.ic` on every RC node of every net whose level is known. The levels come from a switch-level evaluation of the CCCs: a net is 1 when an on path reaches power and no possible path reaches ground, and the reverse for 0. The inputs are set first. Then the first loop node left undefined takes a seed of 0 and of 1 in turn, until every loop node is defined (four seeds at most), and the states are kept without duplicates. A deck whose loop would still be open is refused. Simulation alone decides every role, so the switch-level model only writes initial conditions.
 
 ## Simulator settings
 
@@ -62,7 +62,7 @@ Each NLDM point is a deck of its own rather than one load of a `.control` loop, 
 
 | Step | Decks | Result |
 |---|---|---|
-| Truth table | all input vectors in Gray order, twice forward and twice backward | function, or sequential where a vector gives two outputs |
+| Truth table | all input vectors in Gray order, twice forward and twice backward | function, or sequential where a vector gives two outputs or the cell has a storage loop |
 | Asynchronous pins | every assignment of the asynchronous candidates held while the other inputs run through all vectors | `clear` and `preset` with their active levels, and the state with both asserted |
 | Clock role | each clock candidate held low, held high, and pulsed after each data vector, with the asynchronous pins inactive | latch, flip-flop or clock gate |
 | State function | the held or pulsed decks | `next_state` or `data_in`, and IQ or IQN for each output |
@@ -74,8 +74,9 @@ Outputs are sampled at the end of each step and must lie within 10% of a rail. E
 ### Roles
 
 - An asynchronous candidate whose assertion holds every output still while the other inputs run through all vectors is a `clear` where the state it forces is IQ = 0 and a `preset` where it is IQ = 1. The assignment under which the outputs move gives the inactive levels, and every later deck holds the pins there unless it moves them itself. With two such pins, the state with both asserted gives `clear_preset_var1` and `clear_preset_var2`. Where only one of IQ and IQN reaches an output (DFFASRHQNx1 has QN alone), the other is written as its complement.
+- A cell with a storage loop goes through the role search even when its truth-table deck showed no order. A clock that is the first pin of the Gray order falls only twice in that deck, and both times SDFLx1 captured 0, so its table looked static.
 - A clock candidate that holds the outputs at both levels and moves them at one edge is a flip-flop on that edge (`clocked_on : "!CLK"` on DFFLQNx1). One that holds them at one level and lets data through at the other is a latch.
-- A candidate whose outputs are 0 while it is low and, once it is high, show a value taken while it was low, is a clock gate: a latch transparent while the clock is low, ANDed with the clock. It is written as `clock_gating_integrated_cell`, with a `statetable` of the latch over every data vector and `state_function : "CLK & IQ"` on the output. The latch must be the cell's only storage loop, because the pulsed decks alone cannot tell it from a flip-flop on the rising edge. An enable of one input is `latch_posedge`, and an OR of two is `latch_posedge_precontrol`. The two inputs of ICGx1 (ENA and SE) are interchangeable in its function, so simulation cannot tell the test pin from the enable, and the input named as a scan enable (SE, TE or SCE) is taken as `clock_gate_test_pin`.
+- A candidate whose outputs are 0 while it is low and, once it is high, show a value taken while it was low, is a clock gate: a latch transparent while the clock is low, ANDed with the clock. It is written as `clock_gating_integrated_cell`, with a `statetable` of the latch over every data vector and `state_function : "CLK & IQ"` on the output. The latch must be the cell's only clocked storage loop, because the pulsed decks alone cannot tell it from a flip-flop on the rising edge. Loops written through no pass device (the cross-coupled pairs of ICGx4DC and the other DC gates) neither count here nor keep a pin from being a clock candidate. An enable of one input is `latch_posedge`, and an OR of two is `latch_posedge_precontrol`. The two inputs of ICGx1 (ENA and SE) are interchangeable in its function, so simulation cannot tell the test pin from the enable, and the input named as a scan enable (SE, TE or SCE) is taken as `clock_gate_test_pin`.
 
 ### Delay arcs
 
