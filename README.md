@@ -63,4 +63,6 @@ The machine image must provide ngspice 45 with OSDI, OpenSTA (`sta`), Yosys, `si
 
 `signoff` is the project's sign-off tool, and every machine that runs the tests needs it. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, so a green `make test` alone is no sign-off. `make test` prints `signoff/pending` last and fails if a row is garbled or names an accuracy check (signoff's `arcs` and `reference` checks, the kit median, unseen points or timed paths). A model that misses an accuracy bound is left out of the library instead.
 
+signoff's `faults` check plants each patch of `tests/faults/` in a copy of the project and needs the named check to fail there: dropping the scan-enable `when` of SDFHx1 must fail `tests/arcset_kit.test`, and flipping the sense of DHLx1's D to Q arc must fail signoff's `liberty` check.
+
 `liberty/epsid_tt_0p70v.lib` is a committed sample written by `make lib`. Its first line gives the command, and signoff's `rebuilt` check compares it with the library each run builds. Measured figures and the runs that produced them are in `doc/results.md`.
