@@ -1,0 +1,3 @@
+inputs: [A]
+outputs: [Y]
+functions: Y=!A

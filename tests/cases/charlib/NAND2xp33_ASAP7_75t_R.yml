@@ -1,0 +1,3 @@
+inputs: [A, B]
+outputs: [Y]
+functions: Y=!(A&B)
