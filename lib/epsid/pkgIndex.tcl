@@ -13,6 +13,7 @@ foreach {name file} {
     epsid::liberty   liberty.tcl
     epsid::libread   libread.tcl
     epsid::arcset    arcset.tcl
+    epsid::charlib   charlib.tcl
     epsid::pending   pending.tcl
     epsid::flow      flow.tcl
     epsid::command   command.tcl
