@@ -4,7 +4,9 @@
 set here [file dirname [file normalize [info script]]]
 set files [lsort [glob -directory $here *.test]]
 if {[llength $argv] > 0} {
-    set files [lmap name $argv {file join $here $name}]
+    set files [lmap name $argv {
+        expr {[file isfile $name] ? [file normalize $name] : [file join $here $name]}
+    }]
 }
 
 set passed 0
