@@ -13,7 +13,11 @@ LIB     ?= $(OUT)/lib/$(CORNER)_$(subst .,p,$(VDD))v/$(LIBRARY).lib
 PARALLEL ?= --will-cite
 export PARALLEL
 
-.PHONY: setup lib unit sta yosys signoff test clean
+PYTHON        ?= python3
+CHARLIB_VENV  ?= $(OUT)/charlib-venv
+CHARLIB_JOBS  ?= $(JOBS)
+
+.PHONY: setup charlib-env charlib lib unit sta yosys signoff test clean
 
 # Debian packages the flow runs; the rest comes with the machine image
 setup:
@@ -23,6 +27,23 @@ setup:
 	    apt-get install -y -q --no-install-recommends parallel tcllib tcllib-critcl; }
 	@for tool in ngspice sta yosys signoff setpriv flock sha256sum; do \
 	    command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH" >&2; exit 1; }; done
+
+# CharLib and PySpice are the registry's releases. The stamp is written last, so
+# an interrupted install is done again. HOME and pip's cache stay in the build.
+charlib-env:
+	@test -f $(CHARLIB_VENV)/installed || { \
+	    rm -rf $(CHARLIB_VENV) && mkdir -p $(OUT)/charlib/home && \
+	    export HOME=$(abspath $(OUT))/charlib/home PIP_CACHE_DIR=$(abspath $(OUT))/pip-cache \
+	        PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_NO_INPUT=1 && \
+	    $(PYTHON) -m venv $(CHARLIB_VENV) && \
+	    $(CHARLIB_VENV)/bin/pip install -q charlib==1.0.0 PySpice==1.5 && \
+	    $(CHARLIB_VENV)/bin/python -c 'import charlib.characterizer.run, PySpice' && \
+	    touch $(CHARLIB_VENV)/installed; }
+
+# CharLib on the nine cells into $(OUT)/charlib, then the arc-set comparison
+charlib: charlib-env
+	tclsh tests/charlib/run.tcl --jobs $(CHARLIB_JOBS) --out $(OUT)/charlib --venv $(CHARLIB_VENV)
+	CHARLIB_OUT=$(OUT)/charlib tclsh tests/all.tcl charlib.test
 
 # Status 3 means that some cells were left out and listed in misses.txt beside
 # the library; the library of the others is written and judged.
@@ -47,9 +68,9 @@ yosys:
 signoff:
 	signoff run signoff/epsid.toml
 
-test: setup
+test: setup charlib-env
 	rm -rf $(OUT)/cache
-	tclsh tests/ci.tcl lib unit sta yosys signoff
+	tclsh tests/ci.tcl lib charlib unit sta yosys signoff
 
 clean:
 	rm -rf $(OUT)

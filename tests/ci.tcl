@@ -3,7 +3,7 @@ fconfigure stdout -buffering line
 cd $root
 
 set make [expr {[info exists ::env(MAKE)] && $::env(MAKE) ne "" ? $::env(MAKE) : "make"}]
-set steps [expr {[llength $argv] > 0 ? $argv : {lib unit sta yosys signoff}}]
+set steps [expr {[llength $argv] > 0 ? $argv : {lib charlib unit sta yosys signoff}}]
 
 # steps that read the Liberty that lib writes
 set needs {sta lib yosys lib signoff lib}
