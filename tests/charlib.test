@@ -1,0 +1,55 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $::epsid_root tests sim.tcl]
+package require epsid::charlib
+
+# CharLib's arc sets, from the runs of 'make charlib', against the kit's TT
+# Liberty and against EPSID's discovery. Every line seen must stand in
+# signoff/pending as a row charlib:CELL, and every such row must still be seen.
+set cells {
+    INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R
+    DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R
+    ICGx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R DFFASRHQNx1_ASAP7_75t_R
+}
+set runs [expr {[info exists env(CHARLIB_OUT)] && $env(CHARLIB_OUT) ne ""
+    ? [file normalize $env(CHARLIB_OUT)] : [file join $::epsid_root build charlib]}]
+set pending [file join $::epsid_root signoff pending]
+set kit [epsid::kit::shipped_liberties asap7 tt]
+
+# EPSID's delay arcs of a cell, or "" for a cell whose discovery is still a
+# plan:cell row of signoff/pending
+proc epsid_arcs {cell} {
+    if {$cell in $sim::cells} {
+        lassign [sim::discovered $cell] context result
+        return [epsid::arcset::from_discovery $result delay]
+    }
+    set text [epsid::util::read_file $::pending]
+    if {![regexp -line "^plan:cell:[string map {. \\.} $cell]\\s" $text]} {
+        error "$cell is neither discovered in tests/sim.tcl nor a plan:cell row of $::pending"
+    }
+    puts "$cell: compared with the kit alone until its discovery replaces plan:cell:$cell"
+    return ""
+}
+
+proc charlib_comparison {cell} {
+    set seen [epsid::charlib::seen [file join $::runs $cell] $cell $::kit [epsid_arcs $cell]]
+    foreach line $seen {
+        puts "charlib:$cell  $line"
+    }
+    lassign [epsid::charlib::unmatched $seen [epsid::charlib::listed $::pending $cell]] unlisted stale
+    set problems {}
+    foreach line $unlisted {
+        lappend problems "not listed in signoff/pending: $line"
+    }
+    foreach row $stale {
+        lappend problems "listed in signoff/pending but not seen: $row"
+    }
+    join $problems \n
+}
+
+foreach cell $cells {
+    test charlib-arcs-$cell "CharLib's arcs of $cell differ only as signoff/pending lists" -body {
+        charlib_comparison $cell
+    } -result ""
+}
+
+cleanupTests
