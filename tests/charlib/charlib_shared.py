@@ -8,7 +8,7 @@ from charlib.characterizer.run import main
 # PySpice 1.5 from PyPI keeps the '.meas' results that ngspice prints but does
 # not return them with the analysis, which CharLib 1.0.0 reads by name. They are
 # added here as plain numbers. A measurement that ngspice could not take stays
-# absent, so CharLib fails on it as it would with its authors' PySpice.
+# absent, and CharLib fails on it by name.
 MEASUREMENT = re.compile(
     r'^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)')
 
