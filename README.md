@@ -66,7 +66,7 @@ The machine image must provide ngspice 45 with OSDI, OpenSTA (`sta`), Yosys, `si
 CharLib is a second, independent characteriser, and its arc sets are compared with ours and with the kit's. It is told each cell's function, unlike EPSID. The configurations in `tests/cases/charlib/` are written from the function strings of the kit's shipped TT Liberty (`function`, `next_state`, `clocked_on`, `preset` and `clear`). They use a 2 x 2 grid of 10 and 80 ps and 0.72 and 5.76 fF, and CharLib ramps its inputs from 0 to 100% over the slew value.
 
 - `make charlib-env` installs CharLib 1.0.0 and PySpice 1.5 from PyPI into `build/charlib-venv`, and does nothing when that environment is complete. CharLib's own instructions ask for a patched PySpice from its authors' repository, which no registry serves, so the registry's releases are used.
-- PySpice 1.5 does not return the `.meas` results that CharLib reads, and it fails a command on ngspice's gmin-stepping notes. `tests/charlib/charlib_shared.py` starts CharLib with these two points changed and nothing else. Without it every cell fails with `IndexError: prop_in_out`.
+- PySpice 1.5 does not return the `.meas` results that CharLib reads, and it fails a command on ngspice's gmin-stepping notes. `tests/charlib/charlib_shared.py` starts CharLib with these two points changed and nothing else. Without it no cell is characterised (INVx1 stops with `IndexError: prop_in_out`).
 - `tests/charlib/run.tcl` runs one CharLib process per cell in `build/charlib/CELL/`, two at a time by default (`make charlib CHARLIB_JOBS=N`), and stops a run after 300 s. The netlist is the subcircuit that EPSID simulates (devices renamed to start with N, no `W=`), preceded by EPSID's `.option` line. A `.spiceinit` in the folder loads the OSDI model into the shared ngspice (`/usr/local/lib/libngspice.so`, or `NGSPICE_LIBRARY_PATH`).
 - `tests/charlib.test` compares the delay arcs with EPSID's discovery, and with the kit in delay arcs and also in constraint arcs where CharLib writes any. Every difference, and every cell that CharLib cannot characterise with its command and message, must be a row `charlib:CELL` of `signoff/pending`. A row that is no longer seen fails too. A cell that `tests/sim.tcl` does not discover yet is compared with the kit alone while its `plan:cell` row stands.
 

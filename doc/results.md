@@ -66,7 +66,7 @@ The differences have four causes:
 
 - CharLib writes no `timing_sense`, so each combinational arc of INVx1 and NAND2xp33 stands once without a sense in CharLib and once with it in the kit and in EPSID.
 - Its flop arcs name the output as their own related pin (`QN from QN`), so the clock arc of every flop is missing.
-- It writes `setup` and `hold` of the data pin, but no `min_pulse_width`, recovery, removal, non-sequential constraint, `preset` or `clear`. On DFFASRHQNx1 its setup and hold have no `when`, where the kit's hold `RESETN & SETN`.
+- It writes `setup` and `hold` of the data pin, but no `min_pulse_width`, recovery, removal, non-sequential constraint, `preset` or `clear`. On DFFASRHQNx1 its setup and hold have no `when`, while the kit's apply when `RESETN & SETN`.
 - It has no latch form. DHLx1, given as a flop on the rising edge of CLK, gets rising setup and hold and no D to Q arc.
 
 We checked BUFx2 by hand on the decks that CharLib's `--debug` writes. Its input-capacitance deck is an AC analysis whose operating point does not converge with KLU, and ngspice then falls back to a transient operating point that does not finish. With ngspice's default solver the same deck passes, but the flops' delay decks then fail at their operating point ("Transient op failed, timestep too small", node `vout`). The EPSID line is kept for every cell rather than chosen per cell.
