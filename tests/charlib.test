@@ -15,19 +15,13 @@ set runs [expr {[info exists env(CHARLIB_OUT)] && $env(CHARLIB_OUT) ne ""
 set pending [file join $::epsid_root signoff pending]
 set kit [epsid::kit::shipped_liberties asap7 tt]
 
-# EPSID's delay arcs of a cell, or "" for a cell whose discovery is still a
-# plan:cell row of signoff/pending
+# EPSID's delay arcs of a cell
 proc epsid_arcs {cell} {
-    if {$cell in $sim::cells} {
-        lassign [sim::discovered $cell] context result
-        return [epsid::arcset::from_discovery $result delay]
+    if {$cell ni $sim::cells} {
+        error "$cell is not discovered in tests/sim.tcl"
     }
-    set text [epsid::util::read_file $::pending]
-    if {![regexp -line "^plan:cell:[string map {. \\.} $cell]\\s" $text]} {
-        error "$cell is neither discovered in tests/sim.tcl nor a plan:cell row of $::pending"
-    }
-    puts "$cell: compared with the kit alone until its discovery replaces plan:cell:$cell"
-    return ""
+    lassign [sim::discovered $cell] context result
+    epsid::arcset::from_discovery $result delay
 }
 
 proc charlib_comparison {cell} {

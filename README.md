@@ -73,8 +73,8 @@ CharLib is a second, independent characteriser, and its arc sets are compared wi
 
 - `make charlib-env` installs CharLib 1.0.0 and PySpice 1.5 from PyPI into `build/charlib-venv`, and does nothing when that environment is complete. CharLib's own instructions ask for a patched PySpice from its authors' repository, which no registry serves, so the registry's releases are used.
 - PySpice 1.5 does not return the `.meas` results that CharLib reads, and it fails a command on ngspice's gmin-stepping notes. `tests/charlib/charlib_shared.py` starts CharLib with these two points changed and nothing else. Without it no cell is characterised (INVx1 stops with `IndexError: prop_in_out`).
-- `tests/charlib/run.tcl` runs one CharLib process per cell in `build/charlib/CELL/`, two at a time by default (`make charlib CHARLIB_JOBS=N`), and stops a run after 300 s. The netlist is the subcircuit that EPSID simulates (devices renamed to start with N, no `W=`), preceded by EPSID's `.option` line. A `.spiceinit` in the folder loads the OSDI model into the shared ngspice (`/usr/local/lib/libngspice.so`, or `NGSPICE_LIBRARY_PATH`).
-- `tests/charlib.test` compares the delay arcs with EPSID's discovery, and with the kit in delay arcs and also in constraint arcs where CharLib writes any. Every difference, and every cell that CharLib cannot characterise with its command and message, must be a row `charlib:CELL` of `signoff/pending`. A row that is no longer seen fails too. A cell that `tests/sim.tcl` does not discover yet is compared with the kit alone while its `plan:cell` row stands.
+- `tests/charlib/run.tcl` runs one CharLib process per cell in `build/charlib/CELL/`, as many at a time as `JOBS` (or `make charlib CHARLIB_JOBS=N`), and stops a run after 300 s. The netlist is the subcircuit that EPSID simulates (devices renamed to start with N, no `W=`), preceded by EPSID's `.option` line. A `.spiceinit` in the folder loads the OSDI model into the shared ngspice (`/usr/local/lib/libngspice.so`, or `NGSPICE_LIBRARY_PATH`).
+- `tests/charlib.test` compares the delay arcs with EPSID's discovery, and with the kit in delay arcs and also in constraint arcs where CharLib writes any. Every difference, and every cell that CharLib cannot characterise with its command and message, must be a row `charlib:CELL` of `signoff/pending`. A row that is no longer seen fails too.
 
 CharLib 1.0.0 has no form for a latch or a clock gate. DHLx1 and ICGx1 are therefore given to it as flops on the rising edge of their enable, and the comparison shows what that costs. The test fails when `make charlib` has not run, because a missing or unreadable CharLib Liberty never passes.
 
