@@ -1,100 +1,84 @@
 # Results
 
-The accuracy and CI figures below come from `bash .ci/run` in a clean clone of commit eaa6abd on 2026-12-20, with an empty HOME and a cold cache, on this machine's 8 cores. The 2-core column is the same script on the same commit under `taskset -c 0,1`, so that `nproc` and GNU parallel saw two cores. The Liberty it builds is byte for byte the committed sample, whose tables have not changed since commit 692901d.
+The accuracy and CI figures below come from `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a clean clone of commit 7afec8f on 2026-12-20, with a cold cache, on two cores of this machine (`nproc` and GNU parallel saw two). The Liberty it built is byte for byte the committed sample `liberty/epsid_tt_0p70v.lib`.
 
 ## Accuracy at TT, 0.70 V, 25 C
 
 | figure | value | bound |
 | --- | --- | --- |
-| signoff verdict | SIGNOFF PASS (liberty, logic, reference, arcs, rebuilt) | |
-| kit median error of delays and slews | 3.21% | 25% |
-| worst arcs error at a grid point | 0.66 ps (2.2%), DHLx1 D to Q rise at 40 ps and 0.72 fF, 0.33 of the bound | 5% or 2 ps |
-| worst arcs error between grid points | 1.93 ps (2.4%), DFFHQNx2 CLK to QN fall at 60 ps and 2.16 fF, 0.49 of the bound | 5% or 2 ps |
+| signoff verdict | SIGNOFF PASS (liberty, logic, reference, arcs, rebuilt, faults) | |
+| kit median error of delays and slews | 3.35% | 25% |
+| worst arcs error at a grid point | 2.14 ps (3.8%), DFFASRHQNx1 CLK to QN fall at 5 ps and 0.72 fF, 0.77 of the bound | 5% or 2 ps |
+| worst arcs error between grid points | 1.92 ps (2.4%), DFFHQNx2 CLK to QN fall at 60 ps and 2.16 fF, 0.49 of the bound | 5% or 2 ps |
 | cells left out of the library | none | |
 
-signoff compared 56 delay and slew items, one at a grid point and one between points for each table, and the pin capacitance of every input within its factor of 1.35. Every discovered delay arc of the five cells equals the kit's shipped TT arc set (`tests/arcset_kit.test`).
+signoff compared 100 delay and slew items of the nine cells, one at a grid point and one between points for each table, and the pin capacitance of all 21 inputs within its factor of 1.35. It noted that it does not simulate DFFASRHQNx1's SETN to QN `preset` arc under `!RESETN`, because no input sequence it allows shows it. `tests/unsimulated.test` simulates that arc a second way, reaching the state by asserting RESETN and then SETN instead of by `.ic` lines, at 30 ps and 3.5 fF and at 250 ps and 35 fF. The table lies within the bound of the slowest of its four side states at both points.
+
+Every delay and constraint arc that discovery finds for the nine cells equals the kit's shipped TT arc set, tuple and condition (`tests/arcset_kit.test`). Both planted faults were caught in signoff's `faults` check: with the scan-enable `when` dropped, `tests/arcset_kit.test` failed on SDFHx1 (and ICGx1), and with DHLx1's D to Q sense flipped, signoff's `liberty` check failed on that cell's senses.
+
+## Discovery on the kit's other sequential cells
+
+`bin/epsid`'s discovery ran on the other 27 DFF, DHL, DLL, ICG and SDF cells of the kit on 2026-12-20, and its delay and constraint arcs were compared with the kit's. 26 give the kit's arc set. SDFLx1 to SDFLx4 needed the rule that a cell with a storage loop goes to the role search, and the five ICG...DC gates needed loops without pass devices to be left out of the clock test. SDFHx3 is left out, because its truth-table deck does not converge with either solver setting (row `method:cell:SDFHx3_ASAP7_75t_R` of `signoff/pending`).
 
 ## Cost of `make lib`
 
 | item | value |
 | --- | --- |
-| ngspice runs from a cold cache | 1,767: 62 discovery, 1,665 delay points, 40 pin charge |
-| decks that needed the fallback solver setting | none |
-| simulation core-seconds (job logs, CI run) | 26 discovery, 320 delay points, 7 pin charge |
+| ngspice runs from a cold cache | 4,111: 390 discovery, 3,421 delay points, 300 pin charge |
+| decks that needed the fallback solver setting | 4, all in discovery (three of SDFHx1, one of DFFASRHQNx1) |
+| simulation core-seconds (job logs, 2-core run) | 304 discovery, 1,488 delay points, 65 pin charge |
 
-Refinement took INVx1 and NAND2xp33 to 8 or 9 slews and 8 or 9 loads. The other tables stayed at 7 slews and 8 loads.
-
-The serial part of a run was measured in one sitting on 2026-12-20, with the runner of commit fb08ddd ("before") and of commit eaa6abd ("after") in turn on the same machine. The time in batches is the wall time spent inside GNU parallel, and the rest is the single Tcl process.
-
-| run | before: wall | before: in batches | after: wall | after: in batches |
-| --- | --- | --- | --- | --- |
-| cold, 8 jobs | 79.1 s | 58.7 s (74%) | 64.9 s | 60.0 s (92%) |
-| warm, 8 jobs | 18.8 s | none | 2.4 s | none |
-| cold, 2 jobs on 2 cores | 188.2 s | 168.5 s (90%) | 189.5 s | 184.8 s (98%) |
-
-The Tcl work went down from about 20 s to about 5 s a run. It came from a `sha256sum` process for every deck, which is now tcllib's `sha256` in the process, from parsing the 7.4 MB kit netlist once for every cell, which is now one search for its `.subckt` lines a run, and from reading the deck templates and each cache entry twice. At two jobs the run is bound by ngspice. There the batches of the after run took 16 s longer, with 339 simulation core-seconds against 305 in the before run, so the Tcl time saved does not show in its wall time. Each figure is from a single run.
+Refinement took INVx1 and NAND2xp33 to 8 or 9 slews and 8 or 9 loads. The other tables stayed at 7 slews and 8 loads. Screening the side states of a table at five points (`doc/method.md`) left most tables of the later cells with one or two of them.
 
 ## CI steps
 
-| step | 8 cores | 2 cores | budget line |
-| --- | --- | --- | --- |
-| `lib` | 67 s | 192 s | discovery of nine cells, 500 core-seconds, and NLDM of nine cells at 0.70 V and five at 0.40 V, 1,300 core-seconds |
-| `unit` (262 tests) | 71 s | 89 s | none |
-| `sta` and `yosys` | 1 s | under 1 s | none |
-| `signoff` | 8 s | 8 s | signoff with four faults, 700 core-seconds |
-| `.ci/run` in all | 151 s | 294 s | about 6,100 core-seconds, 51 minutes on two cores |
+| step | 2 cores | budget line |
+| --- | --- | --- |
+| apt, `charlib-env` and checks before the steps | 76 s | setup, 180 core-seconds |
+| `lib` | 1,001 s | discovery of nine cells, 500 core-seconds, and NLDM of nine cells at 0.70 V and five at 0.40 V, 1,300 core-seconds |
+| `charlib` | 430 s | CharLib on DFFHQNx2, 300 core-seconds |
+| `unit` (347 tests) | 182 s | none |
+| `sta` and `yosys` | under 1 s | none |
+| `signoff` | 78 s (faults 25 s) | signoff with four faults, 700 core-seconds |
+| `.ci/run` in all | 1,767 s | about 6,100 core-seconds, 51 minutes on two cores |
 
-The unit tests grew by the command-line tests (`tests/command.test`, which runs `bin/epsid` into scratch folders, interrupts it with three signals and reruns it) and the fallback and stage-file tests (`tests/flow.test`).
+Two lines have grown past the budget. NLDM of the nine cells at 0.70 V alone took 1,488 core-seconds, against 1,300 planned for that and five cells at 0.40 V. The CharLib processes of the nine cells took 573 core-seconds, 300 of them SDFHx1 running into its limit. With the parts of the budget that are not built yet added (NLDM of five cells at 0.40 V, about 350 core-seconds by this run's 0.70 V figures, constraints 1,000, Monte Carlo 1,300, chain 400 and path 400 core-seconds), CI on two cores would come to about 60 minutes, past the 55 minutes that `.ci/run` allows, so the constraint stage must bring its own savings.
 
 ## CharLib comparison
 
-CharLib 1.0.0 ran on the nine cells with `make charlib` on 2026-12-20, at two jobs under `taskset -c 0,1` and with an empty HOME. Every figure of its tables comes from its own ngspice runs of the same subcircuits and solver line that EPSID uses. The differences are the rows `charlib:CELL` of `signoff/pending`.
+CharLib 1.0.0 ran on the nine cells in the CI run above, two at a time, from the same subcircuits and the same `.option` line that EPSID uses. Each difference is a row `charlib:CELL` of `signoff/pending`.
 
 | cell | CharLib | differences from the kit | differences from EPSID |
 | --- | --- | --- | --- |
-| INVx1 | written in 3 s | 2 | 2 |
-| BUFx2 | stopped after 300 s | | |
-| NAND2xp33 | written in 3 s | 4 | 4 |
-| DFFHQNx2 | written in 58 s | 3 | 2 |
-| DHLx1 | written in 39 s, as a flop | 8 | 3 |
-| DFFLQNx1 | written in 63 s | 3 | not yet discovered |
+| INVx1 | written | 2 | 2 |
+| BUFx2 | written | 2 | 2 |
+| NAND2xp33 | written | 4 | 4 |
+| DFFHQNx2 | written | 3 | 2 |
+| DHLx1 | written, as a flop | 8 | 3 |
+| DFFLQNx1 | written | 3 | 2 |
 | ICGx1 | fails, a `.meas` of GCLK's fall transition finds no edge | | |
-| SDFHx1 | fails, "Timestep too small" at 3.5 ns on node `xdut.n_m2_g` | | |
-| DFFASRHQNx1 | written in 78 s | 18 | not yet discovered |
+| SDFHx1 | stopped after 300 s | | |
+| DFFASRHQNx1 | written | 18 | 5 |
 
 The differences have four causes:
 
-- CharLib writes no `timing_sense`, so each combinational arc of INVx1 and NAND2xp33 stands once without a sense in CharLib and once with it in the kit and in EPSID.
+- CharLib writes no `timing_sense`, so each combinational arc stands once without a sense in CharLib and once with it in the kit and in EPSID.
 - Its flop arcs name the output as their own related pin (`QN from QN`), so the clock arc of every flop is missing.
 - It writes `setup` and `hold` of the data pin, but no `min_pulse_width`, recovery, removal, non-sequential constraint, `preset` or `clear`. On DFFASRHQNx1 its setup and hold have no `when`, while the kit's apply when `RESETN & SETN`.
 - It has no latch form. DHLx1, given as a flop on the rising edge of CLK, gets rising setup and hold and no D to Q arc.
 
-We checked BUFx2 by hand on the decks that CharLib's `--debug` writes. Its input-capacitance deck is an AC analysis whose operating point does not converge with KLU, and ngspice then falls back to a transient operating point that does not finish. With ngspice's default solver the same deck passes, but the flops' delay decks then fail at their operating point ("Transient op failed, timestep too small", node `vout`). The EPSID line is kept for every cell rather than chosen per cell.
+BUFx2 stopped after 300 s in CharLib's input-capacitance deck until `abstol=1e-10` joined the shared option line, and SDFHx1 stopped with "Timestep too small" at 3.5 ns before it and now runs past 300 s.
 
 ## CharLib and EPSID run time
 
-`tclsh studies/charlib/timing.tcl 1` (2026-12-20 10:57, 8 cores shared with other runs) ran CharLib and then EPSID on DFFHQNx2, on the grid of 10 and 80 ps and 0.72 and 5.76 fF. EPSID started from an empty cache at one job, the same single core that CharLib uses.
+`taskset -c 4 tclsh studies/charlib/timing.tcl 1` (2026-12-20 11:39, commit 7afec8f, one core while the 2-core CI run used two others) ran CharLib and then EPSID on DFFHQNx2, on the grid of 10 and 80 ps and 0.72 and 5.76 fF. EPSID started from an empty cache at one job.
 
 | run | time |
 | --- | --- |
-| CharLib, one process | 57.0 s |
-| EPSID discovery | 16.7 s |
-| EPSID delay points (8 decks) and pin capacitance (16 decks) | 10.4 s |
-| EPSID in all (48 ngspice runs) | 27.1 s |
-| CharLib over EPSID | 2.10, or 5.48 against the tables alone |
+| CharLib, one process | 59.3 s |
+| EPSID discovery | 17.9 s |
+| EPSID delay points (8 decks) and pin capacitance (16 decks) | 11.5 s |
+| EPSID in all (50 ngspice runs) | 29.4 s |
+| CharLib over EPSID | 2.01, or 5.13 against the tables alone |
 
 EPSID's time includes the discovery of the arcs that CharLib is given. CharLib's setup and hold search simulates nothing in version 1.0.0: its first step raises a Python `NameError`, which the search takes for a failed simulation, so every setup value of DFFHQNx2 is 1.41 ns, which follows from the top of its search range (1 ns) and its 40% margin rather than from the cell.
-
-## CI cost of the CharLib step
-
-`env HOME= taskset -c 0,1 bash .ci/run` in a clean clone of commit b7ab5ec (2026-12-20) passed with 293 tests and six steps. `make charlib-env` took 67 s on a fresh build folder with an empty pip cache, before the steps, and nothing when the environment exists.
-
-| step | 2 cores |
-| --- | --- |
-| `lib` | 229 s |
-| `charlib` | 420 s |
-| `unit` (287 tests) | 67 s |
-| `sta`, `yosys` and `signoff` | 10 s |
-| steps in all | 726 s |
-
-The CharLib runs took 745 core-seconds, of which BUFx2's time-out is 300. The step also runs the discovery of the five cells, which the `unit` step reused from the cache, so `unit` went down from 89 s to 67 s. The budget line for CharLib was 300 core-seconds on DFFHQNx2 alone, and the nine cells with the environment now take about 800.
