@@ -224,7 +224,7 @@ proc epsid::discovery::async_roles {context candidates} {
     if {[llength $candidates] == 0} {
         return $none
     }
-    set free [lmap pin $inputs {expr {$pin in $candidates ? [continue] : $pin}}]
+    set free [others $inputs $candidates]
     set indices [passes [llength $free]]
     set sequences {}
     set assignments {}
@@ -277,7 +277,7 @@ proc epsid::discovery::clock_role {context clock {fixed {}}} {
     set netlist [dict get $context netlist]
     set inputs [pins $netlist input]
     set outputs [pins $netlist output]
-    set data [lmap pin $inputs {expr {$pin eq $clock || [dict exists $fixed $pin] ? [continue] : $pin}}]
+    set data [others $inputs [concat [list $clock] [dict keys $fixed]]]
     set indices [passes [llength $data]]
 
     set sequences {}
@@ -711,6 +711,18 @@ proc epsid::discovery::side_assignments {variables} {
     return $result
 }
 
+proc epsid::discovery::others {inputs excluded} {
+    lmap pin $inputs {expr {$pin in $excluded ? [continue] : $pin}}
+}
+
+# One arc per type, or none where no side state made the pin matter
+proc epsid::discovery::constraint_arcs {pin related types found variables} {
+    if {[llength $found] == 0} {
+        return {}
+    }
+    lmap type $types {constraint_arc $pin $related $type $found $variables}
+}
+
 proc epsid::discovery::constraint_arc {pin related type found variables} {
     set sides [lmap item $found {project [dict get $item side] $variables}]
     dict create pin $pin related_pin $related timing_type $type timing_sense "" \
@@ -733,7 +745,7 @@ proc epsid::discovery::constraints {context role events} {
     # setup and hold: data set before the closing edge, then the other level
     foreach pin $inputs {
         if {$pin eq $clock || $pin in $asyncPins} { continue }
-        set variables [lmap other $inputs {expr {$other in [list $pin $clock] ? [continue] : $other}}]
+        set variables [others $inputs [list $pin $clock]]
         set blocks {}
         foreach side [side_assignments $variables] {
             set steps {}
@@ -744,17 +756,13 @@ proc epsid::discovery::constraints {context role events} {
             lappend blocks [dict create side $side steps $steps compare {1 3}]
         }
         set found [block_search $context "$pin captured at the $edge edge of $clock" $blocks]
-        if {[llength $found] > 0} {
-            foreach type [list setup_$edge hold_$edge] {
-                lappend result [constraint_arc $pin $clock $type $found $variables]
-            }
-        }
+        lappend result {*}[constraint_arcs $pin $clock [list setup_$edge hold_$edge] $found $variables]
     }
 
     # recovery and removal: the closing edge after the release moves the state
     foreach pin $asyncPins {
         set active [dict get $role async pins $pin level]
-        set variables [lmap other $inputs {expr {$other in [list $pin $clock] ? [continue] : $other}}]
+        set variables [others $inputs [list $pin $clock]]
         set blocks {}
         foreach side [side_assignments $variables] {
             set steps [list [dict merge $side [list $pin $active $clock $open]] \
@@ -763,11 +771,7 @@ proc epsid::discovery::constraints {context role events} {
             lappend blocks [dict create side $side steps $steps compare {1 2}]
         }
         set found [block_search $context "$pin released before the $edge edge of $clock" $blocks]
-        if {[llength $found] > 0} {
-            foreach type [list recovery_$edge removal_$edge] {
-                lappend result [constraint_arc $pin $clock $type $found $variables]
-            }
-        }
+        lappend result {*}[constraint_arcs $pin $clock [list recovery_$edge removal_$edge] $found $variables]
     }
 
     # set against reset: the one released last decides
@@ -776,7 +780,7 @@ proc epsid::discovery::constraints {context role events} {
             if {[string compare $first $second] >= 0} { continue }
             set firstActive [dict get $role async pins $first level]
             set secondActive [dict get $role async pins $second level]
-            set variables [lmap other $inputs {expr {$other in [list $first $second] ? [continue] : $other}}]
+            set variables [others $inputs [list $first $second]]
             set blocks {}
             foreach side [side_assignments $variables] {
                 set both [dict merge $side [list $first $firstActive $second $secondActive]]
@@ -786,12 +790,9 @@ proc epsid::discovery::constraints {context role events} {
                 lappend blocks [dict create side $side steps $steps compare {2 5}]
             }
             set found [block_search $context "$first and $second released in both orders" $blocks]
-            if {[llength $found] == 0} { continue }
             foreach {pin related active} [list $first $second $secondActive $second $first $firstActive] {
                 set release [edge_name [expr {!$active}]]
-                foreach type [list non_seq_setup_$release non_seq_hold_$release] {
-                    lappend result [constraint_arc $pin $related $type $found $variables]
-                }
+                lappend result {*}[constraint_arcs $pin $related [list non_seq_setup_$release non_seq_hold_$release] $found $variables]
             }
         }
     }
@@ -1043,6 +1044,17 @@ proc epsid::discovery::to_json {result} {
     epsid::util::json_object {*}$fields
 }
 
+proc epsid::discovery::fields {item names what cell} {
+    set record {}
+    foreach name $names {
+        if {![dict exists $item $name]} {
+            error "discovery file: $what of $cell has no '$name'"
+        }
+        dict set record $name [dict get $item $name]
+    }
+    return $record
+}
+
 # Result of a discovery.json, with its fields in the order discover gives them
 proc epsid::discovery::from_json {text} {
     set data [json::json2dict $text]
@@ -1058,57 +1070,27 @@ proc epsid::discovery::from_json {text} {
     if {[dict exists $data state]} {
         dict set result state [dict get $data state]
     }
+    set cell [dict get $data cell]
     set arcs {}
     foreach arc [dict get $data arcs] {
-        set record {}
-        foreach name {pin related_pin timing_type timing_sense when} {
-            if {![dict exists $arc $name]} {
-                error "discovery file: an arc of [dict get $data cell] has no '$name'"
-            }
-            dict set record $name [dict get $arc $name]
-        }
-        set stimuli {}
-        foreach stimulus [dict get $arc stimuli] {
-            set item {}
-            foreach name {input start side seeds input_edge output_edge} {
-                if {![dict exists $stimulus $name]} {
-                    error "discovery file: a stimulus of [dict get $data cell] has no '$name'"
-                }
-                dict set item $name [dict get $stimulus $name]
-            }
-            lappend stimuli $item
-        }
-        dict set record stimuli $stimuli
+        set record [fields $arc {pin related_pin timing_type timing_sense when} "an arc" $cell]
+        dict set record stimuli [lmap stimulus [dict get $arc stimuli] {
+            fields $stimulus {input start side seeds input_edge output_edge} "a stimulus" $cell
+        }]
         lappend arcs $record
     }
     dict set result arcs $arcs
     set constraints {}
     foreach arc [dict get $data constraints] {
-        set record {}
-        foreach name {pin related_pin timing_type when stimuli} {
-            if {![dict exists $arc $name]} {
-                error "discovery file: a constraint arc of [dict get $data cell] has no '$name'"
+        set record [fields $arc {pin related_pin timing_type when stimuli} "a constraint arc" $cell]
+        set record [dict merge [dict remove $record when stimuli] [dict create timing_sense "" when [dict get $record when]]]
+        dict set record stimuli [lmap stimulus [dict get $arc stimuli] {
+            set item [fields $stimulus {steps seeds compare} "a constraint stimulus" $cell]
+            if {[llength [dict get $item compare]] != 2} {
+                error "discovery file: a constraint stimulus of $cell compares [llength [dict get $item compare]] steps, not two"
             }
-        }
-        foreach name {pin related_pin timing_type} {
-            dict set record $name [dict get $arc $name]
-        }
-        dict set record timing_sense ""
-        dict set record when [dict get $arc when]
-        set stimuli {}
-        foreach stimulus [dict get $arc stimuli] {
-            foreach name {steps seeds compare} {
-                if {![dict exists $stimulus $name]} {
-                    error "discovery file: a constraint stimulus of [dict get $data cell] has no '$name'"
-                }
-            }
-            if {[llength [dict get $stimulus compare]] != 2} {
-                error "discovery file: a constraint stimulus of [dict get $data cell] compares [llength [dict get $stimulus compare]] steps, not two"
-            }
-            lappend stimuli [dict create steps [dict get $stimulus steps] seeds [dict get $stimulus seeds] \
-                compare [dict get $stimulus compare]]
-        }
-        dict set record stimuli $stimuli
+            set item
+        }]
         lappend constraints $record
     }
     dict set result constraints $constraints
