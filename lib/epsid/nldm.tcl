@@ -303,7 +303,6 @@ proc epsid::nldm::advance {table} {
             }
             dict set table stimuli [lmap index $kept {lindex [dict get $table stimuli] $index}]
             dict set table values $values
-            dict set table screened $count
             dict set table state fill
         }
         fill {

@@ -201,7 +201,8 @@ proc epsid::structure::analyse {netlist} {
     dict for {port direction} $directions {
         if {$direction ne "input"} { continue }
         set reach [cone $inverters $port]
-        set every 0
+        set clocked 0
+        set missed 0
         set any 0
         foreach loop $loopRecords {
             foreach gate [dict get $loop pull_gates] {
@@ -209,14 +210,14 @@ proc epsid::structure::analyse {netlist} {
             }
             # a loop written through no pass device has no clock to find
             if {[llength [dict get $loop pass_gates]] == 0} { continue }
-            if {$every == 0} { set every 1 }
+            incr clocked
             set hit 0
             foreach gate [dict get $loop pass_gates] {
                 if {$gate in $reach} { set hit 1 }
             }
-            if {!$hit} { set every -1 }
+            if {!$hit} { incr missed }
         }
-        if {$every == 1} { lappend clocks $port }
+        if {$clocked > 0 && $missed == 0} { lappend clocks $port }
         if {$any} { lappend asyncs $port }
     }
 
