@@ -94,6 +94,10 @@ test gating-two-ways {one enable vector seen as 1 and as 0 is no gate} -body {
     epsid::discovery::gating_role {0 1 0} [gating_rows {{0 0 0} {0 1 0} {0 1 0}}] GCLK
 } -result {}
 
+test gating-short-rows {rows missing for a pulsed vector fail} -body {
+    epsid::discovery::gating_role {0 1} [lrange [gating_rows {{0 0 0} {0 1 0}}] 0 end-1] GCLK
+} -returnCodes error -match glob -result {*5 rows sampled for 2 pulsed vectors*}
+
 test async-state-var {clear and preset by the state they force, and both asserted from the output} -body {
     set async [dict create pins [dict create RESETN {level 0 forced {QN 1}} SETN {level 0 forced {QN 0}}] \
         inactive {RESETN 1 SETN 1} both {QN 0}]
@@ -168,6 +172,10 @@ test edge-two-ways {a vector captured as 1 once and as 0 later is no flop} -body
 test edge-both {an output moving at both edges is no flop} -body {
     epsid::discovery::edge_role {0 1} [edge_rows {{1 0 1} {1 1 0}}]
 } -result {}
+
+test edge-short-rows {rows missing for a pulsed vector fail} -body {
+    epsid::discovery::edge_role {0 1} [lrange [edge_rows {{1 0 0} {0 1 1}}] 0 end-1]
+} -returnCodes error -match glob -result {*5 rows sampled for 2 pulsed vectors*}
 
 # FUNCTIONS AND ROLES FOUND BY SIMULATION
 foreach {cell kind expected} {
@@ -312,6 +320,13 @@ test discovery-json-no-compare {a constraint stimulus without its compared steps
     regsub {"compare"\s*:} $text {"kompare":} text
     epsid::discovery::from_json $text
 } -returnCodes error -match glob -result {*constraint stimulus of DFFHQNx2_ASAP7_75t_R has no 'compare'*}
+
+test discovery-json-three-compared {a constraint stimulus comparing three steps fails} -body {
+    lassign [sim::discovered DFFHQNx2_ASAP7_75t_R] context result
+    set text [epsid::discovery::to_json $result]
+    regsub {("compare"\s*:\s*\[)} $text {\10,} text
+    epsid::discovery::from_json $text
+} -returnCodes error -match glob -result {*compares 3 steps, not two*}
 
 test discovery-json-no-constraints {a file without the constraint list fails} -body {
     lassign [sim::discovered DFFHQNx2_ASAP7_75t_R] context result

@@ -350,14 +350,13 @@ proc epsid::discovery::clock_role {context clock {fixed {}}} {
 # taken while it was low once it is high. Returns the table of that value over
 # the data vectors, or empty.
 proc epsid::discovery::gating_role {indices edgeRows outputs} {
+    check_triples $indices $edgeRows
     set zero {}
     foreach output $outputs {
         dict set zero $output 0
     }
     set risen {}
-    set count [llength $indices]
-    for {set step 0} {$step < $count} {incr step} {
-        lassign [lrange $edgeRows [expr {3 * $step}] [expr {3 * $step + 2}]] before after fallen
+    foreach {before after fallen} $edgeRows {
         if {$before ne $zero || $fallen ne $zero} {
             return {}
         }
@@ -373,14 +372,19 @@ proc epsid::discovery::gating_role {indices edgeRows outputs} {
 # Which clock edge takes the data, from rows sampled before, after the rising
 # and after the falling edge of each data vector: {level table}, or empty when
 # neither edge alone does, or one vector is captured two ways.
+proc epsid::discovery::check_triples {indices edgeRows} {
+    if {[llength $edgeRows] != 3 * [llength $indices]} {
+        error "discovery: [llength $edgeRows] rows sampled for [llength $indices] pulsed vectors, not three each"
+    }
+}
+
 proc epsid::discovery::edge_role {indices edgeRows} {
+    check_triples $indices $edgeRows
     set afterRise {}
     set afterFall {}
     set riseMoves 0
     set fallMoves 0
-    set count [llength $indices]
-    for {set step 0} {$step < $count} {incr step} {
-        lassign [lrange $edgeRows [expr {3 * $step}] [expr {3 * $step + 2}]] before risen fallen
+    foreach {before risen fallen} $edgeRows {
         lappend afterRise $risen
         lappend afterFall $fallen
         if {$risen ne $before} { incr riseMoves }

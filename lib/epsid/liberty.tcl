@@ -1,5 +1,6 @@
 package require epsid::util
 package require epsid::discovery
+package require epsid::logic
 package provide epsid::liberty 0.1
 
 namespace eval epsid::liberty {
@@ -221,7 +222,6 @@ proc epsid::liberty::state_lines {state names} {
 # Latch of a gating cell as a statetable: every data vector while the latch is
 # transparent, and N (hold) at the other clock level
 proc epsid::liberty::statetable {discovery} {
-    package require epsid::logic
     set state [dict get $discovery state]
     set clock [dict get $state clock_pin]
     set data [lmap pin [dict get $discovery inputs] {expr {$pin eq $clock ? [continue] : $pin}}]
