@@ -6,6 +6,12 @@ OUT    ?= build
 CELLS  ?= INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R \
           DFFLQNx1_ASAP7_75t_R ICGx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R DFFASRHQNx1_ASAP7_75t_R
 
+# Cells whose constraint arcs are measured: all, none, a list of cells, or
+# sample, the CI sample of the plan (architecture.md, Budgets)
+CONSTRAIN ?= all
+SAMPLE_CONSTRAIN := DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R
+CONSTRAINED = $(if $(filter sample,$(CONSTRAIN)),$(SAMPLE_CONSTRAIN),$(CONSTRAIN))
+
 LIBRARY ?= epsid_$(CORNER)_$(subst .,p,$(VDD))v
 LIB     ?= $(OUT)/lib/$(CORNER)_$(subst .,p,$(VDD))v/$(LIBRARY).lib
 
@@ -50,7 +56,7 @@ charlib: charlib-env
 # the library; the library of the others is written and judged.
 lib: setup
 	@status=0; bin/epsid characterise --kit $(KIT) --corner $(CORNER) --vdd $(VDD) \
-	    --cells "$(CELLS)" --jobs $(JOBS) --out $(OUT) || status=$$?; \
+	    --cells "$(CELLS)" --constrain "$(CONSTRAINED)" --jobs $(JOBS) --out $(OUT) || status=$$?; \
 	if [ $$status -eq 3 ]; then echo "lib: cells left out, listed in $(dir $(LIB))misses.txt"; \
 	elif [ $$status -ne 0 ]; then exit $$status; fi
 
@@ -71,7 +77,7 @@ signoff:
 
 test: setup charlib-env
 	rm -rf $(OUT)/cache
-	tclsh tests/ci.tcl lib charlib unit sta yosys signoff
+	CONSTRAIN=sample tclsh tests/ci.tcl lib charlib unit sta yosys signoff
 
 clean:
 	rm -rf $(OUT)

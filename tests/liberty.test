@@ -119,6 +119,67 @@ test writer-needs-stimulus {an arc without a stimulus is never written} -body {
     epsid::liberty::cell $discovery {} {A {rise 0.5 fall 0.5}}
 } -returnCodes error -match glob -result {*no stimulus*}
 
+# CONSTRAINT GROUPS
+# A flop with a setup arc (two edges), a hold arc and a pulse width arc
+proc constraint_cell {holdFall pulse} {
+    set stimulus [dict create steps {{D 0 CLK 0}} seeds {} compare {1 3}]
+    set arcs {}
+    foreach {pin type} {D setup_rising D hold_rising CLK min_pulse_width} {
+        lappend arcs [dict create pin $pin related_pin CLK timing_type $type timing_sense "" \
+            when [expr {$type eq "setup_rising" ? "!SE" : ""}] stimuli [list $stimulus]]
+    }
+    set done [dict create state done xs {5 40} ys {5 40} values {{1 2} {3 4}}]
+    set constraints {}
+    foreach arc $arcs {
+        set key [epsid::discovery::arc_key $arc]
+        switch -- [dict get $arc timing_type] {
+            setup_rising {
+                dict set constraints $key rise [dict replace $done key $key edge rise]
+                dict set constraints $key fall [dict replace $done key $key edge fall values {{5 6} {7 8}}]
+            }
+            hold_rising {
+                dict set constraints $key rise [dict replace $done key $key edge rise]
+                dict set constraints $key fall [dict replace $done key $key edge fall state $holdFall]
+            }
+            min_pulse_width {
+                dict set constraints $key rise [dict replace $pulse key $key edge rise]
+            }
+        }
+    }
+    set discovery [dict create cell FLOP power VDD ground VSS kind ff inputs {CLK D} outputs {QN} \
+        functions {QN IQN} clock_pins {CLK} state {clocked_on CLK next_state D} arcs {} constraints $arcs]
+    list $discovery $constraints
+}
+
+test writer-constraints-1 {setup with both edges, hold and a one-index pulse width are written in their pins} -body {
+    lassign [constraint_cell done [dict create state done xs {5 22.5 40} ys {0} values {{30} {31} {33}}]] discovery constraints
+    set text [epsid::liberty::cell $discovery {} {CLK {rise 0.4 fall 0.4} D {rise 0.5 fall 0.5}} $constraints]
+    set templates [epsid::liberty::template_groups [list [dict create discovery $discovery tables {} constraints $constraints]]]
+    list [regexp -all {timing_type : (setup_rising|hold_rising|min_pulse_width);} $text] \
+        [regexp {when : "!SE";\s+rise_constraint \(constraint_template_2x2\) \{\s+index_1 \("5, 40"\);\s+index_2 \("5, 40"\);\s+values \( \\\s+"1, 2", \\\s+"3, 4" \\} $text] \
+        [regexp {rise_constraint \(mpw_constraint_template_3\) \{\s+index_1 \("5, 22.5, 40"\);\s+values \( \\\s+"30, 31, 33" \\} $text] \
+        [regexp {lu_table_template \(mpw_constraint_template_3\) \{\s+variable_1 : constrained_pin_transition;\s+index_1} $templates] \
+        [regexp {lu_table_template \(constraint_template_2x2\) \{\s+variable_1 : constrained_pin_transition;\s+variable_2 : related_pin_transition;} $templates]
+} -result {3 1 1 1 1}
+
+test writer-constraints-2 {an arc with a table that did not finish is left out whole} -body {
+    lassign [constraint_cell failed [dict create state done xs {5 40} ys {0} values {{30} {33}}]] discovery constraints
+    set text [epsid::liberty::cell $discovery {} {CLK {rise 0.4 fall 0.4} D {rise 0.5 fall 0.5}} $constraints]
+    list [regexp -all {timing_type : hold_rising;} $text] [regexp -all {timing_type : setup_rising;} $text] \
+        [regexp -all {timing_type : min_pulse_width;} $text]
+} -result {0 1 1}
+
+test writer-constraints-3 {a cell without constraints writes no constraint group} -body {
+    lassign [constraint_cell done [dict create state done xs {5 40} ys {0} values {{30} {33}}]] discovery
+    regexp {_constraint} [epsid::liberty::cell $discovery {} {CLK {rise 0.4 fall 0.4} D {rise 0.5 fall 0.5}}]
+} -result 0
+
+test writer-constraints-4 {a constraint arc without a stimulus is never written} -body {
+    lassign [constraint_cell done [dict create state done xs {5 40} ys {0} values {{30} {33}}]] discovery constraints
+    dict set discovery constraints [lmap arc [dict get $discovery constraints] {dict replace $arc stimuli {}}]
+    epsid::liberty::cell $discovery {} {CLK {rise 0.4 fall 0.4} D {rise 0.5 fall 0.5}} $constraints
+} -returnCodes error -match glob -result {*has no stimulus*}
+
 # DEFINED STORAGE STATES
 # Every delay and charge deck of a sequential cell sets each node of each loop
 # net with .ic and starts from it with uic.

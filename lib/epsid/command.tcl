@@ -135,6 +135,23 @@ proc epsid::command::check_cells {settings name value} {
     return $value
 }
 
+# Cells whose constraint arcs are measured: all, none, or some of --cells
+proc epsid::command::check_constrain {settings name value} {
+    switch -- $value {
+        all { return [dict get $settings cells] }
+        none { return {} }
+    }
+    if {[catch {llength $value}]} {
+        error "--constrain must be all, none or cells of --cells, not '$value'"
+    }
+    foreach cell $value {
+        if {$cell ni [dict get $settings cells]} {
+            error "--constrain names $cell, which is not in --cells"
+        }
+    }
+    return $value
+}
+
 # DISPATCH
 proc epsid::command::main {commands options arguments} {
     variable done
@@ -172,7 +189,8 @@ proc epsid::command::run {settings stages} {
             netlist  { dict create cell $cell miss "" }
             discover { epsid::flow::load $settings $cell structure }
             nldm     { epsid::flow::load $settings $cell discovery }
-            liberty  { epsid::flow::load $settings $cell nldm }
+            constraints { epsid::flow::load $settings $cell nldm }
+            liberty  { epsid::flow::load $settings $cell constraints }
         }
     }]
     foreach stage $stages {
@@ -180,12 +198,16 @@ proc epsid::command::run {settings stages} {
             netlist  { set records [epsid::flow::read_netlists $settings $records] }
             discover { set records [epsid::flow::discover $settings $records] }
             nldm     { set records [epsid::flow::characterise_tables $settings $records] }
+            constraints { set records [epsid::flow::characterise_constraints $settings $records] }
             liberty  { epsid::flow::write_liberty $settings $records [epsid::flow::command_line $settings] }
         }
     }
     epsid::flow::summary $started
     set misses 0
     foreach record $records {
+        if {[dict exists $record constraint_misses] && [llength [dict get $record constraint_misses]] > 0} {
+            incr misses
+        }
         if {[dict get $record miss] ne ""} {
             incr misses
             if {"liberty" ni $stages} {

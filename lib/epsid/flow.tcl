@@ -6,6 +6,7 @@ package require epsid::cache
 package require epsid::runner
 package require epsid::discovery
 package require epsid::nldm
+package require epsid::constraint
 package require epsid::liberty
 package provide epsid::flow 0.1
 
@@ -58,6 +59,7 @@ proc epsid::flow::stage_file {settings cell stage} {
         structure { file join $dir structure.json }
         discovery { file join $dir discovery.json }
         nldm      { file join $dir nldm_[corner_tag $settings].json }
+        constraints { file join $dir constraints_[corner_tag $settings].json }
         default   { error "unknown stage '$stage'" }
     }
 }
@@ -66,17 +68,19 @@ proc epsid::flow::stage_file {settings cell stage} {
 proc epsid::flow::stored {settings cell stage} {
     set path [stage_file $settings $cell $stage]
     if {![file exists $path]} {
-        set writer [dict get {netlist netlist structure netlist discovery discover nldm nldm} $stage]
+        set writer [dict get {netlist netlist structure netlist discovery discover nldm nldm constraints constraints} $stage]
         error "$cell has no $stage file ($path): run 'bin/epsid $writer' on it first"
     }
     epsid::util::read_file $path
 }
 
 # Record of a cell from the stored files up to and including a stage
+# Constraints are read where their file exists, since only some cells have them.
 proc epsid::flow::load {settings cell stage} {
-    set record [dict create cell $cell miss ""]
-    set order {netlist structure discovery nldm}
+    set record [dict create cell $cell miss "" constraints {} constraint_misses {}]
+    set order {netlist structure discovery nldm constraints}
     foreach name [lrange $order 0 [lsearch -exact $order $stage]] {
+        if {$name eq "constraints" && ![file exists [stage_file $settings $cell $name]]} { continue }
         set text [stored $settings $cell $name]
         if {[catch {
             switch -- $name {
@@ -84,6 +88,7 @@ proc epsid::flow::load {settings cell stage} {
                 structure { dict set record structure [epsid::structure::from_json $text] }
                 discovery { dict set record discovery [epsid::discovery::from_json $text] }
                 nldm      { set record [dict merge $record [epsid::nldm::from_json $text]] }
+                constraints { set record [dict merge $record [epsid::constraint::from_json $text]] }
             }
         } message]} {
             error "cannot read the $name file of $cell ([stage_file $settings $cell $name]): $message"
@@ -235,6 +240,67 @@ proc epsid::flow::characterise_tables {settings records} {
     return $result
 }
 
+# Constraint tables of the cells in the run's constraint list, refined in
+# rounds shared by all of them. A table that fails leaves its arc out of the
+# library and is listed; the cell stays in.
+proc epsid::flow::characterise_constraints {settings records} {
+    set chosen [dict get $settings constrain]
+    set tables {}
+    set position 0
+    set records [lmap record $records {
+        dict set record constraints {}
+        dict set record constraint_misses {}
+        set cell [dict get $record cell]
+        if {[dict get $record miss] eq "" && $cell in $chosen} {
+            if {[catch {
+                set discovery [dict get $record discovery]
+                set cellTables [epsid::constraint::cell_tables [context $settings $record] $discovery]
+            } message]} {
+                dict set record constraint_misses [list "constraints: $message"]
+            } else {
+                foreach arc [dict get $discovery constraints] {
+                    set key [epsid::discovery::arc_key $arc]
+                    if {[lsearch -exact -index 1 [lmap table $cellTables {list x [dict get $table key]}] $key] < 0} {
+                        dict lappend record constraint_misses "[epsid::discovery::describe_key $key]: no trial of it moves or holds an output"
+                    }
+                }
+                foreach table $cellTables {
+                    lappend tables [dict replace $table owner $position]
+                }
+            }
+        } else {
+            file delete [stage_file $settings $cell constraints]
+        }
+        incr position
+        set record
+    }]
+    set tables [epsid::constraint::fill_tables $tables]
+    set position 0
+    set result {}
+    foreach record $records {
+        set cell [dict get $record cell]
+        if {[dict get $record miss] eq "" && $cell in $chosen} {
+            set finished {}
+            set misses [dict get $record constraint_misses]
+            foreach table $tables {
+                if {[dict get $table owner] != $position} { continue }
+                dict set finished [dict get $table key] [dict get $table edge] [epsid::constraint::finish $table]
+                set miss [epsid::constraint::miss $table]
+                if {$miss ne ""} {
+                    lappend misses $miss
+                }
+            }
+            dict set record constraints $finished
+            dict set record constraint_misses $misses
+            epsid::util::write_json [stage_file $settings $cell constraints] \
+                [epsid::constraint::to_json $cell [corner_tag $settings] [dict get $settings vdd] $finished $misses]
+        }
+        lappend result $record
+        incr position
+    }
+    return $result
+}
+
 # LIBERTY
 # Written from the records without a miss; a library with no cell is never
 # written. Returns the number of cells written.
@@ -245,7 +311,11 @@ proc epsid::flow::write_liberty {settings records command} {
     foreach record $records {
         if {[dict get $record miss] eq ""} {
             lappend written [dict create discovery [dict get $record discovery] \
-                tables [dict get $record tables] capacitances [dict get $record capacitances]]
+                tables [dict get $record tables] capacitances [dict get $record capacitances] \
+                constraints [dict get $record constraints]]
+            foreach line [dict get $record constraint_misses] {
+                lappend missLines "[dict get $record cell]/$tag constraint arc left out, $line"
+            }
         } else {
             foreach line [dict get $record miss] {
                 lappend missLines "[dict get $record cell]/$tag $line"

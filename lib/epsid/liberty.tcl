@@ -15,12 +15,17 @@ proc epsid::liberty::quoted_list {values} {
     return "\"[join [lmap value $values {number $value}] {, }]\""
 }
 
+# A table with no ys has one index, and its rows are single values
 proc epsid::liberty::table {name template xs ys rows indent} {
     set pad [string repeat " " $indent]
     set lines [list "$pad$name ($template) \{"]
     lappend lines "$pad  index_1 ([quoted_list $xs]);"
-    lappend lines "$pad  index_2 ([quoted_list $ys]);"
-    set rowText [lmap row $rows {quoted_list $row}]
+    if {[llength $ys] > 0} {
+        lappend lines "$pad  index_2 ([quoted_list $ys]);"
+        set rowText [lmap row $rows {quoted_list $row}]
+    } else {
+        set rowText [list [quoted_list [lmap row $rows {lindex $row 0}]]]
+    }
     lappend lines "$pad  values ( \\"
     set last [expr {[llength $rowText] - 1}]
     set index 0
@@ -66,6 +71,15 @@ proc epsid::liberty::template_groups {cells} {
             }
         }
     }
+    set constraintTemplates {}
+    foreach cell $cells {
+        foreach table [written_constraints [dict get $cell discovery] [constraints_of $cell]] {
+            lassign [constraint_template $table] name xs ys
+            if {![dict exists $constraintTemplates $name]} {
+                dict set constraintTemplates $name [list $xs $ys]
+            }
+        }
+    }
     set lines {}
     foreach name [lsort -dictionary [dict keys $templates]] {
         lassign [dict get $templates $name] xs ys
@@ -75,12 +89,101 @@ proc epsid::liberty::template_groups {cells} {
             "    index_1 ([quoted_list $xs]);" \
             "    index_2 ([quoted_list $ys]);" "  \}"
     }
+    foreach name [lsort -dictionary [dict keys $constraintTemplates]] {
+        lassign [dict get $constraintTemplates $name] xs ys
+        lappend lines "  lu_table_template ($name) \{" "    variable_1 : constrained_pin_transition;"
+        if {[llength $ys] > 0} {
+            lappend lines "    variable_2 : related_pin_transition;"
+        }
+        lappend lines "    index_1 ([quoted_list $xs]);"
+        if {[llength $ys] > 0} {
+            lappend lines "    index_2 ([quoted_list $ys]);"
+        }
+        lappend lines "  \}"
+    }
     join $lines \n
 }
 
+# CONSTRAINTS
+# A cell whose constraints were not measured has none
+proc epsid::liberty::constraints_of {cell} {
+    expr {[dict exists $cell constraints] ? [dict get $cell constraints] : {}}
+}
+
+# A pulse width table has one index (the pin's own slew); the others have the
+# constrained pin's slew as index_1 and the related pin's as index_2.
+proc epsid::liberty::constraint_axes {table} {
+    if {[lindex [dict get $table key] 2] eq "min_pulse_width"} {
+        return [list [dict get $table xs] {}]
+    }
+    list [dict get $table xs] [dict get $table ys]
+}
+
+proc epsid::liberty::constraint_template {table} {
+    lassign [constraint_axes $table] xs ys
+    if {[llength $ys] == 0} {
+        return [list mpw_constraint_template_[llength $xs] $xs {}]
+    }
+    list constraint_template_[llength $xs]x[llength $ys] $xs $ys
+}
+
+# Tables of the constraint arcs that are written: an arc is written only when
+# it has a table and every table of it finished its search
+proc epsid::liberty::written_constraints {discovery constraints} {
+    set result {}
+    if {[dict size $constraints] == 0} {
+        return {}
+    }
+    foreach arc [dict get $discovery constraints] {
+        set key [epsid::discovery::arc_key $arc]
+        if {![dict exists $constraints $key]} { continue }
+        set tables {}
+        set complete 1
+        foreach edge {rise fall} {
+            if {![dict exists $constraints $key $edge]} { continue }
+            set table [dict get $constraints $key $edge]
+            if {[dict get $table state] ne "done"} { set complete 0 }
+            lappend tables $table
+        }
+        if {$complete && [llength $tables] > 0} {
+            lappend result {*}$tables
+        }
+    }
+    return $result
+}
+
+proc epsid::liberty::constraint_groups {discovery constraints pin} {
+    set written [written_constraints $discovery $constraints]
+    set lines {}
+    if {[llength $written] == 0} {
+        return {}
+    }
+    foreach arc [dict get $discovery constraints] {
+        if {[dict get $arc pin] ne $pin} { continue }
+        set key [epsid::discovery::arc_key $arc]
+        set tables [lmap table $written {expr {[dict get $table key] eq $key ? $table : [continue]}}]
+        if {[llength $tables] == 0} { continue }
+        if {[llength [dict get $arc stimuli]] == 0} {
+            error "constraint arc [dict get $arc related_pin]->$pin of [dict get $discovery cell] has no stimulus"
+        }
+        lappend lines "      timing () \{" "        related_pin : \"[dict get $arc related_pin]\";" \
+            "        timing_type : [dict get $arc timing_type];"
+        if {[dict get $arc when] ne ""} {
+            lappend lines "        when : \"[dict get $arc when]\";"
+        }
+        foreach table $tables {
+            lassign [constraint_template $table] template xs ys
+            lappend lines [table [dict get $table edge]_constraint $template $xs $ys [dict get $table values] 8]
+        }
+        lappend lines "      \}"
+    }
+    return $lines
+}
+
 # LIBRARY
-# Cells are dicts of discovery, tables (arc key -> edge -> table) and
-# capacitances. The header comes from our own conditions.
+# Cells are dicts of discovery, tables (arc key -> edge -> table),
+# capacitances and constraints (arc key -> edge -> constraint table). The
+# header comes from our own conditions.
 proc epsid::liberty::library {name conditions command cells} {
     variable root
     if {[llength $cells] == 0} {
@@ -92,12 +195,13 @@ proc epsid::liberty::library {name conditions command cells} {
         @POWER@ [dict get $conditions power] @GROUND@ [dict get $conditions ground] @COMMAND@ $command \
         @TEMPLATES@ [template_groups $cells]] $template]]
     foreach cell $cells {
-        append text \n [cell [dict get $cell discovery] [dict get $cell tables] [dict get $cell capacitances]]
+        append text \n [cell [dict get $cell discovery] [dict get $cell tables] [dict get $cell capacitances] \
+            [constraints_of $cell]]
     }
     append text \n "\}" \n
 }
 
-proc epsid::liberty::cell {discovery tables capacitances} {
+proc epsid::liberty::cell {discovery tables capacitances {constraints {}}} {
     set cell [dict get $discovery cell]
     set power [dict get $discovery power]
     set ground [dict get $discovery ground]
@@ -161,6 +265,7 @@ proc epsid::liberty::cell {discovery tables capacitances} {
         if {[dict exists $limits transition $pin]} {
             lappend lines "      max_transition : [number [dict get $limits transition $pin]];"
         }
+        lappend lines {*}[constraint_groups $discovery $constraints $pin]
         lappend lines "    \}"
     }
 
@@ -273,6 +378,9 @@ proc epsid::liberty::load_coverage {tree} {
             }
             foreach timing [epsid::libread::groups $pin timing] {
                 foreach table [epsid::libread::groups $timing] {
+                    if {[epsid::libread::node_type $table] ni {cell_rise cell_fall rise_transition fall_transition}} {
+                        continue
+                    }
                     set index [lindex [epsid::libread::complex $table index_2] 0]
                     if {$index eq ""} {
                         error "table [epsid::libread::node_type $table] of $name has no index_2"

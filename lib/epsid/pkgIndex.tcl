@@ -15,6 +15,7 @@ foreach {name file} {
     epsid::arcset    arcset.tcl
     epsid::charlib   charlib.tcl
     epsid::pending   pending.tcl
+    epsid::constraint constraint.tcl
     epsid::flow      flow.tcl
     epsid::command   command.tcl
 } {

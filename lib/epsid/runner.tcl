@@ -278,3 +278,15 @@ proc epsid::runner::values {stage results} {
     }
     lmap result $results {dict get $result values}
 }
+
+# Path of a job's deck in the run folder, written there when a cache hit left
+# none, so that a message can name a deck that exists
+proc epsid::runner::deck_path {job} {
+    variable settings
+    set key [epsid::cache::key [dict get $job deck] [dict get $settings model] [dict get $settings osdi]]
+    set path [file join [file normalize [dict get $settings dir]] decks $key.sp]
+    if {![file exists $path]} {
+        epsid::util::write_file $path [dict get $job deck]
+    }
+    return $path
+}

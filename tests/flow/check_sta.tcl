@@ -10,7 +10,8 @@ if {![file isfile $path] || ![file readable $path]} {
 }
 
 # Cells that the run left out are listed beside the library, and signoff's
-# pending list must name them. Every other cell must be in the library.
+# pending list must name them. Every other cell must be in the library; a
+# constraint arc left out leaves its cell in.
 set misses [file join [file dirname $path] misses.txt]
 if {![file readable $misses]} {
     puts "sta: FAIL, cannot read $misses"
@@ -19,7 +20,9 @@ if {![file readable $misses]} {
 set channel [open $misses r]
 set leftOut {}
 foreach line [split [read $channel] \n] {
-    if {[regexp {^([A-Za-z0-9_]+)/} $line -> cell] && $cell ni $leftOut} {
+    if {[regexp {^[A-Za-z0-9_]+/\S+ constraint arc left out} $line]} {
+        puts "sta: $line"
+    } elseif {[regexp {^([A-Za-z0-9_]+)/} $line -> cell] && $cell ni $leftOut} {
         lappend leftOut $cell
     }
 }

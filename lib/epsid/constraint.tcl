@@ -1,0 +1,857 @@
+package require epsid::util
+package require epsid::deck
+package require epsid::runner
+package require epsid::cache
+package require epsid::logic
+package require epsid::discovery
+package require epsid::interp
+package require epsid::nldm
+package provide epsid::constraint 0.1
+
+# CONSTRAINT ARCS
+# Setup, hold, recovery, removal, the non-sequential checks and pulse width,
+# each by bisection on the offset between two input edges (or on the length of
+# a pulse) inside one ngspice process per search (templates/constraint.sp.tpl).
+namespace eval epsid::constraint {
+    # 3 x 3 to start: constrained pin slew (index_1) by related pin slew (index_2)
+    variable slews {5 40 320}
+    variable limit 12
+    # Time settings at scale 1 (0.70 V): the unit sets the search range and the
+    # tail after the last edge, the settle time comes before the first edge.
+    variable unit 100e-12
+    variable settle 50e-12
+    # The search stops below 1% of the reference delay or 0.5 ps. A search whose
+    # output stays still has no delay of its own and takes the supply's
+    # reference delay, 50 ps at 0.70 V (DFFHQNx2 clock to QN at the smallest load).
+    variable floor 0.5e-12
+    variable still_reference 50e-12
+    variable trials 40
+    # Largest step, as a share of the unit (2 ps at 0.70 V)
+    variable step_share 0.02
+}
+
+# FUNCTIONAL MODEL
+# The stored state {IQ IQN} and the outputs that the discovered functions give
+# for a sequence of input vectors; it says what each trial is meant to do.
+proc epsid::constraint::model {discovery} {
+    set state [dict get $discovery state]
+    set model [dict create kind [dict get $discovery kind] outputs [dict get $discovery outputs] functions {}]
+    dict for {output text} [dict get $discovery functions] {
+        dict set model functions $output [epsid::logic::parse $text]
+    }
+    foreach key {clocked_on next_state enable data_in clear preset} {
+        if {[dict exists $state $key]} {
+            dict set model $key [epsid::logic::parse [dict get $state $key]]
+        }
+    }
+    foreach key {clear_preset_var1 clear_preset_var2} {
+        if {[dict exists $state $key]} {
+            dict set model $key [dict get $state $key]
+        }
+    }
+    return $model
+}
+
+proc epsid::constraint::var_level {value stored} {
+    switch -- $value {
+        H { return 1 }
+        L { return 0 }
+        N { return $stored }
+    }
+    error "clear and preset together give '$value', which the functional model does not take"
+}
+
+# Stored state after the inputs move from previous to levels
+proc epsid::constraint::step {model previous levels stored} {
+    lassign $stored iq iqn
+    set clear [expr {[dict exists $model clear] && [epsid::logic::evaluate [dict get $model clear] $levels]}]
+    set preset [expr {[dict exists $model preset] && [epsid::logic::evaluate [dict get $model preset] $levels]}]
+    if {$clear && $preset} {
+        return [list [var_level [dict get $model clear_preset_var1] $iq] [var_level [dict get $model clear_preset_var2] $iqn]]
+    }
+    if {$clear} { return {0 1} }
+    if {$preset} { return {1 0} }
+    switch -- [dict get $model kind] {
+        ff {
+            set clock [dict get $model clocked_on]
+            if {![epsid::logic::evaluate $clock $previous] && [epsid::logic::evaluate $clock $levels]} {
+                set iq [epsid::logic::evaluate [dict get $model next_state] $levels]
+                return [list $iq [expr {!$iq}]]
+            }
+        }
+        latch - clock_gating {
+            if {[epsid::logic::evaluate [dict get $model enable] $levels]} {
+                set iq [epsid::logic::evaluate [dict get $model data_in] $levels]
+                return [list $iq [expr {!$iq}]]
+            }
+        }
+        default {
+            error "the functional model has no storage rule for a [dict get $model kind] cell"
+        }
+    }
+    return $stored
+}
+
+proc epsid::constraint::outputs {model levels stored} {
+    lassign $stored iq iqn
+    set assignment [dict merge $levels [dict create IQ $iq IQN $iqn]]
+    set result {}
+    dict for {output ast} [dict get $model functions] {
+        dict set result $output [epsid::logic::evaluate $ast $assignment]
+    }
+    return $result
+}
+
+# Output rows before and after each event, from a stored state that the start
+# vector may still force (asynchronous pins, an open latch)
+proc epsid::constraint::trace {model start events stored} {
+    set stored [step $model $start $start $stored]
+    set levels $start
+    set rows [list [outputs $model $levels $stored]]
+    foreach event $events {
+        lassign $event pin level
+        set next [dict replace $levels $pin $level]
+        set stored [step $model $levels $next $stored]
+        set levels $next
+        lappend rows [outputs $model $levels $stored]
+    }
+    list $rows $stored
+}
+
+# SCENARIOS
+# A scenario is one stimulus of one arc for one constrained edge: the start
+# vector, two events in their relaxed order (the offset x is the time from the
+# first to the second), the stored state to start from, the output judged and
+# the levels it takes. Returns "" where the edge cannot be measured under this
+# stimulus (a clock pulse that moves no output).
+proc epsid::constraint::scenario {model discovery arc stimulus edge} {
+    set type [dict get $arc timing_type]
+    set pin [dict get $arc pin]
+    set related [dict get $arc related_pin]
+    set first [lindex [dict get $stimulus steps] 0]
+    foreach name [list $pin $related] {
+        if {![dict exists $first $name]} {
+            error "the stimulus of $type $related->$pin has no level for $name"
+        }
+    }
+    set side [dict remove $first $pin $related]
+    set rising [expr {$edge eq "rise"}]
+    set pulse 0
+    switch -glob -- $type {
+        setup_* - hold_* - recovery_* - removal_* {
+            set close [expr {[string match *_rising $type] ? 1 : 0}]
+            set clockEvent [list $related $close]
+            if {[string match setup_* $type]} {
+                set start [dict merge $side [dict create $pin [expr {!$rising}] $related [expr {!$close}]]]
+                set events [list [list $pin $rising] $clockEvent]
+            } elseif {[string match hold_* $type]} {
+                set start [dict merge $side [dict create $pin [expr {!$rising}] $related [expr {!$close}]]]
+                set events [list $clockEvent [list $pin $rising]]
+            } else {
+                set active [dict get $first $pin]
+                if {$rising != !$active} { return "" }
+                set start [dict merge $side [dict create $pin $active $related [expr {!$close}]]]
+                set release [list $pin [expr {!$active}]]
+                set events [expr {[string match recovery_* $type] ? [list $release $clockEvent] : [list $clockEvent $release]}]
+            }
+        }
+        non_seq_setup_* - non_seq_hold_* {
+            set active [dict get $first $pin]
+            set relatedActive [dict get $first $related]
+            if {$rising != !$active} { return "" }
+            if {[string match *_rising $type] != !$relatedActive} {
+                error "$type $related->$pin: the stimulus releases $related on the other edge"
+            }
+            set start $first
+            set mine [list $pin [expr {!$active}]]
+            set theirs [list $related [expr {!$relatedActive}]]
+            set events [expr {[string match non_seq_setup_* $type] ? [list $mine $theirs] : [list $theirs $mine]}]
+        }
+        min_pulse_width {
+            set level [expr {!$rising}]
+            if {$pin ni [dict get $discovery clock_pins] && [dict get $first $pin] != $level} {
+                return ""
+            }
+            set start [dict merge $side [dict create $pin $level]]
+            set events [list [list $pin [expr {!$level}]] [list $pin $level]]
+            set pulse 1
+        }
+        default {
+            error "no trial for timing type '$type'"
+        }
+    }
+
+    # The first stored state and output under which an output moves, else the
+    # first (an output that must stay still)
+    set chosen ""
+    foreach candidate {{0 1} {1 0}} {
+        lassign [trace $model $start $events $candidate] rows
+        set initial [step $model $start $start $candidate]
+        foreach output [dict get $model outputs] {
+            set levels [lmap row $rows {dict get $row $output}]
+            if {[llength [lsort -unique $levels]] > 1} {
+                set chosen [list $initial $output $levels]
+                break
+            }
+        }
+        if {$chosen ne ""} { break }
+    }
+    if {$chosen eq ""} {
+        if {$pulse} { return "" }
+        set initial [step $model $start $start {0 1}]
+        set output [lindex [dict get $model outputs] 0]
+        lassign [trace $model $start $events $initial] rows
+        set chosen [list $initial $output [lmap row $rows {dict get $row $output}]]
+    }
+    lassign $chosen initial output levels
+    lassign $levels l0 l1 l2
+    set transitions {}
+    if {$l1 != $l0} { lappend transitions [list 1 $l1] }
+    if {$l2 != $l1} { lappend transitions [list 2 $l2] }
+    dict create type $type pin $pin related $related edge $edge start $start events $events \
+        pulse $pulse stored $initial output $output level0 $l0 transitions $transitions \
+        seeds [dict get $stimulus seeds]
+}
+
+# Loop seeds of the start vector whose switch-level state shows the outputs
+# that the functional model gives for the scenario's stored state
+proc epsid::constraint::seeds_for {context model scenario} {
+    set start [dict get $scenario start]
+    set wanted [outputs $model $start [dict get $scenario stored]]
+    foreach variant [epsid::discovery::variants $context $start] {
+        set levels [epsid::discovery::settled $context $start [dict get $variant seeds]]
+        set shown 1
+        dict for {output level} $wanted {
+            if {![dict exists $levels $output] || [dict get $levels $output] != $level} {
+                set shown 0
+                break
+            }
+        }
+        if {$shown} {
+            return [dict get $variant seeds]
+        }
+    }
+    error "no storage state of [dict get $context netlist cell] under [epsid::deck::describe_side $start] shows [epsid::deck::describe_side $wanted]"
+}
+
+# DECKS
+# Times of one search point: event slews in ps, settings in seconds
+proc epsid::constraint::timing {context scenario slews} {
+    variable unit
+    variable settle
+    set scale [dict get $context scale]
+    set u [expr {$unit * $scale}]
+    lassign $slews first second
+    set half1 [expr {$first * 1e-12 / 0.8 / 2.0}]
+    set half2 [expr {$second * 1e-12 / 0.8 / 2.0}]
+    set base [expr {$settle * $scale + max($half1, $half2)}]
+    if {[dict get $scenario pulse]} {
+        set xmin 0.0
+        set xmax [expr {2 * $u + 2 * $half1}]
+    } else {
+        set xmax [expr {$u + $half1 + $half2}]
+        set xmin [expr {-$xmax}]
+    }
+    dict create unit $u half1 $half1 half2 $half2 base $base xmin $xmin xmax $xmax \
+        tail [expr {2 * $u}] settle [expr {0.5 * $settle * $scale}]
+}
+
+# Slew of each event in ps: the constrained pin's and the related pin's, or
+# the pin's own for both edges of a pulse
+proc epsid::constraint::event_slews {scenario constrained related} {
+    if {[dict get $scenario pulse]} {
+        return [list $constrained $constrained]
+    }
+    lmap event [dict get $scenario events] {
+        expr {[lindex $event 0] eq [dict get $scenario pin] ? $constrained : $related}
+    }
+}
+
+# Source lines: side inputs constant, each event pin a ramp whose 50% point
+# moves with xoff (a pulse: both edges on one pin, xoff its width at 50%)
+proc epsid::constraint::sources {inputs scenario times vdd} {
+    set start [dict get $scenario start]
+    set base [epsid::util::fmt [dict get $times base] 9]
+    set lines {}
+    if {[dict get $scenario pulse]} {
+        set pin [lindex [dict get $scenario events] 0 0]
+        set from [expr {[dict get $start $pin] * $vdd}]
+        set to [expr {(1 - [dict get $start $pin]) * $vdd}]
+        set ramp [epsid::util::fmt [expr {2 * [dict get $times half1]}] 9]
+        set begin "($base-[epsid::util::fmt [dict get $times half1] 9])"
+        # below a full ramp the pulse is a triangle of the same 50% width
+        set rise "min($ramp,($ramp+xoff)/2)"
+        set fall "max(xoff,$rise+1e-15)"
+        set peak "($from+($to-$from)*min(1,($ramp+xoff)/(2*$ramp)))"
+        set pulseLine "vin_$pin $pin 0 pwl(0 $from {$begin} $from {$begin+$rise} {$peak} {$begin+$fall} {$peak} {$begin+xoff+$ramp} $from)"
+    }
+    foreach pin $inputs {
+        if {[dict get $scenario pulse] && $pin eq [lindex [dict get $scenario events] 0 0]} {
+            lappend lines $pulseLine
+            continue
+        }
+        set position [lsearch -exact -index 0 [dict get $scenario events] $pin]
+        set level [dict get $start $pin]
+        if {$position < 0} {
+            lappend lines "vin_$pin $pin 0 [expr {$level * $vdd}]"
+            continue
+        }
+        set to [lindex [dict get $scenario events] $position 1]
+        set half [epsid::util::fmt [dict get $times half[expr {$position + 1}]] 9]
+        set centre [expr {$position == 0 ? "($base+max(0,-xoff))" : "($base+max(0,xoff))"}]
+        lappend lines "vin_$pin $pin 0 pwl(0 [expr {$level * $vdd}] {$centre-$half} [expr {$level * $vdd}] {$centre+$half} [expr {$to * $vdd}])"
+    }
+    join $lines \n
+}
+
+# Placeholder values of the search block for one point
+proc epsid::constraint::search_values {scenario times vdd guess step} {
+    variable floor
+    variable still_reference
+    variable trials
+    variable step_share
+    set transitions [dict get $scenario transitions]
+    set levels [list [dict get $scenario level0] 0 0]
+    set triggers {1 1}
+    set index 0
+    foreach transition $transitions {
+        lassign $transition trigger level
+        lset levels [expr {$index + 1}] $level
+        lset triggers $index $trigger
+        incr index
+    }
+    set xmin [dict get $times xmin]
+    set xmax [dict get $times xmax]
+    set scale [expr {[dict get $times unit] / $epsid::constraint::unit}]
+    dict create VDD $vdd BASE [epsid::util::fmt [dict get $times base] 9] PULSE [dict get $scenario pulse] \
+        HALF1 [epsid::util::fmt [dict get $times half1] 9] HALF2 [epsid::util::fmt [dict get $times half2] 9] \
+        LEVEL0 [lindex $levels 0] LEVEL1 [lindex $levels 1] LEVEL2 [lindex $levels 2] \
+        COUNT [llength $transitions] TRIGGER1 [lindex $triggers 0] TRIGGER2 [lindex $triggers 1] \
+        XMIN [epsid::util::fmt $xmin 9] XMAX [epsid::util::fmt $xmax 9] \
+        GUESS [epsid::util::fmt [expr {min(max($guess, $xmin), $xmax)}] 9] STEP0 [epsid::util::fmt $step 9] \
+        FLOOR [epsid::util::fmt $floor 6] STILLREF [epsid::util::fmt [expr {$still_reference * $scale}] 6] \
+        TAIL [epsid::util::fmt [dict get $times tail] 9] SETTLE [epsid::util::fmt [dict get $times settle] 9] \
+        LIMIT $trials TSTEP [epsid::util::fmt [expr {$step_share * [dict get $times unit]}] 6]
+}
+
+# Deck text from its parts; tests render it around other circuits
+proc epsid::constraint::render {header sources output load ic values} {
+    epsid::deck::render [epsid::deck::template constraint] [dict merge $values [dict create \
+        HEADER $header SOURCES $sources OUTPUT $output LOAD $load IC $ic]]
+}
+
+# The search job of one scenario at one point; guess and step in seconds
+proc epsid::constraint::search_job {context scenario seeds constrained related guess step} {
+    set netlist [dict get $context netlist]
+    set vdd [dict get $context vdd]
+    set times [timing $context $scenario [event_slews $scenario $constrained $related]]
+    set load [lindex [epsid::nldm::load_index [dict get $netlist cell]] 0]
+    set label "[dict get $netlist cell] [dict get $scenario type] [dict get $scenario related]->[dict get $scenario pin] [dict get $scenario edge] [epsid::deck::describe_side [dict get $scenario start]] slews $constrained $related ps"
+    set levels [epsid::structure::defined_levels $netlist [dict get $context structure] [dict get $scenario start] $seeds]
+    set deck [render [epsid::deck::header $netlist [dict get $context model] [dict get $context temp] $vdd $label] \
+        [sources [dict get $context inputs] $scenario $times $vdd] [dict get $scenario output] \
+        [epsid::util::fmt [expr {$load * 1e-15}] 8] [epsid::deck::initial $netlist $levels $vdd] \
+        [search_values $scenario $times $vdd $guess $step]]
+    dict create deck $deck expect {status lower upper resolution reference1 reference2 trials} label $label \
+        xmin [dict get $times xmin] xmax [dict get $times xmax]
+}
+
+# Value of a finished search in ps: the smallest offset that passed. A search
+# that did not bracket the limit fails with its reason and deck.
+proc epsid::constraint::search_value {job values path} {
+    set status [dict get $values status]
+    set where "[dict get $job label] ($path)"
+    switch -- [expr {int($status)}] {
+        0 {}
+        1 { error "the trial at the relaxed offset [format %.1f [expr {[dict get $job xmax] * 1e12}]] ps fails, so no offset passes: $where" }
+        2 { error "the trial at the smallest offset of the range, [format %.1f [expr {[dict get $job xmin] * 1e12}]] ps, passes, so the limit lies outside the range: $where" }
+        3 { error "the search stopped at its limit of [expr {int([dict get $values trials])}] trials: $where" }
+        default { error "the search ended with status $status: $where" }
+    }
+    set lower [dict get $values lower]
+    set upper [dict get $values upper]
+    set resolution [dict get $values resolution]
+    if {!($lower < $upper) || $upper - $lower > $resolution * 1.001 || $resolution <= 0} {
+        error "the search returned the interval $lower to $upper s at resolution $resolution s: $where"
+    }
+    expr {$upper * 1e12}
+}
+
+# TABLES
+# One table per constraint arc and constrained edge, over the constrained pin's
+# slew (xs) and the related pin's (ys); a pulse width table has ys {0}. The
+# searches of every table run in rounds shared by all tables, one runner batch
+# a round: the middle point first, then (with several stimuli) the corners to
+# keep the stimuli that are worst somewhere, then the grid, then the centres,
+# which refine the grid by the NLDM rule.
+proc epsid::constraint::new_table {context model discovery arc edge} {
+    variable slews
+    set scenarios {}
+    foreach stimulus [dict get $arc stimuli] {
+        set scenario [scenario $model $discovery $arc $stimulus $edge]
+        if {$scenario eq ""} { continue }
+        dict set scenario seeds [seeds_for $context $model $scenario]
+        lappend scenarios $scenario
+    }
+    if {[llength $scenarios] == 0} {
+        return ""
+    }
+    set pulse [dict get [lindex $scenarios 0] pulse]
+    dict create context $context key [epsid::discovery::arc_key $arc] edge $edge \
+        scenarios $scenarios xs $slews ys [expr {$pulse ? {0} : $slews}] values {} \
+        state seed worst {} failure "" fallbacks 0 searches 0 trials 0
+}
+
+proc epsid::constraint::flat {table} {
+    expr {[llength [dict get $table ys]] == 1}
+}
+
+proc epsid::constraint::grid_points {table} {
+    set points {}
+    foreach x [dict get $table xs] {
+        foreach y [dict get $table ys] {
+            lappend points [list $x $y]
+        }
+    }
+    return $points
+}
+
+proc epsid::constraint::middle_point {table} {
+    set xs [dict get $table xs]
+    set ys [dict get $table ys]
+    list [lindex $xs [expr {[llength $xs] / 2}]] [lindex $ys [expr {[llength $ys] / 2}]]
+}
+
+proc epsid::constraint::corner_points {table} {
+    set xs [dict get $table xs]
+    set ys [dict get $table ys]
+    set points {}
+    foreach x [list [lindex $xs 0] [lindex $xs end]] {
+        foreach y [list [lindex $ys 0] [lindex $ys end]] {
+            lappend points [list $x $y]
+        }
+    }
+    return $points
+}
+
+proc epsid::constraint::centre_points {table} {
+    set xs [dict get $table xs]
+    set ys [dict get $table ys]
+    set points {}
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        if {[flat $table]} {
+            lappend points [list [epsid::nldm::midpoint $xs $i] [lindex $ys 0]]
+            continue
+        }
+        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
+            lappend points [list [epsid::nldm::midpoint $xs $i] [epsid::nldm::midpoint $ys $j]]
+        }
+    }
+    return $points
+}
+
+proc epsid::constraint::known {table index point} {
+    dict exists $table values [list $index {*}$point]
+}
+
+# Grid of one stimulus, or "" while a grid point is missing
+proc epsid::constraint::scenario_grid {table index} {
+    set rows {}
+    foreach x [dict get $table xs] {
+        set row {}
+        foreach y [dict get $table ys] {
+            if {![known $table $index [list $x $y]]} { return "" }
+            lappend row [dict get $table values [list $index $x $y]]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Interpolated value of a table's grid; a flat table interpolates along x only
+proc epsid::constraint::interpolate {xs ys rows x y} {
+    if {[llength $ys] == 1} {
+        set column [lmap row $rows {lindex $row 0}]
+        return [epsid::interp::bilinear $xs {0 1} [lmap value $column {list $value $value}] $x 0]
+    }
+    epsid::interp::bilinear $xs $ys $rows $x $y
+}
+
+# Starting guess of a search: {seconds how}, from the interpolated grid of its
+# stimulus where that is known (how: line), else the line between the nearest
+# known points on each side along one axis (line), else the nearest known point
+# (nearest), else none ("")
+proc epsid::constraint::estimate {table index point} {
+    lassign $point x y
+    set grid [scenario_grid $table $index]
+    if {$grid ne ""} {
+        return [list [expr {[interpolate [dict get $table xs] [dict get $table ys] $grid $x $y] * 1e-12}] line]
+    }
+    set known {}
+    dict for {key value} [dict get $table values] {
+        if {[lindex $key 0] == $index} {
+            lappend known [list [lindex $key 1] [lindex $key 2] $value]
+        }
+    }
+    foreach axis {0 1} {
+        set fixed [expr {1 - $axis}]
+        set here [lindex $point $axis]
+        set below ""
+        set above ""
+        foreach item $known {
+            if {[lindex $item $fixed] != [lindex $point $fixed]} { continue }
+            set at [lindex $item $axis]
+            if {$at < $here && ($below eq "" || $at > [lindex $below $axis])} { set below $item }
+            if {$at > $here && ($above eq "" || $at < [lindex $above $axis])} { set above $item }
+        }
+        if {$below ne "" && $above ne ""} {
+            set share [expr {($here - [lindex $below $axis]) / double([lindex $above $axis] - [lindex $below $axis])}]
+            return [list [expr {((1 - $share) * [lindex $below 2] + $share * [lindex $above 2]) * 1e-12}] line]
+        }
+    }
+    set best ""
+    foreach item $known {
+        lassign $item kx ky value
+        set distance [expr {abs(log(double($kx) / $x)) + ($y > 0 ? abs(log(double($ky) / $y)) : 0)}]
+        if {$best eq "" || $distance < [lindex $best 0]} {
+            set best [list $distance $value]
+        }
+    }
+    if {$best eq ""} { return "" }
+    list [expr {[lindex $best 1] * 1e-12}] nearest
+}
+
+proc epsid::constraint::needed {table} {
+    set all [lsearch -all -integer -not [lrepeat [llength [dict get $table scenarios]] 0] -1]
+    switch -- [dict get $table state] {
+        seed { set points [list [middle_point $table]] }
+        screen { set points [corner_points $table] }
+        fill { set points [grid_points $table] }
+        centres { set points [centre_points $table] }
+        probe {
+            lassign [dict get $table probe] i j
+            set xs [dict get $table xs]
+            set ys [dict get $table ys]
+            set points [list [list [epsid::nldm::midpoint $xs $i] [lindex $ys $j]] \
+                [list [lindex $xs $i] [epsid::nldm::midpoint $ys $j]]]
+        }
+        default { return {} }
+    }
+    set requests {}
+    set index 0
+    foreach scenario [dict get $table scenarios] {
+        foreach point $points {
+            if {![known $table $index $point]} {
+                lappend requests [list $index $point]
+            }
+        }
+        incr index
+    }
+    return $requests
+}
+
+# Largest value over the stimuli at a point: the one that is written
+proc epsid::constraint::value_at {table x y} {
+    set worst ""
+    for {set index 0} {$index < [llength [dict get $table scenarios]]} {incr index} {
+        set value [dict get $table values [list $index $x $y]]
+        if {$worst eq "" || $value > $worst} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+proc epsid::constraint::grid {table} {
+    lmap x [dict get $table xs] {
+        lmap y [dict get $table ys] {value_at $table $x $y}
+    }
+}
+
+# Stimuli that give the largest value at one of the points, ties to the first
+proc epsid::constraint::contenders {table points} {
+    set kept {}
+    foreach point $points {
+        set chosen 0
+        set largest ""
+        for {set index 0} {$index < [llength [dict get $table scenarios]]} {incr index} {
+            set value [dict get $table values [list $index {*}$point]]
+            if {$largest eq "" || $value > $largest} {
+                set largest $value
+                set chosen $index
+            }
+        }
+        if {$chosen ni $kept} {
+            lappend kept $chosen
+        }
+    }
+    lsort -integer $kept
+}
+
+# Worst centre: {ratio i j} of the largest miss of the interpolated grid
+# against the searched centre, in shares of the NLDM bound, or "" when every
+# centre lies within half of it. Ties keep the first.
+proc epsid::constraint::worst_centre {table} {
+    set xs [dict get $table xs]
+    set ys [dict get $table ys]
+    set rows [grid $table]
+    set worst ""
+    set columns [expr {[flat $table] ? 1 : [llength $ys] - 1}]
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        for {set j 0} {$j < $columns} {incr j} {
+            set x [epsid::nldm::midpoint $xs $i]
+            set y [expr {[flat $table] ? [lindex $ys 0] : [epsid::nldm::midpoint $ys $j]}]
+            set estimate [interpolate $xs $ys $rows $x $y]
+            set searched [value_at $table $x $y]
+            set ratio [expr {abs($estimate - $searched) / [epsid::nldm::bound $searched]}]
+            if {$ratio > 0.5 && ($worst eq "" || $ratio > [lindex $worst 0])} {
+                set worst [list $ratio $i $j]
+            }
+        }
+    }
+    return $worst
+}
+
+proc epsid::constraint::advance {table} {
+    variable limit
+    set xs [dict get $table xs]
+    set ys [dict get $table ys]
+    switch -- [dict get $table state] {
+        seed {
+            set many [expr {[llength [dict get $table scenarios]] > 1 && ![flat $table]}]
+            dict set table state [expr {$many ? "screen" : "fill"}]
+        }
+        screen {
+            set points [concat [corner_points $table] [list [middle_point $table]]]
+            set kept [contenders $table $points]
+            set values {}
+            set position 0
+            foreach index $kept {
+                dict for {key value} [dict get $table values] {
+                    if {[lindex $key 0] == $index} {
+                        dict set values [lreplace $key 0 0 $position] $value
+                    }
+                }
+                incr position
+            }
+            dict set table scenarios [lmap index $kept {lindex [dict get $table scenarios] $index}]
+            dict set table values $values
+            dict set table state fill
+        }
+        fill {
+            dict set table state centres
+        }
+        centres {
+            set worst [worst_centre $table]
+            dict set table worst $worst
+            if {$worst eq ""} {
+                dict set table state done
+            } elseif {[flat $table]} {
+                # the centre of a pulse width table is its new grid point
+                lassign $worst ratio i
+                dict set table xs [lsort -real [linsert $xs end [epsid::nldm::midpoint $xs $i]]]
+                dict set table state [expr {[llength [dict get $table xs]] > $limit ? "failed" : "fill"}]
+            } else {
+                dict set table probe [lrange $worst 1 2]
+                dict set table state probe
+            }
+        }
+        probe {
+            lassign [dict get $table probe] i j
+            set xm [epsid::nldm::midpoint $xs $i]
+            set ym [epsid::nldm::midpoint $ys $j]
+            set x0 [lindex $xs $i]
+            set y0 [lindex $ys $j]
+            set lineX [expr {([value_at $table $x0 $y0] + [value_at $table [lindex $xs [expr {$i + 1}]] $y0]) / 2.0}]
+            set lineY [expr {([value_at $table $x0 $y0] + [value_at $table $x0 [lindex $ys [expr {$j + 1}]]]) / 2.0}]
+            set alongX [value_at $table $xm $y0]
+            set alongY [value_at $table $x0 $ym]
+            set errorX [expr {abs($lineX - $alongX) / [epsid::nldm::bound $alongX]}]
+            set errorY [expr {abs($lineY - $alongY) / [epsid::nldm::bound $alongY]}]
+            set insertX [expr {$errorX >= $errorY || max($errorX, $errorY) < 0.25}]
+            set insertY [expr {$errorY > $errorX || max($errorX, $errorY) < 0.25}]
+            if {$insertX} { dict set table xs [lsort -real [linsert $xs end $xm]] }
+            if {$insertY} { dict set table ys [lsort -real [linsert $ys end $ym]] }
+            if {[llength [dict get $table xs]] > $limit || [llength [dict get $table ys]] > $limit} {
+                dict set table xs $xs
+                dict set table ys $ys
+                dict set table state failed
+            } else {
+                dict set table state fill
+            }
+        }
+    }
+    return $table
+}
+
+# Searches of every table in shared rounds. A search that fails fails its
+# table with the reason and the deck; no value is put in its place.
+proc epsid::constraint::fill_tables {tables} {
+    variable unit
+    while 1 {
+        set jobs {}
+        set owners {}
+        set position 0
+        set tables [lmap table $tables {
+            if {[catch {
+                set tableJobs {}
+                set tableOwners {}
+                set context [dict get $table context]
+                set u [expr {$unit * [dict get $context scale]}]
+                foreach request [needed $table] {
+                    lassign $request index point
+                    lassign $point x y
+                    set scenario [lindex [dict get $table scenarios] $index]
+                    # the first step of the widening search follows the guess's quality
+                    lassign [estimate $table $index $point] guess how
+                    switch -- $how {
+                        line { set step [expr {$u / 50}] }
+                        nearest { set step [expr {$u / 8}] }
+                        default {
+                            set guess [expr {[dict get $scenario pulse] ? $u / 2 + $x * 1e-12 / 0.8 : 0.0}]
+                            set step [expr {$u / 4}]
+                        }
+                    }
+                    lappend tableJobs [search_job $context $scenario [dict get $scenario seeds] $x \
+                        [expr {[dict get $scenario pulse] ? $x : $y}] $guess $step]
+                    lappend tableOwners [list $position [list $index {*}$point]]
+                }
+            } message]} {
+                dict set table state failed
+                dict set table failure $message
+            } else {
+                lappend jobs {*}$tableJobs
+                lappend owners {*}$tableOwners
+            }
+            incr position
+            set table
+        }]
+        set active 0
+        foreach table $tables {
+            if {[dict get $table state] ni {done failed}} { set active 1 }
+        }
+        if {!$active} { break }
+        if {[llength $jobs] > 0} {
+            set results [epsid::runner::run constraint $jobs]
+            foreach owner $owners job $jobs result $results {
+                lassign $owner position key
+                set table [lindex $tables $position]
+                if {[dict get $table state] eq "failed"} { continue }
+                dict incr table searches
+                if {[dict exists $result failure]} {
+                    dict set table state failed
+                    dict set table failure [dict get $result failure]
+                } elseif {[catch {search_value $job [dict get $result values] [epsid::runner::deck_path $job]} value]} {
+                    dict set table state failed
+                    dict set table failure $value
+                } else {
+                    dict set table values $key $value
+                    dict incr table trials [expr {int([dict get $result values trials])}]
+                    if {[dict get $result solver] ne "main"} {
+                        dict incr table fallbacks
+                    }
+                }
+                lset tables $position $table
+            }
+        }
+        set tables [lmap table $tables {advance $table}]
+    }
+    return $tables
+}
+
+proc epsid::constraint::name {table} {
+    return "[epsid::discovery::describe_key [dict get $table key]] [dict get $table edge]_constraint"
+}
+
+# Text of a table that is left out, or "" for a finished one
+proc epsid::constraint::miss {table} {
+    if {[dict get $table state] eq "done"} {
+        return ""
+    }
+    if {[dict get $table failure] ne ""} {
+        return "[name $table]: [dict get $table failure]"
+    }
+    return "[name $table]: centre misses by [format %.2f [lindex [dict get $table worst] 0]] of the bound after [llength [dict get $table xs]] x [llength [dict get $table ys]] points"
+}
+
+# What the Liberty writer and the report keep of a table
+proc epsid::constraint::finish {table} {
+    if {[catch {grid $table} values]} {
+        set values {}
+    }
+    set worst [dict get $table worst]
+    dict create key [dict get $table key] edge [dict get $table edge] state [dict get $table state] \
+        xs [dict get $table xs] ys [dict get $table ys] values $values \
+        worst_ratio [expr {$worst eq "" ? 0 : [lindex $worst 0]}] searches [dict get $table searches] \
+        trials [dict get $table trials] fallbacks [dict get $table fallbacks] failure [dict get $table failure]
+}
+
+# Every constraint table of a cell: each arc and constrained edge that a stimulus measures
+proc epsid::constraint::cell_tables {context discovery} {
+    if {[llength [dict get $discovery constraints]] == 0} {
+        return {}
+    }
+    set model [model $discovery]
+    set tables {}
+    foreach arc [dict get $discovery constraints] {
+        foreach edge {rise fall} {
+            set table [new_table $context $model $discovery $arc $edge]
+            if {$table ne ""} {
+                lappend tables $table
+            }
+        }
+    }
+    return $tables
+}
+
+# JSON
+proc epsid::constraint::to_json {cell tag vdd tables misses} {
+    set items {}
+    dict for {key edges} $tables {
+        dict for {edge table} $edges {
+            lassign $key related pin type sense when
+            set pairs {}
+            foreach name {related_pin pin timing_type when} value [list $related $pin $type $when] {
+                lappend pairs $name [epsid::util::json_string $value]
+            }
+            foreach name {edge state failure} {
+                lappend pairs $name [epsid::util::json_string [dict get $table $name]]
+            }
+            foreach name {xs ys} {
+                lappend pairs $name [epsid::util::json_numbers [dict get $table $name]]
+            }
+            lappend pairs values [epsid::util::json_array [lmap row [dict get $table values] {epsid::util::json_numbers $row}]]
+            foreach name {worst_ratio searches trials fallbacks} {
+                lappend pairs $name [epsid::util::json_number [dict get $table $name]]
+            }
+            lappend items [epsid::util::json_object {*}$pairs]
+        }
+    }
+    epsid::util::json_object cell [epsid::util::json_string $cell] corner [epsid::util::json_string $tag] \
+        vdd [epsid::util::json_number $vdd] misses [epsid::util::json_strings $misses] \
+        tables [epsid::util::json_array $items]
+}
+
+proc epsid::constraint::from_json {text} {
+    set data [json::json2dict $text]
+    foreach name {cell corner vdd misses tables} {
+        if {![dict exists $data $name]} {
+            error "constraint file has no '$name'"
+        }
+    }
+    set tables {}
+    foreach item [dict get $data tables] {
+        foreach name {related_pin pin timing_type when edge state failure xs ys values worst_ratio searches trials fallbacks} {
+            if {![dict exists $item $name]} {
+                error "a constraint table of [dict get $data cell] has no '$name'"
+            }
+        }
+        set key [list [dict get $item related_pin] [dict get $item pin] [dict get $item timing_type] "" [dict get $item when]]
+        set table [dict create key $key]
+        foreach name {edge state xs ys values worst_ratio searches trials fallbacks failure} {
+            dict set table $name [dict get $item $name]
+        }
+        dict set tables $key [dict get $item edge] $table
+    }
+    dict create constraints $tables constraint_misses [dict get $data misses]
+}

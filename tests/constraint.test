@@ -1,0 +1,334 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require epsid::constraint
+package require epsid::runner
+
+# FUNCTIONAL MODEL
+# Discovery records as the nine cells have them (build/cells/*/discovery.json)
+
+set flop [dict create kind ff outputs {QN} functions {QN IQN} state {clocked_on CLK next_state D}]
+set latch [dict create kind latch outputs {Q} functions {Q IQ} state {enable CLK data_in D}]
+set gate [dict create kind clock_gating outputs {GCLK} functions {GCLK {CLK & IQ}} \
+    state {enable !CLK data_in {ENA | SE}} clock_pins {CLK}]
+set setreset [dict create kind ff outputs {QN} functions {QN IQN} \
+    state {clocked_on CLK next_state D clear !RESETN preset !SETN clear_preset_var1 H clear_preset_var2 L}]
+
+proc run_model {record start events stored} {
+    set model [epsid::constraint::model $record]
+    lassign [epsid::constraint::trace $model $start $events $stored] rows stored
+    list [lmap row $rows {dict values $row}] $stored
+}
+
+test constraint-model-1 {a flop takes D at the rising edge only} -body {
+    list [run_model $flop {D 1 CLK 0} {{CLK 1} {CLK 0}} {0 1}] \
+        [run_model $flop {D 1 CLK 1} {{CLK 0} {D 0}} {0 1}]
+} -result {{{1 0 0} {1 0}} {{1 1 1} {0 1}}}
+
+test constraint-model-2 {an open latch follows D and a closed one keeps it} -body {
+    list [run_model $latch {D 0 CLK 1} {{D 1} {CLK 0}} {1 0}] \
+        [run_model $latch {D 1 CLK 0} {{D 0} {CLK 1}} {1 0}]
+} -result {{{0 1 1} {1 0}} {{1 1 0} {0 1}}}
+
+test constraint-model-3 {a clock gate passes the clock only with the enable taken while it was low} -body {
+    list [run_model $gate {ENA 1 SE 0 CLK 0} {{CLK 1} {CLK 0}} {0 1}] \
+        [run_model $gate {ENA 1 SE 0 CLK 0} {{ENA 0} {CLK 1}} {0 1}] \
+        [run_model $gate {ENA 0 SE 1 CLK 0} {{CLK 1} {SE 0}} {0 1}]
+} -result {{{0 1 0} {1 0}} {{0 0 0} {0 1}} {{0 1 1} {1 0}}}
+
+test constraint-model-4 {clear and preset override the clock; both give the H and L of the variables} -body {
+    list [run_model $setreset {D 1 CLK 0 RESETN 0 SETN 1} {{CLK 1} {RESETN 1}} {1 0}] \
+        [run_model $setreset {D 0 CLK 0 RESETN 0 SETN 0} {{RESETN 1} {SETN 1}} {0 1}] \
+        [run_model $setreset {D 0 CLK 0 RESETN 0 SETN 0} {{SETN 1} {RESETN 1}} {0 1}]
+} -result {{{1 1 1} {0 1}} {{0 0 0} {1 0}} {{0 1 1} {0 1}}}
+
+test constraint-model-5 {a variable value the model does not take fails} -body {
+    run_model [dict replace $setreset state {clocked_on CLK next_state D clear !RESETN preset !SETN clear_preset_var1 X clear_preset_var2 L}] \
+        {D 0 CLK 0 RESETN 0 SETN 0} {} {0 1}
+} -returnCodes error -result {clear and preset together give 'X', which the functional model does not take}
+
+test constraint-model-6 {a function that names a pin the trial does not set fails} -body {
+    run_model $flop {CLK 0} {{CLK 1}} {0 1}
+} -returnCodes error -result {no value assigned to 'D'}
+
+# SCENARIOS
+
+proc scenario_of {record arc steps edge} {
+    set model [epsid::constraint::model $record]
+    if {![dict exists $record clock_pins]} { dict set record clock_pins {CLK} }
+    set result [epsid::constraint::scenario $model $record $arc [dict create steps $steps seeds {} compare {1 3}] $edge]
+    if {$result eq ""} { return none }
+    dict with result {}
+    list $start $events $stored $output $level0 $transitions
+}
+
+set setupArc {pin D related_pin CLK timing_type setup_rising when {}}
+set holdArc {pin D related_pin CLK timing_type hold_rising when {}}
+set flopSteps {{D 0 CLK 0} {D 0 CLK 1} {D 1 CLK 0} {D 1 CLK 1}}
+
+test constraint-scenario-1 {flop setup: D moves first, the clock edge moves QN, from the other stored value} -body {
+    list [scenario_of $flop $setupArc $flopSteps rise] [scenario_of $flop $setupArc $flopSteps fall]
+} -result {{{D 0 CLK 0} {{D 1} {CLK 1}} {0 1} QN 1 {{2 0}}} {{D 1 CLK 0} {{D 0} {CLK 1}} {1 0} QN 0 {{2 1}}}}
+
+test constraint-scenario-2 {flop hold: the clock takes the old D, which then moves} -body {
+    list [scenario_of $flop $holdArc $flopSteps rise] [scenario_of $flop $holdArc $flopSteps fall]
+} -result {{{D 0 CLK 0} {{CLK 1} {D 1}} {1 0} QN 0 {{1 1}}} {{D 1 CLK 0} {{CLK 1} {D 0}} {0 1} QN 1 {{1 0}}}}
+
+test constraint-scenario-3 {latch setup is timed from D, latch hold keeps the output still} -body {
+    set steps {{D 0 CLK 1} {D 0 CLK 0} {D 1 CLK 1} {D 1 CLK 0}}
+    list [scenario_of $latch {pin D related_pin CLK timing_type setup_falling when {}} $steps rise] \
+        [scenario_of $latch {pin D related_pin CLK timing_type hold_falling when {}} $steps rise]
+} -result {{{D 0 CLK 1} {{D 1} {CLK 0}} {0 1} Q 0 {{1 1}}} {{D 0 CLK 1} {{CLK 0} {D 1}} {0 1} Q 0 {}}}
+
+test constraint-scenario-4 {a clock gate whose enable falls before the clock must keep GCLK low} -body {
+    set steps {{SE 0 ENA 0 CLK 0} {SE 0 ENA 0 CLK 1} {SE 0 ENA 1 CLK 0} {SE 0 ENA 1 CLK 1}}
+    scenario_of $gate {pin ENA related_pin CLK timing_type setup_rising when !SE} $steps fall
+} -result {{SE 0 ENA 1 CLK 0} {{ENA 0} {CLK 1}} {1 0} GCLK 0 {}}
+
+test constraint-scenario-5 {a latch clock pulse that moves nothing is not measured; the other polarity is} -body {
+    set steps {{D 0 CLK 0} {D 0 CLK 1} {D 0 CLK 0}}
+    set arc {pin CLK related_pin CLK timing_type min_pulse_width when {}}
+    list [scenario_of $latch $arc $steps rise] [scenario_of $latch $arc $steps fall]
+} -result {{{D 0 CLK 0} {{CLK 1} {CLK 0}} {1 0} Q 1 {{1 0}}} none}
+
+test constraint-scenario-6 {recovery releases clear before the clock; removal after it, and the output stays} -body {
+    set steps {{D 1 SETN 1 RESETN 0 CLK 0} {D 1 SETN 1 RESETN 1 CLK 0} {D 1 SETN 1 RESETN 1 CLK 1}}
+    list [scenario_of $setreset {pin RESETN related_pin CLK timing_type recovery_rising when {D & SETN}} $steps rise] \
+        [scenario_of $setreset {pin RESETN related_pin CLK timing_type removal_rising when {D & SETN}} $steps rise] \
+        [scenario_of $setreset {pin RESETN related_pin CLK timing_type recovery_rising when {D & SETN}} $steps fall]
+} -result {{{D 1 SETN 1 RESETN 0 CLK 0} {{RESETN 1} {CLK 1}} {0 1} QN 1 {{2 0}}} {{D 1 SETN 1 RESETN 0 CLK 0} {{CLK 1} {RESETN 1}} {0 1} QN 1 {}} none}
+
+test constraint-scenario-7 {set against reset: the pin released last decides} -body {
+    set steps {{CLK 0 D 0 RESETN 0 SETN 0} {CLK 0 D 0 RESETN 1 SETN 0}}
+    list [scenario_of $setreset {pin RESETN related_pin SETN timing_type non_seq_setup_rising when {}} $steps rise] \
+        [scenario_of $setreset {pin SETN related_pin RESETN timing_type non_seq_setup_rising when {}} $steps rise] \
+        [scenario_of $setreset {pin RESETN related_pin SETN timing_type non_seq_hold_rising when {}} $steps rise]
+} -result {{{CLK 0 D 0 RESETN 0 SETN 0} {{RESETN 1} {SETN 1}} {1 0} QN 0 {}} {{CLK 0 D 0 RESETN 0 SETN 0} {{SETN 1} {RESETN 1}} {1 0} QN 0 {{1 1}}} {{CLK 0 D 0 RESETN 0 SETN 0} {{SETN 1} {RESETN 1}} {1 0} QN 0 {{1 1}}}}
+
+test constraint-scenario-8 {a timing type without a trial fails} -body {
+    scenario_of $flop {pin D related_pin CLK timing_type skew_rising when {}} $flopSteps rise
+} -returnCodes error -result {no trial for timing type 'skew_rising'}
+
+test constraint-scenario-9 {a stimulus without the related pin fails} -body {
+    scenario_of $flop $setupArc {{D 0}} rise
+} -returnCodes error -result {the stimulus of setup_rising CLK->D has no level for CLK}
+
+# SEARCH
+# The search block of templates/constraint.sp.tpl run on a made-up circuit:
+# the events drive two resistors and the output is a source whose waveform
+# depends on the offset xoff, so that the limit is known exactly.
+
+set workDir [file join [temporaryDirectory] constraint_test]
+file delete -force $workDir
+file mkdir $workDir
+
+# A setup scenario of a flop: the output rises after the second event
+set moving [dict create type setup_rising pin D related CLK edge rise start {D 0 CLK 0} \
+    events {{D 1} {CLK 1}} pulse 0 stored {0 1} output Q level0 0 transitions {{2 1}} seeds {}]
+set still [dict replace $moving transitions {} level0 0]
+set pulse [dict create type min_pulse_width pin CLK related CLK edge rise start {CLK 0} \
+    events {{CLK 1} {CLK 0}} pulse 1 stored {0 1} output Q level0 0 transitions {{1 1} {2 0}} seeds {}]
+
+# Output source: OUTPUT is a list of time value pairs, each an expression in
+# xoff, T1 and T2 (the 50% points of the two events)
+proc search {scenario output {guess 0} {step 25e-12} {name deck}} {
+    set times [epsid::constraint::timing [dict create scale 1.0] $scenario {5 5}]
+    set base [dict get $times base]
+    if {[dict get $scenario pulse]} {
+        set map [list T1 "($base)" T2 "($base+xoff)"]
+    } else {
+        set map [list T1 "($base+max(0,-xoff))" T2 "($base+max(0,xoff))"]
+    }
+    set points {}
+    foreach {time value} $output {
+        lappend points "{[string map $map $time]}" "{[string map $map $value]}"
+    }
+    set sources [epsid::constraint::sources [dict keys [dict get $scenario start]] $scenario $times 0.7]
+    append sources "\nvq Q 0 pwl(0 0 [join $points] 1 [lindex $points end])"
+    set values [epsid::constraint::search_values $scenario $times 0.7 $guess $step]
+    set deck [epsid::constraint::render "* made-up constraint search" $sources Q 1e-16 "" $values]
+    set path [file join $::workDir $name.sp]
+    epsid::util::write_file $path $deck
+    set text [exec ngspice -b $path 2>@1]
+    lassign [epsid::runner::parse $text {status lower upper resolution reference1 reference2 trials}] values problems
+    if {[llength $problems] > 0} {
+        error "ngspice: [join $problems {; }]"
+    }
+    set job [dict create label made-up xmin [dict get $times xmin] xmax [dict get $times xmax]]
+    format %.2f [epsid::constraint::search_value $job $values $path]
+}
+
+# 1 when a found limit lies at the true one or less than the 0.5 ps resolution above it
+proc near {value limit} {
+    expr {$value >= $limit && $value <= $limit + 0.5}
+}
+
+# Output rises 30 ps after the clock, 1.2 times later below the limit LIMIT
+proc pushed {limit factor {final 0.7}} {
+    set delay "(xoff >= $limit ? 30p : [expr {30 * $factor}]p)"
+    list "T2+$delay-1p" 0 "T2+$delay+1p" "(xoff >= $limit ? 0.7 : $final)"
+}
+
+test constraint-search-1 {the limit is found from a guess below it and from one above it} -body {
+    list [near [search $moving [pushed 12e-12 1.2] 0] 12] [near [search $moving [pushed 12e-12 1.2] 40e-12] 12] \
+        [near [search $moving [pushed -30e-12 1.2] 0] -30] [near [search $moving [pushed -30e-12 1.2] -60e-12] -30]
+} -result {1 1 1 1}
+
+test constraint-search-2 {a limit on a grid guess is found in its first step} -body {
+    search $moving [pushed 12e-12 1.2] 12e-12 2e-12
+} -result {12.00}
+
+test constraint-search-3 {a push-out just past 10% fails the trial, one just inside passes everywhere} -body {
+    list [near [search $moving [pushed 20e-12 1.102] 0] 20] \
+        [catch {search $moving [pushed 20e-12 1.098] 0} message] [string range $message 0 63]
+} -result {1 1 {the trial at the smallest offset of the range, -106.3 ps, passes}}
+
+test constraint-search-4 {an output that stops just outside 10% of its rail fails, one just inside passes} -body {
+    list [near [search $moving [pushed 20e-12 1.0 0.629] 0] 20] [catch {search $moving [pushed 20e-12 1.0 0.631] 0}]
+} -result {1 1}
+
+test constraint-search-5 {a runt pulse just past 10% of the swing fails an output that must stay still} -body {
+    set runt {(xoff >= 15p ? 0 : 0.071)}
+    set output [list "T2+20p" 0 "T2+25p" $runt "T2+30p" 0]
+    set below {(xoff >= 15p ? 0 : 0.069)}
+    list [near [search $still $output 0] 15] [catch {search $still [list "T2+20p" 0 "T2+25p" $below "T2+30p" 0] 0}]
+} -result {1 1}
+
+test constraint-search-6 {an output that settles and then dips past 10% of its rail does not hold} -body {
+    set dip {(xoff >= 8p ? 0.7 : 0.629)}
+    set output [list "T2+29p" 0 "T2+31p" 0.7 "T2+60p" 0.7 "T2+65p" $dip "T2+70p" 0.7]
+    near [search $moving $output 0] 8
+} -result 1
+
+test constraint-search-7 {a search that never passes fails its arc} -body {
+    search $moving [list "T2+29p" 0 "T2+31p" 0.2] 0
+} -returnCodes error -match glob -result {the trial at the relaxed offset 106.3 ps fails, so no offset passes: made-up (*deck.sp)}
+
+test constraint-search-8 {a search that always passes fails its arc} -body {
+    search $moving [pushed -1e-9 1.2] 0
+} -returnCodes error -match glob -result {the trial at the smallest offset of the range, -106.3 ps, passes, so the limit lies outside the range: made-up (*deck.sp)}
+
+test constraint-search-9 {a pulse whose output follows its second edge more than 10% late fails} -body {
+    set back {(xoff >= 40p ? 20p : 23p)}
+    near [search $pulse [list "T1+19p" 0 "T1+21p" 0.7 "T2+$back-1p" 0.7 "T2+$back+1p" 0]] 40
+} -result 1
+
+# Results of a search
+
+proc result_of {status lower upper {resolution 0.5e-12}} {
+    epsid::constraint::search_value {label L xmin -1e-10 xmax 1e-10} \
+        [dict create status $status lower $lower upper $upper resolution $resolution trials 9] deck.sp
+}
+
+test constraint-value-1 {the written value is the passing end} -body {
+    format %.3f [result_of 0 10e-12 10.4e-12]
+} -result 10.400
+
+test constraint-value-2 {an interval wider than the resolution, reversed or garbled fails} -body {
+    list [catch {result_of 0 10e-12 10.6e-12} a] $a [catch {result_of 0 10.4e-12 10e-12}] \
+        [catch {result_of 7 10e-12 10.4e-12} b] $b [catch {result_of 0 x 10.4e-12}]
+} -result {1 {the search returned the interval 10e-12 to 10.6e-12 s at resolution 0.5e-12 s: L (deck.sp)} 1 1 {the search ended with status 7: L (deck.sp)} 1}
+
+test constraint-value-3 {a search that stopped at its trial limit fails} -body {
+    result_of 3 0 0
+} -returnCodes error -result {the search stopped at its limit of 9 trials: L (deck.sp)}
+
+# TABLES
+# Two stimuli whose values differ; the written value is the larger at each point
+
+proc two_stimuli {first second} {
+    set table [dict create scenarios {a b} xs {5 40} ys {5 40} values {}]
+    foreach index {0 1} values [list $first $second] {
+        foreach point {{5 5} {5 40} {40 5} {40 40}} value $values {
+            dict set table values [list $index {*}$point] $value
+        }
+    }
+    return $table
+}
+
+test constraint-worst-1 {unequal setups at two side states: the larger is written, in both orders} -body {
+    list [epsid::constraint::grid [two_stimuli {10 12 14 16} {11 11 15 15}]] \
+        [epsid::constraint::grid [two_stimuli {11 11 15 15} {10 12 14 16}]]
+} -result {{{11 12} {15 16}} {{11 12} {15 16}}}
+
+test constraint-worst-2 {the stimuli kept after screening are those worst somewhere, ties to the first} -body {
+    set points {{5 5} {5 40} {40 5} {40 40}}
+    list [epsid::constraint::contenders [two_stimuli {10 12 14 16} {11 11 15 15}] $points] \
+        [epsid::constraint::contenders [two_stimuli {10 10 10 10} {9 9 9 9}] $points] \
+        [epsid::constraint::contenders [two_stimuli {9 9 9 9} {10 10 10 10}] $points] \
+        [epsid::constraint::contenders [two_stimuli {10 10 10 10} {10 10 10 10}] $points]
+} -result {{0 1} 0 1 0}
+
+# Interpolation on tables whose corners all differ, off the grid in both
+# axes and in the last interval
+
+test constraint-interpolate-1 {bilinear between grid points and in the last interval} -body {
+    set xs {5 40 320}
+    set ys {5 40 320}
+    set rows {{1 2 4} {3 5 9} {6 11 20}}
+    list [format %.4f [epsid::constraint::interpolate $xs $ys $rows 22.5 22.5]] \
+        [format %.4f [epsid::constraint::interpolate $xs $ys $rows 180 180]] \
+        [format %.4f [epsid::constraint::interpolate $xs $ys $rows 40 180]]
+} -result {2.7500 11.2500 7.0000}
+
+test constraint-interpolate-2 {a pulse width table interpolates along its one axis} -body {
+    set xs {5 40 320}
+    list [format %.4f [epsid::constraint::interpolate $xs {0} {{10} {20} {60}} 22.5 0]] \
+        [format %.4f [epsid::constraint::interpolate $xs {0} {{10} {20} {60}} 250 0]]
+} -result {15.0000 50.0000}
+
+test constraint-interpolate-3 {a point outside the table fails} -body {
+    epsid::constraint::interpolate {5 40} {5 40} {{1 2} {3 4}} 400 5
+} -returnCodes error -result {value 400 lies outside the axis 5 to 40}
+
+test constraint-estimate-1 {a guess comes from the line between known neighbours, else the nearest point} -body {
+    set table [dict create scenarios {a} xs {5 40 320} ys {5 40 320} values {}]
+    foreach {x y value} {40 40 10 40 320 30 5 40 6} {
+        dict set table values [list 0 $x $y] $value
+    }
+    set found {}
+    foreach point {{40 180} {22.5 40} {320 5}} {
+        lassign [epsid::constraint::estimate $table 0 $point] seconds how
+        lappend found [format %.3g [expr {$seconds * 1e12}]] $how
+    }
+    lappend found [epsid::constraint::estimate $table 1 {40 40}]
+} -result {20 line 8 line 10 nearest {}}
+
+# Centre check with the NLDM rule: a miss needs half of max(5%, 2 ps)
+
+proc centre_table {centre} {
+    set table [dict create scenarios {a} xs {5 40} ys {0} values {}]
+    foreach x {5 40} value {10 20} {
+        dict set table values [list 0 $x 0] $value
+    }
+    dict set table values [list 0 22.5 0] $centre
+    return $table
+}
+
+test constraint-centre-1 {a pulse width centre just past half of the bound is a miss, just inside is not} -body {
+    list [lrange [epsid::constraint::worst_centre [centre_table 16.01]] 1 2] \
+        [epsid::constraint::worst_centre [centre_table 15.99]] \
+        [lrange [epsid::constraint::worst_centre [centre_table 13.99]] 1 2] \
+        [epsid::constraint::worst_centre [centre_table 14.01]]
+} -result {{0 0} {} {0 0} {}}
+
+test constraint-centre-2 {a pulse width table takes its missing centre as a grid point} -body {
+    set table [dict replace [centre_table 17] state centres]
+    set table [epsid::constraint::advance $table]
+    list [dict get $table state] [dict get $table xs] [epsid::constraint::needed $table]
+} -result {fill {5 22.5 40} {}}
+
+# STORED TABLES
+
+test constraint-json-1 {a table file keeps its tables and misses} -body {
+    set table [dict create key {CLK D setup_rising {} !SE} edge rise state done xs {5 40} ys {5 40} \
+        values {{1 2} {3 4}} worst_ratio 0 searches 5 trials 30 fallbacks 0 failure ""]
+    set text [epsid::constraint::to_json C tt_0p70v 0.7 [dict create {CLK D setup_rising {} !SE} [dict create rise $table]] {m}]
+    set back [epsid::constraint::from_json $text]
+    list [dict get $back constraint_misses] [dict get $back constraints {CLK D setup_rising {} !SE} rise values]
+} -result {m {{1 2} {3 4}}}
+
+test constraint-json-2 {a table file without tables fails} -body {
+    epsid::constraint::from_json {{"cell": "C", "corner": "tt", "vdd": 0.7, "misses": []}}
+} -returnCodes error -result {constraint file has no 'tables'}
+
+file delete -force $workDir
+cleanupTests

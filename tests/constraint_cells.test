@@ -1,0 +1,122 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $::epsid_root tests sim.tcl]
+package require epsid::constraint
+
+# Finding S2-2 of the design review on the cells themselves: a search at the
+# first grid point, then one plain transient at each end of its final interval
+# with the same sources, load and storage state, which prints the output's
+# extremes, its last level and the delay from the triggering edge.
+
+# Scenario and job of the arc's first stimulus at slews of 5 ps
+proc search_of {cell type pin edge} {
+    lassign [sim::discovered $cell] context result
+    set model [epsid::constraint::model $result]
+    foreach arc [dict get $result constraints] {
+        if {[dict get $arc timing_type] eq $type && [dict get $arc pin] eq $pin} {
+            set scenario [epsid::constraint::scenario $model $result $arc [lindex [dict get $arc stimuli] 0] $edge]
+            dict set scenario seeds [epsid::constraint::seeds_for $context $model $scenario]
+            set job [epsid::constraint::search_job $context $scenario [dict get $scenario seeds] 5 5 0.0 25e-12]
+            set found [lindex [epsid::runner::run constraint_test [list $job]] 0]
+            if {[dict exists $found failure]} {
+                error [dict get $found failure]
+            }
+            epsid::constraint::search_value $job [dict get $found values] [epsid::runner::deck_path $job]
+            return [list $context $scenario [dict get $found values]]
+        }
+    }
+    error "$cell has no $type arc on $pin"
+}
+
+# One trial at an offset: the output's highest and lowest level after the
+# settle time, its level at the end, and the time of its last 50% crossing
+# after the triggering edge of the scenario's first transition
+proc trial {context scenario offset} {
+    set netlist [dict get $context netlist]
+    set vdd [dict get $context vdd]
+    set times [epsid::constraint::timing $context $scenario {5 5}]
+    set output [dict get $scenario output]
+    set base [dict get $times base]
+    set first [expr {$base + max(0, -$offset)}]
+    set second [expr {$base + max(0, $offset)}]
+    set stop [expr {max($first, $second) + [dict get $times half1] + [dict get $times tail]}]
+    set levels [epsid::structure::defined_levels $netlist [dict get $context structure] \
+        [dict get $scenario start] [dict get $scenario seeds]]
+    set measures [list "meas tran high max v($output) from=[dict get $times settle] to=[expr {$stop - 1e-12}]" \
+        "meas tran low min v($output) from=[dict get $times settle] to=[expr {$stop - 1e-12}]" \
+        "meas tran final find v($output) at=[expr {$stop - 1e-12}]"]
+    set trigger 0
+    set direction rise
+    if {[llength [dict get $scenario transitions]] > 0} {
+        lassign [lindex [dict get $scenario transitions] 0] event level
+        set trigger [expr {$event == 1 ? $first : $second}]
+        set direction [expr {$level ? "rise" : "fall"}]
+        lappend measures "meas tran crossing when v($output)=[expr {$vdd / 2}] $direction=last"
+    }
+    set label "[dict get $netlist cell] [dict get $scenario type] trial at [format %.3f [expr {$offset * 1e12}]] ps"
+    set deck [epsid::deck::render [epsid::deck::template transient] [dict create \
+        HEADER [epsid::deck::header $netlist [dict get $context model] [dict get $context temp] $vdd $label] \
+        SOURCES ".param xoff=[epsid::util::fmt $offset 9]\n[epsid::constraint::sources [dict get $context inputs] $scenario $times $vdd]" \
+        LOADS "cload $output 0 [epsid::util::fmt [expr {[lindex [epsid::nldm::load_index [dict get $netlist cell]] 0] * 1e-15}] 8]" \
+        IC [epsid::deck::initial $netlist $levels $vdd] \
+        STEP 0.5e-12 STOP [epsid::util::fmt $stop 9] MEASURES [join $measures \n]]]
+    set expect [expr {$trigger > 0 ? {high low final crossing} : {high low final}}]
+    set result [lindex [epsid::runner::run constraint_test [list [dict create deck $deck expect $expect label $label]]] 0]
+    if {[dict exists $result failure]} {
+        error [dict get $result failure]
+    }
+    set values [dict get $result values]
+    if {$trigger > 0} {
+        dict set values delay [expr {[dict get $values crossing] - $trigger}]
+    }
+    return $values
+}
+
+# The trial of a search that runs at its guess, as the search's own log prints it
+proc judged {context scenario offset} {
+    set job [epsid::constraint::search_job $context $scenario [dict get $scenario seeds] 5 5 $offset 1e-12]
+    set path [epsid::runner::deck_path $job]
+    set out [file rootname $path].out
+    file delete $out
+    exec sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh [file join $sim::out runs slot1] $path $out
+    set text [epsid::util::read_file $out]
+    if {![regexp -line "^trial 1: offset (\\S+) pass (\\d)" $text -> at pass]} {
+        error "no second trial in $out"
+    }
+    list [format %.3f [expr {$at * 1e12}]] $pass
+}
+
+test s2-2-icg {ICGx1: where ENA falls just short of the setup written, GCLK starts a pulse that falls back, and that trial fails} -body {
+    lassign [search_of ICGx1_ASAP7_75t_R setup_rising ENA fall] context scenario values
+    set band [expr {0.1 * 0.7}]
+    # bisect between the two ends for an offset whose pulse falls back
+    set lower [dict get $values lower]
+    set upper [dict get $values upper]
+    set runt ""
+    for {set step 0} {$step < 12 && $runt eq ""} {incr step} {
+        set middle [expr {($lower + $upper) / 2}]
+        set found [trial $context $scenario $middle]
+        if {[dict get $found final] > $band} {
+            set lower $middle
+        } elseif {[dict get $found high] > $band} {
+            set runt $middle
+        } else {
+            set upper $middle
+        }
+    }
+    set long [trial $context $scenario [dict get $values upper]]
+    list [llength [dict get $scenario transitions]] [expr {$runt ne ""}] \
+        [lindex [judged $context $scenario $runt] 1] \
+        [expr {[dict get $long high] < $band}] [expr {[dict get $long final] < $band}]
+} -result {0 1 0 1 1}
+
+test s2-2-dhl {DHLx1: the D rise setup is timed from D; just short of it Q starts to rise and falls back, at it Q rises within 10% of the relaxed D-to-Q delay} -body {
+    lassign [search_of DHLx1_ASAP7_75t_R setup_falling D rise] context scenario values
+    set short [trial $context $scenario [dict get $values lower]]
+    set long [trial $context $scenario [dict get $values upper]]
+    set reference [dict get $values reference1]
+    list [dict get $scenario events] [dict get $scenario transitions] \
+        [expr {[dict get $short high] > 0.07}] [expr {[dict get $short final] < 0.07}] \
+        [expr {[dict get $long final] > 0.63}] [expr {[dict get $long delay] <= 1.1 * $reference}]
+} -result {{{D 1} {CLK 0}} {{1 1}} 1 1 1 1}
+
+cleanupTests
