@@ -24,7 +24,7 @@ PYTHON        ?= python3
 CHARLIB_VENV  ?= $(OUT)/charlib-venv
 CHARLIB_JOBS  ?= $(JOBS)
 
-.PHONY: setup charlib-env charlib lib unit sta yosys signoff test clean
+.PHONY: setup charlib-env charlib lib unit sta yosys signoff test release clean
 
 # Debian packages the flow runs; the rest comes with the machine image
 setup:
@@ -78,6 +78,13 @@ signoff:
 test: setup charlib-env
 	rm -rf $(OUT)/cache
 	CONSTRAIN=sample tclsh tests/ci.tcl lib charlib unit sta yosys signoff
+
+# Every cell with every constraint arc into build/release, judged by
+# signoff/epsid-release.toml; outside CI, since its constraint stage alone takes
+# hours of core time (doc/results.md)
+release:
+	$(MAKE) lib OUT=build/release CONSTRAIN=all
+	signoff run signoff/epsid-release.toml
 
 clean:
 	rm -rf $(OUT)

@@ -80,8 +80,8 @@ The design review of the method looked for faults of three kinds: in ordinary op
    * - S2-2
      - On ICGx1 with the enable latched at 1, ENA falls just before CLK rises, so GCLK starts to rise and falls back as the latch reaches 0. The trial passes because the output ends at 0, and the 10% delay limit has no output edge to compare with, so the setup written is too short and admits a runt clock pulse. On DHLx1 before the closing edge Q follows D, so the clock-to-output delay moves with the offset and says nothing about setup.
      - high
-     - Not built yet: where the output must stay still, a trial fails if the output leaves its rail by more than 10% of the swing at any time. Latch setup holds the D-to-Q delay, not the clock-to-output delay, to the 10% limit.
-     - Constraint unit tests with an ICGx1 trial at an offset that clips GCLK, which must fail, and a DHLx1 setup search judged on D-to-Q: not built yet; listed in ``signoff/pending``.
+     - Where the output must stay still, a trial fails if the output leaves its rail by more than 10% of the swing at any time (``templates/constraint.sp.tpl``). A latch's setup is timed from D: the functional model finds that Q moves at D's edge, and the 10% limit holds the D-to-Q delay.
+     - ``tests/constraint_cells.test``: ``s2-2-icg`` finds an offset short of ICGx1's ENA fall setup where GCLK rises past 10% of the swing and falls back to 0, and the search's own trial fails there; ``s2-2-dhl`` checks that DHLx1's D rise setup is timed from D, that Q rises and falls back just short of the written value and is within 10% of the relaxed D-to-Q delay at it. ``tests/constraint.test`` (``constraint-search-5``) fails a made-up runt of 0.071 V on a 0.7 V rail and passes one of 0.069 V.
    * - S2-3
      - No late derate is written where the failure fraction can exceed 0.135%. With no failure in 200 samples the 95% upper bound is still about 1.5%, so read with the interval the rule removes every late derate. Read with the measured fraction, a cell that fails in 0.5% of samples shows no failure in 200 with probability 37% and gets a finite late derate. About 2,220 failure-free samples are needed to show 0.135% at 95% confidence.
      - high

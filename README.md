@@ -1,6 +1,6 @@
 # EPSID
 
-EPSID characterises ASAP7 standard cells from their extracted SPICE subcircuits alone. It reads a cell from the kit's `asap7sc7p5t_28_R.sp`, finds the cell's function, state groups and timing arcs by simulating it in ngspice 45, and writes NLDM Liberty that OpenSTA and Yosys read. It is written in Tcl 8.6. Per-arc delay distributions from per-transistor threshold Monte Carlo, SDC derates, histograms and a report, at every supply from nominal to below threshold, are the next stages (see `signoff/pending`).
+EPSID characterises ASAP7 standard cells from their extracted SPICE subcircuits alone. It reads a cell from the kit's `asap7sc7p5t_28_R.sp`, finds the cell's function, state groups and timing arcs by simulating it in ngspice 45, measures setup, hold, recovery, removal, the non-sequential checks and minimum pulse width by bisection, and writes NLDM Liberty that OpenSTA and Yosys read. It is written in Tcl 8.6. Per-arc delay distributions from per-transistor threshold Monte Carlo, SDC derates, histograms and a report, at every supply from nominal to below threshold, are the next stages (see `signoff/pending`).
 
 No function, pin list or arc list is given to the tool. Discovery, the table method and the simulator settings are described in `doc/method.md`, and `doc/design_review.rst` tracks every finding of the design review.
 
@@ -9,10 +9,10 @@ No function, pin list or arc list is given to the tool. Discovery, the table met
 | command | what it does |
 | --- | --- |
 | `make lib` | the main job: characterises the default cell set at TT, 0.70 V, 25 C into `build/lib/tt_0p70v/epsid_tt_0p70v.lib` |
-| `make test` | characterises the same set from a cold cache, then runs the CharLib comparison, the unit tests, the OpenSTA and Yosys checks and `signoff run signoff/epsid.toml` |
+| `make test` | characterises the same set from a cold cache, with constraint arcs for DFFHQNx2 and DHLx1 only (`CONSTRAIN=sample`), then runs the CharLib comparison, the unit tests, the OpenSTA and Yosys checks and `signoff run signoff/epsid.toml` |
 | `make charlib` | runs CharLib on the nine cells of the release set and compares its arc sets with the kit's and with EPSID's (see below) |
 
-Both commands install what they need on a fresh machine (the Debian packages `parallel`, `tcllib` and `tcllib-critcl`, through the `setup` target), so nothing else must be run first. `make lib` runs as many ngspice processes as `nproc` reports, one thread each. Set `JOBS=N` to change that and `CELLS="..."` for another cell set. Results of every ngspice run are cached in `build/cache` under the SHA-256 of the deck, the model card, the OSDI file and the ngspice version.
+Both commands install what they need on a fresh machine (the Debian packages `parallel`, `tcllib` and `tcllib-critcl`, through the `setup` target), so nothing else must be run first. `make lib` runs as many ngspice processes as `nproc` reports, one thread each. Set `JOBS=N` to change that and `CELLS="..."` for another cell set. `CONSTRAIN` names the cells whose constraint arcs are measured: `all` (the default), `none`, `sample` (DFFHQNx2 and DHLx1, as CI runs them) or a list of cells. Results of every ngspice run are cached in `build/cache` under the SHA-256 of the deck, the model card, the OSDI file and the ngspice version.
 
 `bin/epsid` runs the stages behind `make lib`, together or one at a time. Each stage writes its files under `OUT/cells/CELL/` and the next stage can start from them.
 
@@ -21,12 +21,13 @@ Both commands install what they need on a fresh machine (the Debian packages `pa
 | `bin/epsid netlist` | the kit netlist | `netlist.json`, `structure.json` |
 | `bin/epsid discover` | `structure.json` | `discovery.json` |
 | `bin/epsid nldm` | `discovery.json` | `nldm_CORNER.json` (tables, pin capacitance and misses) |
-| `bin/epsid liberty` | `discovery.json`, `nldm_CORNER.json` | `OUT/lib/CORNER/epsid_CORNER.lib` and `misses.txt` |
+| `bin/epsid constraints` | `discovery.json`, `nldm_CORNER.json` | `constraints_CORNER.json` (constraint tables and misses) for the cells of `--constrain` |
+| `bin/epsid liberty` | `discovery.json`, `nldm_CORNER.json`, `constraints_CORNER.json` where there is one | `OUT/lib/CORNER/epsid_CORNER.lib` and `misses.txt` |
 | `bin/epsid characterise` | the kit netlist | all of the above |
 
-Every command takes `--cells "CELL ..."` and the options `--kit`, `--corner`, `--vdd`, `--jobs` and `--out` that `bin/epsid help` lists with their limits. Every option and cell name is checked before any folder is made. One run at a time may use an output folder, and a second one stops at once. A run that is interrupted by a signal ends its GNU parallel and ngspice processes with it, and a rerun continues from the cache.
+Every command takes `--cells "CELL ..."` and the options `--kit`, `--corner`, `--vdd`, `--jobs`, `--out` and `--constrain` that `bin/epsid help` lists with their limits. Every option and cell name is checked before any folder is made. One run at a time may use an output folder, and a second one stops at once. A run that is interrupted by a signal ends its GNU parallel and ngspice processes with it, and a rerun continues from the cache.
 
-A cell whose discovery, table or pin capacitance fails is left out of the library and listed with its reason and deck in `misses.txt`. The exit status is 0 when every cell is written, 3 when some cells are left out, 1 when none is written or the run fails (no library is written then), and 2 for a bad command or option. `make lib` accepts status 3, so that the library of the other cells is judged, and `signoff/pending` must name each cell left out.
+A cell whose discovery, table or pin capacitance fails is left out of the library and listed with its reason and deck in `misses.txt`. A constraint arc whose search fails (no offset passes, the smallest one still passes, or the trial limit is reached) or whose table does not refine is left out with its whole timing group, and listed there as a constraint arc left out; its cell stays in the library. The exit status is 0 when every cell and arc is written, 3 when some cells or constraint arcs are left out, 1 when none is written or the run fails (no library is written then), and 2 for a bad command or option. `make lib` accepts status 3, so that the library of the other cells is judged, and `signoff/pending` must name each cell left out.
 
 The default cell set:
 

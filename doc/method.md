@@ -1,6 +1,6 @@
 # Method notes
 
-EPSID characterises a cell from its extracted subcircuit in the kit's `asap7sc7p5t_28_R.sp` and nothing else. Each stage writes JSON under `build/cells/CELL/` (`netlist.json`, `structure.json`, `discovery.json`, `nldm_CORNER.json`), and the Liberty writer collects the cells of one corner into `build/lib/CORNER/epsid_CORNER.lib`. These notes give the rules the code follows and the numbers needed to check them.
+EPSID characterises a cell from its extracted subcircuit in the kit's `asap7sc7p5t_28_R.sp` and nothing else. Each stage writes JSON under `build/cells/CELL/` (`netlist.json`, `structure.json`, `discovery.json`, `nldm_CORNER.json`, `constraints_CORNER.json`), and the Liberty writer collects the cells of one corner into `build/lib/CORNER/epsid_CORNER.lib`. These notes give the rules the code follows and the numbers needed to check them.
 
 ## Stages and their files
 
@@ -99,7 +99,7 @@ Each constraint arc is found from a deck in which two sampled rows differ exactl
 | `non_seq_setup_*`, `non_seq_hold_*` | each pair of asynchronous pins, both ways, on the release edge of the related pin | the state after both are released depends on which was released last |
 | `min_pulse_width` | the clock, and every asynchronous pin | the clock moves an output, or the pin's pulse leaves the state it forced |
 
-The `when` is formed from these side states over the other inputs with the clock left out, by the same rule as for delay arcs, so SDFHx1's D gets `!SE`, SI gets `SE` and SE gets `(D & !SI) | (!D & SI)`. Constraint values are measured by the constraint stage, which is not built yet, so the Liberty does not carry these arcs.
+The `when` is formed from these side states over the other inputs with the clock left out, by the same rule as for delay arcs, so SDFHx1's D gets `!SE`, SI gets `SE` and SE gets `(D & !SI) | (!D & SI)`. The constraint stage below measures each of these arcs under every stored stimulus's side state and writes the largest value.
 
 ## NLDM tables
 
@@ -110,3 +110,30 @@ The `when` is formed from these side states over the other inputs with the clock
 - Every table size gets its own `lu_table_template`, because Yosys's ABC asserts that a table's index is as long as its template's.
 
 Pin capacitance is the charge the input source delivers from half the settling time to the end of the window, over a 20 ps ramp, divided by the swing. Every side state and stored state is run for both edges, and the largest of each edge is written as `rise_capacitance` and `fall_capacitance`, with the larger of the two as `capacitance`.
+
+## Constraint tables
+
+`lib/epsid/constraint.tcl` measures every constraint arc of the cells named by `--constrain` (the Makefile's `CONSTRAIN`: `all` by default, `sample` in CI, which is DFFHQNx2 and DHLx1 as the plan's budget has it).
+
+**What a trial is meant to do.** A functional model built from the discovered state group (`clocked_on` and `next_state`, or `enable` and `data_in`, with `clear`, `preset` and the two variables) and the output functions runs each trial's two input events in their relaxed order. It gives the stored state to start from (the one under which an output moves, else the first), the output that is judged, and that output's level before and after each event. The loop seeds of the start vector are the switch-level state that shows those output levels.
+
+| Type | Start | Events in relaxed order (the offset x runs from the first 50% point to the second) |
+|---|---|---|
+| `setup_*` | pin at the other level, clock open | pin moves, clock closes |
+| `hold_*` | pin at its level, clock open | clock closes, pin moves |
+| `recovery_*` | asynchronous pin asserted, clock open | pin released, clock closes |
+| `removal_*` | asynchronous pin asserted, clock open | clock closes, pin released |
+| `non_seq_setup_*` | both asynchronous pins asserted | pin released, related pin released |
+| `non_seq_hold_*` | both asynchronous pins asserted | related pin released, pin released |
+| `min_pulse_width` | pin at the level before the pulse | pin moves, pin moves back (x is the width between the 50% points) |
+
+The rise or fall constraint is the one whose constrained pin makes that edge (for a pulse: a high or a low pulse). An asynchronous pin has only its release edge and its asserting pulse. A clock pulse of either polarity is measured where the model says it moves an output, so DHLx1 has a high pulse only and DFFHQNx2 both. Below a full ramp a pulse is a triangle with the same 50% width.
+
+**Pass rule.** The judged output's expected levels come from the model. Before its first triggering edge the output stays within 10% of the swing of its rail. For each expected transition the output crosses 50% (the last crossing for the last transition), enters the 10% band of its new rail after that crossing, and stays in it until the next triggering edge or the end; its delay from the triggering edge's 50% point is at most 1.1 times the delay of the relaxed trial. An output that must stay still (ICGx1's GCLK when ENA falls before CLK, a latch after it closes, a flop after removal) fails on any excursion past 10% of the swing, so a runt pulse that ends at the right level fails (finding S2-2). A latch's setup is timed from D, because its output moves with D while the latch is open.
+
+**Search.** One ngspice process per stimulus and grid point runs the `.control` loop of `templates/constraint.sp.tpl` with `alterparam` and `reset`. The first trial runs at the relaxed offset, u plus both half ramps (u is 100 ps at 0.70 V; a pulse: 2u plus a ramp), and must pass, or the search fails because no offset passes. A guess then brackets the limit by steps that double, from u/4 without a guess, u/8 from the nearest searched point, u/50 from an interpolation of searched points. Bisection stops when the interval is below 1% of the relaxed delay or 0.5 ps, whichever is larger (a still output takes 50 ps, the supply's reference delay at 0.70 V). The written value is the passing end. A search whose smallest offset (minus the relaxed one, or zero for a pulse) still passes fails, as does one that reaches 40 trials; the failure names the deck and leaves the arc out of the library. The output carries the first load of the cell's load index (0.18 fF), and the largest step is u/50.
+
+**Tables.** Index_1 is the constrained pin's slew and index_2 the related pin's, starting from 5, 40 and 320 ps; a pulse width table has the pin's slew only. The middle point is searched first. With several stimuli the four corners follow, and only the stimuli that give the largest value at one of the five points fill the grid. The grid is refined by the NLDM rule above: a centre missed by more than half of max(5%, 2 ps) sends the table to its two edge midpoints and a new index value, up to 12 values an axis. A pulse width table takes its missing centre as a new grid point. Every point writes the largest value over the stimuli.
+
+An arc is written only when each of its tables finished; otherwise the whole timing group is left out, and `misses.txt` lists it as a constraint arc left out with the reason, while its cell stays in the library.
+
