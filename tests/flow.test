@@ -7,7 +7,8 @@ set base [file join $::epsid_root build test flow-[pid]]
 file delete -force $base
 
 proc settings {name cells} {
-    dict create kit asap7 corner tt vdd 0.70 cells $cells jobs [exec nproc] out [file join $::base $name]
+    dict create kit asap7 corner tt vdd 0.70 cells $cells jobs [exec nproc] out [file join $::base $name] \
+        constrain $cells pending [file join $::epsid_root signoff pending]
 }
 
 proc fallback_labels {} {

@@ -93,5 +93,35 @@ test pending-command-clean {check_pending.tcl exits zero on a clean file} -body 
     catch {exec [info nameofexecutable] [file join $::epsid_root tests check_pending.tcl] $path} output
 } -result 0
 
+# CONSTRAINT ARCS LEFT OUT
+
+test pending-constraint-key {keys of constraint arcs name the kind, the pins and the when without spaces} -body {
+    list [epsid::pending::constraint_key C tt_0p70v {timing_type hold_rising related_pin CLK pin D when !SE}] \
+        [epsid::pending::constraint_key C tt_0p70v {timing_type min_pulse_width related_pin CLK pin CLK when ""}] \
+        [epsid::pending::constraint_key C tt_0p70v {timing_type non_seq_setup_rising related_pin SETN pin RESETN when ""}] \
+        [epsid::pending::constraint_key C tt_0p70v {timing_type hold_rising related_pin CLK pin SE when "(D & !SI) | (!D & SI)"}]
+} -result {C/tt_0p70v/hold/CLK-D@!SE C/tt_0p70v/pulse/CLK-CLK C/tt_0p70v/non_seq_setup/SETN-RESETN C/tt_0p70v/hold/CLK-SE@(D&!SI)|(!D&SI)}
+
+test pending-constraint-key-delay {a delay arc has no constraint key} -body {
+    epsid::pending::constraint_key C tt_0p70v {timing_type rising_edge related_pin CLK pin QN when ""}
+} -returnCodes error -result {no pending key for a rising_edge arc}
+
+test pending-left-out {rows of constraint arcs are read with their reasons; other rows are not} -body {
+    set path [pending_file left_out [join {
+        "# comment"
+        "C/tt_0p70v/hold/CLK-D@!SE        signoff still fails at 16.34 ps"
+        "C/tt_0p70v/removal/CLK-SETN@!D&RESETN signoff sees QN move at 35.56 ps"
+        "C/tt_0p70v/present               a cell row"
+        "plan:stage:vth                   not built"
+        "C/tt_0p70v/skew/CLK-D            not a constraint kind"
+    } \n]]
+    set found [epsid::pending::left_out $path]
+    list [dict keys $found] [dict get $found C/tt_0p70v/hold/CLK-D@!SE]
+} -result {{C/tt_0p70v/hold/CLK-D@!SE C/tt_0p70v/removal/CLK-SETN@!D&RESETN} {signoff still fails at 16.34 ps}}
+
+test pending-left-out-missing {a missing pending list fails} -body {
+    epsid::pending::left_out [file join [temporaryDirectory] no_such_list]
+} -returnCodes error -match glob -result {cannot read *no_such_list*}
+
 file delete -force $scratch
 cleanupTests

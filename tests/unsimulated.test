@@ -2,6 +2,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $::epsid_root tests sim.tcl]
 package require epsid::libread
 package require epsid::interp
+package require epsid::constraint
 
 # Tables that signoff's arcs check leaves out, against a second simulation that
 # reaches the arc's start state through input edges instead of .ic lines. The
@@ -110,6 +111,107 @@ foreach {slew load} {30 3.5 250 35} {
         return $errors
     } -result {}
 }
+
+# NON-SEQUENTIAL CHECKS
+# signoff's arcs check does not simulate non_seq_setup and non_seq_hold. One
+# point of each is searched here with the constraint stage (the CI sample has
+# no DFFASRHQNx1 constraints), and a second simulation reaches the state with
+# both pins asserted through input edges from a stored 0, then releases the
+# pins with the offset between their 50% points. At the value plus 2 ps the
+# output must end where the pin released last puts it (and, where it must stay
+# still, never leave its rail by 10% of the swing); 30% short (2 ps at least)
+# it must not.
+proc non_seq_value {type pin} {
+    lassign [sim::discovered DFFASRHQNx1_ASAP7_75t_R] context result
+    set model [epsid::constraint::model $result]
+    foreach arc [dict get $result constraints] {
+        if {[dict get $arc timing_type] ne $type || [dict get $arc pin] ne $pin} { continue }
+        set values {}
+        foreach stimulus [dict get $arc stimuli] {
+            set scenario [epsid::constraint::scenario $model $result $arc $stimulus rise]
+            dict set scenario seeds [epsid::constraint::seeds_for $context $model $scenario]
+            set job [epsid::constraint::search_job $context $scenario [dict get $scenario seeds] 5 5 0.0 25e-12]
+            set found [lindex [epsid::runner::run second [list $job]] 0]
+            if {[dict exists $found failure]} {
+                error [dict get $found failure]
+            }
+            lappend values [list [epsid::constraint::search_value $job [dict get $found values] [epsid::runner::deck_path $job]] \
+                [dict get $scenario start]]
+        }
+        return [lindex [lsort -real -decreasing -index 0 $values] 0]
+    }
+    error "DFFASRHQNx1_ASAP7_75t_R has no $type arc on $pin"
+}
+
+# Both pins released after asserting them; FIRST is released OFFSET ps before
+# SECOND (50% points, 5 ps slews). Returns the highest and lowest QN after the
+# second release and QN at the end.
+proc release_both {first second offset clock data} {
+    lassign [sim::discovered DFFASRHQNx1_ASAP7_75t_R] context result
+    set netlist [dict get $context netlist]
+    set vdd [dict get $context vdd]
+    set ramp [expr {5e-12 / 0.8}]
+    set assertReset 100e-12
+    set assertSet 200e-12
+    set last 500e-12
+    set firstTime [expr {$last - $offset * 1e-12}]
+    set stop [expr {max($last, $firstTime) + 300e-12}]
+    set times [dict create $first $firstTime $second $last]
+    set asserted [dict create RESETN $assertReset SETN $assertSet]
+    set sources [list "vin_CLK CLK 0 [expr {$clock * $vdd}]" "vin_D D 0 [expr {$data * $vdd}]"]
+    foreach pin {RESETN SETN} {
+        set down [dict get $asserted $pin]
+        set up [expr {[dict get $times $pin] - $ramp / 2}]
+        lappend sources [sequence_source $pin $vdd [list 0 1 $down 1 [expr {$down + $ramp}] 0 $up 0 [expr {$up + $ramp}] 1]]
+    }
+    set levels [dict create CLK $clock D $data RESETN 1 SETN 1]
+    set label "DFFASRHQNx1_ASAP7_75t_R $first released [format %.3f $offset] ps before $second, second simulation"
+    set from [expr {min($last, $firstTime) + 30e-12}]
+    set deck [epsid::deck::render [epsid::deck::template transient] [dict create \
+        HEADER [epsid::deck::header $netlist [dict get $context model] [dict get $context temp] $vdd $label] \
+        SOURCES [join $sources \n] LOADS "cload QN 0 1.8e-16" \
+        IC [epsid::deck::initial $netlist [epsid::structure::defined_levels $netlist [dict get $context structure] \
+            $levels [vector $levels]] $vdd] \
+        STEP 0.5e-12 STOP [epsid::util::fmt $stop 9] \
+        MEASURES [join [list "meas tran high max v(QN) from=$from to=[expr {$stop - 1e-12}]" \
+            "meas tran low min v(QN) from=$from to=[expr {$stop - 1e-12}]" \
+            "meas tran final find v(QN) at=[expr {$stop - 1e-12}]"] \n]]]
+    set result [lindex [epsid::runner::run second [list [dict create deck $deck expect {high low final} label $label]]] 0]
+    if {[dict exists $result failure]} {
+        error [dict get $result failure]
+    }
+    dict get $result values
+}
+
+# QN at the end, and whether it stayed within 10% of that rail after the second release
+proc released {first second offset clock data} {
+    set values [release_both $first $second $offset $clock $data]
+    set final [expr {[dict get $values final] > 0.35 ? 1 : 0}]
+    set band [expr {0.1 * 0.7}]
+    set still [expr {$final ? [dict get $values low] > 0.7 - $band : [dict get $values high] < $band}]
+    list $final $still
+}
+
+proc short_of {value} {
+    expr {$value - max(0.3 * abs($value), 2.0)}
+}
+
+test second-non-seq-setup {RESETN released the written non_seq_setup before SETN leaves the preset; 30% short it does not} -body {
+    lassign [non_seq_value non_seq_setup_rising RESETN] value start
+    set clock [dict get $start CLK]
+    set data [dict get $start D]
+    list [released RESETN SETN [expr {$value + 2.0}] $clock $data] [released RESETN SETN [short_of $value] $clock $data]
+} -result {{0 1} {1 0}}
+
+test second-non-seq-hold {RESETN released the written non_seq_hold after SETN leaves the clear; 30% short it does not} -body {
+    lassign [non_seq_value non_seq_hold_rising RESETN] value start
+    set clock [dict get $start CLK]
+    set data [dict get $start D]
+    # RESETN is released VALUE after SETN: SETN goes first by VALUE, and QN
+    # rises at SETN's release, so only the level at the end is compared
+    list [lindex [released SETN RESETN [expr {$value + 2.0}] $clock $data] 0] \
+        [lindex [released SETN RESETN [short_of $value] $clock $data] 0]
+} -result {1 0}
 
 test second-table-missing {a timing group that is not in the library fails} -body {
     table_of DFFASRHQNx1_ASAP7_75t_R QN SETN preset RESETN cell_rise

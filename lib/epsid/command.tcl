@@ -4,6 +4,7 @@ package require epsid::flow
 package provide epsid::command 0.1
 
 namespace eval epsid::command {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     # exit statuses
     variable done 0
     variable failed 1
@@ -148,6 +149,17 @@ proc epsid::command::check_constrain {settings name value} {
         if {$cell ni [dict get $settings cells]} {
             error "--constrain names $cell, which is not in --cells"
         }
+    }
+    return $value
+}
+
+# The pending list that names constraint arcs left out; it must be readable
+proc epsid::command::check_pending {settings name value} {
+    if {$value eq ""} {
+        set value [file join $epsid::command::root signoff pending]
+    }
+    if {![file isfile $value] || ![file readable $value]} {
+        error "--pending: cannot read $value"
     }
     return $value
 }

@@ -7,6 +7,7 @@ package require epsid::runner
 package require epsid::discovery
 package require epsid::nldm
 package require epsid::constraint
+package require epsid::pending
 package require epsid::liberty
 package provide epsid::flow 0.1
 
@@ -301,14 +302,38 @@ proc epsid::flow::characterise_constraints {settings records} {
     return $result
 }
 
+# Constraint arcs that signoff/pending lists as left out: the record without
+# them, and a line for misses.txt for each
+proc epsid::flow::drop_left_out {record tag leftOut} {
+    set lines {}
+    if {[dict get $record miss] ne "" || [dict size [dict get $record constraints]] == 0} {
+        return [list $record $lines]
+    }
+    set constraints [dict get $record constraints]
+    foreach arc [dict get $record discovery constraints] {
+        set key [epsid::discovery::arc_key $arc]
+        if {![dict exists $constraints $key]} { continue }
+        set item [epsid::pending::constraint_key [dict get $record cell] $tag $arc]
+        if {[dict exists $leftOut $item]} {
+            dict unset constraints $key
+            lappend lines "[dict get $record cell]/$tag constraint arc left out, $item as signoff/pending lists it: [dict get $leftOut $item]"
+        }
+    }
+    dict set record constraints $constraints
+    list $record $lines
+}
+
 # LIBERTY
 # Written from the records without a miss; a library with no cell is never
 # written. Returns the number of cells written.
 proc epsid::flow::write_liberty {settings records command} {
     set tag [corner_tag $settings]
+    set leftOut [epsid::pending::left_out [dict get $settings pending]]
     set written {}
     set missLines {}
     foreach record $records {
+        lassign [drop_left_out $record $tag $leftOut] record dropped
+        lappend missLines {*}$dropped
         if {[dict get $record miss] eq ""} {
             lappend written [dict create discovery [dict get $record discovery] \
                 tables [dict get $record tables] capacitances [dict get $record capacitances] \

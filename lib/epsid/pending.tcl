@@ -66,3 +66,38 @@ proc epsid::pending::problems {path} {
     }
     return $found
 }
+
+# CONSTRAINT ARCS LEFT OUT
+# A constraint arc that signoff finds wrong stands in the pending list under a
+# key without NAME, CELL/CORNER/KIND/RELATED-PIN, with @WHEN (spaces dropped)
+# where the arc has one, as signoff names its items. The Liberty writer leaves
+# every arc so listed out of the library. Returns key -> reason.
+proc epsid::pending::constraint_key {cell tag arc} {
+    set type [dict get $arc timing_type]
+    if {$type eq "min_pulse_width"} {
+        set kind pulse
+    } elseif {![regexp {^(setup|hold|recovery|removal|non_seq_setup|non_seq_hold)_(rising|falling)$} $type -> kind]} {
+        error "no pending key for a $type arc"
+    }
+    set key "$cell/$tag/$kind/[dict get $arc related_pin]-[dict get $arc pin]"
+    if {[dict get $arc when] ne ""} {
+        append key @[string map {" " ""} [dict get $arc when]]
+    }
+    return $key
+}
+
+proc epsid::pending::left_out {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read $path: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    set result {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^([A-Za-z0-9_]+/[A-Za-z0-9_.]+/(?:setup|hold|recovery|removal|non_seq_setup|non_seq_hold|pulse)/[A-Za-z0-9_]+-\S+)\s+(\S.*)$} $line -> key reason]} {
+            dict set result $key $reason
+        }
+    }
+    return $result
+}

@@ -25,9 +25,9 @@ Both commands install what they need on a fresh machine (the Debian packages `pa
 | `bin/epsid liberty` | `discovery.json`, `nldm_CORNER.json`, `constraints_CORNER.json` where there is one | `OUT/lib/CORNER/epsid_CORNER.lib` and `misses.txt` |
 | `bin/epsid characterise` | the kit netlist | all of the above |
 
-Every command takes `--cells "CELL ..."` and the options `--kit`, `--corner`, `--vdd`, `--jobs`, `--out` and `--constrain` that `bin/epsid help` lists with their limits. Every option and cell name is checked before any folder is made. One run at a time may use an output folder, and a second one stops at once. A run that is interrupted by a signal ends its GNU parallel and ngspice processes with it, and a rerun continues from the cache.
+Every command takes `--cells "CELL ..."` and the options `--kit`, `--corner`, `--vdd`, `--jobs`, `--out`, `--constrain` and `--pending` that `bin/epsid help` lists with their limits. Every option and cell name is checked before any folder is made. One run at a time may use an output folder, and a second one stops at once. A run that is interrupted by a signal ends its GNU parallel and ngspice processes with it, and a rerun continues from the cache.
 
-A cell whose discovery, table or pin capacitance fails is left out of the library and listed with its reason and deck in `misses.txt`. A constraint arc whose search fails (no offset passes, the smallest one still passes, or the trial limit is reached) or whose table does not refine is left out with its whole timing group, and listed there as a constraint arc left out; its cell stays in the library. The exit status is 0 when every cell and arc is written, 3 when some cells or constraint arcs are left out, 1 when none is written or the run fails (no library is written then), and 2 for a bad command or option. `make lib` accepts status 3, so that the library of the other cells is judged, and `signoff/pending` must name each cell left out.
+A cell whose discovery, table or pin capacitance fails is left out of the library and listed with its reason and deck in `misses.txt`. A constraint arc whose search fails (no offset passes, the smallest one still passes, or the trial limit is reached) or whose table does not refine is left out with its whole timing group, and listed there as a constraint arc left out; its cell stays in the library. So is a constraint arc that `signoff/pending` (or the file of `--pending`) lists under a key `CELL/CORNER/KIND/RELATED-PIN@WHEN`, the name signoff gives the item with our corner tag and without the edge: that is how an arc that signoff finds wrong is left out and listed with its measured figure until it passes. The exit status is 0 when every cell and arc is written, 3 when some cells or constraint arcs are left out, 1 when none is written or the run fails (no library is written then), and 2 for a bad command or option. `make lib` accepts status 3, so that the library of the other cells is judged, and `signoff/pending` must name each cell left out.
 
 The default cell set:
 

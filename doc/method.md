@@ -135,5 +135,5 @@ The rise or fall constraint is the one whose constrained pin makes that edge (fo
 
 **Tables.** Index_1 is the constrained pin's slew and index_2 the related pin's, starting from 5, 40 and 320 ps; a pulse width table has the pin's slew only. The middle point is searched first. With several stimuli the four corners follow, and only the stimuli that give the largest value at one of the five points fill the grid. The grid is refined by the NLDM rule above: a centre missed by more than half of max(5%, 2 ps) sends the table to its two edge midpoints and a new index value, up to 12 values an axis. A pulse width table takes its missing centre as a new grid point. Every point writes the largest value over the stimuli.
 
-An arc is written only when each of its tables finished; otherwise the whole timing group is left out, and `misses.txt` lists it as a constraint arc left out with the reason, while its cell stays in the library.
+An arc is written only when each of its tables finished; otherwise the whole timing group is left out, and `misses.txt` lists it as a constraint arc left out with the reason, while its cell stays in the library. An arc that `signoff/pending` lists under its key (`CELL/CORNER/KIND/RELATED-PIN@WHEN`, for example `SDFHx1_ASAP7_75t_R/tt_0p70v/hold/CLK-D@!SE`) is left out the same way, so that an arc signoff finds wrong is not written while it stands there.
 
