@@ -7,7 +7,7 @@ CELLS  ?= INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R DFFHQNx2_ASA
           DFFLQNx1_ASAP7_75t_R ICGx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R DFFASRHQNx1_ASAP7_75t_R
 
 # Cells whose constraint arcs are measured: all, none, a list of cells, or
-# sample, the CI sample of the plan (architecture.md, Budgets)
+# sample, DFFHQNx2 and DHLx1, the two that CI measures within its time limit
 CONSTRAIN ?= all
 SAMPLE_CONSTRAIN := DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R
 CONSTRAINED = $(if $(filter sample,$(CONSTRAIN)),$(SAMPLE_CONSTRAIN),$(CONSTRAIN))

@@ -666,19 +666,7 @@ proc epsid::constraint::advance {table} {
             set lineY [expr {([value_at $table $x0 $y0] + [value_at $table $x0 [lindex $ys [expr {$j + 1}]]]) / 2.0}]
             set alongX [value_at $table $xm $y0]
             set alongY [value_at $table $x0 $ym]
-            set errorX [expr {abs($lineX - $alongX) / [epsid::nldm::bound $alongX]}]
-            set errorY [expr {abs($lineY - $alongY) / [epsid::nldm::bound $alongY]}]
-            set insertX [expr {$errorX >= $errorY || max($errorX, $errorY) < 0.25}]
-            set insertY [expr {$errorY > $errorX || max($errorX, $errorY) < 0.25}]
-            if {$insertX} { dict set table xs [lsort -real [linsert $xs end $xm]] }
-            if {$insertY} { dict set table ys [lsort -real [linsert $ys end $ym]] }
-            if {[llength [dict get $table xs]] > $limit || [llength [dict get $table ys]] > $limit} {
-                dict set table xs $xs
-                dict set table ys $ys
-                dict set table state failed
-            } else {
-                dict set table state fill
-            }
+            set table [epsid::nldm::split_cell $table $i $j $lineX $alongX $lineY $alongY $limit]
         }
     }
     return $table
@@ -687,76 +675,40 @@ proc epsid::constraint::advance {table} {
 # Searches of every table in shared rounds. A search that fails fails its
 # table with the reason and the deck; no value is put in its place.
 proc epsid::constraint::fill_tables {tables} {
+    epsid::runner::rounds constraint $tables epsid::constraint::requests \
+        epsid::constraint::accept epsid::constraint::advance
+}
+
+proc epsid::constraint::requests {table} {
     variable unit
-    while 1 {
-        set jobs {}
-        set owners {}
-        set position 0
-        set tables [lmap table $tables {
-            if {[catch {
-                set tableJobs {}
-                set tableOwners {}
-                set context [dict get $table context]
-                set u [expr {$unit * [dict get $context scale]}]
-                foreach request [needed $table] {
-                    lassign $request index point
-                    lassign $point x y
-                    set scenario [lindex [dict get $table scenarios] $index]
-                    # the first step of the widening search follows the guess's quality
-                    lassign [estimate $table $index $point] guess how
-                    switch -- $how {
-                        line { set step [expr {$u / 50}] }
-                        nearest { set step [expr {$u / 8}] }
-                        default {
-                            set guess [expr {[dict get $scenario pulse] ? $u / 2 + $x * 1e-12 / 0.8 : 0.0}]
-                            set step [expr {$u / 4}]
-                        }
-                    }
-                    lappend tableJobs [search_job $context $scenario [dict get $scenario seeds] $x \
-                        [expr {[dict get $scenario pulse] ? $x : $y}] $guess $step]
-                    lappend tableOwners [list $position [list $index {*}$point]]
-                }
-            } message]} {
-                dict set table state failed
-                dict set table failure $message
-            } else {
-                lappend jobs {*}$tableJobs
-                lappend owners {*}$tableOwners
-            }
-            incr position
-            set table
-        }]
-        set active 0
-        foreach table $tables {
-            if {[dict get $table state] ni {done failed}} { set active 1 }
-        }
-        if {!$active} { break }
-        if {[llength $jobs] > 0} {
-            set results [epsid::runner::run constraint $jobs]
-            foreach owner $owners job $jobs result $results {
-                lassign $owner position key
-                set table [lindex $tables $position]
-                if {[dict get $table state] eq "failed"} { continue }
-                dict incr table searches
-                if {[dict exists $result failure]} {
-                    dict set table state failed
-                    dict set table failure [dict get $result failure]
-                } elseif {[catch {search_value $job [dict get $result values] [epsid::runner::deck_path $job]} value]} {
-                    dict set table state failed
-                    dict set table failure $value
-                } else {
-                    dict set table values $key $value
-                    dict incr table trials [expr {int([dict get $result values trials])}]
-                    if {[dict get $result solver] ne "main"} {
-                        dict incr table fallbacks
-                    }
-                }
-                lset tables $position $table
+    set context [dict get $table context]
+    set u [expr {$unit * [dict get $context scale]}]
+    set pairs {}
+    foreach request [needed $table] {
+        lassign $request index point
+        lassign $point x y
+        set scenario [lindex [dict get $table scenarios] $index]
+        # the first step of the widening search follows the guess's quality
+        lassign [estimate $table $index $point] guess how
+        switch -- $how {
+            line { set step [expr {$u / 50}] }
+            nearest { set step [expr {$u / 8}] }
+            default {
+                set guess [expr {[dict get $scenario pulse] ? $u / 2 + $x * 1e-12 / 0.8 : 0.0}]
+                set step [expr {$u / 4}]
             }
         }
-        set tables [lmap table $tables {advance $table}]
+        lappend pairs [list $index {*}$point] [search_job $context $scenario [dict get $scenario seeds] $x \
+            [expr {[dict get $scenario pulse] ? $x : $y}] $guess $step]
     }
-    return $tables
+    return $pairs
+}
+
+proc epsid::constraint::accept {table key job values} {
+    dict set table values $key [search_value $job $values [epsid::runner::deck_path $job]]
+    dict incr table searches
+    dict incr table trials [expr {int([dict get $values trials])}]
+    return $table
 }
 
 proc epsid::constraint::name {table} {

@@ -336,20 +336,30 @@ proc epsid::nldm::advance {table} {
                               [lindex [value_at $table [lindex $xs [expr {$i + 1}]] [lindex $ys $j]] $quantity]) / 2.0}]
             set lineY [expr {([lindex [value_at $table [lindex $xs $i] [lindex $ys $j]] $quantity] +
                               [lindex [value_at $table [lindex $xs $i] [lindex $ys [expr {$j + 1}]]] $quantity]) / 2.0}]
-            set errorX [expr {abs($lineX - $alongX) / [bound $alongX]}]
-            set errorY [expr {abs($lineY - $alongY) / [bound $alongY]}]
-            set insertX [expr {$errorX >= $errorY || max($errorX, $errorY) < 0.25}]
-            set insertY [expr {$errorY > $errorX || max($errorX, $errorY) < 0.25}]
-            if {$insertX} { dict set table xs [lsort -real [linsert $xs end $xm]] }
-            if {$insertY} { dict set table ys [lsort -real [linsert $ys end $ym]] }
-            if {[llength [dict get $table xs]] > $limit || [llength [dict get $table ys]] > $limit} {
-                dict set table xs $xs
-                dict set table ys $ys
-                dict set table state failed
-            } else {
-                dict set table state fill
-            }
+            set table [split_cell $table $i $j $lineX $alongX $lineY $alongY $limit]
         }
+    }
+    return $table
+}
+
+# A probed cell gets a new index value on the axis whose midpoint misses the
+# line between its ends more, on both where neither misses by a quarter of the
+# bound. Past LIMIT values an axis keeps its old index and the table fails.
+proc epsid::nldm::split_cell {table i j lineX alongX lineY alongY limit} {
+    set xs [dict get $table xs]
+    set ys [dict get $table ys]
+    set errorX [expr {abs($lineX - $alongX) / [bound $alongX]}]
+    set errorY [expr {abs($lineY - $alongY) / [bound $alongY]}]
+    set insertX [expr {$errorX >= $errorY || max($errorX, $errorY) < 0.25}]
+    set insertY [expr {$errorY > $errorX || max($errorX, $errorY) < 0.25}]
+    if {$insertX} { dict set table xs [lsort -real [linsert $xs end [midpoint $xs $i]]] }
+    if {$insertY} { dict set table ys [lsort -real [linsert $ys end [midpoint $ys $j]]] }
+    if {[llength [dict get $table xs]] > $limit || [llength [dict get $table ys]] > $limit} {
+        dict set table xs $xs
+        dict set table ys $ys
+        dict set table state failed
+    } else {
+        dict set table state fill
     }
     return $table
 }
@@ -357,61 +367,20 @@ proc epsid::nldm::advance {table} {
 # A point whose deck fails, or whose output does not settle, fails its table
 # with the reason. No value is ever put in its place.
 proc epsid::nldm::fill_tables {tables} {
-    while 1 {
-        set jobs {}
-        set owners {}
-        set position 0
-        set tables [lmap table $tables {
-            if {[catch {
-                set tableJobs {}
-                set tableOwners {}
-                foreach key [needed $table] {
-                    lassign $key index x y
-                    lappend tableJobs [point_job [dict get $table context] [dict get $table pin] [lindex [dict get $table stimuli] $index] $x $y]
-                    lappend tableOwners [list $position $key]
-                }
-            } message]} {
-                dict set table state failed
-                dict set table failure $message
-            } else {
-                lappend jobs {*}$tableJobs
-                lappend owners {*}$tableOwners
-            }
-            incr position
-            set table
-        }]
-        set active 0
-        foreach table $tables {
-            if {[dict get $table state] ni {done failed}} { set active 1 }
-        }
-        if {!$active} { break }
-        if {[llength $jobs] > 0} {
-            set results [epsid::runner::run nldm $jobs]
-            foreach owner $owners job $jobs result $results {
-                lassign $owner position key
-                set table [lindex $tables $position]
-                if {[dict get $table state] eq "failed"} { continue }
-                if {[dict exists $result failure]} {
-                    set problem [dict get $result failure]
-                } elseif {[catch {point_value $job [dict get $result values]} value]} {
-                    set problem $value
-                } else {
-                    set problem ""
-                    dict set table values $key $value
-                    if {[dict get $result solver] ne "main"} {
-                        dict incr table fallbacks
-                    }
-                }
-                if {$problem ne ""} {
-                    dict set table state failed
-                    dict set table failure $problem
-                }
-                lset tables $position $table
-            }
-        }
-        set tables [lmap table $tables {advance $table}]
+    epsid::runner::rounds nldm $tables epsid::nldm::requests epsid::nldm::accept epsid::nldm::advance
+}
+
+proc epsid::nldm::requests {table} {
+    set pairs {}
+    foreach key [needed $table] {
+        lassign $key index x y
+        lappend pairs $key [point_job [dict get $table context] [dict get $table pin] [lindex [dict get $table stimuli] $index] $x $y]
     }
-    return $tables
+    return $pairs
+}
+
+proc epsid::nldm::accept {table key job values} {
+    dict set table values $key [point_value $job $values]
 }
 
 # Text of a table that is left out, or "" for a finished one

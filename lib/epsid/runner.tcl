@@ -290,3 +290,59 @@ proc epsid::runner::deck_path {job} {
     }
     return $path
 }
+
+# ROUNDS
+# Tables refined in rounds, one batch a round. REQUESTS is a command prefix that
+# gives the jobs a table needs in this round as a list of key job pairs, ACCEPT
+# one that takes a table, a key, a job and the job's values and returns the
+# table with the value stored, and ADVANCE one that moves a table on. A table is
+# finished in state done or failed. A deck that fails, or a value that ACCEPT
+# refuses, fails its table with the reason; no value is put in its place.
+proc epsid::runner::rounds {stage tables requests accept advance} {
+    while 1 {
+        set jobs {}
+        set owners {}
+        set position 0
+        set tables [lmap table $tables {
+            if {[catch {{*}$requests $table} pairs]} {
+                dict set table state failed
+                dict set table failure $pairs
+            } else {
+                foreach {key job} $pairs {
+                    lappend jobs $job
+                    lappend owners [list $position $key]
+                }
+            }
+            incr position
+            set table
+        }]
+        set active 0
+        foreach table $tables {
+            if {[dict get $table state] ni {done failed}} { set active 1 }
+        }
+        if {!$active} { break }
+        if {[llength $jobs] > 0} {
+            set results [run $stage $jobs]
+            foreach owner $owners job $jobs result $results {
+                lassign $owner position key
+                set table [lindex $tables $position]
+                if {[dict get $table state] eq "failed"} { continue }
+                if {[dict exists $result failure]} {
+                    dict set table state failed
+                    dict set table failure [dict get $result failure]
+                } elseif {[catch {{*}$accept $table $key $job [dict get $result values]} accepted]} {
+                    dict set table state failed
+                    dict set table failure $accepted
+                } else {
+                    set table $accepted
+                    if {[dict get $result solver] ne "main"} {
+                        dict incr table fallbacks
+                    }
+                }
+                lset tables $position $table
+            }
+        }
+        set tables [lmap table $tables {{*}$advance $table}]
+    }
+    return $tables
+}

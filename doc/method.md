@@ -113,7 +113,7 @@ Pin capacitance is the charge the input source delivers from half the settling t
 
 ## Constraint tables
 
-`lib/epsid/constraint.tcl` measures every constraint arc of the cells named by `--constrain` (the Makefile's `CONSTRAIN`: `all` by default, `sample` in CI, which is DFFHQNx2 and DHLx1 as the plan's budget has it).
+`lib/epsid/constraint.tcl` measures every constraint arc of the cells named by `--constrain` (the Makefile's `CONSTRAIN`: `all` by default; `sample` in CI, DFFHQNx2 and DHLx1, because the constraint stage of all nine cells takes more core time than CI has, as `doc/results.md` shows).
 
 **What a trial is meant to do.** A functional model built from the discovered state group (`clocked_on` and `next_state`, or `enable` and `data_in`, with `clear`, `preset` and the two variables) and the output functions runs each trial's two input events in their relaxed order. It gives the stored state to start from (the one under which an output moves, else the first), the output that is judged, and that output's level before and after each event. The loop seeds of the start vector are the switch-level state that shows those output levels.
 
