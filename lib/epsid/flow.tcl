@@ -366,8 +366,14 @@ proc epsid::flow::write_liberty {settings records command} {
 
 # The command line that the Liberty header names
 proc epsid::flow::command_line {settings} {
+    set constrain [dict get $settings constrain]
+    if {$constrain eq [dict get $settings cells]} {
+        set constrain all
+    } elseif {[llength $constrain] == 0} {
+        set constrain none
+    }
     list bin/epsid characterise --kit [dict get $settings kit] --corner [dict get $settings corner] \
-        --vdd [dict get $settings vdd] --cells [dict get $settings cells]
+        --vdd [dict get $settings vdd] --cells [dict get $settings cells] --constrain $constrain
 }
 
 # RUN SUMMARY
