@@ -406,32 +406,10 @@ proc epsid::constraint::flat {table} {
     expr {[llength [dict get $table ys]] == 1}
 }
 
-proc epsid::constraint::grid_points {table} {
-    set points {}
-    foreach x [dict get $table xs] {
-        foreach y [dict get $table ys] {
-            lappend points [list $x $y]
-        }
-    }
-    return $points
-}
-
 proc epsid::constraint::middle_point {table} {
     set xs [dict get $table xs]
     set ys [dict get $table ys]
     list [lindex $xs [expr {[llength $xs] / 2}]] [lindex $ys [expr {[llength $ys] / 2}]]
-}
-
-proc epsid::constraint::corner_points {table} {
-    set xs [dict get $table xs]
-    set ys [dict get $table ys]
-    set points {}
-    foreach x [list [lindex $xs 0] [lindex $xs end]] {
-        foreach y [list [lindex $ys 0] [lindex $ys end]] {
-            lappend points [list $x $y]
-        }
-    }
-    return $points
 }
 
 proc epsid::constraint::centre_points {table} {
@@ -525,8 +503,8 @@ proc epsid::constraint::needed {table} {
     set all [lsearch -all -integer -not [lrepeat [llength [dict get $table scenarios]] 0] -1]
     switch -- [dict get $table state] {
         seed { set points [list [middle_point $table]] }
-        screen { set points [corner_points $table] }
-        fill { set points [grid_points $table] }
+        screen { set points [epsid::nldm::screen_points $table] }
+        fill { set points [epsid::nldm::grid_points $table] }
         centres { set points [centre_points $table] }
         probe {
             lassign [dict get $table probe] i j
@@ -568,24 +546,17 @@ proc epsid::constraint::grid {table} {
     }
 }
 
-# Stimuli that give the largest value at one of the points, ties to the first
+# Stimuli that give the largest value at one of the points, ties to the first,
+# by the rule that screens the side states of NLDM tables
 proc epsid::constraint::contenders {table points} {
-    set kept {}
-    foreach point $points {
-        set chosen 0
-        set largest ""
-        for {set index 0} {$index < [llength [dict get $table scenarios]]} {incr index} {
-            set value [dict get $table values [list $index {*}$point]]
-            if {$largest eq "" || $value > $largest} {
-                set largest $value
-                set chosen $index
-            }
-        }
-        if {$chosen ni $kept} {
-            lappend kept $chosen
+    set count [llength [dict get $table scenarios]]
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        foreach point $points {
+            dict set values $index $point [list [dict get $table values [list $index {*}$point]]]
         }
     }
-    lsort -integer $kept
+    epsid::nldm::contenders $values $points $count
 }
 
 # Worst centre: {ratio i j} of the largest miss of the interpolated grid
@@ -622,8 +593,7 @@ proc epsid::constraint::advance {table} {
             dict set table state [expr {$many ? "screen" : "fill"}]
         }
         screen {
-            set points [concat [corner_points $table] [list [middle_point $table]]]
-            set kept [contenders $table $points]
+            set kept [contenders $table [epsid::nldm::screen_points $table]]
             set values {}
             set position 0
             foreach index $kept {
