@@ -122,13 +122,20 @@ foreach {slew load} {30 3.5 250 35} {
 # still, never leave its rail by 10% of the swing); 30% short (2 ps at least)
 # it must not.
 proc non_seq_value {type pin} {
-    lassign [sim::discovered DFFASRHQNx1_ASAP7_75t_R] context result
+    searched_value DFFASRHQNx1_ASAP7_75t_R $type $pin rise
+}
+
+# The written value of an arc at slews of 5 ps (the largest over its stimuli)
+# and the start vector of the stimulus that gives it
+proc searched_value {cell type pin edge} {
+    lassign [sim::discovered $cell] context result
     set model [epsid::constraint::model $result]
     foreach arc [dict get $result constraints] {
         if {[dict get $arc timing_type] ne $type || [dict get $arc pin] ne $pin} { continue }
         set values {}
         foreach stimulus [dict get $arc stimuli] {
-            set scenario [epsid::constraint::scenario $model $result $arc $stimulus rise]
+            set scenario [epsid::constraint::scenario $model $result $arc $stimulus $edge]
+            if {$scenario eq ""} { continue }
             dict set scenario seeds [epsid::constraint::seeds_for $context $model $scenario]
             set job [epsid::constraint::search_job $context $scenario [dict get $scenario seeds] 5 5 0.0 25e-12]
             set found [lindex [epsid::runner::run second [list $job]] 0]
@@ -140,7 +147,7 @@ proc non_seq_value {type pin} {
         }
         return [lindex [lsort -real -decreasing -index 0 $values] 0]
     }
-    error "DFFASRHQNx1_ASAP7_75t_R has no $type arc on $pin"
+    error "$cell has no $type arc on $pin"
 }
 
 # Both pins released after asserting them; FIRST is released OFFSET ps before
@@ -212,6 +219,50 @@ test second-non-seq-hold {RESETN released the written non_seq_hold after SETN le
     list [lindex [released SETN RESETN [expr {$value + 2.0}] $clock $data] 0] \
         [lindex [released SETN RESETN [short_of $value] $clock $data] 0]
 } -result {1 0}
+
+# ICGx1's high clock pulse, which signoff notes as not simulated because no
+# input sequence it allows shows it: with the enable taken, GCLK follows the
+# pulse. The trial's rule is that GCLK settles within 10% of its rail before
+# the clock starts to fall, and ends low. A plain transient from the side state
+# that gives the written width: at that width plus 2 ps GCLK reaches 90% of the
+# rail before CLK's falling ramp starts and ends low; 30% short (2 ps at least)
+# it reaches it only later.
+proc gate_pulse {width side} {
+    lassign [sim::discovered ICGx1_ASAP7_75t_R] context result
+    set netlist [dict get $context netlist]
+    set vdd [dict get $context vdd]
+    set ramp [expr {5e-12 / 0.8}]
+    set rise 100e-12
+    set fall [expr {$rise + $width * 1e-12}]
+    set stop [expr {$fall + 300e-12}]
+    set levels [dict merge $side {CLK 0}]
+    set sources [list [sequence_source CLK $vdd [list 0 0 [expr {$rise - $ramp / 2}] 0 [expr {$rise + $ramp / 2}] 1 \
+        [expr {$fall - $ramp / 2}] 1 [expr {$fall + $ramp / 2}] 0]]]
+    foreach pin {ENA SE} {
+        lappend sources "vin_$pin $pin 0 [expr {[dict get $side $pin] * $vdd}]"
+    }
+    set label "ICGx1_ASAP7_75t_R CLK high pulse of [format %.3f $width] ps, second simulation"
+    set deck [epsid::deck::render [epsid::deck::template transient] [dict create \
+        HEADER [epsid::deck::header $netlist [dict get $context model] [dict get $context temp] $vdd $label] \
+        SOURCES [join $sources \n] LOADS "cload GCLK 0 1.8e-16" \
+        IC [epsid::deck::initial $netlist [epsid::structure::defined_levels $netlist [dict get $context structure] \
+            $levels [dict get [lindex [epsid::discovery::variants $context $levels] 0] seeds]] $vdd] \
+        STEP 0.5e-12 STOP [epsid::util::fmt $stop 9] \
+        MEASURES [join [list "meas tran settled when v(GCLK)=[expr {0.9 * $vdd}] rise=1" \
+            "meas tran final find v(GCLK) at=[expr {$stop - 1e-12}]"] \n]]]
+    set result [lindex [epsid::runner::run second [list [dict create deck $deck expect {settled final} label $label]]] 0]
+    if {[dict exists $result failure]} {
+        error [dict get $result failure]
+    }
+    set values [dict get $result values]
+    list [expr {[dict get $values settled] <= $fall - $ramp / 2}] [expr {[dict get $values final] < 0.1 * $vdd}]
+}
+
+test second-gate-pulse {ICGx1 CLK high pulse: at the written width GCLK settles before CLK falls, 30% short it does not} -body {
+    lassign [searched_value ICGx1_ASAP7_75t_R min_pulse_width CLK rise] value start
+    set side [dict remove $start CLK]
+    list [gate_pulse [expr {$value + 2.0}] $side] [gate_pulse [short_of $value] $side]
+} -result {{1 1} {0 1}}
 
 test second-table-missing {a timing group that is not in the library fails} -body {
     table_of DFFASRHQNx1_ASAP7_75t_R QN SETN preset RESETN cell_rise
