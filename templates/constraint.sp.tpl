@@ -28,8 +28,8 @@ let level2 = @LEVEL2@
 let count = @COUNT@
 let trigger1 = @TRIGGER1@
 let trigger2 = @TRIGGER2@
-let xmin = @XMIN@
-let xmax = @XMAX@
+let xmin = floor(@XMIN@ * 1e15 + 0.5) / 1e15
+let xmax = floor(@XMAX@ * 1e15 + 0.5) / 1e15
 let guess = @GUESS@
 let step0 = @STEP0@
 let floor = @FLOOR@
@@ -61,6 +61,9 @@ let tstep = 0
 let ok = 0
 
 while phase lt 5
+  * offsets are whole femtoseconds, so that two edges meet exactly or lie a
+  * femtosecond apart at least (edges 5e-18 s apart stop the time step)
+  let x = floor(x * 1e15 + 0.5) / 1e15
   alterparam xoff = $&x
   reset
   let te1 = base + (1 - pulse) * (x lt 0) * (0 - x)
@@ -202,7 +205,7 @@ while phase lt 5
       end
     end
     if phase eq 2
-      if hi le xmin
+      if hi le xmin + 0.5e-15
         let status = 2
         let phase = 5
       else

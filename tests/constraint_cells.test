@@ -8,14 +8,14 @@ package require epsid::constraint
 # extremes, its last level and the delay from the triggering edge.
 
 # Scenario and job of the arc's first stimulus at slews of 5 ps
-proc search_of {cell type pin edge} {
+proc search_of {cell type pin edge {stimulus 0} {guess 0.0} {step 25e-12}} {
     lassign [sim::discovered $cell] context result
     set model [epsid::constraint::model $result]
     foreach arc [dict get $result constraints] {
         if {[dict get $arc timing_type] eq $type && [dict get $arc pin] eq $pin} {
-            set scenario [epsid::constraint::scenario $model $result $arc [lindex [dict get $arc stimuli] 0] $edge]
+            set scenario [epsid::constraint::scenario $model $result $arc [lindex [dict get $arc stimuli] $stimulus] $edge]
             dict set scenario seeds [epsid::constraint::seeds_for $context $model $scenario]
-            set job [epsid::constraint::search_job $context $scenario [dict get $scenario seeds] 5 5 0.0 25e-12]
+            set job [epsid::constraint::search_job $context $scenario [dict get $scenario seeds] 5 5 $guess $step]
             set found [lindex [epsid::runner::run constraint_test [list $job]] 0]
             if {[dict exists $found failure]} {
                 error [dict get $found failure]
@@ -118,5 +118,14 @@ test s2-2-dhl {DHLx1: the D rise setup is timed from D; just short of it Q start
         [expr {[dict get $short high] > 0.07}] [expr {[dict get $short final] < 0.07}] \
         [expr {[dict get $long final] > 0.63}] [expr {[dict get $long delay] <= 1.1 * $reference}]
 } -result {{{D 1} {CLK 0}} {{1 1}} 1 1 1 1}
+
+# A search whose bisection came to an offset of -5e-18 s put the clock's and
+# D's ramp corners that far apart, and ngspice stopped with "Timestep too
+# small" at both solver settings. Offsets are now whole femtoseconds.
+test constraint-coincident-edges {SDFHx1 D fall hold under SE=0 SI=1 at 5 ps slews converges and brackets 0} -body {
+    # the guess and first step that the stage gave this point in the failing run
+    lassign [search_of SDFHx1_ASAP7_75t_R hold_rising D fall 1 1.17187e-12 12.5e-12] context scenario values
+    list [dict get $scenario start] [dict get $values status] [expr {[dict get $values lower] < 0 && [dict get $values upper] >= 0}]
+} -result {{SE 0 SI 1 D 1 CLK 0} 0 1}
 
 cleanupTests
