@@ -30,10 +30,10 @@ proc search_of {cell type pin edge {stimulus 0} {guess 0.0} {step 25e-12}} {
 # One trial at an offset: the output's highest and lowest level after the
 # settle time, its level at the end, and the time of its last 50% crossing
 # after the triggering edge of the scenario's first transition
-proc trial {context scenario offset} {
+proc trial {context scenario offset {slews {5 5}}} {
     set netlist [dict get $context netlist]
     set vdd [dict get $context vdd]
-    set times [epsid::constraint::timing $context $scenario {5 5}]
+    set times [epsid::constraint::timing $context $scenario $slews]
     set output [dict get $scenario output]
     set base [dict get $times base]
     set first [expr {$base + max(0, -$offset)}]
@@ -127,5 +127,41 @@ test constraint-coincident-edges {SDFHx1 D fall hold under SE=0 SI=1 at 5 ps sle
     lassign [search_of SDFHx1_ASAP7_75t_R hold_rising D fall 1 1.17187e-12 12.5e-12] context scenario values
     list [dict get $scenario start] [dict get $values status] [expr {[dict get $values lower] < 0 && [dict get $values upper] >= 0}]
 } -result {{SE 0 SI 1 D 1 CLK 0} 0 1}
+
+# EPSID's side of the two arcs that signoff's arcs check fails in the release
+# library (left out and listed in signoff/pending): a plain transient at the
+# written value and at the value plus 2 ps, where signoff finds the cell failing.
+proc scenario_of {cell type pin edge stimulus} {
+    lassign [sim::discovered $cell] context result
+    set model [epsid::constraint::model $result]
+    foreach arc [dict get $result constraints] {
+        if {[dict get $arc timing_type] eq $type && [dict get $arc pin] eq $pin} {
+            set scenario [epsid::constraint::scenario $model $result $arc [lindex [dict get $arc stimuli] $stimulus] $edge]
+            dict set scenario seeds [epsid::constraint::seeds_for $context $model $scenario]
+            return [list $context $scenario]
+        }
+    }
+    error "$cell has no $type arc on $pin"
+}
+
+test release-removal-setn {DFFASRHQNx1 SETN removal at CLK 40 ps and SETN 5 ps: QN stays within 10% of 0 at 33.59 and 35.59 ps} -body {
+    lassign [scenario_of DFFASRHQNx1_ASAP7_75t_R removal_rising SETN rise 0] context scenario
+    set found {}
+    foreach offset {33.59e-12 35.59e-12} {
+        set values [trial $context $scenario $offset {40 5}]
+        lappend found [expr {[dict get $values high] < 0.07 && [dict get $values final] < 0.07}]
+    }
+    list [dict get $scenario events] $found
+} -result {{{CLK 1} {SETN 1}} {1 1}}
+
+test release-hold-sdfh {SDFHx1 D fall hold under SE=0 SI=0 at CLK 110 ps and D 40 ps: QN falls within 10% of its relaxed delay at 16.41 ps} -body {
+    lassign [scenario_of SDFHx1_ASAP7_75t_R hold_rising D fall 0] context scenario
+    set times [epsid::constraint::timing $context $scenario {110 40}]
+    set relaxed [trial $context $scenario [dict get $times xmax] {110 40}]
+    set shifted [trial $context $scenario 16.41e-12 {110 40}]
+    list [dict get $scenario start] [expr {[dict get $shifted final] < 0.07}] \
+        [expr {[dict get $shifted delay] <= 1.1 * [dict get $relaxed delay]}] \
+        [format %.1f [expr {100 * ([dict get $shifted delay] / [dict get $relaxed delay] - 1)}]]
+} -result {{SE 0 SI 0 D 1 CLK 0} 1 1 3.5}
 
 cleanupTests

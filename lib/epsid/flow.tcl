@@ -259,9 +259,10 @@ proc epsid::flow::characterise_constraints {settings records} {
             } message]} {
                 dict set record constraint_misses [list "constraints: $message"]
             } else {
+                set measured [lmap table $cellTables {dict get $table key}]
                 foreach arc [dict get $discovery constraints] {
                     set key [epsid::discovery::arc_key $arc]
-                    if {[lsearch -exact -index 1 [lmap table $cellTables {list x [dict get $table key]}] $key] < 0} {
+                    if {$key ni $measured} {
                         dict lappend record constraint_misses "[epsid::discovery::describe_key $key]: no trial of it moves or holds an output"
                     }
                 }

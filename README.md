@@ -66,7 +66,7 @@ The machine image must provide ngspice 45 with OSDI, OpenSTA (`sta`), Yosys, `si
 
 `signoff` is the project's sign-off tool, and every machine that runs the tests needs it. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, so a green `make test` alone is no sign-off. `make test` prints `signoff/pending` last and fails if a row is garbled or names an accuracy check (signoff's `arcs` and `reference` checks, the kit median, unseen points or timed paths). A model that misses an accuracy bound is left out of the library instead.
 
-`make release` builds every cell with every constraint arc into `build/release` and runs `signoff run signoff/epsid-release.toml` on it. It runs outside CI, because the constraint stage of all nine cells takes several core-hours (`doc/results.md`); its open items stand in `signoff/pending` like CI's.
+`make release` builds every cell with every constraint arc into `build/release` and runs `signoff run signoff/epsid-release.toml` on it. It runs outside CI, because the constraint stage of all nine cells takes about two and a half core-hours (`doc/results.md`); its open items stand in `signoff/pending` like CI's.
 
 signoff's `faults` check plants each patch of `tests/faults/` in a copy of the project and needs the named check to fail there: dropping the scan-enable `when` of SDFHx1 must fail `tests/arcset_kit.test`, and flipping the sense of DHLx1's D to Q arc must fail signoff's `liberty` check.
 

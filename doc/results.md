@@ -1,6 +1,6 @@
 # Results
 
-The accuracy and CI figures below come from `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a clean clone of commit 7afec8f on 2026-12-20, with a cold cache, on two cores of this machine (`nproc` and GNU parallel saw two). The Liberty it built is byte for byte the committed sample `liberty/epsid_tt_0p70v.lib`.
+The accuracy figures of the delay tables come from `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a clean clone of commit 7afec8f on 2026-12-20, with a cold cache, on two cores of this machine (`nproc` and GNU parallel saw two). The constraint stage added no delay deck, and signoff's rebuilt check held the later libraries to the committed sample. The constraint and CI figures come from the same command in a clean clone of ef07799 (2026-12-20, 14:45 to 15:24), and from `taskset -c 2-7 make release JOBS=6` at ef07799 on the other six cores at the same time.
 
 ## Accuracy at TT, 0.70 V, 25 C
 
@@ -15,6 +15,30 @@ The accuracy and CI figures below come from `HOME=$(mktemp -d) CI=true taskset -
 signoff compared 100 delay and slew items of the nine cells, one at a grid point and one between points for each table, and the pin capacitance of all 21 inputs within its factor of 1.35. It noted that it does not simulate DFFASRHQNx1's SETN to QN `preset` arc under `!RESETN`, because no input sequence it allows shows it. `tests/unsimulated.test` simulates that arc a second way, reaching the state by asserting RESETN and then SETN instead of by `.ic` lines, at 30 ps and 3.5 fF and at 250 ps and 35 fF. The table lies within the bound of the slowest of its four side states at both points.
 
 Every delay and constraint arc that discovery finds for the nine cells equals the kit's shipped TT arc set, tuple and condition (`tests/arcset_kit.test`). Both planted faults were caught in signoff's `faults` check: with the scan-enable `when` dropped, `tests/arcset_kit.test` failed on SDFHx1 (and ICGx1), and with DHLx1's D to Q sense flipped, signoff's `liberty` check failed on that cell's senses.
+
+## Constraint arcs at TT, 0.70 V, 25 C
+
+| figure | CI sample (DFFHQNx2, DHLx1) | `make release` (all nine cells) |
+| --- | --- | --- |
+| tables (arc and constrained edge) | 11 | 57 |
+| searches (one ngspice process each) | 473 | 3,154 (3,106 run, 48 the same deck twice) |
+| trials | 2,989 | 20,175 |
+| core-seconds of the constraint stage | 902 | 8,984 |
+| largest grid | 8 slews (DFFHQNx2 low clock pulse), 6 x 6 (DHLx1 D fall setup) | 8 x 7 |
+| tables whose search or refinement failed | none | none |
+| signoff `arcs` | 132 of 132 items passed | 171 of 173 items passed; with the two arcs left out, 170 of 170 |
+| verdict | SIGNOFF PASS (`signoff/epsid.toml`) | SIGNOFF PASS (`signoff/epsid-release.toml`) with the two arcs left out |
+
+The core-seconds of the release run were taken on six cores while CI used the other two. A search takes 6.3 trials on average, at about 0.3 core-seconds a trial: the relaxed trial and the guess are two of them, and the widening steps and the bisection to 0.5 ps the rest. The plan's line for the CI sample was about 1,000 core-seconds and 1,100 trials: the core-seconds held and the trials did not, because refinement takes most tables from 3 x 3 to 4 x 5 or 5 x 5 points, each searched with every stimulus that screening keeps.
+
+signoff re-simulates each setup, hold, recovery, removal and pulse width item at one grid point, where the cell must work at the written value plus max(5%, 2 ps) and be disturbed 30% short of it. Two items of the release library failed:
+
+- SDFHx1 D fall hold under `!SE` at CLK 110 ps and D 40 ps: the table gives 14.41 ps, and signoff finds the cell still failing at 16.41 ps from SE=0 D=1 SI=0. EPSID's own trial at 16.41 ps has QN falling 3.5% later than with a relaxed offset, inside the 10% limit (`release-hold-sdfh` in `tests/constraint_cells.test`).
+- DFFASRHQNx1 SETN removal under `!D & RESETN` at CLK 40 ps and SETN 5 ps: the table gives 33.59 ps, and signoff finds QN moving by its whole swing at 35.59 ps. EPSID's trial keeps QN within 10% of 0 at both (`release-removal-setn`).
+
+Both arcs stand in `signoff/pending` with these figures, and the Liberty writer leaves them out, so the release library has no SDFHx1 D hold group and no DFFASRHQNx1 SETN removal group. signoff does not simulate `non_seq_setup`, `non_seq_hold` or ICGx1's high clock pulse; `tests/unsimulated.test` checks one point of each with a plain transient of its own. signoff's reference check notes that the constraints lie 14% from the kit's at the median (the kit's definition is not known), which it does not judge.
+
+The CI library carries the constraint arcs of DFFHQNx2 and DHLx1 only, and signoff's liberty check notes the setup and hold arcs that the other cells lack there. `make release` writes them all.
 
 ## Discovery on the kit's other sequential cells
 
@@ -32,17 +56,17 @@ Refinement took INVx1 and NAND2xp33 to 8 or 9 slews and 8 or 9 loads. The other 
 
 ## CI steps
 
-| step | 2 cores | budget line |
-| --- | --- | --- |
-| apt, `charlib-env` and checks before the steps | 76 s | setup, 180 core-seconds |
-| `lib` | 1,001 s | discovery of nine cells, 500 core-seconds, and NLDM of nine cells at 0.70 V and five at 0.40 V, 1,300 core-seconds |
-| `charlib` | 430 s | CharLib on DFFHQNx2, 300 core-seconds |
-| `unit` (347 tests) | 182 s | none |
-| `sta` and `yosys` | under 1 s | none |
-| `signoff` | 78 s (faults 25 s) | signoff with four faults, 700 core-seconds |
-| `.ci/run` in all | 1,767 s | about 6,100 core-seconds, 51 minutes on two cores |
+| step | 2 cores at 7afec8f | 2 cores at ef07799 | budget line |
+| --- | --- | --- | --- |
+| apt, `charlib-env` and checks before the steps | 76 s | about 80 s | setup, 180 core-seconds |
+| `lib` | 1,001 s | 1,335 s (discovery 214, NLDM 1,307, pin charge 94, constraints 902 core-seconds) | discovery 500, NLDM 1,300 and constraints 1,000 core-seconds |
+| `charlib` | 430 s | 480 s | CharLib on DFFHQNx2, 300 core-seconds |
+| `unit` | 182 s (347 tests) | 285 s (403 tests) | none |
+| `sta` and `yosys` | under 1 s | under 1 s | none |
+| `signoff` | 78 s (faults 25 s) | 105 s (faults 46 s) | signoff with four faults, 700 core-seconds |
+| steps in all | 1,691 s | 2,206 s | about 6,100 core-seconds, 51 minutes on two cores |
 
-Two lines have grown past the budget. NLDM of the nine cells at 0.70 V alone took 1,488 core-seconds, against 1,300 planned for that and five cells at 0.40 V. The CharLib processes of the nine cells took 573 core-seconds, 300 of them SDFHx1 running into its limit. With the parts of the budget that are not built yet added (NLDM of five cells at 0.40 V, about 350 core-seconds by this run's 0.70 V figures, constraints 1,000, Monte Carlo 1,300, chain 400 and path 400 core-seconds), CI on two cores would come to about 60 minutes, past the 55 minutes that `.ci/run` allows, so the constraint stage must bring its own savings.
+The constraint stage kept to its line. NLDM of the nine cells at 0.70 V took 1,307 core-seconds in the second run against 1,300 planned for that and five cells at 0.40 V, and CharLib still takes more than its line. Adding the lines of the stages not built yet (NLDM of five cells at 0.40 V, about 350 core-seconds by these 0.70 V figures, Monte Carlo 1,300, chain 400 and path 400 core-seconds) to the 2,206 s of steps gives about 60 minutes on two cores, past the 55 minutes that `.ci/run` allows, so the stages still to come must bring savings of their own.
 
 ## CharLib comparison
 
