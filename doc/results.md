@@ -29,7 +29,7 @@ Every delay and constraint arc that discovery finds for the nine cells equals th
 | signoff `arcs` | 132 of 132 items passed | 171 of 173 items passed; with the two arcs left out, 170 of 170 |
 | verdict | SIGNOFF PASS (`signoff/epsid.toml`) | SIGNOFF PASS (`signoff/epsid-release.toml`) with the two arcs left out |
 
-The core-seconds of the release run were taken on six cores while CI used the other two. A search takes 6.3 trials on average, at about 0.3 core-seconds a trial: the relaxed trial and the guess are two of them, and the widening steps and the bisection to 0.5 ps the rest. The plan's line for the CI sample was about 1,000 core-seconds and 1,100 trials: the core-seconds held and the trials did not, because refinement takes most tables from 3 x 3 to 4 x 5 or 5 x 5 points, each searched with every stimulus that screening keeps.
+The core-seconds of the release run were taken on six cores while CI used the other two. A search takes 6.3 trials on average, at about 0.3 core-seconds a trial: the relaxed trial and the guess are two of them, and the widening steps and the bisection to 0.5 ps the rest. CI's budget gives the constraint sample about 1,000 core-seconds and 1,100 trials: the core-seconds held and the trials did not, because refinement takes most tables from 3 x 3 to 4 x 5 or 5 x 5 points, each searched with every stimulus that screening keeps.
 
 signoff re-simulates each setup, hold, recovery, removal and pulse width item at one grid point, where the cell must work at the written value plus max(5%, 2 ps) and be disturbed 30% short of it. Two items of the release library failed:
 
