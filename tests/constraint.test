@@ -211,6 +211,14 @@ test constraint-search-9 {a pulse whose output follows its second edge more than
     near [search $pulse [list "T1+19p" 0 "T1+21p" 0.7 "T2+$back-1p" 0.7 "T2+$back+1p" 0]] 40
 } -result 1
 
+test constraint-search-limit {a search that reaches its trial limit fails its arc} -body {
+    set saved $epsid::constraint::trials
+    set epsid::constraint::trials 3
+    set failed [catch {search $moving [pushed 12e-12 1.2] 0} message]
+    set epsid::constraint::trials $saved
+    list $failed [string range $message 0 44]
+} -result {1 {the search stopped at its limit of 3 trials: }}
+
 # Results of a search
 
 proc result_of {status lower upper {resolution 0.5e-12}} {
@@ -315,6 +323,16 @@ test constraint-centre-2 {a pulse width table takes its missing centre as a grid
     set table [epsid::constraint::advance $table]
     list [dict get $table state] [dict get $table xs] [epsid::constraint::needed $table]
 } -result {fill {5 22.5 40} {}}
+
+test constraint-centre-3 {the larger of two missed centres is probed, in either order} -body {
+    set table [dict create scenarios {a} xs {5 40 320} ys {0} values {}]
+    foreach x {5 40 320} value {10 20 60} {
+        dict set table values [list 0 $x 0] $value
+    }
+    set first [dict replace $table values [dict merge [dict get $table values] {{0 22.5 0} 17 {0 180.0 0} 44}]]
+    set second [dict replace $table values [dict merge [dict get $table values] {{0 22.5 0} 18 {0 180.0 0} 43}]]
+    list [lrange [epsid::constraint::worst_centre $first] 1 2] [lrange [epsid::constraint::worst_centre $second] 1 2]
+} -result {{1 0} {0 0}}
 
 # STORED TABLES
 
