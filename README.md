@@ -11,6 +11,7 @@ No function, pin list or arc list is given to the tool. Discovery, the table met
 | `make lib` | the main job: characterises the default cell set at TT, 0.70 V, 25 C into `build/lib/tt_0p70v/epsid_tt_0p70v.lib` |
 | `make test` | characterises the same set from a cold cache, with constraint arcs for DFFHQNx2 and DHLx1 only (`CONSTRAIN=sample`), then runs the CharLib comparison, the unit tests, the OpenSTA and Yosys checks and `signoff run signoff/epsid.toml` |
 | `make charlib` | runs CharLib on the nine cells of the release set and compares its arc sets with the kit's and with EPSID's (see below) |
+| `make release` | characterises every cell with every constraint arc into `build/release` and runs `signoff run signoff/epsid-release.toml` on it (outside CI) |
 
 Both commands install what they need on a fresh machine (the Debian packages `parallel`, `tcllib` and `tcllib-critcl`, through the `setup` target), so nothing else must be run first. `make lib` runs as many ngspice processes as `nproc` reports, one thread each. Set `JOBS=N` to change that and `CELLS="..."` for another cell set. `CONSTRAIN` names the cells whose constraint arcs are measured: `all` (the default), `none`, `sample` (DFFHQNx2 and DHLx1, as CI runs them) or a list of cells. Results of every ngspice run are cached in `build/cache` under the SHA-256 of the deck, the model card, the OSDI file and the ngspice version.
 
