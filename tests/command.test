@@ -68,6 +68,9 @@ foreach {arguments message} [list \
     [list --cells "$inverter x;y"]             {*--cells: 'x;y' is not a cell name*} \
     {--cells {}}              {*--cells needs at least one cell name*} \
     [list $inverter]          {*unexpected argument*} \
+    {--constrain DHLx1_ASAP7_75t_R} {*--constrain names DHLx1_ASAP7_75t_R, which is not in --cells*} \
+    {--constrain "\{"}        {*--constrain must be all, none or cells of --cells*} \
+    {--pending no_such_list}  {*--pending: cannot read no_such_list*} \
 ] {
     incr number
     test command-refused-$number "characterise $arguments is refused before any folder is made" -body {
@@ -110,6 +113,13 @@ test command-limits-inside {values at each limit are taken} -body {
     list [dict get $settings vdd] [dict get $settings jobs] \
         [catch {epsid::command::check_supply {} vdd 0.0999}] [catch {epsid::command::check_supply {} vdd 1.0}]
 } -result {0.1 1024 1 0}
+
+test command-constrain-words {--constrain all takes --cells, none takes no cell, a list is kept} -body {
+    set settings {cells {A B C}}
+    list [epsid::command::check_constrain $settings constrain all] \
+        [epsid::command::check_constrain $settings constrain none] \
+        [epsid::command::check_constrain $settings constrain {C A}]
+} -result {{A B C} {} {C A}}
 
 # QUOTING
 # A folder name with a space and a semicolon runs no command of its own.

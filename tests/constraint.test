@@ -334,6 +334,23 @@ test constraint-centre-3 {the larger of two missed centres is probed, in either 
     list [lrange [epsid::constraint::worst_centre $first] 1 2] [lrange [epsid::constraint::worst_centre $second] 1 2]
 } -result {{1 0} {0 0}}
 
+test constraint-centre-limit {a pulse width table of 11 values takes a twelfth; one of 12 fails and keeps its index} -body {
+    set found {}
+    foreach count {11 12} {
+        set xs [lmap k [lrange {0 1 2 3 4 5 6 7 8 9 10 11} 0 [expr {$count - 1}]] {expr {5 + 10 * $k}}]
+        set table [dict create scenarios {a} xs $xs ys {0} values {} state centres]
+        foreach x $xs {
+            dict set table values [list 0 $x 0] [expr {$x == 5 ? 100 : 10}]
+        }
+        for {set i 0} {$i < $count - 1} {incr i} {
+            dict set table values [list 0 [epsid::nldm::midpoint $xs $i] 0] 10
+        }
+        set table [epsid::constraint::advance $table]
+        lappend found [dict get $table state] [llength [dict get $table xs]]
+    }
+    return $found
+} -result {fill 12 failed 12}
+
 # STORED TABLES
 
 test constraint-json-1 {a table file keeps its tables and misses} -body {

@@ -1,7 +1,6 @@
 package require epsid::util
 package require epsid::deck
 package require epsid::runner
-package require epsid::cache
 package require epsid::logic
 package require epsid::discovery
 package require epsid::interp
@@ -347,20 +346,26 @@ proc epsid::constraint::search_job {context scenario seeds constrained related g
     set times [timing $context $scenario [event_slews $scenario $constrained $related]]
     set load [lindex [epsid::nldm::load_index [dict get $netlist cell]] 0]
     set label "[dict get $netlist cell] [dict get $scenario type] [dict get $scenario related]->[dict get $scenario pin] [dict get $scenario edge] [epsid::deck::describe_side [dict get $scenario start]] slews $constrained $related ps"
-    set levels [epsid::structure::defined_levels $netlist [dict get $context structure] [dict get $scenario start] $seeds]
+    # the .ic lines of the start vector, settled once per cell, vector and seeds
+    set start [dict get $scenario start]
+    set pin [lindex [dict get $scenario events] 0 0]
+    set ic [epsid::nldm::initial_lines $context $start $pin [dict get $start $pin] $seeds]
     set deck [render [epsid::deck::header $netlist [dict get $context model] [dict get $context temp] $vdd $label] \
         [sources [dict get $context inputs] $scenario $times $vdd] [dict get $scenario output] \
-        [epsid::util::fmt [expr {$load * 1e-15}] 8] [epsid::deck::initial $netlist $levels $vdd] \
+        [epsid::util::fmt [expr {$load * 1e-15}] 8] $ic \
         [search_values $scenario $times $vdd $guess $step]]
     dict create deck $deck expect {status lower upper resolution reference1 reference2 trials} label $label \
         xmin [dict get $times xmin] xmax [dict get $times xmax]
 }
 
 # Value of a finished search in ps: the smallest offset that passed. A search
-# that did not bracket the limit fails with its reason and deck.
-proc epsid::constraint::search_value {job values path} {
+# that did not bracket the limit fails with its reason and, where given, its deck.
+proc epsid::constraint::search_value {job values {path ""}} {
     set status [dict get $values status]
-    set where "[dict get $job label] ($path)"
+    set where [dict get $job label]
+    if {$path ne ""} {
+        append where " ($path)"
+    }
     switch -- [expr {int($status)}] {
         0 {}
         1 { error "the trial at the relaxed offset [format %.1f [expr {[dict get $job xmax] * 1e12}]] ps fails, so no offset passes: $where" }
@@ -500,7 +505,6 @@ proc epsid::constraint::estimate {table index point} {
 }
 
 proc epsid::constraint::needed {table} {
-    set all [lsearch -all -integer -not [lrepeat [llength [dict get $table scenarios]] 0] -1]
     switch -- [dict get $table state] {
         seed { set points [list [middle_point $table]] }
         screen { set points [epsid::nldm::screen_points $table] }
@@ -619,8 +623,12 @@ proc epsid::constraint::advance {table} {
             } elseif {[flat $table]} {
                 # the centre of a pulse width table is its new grid point
                 lassign $worst ratio i
-                dict set table xs [lsort -real [linsert $xs end [epsid::nldm::midpoint $xs $i]]]
-                dict set table state [expr {[llength [dict get $table xs]] > $limit ? "failed" : "fill"}]
+                if {[llength $xs] + 1 > $limit} {
+                    dict set table state failed
+                } else {
+                    dict set table xs [lsort -real [linsert $xs end [epsid::nldm::midpoint $xs $i]]]
+                    dict set table state fill
+                }
             } else {
                 dict set table probe [lrange $worst 1 2]
                 dict set table state probe
@@ -674,8 +682,13 @@ proc epsid::constraint::requests {table} {
     return $pairs
 }
 
+# The deck's path is worked out (and the deck written where a cache hit left
+# none) only for a search that fails
 proc epsid::constraint::accept {table key job values} {
-    dict set table values $key [search_value $job $values [epsid::runner::deck_path $job]]
+    if {[catch {search_value $job $values} value]} {
+        error "$value ([epsid::runner::deck_path $job])"
+    }
+    dict set table values $key $value
     dict incr table searches
     dict incr table trials [expr {int([dict get $values trials])}]
     return $table
