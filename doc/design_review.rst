@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the method looked for faults of three kinds: in ordinary operation (R), in limits, errors and mode changes (L), and in the CI budget (B). Each row below gives the case that failed, its severity, the fix and the test or run that covers it. The fix column says which part of the fix is built and which is not. A second reading of the method gave five more cases (S2-1 to S2-5). All five lie in parts that are not built yet, so none was simulated. Their figures were recomputed and hold for the method as written, and their fix column is the rule the part must follow, given here and nowhere else. A row whose check is not built yet is also listed in ``signoff/pending``.
+The design review of the method looked for faults of three kinds: in ordinary operation (R), in limits, errors and mode changes (L), and in the CI budget (B). Each row below gives the case that failed, its severity, the fix and the test or run that covers it. The fix column says which part of the fix is built and which is not. A second reading of the method gave five more cases (S2-1 to S2-5). All five lie in parts that are not built yet, so none was simulated. Their figures were recomputed and hold for the method as written, and their fix column is the rule the part must follow, given here and nowhere else. A third reading of the changes of 2026-12-20 gave four more (T3-1 to T3-4). A row whose check is not built yet is also listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,23 @@ The design review of the method looked for faults of three kinds: in ordinary op
      - medium
      - Not built yet: the 0.40 V configuration is its own file (``signoff/epsid-0p40v.toml``). ``make test`` runs ``signoff run`` on both files and requires from each the verdict it requires from ``signoff/epsid.toml``.
      - The signoff step of ``make test`` on both files, once the 0.40 V library exists: not built yet; listed in ``signoff/pending``.
+   * - T3-1
+     - SDFHx1 reached CharLib's old 300 s limit on eight busy cores and ended with a CharLib error at 282 s on two quiet ones, so a CI run on two cores failed on a row that expected the limit. A fixture written on the busy machine would carry the same input hashes as one written on the quiet machine and would drop SDFHx1 from the comparison without a word.
+     - high
+     - Built: CharLib runs in ``make charlib``, outside CI, and its output is kept under ``tests/fixtures/charlib/`` with a header that gives the generator, the date, the CharLib and PySpice versions, whether the run finished or hit the guard, and the SHA-256 of every input (configuration, library settings, subcircuit, option line, model card, OSDI file, adapter and the guard itself). The guard is an hour and only stops a hang. CI compares the arc sets with the fixtures and installs nothing from a registry.
+     - ``tests/charlib_read.test``: a stale input named with its cell (``charlib-stale-2``, ``charlib-stale-3``), a missing and a doubled fixture, fifteen garbled headers, and a fixture stopped by the guard, which fails unless a row of ``signoff/pending`` names its cell (``charlib-pending-guard``). ``tests/charlib.test`` runs the comparison on the committed fixtures of the nine cells.
+   * - T3-2
+     - The late derate needs the 95% failure bound below 0.135%. With 200 plain samples and no failure that bound is 1.49%, so DFFHQNx2 at 0.70 V would get no late derate in CI and the one-arc path gate could not run. The two-tail importance samples had no budget line.
+     - high
+     - Not built yet: CI runs 100 importance samples towards failure for DFFHQNx2 at 0.70 V. Built: their budget line and the two-tail line stand in ``tests/ci_budget.txt`` (about 500 CPU-s, 250 s on two cores).
+     - The Monte Carlo and path study CI runs, each measured on two cores against its line: not built yet; listed in ``signoff/pending``.
+   * - T3-3
+     - The kit's HAxp5 has three SN groups related to its CON output and FAx1 seven. The sensitisation search toggles inputs only, so it cannot find an arc related to an output that feeds gates inside the cell, and both cells would differ from the kit's arc set.
+     - medium
+     - Not built yet: an arc related to such an output is timed from that output's 50% crossing in the same sensitisation decks, with its ``when``. The port direction rule that keeps CON an output is built.
+     - The arc-set comparison on HAxp5 and FAx1 once the method is extended to them: not built yet; listed in ``signoff/pending``.
+   * - T3-4
+     - A first load index of 0.72 fF (1.44 fF by drive) lies above NAND2xp33's 0.337 fF input, which would fail the first-load-index test and leave the one-arc path's real load below every table.
+     - low
+     - Built: every load index starts at 0.18 fF.
+     - ``tests/liberty.test`` (``coverage-sample-library`` on the committed library, ``coverage-just-above`` and ``coverage-at-limit`` on made-up tables).

@@ -2,16 +2,16 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $::epsid_root tests sim.tcl]
 package require epsid::charlib
 
-# CharLib's arc sets, from the runs of 'make charlib', against the kit's TT
-# Liberty and against EPSID's discovery. Every line seen must stand in
-# signoff/pending as a row charlib:CELL, and every such row must still be seen.
+# CharLib's arc sets, from the fixtures that 'make charlib' writes, against the
+# kit's TT Liberty and against EPSID's discovery. A fixture whose inputs hash
+# differently from the ones CharLib would be given today fails. Every line seen
+# must stand in signoff/pending as a row charlib:CELL, and every such row must
+# still be seen.
 set cells {
     INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R
     DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R
     ICGx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R DFFASRHQNx1_ASAP7_75t_R
 }
-set runs [expr {[info exists env(CHARLIB_OUT)] && $env(CHARLIB_OUT) ne ""
-    ? [file normalize $env(CHARLIB_OUT)] : [file join $::epsid_root build charlib]}]
 set pending [file join $::epsid_root signoff pending]
 set kit [epsid::kit::shipped_liberties asap7 tt]
 
@@ -25,7 +25,9 @@ proc epsid_arcs {cell} {
 }
 
 proc charlib_comparison {cell} {
-    set seen [epsid::charlib::seen [file join $::runs $cell] $cell $::kit [epsid_arcs $cell]]
+    set today [epsid::charlib::hashes [epsid::charlib::inputs $cell $epsid::charlib::guard]]
+    set fixture [epsid::charlib::current_fixture $epsid::charlib::fixtures $cell $today]
+    set seen [epsid::charlib::seen $fixture $cell $::kit [epsid_arcs $cell]]
     foreach line $seen {
         puts "charlib:$cell  $line"
     }

@@ -1,9 +1,10 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 fconfigure stdout -buffering line
 cd $root
+source [file join $root tests budget.tcl]
 
 set make [expr {[info exists ::env(MAKE)] && $::env(MAKE) ne "" ? $::env(MAKE) : "make"}]
-set steps [expr {[llength $argv] > 0 ? $argv : {lib charlib unit sta yosys signoff}}]
+set steps [expr {[llength $argv] > 0 ? $argv : {lib unit sta yosys signoff}}]
 
 # steps that read the Liberty that lib writes
 set needs {sta lib yosys lib signoff lib}
@@ -60,6 +61,23 @@ dict for {step verdict} $verdicts {
     }
 }
 puts [format "  %-8s %-8s %7s" total "" "[seconds_since $started] s"]
+
+# BUDGET
+# Wall time beside each line, for reading only
+puts "\n== budget, wall seconds on two cores (tests/ci_budget.txt)"
+if {[catch {read_budget [file join $root tests ci_budget.txt]} lines]} {
+    puts "budget: $lines"
+    dict set verdicts budget fail
+} else {
+    if {[info exists ::env(EPSID_SETUP_SECONDS)] && [string is integer -strict $::env(EPSID_SETUP_SECONDS)]} {
+        dict set times setup $::env(EPSID_SETUP_SECONDS)
+    }
+    puts [format "  %-14s %6s %6s  %s" step wall line basis]
+    foreach row [budget_rows $lines $times] {
+        puts [string trimright [format "  %-14s %6s %6s  %s" {*}$row]]
+    }
+}
+
 set failed [expr {[dict size $verdicts] - $passed}]
 puts "steps: $passed passed, $failed failed"
 

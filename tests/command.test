@@ -133,35 +133,72 @@ test command-folder-name {a run into a folder named with a space and ';' works a
 } -result {0 0 1 {}}
 
 # INTERRUPTION
-# Each signal goes to the bin/epsid process alone, during its first table
-# batch. A second run into the same folder is refused while the first lives.
+# Each signal goes to the bin/epsid process alone while its first batch runs. An
+# ngspice on PATH that waits before the real one keeps that batch running until
+# the signal, whatever the machine's speed; it answers -v at once, because the
+# cache key holds the version line. A second run into the same folder is
+# refused while the first lives.
+set shim [file join $base shim]
+set hold [file join $base never-released]
+epsid::util::write_file [file join $shim ngspice] [string map [list @REAL@ [auto_execok ngspice] @HOLD@ $hold] {#!/bin/sh
+case "$1" in -v) exec @REAL@ "$@" ;; esac
+while [ ! -e "@HOLD@" ]; do sleep 0.1; done
+exec @REAL@ "$@"
+}]
+file attributes [file join $shim ngspice] -permissions 0755
+
+# Polls a condition every 100 ms, at most LIMIT times. The limits are guards
+# against a hang, far above what any machine needs, and are listed in the README.
+proc wait_for {condition limit} {
+    for {set try 0} {$try < $limit} {incr try} {
+        if {[uplevel 1 [list expr $condition]]} {
+            return 1
+        }
+        after 100
+    }
+    return 0
+}
+
+# ngspice processes of a run folder, the waiting ones included
+proc simulations {folder} {
+    set count 0
+    foreach entry [glob -nocomplain -directory /proc -type d {[0-9]*}] {
+        if {[catch {open [file join $entry cmdline] r} channel]} { continue }
+        set line [string map {\0 " "} [read $channel]]
+        close $channel
+        if {[string first $folder $line] >= 0 && [string match {*ngspice -b *} $line]} {
+            incr count
+        }
+    }
+    return $count
+}
+
 proc interrupted {signal} {
     set out [file join $::base signal-$signal]
     set log [file join $::base signal-$signal.log]
     set script [file join $::epsid_root bin epsid]
+    set path $::env(PATH)
+    set ::env(PATH) $::shim:$path
     set pid [exec [info nameofexecutable] $script characterise --cells $::inverter --jobs 2 --out $out >$log 2>@1 &]
-    set running 0
-    for {set try 0} {$try < 600 && !$running} {incr try} {
-        after 100
-        set running [llength [glob -nocomplain -directory [file join $out runs] nldm-*.jobs]]
-    }
-    after 500
+    set ::env(PATH) $path
+    set running [wait_for {[simulations $out] > 0} 6000]
     set second [epsid characterise --cells $::inverter --out $out]
-    set before [leftovers $out]
+    set before [simulations $out]
     exec kill -$signal $pid
+    set ended [wait_for {[leftovers $out] == 0} 1200]
     set seen {}
-    for {set check 0} {$check < 20} {incr check} {
+    for {set check 0} {$check < 10} {incr check} {
         after 100
         lappend seen [leftovers $out]
     }
     list $running [expr {$before > 0}] [lindex $second 0] [string match {*is in use by another run*} [lindex $second 1]] \
-        [lindex $seen end] [expr {[lsearch -not [lrange $seen 10 end] 0] < 0}]
+        $ended [expr {[lsearch -not $seen 0] < 0}]
 }
 
 foreach signal {TERM INT HUP} {
     test command-signal-$signal "SIG$signal to bin/epsid ends its GNU parallel and ngspice runs" -body {
         interrupted $signal
-    } -result {1 1 1 1 0 1}
+    } -result {1 1 1 1 1 1}
 }
 
 test command-rerun {a rerun after an interruption writes the tables of an uninterrupted run} -body {

@@ -176,4 +176,40 @@ test runner-converges {convergence messages pick the decks that get the fallback
 } -result {1 0 0}
 
 file delete -force $testDir
+# PROGRESS
+test runner-progress-due {a line at each hundred passed, at the end, and never twice for one count} -body {
+    lmap {printed done total final} {
+        0 99 412 0   0 100 412 0   100 199 412 0   100 200 412 0   95 205 412 0
+        300 412 412 0   300 350 412 1   412 412 412 1   0 0 5 1
+    } {epsid::runner::progress_due $printed $done $total $final}
+} -result {0 1 0 1 1 1 1 0 0}
+
+test runner-progress-line {the line names stage, round and solver setting} -body {
+    list [epsid::runner::progress_line nldm 3 main 100 412] [epsid::runner::progress_line nldm 3 fallback 7 7]
+} -result {{nldm round 3: 100 of 412 decks run} {nldm round 3, fallback setting: 7 of 7 decks run}}
+
+test runner-progress-batch {a batch prints one line at its end, and rounds count per stage} -body {
+    set path [file join $::testDir progress.txt]
+    file mkdir $::testDir
+    set channel [open $path w]
+    epsid::runner::configure -progress $channel
+    epsid::runner::run progress [list [job [divider 4k]] [job [divider 5k]] [job [divider 6k]]]
+    epsid::runner::run progress [list [job [divider 4k]]]
+    epsid::runner::run progress [list [job [divider 7k]]]
+    epsid::runner::configure -progress ""
+    close $channel
+    epsid::runner::run progress [list [job [divider 8k]]]
+    split [string trim [epsid::util::read_file $path]] \n
+} -result {{progress round 1: 3 of 3 decks run} {progress round 2: 1 of 1 decks run}}
+
+test runner-progress-closed {a progress channel that is not open is refused} -body {
+    epsid::runner::configure -progress file999
+} -returnCodes error -result {runner progress channel 'file999' is not open}
+
+test runner-progress-log {job log entries are counted without the header, and a missing log is none} -body {
+    set path [file join $::testDir joblog.txt]
+    epsid::util::write_file $path "Seq\tHost\n1\t:\n2\t:\n"
+    list [epsid::runner::logged $path] [epsid::runner::logged [file join $::testDir nolog.txt]]
+} -result {2 0}
+
 cleanupTests

@@ -4,12 +4,18 @@ package require epsid::netlist
 package require epsid::deck
 package require epsid::libread
 package require epsid::arcset
+package require sha256
 package provide epsid::charlib 0.1
 
 namespace eval epsid::charlib {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable cases [file join $root tests cases charlib]
+    variable fixtures [file join $root tests fixtures charlib]
     variable library charlib_tt_0p70v
+    # A guard against a hang, not an outcome: CharLib is left to finish
+    variable guard 3600
+    variable inputNames {configuration settings subcircuit options model osdi adapter guard}
+    variable fieldNames {generator date charlib pyspice outcome status seconds command message}
 }
 
 # RUN FOLDER
@@ -20,8 +26,10 @@ namespace eval epsid::charlib {
 #   CELL.sp        the subcircuit as EPSID simulates it
 #   .spiceinit     loads the OSDI model into the shared ngspice
 #   charlib.log    CharLib's output
-#   result.txt     status ok, or status failed with the command and message
 #   out/           the Liberty CharLib writes
+#
+# What it produced is kept as a fixture in tests/fixtures/charlib: CELL.lib
+# when CharLib wrote a Liberty, CELL.failed when it did not.
 
 proc epsid::charlib::configured_cells {} {
     variable cases
@@ -35,27 +43,58 @@ proc epsid::charlib::liberty_path {dir} {
     file join $dir out $library.lib
 }
 
-# Writes the run folder of a cell for the kit's TT corner at 0.70 V
-proc epsid::charlib::prepare {cell dir} {
+# INPUTS
+# Text of everything a CharLib run of a cell is given, by input name. The
+# library settings are hashed as the template, since the rendered file holds
+# the kit's path; the model card itself is an input of its own.
+proc epsid::charlib::inputs {cell guard} {
     variable cases
+    variable root
     set cellConfig [file join $cases $cell.yml]
     if {![file readable $cellConfig]} {
         error "no CharLib configuration for $cell in $cases"
     }
+    set netlist [epsid::netlist::read [epsid::kit::netlist asap7] $cell]
+    dict create \
+        configuration [epsid::util::read_file $cellConfig] \
+        settings [epsid::util::read_file [file join $cases library.yml]] \
+        subcircuit [epsid::deck::cell_netlist $netlist] \
+        options ".option [epsid::deck::solver_options main]" \
+        model [epsid::util::read_file [epsid::kit::model_card asap7 tt]] \
+        osdi [Binary [epsid::kit::osdi asap7]] \
+        adapter [epsid::util::read_file [file join $root tests charlib charlib_shared.py]] \
+        guard $guard
+}
+
+proc epsid::charlib::Binary {path} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    return $data
+}
+
+proc epsid::charlib::hashes {inputs} {
+    dict map {name text} $inputs {
+        sha2::sha256 -hex -- [expr {$name eq "osdi" ? $text : [encoding convertto utf-8 $text]}]
+    }
+}
+
+# Writes the run folder of a cell for the kit's TT corner at 0.70 V from its inputs
+proc epsid::charlib::prepare {cell dir inputs} {
+    variable cases
     file delete -force $dir
     file mkdir $dir
 
     # The flops find no DC operating point with ngspice's default solver
     # settings, so the netlist file carries EPSID's own option line, and CharLib
     # simulates with the setting that every EPSID deck and signoff use.
-    set netlist [epsid::netlist::read [epsid::kit::netlist asap7] $cell]
     epsid::util::write_file [file join $dir $cell.sp] \
-        ".option [epsid::deck::solver_options main]\n[epsid::deck::cell_netlist $netlist]\n"
+        "[dict get $inputs options]\n[dict get $inputs subcircuit]\n"
 
-    set settings [epsid::deck::render [epsid::util::read_file [file join $cases library.yml]] [dict create \
+    set settings [epsid::deck::render [dict get $inputs settings] [dict create \
         MODEL [epsid::kit::model_card asap7 tt] NETLIST $cell.sp CELL $cell]]
     epsid::util::write_file [file join $dir charlib.yml] $settings
-    file copy $cellConfig [file join $dir $cell.yml]
+    epsid::util::write_file [file join $dir $cell.yml] [dict get $inputs configuration]
     epsid::util::write_file [file join $dir .spiceinit] \
         "set num_threads=1\nosdi [epsid::kit::osdi asap7]\n"
     return $dir
@@ -81,36 +120,155 @@ proc epsid::charlib::environment {out} {
     file mkdir $env(MPLCONFIGDIR) $env(HOME)
 }
 
-# Command that runs CharLib in the current folder. timeout puts it in a process
-# group of its own, so setpriv's death signal ends it with its parent.
-proc epsid::charlib::command {venv seconds} {
-    variable root
+proc epsid::charlib::python {venv} {
     set python [file join [file normalize $venv] bin python]
     if {![file executable $python]} {
         error "no CharLib environment at $venv: run 'make charlib-env' first"
     }
-    list setpriv --pdeathsig TERM -- timeout $seconds $python \
+    return $python
+}
+
+# Installed versions of CharLib and PySpice, as a dict
+proc epsid::charlib::versions {venv} {
+    set script {import importlib.metadata as m; print(m.version('charlib'), m.version('PySpice'))}
+    lassign [exec [python $venv] -c $script] charlib pyspice
+    dict create charlib $charlib pyspice $pyspice
+}
+
+# Command that runs CharLib in the current folder. timeout puts it in a process
+# group of its own, so setpriv's death signal ends it with its parent.
+proc epsid::charlib::command {venv seconds} {
+    variable root
+    list setpriv --pdeathsig TERM -- timeout $seconds [python $venv] \
         [file join $root tests charlib charlib_shared.py] run .
 }
 
-# RESULTS
-proc epsid::charlib::write_result {dir result} {
-    epsid::util::write_file [file join $dir result.txt] "$result\n"
+# FIXTURES
+proc epsid::charlib::fixture_paths {dir cell} {
+    list [file join $dir $cell.lib] [file join $dir $cell.failed]
 }
 
-# Dict of status (ok or failed) and, for a failed run, command and message
-proc epsid::charlib::result {dir cell} {
-    set path [file join $dir result.txt]
-    if {![file exists $path]} {
-        error "$cell has no CharLib result ($path): run 'make charlib' first"
+# Fixture text of a run: the header, then CharLib's Liberty when it wrote one.
+# FIELDS holds generator, date, charlib, pyspice, outcome, status and seconds,
+# and command and message for a failed run.
+proc epsid::charlib::fixture_text {cell fields hashes {liberty ""}} {
+    variable fieldNames
+    set lines [list "/* CharLib fixture of $cell"]
+    foreach name $fieldNames {
+        if {[dict exists $fields $name]} {
+            set value [dict get $fields $name]
+            if {[regexp {[\n\r]|\*/} $value]} {
+                error "fixture field $name of $cell cannot stand in a header: $value"
+            }
+            lappend lines " * $name $value"
+        }
     }
-    set result [string trim [epsid::util::read_file $path]]
-    if {[catch {dict size $result}] || ![dict exists $result status]
-            || [dict get $result status] ni {ok failed}
-            || ([dict get $result status] eq "failed" && ![dict exists $result message])} {
-        error "CharLib result of $cell is garbled: $path"
+    dict for {name hash} $hashes {
+        lappend lines " * input $name $hash"
     }
-    return $result
+    lappend lines " */"
+    set text "[join $lines \n]\n"
+    if {$liberty ne ""} {
+        append text $liberty
+    }
+    return $text
+}
+
+# Reads the fixture of a cell: a dict of path, fields and inputs (name to
+# SHA-256). A missing, doubled or garbled fixture fails with its path.
+proc epsid::charlib::fixture {dir cell} {
+    variable inputNames
+    variable fieldNames
+    lassign [fixture_paths $dir $cell] liberty failed
+    set present [lmap path [list $liberty $failed] {expr {[file exists $path] ? $path : [continue]}}]
+    if {[llength $present] == 0} {
+        error "CharLib fixture of $cell is missing: neither $liberty nor $failed exists; run 'make charlib'"
+    }
+    if {[llength $present] == 2} {
+        error "CharLib fixture of $cell is doubled: both $liberty and $failed exist"
+    }
+    set path [lindex $present 0]
+    set lines [split [string trimright [epsid::util::read_file $path] \n] \n]
+    set garbled "CharLib fixture header of $cell is garbled ($path)"
+    if {[lindex $lines 0] ne "/* CharLib fixture of $cell"} {
+        error "$garbled: line 1 is not '/* CharLib fixture of $cell'"
+    }
+    set fields {}
+    set inputs {}
+    set closed 0
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {$line eq " */"} {
+            set closed 1
+            break
+        }
+        if {[regexp {^ \* input (\S+) (\S+)$} $line -> name hash]} {
+            if {$name ni $inputNames || [dict exists $inputs $name] || ![regexp {^[0-9a-f]{64}$} $hash]} {
+                error "$garbled: line $number: $line"
+            }
+            dict set inputs $name $hash
+        } elseif {[regexp {^ \* (\S+) (\S.*)$} $line -> name value] && $name in $fieldNames
+                && ![dict exists $fields $name]} {
+            dict set fields $name $value
+        } else {
+            error "$garbled: line $number: $line"
+        }
+    }
+    if {!$closed} {
+        error "$garbled: no line ' */' ends the header"
+    }
+    set status [expr {$path eq $liberty ? "ok" : "failed"}]
+    set wanted {generator date charlib pyspice outcome status seconds}
+    if {$status eq "failed"} {
+        lappend wanted command message
+    }
+    foreach name $wanted {
+        if {![dict exists $fields $name]} {
+            error "$garbled: no $name"
+        }
+    }
+    foreach name $inputNames {
+        if {![dict exists $inputs $name]} {
+            error "$garbled: no input $name"
+        }
+    }
+    if {[dict get $fields status] ne $status} {
+        error "$garbled: status [dict get $fields status] in a [file extension $path] file"
+    }
+    if {[dict get $fields outcome] ni {finished guard}
+            || ([dict get $fields outcome] eq "guard" && $status ne "failed")} {
+        error "$garbled: outcome [dict get $fields outcome]"
+    }
+    if {![regexp {^\d{4}-\d{2}-\d{2}$} [dict get $fields date]]} {
+        error "$garbled: date [dict get $fields date]"
+    }
+    if {!([string is double -strict [dict get $fields seconds]] && [dict get $fields seconds] >= 0)} {
+        error "$garbled: seconds [dict get $fields seconds]"
+    }
+    dict create path $path fields $fields inputs $inputs
+}
+
+# Inputs whose hash in the fixture differs from today's, one line each
+proc epsid::charlib::stale {fixture today} {
+    set lines {}
+    dict for {name hash} $today {
+        set recorded [dict get $fixture inputs $name]
+        if {$recorded ne $hash} {
+            lappend lines "input $name hashes [string range $recorded 0 11] in the fixture and [string range $hash 0 11] today"
+        }
+    }
+    return $lines
+}
+
+# The fixture of a cell, checked against the inputs CharLib would be given today
+proc epsid::charlib::current_fixture {dir cell today} {
+    set fixture [fixture $dir $cell]
+    set changed [stale $fixture $today]
+    if {[llength $changed] > 0} {
+        error "CharLib fixture of $cell is stale ([dict get $fixture path]): [join $changed {; }]; run 'make charlib'"
+    }
+    return $fixture
 }
 
 # Arc set of a cell in CharLib's Liberty. CharLib writes cell names in capitals,
@@ -152,14 +310,15 @@ proc epsid::charlib::Lines {differences prefix other} {
 
 # What was seen for a cell, one line each. The kit's set is compared in delay
 # arcs, and in constraint arcs too where CharLib writes any. EPSID's set holds
-# delay arcs alone and is "" when EPSID has no discovery of the cell.
-proc epsid::charlib::seen {dir cell kitPaths epsid} {
-    set result [result $dir $cell]
-    if {[dict get $result status] eq "failed"} {
-        return [list "[dict get $result command] fails: [dict get $result message]"]
+# delay arcs alone and is "" when EPSID has no discovery of the cell. A run that
+# failed, or that the guard stopped, is seen as its command and message.
+proc epsid::charlib::seen {fixture cell kitPaths epsid} {
+    set fields [dict get $fixture fields]
+    if {[dict get $fields status] eq "failed"} {
+        return [list "[dict get $fields command] fails: [dict get $fields message]"]
     }
 
-    set path [liberty_path $dir]
+    set path [dict get $fixture path]
     set constraints [dict size [dict get [arcs $path $cell constraint] tuples]]
     set kinds [expr {$constraints > 0 ? "all" : "delay"}]
     set kit [epsid::arcset::from_files $kitPaths $cell $kinds]

@@ -22,7 +22,7 @@ proc epsid::flow::configure {settings} {
     set corner [dict get $settings corner]
     set out [dict get $settings out]
     epsid::cache::configure [file join $out cache]
-    epsid::runner::configure -jobs [dict get $settings jobs] -dir [file join $out runs] \
+    epsid::runner::configure -jobs [dict get $settings jobs] -dir [file join $out runs] -progress stdout \
         -model [epsid::kit::model_card $kit $corner] -osdi [epsid::kit::osdi $kit]
     epsid::runner::reset
 }

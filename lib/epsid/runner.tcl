@@ -4,7 +4,8 @@ package require epsid::deck
 package provide epsid::runner 0.1
 
 namespace eval epsid::runner {
-    variable settings [dict create jobs 1 dir build/runs model "" osdi ""]
+    variable settings [dict create jobs 1 dir build/runs model "" osdi "" progress ""]
+    variable wake ""
     variable counts {}
     variable convergence {timestep too small|singular matrix|gmin stepping failed|source stepping failed|iteration limit reached|transient op failed}
     # A job's command. Folder names reach the shell only through EPSID_RUN_DIR in
@@ -17,7 +18,7 @@ namespace eval epsid::runner {
 
 proc epsid::runner::reset {} {
     variable counts
-    set counts [dict create runs 0 hits 0 batches 0 seconds 0.0 fallbacks {} stages {}]
+    set counts [dict create runs 0 hits 0 batches 0 seconds 0.0 fallbacks {} stages {} rounds {}]
     set epsid::cache::corrupt {}
 }
 epsid::runner::reset
@@ -31,6 +32,9 @@ proc epsid::runner::configure {args} {
         }
         if {$key eq "jobs" && !([string is integer -strict $value] && $value > 0)} {
             error "runner jobs must be a positive whole number, not '$value'"
+        }
+        if {$key eq "progress" && $value ne "" && $value ni [chan names]} {
+            error "runner progress channel '$value' is not open"
         }
         dict set settings $key $value
     }
@@ -104,10 +108,42 @@ proc epsid::runner::converges {problems} {
     expr {![regexp -nocase -- $convergence [join $problems \n]]}
 }
 
+# PROGRESS
+# A line is due at the end of a batch and when the decks done pass a hundred
+proc epsid::runner::progress_due {printed done total final} {
+    expr {$done > $printed && ($final || $done >= $total || $done / 100 > $printed / 100)}
+}
+
+proc epsid::runner::progress_line {stage round solver done total} {
+    set setting [expr {$solver eq "main" ? "" : ", $solver setting"}]
+    return "$stage round $round$setting: $done of $total decks run"
+}
+
+# Entries of a GNU parallel job log, the header line not counted
+proc epsid::runner::logged {logFile} {
+    if {[catch {epsid::util::read_file $logFile} text]} {
+        return 0
+    }
+    expr {max(0, [llength [lsearch -all [split $text \n] ?*]] - 1)}
+}
+
+# Prints a line when one is due and returns the decks done that it printed
+proc epsid::runner::report {label done total printed {final 0}} {
+    variable settings
+    set channel [dict get $settings progress]
+    if {$channel eq "" || ![progress_due $printed $done $total $final]} {
+        return $printed
+    }
+    lassign $label stage round solver
+    puts $channel [progress_line $stage $round $solver $done $total]
+    flush $channel
+    return $done
+}
+
 # BATCH
 # Runs the decks of a dict key -> job once with the given solver setting.
 # Returns a dict key -> {values DICT path DECK} or {problems LIST path DECK}.
-proc epsid::runner::simulate {stage misses solver} {
+proc epsid::runner::simulate {stage round misses solver} {
     variable settings
     variable counts
     variable command
@@ -140,10 +176,29 @@ proc epsid::runner::simulate {stage misses solver} {
     set ::env(OMP_NUM_THREADS) 1
     set ::env(EPSID_RUN_DIR) $dir
     set begin [clock milliseconds]
-    catch {
-        exec setpriv --pdeathsig TERM -- sh -c $guard sh [pid] \
-            parallel --will-cite -j $count --joblog $logFile $command :::: $listFile </dev/null 2>@1
-    } parallelOutput
+    set label [list $stage $round $solver]
+    set total [dict size $misses]
+    set printed 0
+    set parallelOutput ""
+    if {[catch {
+        set channel [open |[list setpriv --pdeathsig TERM -- sh -c $guard sh [pid] \
+            parallel --will-cite -j $count --joblog $logFile $command :::: $listFile </dev/null 2>@1] r]
+    } parallelOutput]} {
+        error "stage $stage: GNU parallel did not start: $parallelOutput"
+    }
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list set [namespace current]::wake output]
+    while 1 {
+        append parallelOutput [read $channel]
+        if {[eof $channel]} { break }
+        set printed [report $label [logged $logFile] $total $printed]
+        set timer [after 1000 [list set [namespace current]::wake timer]]
+        vwait [namespace current]::wake
+        after cancel $timer
+    }
+    fconfigure $channel -blocking 1
+    catch {close $channel}
+    report $label [logged $logFile] $total $printed 1
     dict set counts seconds [expr {[dict get $counts seconds] + ([clock milliseconds] - $begin) / 1000.0}]
     dict incr counts runs [dict size $misses]
     if {![file exists $logFile]} {
@@ -224,8 +279,12 @@ proc epsid::runner::run {stage jobList} {
 
     set failed {}
     if {[dict size $misses] > 0} {
+        set rounds [dict get $counts rounds]
+        dict incr rounds $stage
+        dict set counts rounds $rounds
+        set round [dict get $rounds $stage]
         set retry {}
-        dict for {key outcome} [simulate $stage $misses main] {
+        dict for {key outcome} [simulate $stage $round $misses main] {
             if {[dict exists $outcome values]} {
                 epsid::cache::store $key main [dict get $outcome values]
                 dict set known $key [dict create values [dict get $outcome values] solver main]
@@ -237,7 +296,7 @@ proc epsid::runner::run {stage jobList} {
             }
         }
         if {[dict size $retry] > 0} {
-            dict for {key outcome} [simulate $stage $retry fallback] {
+            dict for {key outcome} [simulate $stage $round $retry fallback] {
                 set job [dict get $retry $key]
                 if {[dict exists $outcome values]} {
                     epsid::cache::store $key fallback [dict get $outcome values]

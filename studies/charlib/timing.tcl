@@ -32,8 +32,9 @@ proc seconds_since {start} {
 # CHARLIB
 # One process, which simulates one deck at a time
 epsid::charlib::environment $out
-set dir [epsid::charlib::prepare $cell [file join $out charlib $cell]]
-set command [epsid::charlib::command [file join $root build charlib-venv] 3600]
+set dir [epsid::charlib::prepare $cell [file join $out charlib $cell] \
+    [epsid::charlib::inputs $cell $epsid::charlib::guard]]
+set command [epsid::charlib::command [file join $root build charlib-venv] $epsid::charlib::guard]
 set start [clock milliseconds]
 cd $dir
 if {[catch {exec {*}$command << {} >& [file join $dir charlib.log]} message]} {

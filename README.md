@@ -9,11 +9,13 @@ No function, pin list or arc list is given to the tool. Discovery, the table met
 | command | what it does |
 | --- | --- |
 | `make lib` | the main job: characterises the default cell set at TT, 0.70 V, 25 C into `build/lib/tt_0p70v/epsid_tt_0p70v.lib` |
-| `make test` | characterises the same set from a cold cache, with constraint arcs for DFFHQNx2 and DHLx1 only (`CONSTRAIN=sample`), then runs the CharLib comparison, the unit tests, the OpenSTA and Yosys checks and `signoff run signoff/epsid.toml` |
-| `make charlib` | runs CharLib on the nine cells of the release set and compares its arc sets with the kit's and with EPSID's (see below) |
+| `make test` | characterises the same set from a cold cache, with constraint arcs for DFFHQNx2 and DHLx1 only (`CONSTRAIN=sample`), then runs the unit tests (the CharLib comparison among them), the OpenSTA and Yosys checks and `signoff run signoff/epsid.toml` |
+| `make charlib` | runs CharLib on the nine cells of the release set, writes its output as fixtures under `tests/fixtures/charlib/`, and compares its arc sets with the kit's and with EPSID's (outside CI, see below) |
 | `make release` | characterises every cell with every constraint arc into `build/release` and runs `signoff run signoff/epsid-release.toml` on it (outside CI) |
 
-Both commands install what they need on a fresh machine (the Debian packages `parallel`, `tcllib` and `tcllib-critcl`, through the `setup` target), so nothing else must be run first. `make lib` runs as many ngspice processes as `nproc` reports, one thread each. Set `JOBS=N` to change that and `CELLS="..."` for another cell set. `CONSTRAIN` names the cells whose constraint arcs are measured: `all` (the default), `none`, `sample` (DFFHQNx2 and DHLx1, as CI runs them) or a list of cells. Results of every ngspice run are cached in `build/cache` under the SHA-256 of the deck, the model card, the OSDI file and the ngspice version.
+`make lib` and `make test` install what they need on a fresh machine (the Debian packages `parallel`, `tcllib` and `tcllib-critcl`, through the `setup` target), so nothing else must be run first. `make lib` runs as many ngspice processes as `nproc` reports, one thread each. Set `JOBS=N` to change that and `CELLS="..."` for another cell set. `CONSTRAIN` names the cells whose constraint arcs are measured: `all` (the default), `none`, `sample` (DFFHQNx2 and DHLx1, as CI runs them) or a list of cells. Results of every ngspice run are cached in `build/cache` under the SHA-256 of the deck, the model card, the OSDI file and the ngspice version.
+
+Each batch of ngspice runs prints one progress line with its stage, round, decks done and decks to run, at most every 100 decks and at the end of the batch.
 
 `bin/epsid` runs the stages behind `make lib`, together or one at a time. Each stage writes its files under `OUT/cells/CELL/` and the next stage can start from them.
 
@@ -59,11 +61,22 @@ The machine image must provide ngspice 45 with OSDI, OpenSTA (`sta`), Yosys, `si
 | step | passes when |
 | --- | --- |
 | `lib` | the characterisation finishes and writes the Liberty (exit status 0 or 3) |
-| `charlib` | every difference that `tests/charlib.test` sees between CharLib's arc sets and the kit's or EPSID's is a row of `signoff/pending`, and every such row is still seen |
 | `unit` | `tclsh tests/all.tcl` reports no failed or skipped test |
 | `sta` | OpenSTA reads the Liberty with no warning or error and finds every cell that `misses.txt` does not list |
 | `yosys` | `tests/flow/two_flop.v` maps with `dfflibmap` and `abc` to library cells alone, with exactly two flip-flops |
 | `signoff` | `signoff run signoff/epsid.toml` exits with status 0 |
+
+After the summary, `tests/ci.tcl` prints each step's wall time beside its line of the two-core budget in `tests/ci_budget.txt`, and the setup time that `.ci/run` measures. The budget is for reading only, and no step fails on a time.
+
+No outcome depends on how fast the machine is. A few limits by seconds stay as guards against a hang, each far above what a run needs, and each fails its step when it expires:
+
+| guard | where | limit |
+| --- | --- | --- |
+| `make test` as a whole | `.ci/run` | 55 minutes |
+| Yosys mapping | `make yosys` | 600 s |
+| OpenSTA reading the Liberty | `tests/flow/check_sta.tcl` | 120 s |
+| an interrupted run starting its first batch, and ending | `tests/command.test` | 600 s and 120 s |
+| one CharLib run | `make charlib`, outside CI | 3,600 s |
 
 `signoff` is the project's sign-off tool, and every machine that runs the tests needs it. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, so a green `make test` alone is no sign-off. `make test` prints `signoff/pending` last and fails if a row is garbled or names an accuracy check (signoff's `arcs` and `reference` checks, the kit median, unseen points or timed paths). A model that misses an accuracy bound is left out of the library instead.
 
@@ -75,11 +88,16 @@ signoff's `faults` check plants each patch of `tests/faults/` in a copy of the p
 
 CharLib is a second, independent characteriser, and its arc sets are compared with ours and with the kit's. It is told each cell's function, unlike EPSID. The configurations in `tests/cases/charlib/` are written from the function strings of the kit's shipped TT Liberty (`function`, `next_state`, `clocked_on`, `preset` and `clear`). They use a 2 x 2 grid of 10 and 80 ps and 0.72 and 5.76 fF, and CharLib ramps its inputs from 0 to 100% over the slew value.
 
+CharLib runs in `make charlib`, outside CI, and CI compares with what it wrote:
+
 - `make charlib-env` installs CharLib 1.0.0 and PySpice 1.5 from PyPI into `build/charlib-venv`, and does nothing when that environment is complete. CharLib's own instructions ask for a patched PySpice from its authors' repository, which no registry serves, so the registry's releases are used.
 - PySpice 1.5 does not return the `.meas` results that CharLib reads, and it fails a command on ngspice's gmin-stepping notes. `tests/charlib/charlib_shared.py` starts CharLib with these two points changed and nothing else. Without it no cell is characterised (INVx1 stops with `IndexError: prop_in_out`).
-- `tests/charlib/run.tcl` runs one CharLib process per cell in `build/charlib/CELL/`, as many at a time as `JOBS` (or `make charlib CHARLIB_JOBS=N`), and stops a run after 300 s. The netlist is the subcircuit that EPSID simulates (devices renamed to start with N, no `W=`), preceded by EPSID's `.option` line. A `.spiceinit` in the folder loads the OSDI model into the shared ngspice (`/usr/local/lib/libngspice.so`, or `NGSPICE_LIBRARY_PATH`).
-- `tests/charlib.test` compares the delay arcs with EPSID's discovery, and with the kit in delay arcs and also in constraint arcs where CharLib writes any. Every difference, and every cell that CharLib cannot characterise with its command and message, must be a row `charlib:CELL` of `signoff/pending`. A row that is no longer seen fails too.
+- `tests/charlib/run.tcl` runs one CharLib process per cell in `build/charlib/CELL/`, as many at a time as `JOBS` (or `make charlib CHARLIB_JOBS=N`). The netlist is the subcircuit that EPSID simulates (devices renamed to start with N, no `W=`), preceded by EPSID's `.option` line. A `.spiceinit` in the folder loads the OSDI model into the shared ngspice (`/usr/local/lib/libngspice.so`, or `NGSPICE_LIBRARY_PATH`). A run is stopped after an hour, a guard against a hang and not an outcome, so every cell is recorded with what CharLib says when it is allowed to finish.
+- Each cell's result is written to `tests/fixtures/charlib/`: `CELL.lib` holds the Liberty CharLib wrote, and `CELL.failed` the command and CharLib's message when it wrote none. Each file begins with a header comment that names the generator, the date, the CharLib and PySpice versions, whether the run finished or hit the guard, and the SHA-256 of every input the run was given: the cell's configuration, the library settings, the subcircuit, the option line, the model card, the OSDI file, the adapter and the guard.
+- `tests/charlib.test` runs with the unit tests. It hashes the inputs that CharLib would be given today and fails, naming the cell and the input, when they differ from a fixture's header, so a stale fixture cannot pass. A missing fixture and a garbled header fail too. It then compares the delay arcs with EPSID's discovery, and with the kit in delay arcs and also in constraint arcs where CharLib writes any. Every difference, and every cell that CharLib could not characterise with its command and message, must be a row `charlib:CELL` of `signoff/pending`, a cell that hit the guard among them. A row that is no longer seen fails too.
 
-CharLib 1.0.0 has no form for a latch or a clock gate. DHLx1 and ICGx1 are therefore given to it as flops on the rising edge of their enable, and the comparison shows what that costs. The test fails when `make charlib` has not run, because a missing or unreadable CharLib Liberty never passes.
+Run `make charlib` again, and commit the fixtures and the `charlib:` rows it calls for, whenever `tests/charlib.test` reports a stale fixture: after a change to a CharLib configuration, the library settings, the netlist reader or deck renderer, the solver option line, the kit's TT model card or OSDI file, or the adapter. A new CharLib or PySpice release is taken the same way, by changing `make charlib-env`.
+
+CharLib 1.0.0 has no form for a latch or a clock gate. DHLx1 and ICGx1 are therefore given to it as flops on the rising edge of their enable, and the comparison shows what that costs.
 
 `liberty/epsid_tt_0p70v.lib` is a committed sample written by `make lib`. Its first line gives the command, and signoff's `rebuilt` check compares it with the library each run builds. Measured figures and the runs that produced them are in `doc/results.md`.

@@ -70,19 +70,19 @@ The constraint stage kept to its line. NLDM of the nine cells at 0.70 V took 1,3
 
 ## CharLib comparison
 
-CharLib 1.0.0 ran on the nine cells in the CI run above, two at a time, from the same subcircuits and the same `.option` line that EPSID uses. Each difference is a row `charlib:CELL` of `signoff/pending`.
+`make charlib CHARLIB_JOBS=5` ran CharLib 1.0.0 on the nine cells on 2026-12-20, five at a time on eight cores beside a six-job `make lib`, from the same subcircuits and the same `.option` line that EPSID uses, with the one-hour guard. Every cell ran to its end, and its output is the fixture in `tests/fixtures/charlib/` that CI compares with. Each difference is a row `charlib:CELL` of `signoff/pending`.
 
-| cell | CharLib | differences from the kit | differences from EPSID |
-| --- | --- | --- | --- |
-| INVx1 | written | 2 | 2 |
-| BUFx2 | written | 2 | 2 |
-| NAND2xp33 | written | 4 | 4 |
-| DFFHQNx2 | written | 3 | 2 |
-| DHLx1 | written, as a flop | 8 | 3 |
-| DFFLQNx1 | written | 3 | 2 |
-| ICGx1 | fails, a `.meas` of GCLK's fall transition finds no edge | | |
-| SDFHx1 | stopped after 300 s | | |
-| DFFASRHQNx1 | written | 18 | 5 |
+| cell | CharLib | run time | differences from the kit | differences from EPSID |
+| --- | --- | --- | --- | --- |
+| INVx1 | written | 4 s | 2 | 2 |
+| BUFx2 | written | 27 s | 2 | 2 |
+| NAND2xp33 | written | 11 s | 4 | 4 |
+| DFFHQNx2 | written | 79 s | 3 | 2 |
+| DHLx1 | written, as a flop | 49 s | 8 | 3 |
+| DFFLQNx1 | written | 80 s | 3 | 2 |
+| ICGx1 | fails, a `.meas` of GCLK's fall transition finds no edge | 54 s | | |
+| SDFHx1 | fails with `LookupError: Multiple harnesses present in harness_list with the specified arc!` | 558 s | | |
+| DFFASRHQNx1 | written | 110 s | 18 | 5 |
 
 The differences have four causes:
 
@@ -91,7 +91,7 @@ The differences have four causes:
 - It writes `setup` and `hold` of the data pin, but no `min_pulse_width`, recovery, removal, non-sequential constraint, `preset` or `clear`. On DFFASRHQNx1 its setup and hold have no `when`, while the kit's apply when `RESETN & SETN`.
 - It has no latch form. DHLx1, given as a flop on the rising edge of CLK, gets rising setup and hold and no D to Q arc.
 
-BUFx2 stopped after 300 s in CharLib's input-capacitance deck until `abstol=1e-10` joined the shared option line, and SDFHx1 stopped with "Timestep too small" at 3.5 ns before it and now runs past 300 s.
+BUFx2 stopped after 300 s in CharLib's input-capacitance deck until `abstol=1e-10` joined the shared option line, and SDFHx1 stopped with "Timestep too small" at 3.5 ns before it. With the old 300 s limit, SDFHx1's row depended on the machine: CI on eight busy cores stopped it at the limit, and CI on two quiet cores (a clean clone of a4a16a2) saw it end at 282 s with the error above, which failed that run. Left to finish, it ends with that error.
 
 ## CharLib and EPSID run time
 
