@@ -68,14 +68,14 @@ The machine image must provide ngspice 45 with OSDI, OpenSTA (`sta`), Yosys, `si
 
 After the summary, `tests/ci.tcl` prints each step's wall time beside its line of the two-core budget in `tests/ci_budget.txt`, and the setup time that `.ci/run` measures. The budget is for reading only, and no step fails on a time.
 
-No outcome depends on how fast the machine is. A few limits by seconds stay as guards against a hang, each far above what a run needs, and each fails its step when it expires:
+Every limit of the flow and the tests is a count, except the guards below. Each guards against a hang, lies far above what a run needs, and fails its step when it expires.
 
 | guard | where | limit |
 | --- | --- | --- |
 | `make test` as a whole | `.ci/run` | 55 minutes |
 | Yosys mapping | `make yosys` | 600 s |
 | OpenSTA reading the Liberty | `tests/flow/check_sta.tcl` | 120 s |
-| an interrupted run starting its first batch, and ending | `tests/command.test` | 600 s and 120 s |
+| an interrupted run starting its first batch, and ending | `tests/command.test` | 6,000 and 1,200 polls 0.1 s apart |
 | one CharLib run | `make charlib`, outside CI | 3,600 s |
 
 `signoff` is the project's sign-off tool, and every machine that runs the tests needs it. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, so a green `make test` alone is no sign-off. `make test` prints `signoff/pending` last and fails if a row is garbled or names an accuracy check (signoff's `arcs` and `reference` checks, the kit median, unseen points or timed paths). A model that misses an accuracy bound is left out of the library instead.

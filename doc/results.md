@@ -56,17 +56,19 @@ Refinement took INVx1 and NAND2xp33 to 8 or 9 slews and 8 or 9 loads. The other 
 
 ## CI steps
 
-| step | 2 cores at 7afec8f | 2 cores at ef07799 | budget line |
-| --- | --- | --- | --- |
-| apt, `charlib-env` and checks before the steps | 76 s | about 80 s | setup, 180 core-seconds |
-| `lib` | 1,001 s | 1,335 s (discovery 214, NLDM 1,307, pin charge 94, constraints 902 core-seconds) | discovery 500, NLDM 1,300 and constraints 1,000 core-seconds |
-| `charlib` | 430 s | 480 s | CharLib on DFFHQNx2, 300 core-seconds |
-| `unit` | 182 s (347 tests) | 285 s (403 tests) | none |
-| `sta` and `yosys` | under 1 s | under 1 s | none |
-| `signoff` | 78 s (faults 25 s) | 105 s (faults 46 s) | signoff with four faults, 700 core-seconds |
-| steps in all | 1,691 s | 2,206 s | about 6,100 core-seconds, 51 minutes on two cores |
+The first column is the 2-core run at ef07799 described above. The second is `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a clean clone of 60529fe (2026-12-20, 19:10 to 19:41), after CharLib left CI. The budget lines are those of `tests/ci_budget.txt`, which `tests/ci.tcl` prints beside each step.
 
-The constraint stage kept to its line. NLDM of the nine cells at 0.70 V took 1,307 core-seconds in the second run against 1,300 planned for that and five cells at 0.40 V, and CharLib still takes more than its line. Adding the lines of the stages not built yet (NLDM of five cells at 0.40 V, about 350 core-seconds by these 0.70 V figures, Monte Carlo 1,300, chain 400 and path 400 core-seconds) to the 2,206 s of steps gives about 60 minutes on two cores, past the 55 minutes that `.ci/run` allows, so the stages still to come must bring savings of their own.
+| step | 2 cores at ef07799 | 2 cores at 60529fe | budget line |
+| --- | --- | --- | --- |
+| apt and checks before the steps | about 80 s (with `charlib-env`) | 5 s, the packages already installed | 60 s |
+| `lib` | 1,335 s | 1,463 s (discovery 304, NLDM 1,440, pin charge 86, constraints 922 core-seconds) | 970 s |
+| `charlib` | 480 s | not in CI | 0 s |
+| `unit` | 285 s (403 tests) | 275 s (451 tests) | 170 s |
+| `sta` and `yosys` | under 1 s | 1 s | 1 s each |
+| `signoff` | 105 s (faults 46 s) | 79 s (faults 27 s) | 45 s |
+| steps in all | 2,206 s | 1,818 s | 1,187 s for these steps, 2,717 s with the stages not built yet |
+
+The `lib` step ran 2,751 core-seconds at 60529fe against the 1,797 of the budget line's run, with the same 4,584 ngspice runs, so its wall time lies 50% above the line. The progress lines of that commit do not account for it: `bin/epsid characterise` of DFFHQNx2 without constraints, pinned to two cores each, took 54.6 s at a4a16a2 and 54.2 s at 60529fe, run side by side. Per-deck times on this machine vary by that much between runs (the same stage took 2,517 core-seconds at ef07799). Adding the lines of the stages not built yet (1,470 s) to the 1,818 s of steps gives about 55 minutes on two cores, at the limit of `.ci/run`, so the stages still to come must bring savings of their own.
 
 ## CharLib comparison
 
