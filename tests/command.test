@@ -147,8 +147,8 @@ exec @REAL@ "$@"
 }]
 file attributes [file join $shim ngspice] -permissions 0755
 
-# Polls a condition every 100 ms, at most LIMIT times. The limits are guards
-# against a hang, far above what any machine needs, and are listed in the README.
+# Polls a condition every 100 ms, at most LIMIT times. The limits only guard
+# against a hang and lie far above what any machine needs.
 proc wait_for {condition limit} {
     for {set try 0} {$try < $limit} {incr try} {
         if {[uplevel 1 [list expr $condition]]} {
