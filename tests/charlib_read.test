@@ -66,10 +66,11 @@ test charlib-inputs-1 {every input is hashed, and the guard is one of them} -bod
         [string match "*.subckt $cell *" [dict get $inputs subcircuit]]
 } -result {{configuration settings subcircuit options model osdi adapter guard} 3600 1 1 1}
 
-test charlib-inputs-2 {the OSDI file is hashed as its bytes} -body {
+test charlib-inputs-2 {the model card and the OSDI file are hashed as their bytes} -body {
     set hashes [epsid::charlib::hashes [epsid::charlib::inputs $cell 3600]]
-    expr {[dict get $hashes osdi] eq [lindex [exec sha256sum [epsid::kit::osdi asap7]] 0]}
-} -result 1
+    list [expr {[dict get $hashes model] eq [lindex [exec sha256sum [epsid::kit::model_card asap7 tt]] 0]}] \
+        [expr {[dict get $hashes osdi] eq [lindex [exec sha256sum [epsid::kit::osdi asap7]] 0]}]
+} -result {1 1}
 
 test charlib-inputs-3 {another guard gives another hash} -body {
     set first [dict get [epsid::charlib::hashes [epsid::charlib::inputs $cell 3600]] guard]

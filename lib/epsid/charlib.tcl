@@ -4,6 +4,7 @@ package require epsid::netlist
 package require epsid::deck
 package require epsid::libread
 package require epsid::arcset
+package require epsid::cache
 package require sha256
 package provide epsid::charlib 0.1
 
@@ -44,9 +45,9 @@ proc epsid::charlib::liberty_path {dir} {
 }
 
 # INPUTS
-# Text of everything a CharLib run of a cell is given, by input name. The
-# library settings are hashed as the template, since the rendered file holds
-# the kit's path; the model card itself is an input of its own.
+# Text of what a CharLib run of a cell is given, by input name. The library
+# settings are taken as the template, since the rendered file holds the kit's
+# path; the model card and the OSDI file are hashed as files.
 proc epsid::charlib::inputs {cell guard} {
     variable cases
     variable root
@@ -60,23 +61,23 @@ proc epsid::charlib::inputs {cell guard} {
         settings [epsid::util::read_file [file join $cases library.yml]] \
         subcircuit [epsid::deck::cell_netlist $netlist] \
         options ".option [epsid::deck::solver_options main]" \
-        model [epsid::util::read_file [epsid::kit::model_card asap7 tt]] \
-        osdi [Binary [epsid::kit::osdi asap7]] \
         adapter [epsid::util::read_file [file join $root tests charlib charlib_shared.py]] \
         guard $guard
 }
 
-proc epsid::charlib::Binary {path} {
-    set channel [open $path rb]
-    set data [read $channel]
-    close $channel
-    return $data
-}
-
+# SHA-256 of every input, in the order of the header
 proc epsid::charlib::hashes {inputs} {
-    dict map {name text} $inputs {
-        sha2::sha256 -hex -- [expr {$name eq "osdi" ? $text : [encoding convertto utf-8 $text]}]
+    variable inputNames
+    set files [dict create model [epsid::kit::model_card asap7 tt] osdi [epsid::kit::osdi asap7]]
+    set hashes {}
+    foreach name $inputNames {
+        if {[dict exists $files $name]} {
+            dict set hashes $name [epsid::cache::file_sha256 [dict get $files $name]]
+        } else {
+            dict set hashes $name [sha2::sha256 -hex -- [encoding convertto utf-8 [dict get $inputs $name]]]
+        }
     }
+    return $hashes
 }
 
 # Writes the run folder of a cell for the kit's TT corner at 0.70 V from its inputs
