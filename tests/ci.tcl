@@ -15,7 +15,8 @@ proc seconds_since {start} {
 
 set verdicts {}
 set times {}
-set unitCount {0 1}
+# unit tests passed and failed; a unit step without its count line is one failure
+set unitCount [expr {"unit" in $steps ? {0 1} : {0 0}}]
 set started [clock milliseconds]
 foreach step $steps {
     if {[dict exists $needs $step]} {

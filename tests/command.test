@@ -5,18 +5,6 @@ set base [file join $::epsid_root build test command-[pid]]
 file delete -force $base
 file mkdir $base
 
-# Exit status and output of bin/epsid
-proc epsid {args} {
-    set script [file join $::epsid_root bin epsid]
-    if {[catch {exec [info nameofexecutable] $script {*}$args 2>@1} output]} {
-        if {[lindex $::errorCode 0] ne "CHILDSTATUS"} {
-            error "bin/epsid did not run: $output"
-        }
-        return [list [lindex $::errorCode end] $output]
-    }
-    list 0 $output
-}
-
 proc cell_text {path cell} {
     set text [epsid::util::read_file $path]
     set first [string first "  cell ($cell) \{" $text]
@@ -111,8 +99,8 @@ test command-limits-inside {values at each limit are taken} -body {
         out    {value FOLDER check folder default build help ""}
     } {--vdd 0.1 --jobs 1024}]
     list [dict get $settings vdd] [dict get $settings jobs] \
-        [catch {epsid::command::check_supply {} vdd 0.0999}] [catch {epsid::command::check_supply {} vdd 1.0}]
-} -result {0.1 1024 1 0}
+        [catch {epsid::command::check_supply {} vdd 0.099}] [catch {epsid::command::check_supply {} vdd 1.0}]
+} -result {0.10 1024 1 0}
 
 test command-constrain-words {--constrain all takes --cells, none takes no cell, a list is kept} -body {
     set settings {cells {A B C}}

@@ -366,6 +366,7 @@ test constraint-json-2 {a table file without tables fails} -body {
 } -returnCodes error -result {constraint file has no 'tables'}
 
 # ARCS LEFT OUT BY THE PENDING LIST
+set finished {state done xs {5 40} ys {5 40} values {{-1.5 2} {3 4}}}
 
 test constraint-left-out {an arc that the pending list names is dropped with a line for misses.txt; the others stay} -body {
     package require epsid::flow
@@ -373,18 +374,21 @@ test constraint-left-out {an arc that the pending list names is dropped with a l
     set setup {pin D related_pin CLK timing_type setup_rising timing_sense "" when !SE stimuli {x}}
     set constraints {}
     foreach arc [list $hold $setup] {
-        dict set constraints [epsid::discovery::arc_key $arc] rise {state done}
+        set key [epsid::discovery::arc_key $arc]
+        dict set constraints $key rise [dict replace $finished key $key edge rise]
     }
-    set record [dict create cell C miss "" discovery [dict create constraints [list $hold $setup]] constraints $constraints]
-    lassign [epsid::flow::drop_left_out $record tt_0p70v {C/tt_0p70v/hold/CLK-D@!SE {signoff still fails at 16.34 ps}}] kept lines
+    set record [dict create cell C miss "" discovery [dict create constraints [list $hold $setup]] \
+        constraints $constraints constraint_misses {}]
+    lassign [epsid::flow::constraint_arcs $record tt_0p70v {C/tt_0p70v/hold/CLK-D@!SE {signoff still fails at 16.34 ps}} /lists/other] kept lines
     list [lmap key [dict keys [dict get $kept constraints]] {lindex $key 2}] $lines
-} -result {setup_rising {{C/tt_0p70v constraint arc left out, C/tt_0p70v/hold/CLK-D@!SE as signoff/pending lists it: signoff still fails at 16.34 ps}}}
+} -result {setup_rising {{C/tt_0p70v constraint arc left out, C/tt_0p70v/hold/CLK-D@!SE as /lists/other lists it: signoff still fails at 16.34 ps}}}
 
 test constraint-left-out-none {a pending list without the cell's arcs drops nothing} -body {
     set setup {pin D related_pin CLK timing_type setup_rising timing_sense "" when "" stimuli {x}}
+    set key [epsid::discovery::arc_key $setup]
     set record [dict create cell C miss "" discovery [dict create constraints [list $setup]] \
-        constraints [dict create [epsid::discovery::arc_key $setup] {rise {state done}}]]
-    lassign [epsid::flow::drop_left_out $record tt_0p70v {D/tt_0p70v/setup/CLK-D x}] kept lines
+        constraints [dict create $key [dict create rise [dict replace $finished key $key edge rise]]] constraint_misses {}]
+    lassign [epsid::flow::constraint_arcs $record tt_0p70v {D/tt_0p70v/setup/CLK-D x} /lists/pending] kept lines
     list [dict size [dict get $kept constraints]] $lines
 } -result {1 {}}
 

@@ -76,12 +76,11 @@ test flow-fails-both-ways {a cell whose deck fails with both settings is left ou
     if {$failed} { error $message }
     set miss [lindex [dict get [lindex $records 0] miss] 0]
     set written [catch {epsid::flow::write_liberty $settings $records [epsid::flow::command_line $settings]} message]
-    set listed [epsid::util::read_file [epsid::flow::misses_path $settings]]
     list [string match {discovery: stage discover: 1 ngspice run(s) failed*decks/*.sp (NAND3xp33_ASAP7_75t_R discovery: all vectors*main solver:*Timestep too small*fallback solver:*Timestep too small*} $miss] \
-        $written [string match {*no library was written*} $message] \
-        [string match "NAND3xp33_ASAP7_75t_R/tt_0p70v discovery:*" $listed] \
+        $written [string match "*no library was written*\nNAND3xp33_ASAP7_75t_R/tt_0p70v discovery:*" $message] \
+        [file exists [epsid::flow::misses_path $settings]] \
         [file exists [epsid::flow::library_path $settings]] [llength [dict get [epsid::runner::counts] fallbacks]]
-} -result {1 1 1 1 0 0}
+} -result {1 1 1 0 0 0}
 
 # A TABLE THAT CANNOT BE SET UP
 # Stored stimuli without seeds leave the DHLx1 loop open while CLK is low, so
@@ -112,9 +111,10 @@ foreach cell {INVx1_ASAP7_75t_R DHLx1_ASAP7_75t_R} {
         set structure [dict get $context structure]
         set texts {}
         foreach {name data} [list netlist $netlist structure $structure discovery $result] {
-            set text [epsid::${name}::to_json $data]
+            set prefix [expr {$name eq "structure" ? [list $cell] : {}}]
+            set text [epsid::${name}::to_json {*}$prefix $data]
             set back [epsid::${name}::from_json $text]
-            lappend texts [expr {[epsid::${name}::to_json $back] eq $text}] [expr {$back eq $data}]
+            lappend texts [expr {[epsid::${name}::to_json {*}$prefix $back] eq $text}] [expr {$back eq $data}]
         }
         return $texts
     } -result {1 1 1 1 1 1}
@@ -132,8 +132,9 @@ test flow-round-trip-tables {a table file survives a round trip, failed tables a
     set text [epsid::nldm::to_json ONE_test tt_0p70v 0.70 $tables $capacitances $misses]
     set back [epsid::nldm::from_json $text]
     list [expr {[epsid::nldm::to_json ONE_test tt_0p70v 0.70 [dict get $back tables] [dict get $back capacitances] [dict get $back miss]] eq $text}] \
-        [expr {[dict get $back tables] eq $tables}] [dict get $back capacitances] [dict get $back miss]
-} -result [list 1 1 {A {rise 0.5123 fall 0.498}} {{A->Y combinational negative_unate rise: deck x.sp (label): no output}}]
+        [expr {[dict get $back tables] eq $tables}] [dict get $back capacitances] [dict get $back miss] [dict get $back made]
+} -result [list 1 1 {A {rise 0.5123 fall 0.498}} {{A->Y combinational negative_unate rise: deck x.sp (label): no output}} \
+    {cell ONE_test corner tt_0p70v vdd 0.70}]
 
 test flow-incomplete-files {discovery and table files without a field fail and name it} -body {
     set discovery {{"cell": "ONE_test", "inputs": ["A"], "outputs": ["Y"], "power": "VDD", "ground": "VSS",
@@ -143,16 +144,30 @@ test flow-incomplete-files {discovery and table files without a field fail and n
         [catch {epsid::nldm::from_json $table} second] $second
 } -result {1 {discovery file has no 'arcs'} 1 {table file has no 'tables'}}
 
-test flow-garbled-file {a garbled or incomplete stage file fails with the file named} -body {
+test flow-garbled-file {a garbled or incomplete stage file leaves its cell out with the file named} -body {
     set settings [settings garbled INVx1_ASAP7_75t_R]
     set path [epsid::flow::stage_file $settings INVx1_ASAP7_75t_R netlist]
     epsid::util::write_file $path "\{\"cell\": \"INVx1_ASAP7_75t_R\", \"ports\": \["
-    set first [catch {epsid::flow::load $settings INVx1_ASAP7_75t_R netlist} message]
+    set first [dict get [epsid::flow::load $settings INVx1_ASAP7_75t_R netlist] miss]
     epsid::util::write_file $path "\{\"cell\": \"INVx1_ASAP7_75t_R\"\}"
-    set second [catch {epsid::flow::load $settings INVx1_ASAP7_75t_R netlist} other]
-    list $first [string match "cannot read the netlist file of INVx1_ASAP7_75t_R ($path)*" $message] \
-        $second [string match {*netlist file has no 'ports'*} $other]
+    set second [dict get [epsid::flow::load $settings INVx1_ASAP7_75t_R netlist] miss]
+    list [llength $first] [string match "cannot read the netlist file of INVx1_ASAP7_75t_R ($path)*" [lindex $first 0]] \
+        [llength $second] [string match {*netlist file has no 'ports'*} [lindex $second 0]]
 } -result {1 1 1 1}
+
+# An arc given twice in a discovery result leaves its cell out before any deck
+# is written for it, and the run goes on.
+test flow-two-arcs {a discovery with one arc twice leaves its cell out and runs no deck} -body {
+    lassign [sim::discovered INVx1_ASAP7_75t_R] context result
+    set settings [settings two-arcs INVx1_ASAP7_75t_R]
+    epsid::flow::configure $settings
+    dict set result arcs [concat [dict get $result arcs] [lrange [dict get $result arcs] 0 0]]
+    set record [dict create cell INVx1_ASAP7_75t_R miss "" netlist [dict get $context netlist] \
+        structure [dict get $context structure] discovery $result]
+    set failed [catch {epsid::flow::characterise_tables $settings [list $record]} records]
+    list $failed [string match {tables: arcs: two arcs A->Y combinational negative_unate} [lindex [dict get [lindex $records 0] miss] 0]] \
+        [dict get [epsid::runner::counts] runs]
+} -result {0 1 0}
 
 file delete -force $base
 cleanupTests

@@ -21,7 +21,7 @@ set clean {# Open items of signoff/epsid.toml
 epsid:liberty:DHLx1_ASAP7_75t_R/tt/present   latch tables are not written yet
 epsid:logic   tool: the latch bench needs a longer step
 epsid:faults:*	no fault list yet
-cache/warm-start    the cache is rebuilt on every run
+DFFHQNx2_ASAP7_75t_R/tt_0p70v/hold/CLK-D@!SE    a constraint arc left out
 }
 
 test pending-clean {comments, blank lines, tabs and project rows pass} -body {
@@ -106,18 +106,37 @@ test pending-constraint-key-delay {a delay arc has no constraint key} -body {
     epsid::pending::constraint_key C tt_0p70v {timing_type rising_edge related_pin CLK pin QN when ""}
 } -returnCodes error -result {no pending key for a rising_edge arc}
 
-test pending-left-out {rows of constraint arcs are read with their reasons; other rows are not} -body {
+test pending-left-out {rows of constraint arcs are read with their reasons; signoff rows are not} -body {
     set path [pending_file left_out [join {
         "# comment"
         "C/tt_0p70v/hold/CLK-D@!SE        signoff still fails at 16.34 ps"
         "C/tt_0p70v/removal/CLK-SETN@!D&RESETN signoff sees QN move at 35.56 ps"
-        "C/tt_0p70v/present               a cell row"
         "plan:stage:vth                   not built"
-        "C/tt_0p70v/skew/CLK-D            not a constraint kind"
     } \n]]
     set found [epsid::pending::left_out $path]
     list [dict keys $found] [dict get $found C/tt_0p70v/hold/CLK-D@!SE]
 } -result {{C/tt_0p70v/hold/CLK-D@!SE C/tt_0p70v/removal/CLK-SETN@!D&RESETN} {signoff still fails at 16.34 ps}}
+
+# Each bad row stops the list with its line number, however many good rows
+# stand around it.
+set number 0
+foreach {row message} {
+    "C/tt_0p70v/skew/CLK-D            not a constraint kind"  {*line 3: 'C/tt_0p70v/skew/CLK-D' names the constraint kind 'skew'*}
+    "C/tt_0p70v/present               a cell row"             {*line 3: 'C/tt_0p70v/present' is neither NAME:CHECK*}
+    "cache/warm-start                 no form of key"          {*line 3: 'cache/warm-start' is neither NAME:CHECK*}
+    "C/tt_0p70v/hold/CLK-D@!SE"                                {*line 3 is not KEY REASON: C/tt_0p70v/hold/CLK-D@!SE}
+    "C/tt0p70/hold/CLK-D              no corner"               {*line 3: 'C/tt0p70/hold/CLK-D' has no corner*}
+    "C/tt_0p70v/hold/CLK              one pin"                 {*line 3: 'C/tt_0p70v/hold/CLK' has no RELATED-PIN pair*}
+    "C/tt_0p70v/hold/CLK-D@           empty when"              {*line 3: 'C/tt_0p70v/hold/CLK-D@' has an empty or second @WHEN*}
+} {
+    incr number
+    test pending-refused-$number "the row '$row' is refused with its line number" -body {
+        set text [join [list "# comment" "plan:stage:vth   not built" $row "D/tt_0p70v/setup/CLK-D   fine"] \n]
+        set path [pending_file refused $text]
+        list [catch {epsid::pending::left_out $path} found] [string match "$path$message" $found] \
+            [llength [problems_of $text]]
+    } -result {1 1 1}
+}
 
 test pending-left-out-missing {a missing pending list fails} -body {
     epsid::pending::left_out [file join [temporaryDirectory] no_such_list]

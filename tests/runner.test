@@ -133,11 +133,17 @@ foreach {name text} [list \
     empty     {} \
     no-number {{"solver": "main", "measurements": {"level": "high", "cross": 5e-10}}} \
     no-solver {{"measurements": {"level": 0.75, "cross": 5e-10}}} \
+    nan       {{"solver": "main", "measurements": {"level": "NaN", "cross": 5e-10}}} \
+    inf       {{"solver": "main", "measurements": {"level": 0.75, "cross": "Inf"}}} \
+    minus-inf {{"solver": "main", "measurements": {"level": "-Inf", "cross": 5e-10}}} \
+    hex       {{"solver": "main", "measurements": {"level": "0x10", "cross": 5e-10}}} \
+    bare-nan  {{"solver": "main", "measurements": {"level": NaN, "cross": 5e-10}}} \
 ] {
     test runner-corrupt-$name "a $name cache entry is reported, simulated again and replaced" -body {
         set deck [divider 5k]
         epsid::runner::run corrupt [list [job $deck]]
         set path [spoil $deck $text]
+        set epsid::cache::corrupt {}
         set before [epsid::runner::counts]
         set results [epsid::runner::run corrupt [list [job $deck]]]
         list [values [lindex $results 0]] [delta $before runs] [expr {$path in $epsid::cache::corrupt}] \
@@ -145,18 +151,29 @@ foreach {name text} [list \
     } -result {{level=0.8333 cross=4.5e-10} 1 1 {}}
 }
 
+# tcllib's JSON reader takes a bare NaN, Infinity or 0x10 as a word, so those
+# reach the number check like the quoted ones.
 test runner-entry-problem {entry checks: a good entry, and a value taken from no bad one} -body {
     set path [file join $testDir entry.json]
     set found {}
     foreach text [list {{"solver": "fallback", "measurements": {"level": 1}}} \
                       {{"solver": "other", "measurements": {"level": 1}}} \
                       {{"solver": "main", "measurements": {"other": 1}}} \
-                      {{"solver": "main", "measurements": 3}}] {
+                      {{"solver": "main", "measurements": 3}} \
+                      {{"solver": "main", "measurements": {"level": "NaN"}}} \
+                      {{"solver": "main", "measurements": {"level": "Inf"}}} \
+                      {{"solver": "main", "measurements": {"level": "-Inf"}}} \
+                      {{"solver": "main", "measurements": {"level": "0x10"}}} \
+                      {{"solver": "main", "measurements": {"level": " 1"}}} \
+                      {{"solver": "main", "measurements": {"level": NaN}}} \
+                      {{"solver": "main", "measurements": {"level": Infinity}}} \
+                      {{"solver": "main", "measurements": {"level": 0x10}}}] {
         epsid::util::write_file $path $text
         lappend found [lindex [epsid::cache::entry_problem $path level] 0]
     }
     return $found
-} -result {{} {unknown solver 'other'} {no measurement level} {measurements are not an object}}
+} -result [list {} {unknown solver 'other'} {no measurement level} {measurements are not an object} \
+    {*}[lrepeat 8 {measurement level is not a number}]]
 
 # SOLVER FALLBACK
 # A one-ohm resistor to a node held only by a 1e-22 F capacitor and a diode
@@ -175,7 +192,151 @@ test runner-converges {convergence messages pick the decks that get the fallback
         [epsid::runner::converges {{singular matrix:  check node x1.a}}]
 } -result {1 0 0}
 
+# INTERRUPTED BATCH
+# A child tclsh runs two decks in one batch and gets SIGTERM once the quick
+# one is in the cache. An ngspice on PATH holds the deck with the marker line
+# until a file that is never made, so the batch is still running at the
+# signal whatever the machine's speed. The shim answers -v at once, because
+# the cache key holds the version line.
+set heldDir [file join $testDir held]
+set quickDeck [divider 9k]
+set heldDeck [divider 9k "* hold this deck"]
+
+# Polls a condition every 100 ms, at most LIMIT times. The limits only guard
+# against a hang and lie far above what any machine needs.
+proc wait_for {condition limit} {
+    for {set try 0} {$try < $limit} {incr try} {
+        if {[uplevel 1 [list expr $condition]]} {
+            return 1
+        }
+        after 100
+    }
+    return 0
+}
+
+# Processes whose command line names a folder
+proc processes {folder} {
+    set count 0
+    foreach entry [glob -nocomplain -directory /proc -type d {[0-9]*}] {
+        if {[catch {open [file join $entry cmdline] r} channel]} { continue }
+        set line [string map {\0 " "} [read $channel]]
+        close $channel
+        if {[string first $folder $line] >= 0} {
+            incr count
+        }
+    }
+    return $count
+}
+
+proc held_entry {deck} {
+    epsid::cache::configure [file join $::heldDir cache]
+    set path [epsid::cache::path [key_of $deck]]
+    epsid::cache::configure [file join $::testDir cache]
+    return $path
+}
+
+proc start_held_run {} {
+    set shim [file join $::heldDir shim]
+    epsid::util::write_file [file join $shim ngspice] [string map [list @REAL@ [auto_execok ngspice] \
+        @HOLD@ [file join $::heldDir never-released]] {#!/bin/sh
+case "$1" in -v) exec "@REAL@" "$@" ;; esac
+if grep -qx '\* hold this deck' "$2"; then
+    while [ ! -e "@HOLD@" ]; do sleep 0.1; done
+fi
+exec "@REAL@" "$@"
+}]
+    file attributes [file join $shim ngspice] -permissions 0755
+
+    set script [file join $::heldDir run.tcl]
+    epsid::util::write_file $script [join [list \
+        [list lappend auto_path [file join $::epsid_root lib]] \
+        {package require epsid::kit} \
+        {package require epsid::cache} \
+        {package require epsid::runner} \
+        [list epsid::cache::configure [file join $::heldDir cache]] \
+        [list epsid::runner::configure -jobs 2 -dir [file join $::heldDir runs] \
+            -model $::model -osdi $::osdi] \
+        [list epsid::runner::run held [list [job $::quickDeck] [job $::heldDeck]]] \
+    ] \n]\n
+
+    set path $::env(PATH)
+    set ::env(PATH) $shim:$path
+    set pid [exec [info nameofexecutable] $script >[file join $::heldDir run.log] 2>@1 &]
+    set ::env(PATH) $path
+    return $pid
+}
+
+test runner-interrupted-keeps-finished {a run killed mid-batch keeps the entry of the deck that finished} -body {
+    set pid [start_held_run]
+    set stored [wait_for {[file exists [held_entry $quickDeck]]} 6000]
+    exec kill -TERM $pid
+    set ended [wait_for {[processes $heldDir] == 0} 1200]
+    lassign [epsid::cache::entry_problem [held_entry $quickDeck] {level cross}] problem entry
+    set found {}
+    if {$problem eq ""} {
+        set found [list [dict get $entry solver] [values [dict create values [dict get $entry measurements]]]]
+    }
+    list $stored $ended $problem $found [file exists [held_entry $heldDeck]]
+} -cleanup {
+    if {[info exists pid] && [processes $heldDir] > 0} {
+        catch {exec kill -KILL $pid}
+    }
+} -result {1 1 {} {main {level=0.9 cross=4.167e-10}} 0}
+
+# ROUNDS
+# Tables that never ask for a deck. A stalled one stays open as it is, a
+# moving one is done after three rounds, and an endless one counts rounds
+# forever. The guard on ADVANCE turns a loop without end into an error.
+proc plain_requests {table} { return {} }
+
+proc plain_accept {table key job values} { return $table }
+
+proc plain_advance {table} {
+    if {[incr ::advances] > 100000} {
+        error "advance called 100000 times"
+    }
+    if {[dict get $table state] ne "open"} {
+        return $table
+    }
+    switch -- [dict get $table kind] {
+        moving {
+            dict incr table count
+            if {[dict get $table count] == 3} {
+                dict set table state done
+            }
+        }
+        endless { dict incr table count }
+    }
+    return $table
+}
+
+proc plain_rounds {stage kinds} {
+    set ::advances 0
+    set tables [lmap kind $kinds {dict create kind $kind state open count 0 failure ""}]
+    lmap table [epsid::runner::rounds $stage $tables plain_requests plain_accept plain_advance] {
+        dict remove $table kind
+    }
+}
+
+test runner-rounds-stall {a table that asks for no deck and does not move on fails as stalled} -body {
+    plain_rounds stall stalled
+} -result {{state failed count 0 failure {stall round 1: the table asks for no deck and does not move on}}}
+
+test runner-rounds-limit {a table that moves on forever without a deck fails at the round limit} -body {
+    set table [lindex [plain_rounds limit endless] 0]
+    list [dict get $table state] \
+        [expr {[dict get $table failure] eq "limit: still open after the limit of $epsid::runner::most_rounds rounds"}] \
+        [expr {[dict get $table count] == $epsid::runner::most_rounds}]
+} -result {failed 1 1}
+
+test runner-rounds-stall-other {only the stalled table fails, in either order, and the moving one finishes} -body {
+    list [plain_rounds mixed {stalled moving}] [plain_rounds mixed {moving stalled}]
+} -result [list \
+    {{state failed count 0 failure {mixed round 4: the table asks for no deck and does not move on}} {state done count 3 failure {}}} \
+    {{state done count 3 failure {}} {state failed count 0 failure {mixed round 4: the table asks for no deck and does not move on}}}]
+
 file delete -force $testDir
+
 # PROGRESS
 test runner-progress-due {a line at each hundred passed, at the end, and never twice for one count} -body {
     lmap {printed done total final} {
@@ -206,10 +367,20 @@ test runner-progress-closed {a progress channel that is not open is refused} -bo
     epsid::runner::configure -progress file999
 } -returnCodes error -result {runner progress channel 'file999' is not open}
 
-test runner-progress-log {job log entries are counted without the header, and a missing log is none} -body {
+test runner-job-log {finished decks come from whole job log lines, and a missing log has none} -body {
     set path [file join $::testDir joblog.txt]
-    epsid::util::write_file $path "Seq\tHost\n1\t:\n2\t:\n"
-    list [epsid::runner::logged $path] [epsid::runner::logged [file join $::testDir nolog.txt]]
-} -result {2 0}
+    set command {cd "$EPSID_RUN_DIR/slot1" && exec ngspice -b "$EPSID_RUN_DIR/decks/@NAME@" > "$EPSID_RUN_DIR/decks/@OUT@" 2>&1}
+    set lines [list "Seq\tHost\tStarttime\tJobRuntime\tSend\tReceive\tExitval\tSignal\tCommand"]
+    foreach {seq name seconds exit signal} {2 ab12.sp 1.316 0 0  1 cd34.fallback.sp 0.250 1 0  3 ef56.sp 0.100 0 15} {
+        lappend lines [join [list $seq : 1797792715.572 [format %10.3f $seconds] 0 0 $exit $signal \
+            [string map [list @NAME@ $name @OUT@ [file rootname $name].out] $command]] \t]
+    }
+    # the last entry is still being written
+    epsid::util::write_file $path "[join [lrange $lines 0 end-1] \n]\n[string range [lindex $lines end] 0 end-20]"
+    set partial [epsid::runner::finished $path]
+    epsid::util::write_file $path "[join $lines \n]\n"
+    list $partial [epsid::runner::finished $path] [epsid::runner::finished [file join $::testDir nolog.txt]]
+} -result {{ab12.sp {0 0 1.316} cd34.fallback.sp {1 0 0.250}} {ab12.sp {0 0 1.316} cd34.fallback.sp {1 0 0.250} ef56.sp {0 15 0.100}} {}}
 
+file delete -force $testDir
 cleanupTests

@@ -95,7 +95,7 @@ proc epsid::cache::entry_problem {path expect} {
         if {![dict exists $measurements $name]} {
             return [list "no measurement $name" {}]
         }
-        if {![string is double -strict [dict get $measurements $name]]} {
+        if {![epsid::util::is_number [dict get $measurements $name]]} {
             return [list "measurement $name is not a number" {}]
         }
     }

@@ -1,6 +1,8 @@
 package require epsid::kit
 package require epsid::netlist
 package require epsid::flow
+package require epsid::pending
+package require epsid::util
 package provide epsid::command 0.1
 
 namespace eval epsid::command {
@@ -23,7 +25,7 @@ proc epsid::command::usage {commands options} {
     dict for {name option} $options {
         lappend lines [format "  %-20s %s" "--$name [dict get $option value]" [dict get $option help]]
     }
-    lappend lines "" "exit status: 0 every cell written, $::epsid::command::left_out some cells left out," \
+    lappend lines "" "exit status: 0 every cell and arc written, $::epsid::command::left_out some cells or arcs left out," \
         "$::epsid::command::failed failure, $::epsid::command::misuse bad command or option"
     join $lines \n
 }
@@ -51,7 +53,7 @@ proc epsid::command::parse {options arguments} {
         dict set given $name $value
     }
 
-    set settings {}
+    set settings [dict create given [dict keys $given]]
     dict for {name option} $options {
         if {[dict exists $given $name]} {
             set value [dict get $given $name]
@@ -80,21 +82,23 @@ proc epsid::command::check_corner {settings name value} {
     return $value
 }
 
+# A plain decimal in volts, to the millivolt, brought to the one form that the
+# file names, cache keys and Liberty header use
 proc epsid::command::check_supply {settings name value} {
     variable supply_range
-    if {$value eq ""} {
+    if {$value eq "" && $name ni [dict get $settings given]} {
         return [epsid::kit::nominal_voltage [dict get $settings kit]]
     }
     lassign $supply_range low high
-    if {![string is double -strict $value] || $value < $low || $value > $high} {
-        error "--vdd must be a supply in volts from $low to $high, not '$value'"
+    if {[catch {epsid::util::decimal $value} canonical] || $canonical < $low || $canonical > $high} {
+        error "--vdd must be a supply in volts from $low to $high, to the millivolt, written as a plain decimal (0.7), not '$value'"
     }
-    return $value
+    return $canonical
 }
 
 proc epsid::command::check_jobs {settings name value} {
     variable most_jobs
-    if {$value eq ""} {
+    if {$value eq "" && $name ni [dict get $settings given]} {
         return [exec nproc]
     }
     if {![string is digit -strict $value] || [scan $value %d] < 1 || [scan $value %d] > $most_jobs} {
@@ -107,10 +111,11 @@ proc epsid::command::check_folder {settings name value} {
     if {$value eq ""} {
         error "--out needs a folder name"
     }
-    if {[file exists $value] && ![file isdirectory $value]} {
+    set path [epsid::util::absolute $value]
+    if {[file exists $path] && ![file isdirectory $path]} {
         error "--out $value is a file, not a folder"
     }
-    return $value
+    return $path
 }
 
 # Cell names are looked up in the kit netlist before the first simulation
@@ -142,7 +147,7 @@ proc epsid::command::check_constrain {settings name value} {
         all { return [dict get $settings cells] }
         none { return {} }
     }
-    if {[catch {llength $value}]} {
+    if {[catch {llength $value} count] || $count == 0} {
         error "--constrain must be all, none or cells of --cells, not '$value'"
     }
     foreach cell $value {
@@ -153,15 +158,22 @@ proc epsid::command::check_constrain {settings name value} {
     return $value
 }
 
-# The pending list that names constraint arcs left out; it must be readable
+# The pending list that names constraint arcs left out; every row must read
 proc epsid::command::check_pending {settings name value} {
+    if {$value eq "" && $name in [dict get $settings given]} {
+        error "--pending needs a file name"
+    }
     if {$value eq ""} {
         set value [file join $epsid::command::root signoff pending]
     }
-    if {![file isfile $value] || ![file readable $value]} {
+    set path [epsid::util::absolute $value]
+    if {![file isfile $path] || ![file readable $path]} {
         error "--pending: cannot read $value"
     }
-    return $value
+    if {[catch {epsid::pending::rows $path} message]} {
+        error "--pending: $message"
+    }
+    return $path
 }
 
 # DISPATCH
@@ -190,7 +202,7 @@ proc epsid::command::main {commands options arguments} {
     return [expr {$written ? $done : $left_out}]
 }
 
-# Runs the stages of a command; returns 1 when no cell was left out
+# Runs the stages of a command; returns 1 when no cell and no arc was left out
 proc epsid::command::run {settings stages} {
     set started [clock milliseconds]
     epsid::flow::lock [dict get $settings out]
@@ -198,34 +210,37 @@ proc epsid::command::run {settings stages} {
     set first [lindex $stages 0]
     set records [lmap cell [dict get $settings cells] {
         switch -- $first {
-            netlist  { dict create cell $cell miss "" }
+            netlist  { dict create cell $cell miss "" constraints {} constraint_misses {} }
             discover { epsid::flow::load $settings $cell structure }
             nldm     { epsid::flow::load $settings $cell discovery }
             constraints { epsid::flow::load $settings $cell nldm }
             liberty  { epsid::flow::load $settings $cell constraints }
         }
     }]
+    set lines {}
     foreach stage $stages {
         switch -- $stage {
             netlist  { set records [epsid::flow::read_netlists $settings $records] }
             discover { set records [epsid::flow::discover $settings $records] }
             nldm     { set records [epsid::flow::characterise_tables $settings $records] }
             constraints { set records [epsid::flow::characterise_constraints $settings $records] }
-            liberty  { epsid::flow::write_liberty $settings $records [epsid::flow::command_line $settings] }
+            liberty  { set lines [epsid::flow::write_liberty $settings $records [epsid::flow::command_line $settings]] }
         }
     }
     epsid::flow::summary $started
-    set misses 0
-    foreach record $records {
-        if {[dict exists $record constraint_misses] && [llength [dict get $record constraint_misses]] > 0} {
-            incr misses
-        }
-        if {[dict get $record miss] ne ""} {
-            incr misses
-            if {"liberty" ni $stages} {
-                puts "left out: [dict get $record cell] [join [dict get $record miss] {; }]"
+    if {"liberty" ni $stages} {
+        foreach record $records {
+            set cell [dict get $record cell]
+            foreach line [dict get $record miss] {
+                lappend lines "$cell $line"
+            }
+            foreach line [dict get $record constraint_misses] {
+                lappend lines "$cell constraint arc left out, $line"
             }
         }
+        foreach line $lines {
+            puts "left out: $line"
+        }
     }
-    expr {$misses == 0}
+    expr {[llength $lines] == 0}
 }

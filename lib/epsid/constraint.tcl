@@ -739,6 +739,36 @@ proc epsid::constraint::cell_tables {context discovery} {
     return $tables
 }
 
+# What is wrong with a finished table that is to be written, as "FIELD:
+# problem" texts. Setup and hold may be negative; a pulse width may not.
+proc epsid::constraint::problems {table} {
+    set pulse [expr {[lindex [dict get $table key] 2] eq "min_pulse_width"}]
+    set found {}
+    set problem [epsid::util::index_problem [dict get $table xs]]
+    if {$problem ne ""} {
+        lappend found "xs $problem"
+    }
+    if {$pulse} {
+        if {[dict get $table ys] ne "0"} {
+            lappend found "ys holds '[dict get $table ys]', not the 0 of a pulse width table"
+        }
+    } else {
+        set problem [epsid::util::index_problem [dict get $table ys]]
+        if {$problem ne ""} {
+            lappend found "ys $problem"
+        }
+    }
+    if {[llength $found] > 0} {
+        return $found
+    }
+    set problem [epsid::util::rows_problem [dict get $table values] [llength [dict get $table xs]] \
+        [llength [dict get $table ys]] $pulse]
+    if {$problem ne ""} {
+        lappend found "values $problem"
+    }
+    return $found
+}
+
 # JSON
 proc epsid::constraint::to_json {cell tag vdd tables misses} {
     set items {}
@@ -788,5 +818,6 @@ proc epsid::constraint::from_json {text} {
         }
         dict set tables $key [dict get $item edge] $table
     }
-    dict create constraints $tables constraint_misses [dict get $data misses]
+    dict create constraints $tables constraint_misses [dict get $data misses] \
+        made [dict create cell [dict get $data cell] corner [dict get $data corner] vdd [dict get $data vdd]]
 }

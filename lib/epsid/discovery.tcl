@@ -991,7 +991,10 @@ proc epsid::discovery::arc_key {arc} {
 
 proc epsid::discovery::describe_key {key} {
     lassign $key related pin type sense when
-    set text "$related->$pin $type $sense"
+    set text "$related->$pin $type"
+    if {$sense ne ""} {
+        append text " $sense"
+    }
     if {$when ne ""} {
         append text " when $when"
     }
@@ -1057,6 +1060,29 @@ proc epsid::discovery::fields {item names what cell} {
         dict set record $name [dict get $item $name]
     }
     return $record
+}
+
+# What is wrong with a discovery result: an arc given twice, or a pin that is
+# not one of the cell's
+proc epsid::discovery::problems {result} {
+    set found {}
+    set pins [concat [dict get $result inputs] [dict get $result outputs]]
+    foreach group {arcs constraints} {
+        set seen {}
+        foreach arc [dict get $result $group] {
+            set key [arc_key $arc]
+            if {[dict exists $seen $key]} {
+                lappend found "$group: two arcs [describe_key $key]"
+            }
+            dict set seen $key 1
+            foreach name {pin related_pin} {
+                if {[dict get $arc $name] ni $pins} {
+                    lappend found "$group: [describe_key $key] has the $name '[dict get $arc $name]', which is no pin of the cell"
+                }
+            }
+        }
+    }
+    return $found
 }
 
 # Result of a discovery.json, with its fields in the order discover gives them

@@ -13,6 +13,7 @@ package provide epsid::flow 0.1
 
 namespace eval epsid::flow {
     variable lock ""
+    variable conflict 75                ;# flock's status when another run holds the lock
 }
 
 # RUN SETTINGS
@@ -27,8 +28,9 @@ proc epsid::flow::configure {settings} {
     epsid::runner::reset
 }
 
+# The supply as the file names and the Liberty header give it (0.70, 0.704)
 proc epsid::flow::volts {settings} {
-    format %.2f [dict get $settings vdd]
+    epsid::util::decimal [dict get $settings vdd]
 }
 
 proc epsid::flow::corner_tag {settings} {
@@ -65,37 +67,122 @@ proc epsid::flow::stage_file {settings cell stage} {
     }
 }
 
-# The file a stage left, or an error that names the command that writes it
-proc epsid::flow::stored {settings cell stage} {
-    set path [stage_file $settings $cell $stage]
-    if {![file exists $path]} {
-        set writer [dict get {netlist netlist structure netlist discovery discover nldm nldm constraints constraints} $stage]
-        error "$cell has no $stage file ($path): run 'bin/epsid $writer' on it first"
-    }
-    epsid::util::read_file $path
-}
-
-# Record of a cell from the stored files up to and including a stage
-# Constraints are read where their file exists, since only some cells have them.
+# STORED FILES
+# A stage file must be the one of its folder's cell and, for tables, of the
+# run's corner and exact supply, with every value in range. A file that is
+# missing or wrong leaves its cell out with the file and the field named. The
+# constraint file is read only for the cells of --constrain, and a missing one
+# leaves their constraint arcs out, if they have any.
 proc epsid::flow::load {settings cell stage} {
     set record [dict create cell $cell miss "" constraints {} constraint_misses {}]
     set order {netlist structure discovery nldm constraints}
     foreach name [lrange $order 0 [lsearch -exact $order $stage]] {
-        if {$name eq "constraints" && ![file exists [stage_file $settings $cell $name]]} { continue }
-        set text [stored $settings $cell $name]
-        if {[catch {
-            switch -- $name {
-                netlist   { dict set record netlist [epsid::netlist::from_json $text] }
-                structure { dict set record structure [epsid::structure::from_json $text] }
-                discovery { dict set record discovery [epsid::discovery::from_json $text] }
-                nldm      { set record [dict merge $record [epsid::nldm::from_json $text]] }
-                constraints { set record [dict merge $record [epsid::constraint::from_json $text]] }
+        if {$name eq "constraints" && $cell ni [dict get $settings constrain]} {
+            continue
+        }
+        set path [stage_file $settings $cell $name]
+        if {![file exists $path]} {
+            set writer [dict get {netlist netlist structure netlist discovery discover nldm nldm constraints constraints} $name]
+            set text "$cell has no $name file ($path): run 'bin/epsid $writer' on it first"
+            if {$name eq "constraints"} {
+                if {[llength [dict get $record discovery constraints]] > 0} {
+                    dict set record constraint_misses [list $text]
+                }
+                continue
             }
-        } message]} {
-            error "cannot read the $name file of $cell ([stage_file $settings $cell $name]): $message"
+            dict set record miss [list $text]
+            return $record
+        }
+        if {[catch {read_stage $settings $record $name $path} found]} {
+            dict set record miss [list "cannot read the $name file of $cell ($path): $found"]
+            return $record
+        }
+        set record $found
+        if {[dict get $record miss] ne ""} {
+            return $record
         }
     }
     return $record
+}
+
+proc epsid::flow::read_stage {settings record name path} {
+    set cell [dict get $record cell]
+    set text [epsid::util::read_file $path]
+    switch -- $name {
+        netlist {
+            set netlist [epsid::netlist::from_json $text]
+            same_cell $cell [dict get $netlist cell]
+            dict set record netlist $netlist
+        }
+        structure {
+            set structure [epsid::structure::from_json $text]
+            same_cell $cell [dict get [json::json2dict $text] cell]
+            dict set record structure $structure
+        }
+        discovery {
+            set discovery [epsid::discovery::from_json $text]
+            same_cell $cell [dict get $discovery cell]
+            set problems [epsid::discovery::problems $discovery]
+            if {[llength $problems] > 0} {
+                error [join $problems "; "]
+            }
+            dict set record discovery $discovery
+        }
+        nldm {
+            set stored [epsid::nldm::from_json $text]
+            same_run $settings $cell [dict get $stored made]
+            if {[llength [dict get $stored miss]] == 0} {
+                set problems [epsid::nldm::problems [dict get $record discovery] [dict get $stored tables] \
+                    [dict get $stored capacitances]]
+                if {[llength $problems] > 0} {
+                    error [join $problems "; "]
+                }
+            }
+            foreach field {tables capacitances miss} {
+                dict set record $field [dict get $stored $field]
+            }
+        }
+        constraints {
+            set stored [epsid::constraint::from_json $text]
+            same_run $settings $cell [dict get $stored made]
+            set known [lmap arc [dict get $record discovery constraints] {epsid::discovery::arc_key $arc}]
+            dict for {key edges} [dict get $stored constraints] {
+                if {$key ni $known} {
+                    error "tables: [epsid::discovery::describe_key $key] is not a constraint arc of the discovery file"
+                }
+                dict for {edge table} $edges {
+                    if {$edge ni {rise fall}} {
+                        error "tables: [epsid::discovery::describe_key $key] has the edge '$edge'"
+                    }
+                    if {[dict get $table state] ne "done"} { continue }
+                    foreach problem [epsid::constraint::problems $table] {
+                        error "tables: [epsid::constraint::name $table] $problem"
+                    }
+                }
+            }
+            foreach field {constraints constraint_misses} {
+                dict set record $field [dict get $stored $field]
+            }
+        }
+    }
+    return $record
+}
+
+proc epsid::flow::same_cell {cell found} {
+    if {$found ne $cell} {
+        error "cell: the file is of '$found', not of $cell"
+    }
+}
+
+proc epsid::flow::same_run {settings cell made} {
+    same_cell $cell [dict get $made cell]
+    set tag [corner_tag $settings]
+    if {[dict get $made corner] ne $tag} {
+        error "corner: the file is of '[dict get $made corner]', not of the run's $tag"
+    }
+    if {[catch {epsid::util::decimal [dict get $made vdd]} vdd] || $vdd ne [volts $settings]} {
+        error "vdd: the file is of '[dict get $made vdd]' V, not of the run's [volts $settings] V"
+    }
 }
 
 # Simulation context of a cell at the run's corner and supply
@@ -125,7 +212,7 @@ proc epsid::flow::read_netlists {settings records} {
             dict set record netlist $netlist
             dict set record structure $structure
             epsid::util::write_json [stage_file $settings $cell netlist] [epsid::netlist::to_json $netlist]
-            epsid::util::write_json [stage_file $settings $cell structure] [epsid::structure::to_json $structure]
+            epsid::util::write_json [stage_file $settings $cell structure] [epsid::structure::to_json $cell $structure]
         }
         set record
     }
@@ -164,6 +251,10 @@ proc epsid::flow::characterise_tables {settings records} {
         if {[dict get $record miss] eq ""} {
             if {[catch {
                 set context [context $settings $record]
+                set problems [epsid::discovery::problems [dict get $record discovery]]
+                if {[llength $problems] > 0} {
+                    error [join $problems "; "]
+                }
                 set cellTables {}
                 foreach arc [dict get $record discovery arcs] {
                     foreach edge {rise fall} {
@@ -205,12 +296,7 @@ proc epsid::flow::characterise_tables {settings records} {
         set misses {}
         foreach table $tables {
             if {[dict get $table owner] != $position} { continue }
-            set key [dict get $table key]
-            set edge [dict get $table edge]
-            if {[dict exists $finished $key $edge]} {
-                error "$cell has two arcs [epsid::discovery::describe_key $key]"
-            }
-            dict set finished $key $edge [epsid::nldm::finish $table]
+            dict set finished [dict get $table key] [dict get $table edge] [epsid::nldm::finish $table]
             set miss [epsid::nldm::miss $table]
             if {$miss ne ""} {
                 lappend misses $miss
@@ -270,7 +356,7 @@ proc epsid::flow::characterise_constraints {settings records} {
                     lappend tables [dict replace $table owner $position]
                 }
             }
-        } else {
+        } elseif {$cell in $chosen} {
             file delete [stage_file $settings $cell constraints]
         }
         incr position
@@ -303,69 +389,121 @@ proc epsid::flow::characterise_constraints {settings records} {
     return $result
 }
 
-# Constraint arcs that signoff/pending lists as left out: the record without
-# them, and a line for misses.txt for each
-proc epsid::flow::drop_left_out {record tag leftOut} {
-    set lines {}
-    if {[dict get $record miss] ne "" || [dict size [dict get $record constraints]] == 0} {
-        return [list $record $lines]
-    }
+# Constraint arcs of a cell of --constrain that are written: the record with
+# only those, and a misses.txt line for each arc left out. An arc is left out
+# when the pending list names it, or when one of its tables is missing,
+# unfinished or holds a bad value. A table that the constraint stage failed
+# already has its line among the record's misses.
+proc epsid::flow::constraint_arcs {record tag leftOut pending} {
+    set cell [dict get $record cell]
     set constraints [dict get $record constraints]
+    set misses [dict get $record constraint_misses]
+    set lines [lmap line $misses {string cat "$cell/$tag constraint arc left out, " $line}]
     foreach arc [dict get $record discovery constraints] {
         set key [epsid::discovery::arc_key $arc]
-        if {![dict exists $constraints $key]} { continue }
-        set item [epsid::pending::constraint_key [dict get $record cell] $tag $arc]
+        set item [epsid::pending::constraint_key $cell $tag $arc]
         if {[dict exists $leftOut $item]} {
             dict unset constraints $key
-            lappend lines "[dict get $record cell]/$tag constraint arc left out, $item as signoff/pending lists it: [dict get $leftOut $item]"
+            lappend lines "$cell/$tag constraint arc left out, $item as $pending lists it: [dict get $leftOut $item]"
+            continue
+        }
+        set reasons {}
+        set complete 1
+        if {![dict exists $constraints $key]} {
+            set complete 0
+            lappend reasons "no table"
+        } else {
+            dict for {edge table} [dict get $constraints $key] {
+                set name [epsid::constraint::name $table]
+                if {[dict get $table state] ne "done"} {
+                    set complete 0
+                    lappend reasons "$name is in state [dict get $table state], not done"
+                    continue
+                }
+                foreach problem [epsid::constraint::problems $table] {
+                    set complete 0
+                    lappend reasons "$name $problem"
+                }
+            }
+        }
+        if {$complete} { continue }
+        dict unset constraints $key
+        if {![listed $key $misses]} {
+            lappend lines "$cell/$tag constraint arc left out, [epsid::discovery::describe_key $key]: [join $reasons {; }]"
         }
     }
     dict set record constraints $constraints
     list $record $lines
 }
 
-# LIBERTY
-# Written from the records without a miss; a library with no cell is never
-# written. Returns the number of cells written.
-proc epsid::flow::write_liberty {settings records command} {
-    set tag [corner_tag $settings]
-    set leftOut [epsid::pending::left_out [dict get $settings pending]]
-    set written {}
-    set missLines {}
-    foreach record $records {
-        lassign [drop_left_out $record $tag $leftOut] record dropped
-        lappend missLines {*}$dropped
-        if {[dict get $record miss] eq ""} {
-            lappend written [dict create discovery [dict get $record discovery] \
-                tables [dict get $record tables] capacitances [dict get $record capacitances] \
-                constraints [dict get $record constraints]]
-            foreach line [dict get $record constraint_misses] {
-                lappend missLines "[dict get $record cell]/$tag constraint arc left out, $line"
-            }
-        } else {
-            foreach line [dict get $record miss] {
-                lappend missLines "[dict get $record cell]/$tag $line"
+# Whether a miss of the constraint stage names an arc: a table of it, or the
+# arc itself when no trial measures it
+proc epsid::flow::listed {key misses} {
+    set name [epsid::discovery::describe_key $key]
+    foreach line $misses {
+        foreach prefix [list "$name: " "$name rise_constraint: " "$name fall_constraint: "] {
+            if {[string first $prefix $line] == 0} {
+                return 1
             }
         }
     }
-    epsid::util::write_file [misses_path $settings] [join $missLines \n]\n
-    foreach line $missLines {
-        puts "left out: $line"
+    return 0
+}
+
+# LIBERTY
+# Written from the records without a miss, beside misses.txt with a line for
+# every cell and arc left out; the two are written together or not at all. A
+# library with no cell is never written. Returns the misses.txt lines.
+proc epsid::flow::write_liberty {settings records command} {
+    set tag [corner_tag $settings]
+    set pending [dict get $settings pending]
+    set leftOut [epsid::pending::left_out $pending]
+    set written {}
+    set lines {}
+    foreach record $records {
+        set cell [dict get $record cell]
+        if {[dict get $record miss] eq ""} {
+            set problems [epsid::nldm::problems [dict get $record discovery] [dict get $record tables] \
+                [dict get $record capacitances]]
+            if {[llength $problems] > 0} {
+                dict set record miss $problems
+            }
+        }
+        if {[dict get $record miss] ne ""} {
+            foreach line [dict get $record miss] {
+                lappend lines "$cell/$tag $line"
+            }
+            continue
+        }
+        if {$cell in [dict get $settings constrain]} {
+            lassign [constraint_arcs $record $tag $leftOut $pending] record dropped
+            lappend lines {*}$dropped
+        } else {
+            dict set record constraints {}
+        }
+        lappend written [dict create discovery [dict get $record discovery] \
+            tables [dict get $record tables] capacitances [dict get $record capacitances] \
+            constraints [dict get $record constraints]]
     }
     if {[llength $written] == 0} {
-        error "every cell was left out, so no library was written (misses in [misses_path $settings])"
+        error "every cell was left out, so no library was written and misses.txt was kept as it was:\n[join $lines \n]"
     }
     set discovery [dict get [lindex $written 0] discovery]
-    set conditions [dict create vdd [dict get $settings vdd] \
+    set conditions [dict create vdd [volts $settings] \
         temp [epsid::kit::corner_temp [dict get $settings corner]] operating [operating_name $settings] \
         power [dict get $discovery power] ground [dict get $discovery ground]]
     set path [library_path $settings]
-    epsid::util::write_file $path [epsid::liberty::library [library_name $settings] $conditions $command $written]
+    set text [epsid::liberty::library [library_name $settings] $conditions $command $written]
+    set listing [expr {[llength $lines] > 0 ? "[join $lines \n]\n" : ""}]
+    epsid::util::write_files [list $path $text [misses_path $settings] $listing]
+    foreach line $lines {
+        puts "left out: $line"
+    }
     puts "wrote $path ([llength $written] of [llength $records] cells)"
-    return [llength $written]
+    return $lines
 }
 
-# The command line that the Liberty header names
+# The command line that the Liberty header names, quoted for a POSIX shell
 proc epsid::flow::command_line {settings} {
     set constrain [dict get $settings constrain]
     if {$constrain eq [dict get $settings cells]} {
@@ -373,8 +511,12 @@ proc epsid::flow::command_line {settings} {
     } elseif {[llength $constrain] == 0} {
         set constrain none
     }
-    list bin/epsid characterise --kit [dict get $settings kit] --corner [dict get $settings corner] \
-        --vdd [dict get $settings vdd] --cells [dict get $settings cells] --constrain $constrain
+    set words [list bin/epsid characterise --kit [dict get $settings kit] --corner [dict get $settings corner] \
+        --vdd [volts $settings] --cells [join [dict get $settings cells]] --constrain [join $constrain]]
+    if {[dict exists $settings given] && "pending" in [dict get $settings given]} {
+        lappend words --pending [dict get $settings pending]
+    }
+    join [lmap word $words {epsid::util::shell_word $word}]
 }
 
 # RUN SUMMARY
@@ -400,17 +542,37 @@ proc epsid::flow::summary {started} {
 
 # OUTPUT FOLDER LOCK
 # A child flock holds the lock for as long as this process lives, so that a
-# run that is killed never leaves a stale lock behind.
+# run that is killed never leaves a stale lock behind. flock leaves with
+# its conflict status only when another process holds the lock.
 proc epsid::flow::lock {out} {
     variable lock
-    file mkdir $out
+    variable conflict
+    if {[catch {file mkdir $out} message]} {
+        error "cannot make the output folder $out: $message"
+    }
     set path [file join $out lock]
-    set holder [open |[list flock --nonblock $path sh -c {echo held; exec cat >/dev/null} 2>@1] r+]
+    set holder [open |[list flock --nonblock --conflict-exit-code $conflict $path \
+        sh -c {echo held; exec cat >/dev/null} 2>@1] r+]
     fconfigure $holder -buffering line
     set line [gets $holder]
-    if {$line ne "held"} {
-        catch {close $holder}
+    if {$line eq "held"} {
+        set lock $holder
+        return
+    }
+    set said [string trim "$line\n[read $holder]"]
+    set status 0
+    if {[catch {close $holder} message]} {
+        if {[lindex $::errorCode 0] eq "CHILDSTATUS"} {
+            set status [lindex $::errorCode end]
+        } elseif {$said eq ""} {
+            set said $message
+        }
+    }
+    if {$status == $conflict} {
         error "output folder $out is in use by another run"
     }
-    set lock $holder
+    if {$said eq ""} {
+        set said "flock ended with status $status"
+    }
+    error "cannot lock the output folder $out with $path: $said"
 }

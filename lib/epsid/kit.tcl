@@ -1,3 +1,4 @@
+package require epsid::util
 package provide epsid::kit 0.1
 
 namespace eval epsid::kit {
@@ -11,14 +12,14 @@ namespace eval epsid::kit {
 
 proc epsid::kit::pdk_root {} {
     if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-        return $::env(PDK_ROOT)
+        return [epsid::util::absolute $::env(PDK_ROOT)]
     }
     return /opt/pdk
 }
 
 proc epsid::kit::flow_home {} {
     if {[info exists ::env(FLOW_HOME)] && $::env(FLOW_HOME) ne ""} {
-        return $::env(FLOW_HOME)
+        return [epsid::util::absolute $::env(FLOW_HOME)]
     }
     return /opt/orfs/flow
 }
@@ -96,8 +97,8 @@ proc epsid::kit::nominal_voltage {kit} {
     set channel [open $path r]
     set head [read $channel 20000]
     close $channel
-    if {![regexp {nom_voltage\s*:\s*([0-9.eE+-]+)\s*;} $head -> volts]} {
-        error "no nom_voltage in the header of $path"
+    if {![regexp {nom_voltage\s*:\s*([0-9.]+)\s*;} $head -> volts] || [catch {epsid::util::decimal $volts} canonical]} {
+        error "no nom_voltage in volts in the header of $path"
     }
-    return $volts
+    return $canonical
 }

@@ -536,7 +536,81 @@ proc epsid::nldm::to_json {cell tag vdd tables capacitances misses} {
         misses [epsid::util::json_strings $misses] tables [epsid::util::json_array $items]
 }
 
-# Tables (arc key -> edge -> table), capacitances and misses of a stored file
+# What is wrong with the tables and capacitances of a cell that is to be
+# written, as "FIELD: problem" texts. Every input has both capacitances, every
+# arc and output edge with a stimulus has a finished table, and nothing else
+# stands in them.
+proc epsid::nldm::problems {discovery tables capacitances} {
+    set found {}
+    set inputs [dict get $discovery inputs]
+    foreach pin $inputs {
+        foreach edge {rise fall} {
+            if {![dict exists $capacitances $pin $edge]} {
+                lappend found "capacitances: $pin has no $edge value"
+                continue
+            }
+            set value [dict get $capacitances $pin $edge]
+            if {![epsid::util::is_number $value] || $value <= 0} {
+                lappend found "capacitances: $pin $edge is '$value', not a positive number"
+            }
+        }
+    }
+    foreach pin [dict keys $capacitances] {
+        if {$pin ni $inputs} {
+            lappend found "capacitances: $pin is not an input of the discovery file"
+        }
+    }
+
+    set expected {}
+    foreach arc [dict get $discovery arcs] {
+        foreach stimulus [dict get $arc stimuli] {
+            dict set expected [epsid::discovery::arc_key $arc] [dict get $stimulus output_edge] 1
+        }
+    }
+    dict for {key edges} $expected {
+        foreach edge [dict keys $edges] {
+            set name "tables: [epsid::discovery::describe_key $key] $edge"
+            if {![dict exists $tables $key $edge]} {
+                lappend found "$name is missing"
+                continue
+            }
+            set table [dict get $tables $key $edge]
+            if {[dict get $table state] ne "done"} {
+                lappend found "$name is in state [dict get $table state], not done"
+                continue
+            }
+            set axes {}
+            foreach axis {xs ys} {
+                set problem [epsid::util::index_problem [dict get $table $axis]]
+                if {$problem ne ""} {
+                    lappend axes "$name $axis $problem"
+                }
+            }
+            if {[llength $axes] > 0} {
+                lappend found {*}$axes
+                continue
+            }
+            foreach quantity {delays transitions} {
+                set problem [epsid::util::rows_problem [dict get $table $quantity] \
+                    [llength [dict get $table xs]] [llength [dict get $table ys]]]
+                if {$problem ne ""} {
+                    lappend found "$name $quantity $problem"
+                }
+            }
+        }
+    }
+    dict for {key edges} $tables {
+        foreach edge [dict keys $edges] {
+            if {![dict exists $expected $key $edge]} {
+                lappend found "tables: [epsid::discovery::describe_key $key] $edge is not an arc and edge of the discovery file"
+            }
+        }
+    }
+    return $found
+}
+
+# Tables (arc key -> edge -> table), capacitances and misses of a stored file,
+# with the cell, corner and supply that it was made for
 proc epsid::nldm::from_json {text} {
     set data [json::json2dict $text]
     foreach name {cell corner vdd capacitances misses tables} {
@@ -559,5 +633,6 @@ proc epsid::nldm::from_json {text} {
         }
         dict set tables $key [dict get $item edge] $table
     }
-    dict create tables $tables capacitances [dict get $data capacitances] miss [dict get $data misses]
+    dict create tables $tables capacitances [dict get $data capacitances] miss [dict get $data misses] \
+        made [dict create cell [dict get $data cell] corner [dict get $data corner] vdd [dict get $data vdd]]
 }

@@ -12,11 +12,15 @@ namespace eval epsid::pending {
         {between[\s_-]+(\w+[\s_-]+)?points}
         {timed[\s_-]+paths}
     }
+    variable signoff_key {^[A-Za-z0-9_.*-]+:([A-Za-z_]+)(:\S+)?$}
+    variable colon_key {^[A-Za-z0-9_.*-]+:[A-Za-z0-9_.*-]+(:\S+)?$}
+    variable kinds {setup hold recovery removal non_seq_setup non_seq_hold pulse}
 }
 
 # CHECK of a key NAME:CHECK or NAME:CHECK:ITEM, or "" for the project's own keys
 proc epsid::pending::check_of {key} {
-    if {[regexp {^[A-Za-z0-9_.*-]+:([A-Za-z_]+)(:\S+)?$} $key -> check]} {
+    variable signoff_key
+    if {[regexp $signoff_key $key -> check]} {
         return [string tolower $check]
     }
     return ""
@@ -36,18 +40,55 @@ proc epsid::pending::accuracy {key reason} {
     return ""
 }
 
-# Problems with a pending file, one message each; an empty list passes
-proc epsid::pending::problems {path} {
+# ROWS
+# A row is KEY REASON. KEY is signoff's NAME:CHECK or NAME:CHECK:ITEM, a
+# project key of the same form (charlib:CELL), or the key of a constraint arc
+# left out (see constraint_key). Any other key is refused, so that a mistyped
+# row never drops or keeps an arc unseen.
+proc epsid::pending::key_problem {key} {
+    variable kinds
+    variable colon_key
+    if {[regexp $colon_key $key]} {
+        return ""
+    }
+    set head [lindex [split $key @] 0]
+    set parts [split $head /]
+    if {[llength $parts] != 4} {
+        return "'$key' is neither NAME:CHECK\[:ITEM\] nor CELL/CORNER/KIND/RELATED-PIN of a constraint arc"
+    }
+    lassign $parts cell tag kind pins
+    if {![regexp {^[A-Za-z0-9_]+$} $cell]} {
+        return "'$key' has no cell name before its first /"
+    }
+    if {![regexp {^[a-z]+_[0-9]+p[0-9]+v$} $tag]} {
+        return "'$key' has no corner such as tt_0p70v after the cell"
+    }
+    if {$kind ni $kinds} {
+        return "'$key' names the constraint kind '$kind', which is none of [join $kinds {, }]"
+    }
+    if {![regexp {^[A-Za-z0-9_]+-[A-Za-z0-9_]+$} $pins]} {
+        return "'$key' has no RELATED-PIN pair after its kind"
+    }
+    if {[string first @ $key] >= 0 && ![regexp {^[^@]+@\S+$} $key]} {
+        return "'$key' has an empty or second @WHEN"
+    }
+    return ""
+}
+
+# Rows of a pending file as {line key reason}, and a message for each row
+# that does not read
+proc epsid::pending::parse {path} {
     if {[catch {open $path r} channel]} {
-        return [list "cannot read $path: $channel"]
+        return [list {} [list "cannot read $path: $channel"]]
     }
     set failed [catch {read $channel} text]
     close $channel
     if {$failed} {
-        return [list "cannot read $path: $text"]
+        return [list {} [list "cannot read $path: $text"]]
     }
 
-    set found {}
+    set rows {}
+    set problems {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -56,9 +97,33 @@ proc epsid::pending::problems {path} {
             continue
         }
         if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
-            lappend found "$path line $number is not KEY REASON: $line"
+            lappend problems "$path line $number is not KEY REASON: $line"
             continue
         }
+        set problem [key_problem $key]
+        if {$problem ne ""} {
+            lappend problems "$path line $number: $problem"
+            continue
+        }
+        lappend rows [list $number $key $reason]
+    }
+    list $rows $problems
+}
+
+# Rows of a pending file, or an error naming the first row that does not read
+proc epsid::pending::rows {path} {
+    lassign [parse $path] rows problems
+    if {[llength $problems] > 0} {
+        error [lindex $problems 0]
+    }
+    return $rows
+}
+
+# Problems with a pending file for make test, one message each; an empty list passes
+proc epsid::pending::problems {path} {
+    lassign [parse $path] rows found
+    foreach row $rows {
+        lassign $row number key reason
         set why [accuracy $key $reason]
         if {$why ne ""} {
             lappend found "$path line $number: $key $why"
@@ -87,15 +152,11 @@ proc epsid::pending::constraint_key {cell tag arc} {
 }
 
 proc epsid::pending::left_out {path} {
-    if {[catch {open $path r} channel]} {
-        error "cannot read $path: $channel"
-    }
-    set text [read $channel]
-    close $channel
     set result {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp {^([A-Za-z0-9_]+/[A-Za-z0-9_.]+/(?:setup|hold|recovery|removal|non_seq_setup|non_seq_hold|pulse)/[A-Za-z0-9_]+-\S+)\s+(\S.*)$} $line -> key reason]} {
+    variable colon_key
+    foreach row [rows $path] {
+        lassign $row number key reason
+        if {![regexp $colon_key $key]} {
             dict set result $key $reason
         }
     }

@@ -7,6 +7,9 @@ namespace eval epsid::runner {
     variable settings [dict create jobs 1 dir build/runs model "" osdi "" progress ""]
     variable wake ""
     variable counts {}
+    # A constraint table that grows both axes from 3 values to its limit of 12,
+    # one value a probe, takes 59 rounds, the most of any stage.
+    variable most_rounds 1000
     variable convergence {timestep too small|singular matrix|gmin stepping failed|source stepping failed|iteration limit reached|transient op failed}
     # A job's command. Folder names reach the shell only through EPSID_RUN_DIR in
     # double quotes, and deck names are hashes, so no user path is ever parsed by it.
@@ -119,12 +122,22 @@ proc epsid::runner::progress_line {stage round solver done total} {
     return "$stage round $round$setting: $done of $total decks run"
 }
 
-# Entries of a GNU parallel job log, the header line not counted
-proc epsid::runner::logged {logFile} {
+# Finished decks of a GNU parallel job log, deck file name -> {exit signal
+# seconds}, and none while there is no log. The last line counts only once its
+# newline is there, because GNU parallel may still be writing it.
+proc epsid::runner::finished {logFile} {
     if {[catch {epsid::util::read_file $logFile} text]} {
-        return 0
+        return {}
     }
-    expr {max(0, [llength [lsearch -all [split $text \n] ?*]] - 1)}
+    set entries {}
+    foreach line [lrange [split $text \n] 1 end-1] {
+        set fields [split $line \t]
+        if {[llength $fields] < 9} { continue }
+        if {[regexp {/decks/([0-9a-f]+(?:\.[a-z]+)?\.sp)"} [lindex $fields 8] -> name]} {
+            dict set entries $name [list [lindex $fields 6] [lindex $fields 7] [string trim [lindex $fields 3]]]
+        }
+    }
+    return $entries
 }
 
 # Prints a line when one is due and returns the decks done that it printed
@@ -141,8 +154,57 @@ proc epsid::runner::report {label done total printed {final 0}} {
 }
 
 # BATCH
-# Runs the decks of a dict key -> job once with the given solver setting.
-# Returns a dict key -> {values DICT path DECK} or {problems LIST path DECK}.
+# Outcome of one deck of a batch from its job log entry ("" for a deck that
+# never ran) and its output: {values DICT path DECK} or {problems LIST path
+# DECK}. A good one goes into the cache with the batch's solver setting.
+proc epsid::runner::judge {stage solver key path expect entry} {
+    set problems {}
+    set values {}
+    if {$entry eq ""} {
+        lappend problems "not run"
+    } else {
+        lassign $entry exitCode signal seconds
+        add_stage_time $stage $seconds
+        if {$exitCode != 0 || $signal != 0} {
+            lappend problems "ngspice exit $exitCode signal $signal"
+        }
+    }
+    set out [file rootname $path].out
+    if {![file exists $out]} {
+        lappend problems "no output"
+    } else {
+        lassign [parse [epsid::util::read_file $out] $expect] values more
+        lappend problems {*}$more
+    }
+    if {[llength $problems] > 0} {
+        return [dict create problems $problems path $path]
+    }
+    epsid::cache::store $key $solver $values
+    dict create values $values path $path
+}
+
+# Judges the decks of PATHS (key -> deck) that ENTRIES show finished and
+# OUTCOME does not hold yet, and with FINAL set also those that never ran
+proc epsid::runner::collect {stage solver misses paths entries outcome {final 0}} {
+    dict for {key path} $paths {
+        if {[dict exists $outcome $key]} { continue }
+        set name [file tail $path]
+        if {[dict exists $entries $name]} {
+            set entry [dict get $entries $name]
+        } elseif {$final} {
+            set entry ""
+        } else {
+            continue
+        }
+        dict set outcome $key [judge $stage $solver $key $path [dict get $misses $key expect] $entry]
+    }
+    return $outcome
+}
+
+# Runs the decks of a dict key -> job once with the given solver setting and
+# returns a dict key -> outcome in the order of the jobs. Each deck is judged
+# and cached as soon as the job log shows it finished, so that a run killed
+# in the middle of a batch keeps every deck that was done.
 proc epsid::runner::simulate {stage round misses solver} {
     variable settings
     variable counts
@@ -153,16 +215,16 @@ proc epsid::runner::simulate {stage round misses solver} {
     file mkdir $deckDir
     set suffix [expr {$solver eq "main" ? "" : ".$solver"}]
 
-    set names {}
+    set paths {}
     dict for {key job} $misses {
         set deck [dict get $job deck]
         if {$solver ne "main"} {
             set deck [epsid::deck::with_options $deck [epsid::deck::solver_options $solver]]
         }
-        set name $key$suffix.sp
-        epsid::util::write_file [file join $deckDir $name] $deck
-        file delete -force [file join $deckDir [file rootname $name].out]
-        dict set names $key $name
+        set path [file join $deckDir $key$suffix.sp]
+        epsid::util::write_file $path $deck
+        file delete -force [file rootname $path].out
+        dict set paths $key $path
     }
 
     set count [expr {min([dict get $settings jobs], [dict size $misses])}]
@@ -172,13 +234,14 @@ proc epsid::runner::simulate {stage round misses solver} {
     set listFile [file join $dir $batch.jobs]
     set logFile [file join $dir $batch.joblog]
     file delete -force $logFile
-    epsid::util::write_file $listFile "[join [dict values $names] \n]\n"
+    epsid::util::write_file $listFile "[join [lmap path [dict values $paths] {file tail $path}] \n]\n"
     set ::env(OMP_NUM_THREADS) 1
     set ::env(EPSID_RUN_DIR) $dir
     set begin [clock milliseconds]
     set label [list $stage $round $solver]
     set total [dict size $misses]
     set printed 0
+    set outcome {}
     set parallelOutput ""
     if {[catch {
         set channel [open |[list setpriv --pdeathsig TERM -- sh -c $guard sh [pid] \
@@ -186,63 +249,41 @@ proc epsid::runner::simulate {stage round misses solver} {
     } parallelOutput]} {
         error "stage $stage: GNU parallel did not start: $parallelOutput"
     }
+
+    # Decks finished while the batch runs
+    # GNU parallel is stopped, and its jobs with it, before an error here goes
+    # on, because nothing would read it or wait for it afterwards.
     fconfigure $channel -blocking 0
     fileevent $channel readable [list set [namespace current]::wake output]
-    while 1 {
-        append parallelOutput [read $channel]
-        if {[eof $channel]} { break }
-        set printed [report $label [logged $logFile] $total $printed]
-        set timer [after 1000 [list set [namespace current]::wake timer]]
-        vwait [namespace current]::wake
-        after cancel $timer
+    try {
+        while 1 {
+            append parallelOutput [read $channel]
+            if {[eof $channel]} { break }
+            set outcome [collect $stage $solver $misses $paths [finished $logFile] $outcome]
+            set printed [report $label [dict size $outcome] $total $printed]
+            set timer [after 1000 [list set [namespace current]::wake timer]]
+            vwait [namespace current]::wake
+            after cancel $timer
+        }
+    } on error {message options} {
+        catch {exec kill -TERM {*}[pid $channel]}
+        fconfigure $channel -blocking 1
+        catch {close $channel}
+        return -options $options $message
     }
     fconfigure $channel -blocking 1
     catch {close $channel}
-    report $label [logged $logFile] $total $printed 1
+
+    # Decks finished at the end
+    set outcome [collect $stage $solver $misses $paths [finished $logFile] $outcome]
+    report $label [dict size $outcome] $total $printed 1
     dict set counts seconds [expr {[dict get $counts seconds] + ([clock milliseconds] - $begin) / 1000.0}]
     dict incr counts runs [dict size $misses]
     if {![file exists $logFile]} {
         error "stage $stage: GNU parallel wrote no job log: $parallelOutput"
     }
-
-    set exits {}
-    foreach line [lrange [split [epsid::util::read_file $logFile] \n] 1 end] {
-        set fields [split $line \t]
-        if {[llength $fields] < 9} { continue }
-        if {[regexp {/decks/([0-9a-f]+(?:\.[a-z]+)?\.sp)"} [lindex $fields 8] -> name]} {
-            dict set exits $name [list [lindex $fields 6] [lindex $fields 7]]
-            add_stage_time $stage [lindex $fields 3]
-        }
-    }
-
-    set outcome {}
-    dict for {key job} $misses {
-        set name [dict get $names $key]
-        set out [file join $deckDir [file rootname $name].out]
-        set problems {}
-        set values {}
-        if {![dict exists $exits $name]} {
-            lappend problems "not run"
-        } else {
-            lassign [dict get $exits $name] exitCode signal
-            if {$exitCode != 0 || $signal != 0} {
-                lappend problems "ngspice exit $exitCode signal $signal"
-            }
-        }
-        if {![file exists $out]} {
-            lappend problems "no output"
-        } else {
-            lassign [parse [epsid::util::read_file $out] [dict get $job expect]] values more
-            lappend problems {*}$more
-        }
-        set path [file join $deckDir $name]
-        if {[llength $problems] > 0} {
-            dict set outcome $key [dict create problems $problems path $path]
-        } else {
-            dict set outcome $key [dict create values $values path $path]
-        }
-    }
-    return $outcome
+    set outcome [collect $stage $solver $misses $paths {} $outcome 1]
+    dict map {key job} $misses {dict get $outcome $key}
 }
 
 # RUN
@@ -286,7 +327,6 @@ proc epsid::runner::run {stage jobList} {
         set retry {}
         dict for {key outcome} [simulate $stage $round $misses main] {
             if {[dict exists $outcome values]} {
-                epsid::cache::store $key main [dict get $outcome values]
                 dict set known $key [dict create values [dict get $outcome values] solver main]
             } elseif {![converges [dict get $outcome problems]]} {
                 dict set retry $key [dict get $misses $key]
@@ -299,7 +339,6 @@ proc epsid::runner::run {stage jobList} {
             dict for {key outcome} [simulate $stage $round $retry fallback] {
                 set job [dict get $retry $key]
                 if {[dict exists $outcome values]} {
-                    epsid::cache::store $key fallback [dict get $outcome values]
                     dict set known $key [dict create values [dict get $outcome values] solver fallback]
                     dict unset failed $key
                     dict lappend counts fallbacks [list $stage [dict get $job label] [dict get $outcome path]]
@@ -357,8 +396,11 @@ proc epsid::runner::deck_path {job} {
 # table with the value stored, and ADVANCE one that moves a table on. A table is
 # finished in state done or failed. A deck that fails, or a value that ACCEPT
 # refuses, fails its table with the reason; no value is put in its place.
+# A round in which no table asks for a deck and ADVANCE changes no table would
+# repeat forever, so it fails every table still open, as does the round limit.
 proc epsid::runner::rounds {stage tables requests accept advance} {
-    while 1 {
+    variable most_rounds
+    for {set round 1} {1} {incr round} {
         set jobs {}
         set owners {}
         set position 0
@@ -375,11 +417,12 @@ proc epsid::runner::rounds {stage tables requests accept advance} {
             incr position
             set table
         }]
-        set active 0
-        foreach table $tables {
-            if {[dict get $table state] ni {done failed}} { set active 1 }
+        if {[llength [open_tables $tables]] == 0} { break }
+        if {$round > $most_rounds} {
+            set tables [fail_open $tables "$stage: still open after the limit of $most_rounds rounds"]
+            break
         }
-        if {!$active} { break }
+
         if {[llength $jobs] > 0} {
             set results [run $stage $jobs]
             foreach owner $owners job $jobs result $results {
@@ -401,7 +444,28 @@ proc epsid::runner::rounds {stage tables requests accept advance} {
                 lset tables $position $table
             }
         }
+
+        set before $tables
         set tables [lmap table $tables {{*}$advance $table}]
+        if {[llength $jobs] == 0 && $tables eq $before} {
+            set tables [fail_open $tables "$stage round $round: the table asks for no deck and does not move on"]
+            break
+        }
+    }
+    return $tables
+}
+
+# Positions of the tables not yet done or failed
+proc epsid::runner::open_tables {tables} {
+    lsearch -all -not -regexp [lmap table $tables {dict get $table state}] {^(done|failed)$}
+}
+
+proc epsid::runner::fail_open {tables reason} {
+    foreach position [open_tables $tables] {
+        set table [lindex $tables $position]
+        dict set table state failed
+        dict set table failure $reason
+        lset tables $position $table
     }
     return $tables
 }

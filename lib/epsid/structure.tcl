@@ -351,7 +351,7 @@ proc epsid::structure::states {netlist structure inputs} {
 }
 
 # JSON
-proc epsid::structure::to_json {structure} {
+proc epsid::structure::to_json {cell structure} {
     set loops [lmap loop [dict get $structure loops] {
         set pairs [list cccs [epsid::util::json_numbers [dict get $loop cccs]]]
         foreach key {nodes pass_devices pull_devices pass_gates pull_gates} {
@@ -359,14 +359,18 @@ proc epsid::structure::to_json {structure} {
         }
         epsid::util::json_object {*}$pairs
     }]
-    epsid::util::json_object loops [epsid::util::json_array $loops] \
+    epsid::util::json_object cell [epsid::util::json_string $cell] loops [epsid::util::json_array $loops] \
         clock_candidates [epsid::util::json_strings [dict get $structure clock_candidates]] \
         async_candidates [epsid::util::json_strings [dict get $structure async_candidates]] \
         inverters [epsid::util::json_string_dict [dict get $structure inverters]]
 }
 
+# Structure of a stored file; its cell is checked by the reader of the file
 proc epsid::structure::from_json {text} {
     set data [json::json2dict $text]
+    if {![dict exists $data cell]} {
+        error "structure file has no 'cell'"
+    }
     set result {}
     foreach name {loops clock_candidates async_candidates inverters} {
         if {![dict exists $data $name]} {

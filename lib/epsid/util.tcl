@@ -4,6 +4,19 @@ package provide epsid::util 0.1
 
 namespace eval epsid::util {}
 
+# PATHS
+# A path made absolute before it reaches open, exec or another program, so that
+# a name starting with |, <, >, - or ~ stays a plain name
+proc epsid::util::absolute {path} {
+    if {$path eq ""} {
+        error "empty path"
+    }
+    if {[string index $path 0] ne "/"} {
+        set path [pwd]/$path
+    }
+    file normalize $path
+}
+
 proc epsid::util::read_file {path} {
     if {![file readable $path]} {
         error "cannot read $path"
@@ -24,6 +37,31 @@ proc epsid::util::write_file {path text} {
     file rename -force $scratch $path
 }
 
+# Files written together: every text goes to its scratch name first, so that
+# a failed write leaves every old file as it was
+proc epsid::util::write_files {pairs} {
+    set scratches {}
+    foreach {path text} $pairs {
+        set scratch $path.[pid].tmp
+        if {[catch {
+            if {[file isdirectory $path]} {
+                error "it is a folder"
+            }
+            file mkdir [file dirname $path]
+            set channel [open $scratch w]
+            puts -nonewline $channel $text
+            close $channel
+        } message]} {
+            file delete {*}$scratches $scratch
+            error "cannot write $path: $message"
+        }
+        lappend scratches $scratch
+    }
+    foreach {path text} $pairs scratch $scratches {
+        file rename -force $scratch $path
+    }
+}
+
 proc epsid::util::read_json {path} {
     set text [read_file $path]
     if {[catch {json::json2dict $text} value]} {
@@ -36,11 +74,88 @@ proc epsid::util::write_json {path text} {
     write_file $path "$text\n"
 }
 
+# NUMBERS
+# A number as ngspice prints one and JSON allows it. Tcl's own test also takes
+# NaN, Inf, hexadecimal, octal, binary and surrounding spaces.
+proc epsid::util::is_number {value} {
+    regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $value
+}
+
+# A plain decimal number such as 0.7 in one form, with at least two and at most
+# MOST decimals (0.7, 0.70 and 0.700 all give 0.70)
+proc epsid::util::decimal {value {most 3}} {
+    if {![regexp {^([0-9]*)(?:\.([0-9]*))?$} $value -> whole fraction] || "$whole$fraction" eq ""} {
+        error "'$value' is not a plain decimal number"
+    }
+    set fraction [string trimright $fraction 0]
+    if {[string length $fraction] > $most} {
+        error "'$value' has more than $most decimals"
+    }
+    set whole [string trimleft $whole 0]
+    if {$whole eq ""} {
+        set whole 0
+    }
+    while {[string length $fraction] < 2} {
+        append fraction 0
+    }
+    return $whole.$fraction
+}
+
+# STORED TABLES
+# What is wrong with an index of a stored table ("" when nothing is): it must
+# hold positive numbers that rise
+proc epsid::util::index_problem {values} {
+    if {[catch {llength $values} count] || $count == 0} {
+        return "is empty or not a list"
+    }
+    set previous ""
+    foreach value $values {
+        if {![is_number $value] || $value <= 0} {
+            return "holds '$value', not a positive number"
+        }
+        if {$previous ne "" && $value <= $previous} {
+            return "does not rise at $value"
+        }
+        set previous $value
+    }
+    return ""
+}
+
+# What is wrong with the values of a stored table: COUNT rows of COLUMNS
+# numbers, each above zero when POSITIVE is set
+proc epsid::util::rows_problem {rows count columns {positive 1}} {
+    if {[catch {llength $rows} found]} {
+        return "is not a list"
+    }
+    if {$found != $count} {
+        return "has $found rows for an index of $count"
+    }
+    set index 0
+    foreach row $rows {
+        incr index
+        if {[catch {llength $row} length]} {
+            return "row $index is not a list"
+        }
+        if {$length != $columns} {
+            return "row $index holds $length values for an index of $columns"
+        }
+        foreach value $row {
+            if {![is_number $value]} {
+                return "row $index holds '$value', not a number"
+            }
+            if {$positive && $value <= 0} {
+                return "row $index holds $value, not a positive number"
+            }
+        }
+    }
+    return ""
+}
+
 # JSON BUILDERS
 proc epsid::util::json_string {text} { json::write string $text }
 
 proc epsid::util::json_number {value} {
-    if {![string is double -strict $value]} {
+    if {![is_number $value]} {
         error "not a number: '$value'"
     }
     return $value
@@ -72,6 +187,15 @@ proc epsid::util::json_number_dict {table} {
         lappend pairs $key [json_number $value]
     }
     json::write object {*}$pairs
+}
+
+# A word as a POSIX shell reads it back. A */ is split between two quoted
+# strings, because the word may stand inside a C comment.
+proc epsid::util::shell_word {word} {
+    if {[regexp {^[A-Za-z0-9_./=:,@%+-]+$} $word]} {
+        return $word
+    }
+    return '[string map [list ' '\\'' */ *''/] $word]'
 }
 
 # Number for decks and Liberty

@@ -1,0 +1,457 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require epsid::util
+package require epsid::command
+package require epsid::nldm
+package require epsid::constraint
+
+set base [file join $::epsid_root build test inputs-[pid]]
+file delete -force $base
+file mkdir $base
+
+set inverter INVx1_ASAP7_75t_R
+set nand NAND2xp33_ASAP7_75t_R
+set latch DHLx1_ASAP7_75t_R
+
+# STORED RUN
+# One run of three cells that the other tests copy. Its cache is the one of make
+# lib, which CI runs first, so that the run needs no deck of its own there.
+set shared [file join $::epsid_root build cache]
+file mkdir $shared
+set stored [file join $base stored]
+file mkdir $stored
+file link -symbolic [file join $stored cache] $shared
+set storedRun [epsid characterise --cells "$inverter $nand $latch" --constrain $latch --out $stored]
+
+# Copy of the stored stage files in a folder of its own
+proc copy_of {name} {
+    set out [file join $::base $name]
+    file mkdir $out
+    file copy [file join $::stored cells] [file join $out cells]
+    return $out
+}
+
+proc nldm_path {out cell {tag tt_0p70v}} {
+    file join $out cells $cell nldm_$tag.json
+}
+
+proc constraints_path {out cell} {
+    file join $out cells $cell constraints_tt_0p70v.json
+}
+
+proc library_of {out} {
+    file join $out lib tt_0p70v epsid_tt_0p70v.lib
+}
+
+proc misses_of {out} {
+    file join $out lib tt_0p70v misses.txt
+}
+
+# Rewrites a stored table file after SCRIPT has changed its variables tables,
+# capacitances, misses, cell, tag and vdd
+proc edit_nldm {path script} {
+    set stored [epsid::nldm::from_json [epsid::util::read_file $path]]
+    foreach name {tables capacitances} {
+        set $name [dict get $stored $name]
+    }
+    set misses [dict get $stored miss]
+    set cell [dict get $stored made cell]
+    set tag [dict get $stored made corner]
+    set vdd [dict get $stored made vdd]
+    eval $script
+    epsid::util::write_json $path [epsid::nldm::to_json $cell $tag $vdd $tables $capacitances $misses]
+}
+
+proc edit_constraints {path script} {
+    set stored [epsid::constraint::from_json [epsid::util::read_file $path]]
+    set tables [dict get $stored constraints]
+    set misses [dict get $stored constraint_misses]
+    set cell [dict get $stored made cell]
+    set tag [dict get $stored made corner]
+    set vdd [dict get $stored made vdd]
+    eval $script
+    epsid::util::write_json $path [epsid::constraint::to_json $cell $tag $vdd $tables $misses]
+}
+
+# Key of the first table of a stored file, and of a table of a timing type
+proc first_key {tables} {
+    lindex [dict keys $tables] 0
+}
+
+proc key_of_type {tables type} {
+    foreach key [dict keys $tables] {
+        if {[lindex $key 2] eq $type} {
+            return $key
+        }
+    }
+    error "no $type table"
+}
+
+test inputs-stored-run {the stored run of INVx1, NAND2xp33 and DHLx1 writes all three} -body {
+    list [lindex $storedRun 0] [regexp -all {\n  cell \(} [epsid::util::read_file [library_of $stored]]]
+} -result {0 3}
+
+# PATHS
+# Each name is handed to bin/epsid as the user typed it, from a working folder
+# of the test's own.
+set work [file join $base work]
+file mkdir $work
+
+proc in_work {script} {
+    set here [pwd]
+    cd $::work
+    try {
+        uplevel 1 $script
+    } finally {
+        cd $here
+    }
+}
+
+test inputs-path-pipe {an output folder named like a pipeline is a plain folder and runs nothing} -body {
+    in_work {
+        set name {|sh -c "echo x > INJECTED" x}
+        set status [lindex [epsid netlist --cells $inverter --out $name] 0]
+        list $status [file exists [file join $work $name cells $inverter netlist.json]] \
+            [exec find $base -name INJECTED]
+    }
+} -result {0 1 {}}
+
+test inputs-path-redirect {an output folder named like a redirection leaves the folder it names alone} -body {
+    in_work {
+        file mkdir victim
+        epsid::util::write_file [file join victim lock] "kept\n"
+        set status [lindex [epsid netlist --cells $inverter --out >victim] 0]
+        list $status [epsid::util::read_file [file join victim lock]] \
+            [file exists [file join $work >victim cells $inverter netlist.json]]
+    }
+} -result [list 0 "kept\n" 1]
+
+foreach name {<x -x ~x} {
+    test inputs-path-name-$name "an output folder named $name is a plain folder" -body {
+        in_work {
+            set status [lindex [epsid netlist --cells $inverter --out $name] 0]
+            list $status [file exists [file join $work ./$name cells $inverter netlist.json]]
+        }
+    } -result {0 1}
+}
+
+test inputs-path-pending {a pending list named like a pipeline is read as a file} -body {
+    set out [copy_of pending-pipe]
+    in_work {
+        set name {|touch INJECTED_PENDING}
+        epsid::util::write_file [file join $work ./$name] "plan:stage:vth   not built\n"
+        set status [lindex [epsid liberty --cells $inverter --pending $name --out $out] 0]
+        list $status [exec find $base -name INJECTED_PENDING]
+    }
+} -result {0 {}}
+
+test inputs-path-kit {PDK_ROOT and FLOW_HOME named like pipelines are plain folders} -body {
+    set saved {}
+    foreach name {PDK_ROOT FLOW_HOME} {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        }
+    }
+    in_work {
+        file link -symbolic [file join $work ./|pdk] [epsid::kit::pdk_root]
+        file link -symbolic [file join $work ./|flow] [epsid::kit::flow_home]
+        set ::env(PDK_ROOT) |pdk
+        set ::env(FLOW_HOME) |flow
+        try {
+            lassign [epsid netlist --cells $inverter --out kit-names] status output
+        } finally {
+            foreach name {PDK_ROOT FLOW_HOME} {
+                unset ::env($name)
+                if {[dict exists $saved $name]} {
+                    set ::env($name) [dict get $saved $name]
+                }
+            }
+        }
+        list $status [file exists [file join $work kit-names cells $inverter netlist.json]]
+    }
+} -result {0 1}
+
+# SUPPLY
+set number 0
+foreach value {0x1 0b1 0o1 NaN Inf { 0.7} {0.7 } 7e-1 +0.7 0.7041 {}} {
+    incr number
+    test inputs-vdd-refused-$number "--vdd '$value' is refused" -body {
+        set out [file join $base vdd-$number]
+        lassign [epsid netlist --cells $inverter --vdd $value --out $out] status output
+        list $status [string match "*--vdd must be a supply in volts*" $output] [file exists $out]
+    } -result {2 1 0}
+}
+
+proc parsed_supply {value} {
+    set settings [epsid::command::parse {
+        kit    {value KIT check kit default asap7 help ""}
+        corner {value CORNER check corner default tt help ""}
+        vdd    {value VOLTS check supply default "" help ""}
+    } [list --vdd $value]]
+    list [dict get $settings vdd] [epsid::flow::corner_tag $settings] [epsid::flow::operating_name $settings]
+}
+
+test inputs-vdd-one-form {0.7, 0.70 and 0.700 give one supply, tag and operating condition} -body {
+    lsort -unique [lmap value {0.7 0.70 0.700 .7 00.70} {parsed_supply $value}]
+} -result {{0.70 tt_0p70v PVT_0P70V_25C}}
+
+test inputs-vdd-exact {a supply the tag would round is kept exact in it} -body {
+    list [parsed_supply 0.704] [parsed_supply 0.7040]
+} -result {{0.704 tt_0p704v PVT_0P704V_25C} {0.704 tt_0p704v PVT_0P704V_25C}}
+
+test inputs-vdd-default {the kit's nominal voltage comes in the same form} -body {
+    dict get [epsid::command::parse {
+        kit    {value KIT check kit default asap7 help ""}
+        corner {value CORNER check corner default tt help ""}
+        vdd    {value VOLTS check supply default "" help ""}
+    } {}] vdd
+} -result 0.70
+
+# STAGE FILES
+# A file of another cell, corner or supply, or with a value out of range, fails
+# its cell with the file and the field named, and no library is written from it.
+test inputs-index-problems {an index must hold positive numbers that rise} -body {
+    lmap values {{5 10 20} {0.001 5} {0 5} {5 -1} {5 5} {10 5} {} {5 NaN} {5 0x10} "\{"} {
+        epsid::util::index_problem $values
+    }
+} -result {{} {} {holds '0', not a positive number} {holds '-1', not a positive number} {does not rise at 5} {does not rise at 5} {is empty or not a list} {holds 'NaN', not a positive number} {holds '0x10', not a positive number} {is empty or not a list}}
+
+test inputs-rows-problems {values must fill their index, positive where asked} -body {
+    list [epsid::util::rows_problem {{1 2} {3 4}} 2 2] [epsid::util::rows_problem {{1 0.001} {3 4}} 2 2] \
+        [epsid::util::rows_problem {{1 0} {3 4}} 2 2] [epsid::util::rows_problem {{1 -2} {3 4}} 2 2 0] \
+        [epsid::util::rows_problem {{1 2}} 2 2] [epsid::util::rows_problem {{1 2} {3}} 2 2] \
+        [epsid::util::rows_problem {{1 2} {3 Inf}} 2 2 0] [epsid::util::rows_problem "\{" 2 2]
+} -result {{} {} {row 1 holds 0, not a positive number} {} {has 1 rows for an index of 2} {row 2 holds 1 values for an index of 2} {row 2 holds 'Inf', not a number} {is not a list}}
+
+test inputs-stage-other-cell {a netlist file of INVx1 in the folder of NAND2xp33 leaves NAND2xp33 out} -body {
+    set out [copy_of other-cell]
+    set path [file join $out cells $nand netlist.json]
+    file copy -force [file join $out cells $inverter netlist.json] $path
+    lassign [epsid liberty --cells "$inverter $nand" --constrain none --out $out] status output
+    list $status [regexp -all {\n  cell \(} [epsid::util::read_file [library_of $out]]] \
+        [string match "*$nand/tt_0p70v cannot read the netlist file of $nand ($path): cell: the file is of '$inverter'*" \
+            [epsid::util::read_file [misses_of $out]]]
+} -result {3 1 1}
+
+foreach {name script field} {
+    negative-delay {
+        set key [first_key $tables]
+        dict set tables $key rise delays [lreplace [dict get $tables $key rise delays] 0 0 \
+            [lreplace [lindex [dict get $tables $key rise delays] 0] 0 0 -3.5]]
+    } {tables: A->Y combinational negative_unate rise delays row 1 holds -3.5, not a positive number}
+    negative-transition {
+        set key [first_key $tables]
+        dict set tables $key fall transitions [lreplace [dict get $tables $key fall transitions] 1 1 \
+            [lreplace [lindex [dict get $tables $key fall transitions] 1] 2 2 -1]]
+    } {tables: A->Y combinational negative_unate fall transitions row 2 holds -1, not a positive number}
+    negative-capacitance {
+        dict set capacitances A fall -0.6
+    } {capacitances: A fall is '-0.6', not a positive number}
+    short-row {
+        set key [first_key $tables]
+        dict set tables $key rise delays [lreplace [dict get $tables $key rise delays] end end \
+            [lrange [lindex [dict get $tables $key rise delays] end] 0 end-1]]
+    } {tables: A->Y combinational negative_unate rise delays row * holds * values for an index of *}
+    missing-table {
+        set key [first_key $tables]
+        dict unset tables $key fall
+    } {tables: A->Y combinational negative_unate fall is missing}
+    not-done {
+        set key [first_key $tables]
+        dict set tables $key rise state fill
+    } {tables: A->Y combinational negative_unate rise is in state fill, not done}
+    other-supply {
+        set tag tt_0p40v
+        set vdd 0.40
+    } {corner: the file is of 'tt_0p40v', not of the run's tt_0p70v}
+    exact-supply {
+        set vdd 0.704
+    } {vdd: the file is of '0.704' V, not of the run's 0.70 V}
+    other-corner {
+        set tag ss_0p70v
+    } {corner: the file is of 'ss_0p70v', not of the run's tt_0p70v}
+} {
+    test inputs-stage-nldm-$name "an INVx1 table file with $name fails the cell with the file and the field named" -body {
+        set out [copy_of nldm-$name]
+        set path [nldm_path $out $inverter]
+        edit_nldm $path $script
+        lassign [epsid liberty --cells $inverter --constrain none --out $out] status output
+        list $status [string match "*$inverter/tt_0p70v cannot read the nldm file of $inverter ($path): $field*" $output] \
+            [file exists [library_of $out]] [file exists [misses_of $out]]
+    } -result {1 1 0 0}
+}
+
+foreach {name script field} {
+    negative-pulse {
+        set key [key_of_type $tables min_pulse_width]
+        dict set tables $key rise values [lreplace [dict get $tables $key rise values] 0 0 -2.0]
+    } {tables: CLK->CLK min_pulse_width rise_constraint values row 1 holds -2.0, not a positive number}
+    short-row {
+        set key [key_of_type $tables setup_falling]
+        dict set tables $key fall values [lrange [dict get $tables $key fall values] 0 end-1]
+    } {tables: CLK->D setup_falling fall_constraint values has * rows for an index of *}
+    other-cell {
+        set cell $::nand
+    } {cell: the file is of 'NAND2xp33_ASAP7_75t_R', not of DHLx1_ASAP7_75t_R}
+    unknown-arc {
+        set key [key_of_type $tables setup_falling]
+        dict set tables [lreplace $key 0 0 D] [dict get $tables $key]
+    } {tables: D->D setup_falling is not a constraint arc of the discovery file}
+} {
+    test inputs-stage-constraints-$name "a DHLx1 constraint file with $name fails the cell with the file and the field named" -body {
+        set out [copy_of constraints-$name]
+        set path [constraints_path $out $latch]
+        edit_constraints $path $script
+        lassign [epsid liberty --cells $latch --out $out] status output
+        list $status [string match "*$latch/tt_0p70v cannot read the constraints file of $latch ($path): $field*" $output] \
+            [file exists [library_of $out]]
+    } -result {1 1 0}
+}
+
+test inputs-stage-discovery-twice {a discovery file with one arc twice fails its cell} -body {
+    set out [copy_of discovery-twice]
+    set path [file join $out cells $inverter discovery.json]
+    set discovery [epsid::discovery::from_json [epsid::util::read_file $path]]
+    dict set discovery arcs [concat [dict get $discovery arcs] [lrange [dict get $discovery arcs] 0 0]]
+    epsid::util::write_json $path [epsid::discovery::to_json $discovery]
+    lassign [epsid liberty --cells $inverter --out $out] status output
+    list $status [string match "*cannot read the discovery file of $inverter ($path): arcs: two arcs A->Y*" $output]
+} -result {1 1}
+
+# CONSTRAINT OPTION
+test inputs-constrain-none {bin/epsid liberty --constrain none writes no constraint arc and says so} -body {
+    set out [copy_of constrain-none]
+    lassign [epsid liberty --cells $latch --constrain none --out $out] status output
+    set text [epsid::util::read_file [library_of $out]]
+    list $status [regexp -all {timing_type : (setup|hold)_falling|min_pulse_width} $text] \
+        [string match "*--constrain none \*/*" [lindex [split $text \n] 0]]
+} -result {0 0 1}
+
+test inputs-constrain-missing {a listed cell without its constraint file has its constraint arcs listed as left out} -body {
+    set out [copy_of constrain-missing]
+    file delete [constraints_path $out $latch]
+    lassign [epsid liberty --cells $latch --out $out] status output
+    set listed [epsid::util::read_file [misses_of $out]]
+    list $status [regexp -all {timing_type : (setup|hold)_falling|min_pulse_width} [epsid::util::read_file [library_of $out]]] \
+        [string match "*$latch has no constraints file*run 'bin/epsid constraints' on it first*" $listed] \
+        [llength [regexp -all -inline -line {^DHLx1_ASAP7_75t_R/tt_0p70v constraint arc left out, CLK->.*: no table$} $listed]]
+} -result {3 0 1 3}
+
+test inputs-constrain-empty {--constrain with no cell is refused} -body {
+    set out [file join $base constrain-empty]
+    lassign [epsid netlist --cells $inverter --constrain "" --out $out] status output
+    list $status [string match {*--constrain must be all, none or cells of --cells*} $output] [file exists $out]
+} -result {2 1 0}
+
+test inputs-constrain-keeps-file {constraints --constrain none keeps the constraint file it has} -body {
+    set out [copy_of constrain-keeps]
+    set before [epsid::util::read_file [constraints_path $out $latch]]
+    set status [lindex [epsid constraints --cells $latch --constrain none --out $out] 0]
+    list $status [expr {[file exists [constraints_path $out $latch]] && [epsid::util::read_file [constraints_path $out $latch]] eq $before}]
+} -result {0 1}
+
+# ARCS LEFT OUT
+test inputs-left-out-pending {an arc dropped through a given pending list gives status 3 and a line naming that list} -body {
+    set out [copy_of left-out-pending]
+    set list [file join $out my-pending]
+    epsid::util::write_file $list "$latch/tt_0p70v/hold/CLK-D   the test drops it\n"
+    lassign [epsid liberty --cells $latch --pending $list --out $out] status output
+    list $status [regexp -all {timing_type : hold_falling} [epsid::util::read_file [library_of $out]]] \
+        [epsid::util::read_file [misses_of $out]]
+} -result [list 3 0 "$latch/tt_0p70v constraint arc left out, $latch/tt_0p70v/hold/CLK-D as [file join $base left-out-pending my-pending] lists it: the test drops it\n"]
+
+test inputs-left-out-not-done {a constraint table not finished gives status 3 and a line} -body {
+    set out [copy_of left-out-not-done]
+    edit_constraints [constraints_path $out $latch] {
+        set key [key_of_type $tables setup_falling]
+        dict set tables $key fall state grid
+    }
+    lassign [epsid liberty --cells $latch --out $out] status output
+    list $status [regexp -all {timing_type : setup_falling} [epsid::util::read_file [library_of $out]]] \
+        [epsid::util::read_file [misses_of $out]]
+} -result [list 3 0 "$latch/tt_0p70v constraint arc left out, CLK->D setup_falling: CLK->D setup_falling fall_constraint is in state grid, not done\n"]
+
+# OUTPUT FOLDER LOCK
+test inputs-lock-dangling {a lock that is a dangling link is reported as such, not as another run} -body {
+    set out [file join $base lock-dangling]
+    file mkdir $out
+    exec ln -s /nonexistent-epsid-folder/lock [file join $out lock]
+    lassign [epsid netlist --cells $inverter --out $out] status output
+    list $status [string match "*cannot lock the output folder $out with $out/lock: *No such file or directory*" $output] \
+        [string match {*in use by another run*} $output]
+} -result {1 1 0}
+
+# As root, the run is made as nobody, because root writes into any folder.
+test inputs-lock-read-only {a read-only output folder is reported as such, not as another run} -body {
+    set out [file join $base lock-read-only]
+    file mkdir $out
+    file attributes $out -permissions 0555
+    set command [list [info nameofexecutable] [file join $::epsid_root bin epsid] netlist --cells $inverter --out $out]
+    if {[exec id -u] == 0} {
+        set command [list setpriv --reuid=65534 --regid=65534 --clear-groups {*}$command]
+    }
+    set status [catch {exec {*}$command 2>@1} output]
+    file attributes $out -permissions 0755
+    list $status [string match "*cannot lock the output folder $out with $out/lock: *Permission denied*" $output] \
+        [string match {*in use by another run*} $output]
+} -result {1 1 0}
+
+# PENDING LIST
+foreach {name row message} {
+    garbled  {DHLx1_ASAP7_75t_R/tt_0p70v/hold why}        {*line 2: 'DHLx1_ASAP7_75t_R/tt_0p70v/hold' is neither*}
+    reason   {DHLx1_ASAP7_75t_R/tt_0p70v/hold/CLK-D}      {*line 2 is not KEY REASON*}
+    kind     {DHLx1_ASAP7_75t_R/tt_0p70v/holds/CLK-D why} {*line 2: *names the constraint kind 'holds'*}
+} {
+    test inputs-pending-$name "a pending list with a $name row is refused with its line number" -body {
+        set out [file join $base pending-$name]
+        set list [file join $base pending-$name.txt]
+        epsid::util::write_file $list "# a comment\n$row\nplan:stage:vth  not built\n"
+        lassign [epsid netlist --cells $inverter --pending $list --out $out] status output
+        list $status [string match "*--pending: $list$message" $output] [file exists $out]
+    } -result {2 1 0}
+}
+
+# LIBRARY AND MISSES
+test inputs-pair-kept {a run that fails keeps the library and misses.txt it had, as a pair} -body {
+    set out [copy_of pair]
+    epsid liberty --cells "$inverter $latch" --out $out
+    set library [epsid::util::read_file [library_of $out]]
+    set misses [epsid::util::read_file [misses_of $out]]
+    edit_nldm [nldm_path $out $inverter] {
+        dict set capacitances A rise 0
+    }
+    lassign [epsid liberty --cells $inverter --out $out] status output
+    list $status [string match "*every cell was left out*capacitances: A rise is '0'*" $output] \
+        [expr {[epsid::util::read_file [library_of $out]] eq $library}] \
+        [expr {[epsid::util::read_file [misses_of $out]] eq $misses}]
+} -result {1 1 1 1}
+
+test inputs-pair-write {files written together are all left as they were when one cannot be written} -body {
+    set dir [file join $base pair-write]
+    file mkdir [file join $dir blocked]
+    epsid::util::write_file [file join $dir plain] old
+    epsid::util::write_files [list [file join $dir first] written [file join $dir second] written]
+    set found [list [epsid::util::read_file [file join $dir first]] [epsid::util::read_file [file join $dir second]]]
+    foreach second [list [file join $dir blocked] [file join $dir plain below]] {
+        set failed [catch {epsid::util::write_files [list [file join $dir first] new $second new]} message]
+        lappend found $failed [epsid::util::read_file [file join $dir first]] [glob -nocomplain -directory $dir *.tmp]
+    }
+    return $found
+} -result {written written 1 written {} 1 written {}}
+
+# HEADER
+test inputs-header-shell {the header's command line reads back in a shell as the words of the run, --pending among them} -body {
+    set out [copy_of header]
+    set folder [file join $out "odd x*"]
+    file mkdir $folder
+    set list [file join $folder "pending list"]
+    file copy [file join $::epsid_root signoff pending] $list
+    lassign [epsid liberty --cells "$inverter $latch" --constrain $latch --pending $list --out $out] status
+    set first [lindex [split [epsid::util::read_file [library_of $out]] \n] 0]
+    regexp {^/\* Generated by: (.*) \*/$} $first -> line
+    set words [split [exec sh -c "for word in $line; do printf '%s\\n' \"\$word\"; done"] \n]
+    list $status [expr {$words eq [list bin/epsid characterise --kit asap7 --corner tt --vdd 0.70 \
+        --cells "$inverter $latch" --constrain $latch --pending $list]}]
+} -result {0 1}
+
+file delete -force $base
+cleanupTests
