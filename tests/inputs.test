@@ -317,6 +317,21 @@ test inputs-stage-discovery-twice {a discovery file with one arc twice fails its
     list $status [string match "*cannot read the discovery file of $inverter ($path): arcs: two arcs A->Y*" $output]
 } -result {1 1}
 
+test inputs-stage-discovery-levels {a discovery file whose stimulus sets a level other than 0 or 1 fails its cell} -body {
+    set out [copy_of discovery-levels]
+    set path [file join $out cells $latch discovery.json]
+    set discovery [epsid::discovery::from_json [epsid::util::read_file $path]]
+    set arc [lindex [dict get $discovery arcs] 0]
+    set stimulus [lindex [dict get $arc stimuli] 0]
+    set node [lindex [dict keys [dict get $stimulus seeds]] 0]
+    dict set stimulus seeds $node 2
+    dict set arc stimuli [lreplace [dict get $arc stimuli] 0 0 $stimulus]
+    dict set discovery arcs [lreplace [dict get $discovery arcs] 0 0 $arc]
+    epsid::util::write_json $path [epsid::discovery::to_json $discovery]
+    lassign [epsid liberty --cells $latch --out $out] status output
+    list $status [string match "*cannot read the discovery file of $latch ($path): arcs: CLK->Q rising_edge non_unate has a stimulus that sets $node to '2', not 0 or 1*" $output]
+} -result {1 1}
+
 # CONSTRAINT OPTION
 test inputs-constrain-none {bin/epsid liberty --constrain none writes no constraint arc and says so} -body {
     set out [copy_of constrain-none]

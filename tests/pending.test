@@ -128,6 +128,7 @@ foreach {row message} {
     "C/tt0p70/hold/CLK-D              no corner"               {*line 3: 'C/tt0p70/hold/CLK-D' has no corner*}
     "C/tt_0p70v/hold/CLK              one pin"                 {*line 3: 'C/tt_0p70v/hold/CLK' has no RELATED-PIN pair*}
     "C/tt_0p70v/hold/CLK-D@           empty when"              {*line 3: 'C/tt_0p70v/hold/CLK-D@' has an empty or second @WHEN*}
+    "C/tt_0p70v/hold/CLK-D@!SE@SE     two whens"               {*line 3: 'C/tt_0p70v/hold/CLK-D@!SE@SE' has an empty or second @WHEN*}
 } {
     incr number
     test pending-refused-$number "the row '$row' is refused with its line number" -body {

@@ -1062,8 +1062,8 @@ proc epsid::discovery::fields {item names what cell} {
     return $record
 }
 
-# What is wrong with a discovery result: an arc given twice, or a pin that is
-# not one of the cell's
+# What is wrong with a discovery result: an arc given twice, a pin that is
+# not one of the cell's, or a stimulus level or edge that is not one
 proc epsid::discovery::problems {result} {
     set found {}
     set pins [concat [dict get $result inputs] [dict get $result outputs]]
@@ -1071,13 +1071,34 @@ proc epsid::discovery::problems {result} {
         set seen {}
         foreach arc [dict get $result $group] {
             set key [arc_key $arc]
+            set name "$group: [describe_key $key]"
             if {[dict exists $seen $key]} {
                 lappend found "$group: two arcs [describe_key $key]"
             }
             dict set seen $key 1
-            foreach name {pin related_pin} {
-                if {[dict get $arc $name] ni $pins} {
-                    lappend found "$group: [describe_key $key] has the $name '[dict get $arc $name]', which is no pin of the cell"
+            foreach field {pin related_pin} {
+                if {[dict get $arc $field] ni $pins} {
+                    lappend found "$name has the $field '[dict get $arc $field]', which is no pin of the cell"
+                }
+            }
+            foreach stimulus [dict get $arc stimuli] {
+                set levels [dict get $stimulus seeds]
+                if {$group eq "arcs"} {
+                    lappend levels start [dict get $stimulus start] {*}[dict get $stimulus side]
+                    foreach field {input_edge output_edge} {
+                        if {[dict get $stimulus $field] ni {rise fall}} {
+                            lappend found "$name has a stimulus whose $field is '[dict get $stimulus $field]'"
+                        }
+                    }
+                } else {
+                    foreach step [dict get $stimulus steps] {
+                        lappend levels {*}$step
+                    }
+                }
+                foreach {node level} $levels {
+                    if {$level ni {0 1}} {
+                        lappend found "$name has a stimulus that sets $node to '$level', not 0 or 1"
+                    }
                 }
             }
         }

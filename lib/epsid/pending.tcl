@@ -69,7 +69,7 @@ proc epsid::pending::key_problem {key} {
     if {![regexp {^[A-Za-z0-9_]+-[A-Za-z0-9_]+$} $pins]} {
         return "'$key' has no RELATED-PIN pair after its kind"
     }
-    if {[string first @ $key] >= 0 && ![regexp {^[^@]+@\S+$} $key]} {
+    if {[string first @ $key] >= 0 && ![regexp {^[^@]+@[^@\s]+$} $key]} {
         return "'$key' has an empty or second @WHEN"
     }
     return ""

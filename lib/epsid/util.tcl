@@ -29,12 +29,7 @@ proc epsid::util::read_file {path} {
 
 # Written under a name of this process first, so that a reader never sees half a file
 proc epsid::util::write_file {path text} {
-    file mkdir [file dirname $path]
-    set scratch $path.[pid].tmp
-    set channel [open $scratch w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $scratch $path
+    write_files [list $path $text]
 }
 
 # Files written together: every text goes to its scratch name first, so that
@@ -75,8 +70,8 @@ proc epsid::util::write_json {path text} {
 }
 
 # NUMBERS
-# A number as ngspice prints one and JSON allows it. Tcl's own test also takes
-# NaN, Inf, hexadecimal, octal, binary and surrounding spaces.
+# A plain number as ngspice prints one. Tcl's own test also takes NaN, Inf,
+# hexadecimal, octal, binary and surrounding spaces.
 proc epsid::util::is_number {value} {
     regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $value
 }

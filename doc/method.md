@@ -4,7 +4,7 @@ EPSID characterises a cell from its extracted subcircuit in the kit's `asap7sc7p
 
 ## Stages and their files
 
-The stages run in `lib/epsid/flow.tcl` on one record per cell, and `bin/epsid` only checks its options and calls them. Every stage file has a reader beside its writer, so a stage can start from the files of the stage before it, and a table file written, read and written again is the same text. Arcs, tables and Liberty timing groups are joined by the arc's key (related pin, pin, timing type, sense and `when`) and the output edge, never by their position in a list. A cell whose stage fails carries its reason to the end of the run, is left out of the library and is listed in `misses.txt` beside it. The Liberty writer takes its table templates from the finished tables of the cells it writes.
+The stages run in `lib/epsid/flow.tcl` on one record per cell, and `bin/epsid` only checks its options and calls them. Every stage file has a reader beside its writer, so a stage can start from the files of the stage before it, and a table file written, read and written again is the same text. Arcs, tables and Liberty timing groups are joined by the arc's key (related pin, pin, timing type, sense and `when`) and the output edge, never by their position in a list. A cell whose stage fails carries its reason to the end of the run, is left out of the library and is listed in `misses.txt` beside it. A stage that starts from stored files checks each one against its folder's cell and, for table files, the run's corner and exact supply, and checks every value, so a file that is stale, copied or edited leaves its cell out with the file and the field named. The Liberty writer takes its table templates from the finished tables of the cells it writes.
 
 ## Netlist and structure
 
@@ -52,8 +52,11 @@ Over the 1,767 release decks, which pass both ways, the chosen setting moves del
 
 - GNU parallel runs each deck in a slot folder of its own, with `-j` from `--jobs`. The job command reaches the run folder only through the environment variable `EPSID_RUN_DIR` in double quotes, and deck files are named by their hash, so no part of a user's path is parsed by a shell.
 - GNU parallel is started through `setpriv --pdeathsig TERM`, so that it receives SIGTERM when the `bin/epsid` process dies for any reason, and it then ends its ngspice jobs. The shell between them exits when its parent is already gone, which closes the gap before the death signal is set.
-- A run holds a lock on its output folder through a child `flock` process for as long as it lives. A second run into the same folder stops at once, and a killed run leaves no stale lock.
-- A cache entry holds the solver setting that produced it and its measurements. An entry that does not parse, lacks a measurement or holds one that is not a number is reported by its path as corrupt, deleted and simulated again.
+- Every folder and file name from the command line or the environment is made absolute before Tcl's `open` or `exec` sees it, because both read a leading `|`, `<` or `>` as a pipe or a redirection, and `flock` reads a leading `-` as an option.
+- A run holds a lock on its output folder through a child `flock` process for as long as it lives. A second run into the same folder stops at once, and a killed run leaves no stale lock. `flock` gives a status of its own (75) only when another process holds the lock, so any other failure is reported with `flock`'s message.
+- The runner reads GNU parallel's job log while the batch runs and caches each deck's result as soon as its line appears, so a run that is killed keeps every deck that finished.
+- A cache entry holds the solver setting that produced it and its measurements. An entry that does not parse, lacks a measurement or holds one that is not a plain number (NaN, Inf and 0x10 are not) is reported by its path as corrupt, deleted and simulated again.
+- Tables refined in rounds fail when a round asks for no deck and moves no table, and after 1,000 rounds in any case. The table code allows at most 59 rounds (a constraint table growing both axes from 3 to 12 values), and the 2-core CI run at e6a670f took 11 NLDM rounds and 18 constraint rounds.
 - Keys are the SHA-256 of the deck text followed by the hashes of the model card and the OSDI file, the ngspice version line and the entry format, computed in the process by tcllib's `sha256` with its critcl accelerator.
 
 Each NLDM point is a deck of its own rather than one load of a `.control` loop, so that the cache serves every point that a refinement round asks for again. The model load this repeats was not timed on its own; the cost of the whole stage is in `doc/results.md`.
