@@ -222,6 +222,63 @@ test inputs-rows-problems {values must fill their index, positive where asked} -
         [epsid::util::rows_problem {{1 2} {3 Inf}} 2 2 0] [epsid::util::rows_problem "\{" 2 2]
 } -result {{} {} {row 1 holds 0, not a positive number} {} {has 1 rows for an index of 2} {row 2 holds 1 values for an index of 2} {row 2 holds 'Inf', not a number} {is not a list}}
 
+# Each branch of the table, constraint and discovery checks on a small cell
+set cellOne {inputs {A} outputs {Y} arcs {{pin Y related_pin A timing_type combinational timing_sense negative_unate when ""
+    stimuli {{input A start 0 side {} seeds {} input_edge rise output_edge fall}}}} constraints {}}
+set keyOne {A Y combinational negative_unate {}}
+set tableOne {state done xs {5 10} ys {0.5 1} delays {{1 2} {3 4}} transitions {{1 2} {3 4}}}
+
+test inputs-nldm-problems {a table check finds a missing, foreign, unfinished or bad table and a bad capacitance} -body {
+    set good [dict create $keyOne [dict create fall $tableOne]]
+    set capacitances {A {rise 0.6 fall 0.5}}
+    list [epsid::nldm::problems $cellOne $good $capacitances] \
+        [epsid::nldm::problems $cellOne {} $capacitances] \
+        [epsid::nldm::problems $cellOne [dict set good $keyOne rise $tableOne] $capacitances] \
+        [epsid::nldm::problems $cellOne [dict create $keyOne [dict create fall [dict replace $tableOne ys {1 0.5}]]] $capacitances] \
+        [epsid::nldm::problems $cellOne [dict create $keyOne [dict create fall $tableOne]] {A {rise 0.6} B {rise 1 fall 1}}]
+} -result {{} {{tables: A->Y combinational negative_unate fall is missing}} {{tables: A->Y combinational negative_unate rise is not an arc and edge of the discovery file}} {{tables: A->Y combinational negative_unate fall ys does not rise at 0.5}} {{capacitances: A has no fall value} {capacitances: B is not an input of the discovery file}}}
+
+test inputs-constraint-problems {negative setup and hold pass; a pulse width at zero or with a second index fails} -body {
+    set setup {key {CLK D setup_rising {} {}} xs {5 40} ys {5 40} values {{-1.5 2} {3 -4}}}
+    set pulse {key {CLK CLK min_pulse_width {} {}} xs {5 40} ys 0 values {{20} {0.001}}}
+    list [epsid::constraint::problems $setup] [epsid::constraint::problems $pulse] \
+        [epsid::constraint::problems [dict replace $pulse values {{20} {0}}]] \
+        [epsid::constraint::problems [dict replace $pulse ys {5 40} values {{20 1} {3 4}}]] \
+        [epsid::constraint::problems [dict replace $setup ys {40 5}]] \
+        [epsid::constraint::problems [dict replace $setup values {{-1.5 x} {3 -4}}]]
+} -result {{} {} {{values row 2 holds 0, not a positive number}} {{ys holds '5 40', not the 0 of a pulse width table}} {{ys does not rise at 5}} {{values row 1 holds 'x', not a number}}}
+
+test inputs-discovery-problems {a discovery check finds a foreign pin, a bad edge and a bad level} -body {
+    set arc [lindex [dict get $cellOne arcs] 0]
+    set stimulus [lindex [dict get $arc stimuli] 0]
+    lmap changed [list \
+        $arc [dict replace $arc related_pin B] \
+        [dict replace $arc stimuli [list [dict replace $stimulus output_edge up]]] \
+        [dict replace $arc stimuli [list [dict replace $stimulus start 0.5]]]] {
+        epsid::discovery::problems [dict replace $cellOne arcs [list $changed]]
+    }
+} -result {{} {{arcs: B->Y combinational negative_unate has the related_pin 'B', which is no pin of the cell}} {{arcs: A->Y combinational negative_unate has a stimulus whose output_edge is 'up'}} {{arcs: A->Y combinational negative_unate has a stimulus that sets start to '0.5', not 0 or 1}}}
+
+test inputs-shell-words {words read back through a shell as they were} -body {
+    set words [list plain "two words" "it's" "a*/b" "" {$HOME} "a;b" --cells "~x" "|x"]
+    set line [join [lmap word $words {epsid::util::shell_word $word}]]
+    expr {[split [exec sh -c "for word in $line; do printf '%s\n' \"\$word\"; done"] \n] eq $words}
+} -result 1
+
+test inputs-nominal-voltage {the kit's nominal voltage must be a plain decimal in its header} -body {
+    set saved [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : ""}]
+    set found {}
+    foreach header {{nom_voltage : 0.7;} {nom_voltage : 7e-1;} {nom_voltage : 0.7041;} {voltage : 0.7;}} {
+        set home [file join $base nominal]
+        epsid::util::write_file [file join $home platforms asap7 lib NLDM asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib] \
+            "library (x) \{\n  $header\n"
+        set ::env(FLOW_HOME) $home
+        lappend found [catch {epsid::kit::nominal_voltage asap7} value] $value
+    }
+    if {$saved eq ""} { unset ::env(FLOW_HOME) } else { set ::env(FLOW_HOME) $saved }
+    return $found
+} -match glob -result {0 0.70 1 {no nom_voltage in volts*} 1 {no nom_voltage in volts*} 1 {no nom_voltage in volts*}}
+
 test inputs-stage-other-cell {a netlist file of INVx1 in the folder of NAND2xp33 leaves NAND2xp33 out} -body {
     set out [copy_of other-cell]
     set path [file join $out cells $nand netlist.json]

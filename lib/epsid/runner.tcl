@@ -7,8 +7,7 @@ namespace eval epsid::runner {
     variable settings [dict create jobs 1 dir build/runs model "" osdi "" progress ""]
     variable wake ""
     variable counts {}
-    # A constraint table that grows both axes from 3 values to its limit of 12,
-    # one value a probe, takes 59 rounds, the most of any stage.
+    # Far above the 11 NLDM and 18 constraint rounds of the CI run at e6a670f
     variable most_rounds 1000
     variable convergence {timestep too small|singular matrix|gmin stepping failed|source stepping failed|iteration limit reached|transient op failed}
     # A job's command. Folder names reach the shell only through EPSID_RUN_DIR in

@@ -56,7 +56,7 @@ Over the 1,767 release decks, which pass both ways, the chosen setting moves del
 - A run holds a lock on its output folder through a child `flock` process for as long as it lives. A second run into the same folder stops at once, and a killed run leaves no stale lock. `flock` gives a status of its own (75) only when another process holds the lock, so any other failure is reported with `flock`'s message.
 - The runner reads GNU parallel's job log while the batch runs and caches each deck's result as soon as its line appears, so a run that is killed keeps every deck that finished.
 - A cache entry holds the solver setting that produced it and its measurements. An entry that does not parse, lacks a measurement or holds one that is not a plain number (NaN, Inf and 0x10 are not) is reported by its path as corrupt, deleted and simulated again.
-- Tables refined in rounds fail when a round asks for no deck and moves no table, and after 1,000 rounds in any case. The table code allows at most 59 rounds (a constraint table growing both axes from 3 to 12 values), and the 2-core CI run at e6a670f took 11 NLDM rounds and 18 constraint rounds.
+- Tables refined in rounds fail when a round asks for no deck and moves no table, and after 1,000 rounds in any case. The 2-core CI run at e6a670f took 11 NLDM rounds and 18 constraint rounds.
 - Keys are the SHA-256 of the deck text followed by the hashes of the model card and the OSDI file, the ngspice version line and the entry format, computed in the process by tcllib's `sha256` with its critcl accelerator.
 
 Each NLDM point is a deck of its own rather than one load of a `.control` loop, so that the cache serves every point that a refinement round asks for again. The model load this repeats was not timed on its own; the cost of the whole stage is in `doc/results.md`.
