@@ -1,6 +1,8 @@
 foreach {name file} {
     epsid::util      util.tcl
     epsid::kit       kit.tcl
+    epsid::trip      trip.tcl
+    epsid::timing    timing.tcl
     epsid::netlist   netlist.tcl
     epsid::structure structure.tcl
     epsid::deck      deck.tcl
