@@ -1,22 +1,19 @@
 @HEADER@
 .param xoff=@XMAX@
 
-* stimulus: two events whose 50% points lie xoff apart
+* input events, 50% points xoff apart
 @SOURCES@
 
-* load
+* output load
 cload @OUTPUT@ 0 @LOAD@
 
-* defined storage states
+* storage state
 @IC@
 
 .control
-* Bisection on the offset xoff inside one ngspice process. The first trial runs
-* at the relaxed offset xmax and gives the reference delays; it must pass. A
-* guess then brackets the limit by widening steps, and bisection narrows it
-* until the interval is below the resolution. Every state vector is made before
-* the first tran, so that later assignments reach it from every plot.
 save v(@OUTPUT@)
+
+* SETTINGS
 let vdd = @VDD@
 let base = @BASE@
 let pulse = @PULSE@
@@ -28,215 +25,231 @@ let level2 = @LEVEL2@
 let count = @COUNT@
 let trigger1 = @TRIGGER1@
 let trigger2 = @TRIGGER2@
-let xmin = floor(@XMIN@ * 1e15 + 0.5) / 1e15
-let xmax = floor(@XMAX@ * 1e15 + 0.5) / 1e15
+let smallest = floor(@XMIN@ * 1e15 + 0.5) / 1e15
+let relaxed = floor(@XMAX@ * 1e15 + 0.5) / 1e15
 let guess = @GUESS@
-let step0 = @STEP0@
-let floor = @FLOOR@
-let stillref = @STILLREF@
+let stride0 = @STEP0@
+let finest = @FLOOR@
+let stillreference = @STILLREF@
 let tail = @TAIL@
 let settle = @SETTLE@
 let limit = @LIMIT@
 let pushout = 1.1
-let band = 0.1 * vdd
+let middle = @MIDDLE@ * vdd
+let band = @BAND@ * vdd
 
-let phase = 0
-let x = xmax
-let lo = xmin
-let hi = xmax
-let h = step0
-let n = 0
-let status = -1
+* SEARCH STATE
+* State vectors are made here, before the first tran, so that assignments from
+* any later trial's plot reach the same vector.
+* stage 0 relaxed trial, 1 guess, 2 step down, 3 step up, 4 bisect, 5 done
+* outcome 0 found, 1 relaxed fails, 2 smallest passes, 3 out of trials
+let stage = 0
+let offset = relaxed
+let low = smallest
+let high = relaxed
+let stride = stride0
+let trials = 0
+let outcome = -1
 let pass = 0
-let refd1 = 0
-let refd2 = 0
-let d1 = 0
-let d2 = 0
-let res = floor
-let te1 = 0
-let te2 = 0
-let tlast = 0
-let stop = 0
-let tstep = 0
-let ok = 0
+let reference1 = 0
+let reference2 = 0
+let delay1 = 0
+let delay2 = 0
+let resolution = finest
+let edge1 = 0
+let edge2 = 0
+let lastedge = 0
+let finish = 0
+let timestep = 0
+let valid = 0
 
-while phase lt 5
-  * offsets are whole femtoseconds, so that two edges meet exactly or lie a
-  * femtosecond apart at least (edges 5e-18 s apart stop the time step)
-  let x = floor(x * 1e15 + 0.5) / 1e15
-  alterparam xoff = $&x
+* TRIALS
+while stage lt 5
+  * Round the offset to whole femtoseconds. Edges 5e-18 s apart stop the time
+  * step, and after rounding two edges meet exactly or lie 1 fs apart at least.
+  let offset = floor(offset * 1e15 + 0.5) / 1e15
+  alterparam xoff = $&offset
   reset
-  let te1 = base + (1 - pulse) * (x lt 0) * (0 - x)
-  let te2 = base + pulse * x + (1 - pulse) * (x gt 0) * x
-  let tlast = te1 * (te1 ge te2) + te2 * (te2 gt te1)
-  let stop = tlast + (half1 ge half2) * half1 + (half2 gt half1) * half2 + tail
-  let tstep = @TSTEP@
-  tran $&tstep $&stop uic
 
-  let w = v(@OUTPUT@)
-  let nn = length(w)
-  let idx = vector(nn - 1)
-  let ta = time[0,nn-2]
-  let tb = time[1,nn-1]
-  let sa = w[0,nn-2] - vdd / 2
-  let sb = w[1,nn-1] - vdd / 2
-  let ok = 1
+  * edge times and run length
+  let edge1 = base + (1 - pulse) * (offset lt 0) * (0 - offset)
+  let edge2 = base + pulse * offset + (1 - pulse) * (offset gt 0) * offset
+  let lastedge = edge1 * (edge1 ge edge2) + edge2 * (edge2 gt edge1)
+  let finish = lastedge + (half1 ge half2) * half1 + (half2 gt half1) * half2 + tail
+  let timestep = @TSTEP@
+  tran $&timestep $&finish uic
 
-  * times of the triggering edges (50% points) and of their starts
-  let tt1 = te1 * (trigger1 eq 1) + te2 * (trigger1 eq 2)
-  let ts1 = tt1 - half1 * (trigger1 eq 1) - half2 * (trigger1 eq 2)
-  let tt2 = te1 * (trigger2 eq 1) + te2 * (trigger2 eq 2)
-  let ts2 = tt2 - half1 * (trigger2 eq 1) - half2 * (trigger2 eq 2)
-  let first = ts1 * (count gt 0) + stop * (count eq 0)
+  * output samples on either side of each time step
+  let wave = v(@OUTPUT@)
+  let points = length(wave)
+  let index = vector(points - 1)
+  let before = time[0,points-2]
+  let after = time[1,points-1]
+  let middlebefore = wave[0,points-2] - middle
+  let middleafter = wave[1,points-1] - middle
+  let valid = 1
 
-  * before the first triggering edge the output stays within 10% of its rail
-  let dev = abs(w - level0 * vdd) - band
+  * triggering edges, 50% points and starts
+  let triggertime1 = edge1 * (trigger1 eq 1) + edge2 * (trigger1 eq 2)
+  let start1 = triggertime1 - half1 * (trigger1 eq 1) - half2 * (trigger1 eq 2)
+  let triggertime2 = edge1 * (trigger2 eq 1) + edge2 * (trigger2 eq 2)
+  let start2 = triggertime2 - half1 * (trigger2 eq 1) - half2 * (trigger2 eq 2)
+  let first = start1 * (count gt 0) + finish * (count eq 0)
+
+  * quiet before the first trigger
+  let excess = abs(wave - level0 * vdd) - band
   let inside = (time ge settle) * (time le first)
-  let ok = ok * (vecmax(dev * inside - (1 - inside)) le 0)
+  let valid = valid * (vecmax(excess * inside - (1 - inside)) le 0)
 
-  * first transition: the first crossing after its trigger when another
-  * follows, else the last crossing
-  let c1 = 1
-  let e1 = 1
+  * FIRST TRANSITION
+  * The first crossing after the trigger is taken when a second transition
+  * follows, else the last one. A time of 1 s marks a crossing or band entry
+  * that was not found.
+  let crossing1 = 1
+  let entry1 = 1
   if count ge 1
     let sign = 2 * level1 - 1
-    let cross = ((sign * sa) lt 0) * ((sign * sb) ge 0) * (tb gt ts1)
-    let last = (count eq 1) * (vecmax(cross * (idx + 1)) - 1) + (count eq 2) * (vecmin(cross * (idx + 1) + (1 - cross) * 1e9) - 1)
-    if (last ge 0) and (last lt 1e8)
-      let i = last
-      let c1 = ta[i] + (tb[i] - ta[i]) * (0 - sa[i]) / (sb[i] - sa[i])
+    let crosses = ((sign * middlebefore) lt 0) * ((sign * middleafter) ge 0) * (after gt start1)
+    let found = (count eq 1) * (vecmax(crosses * (index + 1)) - 1) + (count eq 2) * (vecmin(crosses * (index + 1) + (1 - crosses) * 1e9) - 1)
+    if (found ge 0) and (found lt 1e8)
+      let crossindex = found
+      let crossing1 = before[crossindex] + (after[crossindex] - before[crossindex]) * (0 - middlebefore[crossindex]) / (middleafter[crossindex] - middlebefore[crossindex])
     end
-    * the output enters the 10% band of its new rail after the crossing and stays
-    let ra = sign * (w[0,nn-2] - level1 * vdd) + band
-    let rb = sign * (w[1,nn-1] - level1 * vdd) + band
-    let enter = (ra lt 0) * (rb ge 0) * (tb gt c1)
-    let j = vecmin(enter * (idx + 1) + (1 - enter) * 1e9) - 1
-    if j lt 1e8
-      let e1 = tb[j]
+    * settled inside the band of the new rail
+    let railbefore = sign * (wave[0,points-2] - level1 * vdd) + band
+    let railafter = sign * (wave[1,points-1] - level1 * vdd) + band
+    let enters = (railbefore lt 0) * (railafter ge 0) * (after gt crossing1)
+    let entryindex = vecmin(enters * (index + 1) + (1 - enters) * 1e9) - 1
+    if entryindex lt 1e8
+      let entry1 = after[entryindex]
     end
-    let until = stop * (count eq 1) + ts2 * (count eq 2)
-    let dev = abs(w - level1 * vdd) - band
-    let inside = (time ge e1) * (time le until)
-    let ok = ok * (c1 lt 1) * (e1 lt 1) * (e1 le until) * (vecmax(dev * inside - (1 - inside)) le 0)
-    let d1 = c1 - tt1
+    let until = finish * (count eq 1) + start2 * (count eq 2)
+    let excess = abs(wave - level1 * vdd) - band
+    let inside = (time ge entry1) * (time le until)
+    let valid = valid * (crossing1 lt 1) * (entry1 lt 1) * (entry1 le until) * (vecmax(excess * inside - (1 - inside)) le 0)
+    let delay1 = crossing1 - triggertime1
   end
 
-  * second transition: the last crossing after its trigger
-  let c2 = 1
-  let e2 = 1
+  * SECOND TRANSITION
+  * last crossing after its trigger
+  let crossing2 = 1
+  let entry2 = 1
   if count ge 2
     let sign = 2 * level2 - 1
-    let cross = ((sign * sa) lt 0) * ((sign * sb) ge 0) * (tb gt ts2)
-    let last = vecmax(cross * (idx + 1)) - 1
-    if last ge 0
-      let i = last
-      let c2 = ta[i] + (tb[i] - ta[i]) * (0 - sa[i]) / (sb[i] - sa[i])
+    let crosses = ((sign * middlebefore) lt 0) * ((sign * middleafter) ge 0) * (after gt start2)
+    let found = vecmax(crosses * (index + 1)) - 1
+    if found ge 0
+      let crossindex = found
+      let crossing2 = before[crossindex] + (after[crossindex] - before[crossindex]) * (0 - middlebefore[crossindex]) / (middleafter[crossindex] - middlebefore[crossindex])
     end
-    let ra = sign * (w[0,nn-2] - level2 * vdd) + band
-    let rb = sign * (w[1,nn-1] - level2 * vdd) + band
-    let enter = (ra lt 0) * (rb ge 0) * (tb gt c2)
-    let j = vecmin(enter * (idx + 1) + (1 - enter) * 1e9) - 1
-    if j lt 1e8
-      let e2 = tb[j]
+    let railbefore = sign * (wave[0,points-2] - level2 * vdd) + band
+    let railafter = sign * (wave[1,points-1] - level2 * vdd) + band
+    let enters = (railbefore lt 0) * (railafter ge 0) * (after gt crossing2)
+    let entryindex = vecmin(enters * (index + 1) + (1 - enters) * 1e9) - 1
+    if entryindex lt 1e8
+      let entry2 = after[entryindex]
     end
-    let dev = abs(w - level2 * vdd) - band
-    let inside = (time ge e2) * (time le stop)
-    let ok = ok * (c2 lt 1) * (e2 lt 1) * (vecmax(dev * inside - (1 - inside)) le 0)
-    let d2 = c2 - tt2
+    let excess = abs(wave - level2 * vdd) - band
+    let inside = (time ge entry2) * (time le finish)
+    let valid = valid * (crossing2 lt 1) * (entry2 lt 1) * (vecmax(excess * inside - (1 - inside)) le 0)
+    let delay2 = crossing2 - triggertime2
   end
 
-  if phase eq 0
-    let pass = ok
-    let refd1 = d1
-    let refd2 = d2
-    let last = d1 * (count eq 1) + d2 * (count eq 2) + stillref * (count eq 0)
-    let res = floor * (floor ge 0.01 * last) + 0.01 * last * (0.01 * last gt floor)
+  * reference delays from the relaxed trial, push-out check after it
+  if stage eq 0
+    let pass = valid
+    let reference1 = delay1
+    let reference2 = delay2
+    let lastdelay = delay1 * (count eq 1) + delay2 * (count eq 2) + stillreference * (count eq 0)
+    let resolution = finest * (finest ge 0.01 * lastdelay) + 0.01 * lastdelay * (0.01 * lastdelay gt finest)
   else
-    let pass = ok * (d1 le pushout * refd1) * (d2 le pushout * refd2)
+    let pass = valid * (delay1 le pushout * reference1) * (delay2 le pushout * reference2)
   end
-  echo "trial $&n: offset $&x pass $&pass delays $&d1 $&d2"
-  let n = n + 1
+  echo "trial $&trials: offset $&offset pass $&pass delays $&delay1 $&delay2"
+  let trials = trials + 1
 
-  * next offset, or the end of the search
-  if phase eq 0
+  * NEXT OFFSET
+  if stage eq 0
     if pass
-      let hi = x
-      let x = guess * (guess lt xmax - step0) + (xmax - step0) * (guess ge xmax - step0)
-      let x = x * (x gt xmin) + xmin * (x le xmin)
-      let phase = 1
+      let high = offset
+      let offset = guess * (guess lt relaxed - stride0) + (relaxed - stride0) * (guess ge relaxed - stride0)
+      let offset = offset * (offset gt smallest) + smallest * (offset le smallest)
+      let stage = 1
     else
-      let status = 1
-      let phase = 5
+      let outcome = 1
+      let stage = 5
     end
   else
-    if phase eq 1
+    if stage eq 1
       if pass
-        let hi = x
-        let phase = 2
+        let high = offset
+        let stage = 2
       else
-        let lo = x
-        let phase = 3
+        let low = offset
+        let stage = 3
       end
     else
-      if phase eq 2
+      if stage eq 2
         if pass
-          let hi = x
-          let h = 2 * h
+          let high = offset
+          let stride = 2 * stride
         else
-          let lo = x
-          let phase = 4
+          let low = offset
+          let stage = 4
         end
       else
-        if phase eq 3
+        if stage eq 3
           if pass
-            let hi = x
-            let phase = 4
+            let high = offset
+            let stage = 4
           else
-            let lo = x
-            let h = 2 * h
+            let low = offset
+            let stride = 2 * stride
           end
         else
           if pass
-            let hi = x
+            let high = offset
           else
-            let lo = x
+            let low = offset
           end
         end
       end
     end
-    if phase eq 2
-      if hi le xmin + 0.5e-15
-        let status = 2
-        let phase = 5
+    if stage eq 2
+      if high le smallest + 0.5e-15
+        let outcome = 2
+        let stage = 5
       else
-        let x = (hi - h) * (hi - h gt xmin) + xmin * (hi - h le xmin)
+        let offset = (high - stride) * (high - stride gt smallest) + smallest * (high - stride le smallest)
       end
     end
-    if phase eq 3
-      let x = lo + h
-      if x ge hi
-        let phase = 4
+    if stage eq 3
+      let offset = low + stride
+      if offset ge high
+        let stage = 4
       end
     end
-    if phase eq 4
-      let x = (lo + hi) / 2
-      if hi - lo le res
-        let status = 0
-        let phase = 5
+    if stage eq 4
+      let offset = (low + high) / 2
+      if high - low le resolution
+        let outcome = 0
+        let stage = 5
       end
     end
   end
-  if (phase lt 5) and (n ge limit)
-    let status = 3
-    let phase = 5
+  if (stage lt 5) and (trials ge limit)
+    let outcome = 3
+    let stage = 5
   end
 end
-echo "status = $&status"
-echo "lower = $&lo"
-echo "upper = $&hi"
-echo "resolution = $&res"
-echo "reference1 = $&refd1"
-echo "reference2 = $&refd2"
-echo "trials = $&n"
+
+* RESULT
+echo "status = $&outcome"
+echo "lower = $&low"
+echo "upper = $&high"
+echo "resolution = $&resolution"
+echo "reference1 = $&reference1"
+echo "reference2 = $&reference2"
+echo "trials = $&trials"
 .endc
 .end

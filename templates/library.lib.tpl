@@ -13,15 +13,15 @@ library (@NAME@) {
   nom_process : 1;
   nom_temperature : @TEMP@;
   nom_voltage : @VDD@;
-  input_threshold_pct_fall : 50;
-  input_threshold_pct_rise : 50;
-  output_threshold_pct_fall : 50;
-  output_threshold_pct_rise : 50;
+  input_threshold_pct_fall : @MIDDLE@;
+  input_threshold_pct_rise : @MIDDLE@;
+  output_threshold_pct_fall : @MIDDLE@;
+  output_threshold_pct_rise : @MIDDLE@;
   slew_derate_from_library : 1;
-  slew_lower_threshold_pct_fall : 10;
-  slew_lower_threshold_pct_rise : 10;
-  slew_upper_threshold_pct_fall : 90;
-  slew_upper_threshold_pct_rise : 90;
+  slew_lower_threshold_pct_fall : @LOWER@;
+  slew_lower_threshold_pct_rise : @LOWER@;
+  slew_upper_threshold_pct_fall : @UPPER@;
+  slew_upper_threshold_pct_rise : @UPPER@;
   operating_conditions (@OPERATING@) {
     process : 1;
     temperature : @TEMP@;

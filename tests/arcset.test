@@ -51,8 +51,7 @@ set discoveryJson {{"cell": "MUX_demo", "inputs": ["A", "B", "S"], "outputs": ["
  ]}}
 set discovery [epsid::arcset::from_discovery [json::json2dict $discoveryJson]]
 
-# Building
-
+# BUILDING
 test arcset-liberty-1 {conditional groups replace the default group} -body {
     dict get $mux tuples {Y A combinational positive_unate}
 } -result {{S * B} {S * !B}}
@@ -91,8 +90,7 @@ test arcset-discovery-3 {discovery without arcs is refused} -body {
     epsid::arcset::from_discovery {cell X inputs {A}}
 } -returnCodes error -result {discovery result has no 'arcs'}
 
-# Comparison
-
+# COMPARISON
 test arcset-compare-1 {equal sets, conditions compared as functions} -body {
     set other [dict replace $discovery tuples \
         [dict replace [dict get $discovery tuples] {Y S combinational non_unate} {{A !B + !A B}}]]
@@ -131,8 +129,8 @@ test arcset-format-1 {readable lines with the names of both sides} -body {
 } -result "Y from S (combinational, non_unate) when (A & !B) | (!A & B) in kit, when A & !B in epsid
 Y from A (combinational, positive_unate) only in epsid, when S"
 
-# Failures must never yield an empty set
-
+# FAILURES
+# A failure must never yield an empty set
 test arcset-fail-1 {missing cell} -body {
     epsid::arcset::from_liberty $tree NOPE
 } -returnCodes error -result {cell 'NOPE' not found in library 'arcs'}
@@ -161,7 +159,18 @@ test arcset-fail-5 {cell in none of the files} -setup {
     removeFile arcs.lib
 } -returnCodes error -match glob -result {cell 'NOPE' not found in *arcs.lib}
 
-# Shipped sequential Liberty of the kit
+test arcset-fail-6 {an unknown Liberty timing type fails for every kind} -body {
+    set unknown [epsid::libread::parse [string map {setup_falling nokit_check} $text]]
+    lmap kinds {all delay constraint} {
+        list [catch {epsid::arcset::from_liberty $unknown LATCH_demo $kinds} message] $message
+    }
+} -result [lrepeat 3 {1 {cell LATCH_demo, pin D: unknown timing type 'nokit_check'}}]
+
+test arcset-fail-7 {an unknown discovery timing type} -body {
+    epsid::arcset::from_discovery {cell X inputs {A} arcs {{pin Y related_pin A timing_type nokit_delay}}} delay
+} -returnCodes error -result {cell X, pin Y: unknown timing type 'nokit_delay'}
+
+# SHIPPED SEQUENTIAL LIBERTY
 
 set seqPath [file join [epsid::kit::flow_home] platforms asap7 lib NLDM asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib]
 

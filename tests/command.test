@@ -209,7 +209,7 @@ test command-stored-stages {table and Liberty stages from the stored files write
 
 test command-stored-missing {a stage without the files of the one before names the command to run} -body {
     epsid liberty --cells BUFx2_ASAP7_75t_R --out [file join $base signal-TERM]
-} -match glob -result {1 {*BUFx2_ASAP7_75t_R has no netlist file*run 'bin/epsid netlist' on it first*}}
+} -match glob -result {1 {*BUFx2_ASAP7_75t_R has no discovery file*run 'bin/epsid discover' on it first*}}
 
 # LEFT OUT CELLS
 # AO333x1 has nine inputs, more than discovery takes, so it is left out.
@@ -229,6 +229,39 @@ test command-left-out-all {a run whose only cell is left out fails and keeps the
     list $status [string match {*every cell was left out, so no library was written*} $output] \
         [expr {[epsid::util::read_file $built] eq $before}]
 } -result {1 1 1}
+
+# STAGE TABLE
+# A stage registered here is listed, dispatched and put in the run order like
+# the real ones. It reads the netlist files and writes each cell's port count.
+proc count_ports {settings records} {
+    set lines [lmap record $records {
+        if {[dict get $record miss] ne ""} { continue }
+        string cat [dict get $record cell] " " [llength [dict get $record netlist ports]]
+    }]
+    epsid::util::write_file [file join [dict get $settings out] ports.txt] [join $lines \n]
+    return $records
+}
+
+test command-stage-registered {a registered stage runs through the usage, dispatch and run order} -body {
+    epsid::flow::stage ports {netlist} {} count_ports "count the ports of the stored netlist files"
+    try {
+        set out [file join $base stage-registered]
+        set usage [epsid::command::usage $epsid::command::options]
+        set before [epsid::command::main [list ports --cells $inverter --out $out]]
+        set netlist [epsid::command::main [list netlist --cells $inverter --out $out]]
+        set after [epsid::command::main [list ports --cells $inverter --out $out]]
+        list [regexp -line {^  ports +count the ports of the stored netlist files$} $usage] $before $netlist $after \
+            [epsid::util::read_file [file join $out ports.txt]] \
+            [lindex [dict get [epsid::command::commands] characterise] 1]
+    } finally {
+        dict unset epsid::flow::stages ports
+    }
+} -match glob -output {*left out: INVx1_ASAP7_75t_R INVx1_ASAP7_75t_R has no netlist file*run 'bin/epsid netlist' on it first*} \
+    -result {1 3 0 0 {INVx1_ASAP7_75t_R 4} {netlist discover nldm constraints liberty ports}}
+
+test command-stage-unknown-file {a stage that reads no file of a cell is refused} -body {
+    epsid::flow::stage nofile {nokit} {} count_ports "reads a file that no stage writes"
+} -returnCodes error -result {stage nofile reads 'nokit', which is no file of a cell}
 
 file delete -force $base
 cleanupTests

@@ -239,58 +239,11 @@ test constraint-value-3 {a search that stopped at its trial limit fails} -body {
     result_of 3 0 0
 } -returnCodes error -result {the search stopped at its limit of 9 trials: L (deck.sp)}
 
-# TABLES
-# Two stimuli whose values differ; the written value is the larger at each point
-
-proc two_stimuli {first second} {
-    set table [dict create scenarios {a b} xs {5 40} ys {5 40} values {}]
-    foreach index {0 1} values [list $first $second] {
-        foreach point {{5 5} {5 40} {40 5} {40 40}} value $values {
-            dict set table values [list $index {*}$point] $value
-        }
-    }
-    return $table
-}
-
-test constraint-worst-1 {unequal setups at two side states: the larger is written, in both orders} -body {
-    list [epsid::constraint::grid [two_stimuli {10 12 14 16} {11 11 15 15}]] \
-        [epsid::constraint::grid [two_stimuli {11 11 15 15} {10 12 14 16}]]
-} -result {{{11 12} {15 16}} {{11 12} {15 16}}}
-
-test constraint-worst-2 {the stimuli kept after screening are those worst somewhere, ties to the first} -body {
-    set points {{5 5} {5 40} {40 5} {40 40}}
-    list [epsid::constraint::contenders [two_stimuli {10 12 14 16} {11 11 15 15}] $points] \
-        [epsid::constraint::contenders [two_stimuli {10 10 10 10} {9 9 9 9}] $points] \
-        [epsid::constraint::contenders [two_stimuli {9 9 9 9} {10 10 10 10}] $points] \
-        [epsid::constraint::contenders [two_stimuli {10 10 10 10} {10 10 10 10}] $points]
-} -result {{0 1} 0 1 0}
-
-# Interpolation on tables whose corners all differ, off the grid in both
-# axes and in the last interval
-
-test constraint-interpolate-1 {bilinear between grid points and in the last interval} -body {
-    set xs {5 40 320}
-    set ys {5 40 320}
-    set rows {{1 2 4} {3 5 9} {6 11 20}}
-    list [format %.4f [epsid::constraint::interpolate $xs $ys $rows 22.5 22.5]] \
-        [format %.4f [epsid::constraint::interpolate $xs $ys $rows 180 180]] \
-        [format %.4f [epsid::constraint::interpolate $xs $ys $rows 40 180]]
-} -result {2.7500 11.2500 7.0000}
-
-test constraint-interpolate-2 {a pulse width table interpolates along its one axis} -body {
-    set xs {5 40 320}
-    list [format %.4f [epsid::constraint::interpolate $xs {0} {{10} {20} {60}} 22.5 0]] \
-        [format %.4f [epsid::constraint::interpolate $xs {0} {{10} {20} {60}} 250 0]]
-} -result {15.0000 50.0000}
-
-test constraint-interpolate-3 {a point outside the table fails} -body {
-    epsid::constraint::interpolate {5 40} {5 40} {{1 2} {3 4}} 400 5
-} -returnCodes error -result {value 400 lies outside the axis 5 to 40}
-
+# STARTING GUESS
 test constraint-estimate-1 {a guess comes from the line between known neighbours, else the nearest point} -body {
-    set table [dict create scenarios {a} xs {5 40 320} ys {5 40 320} values {}]
+    set table [dict create stimuli {a} xs {5 40 320} ys {5 40 320} values {}]
     foreach {x y value} {40 40 10 40 320 30 5 40 6} {
-        dict set table values [list 0 $x $y] $value
+        dict set table values [list 0 $x $y] [list $value]
     }
     set found {}
     foreach point {{40 180} {22.5 40} {320 5}} {
@@ -300,69 +253,18 @@ test constraint-estimate-1 {a guess comes from the line between known neighbours
     lappend found [epsid::constraint::estimate $table 1 {40 40}]
 } -result {20 line 8 line 10 nearest {}}
 
-# Centre check with the NLDM rule: a miss needs half of max(5%, 2 ps)
-
-proc centre_table {centre} {
-    set table [dict create scenarios {a} xs {5 40} ys {0} values {}]
-    foreach x {5 40} value {10 20} {
-        dict set table values [list 0 $x 0] $value
-    }
-    dict set table values [list 0 22.5 0] $centre
-    return $table
-}
-
-test constraint-centre-1 {a pulse width centre just past half of the bound is a miss, just inside is not} -body {
-    list [lrange [epsid::constraint::worst_centre [centre_table 16.01]] 1 2] \
-        [epsid::constraint::worst_centre [centre_table 15.99]] \
-        [lrange [epsid::constraint::worst_centre [centre_table 13.99]] 1 2] \
-        [epsid::constraint::worst_centre [centre_table 14.01]]
-} -result {{0 0} {} {0 0} {}}
-
-test constraint-centre-2 {a pulse width table takes its missing centre as a grid point} -body {
-    set table [dict replace [centre_table 17] state centres]
-    set table [epsid::constraint::advance $table]
-    list [dict get $table state] [dict get $table xs] [epsid::constraint::needed $table]
-} -result {fill {5 22.5 40} {}}
-
-test constraint-centre-3 {the larger of two missed centres is probed, in either order} -body {
-    set table [dict create scenarios {a} xs {5 40 320} ys {0} values {}]
-    foreach x {5 40 320} value {10 20 60} {
-        dict set table values [list 0 $x 0] $value
-    }
-    set first [dict replace $table values [dict merge [dict get $table values] {{0 22.5 0} 17 {0 180.0 0} 44}]]
-    set second [dict replace $table values [dict merge [dict get $table values] {{0 22.5 0} 18 {0 180.0 0} 43}]]
-    list [lrange [epsid::constraint::worst_centre $first] 1 2] [lrange [epsid::constraint::worst_centre $second] 1 2]
-} -result {{1 0} {0 0}}
-
-test constraint-centre-limit {a pulse width table of 11 values takes a twelfth; one of 12 fails and keeps its index} -body {
-    set found {}
-    foreach count {11 12} {
-        set xs [lmap k [lrange {0 1 2 3 4 5 6 7 8 9 10 11} 0 [expr {$count - 1}]] {expr {5 + 10 * $k}}]
-        set table [dict create scenarios {a} xs $xs ys {0} values {} state centres]
-        foreach x $xs {
-            dict set table values [list 0 $x 0] [expr {$x == 5 ? 100 : 10}]
-        }
-        for {set i 0} {$i < $count - 1} {incr i} {
-            dict set table values [list 0 [epsid::nldm::midpoint $xs $i] 0] 10
-        }
-        set table [epsid::constraint::advance $table]
-        lappend found [dict get $table state] [llength [dict get $table xs]]
-    }
-    return $found
-} -result {fill 12 failed 12}
-
 # STORED TABLES
-
-test constraint-json-1 {a table file keeps its tables and misses} -body {
+test constraint-json-1 {a constraint file keeps its tables and misses} -body {
     set table [dict create key {CLK D setup_rising {} !SE} edge rise state done xs {5 40} ys {5 40} \
-        values {{1 2} {3 4}} worst_ratio 0 searches 5 trials 30 fallbacks 0 failure ""]
-    set text [epsid::constraint::to_json C tt_0p70v 0.7 [dict create {CLK D setup_rising {} !SE} [dict create rise $table]] {m}]
+        values {{1 2} {3 4}} worst_ratio 0 points 4 searches 5 trials 30 fallbacks 0 failure ""]
+    set text [epsid::constraint::to_json C tt_0p70v 0.70 [dict create {CLK D setup_rising {} !SE} [dict create rise $table]] {m}]
     set back [epsid::constraint::from_json $text]
-    list [dict get $back constraint_misses] [dict get $back constraints {CLK D setup_rising {} !SE} rise values]
-} -result {m {{1 2} {3 4}}}
+    list [dict get $back constraint_misses] [dict get $back constraints {CLK D setup_rising {} !SE} rise values] \
+        [dict get $back constraints {CLK D setup_rising {} !SE} rise trials]
+} -result {m {{1 2} {3 4}} 30}
 
-test constraint-json-2 {a table file without tables fails} -body {
-    epsid::constraint::from_json {{"cell": "C", "corner": "tt", "vdd": 0.7, "misses": []}}
+test constraint-json-2 {a constraint file without tables fails} -body {
+    epsid::constraint::from_json {{"kind": "constraint", "cell": "C", "corner": "tt", "vdd": 0.7, "misses": []}}
 } -returnCodes error -result {constraint file has no 'tables'}
 
 # ARCS LEFT OUT BY THE PENDING LIST

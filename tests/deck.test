@@ -32,6 +32,31 @@ test deck-cell-1 {transistors renamed for OSDI, without W and with L and nfin} -
         [lmap line [element_lines $text n] {lrange $line 6 end}]
 } -result {{NM0 NM1} 0 {{L=2e-08 nfin=3} {L=2e-08 nfin=3}}}
 
+# Two threshold shift sets on the same cell give two texts, each with its
+# own shift, and the same set given again gives its text again
+proc shifted {values} {
+    set netlist $::inverter
+    set devices {}
+    foreach device [dict get $netlist devices] value $values {
+        if {$value ne ""} {
+            dict set device delvtrand $value
+        }
+        lappend devices $device
+    }
+    dict set netlist devices $devices
+}
+
+test deck-cell-shifts {a netlist with other threshold shifts is rendered anew} -body {
+    set nominal [epsid::deck::cell_netlist $::inverter]
+    set first [epsid::deck::cell_netlist [shifted {-0.03 0.01}]]
+    set second [epsid::deck::cell_netlist [shifted {0.02 0.01}]]
+    set again [epsid::deck::cell_netlist [shifted {-0.03 0.01}]]
+    list [expr {$first ne $nominal}] [expr {$second ne $first}] [expr {$again eq $first}] \
+        [lmap line [element_lines $first n] {lindex $line end}] \
+        [lmap line [element_lines $second n] {lindex $line end}] \
+        [lmap line [element_lines $nominal n] {lindex $line end}]
+} -result {1 1 1 {delvtrand=-0.03 delvtrand=0.01} {delvtrand=0.02 delvtrand=0.01} {nfin=3 nfin=3}}
+
 test deck-cell-2 {every resistor and capacitor of the reader is kept} -body {
     set text [epsid::deck::cell_netlist $inverter]
     set kept {}

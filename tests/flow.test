@@ -75,7 +75,7 @@ test flow-fails-both-ways {a cell whose deck fails with both settings is left ou
     set epsid::deck::solvers $saved
     if {$failed} { error $message }
     set miss [lindex [dict get [lindex $records 0] miss] 0]
-    set written [catch {epsid::flow::write_liberty $settings $records [epsid::flow::command_line $settings]} message]
+    set written [catch {epsid::flow::write_liberty $settings $records} message]
     list [string match {discovery: stage discover: 1 ngspice run(s) failed*decks/*.sp (NAND3xp33_ASAP7_75t_R discovery: all vectors*main solver:*Timestep too small*fallback solver:*Timestep too small*} $miss] \
         $written [string match "*no library was written*\nNAND3xp33_ASAP7_75t_R/tt_0p70v discovery:*" $message] \
         [file exists [epsid::flow::misses_path $settings]] \
@@ -122,9 +122,9 @@ foreach cell {INVx1_ASAP7_75t_R DHLx1_ASAP7_75t_R} {
 
 test flow-round-trip-tables {a table file survives a round trip, failed tables and misses included} -body {
     set key {A Y combinational negative_unate {}}
-    set done [dict create key $key edge fall state done xs {5 10.5} ys {0.18 0.72} \
+    set done [dict create kind nldm key $key edge fall state done xs {5 10.5} ys {0.18 0.72} \
         delays {{1.25 2.5} {3 4.125}} transitions {{1 2} {3 4}} worst_ratio 0.31 points 8 fallbacks 1 failure ""]
-    set failed [dict create key $key edge rise state failed xs {5 10.5} ys {0.18 0.72} \
+    set failed [dict create kind nldm key $key edge rise state failed xs {5 10.5} ys {0.18 0.72} \
         delays {} transitions {} worst_ratio 0 points 3 fallbacks 0 failure "deck x.sp (label): no output"]
     set tables [dict create $key [dict create fall $done rise $failed]]
     set capacitances {A {rise 0.5123 fall 0.498}}
@@ -137,12 +137,12 @@ test flow-round-trip-tables {a table file survives a round trip, failed tables a
     {cell ONE_test corner tt_0p70v vdd 0.70}]
 
 test flow-incomplete-files {discovery and table files without a field fail and name it} -body {
-    set discovery {{"cell": "ONE_test", "inputs": ["A"], "outputs": ["Y"], "power": "VDD", "ground": "VSS",
+    set discovery {{"cell": "ONE_test", "corner": "tt", "vdd": 0.70, "inputs": ["A"], "outputs": ["Y"], "power": "VDD", "ground": "VSS",
         "kind": "combinational", "functions": {"Y": "!A"}, "clock_pins": []}}
-    set table {{"cell": "ONE_test", "corner": "tt_0p70v", "vdd": 0.70, "capacitances": {}, "misses": []}}
+    set table {{"kind": "nldm", "cell": "ONE_test", "corner": "tt_0p70v", "vdd": 0.70, "capacitances": {}, "misses": []}}
     list [catch {epsid::discovery::from_json $discovery} first] $first \
         [catch {epsid::nldm::from_json $table} second] $second
-} -result {1 {discovery file has no 'arcs'} 1 {table file has no 'tables'}}
+} -result {1 {discovery file has no 'arcs'} 1 {nldm file has no 'tables'}}
 
 test flow-garbled-file {a garbled or incomplete stage file leaves its cell out with the file named} -body {
     set settings [settings garbled INVx1_ASAP7_75t_R]

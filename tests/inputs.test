@@ -248,16 +248,17 @@ test inputs-constraint-problems {negative setup and hold pass; a pulse width at 
         [epsid::constraint::problems [dict replace $setup values {{-1.5 x} {3 -4}}]]
 } -result {{} {} {{values row 2 holds 0, not a positive number}} {{ys holds '5 40', not the 0 of a pulse width table}} {{ys does not rise at 5}} {{values row 1 holds 'x', not a number}}}
 
-test inputs-discovery-problems {a discovery check finds a foreign pin, a bad edge and a bad level} -body {
+test inputs-discovery-problems {a discovery check finds a foreign pin, a bad edge, a bad level and a bad timing type} -body {
     set arc [lindex [dict get $cellOne arcs] 0]
     set stimulus [lindex [dict get $arc stimuli] 0]
     lmap changed [list \
         $arc [dict replace $arc related_pin B] \
         [dict replace $arc stimuli [list [dict replace $stimulus output_edge up]]] \
-        [dict replace $arc stimuli [list [dict replace $stimulus start 0.5]]]] {
+        [dict replace $arc stimuli [list [dict replace $stimulus start 0.5]]] \
+        [dict replace $arc timing_type nokit_arc] [dict replace $arc timing_type setup_rising]] {
         epsid::discovery::problems [dict replace $cellOne arcs [list $changed]]
     }
-} -result {{} {{arcs: B->Y combinational negative_unate has the related_pin 'B', which is no pin of the cell}} {{arcs: A->Y combinational negative_unate has a stimulus whose output_edge is 'up'}} {{arcs: A->Y combinational negative_unate has a stimulus that sets start to '0.5', not 0 or 1}}}
+} -result {{} {{arcs: B->Y combinational negative_unate has the related_pin 'B', which is no pin of the cell}} {{arcs: A->Y combinational negative_unate has a stimulus whose output_edge is 'up'}} {{arcs: A->Y combinational negative_unate has a stimulus that sets start to '0.5', not 0 or 1}} {{arcs: A->Y nokit_arc negative_unate has the timing type 'nokit_arc', which is no delay type}} {{arcs: A->Y setup_rising negative_unate has the timing type 'setup_rising', which is no delay type}}}
 
 test inputs-shell-words {words read back through a shell as they were} -body {
     set words [list plain "two words" "it's" "a*/b" "" {$HOME} "a;b" --cells "~x" "|x"]
@@ -279,14 +280,14 @@ test inputs-nominal-voltage {the kit's nominal voltage must be a plain decimal i
     return $found
 } -match glob -result {0 0.70 1 {no nom_voltage in volts*} 1 {no nom_voltage in volts*} 1 {no nom_voltage in volts*}}
 
+# Discovery is the first stage that reads the netlist file
 test inputs-stage-other-cell {a netlist file of INVx1 in the folder of NAND2xp33 leaves NAND2xp33 out} -body {
     set out [copy_of other-cell]
     set path [file join $out cells $nand netlist.json]
     file copy -force [file join $out cells $inverter netlist.json] $path
-    lassign [epsid liberty --cells "$inverter $nand" --constrain none --out $out] status output
-    list $status [regexp -all {\n  cell \(} [epsid::util::read_file [library_of $out]]] \
-        [string match "*$nand/tt_0p70v cannot read the netlist file of $nand ($path): cell: the file is of '$inverter'*" \
-            [epsid::util::read_file [misses_of $out]]]
+    lassign [epsid discover --cells "$inverter $nand" --out $out] status output
+    list $status [string match "*left out: $nand cannot read the netlist file of $nand ($path): cell: the file is of '$inverter'*" $output] \
+        [string match "*discovery $inverter: combinational*" $output]
 } -result {3 1 1}
 
 foreach {name script field} {

@@ -119,6 +119,19 @@ test writer-needs-stimulus {an arc without a stimulus is never written} -body {
     epsid::liberty::cell $discovery {} {A {rise 0.5 fall 0.5}}
 } -returnCodes error -match glob -result {*no stimulus*}
 
+test writer-trip-points {the header's thresholds follow epsid::trip} -setup {
+    set saved $epsid::trip::shares
+    set epsid::trip::shares {middle 0.4 lower 0.2 upper 0.8 band 0.1}
+} -body {
+    set discovery [dict create cell ONE power VDD ground VSS kind combinational inputs A outputs Y \
+        functions {Y !A} clock_pins {} arcs {}]
+    set text [epsid::liberty::library demo {vdd 0.70 temp 25 operating tt power VDD ground VSS} epsid \
+        [list [dict create discovery $discovery tables {} capacitances {A {rise 0.5 fall 0.5}}]]]
+    regexp -all -inline -line {^  \w+_threshold_pct_\w+ : \d+;$} $text
+} -cleanup {
+    set epsid::trip::shares $saved
+} -result {{  input_threshold_pct_fall : 40;} {  input_threshold_pct_rise : 40;} {  output_threshold_pct_fall : 40;} {  output_threshold_pct_rise : 40;} {  slew_lower_threshold_pct_fall : 20;} {  slew_lower_threshold_pct_rise : 20;} {  slew_upper_threshold_pct_fall : 80;} {  slew_upper_threshold_pct_rise : 80;}}
+
 # CONSTRAINT GROUPS
 # A flop with a setup arc (two edges), a hold arc and a pulse width arc
 proc constraint_cell {holdFall pulse} {

@@ -6,12 +6,11 @@ configure -tmpdir [file join /tmp epsid-libread-[pid]]
 set demoPath [file join $::epsid_root tests cases libread_demo.lib]
 set demo [epsid::libread::parse_file $demoPath]
 
-# Library and header
-
-test libread-library-1 {library name, header and complex attributes} -body {
+# LIBRARY
+test libread-library-1 {library name, simple and complex attributes} -body {
     list [epsid::libread::library_name $demo] \
-        [dict get [epsid::libread::header $demo] nom_voltage] \
-        [dict get [epsid::libread::header $demo] time_unit] \
+        [epsid::libread::attribute $demo nom_voltage] \
+        [epsid::libread::attribute $demo time_unit] \
         [epsid::libread::complex $demo capacitive_load_unit] \
         [epsid::libread::complex $demo voltage_map]
 } -result {demo_lib 0.7 1ps {{1 ff}} {{VDD 0.7} {VSS 0}}}
@@ -31,17 +30,20 @@ test libread-group-2 {attribute ended by a line end} -body {
     epsid::libread::attribute [epsid::libread::cell $demo DLATCH_demo] area
 } -result 0.3
 
-# Pins, timing and storage
-
+# PINS AND TIMING
 test libread-pin-1 {pin direction, function and clock flag} -body {
     set cell [epsid::libread::cell $demo DLATCH_demo]
-    lmap name [epsid::libread::pins $cell] {epsid::libread::pin_info $cell $name}
-} -result {{name CLK direction input function {} clock 1} {name D direction input function {} clock 0} {name Q direction output function IQ clock 0}}
+    lmap name [epsid::libread::pins $cell] {
+        set pin [epsid::libread::pin $cell $name]
+        list $name [epsid::libread::attribute $pin direction] [epsid::libread::attribute $pin function] \
+            [epsid::libread::attribute $pin clock false]
+    }
+} -result {{CLK input {} true} {D input {} false} {Q output IQ false}}
 
 test libread-pin-2 {one pin group naming two pins} -body {
     set cell [epsid::libread::cell $demo DFF_demo]
-    list [epsid::libread::pins $cell] [dict get [epsid::libread::pin_info $cell CLK2] clock]
-} -result {{CLK CLK2 D QN} 1}
+    list [epsid::libread::pins $cell] [epsid::libread::attribute [epsid::libread::pin $cell CLK2] clock]
+} -result {{CLK CLK2 D QN} true}
 
 test libread-timing-1 {timing type defaults to combinational, absent sense is empty} -body {
     set cell [epsid::libread::cell $demo DLATCH_demo]
@@ -54,17 +56,11 @@ test libread-timing-1 {timing type defaults to combinational, absent sense is em
     set result
 } -result {{related_pin CLK timing_type setup_falling timing_sense {} when {}} {related_pin D timing_type combinational timing_sense positive_unate when CLK} {related_pin CLK timing_type rising_edge timing_sense non_unate when {}}}
 
-test libread-storage-1 {latch and ff groups} -body {
-    list [epsid::libread::storage [epsid::libread::cell $demo DLATCH_demo]] \
-        [epsid::libread::storage [epsid::libread::cell $demo DFF_demo]]
-} -result {{{kind latch states {IQ IQN} clocked_on {} next_state {} enable CLK data_in D clear {} preset {} clear_preset_var1 {} clear_preset_var2 {}}} {{kind ff states {IQN IQNN} clocked_on CLK next_state !D enable {} data_in {} clear {} preset {} clear_preset_var1 {} clear_preset_var2 {}}}}
-
 test libread-cell-1 {missing cell} -body {
     epsid::libread::cell $demo NOPE
 } -returnCodes error -result {cell 'NOPE' not found in library 'demo_lib'}
 
-# Selected cells
-
+# SELECTED CELLS
 test libread-cells-1 {only the named cells are kept} -body {
     set tree [epsid::libread::parse_file $demoPath -cells {DFF_demo INVx1_demo}]
     list [epsid::libread::cells $tree] [llength [epsid::libread::groups $tree lu_table_template]]
@@ -77,11 +73,10 @@ test libread-cells-2 {selected cell equals the same cell of a full parse} -body 
 
 test libread-cells-3 {skipping respects braces in strings and comments} -body {
     set tree [epsid::libread::parse_file $demoPath -cells NONE]
-    list [epsid::libread::cells $tree] [dict get [epsid::libread::header $tree] delay_model]
+    list [epsid::libread::cells $tree] [epsid::libread::attribute $tree delay_model]
 } -result {{} table_lookup}
 
-# Files
-
+# FILES
 test libread-file-1 {gzip-compressed file} -setup {
     set path [makeFile {} demo.lib]
     file copy -force $demoPath $path
@@ -104,7 +99,8 @@ test libread-file-3 {corrupt gzip file} -setup {
     removeFile broken.lib.gz
 } -returnCodes error -match glob -result {cannot decompress Liberty file *}
 
-# Garbled text; each edit of the base text must fail on the given line
+# GARBLED TEXT
+# Each edit of the base text must fail on its line
 
 set base {library (demo) {
   cell (A) {

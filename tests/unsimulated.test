@@ -3,6 +3,7 @@ source [file join $::epsid_root tests sim.tcl]
 package require epsid::libread
 package require epsid::interp
 package require epsid::constraint
+package require epsid::tables
 
 # Tables that signoff's arcs check leaves out, against a second simulation that
 # reaches the arc's start state through input edges instead of .ic lines. The
@@ -98,12 +99,12 @@ foreach {slew load} {30 3.5 250 35} {
                 lappend slowest [preset_under_reset $slew $load $clock $data]
             }
         }
-        lassign [epsid::nldm::slowest $slowest] delay transition
+        lassign [epsid::tables::slowest $slowest] delay transition
         set errors {}
         foreach name {cell_rise rise_transition} simulated [list $delay $transition] {
             lassign [table_of DFFASRHQNx1_ASAP7_75t_R QN SETN preset !RESETN $name] xs ys rows
             set estimate [epsid::interp::bilinear $xs $ys $rows $slew $load]
-            set ratio [expr {abs($estimate - $simulated) / [epsid::nldm::bound $simulated]}]
+            set ratio [expr {abs($estimate - $simulated) / [epsid::tables::bound $simulated]}]
             if {$ratio > 1.0} {
                 lappend errors [format "%s %.2f ps against %.2f ps simulated (%.2f of the bound)" $name $estimate $simulated $ratio]
             }

@@ -1,21 +1,10 @@
 package require epsid::logic
 package require epsid::libread
+package require epsid::timing
 package provide epsid::arcset 0.1
 
 namespace eval epsid::arcset {
-    variable delayTypes {combinational* rising_edge falling_edge preset clear three_state_*}
-    variable constraintTypes {setup_* hold_* recovery_* removal_* min_pulse_width
-                              non_seq_* skew_*}
     variable describeLimit 8
-}
-
-proc epsid::arcset::Matches {type patterns} {
-    foreach pattern $patterns {
-        if {[string match $pattern $type]} {
-            return 1
-        }
-    }
-    return 0
 }
 
 proc epsid::arcset::CheckKinds {kinds} {
@@ -24,13 +13,16 @@ proc epsid::arcset::CheckKinds {kinds} {
     }
 }
 
-proc epsid::arcset::Selected {type kinds} {
-    variable delayTypes
-    variable constraintTypes
+# An unknown type fails even when all kinds are kept, because dropping it
+# would hide an arc from the comparison.
+proc epsid::arcset::Selected {type kinds cell pin} {
+    if {[catch {epsid::timing::kind $type} kind]} {
+        error "cell $cell, pin $pin: $kind"
+    }
     switch -- $kinds {
         all { return 1 }
-        delay { return [Matches $type $delayTypes] }
-        constraint { return [Matches $type $constraintTypes] }
+        delay { return [expr {$kind eq "delay"}] }
+        constraint { return [expr {$kind eq "check"}] }
     }
 }
 
@@ -40,20 +32,13 @@ proc epsid::arcset::CheckWhen {when cell pin} {
     }
 }
 
-# Builders
+# BUILDERS
+# An arc set is a dict of cell, inputs (in pin order) and tuples, which maps
+# {pin related_pin timing_type timing_sense} to the when expressions whose
+# union is its condition (1 when unconditional).
 #
-# An arc set is a dict:
-#
-#   cell     cell name
-#   inputs   input pin names, in pin order
-#   tuples   dict from {pin related_pin timing_type timing_sense} to the
-#            list of when expressions whose union is the condition of
-#            that tuple ("1" for an unconditional arc)
-#
-# A Liberty tuple with conditional timing groups takes the union of
-# their when and ignores its default group, which a timer uses only when
-# no condition can be evaluated. A tuple with only a default group has
-# condition 1.
+# A Liberty tuple with conditional groups ignores its default group, because
+# a timer falls back to it only when no condition can be evaluated.
 
 proc epsid::arcset::from_liberty {tree cellName {kinds all}} {
     CheckKinds $kinds
@@ -75,7 +60,7 @@ proc epsid::arcset::from_liberty {tree cellName {kinds all}} {
             set timing_type [dict get $group timing_type]
             set timing_sense [dict get $group timing_sense]
             set when [dict get $group when]
-            if {![Selected $timing_type $kinds]} continue
+            if {![Selected $timing_type $kinds $cellName $name]} continue
             if {[string trim $related_pin] eq ""} {
                 error "cell $cellName, pin $name: timing group without related_pin"
             }
@@ -100,8 +85,7 @@ proc epsid::arcset::from_liberty {tree cellName {kinds all}} {
     dict create cell $cellName inputs $inputs tuples $tuples
 }
 
-# Discovery arcs with the same tuple are joined by union, and an empty
-# when is condition 1
+# Arcs sharing a tuple joined by union
 proc epsid::arcset::from_discovery {discovery {kinds all}} {
     CheckKinds $kinds
     foreach key {cell arcs} {
@@ -135,7 +119,7 @@ proc epsid::arcset::from_discovery {discovery {kinds all}} {
             set timing_type combinational
         }
         incr number
-        if {![Selected $timing_type $kinds]} continue
+        if {![Selected $timing_type $kinds $cellName $pin]} continue
         if {$when eq ""} {
             set when 1
         } else {
@@ -146,7 +130,7 @@ proc epsid::arcset::from_discovery {discovery {kinds all}} {
     dict create cell $cellName inputs $inputs tuples $tuples
 }
 
-# Reads only the named cell from the first of the files that holds it
+# First file that holds the cell
 proc epsid::arcset::from_files {paths cellName {kinds all}} {
     foreach path $paths {
         set tree [epsid::libread::parse_file $path -cells [list $cellName]]
@@ -157,7 +141,7 @@ proc epsid::arcset::from_files {paths cellName {kinds all}} {
     error "cell '$cellName' not found in [join $paths {, }]"
 }
 
-# Conditions
+# CONDITIONS
 
 proc epsid::arcset::Expression {conditions} {
     set conditions [lsort -unique $conditions]
@@ -167,7 +151,7 @@ proc epsid::arcset::Expression {conditions} {
     join [lmap condition $conditions {string cat ( $condition )}] " | "
 }
 
-# Identifiers of the conditions, inputs first in pin order
+# Condition variables, inputs first
 proc epsid::arcset::Variables {conditions inputs} {
     set names {}
     foreach condition $conditions {
@@ -188,9 +172,9 @@ proc epsid::arcset::Variables {conditions inputs} {
     return $ordered
 }
 
-# Minimised Liberty text of a condition over the variables it depends
-# on. The minimiser is allowed eight variables here because the AO333
-# conditions need them. A wider condition is printed as read.
+# Minimised text of a condition over its support. The limit is eight
+# variables because the AO333 conditions need them, and a wider condition is
+# returned as read.
 proc epsid::arcset::Describe {conditions inputs} {
     variable describeLimit
     set varlist [Variables $conditions $inputs]
@@ -198,7 +182,7 @@ proc epsid::arcset::Describe {conditions inputs} {
     set bits [epsid::logic::truth $expression $varlist]
     set count [llength $varlist]
 
-    # Variables the condition depends on
+    # Support
     set support {}
     set shifts {}
     set shift $count
@@ -217,7 +201,7 @@ proc epsid::arcset::Describe {conditions inputs} {
         return $expression
     }
 
-    # ON rows over the support only, the other variables held at 0
+    # ON rows over the support
     set ones {}
     for {set row 0} {$row < (1 << [llength $support])} {incr row} {
         set full 0
@@ -240,7 +224,7 @@ proc epsid::arcset::SameCondition {first second inputs} {
     epsid::logic::equal [Expression $first] [Expression $second] $varlist
 }
 
-# Comparison
+# COMPARISON
 
 proc epsid::arcset::TupleText {key} {
     lassign $key pin related type sense
@@ -261,9 +245,9 @@ proc epsid::arcset::DifferenceText {difference nameA nameB} {
     }
 }
 
-# Differences, each a dict: tuple, kind (only_in_a, only_in_b or
-# condition), condition_a and condition_b (minimised, "" when the tuple
-# is absent on that side) and text
+# Differences as dicts of tuple, kind (only_in_a, only_in_b or condition),
+# condition_a, condition_b and text. The condition of a side without the
+# tuple is empty.
 proc epsid::arcset::compare {setA setB} {
     set tuplesA [dict get $setA tuples]
     set tuplesB [dict get $setB tuples]

@@ -14,12 +14,34 @@ namespace eval epsid::command {
     variable left_out 3
     variable most_jobs 1024
     variable supply_range {0.1 1.0}
+
+    # checked in this order, the cells last because they are looked up in the kit netlist
+    variable options {
+        kit    {value KIT        check kit    default asap7 help "process kit"}
+        corner {value CORNER     check corner default tt    help "model corner: tt, ff or ss"}
+        vdd    {value VOLTS      check supply default ""    help "supply, a decimal from 0.1 to 1.0 V to the millivolt (default: the kit's nominal voltage)"}
+        jobs   {value N          check jobs   default ""    help "ngspice processes at once, 1 to 1024 (default: nproc)"}
+        out    {value FOLDER     check folder default build help "output folder"}
+        cells  {value "CELL ..." check cells  help "cells of the kit netlist, in one argument"}
+        constrain {value "all|none|CELL ..." check constrain default all help "cells whose constraint arcs are measured"}
+        pending {value FILE check pending default "" help "pending list whose constraint arcs left out are not written (default: signoff/pending)"}
+    }
 }
 
-proc epsid::command::usage {commands options} {
+# COMMANDS
+# One command a stage, and characterise for every stage in order
+proc epsid::command::commands {} {
+    set commands {}
+    foreach name [epsid::flow::stages] {
+        dict set commands $name [list [epsid::flow::stage_field $name help] [list $name]]
+    }
+    dict set commands characterise [list "every stage from the kit netlist to the Liberty file" [epsid::flow::stages]]
+}
+
+proc epsid::command::usage {options} {
     set lines [list "usage: epsid COMMAND --cells \"CELL ...\" ?option value ...?" "" "commands:"]
-    dict for {name command} $commands {
-        lappend lines [format "  %-13s %s" $name [dict get $command help]]
+    dict for {name command} [commands] {
+        lappend lines [format "  %-13s %s" $name [lindex $command 0]]
     }
     lappend lines "" "options:"
     dict for {name option} $options {
@@ -177,25 +199,29 @@ proc epsid::command::check_pending {settings name value} {
 }
 
 # DISPATCH
-proc epsid::command::main {commands options arguments} {
+proc epsid::command::main {arguments {options ""}} {
     variable done
     variable failed
     variable misuse
     variable left_out
+    if {$options eq ""} {
+        set options $epsid::command::options
+    }
+    set commands [commands]
     set arguments [lassign $arguments name]
     if {$name in {"" help -h --help}} {
-        puts [usage $commands $options]
+        puts [usage $options]
         return [expr {$name eq "" ? $misuse : $done}]
     }
     if {![dict exists $commands $name]} {
-        puts stderr "epsid: unknown command '$name'\n\n[usage $commands $options]"
+        puts stderr "epsid: unknown command '$name'\n\n[usage $options]"
         return $misuse
     }
     if {[catch {parse $options $arguments} settings]} {
         puts stderr "epsid: $settings"
         return $misuse
     }
-    if {[catch {run $settings [dict get $commands $name stages]} written]} {
+    if {[catch {run $settings [lindex [dict get $commands $name] 1]} written]} {
         puts stderr "epsid: $written"
         return $failed
     }
@@ -207,40 +233,11 @@ proc epsid::command::run {settings stages} {
     set started [clock milliseconds]
     epsid::flow::lock [dict get $settings out]
     epsid::flow::configure $settings
-    set first [lindex $stages 0]
-    set records [lmap cell [dict get $settings cells] {
-        switch -- $first {
-            netlist  { dict create cell $cell miss "" constraints {} constraint_misses {} }
-            discover { epsid::flow::load $settings $cell structure }
-            nldm     { epsid::flow::load $settings $cell discovery }
-            constraints { epsid::flow::load $settings $cell nldm }
-            liberty  { epsid::flow::load $settings $cell constraints }
-        }
-    }]
-    set lines {}
-    foreach stage $stages {
-        switch -- $stage {
-            netlist  { set records [epsid::flow::read_netlists $settings $records] }
-            discover { set records [epsid::flow::discover $settings $records] }
-            nldm     { set records [epsid::flow::characterise_tables $settings $records] }
-            constraints { set records [epsid::flow::characterise_constraints $settings $records] }
-            liberty  { set lines [epsid::flow::write_liberty $settings $records [epsid::flow::command_line $settings]] }
-        }
-    }
+    set records [epsid::flow::run_stages $settings $stages]
     epsid::flow::summary $started
-    if {"liberty" ni $stages} {
-        foreach record $records {
-            set cell [dict get $record cell]
-            foreach line [dict get $record miss] {
-                lappend lines "$cell $line"
-            }
-            foreach line [dict get $record constraint_misses] {
-                lappend lines "$cell constraint arc left out, $line"
-            }
-        }
-        foreach line $lines {
-            puts "left out: $line"
-        }
+    set lines [epsid::flow::left_out $records]
+    foreach line $lines {
+        puts "left out: $line"
     }
     expr {[llength $lines] == 0}
 }

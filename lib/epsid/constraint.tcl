@@ -3,8 +3,10 @@ package require epsid::deck
 package require epsid::runner
 package require epsid::logic
 package require epsid::discovery
-package require epsid::interp
 package require epsid::nldm
+package require epsid::tables
+package require epsid::trip
+package require epsid::timing
 package provide epsid::constraint 0.1
 
 # CONSTRAINT ARCS
@@ -12,21 +14,20 @@ package provide epsid::constraint 0.1
 # each by bisection on the offset between two input edges (or on the length of
 # a pulse) inside one ngspice process per search (templates/constraint.sp.tpl).
 namespace eval epsid::constraint {
-    # 3 x 3 to start: constrained pin slew (index_1) by related pin slew (index_2)
-    variable slews {5 40 320}
-    variable limit 12
-    # Time settings at scale 1 (0.70 V): the unit sets the search range and the
-    # tail after the last edge, the settle time comes before the first edge.
+    variable slews {5 40 320}           ;# constrained pin (index_1) by related pin (index_2)
+
+    # Times at the nominal supply, scaled with the supply's reference delay. The
+    # unit sets the search range and the tail after the last edge.
     variable unit 100e-12
     variable settle 50e-12
-    # The search stops below 1% of the reference delay or 0.5 ps. A search whose
-    # output stays still has no delay of its own and takes the supply's
-    # reference delay, 50 ps at 0.70 V (DFFHQNx2 clock to QN at the smallest load).
+
+    # The search stops below 1% of the delay or 0.5 ps. A search whose output
+    # stays still has no delay of its own and takes DFFHQNx2's clock to QN delay
+    # at the smallest load instead (50 ps at the nominal supply, scaled).
     variable floor 0.5e-12
     variable still_reference 50e-12
     variable trials 40
-    # Largest step, as a share of the unit (2 ps at 0.70 V)
-    variable step_share 0.02
+    variable step_share 0.02            ;# largest step, as a share of the unit
 }
 
 # FUNCTIONAL MODEL
@@ -136,37 +137,35 @@ proc epsid::constraint::scenario {model discovery arc stimulus edge} {
     set side [dict remove $first $pin $related]
     set rising [expr {$edge eq "rise"}]
     set pulse 0
-    switch -glob -- $type {
-        setup_* - hold_* - recovery_* - removal_* {
-            set close [expr {[string match *_rising $type] ? 1 : 0}]
-            set clockEvent [list $related $close]
-            if {[string match setup_* $type]} {
-                set start [dict merge $side [dict create $pin [expr {!$rising}] $related [expr {!$close}]]]
-                set events [list [list $pin $rising] $clockEvent]
-            } elseif {[string match hold_* $type]} {
-                set start [dict merge $side [dict create $pin [expr {!$rising}] $related [expr {!$close}]]]
-                set events [list $clockEvent [list $pin $rising]]
-            } else {
-                set active [dict get $first $pin]
-                if {$rising != !$active} { return "" }
-                set start [dict merge $side [dict create $pin $active $related [expr {!$close}]]]
-                set release [list $pin [expr {!$active}]]
-                set events [expr {[string match recovery_* $type] ? [list $release $clockEvent] : [list $clockEvent $release]}]
-            }
+    set check [epsid::timing::check $type]
+    set closing [expr {[epsid::timing::edge $type] eq "rising"}]
+    switch -- [list $check [epsid::timing::event $type]] {
+        {setup data} - {hold data} {
+            set start [dict merge $side [dict create $pin [expr {!$rising}] $related [expr {!$closing}]]]
+            set clockEvent [list $related $closing]
+            set events [expr {$check eq "setup" ? [list [list $pin $rising] $clockEvent] : [list $clockEvent [list $pin $rising]]}]
         }
-        non_seq_setup_* - non_seq_hold_* {
+        {setup release} - {hold release} {
+            set active [dict get $first $pin]
+            if {$rising != !$active} { return "" }
+            set start [dict merge $side [dict create $pin $active $related [expr {!$closing}]]]
+            set clockEvent [list $related $closing]
+            set release [list $pin [expr {!$active}]]
+            set events [expr {$check eq "setup" ? [list $release $clockEvent] : [list $clockEvent $release]}]
+        }
+        {non_seq_setup release} - {non_seq_hold release} {
             set active [dict get $first $pin]
             set relatedActive [dict get $first $related]
             if {$rising != !$active} { return "" }
-            if {[string match *_rising $type] != !$relatedActive} {
+            if {$closing != !$relatedActive} {
                 error "$type $related->$pin: the stimulus releases $related on the other edge"
             }
             set start $first
             set mine [list $pin [expr {!$active}]]
             set theirs [list $related [expr {!$relatedActive}]]
-            set events [expr {[string match non_seq_setup_* $type] ? [list $mine $theirs] : [list $theirs $mine]}]
+            set events [expr {$check eq "non_seq_setup" ? [list $mine $theirs] : [list $theirs $mine]}]
         }
-        min_pulse_width {
+        {pulse_width pulse} {
             set level [expr {!$rising}]
             if {$pin ni [dict get $discovery clock_pins] && [dict get $first $pin] != $level} {
                 return ""
@@ -241,8 +240,8 @@ proc epsid::constraint::timing {context scenario slews} {
     set scale [dict get $context scale]
     set u [expr {$unit * $scale}]
     lassign $slews first second
-    set half1 [expr {$first * 1e-12 / 0.8 / 2.0}]
-    set half2 [expr {$second * 1e-12 / 0.8 / 2.0}]
+    set half1 [expr {[epsid::trip::ramp [expr {$first * 1e-12}]] * [epsid::trip::share middle]}]
+    set half2 [expr {[epsid::trip::ramp [expr {$second * 1e-12}]] * [epsid::trip::share middle]}]
     set base [expr {$settle * $scale + max($half1, $half2)}]
     if {[dict get $scenario pulse]} {
         set xmin 0.0
@@ -330,7 +329,8 @@ proc epsid::constraint::search_values {scenario times vdd guess step} {
         GUESS [epsid::util::fmt [expr {min(max($guess, $xmin), $xmax)}] 9] STEP0 [epsid::util::fmt $step 9] \
         FLOOR [epsid::util::fmt $floor 6] STILLREF [epsid::util::fmt [expr {$still_reference * $scale}] 6] \
         TAIL [epsid::util::fmt [dict get $times tail] 9] SETTLE [epsid::util::fmt [dict get $times settle] 9] \
-        LIMIT $trials TSTEP [epsid::util::fmt [expr {$step_share * [dict get $times unit]}] 6]
+        LIMIT $trials TSTEP [epsid::util::fmt [expr {$step_share * [dict get $times unit]}] 6] \
+        MIDDLE [epsid::trip::share middle] BAND [epsid::trip::share band]
 }
 
 # Deck text from its parts; tests render it around other circuits
@@ -385,10 +385,17 @@ proc epsid::constraint::search_value {job values {path ""}} {
 # TABLES
 # One table per constraint arc and constrained edge, over the constrained pin's
 # slew (xs) and the related pin's (ys); a pulse width table has ys {0}. The
-# searches of every table run in rounds shared by all tables, one runner batch
-# a round: the middle point first, then (with several stimuli) the corners to
-# keep the stimuli that are worst somewhere, then the grid, then the centres,
-# which refine the grid by the NLDM rule.
+# middle point is searched first so that the other searches start from a
+# guess, and the stimuli are screened like the side states of NLDM tables.
+epsid::tables::kind constraint {
+    quantities {values}
+    job epsid::constraint::table_job
+    accept epsid::constraint::accept
+    name epsid::constraint::name
+    seed 1
+    counters {searches trials}
+}
+
 proc epsid::constraint::new_table {context model discovery arc edge} {
     variable slews
     set scenarios {}
@@ -402,39 +409,8 @@ proc epsid::constraint::new_table {context model discovery arc edge} {
         return ""
     }
     set pulse [dict get [lindex $scenarios 0] pulse]
-    dict create context $context key [epsid::discovery::arc_key $arc] edge $edge \
-        scenarios $scenarios xs $slews ys [expr {$pulse ? {0} : $slews}] values {} \
-        state seed worst {} failure "" fallbacks 0 searches 0 trials 0
-}
-
-proc epsid::constraint::flat {table} {
-    expr {[llength [dict get $table ys]] == 1}
-}
-
-proc epsid::constraint::middle_point {table} {
-    set xs [dict get $table xs]
-    set ys [dict get $table ys]
-    list [lindex $xs [expr {[llength $xs] / 2}]] [lindex $ys [expr {[llength $ys] / 2}]]
-}
-
-proc epsid::constraint::centre_points {table} {
-    set xs [dict get $table xs]
-    set ys [dict get $table ys]
-    set points {}
-    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
-        if {[flat $table]} {
-            lappend points [list [epsid::nldm::midpoint $xs $i] [lindex $ys 0]]
-            continue
-        }
-        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
-            lappend points [list [epsid::nldm::midpoint $xs $i] [epsid::nldm::midpoint $ys $j]]
-        }
-    }
-    return $points
-}
-
-proc epsid::constraint::known {table index point} {
-    dict exists $table values [list $index {*}$point]
+    epsid::tables::new constraint $context [epsid::discovery::arc_key $arc] $edge $scenarios \
+        $slews [expr {$pulse ? {0} : $slews}]
 }
 
 # Grid of one stimulus, or "" while a grid point is missing
@@ -443,21 +419,13 @@ proc epsid::constraint::scenario_grid {table index} {
     foreach x [dict get $table xs] {
         set row {}
         foreach y [dict get $table ys] {
-            if {![known $table $index [list $x $y]]} { return "" }
-            lappend row [dict get $table values [list $index $x $y]]
+            set key [list $index $x $y]
+            if {![dict exists $table values $key]} { return "" }
+            lappend row [lindex [dict get $table values $key] 0]
         }
         lappend rows $row
     }
     return $rows
-}
-
-# Interpolated value of a table's grid; a flat table interpolates along x only
-proc epsid::constraint::interpolate {xs ys rows x y} {
-    if {[llength $ys] == 1} {
-        set column [lmap row $rows {lindex $row 0}]
-        return [epsid::interp::bilinear $xs {0 1} [lmap value $column {list $value $value}] $x 0]
-    }
-    epsid::interp::bilinear $xs $ys $rows $x $y
 }
 
 # Starting guess of a search: {seconds how}, from the interpolated grid of its
@@ -468,12 +436,12 @@ proc epsid::constraint::estimate {table index point} {
     lassign $point x y
     set grid [scenario_grid $table $index]
     if {$grid ne ""} {
-        return [list [expr {[interpolate [dict get $table xs] [dict get $table ys] $grid $x $y] * 1e-12}] line]
+        return [list [expr {[epsid::tables::interpolate [dict get $table xs] [dict get $table ys] $grid $x $y] * 1e-12}] line]
     }
     set known {}
     dict for {key value} [dict get $table values] {
         if {[lindex $key 0] == $index} {
-            lappend known [list [lindex $key 1] [lindex $key 2] $value]
+            lappend known [list [lindex $key 1] [lindex $key 2] [lindex $value 0]]
         }
     }
     foreach axis {0 1} {
@@ -504,191 +472,32 @@ proc epsid::constraint::estimate {table index point} {
     list [expr {[lindex $best 1] * 1e-12}] nearest
 }
 
-proc epsid::constraint::needed {table} {
-    switch -- [dict get $table state] {
-        seed { set points [list [middle_point $table]] }
-        screen { set points [epsid::nldm::screen_points $table] }
-        fill { set points [epsid::nldm::grid_points $table] }
-        centres { set points [centre_points $table] }
-        probe {
-            lassign [dict get $table probe] i j
-            set xs [dict get $table xs]
-            set ys [dict get $table ys]
-            set points [list [list [epsid::nldm::midpoint $xs $i] [lindex $ys $j]] \
-                [list [lindex $xs $i] [epsid::nldm::midpoint $ys $j]]]
-        }
-        default { return {} }
-    }
-    set requests {}
-    set index 0
-    foreach scenario [dict get $table scenarios] {
-        foreach point $points {
-            if {![known $table $index $point]} {
-                lappend requests [list $index $point]
-            }
-        }
-        incr index
-    }
-    return $requests
-}
-
-# Largest value over the stimuli at a point: the one that is written
-proc epsid::constraint::value_at {table x y} {
-    set worst ""
-    for {set index 0} {$index < [llength [dict get $table scenarios]]} {incr index} {
-        set value [dict get $table values [list $index $x $y]]
-        if {$worst eq "" || $value > $worst} {
-            set worst $value
-        }
-    }
-    return $worst
-}
-
-proc epsid::constraint::grid {table} {
-    lmap x [dict get $table xs] {
-        lmap y [dict get $table ys] {value_at $table $x $y}
-    }
-}
-
-# Stimuli that give the largest value at one of the points, ties to the first,
-# by the rule that screens the side states of NLDM tables
-proc epsid::constraint::contenders {table points} {
-    set count [llength [dict get $table scenarios]]
-    set values {}
-    for {set index 0} {$index < $count} {incr index} {
-        foreach point $points {
-            dict set values $index $point [list [dict get $table values [list $index {*}$point]]]
-        }
-    }
-    epsid::nldm::contenders $values $points $count
-}
-
-# Worst centre: {ratio i j} of the largest miss of the interpolated grid
-# against the searched centre, in shares of the NLDM bound, or "" when every
-# centre lies within half of it. Ties keep the first.
-proc epsid::constraint::worst_centre {table} {
-    set xs [dict get $table xs]
-    set ys [dict get $table ys]
-    set rows [grid $table]
-    set worst ""
-    set columns [expr {[flat $table] ? 1 : [llength $ys] - 1}]
-    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
-        for {set j 0} {$j < $columns} {incr j} {
-            set x [epsid::nldm::midpoint $xs $i]
-            set y [expr {[flat $table] ? [lindex $ys 0] : [epsid::nldm::midpoint $ys $j]}]
-            set estimate [interpolate $xs $ys $rows $x $y]
-            set searched [value_at $table $x $y]
-            set ratio [expr {abs($estimate - $searched) / [epsid::nldm::bound $searched]}]
-            if {$ratio > 0.5 && ($worst eq "" || $ratio > [lindex $worst 0])} {
-                set worst [list $ratio $i $j]
-            }
-        }
-    }
-    return $worst
-}
-
-proc epsid::constraint::advance {table} {
-    variable limit
-    set xs [dict get $table xs]
-    set ys [dict get $table ys]
-    switch -- [dict get $table state] {
-        seed {
-            set many [expr {[llength [dict get $table scenarios]] > 1 && ![flat $table]}]
-            dict set table state [expr {$many ? "screen" : "fill"}]
-        }
-        screen {
-            set kept [contenders $table [epsid::nldm::screen_points $table]]
-            set values {}
-            set position 0
-            foreach index $kept {
-                dict for {key value} [dict get $table values] {
-                    if {[lindex $key 0] == $index} {
-                        dict set values [lreplace $key 0 0 $position] $value
-                    }
-                }
-                incr position
-            }
-            dict set table scenarios [lmap index $kept {lindex [dict get $table scenarios] $index}]
-            dict set table values $values
-            dict set table state fill
-        }
-        fill {
-            dict set table state centres
-        }
-        centres {
-            set worst [worst_centre $table]
-            dict set table worst $worst
-            if {$worst eq ""} {
-                dict set table state done
-            } elseif {[flat $table]} {
-                # the centre of a pulse width table is its new grid point
-                lassign $worst ratio i
-                if {[llength $xs] + 1 > $limit} {
-                    dict set table state failed
-                } else {
-                    dict set table xs [lsort -real [linsert $xs end [epsid::nldm::midpoint $xs $i]]]
-                    dict set table state fill
-                }
-            } else {
-                dict set table probe [lrange $worst 1 2]
-                dict set table state probe
-            }
-        }
-        probe {
-            lassign [dict get $table probe] i j
-            set xm [epsid::nldm::midpoint $xs $i]
-            set ym [epsid::nldm::midpoint $ys $j]
-            set x0 [lindex $xs $i]
-            set y0 [lindex $ys $j]
-            set lineX [expr {([value_at $table $x0 $y0] + [value_at $table [lindex $xs [expr {$i + 1}]] $y0]) / 2.0}]
-            set lineY [expr {([value_at $table $x0 $y0] + [value_at $table $x0 [lindex $ys [expr {$j + 1}]]]) / 2.0}]
-            set alongX [value_at $table $xm $y0]
-            set alongY [value_at $table $x0 $ym]
-            set table [epsid::nldm::split_cell $table $i $j $lineX $alongX $lineY $alongY $limit]
-        }
-    }
-    return $table
-}
-
-# Searches of every table in shared rounds. A search that fails fails its
-# table with the reason and the deck; no value is put in its place.
-proc epsid::constraint::fill_tables {tables} {
-    epsid::runner::rounds constraint $tables epsid::constraint::requests \
-        epsid::constraint::accept epsid::constraint::advance
-}
-
-proc epsid::constraint::requests {table} {
+# The first step of the widening search follows the quality of the guess
+proc epsid::constraint::table_job {table index x y} {
     variable unit
     set context [dict get $table context]
     set u [expr {$unit * [dict get $context scale]}]
-    set pairs {}
-    foreach request [needed $table] {
-        lassign $request index point
-        lassign $point x y
-        set scenario [lindex [dict get $table scenarios] $index]
-        # the first step of the widening search follows the guess's quality
-        lassign [estimate $table $index $point] guess how
-        switch -- $how {
-            line { set step [expr {$u / 50}] }
-            nearest { set step [expr {$u / 8}] }
-            default {
-                set guess [expr {[dict get $scenario pulse] ? $u / 2 + $x * 1e-12 / 0.8 : 0.0}]
-                set step [expr {$u / 4}]
-            }
+    set scenario [lindex [dict get $table stimuli] $index]
+    lassign [estimate $table $index [list $x $y]] guess how
+    switch -- $how {
+        line { set step [expr {$u / 50}] }
+        nearest { set step [expr {$u / 8}] }
+        default {
+            set guess [expr {[dict get $scenario pulse] ? $u / 2 + [epsid::trip::ramp [expr {$x * 1e-12}]] : 0.0}]
+            set step [expr {$u / 4}]
         }
-        lappend pairs [list $index {*}$point] [search_job $context $scenario [dict get $scenario seeds] $x \
-            [expr {[dict get $scenario pulse] ? $x : $y}] $guess $step]
     }
-    return $pairs
+    search_job $context $scenario [dict get $scenario seeds] $x \
+        [expr {[dict get $scenario pulse] ? $x : $y}] $guess $step
 }
 
-# The deck's path is worked out (and the deck written where a cache hit left
-# none) only for a search that fails
+# The deck's path is worked out, and the deck written where a cache hit left
+# none, only for a search that fails
 proc epsid::constraint::accept {table key job values} {
     if {[catch {search_value $job $values} value]} {
         error "$value ([epsid::runner::deck_path $job])"
     }
-    dict set table values $key $value
+    set table [epsid::tables::store $table $key [list $value]]
     dict incr table searches
     dict incr table trials [expr {int([dict get $values trials])}]
     return $table
@@ -696,29 +505,6 @@ proc epsid::constraint::accept {table key job values} {
 
 proc epsid::constraint::name {table} {
     return "[epsid::discovery::describe_key [dict get $table key]] [dict get $table edge]_constraint"
-}
-
-# Text of a table that is left out, or "" for a finished one
-proc epsid::constraint::miss {table} {
-    if {[dict get $table state] eq "done"} {
-        return ""
-    }
-    if {[dict get $table failure] ne ""} {
-        return "[name $table]: [dict get $table failure]"
-    }
-    return "[name $table]: centre misses by [format %.2f [lindex [dict get $table worst] 0]] of the bound after [llength [dict get $table xs]] x [llength [dict get $table ys]] points"
-}
-
-# What the Liberty writer and the report keep of a table
-proc epsid::constraint::finish {table} {
-    if {[catch {grid $table} values]} {
-        set values {}
-    }
-    set worst [dict get $table worst]
-    dict create key [dict get $table key] edge [dict get $table edge] state [dict get $table state] \
-        xs [dict get $table xs] ys [dict get $table ys] values $values \
-        worst_ratio [expr {$worst eq "" ? 0 : [lindex $worst 0]}] searches [dict get $table searches] \
-        trials [dict get $table trials] fallbacks [dict get $table fallbacks] failure [dict get $table failure]
 }
 
 # Every constraint table of a cell: each arc and constrained edge that a stimulus measures
@@ -742,7 +528,7 @@ proc epsid::constraint::cell_tables {context discovery} {
 # What is wrong with a finished table that is to be written, as "FIELD:
 # problem" texts. Setup and hold may be negative; a pulse width may not.
 proc epsid::constraint::problems {table} {
-    set pulse [expr {[lindex [dict get $table key] 2] eq "min_pulse_width"}]
+    set pulse [expr {[epsid::timing::check [lindex [dict get $table key] 2]] eq "pulse_width"}]
     set found {}
     set problem [epsid::util::index_problem [dict get $table xs]]
     if {$problem ne ""} {
@@ -769,55 +555,13 @@ proc epsid::constraint::problems {table} {
     return $found
 }
 
-# JSON
+# STORED TABLES
 proc epsid::constraint::to_json {cell tag vdd tables misses} {
-    set items {}
-    dict for {key edges} $tables {
-        dict for {edge table} $edges {
-            lassign $key related pin type sense when
-            set pairs {}
-            foreach name {related_pin pin timing_type when} value [list $related $pin $type $when] {
-                lappend pairs $name [epsid::util::json_string $value]
-            }
-            foreach name {edge state failure} {
-                lappend pairs $name [epsid::util::json_string [dict get $table $name]]
-            }
-            foreach name {xs ys} {
-                lappend pairs $name [epsid::util::json_numbers [dict get $table $name]]
-            }
-            lappend pairs values [epsid::util::json_array [lmap row [dict get $table values] {epsid::util::json_numbers $row}]]
-            foreach name {worst_ratio searches trials fallbacks} {
-                lappend pairs $name [epsid::util::json_number [dict get $table $name]]
-            }
-            lappend items [epsid::util::json_object {*}$pairs]
-        }
-    }
-    epsid::util::json_object cell [epsid::util::json_string $cell] corner [epsid::util::json_string $tag] \
-        vdd [epsid::util::json_number $vdd] misses [epsid::util::json_strings $misses] \
-        tables [epsid::util::json_array $items]
+    epsid::tables::to_json constraint $cell $tag $vdd $tables $misses
 }
 
 proc epsid::constraint::from_json {text} {
-    set data [json::json2dict $text]
-    foreach name {cell corner vdd misses tables} {
-        if {![dict exists $data $name]} {
-            error "constraint file has no '$name'"
-        }
-    }
-    set tables {}
-    foreach item [dict get $data tables] {
-        foreach name {related_pin pin timing_type when edge state failure xs ys values worst_ratio searches trials fallbacks} {
-            if {![dict exists $item $name]} {
-                error "a constraint table of [dict get $data cell] has no '$name'"
-            }
-        }
-        set key [list [dict get $item related_pin] [dict get $item pin] [dict get $item timing_type] "" [dict get $item when]]
-        set table [dict create key $key]
-        foreach name {edge state xs ys values worst_ratio searches trials fallbacks failure} {
-            dict set table $name [dict get $item $name]
-        }
-        dict set tables $key [dict get $item edge] $table
-    }
-    dict create constraints $tables constraint_misses [dict get $data misses] \
-        made [dict create cell [dict get $data cell] corner [dict get $data corner] vdd [dict get $data vdd]]
+    set stored [epsid::tables::from_json constraint $text]
+    dict create constraints [dict get $stored tables] constraint_misses [dict get $stored misses] \
+        made [dict get $stored made]
 }

@@ -53,12 +53,13 @@ proc epsid::deck::render {text values} {
     return $result
 }
 
-# Cell subcircuit for simulation: devices renamed to start with N and without W=,
-# every resistor and capacitor kept.
+# Cell subcircuit for simulation: devices renamed to start with N and without
+# W=, every resistor and capacitor kept. A device may carry its own threshold
+# shift (delvtrand), so the text is remembered by every part that enters it.
 proc epsid::deck::cell_netlist {netlist} {
     variable rendered
     set cell [dict get $netlist cell]
-    set key [list $cell [dict get $netlist source]]
+    set key [lmap field {cell ports devices resistors capacitors} {dict get $netlist $field}]
     if {[dict exists $rendered $key]} {
         return [dict get $rendered $key]
     }
@@ -68,9 +69,13 @@ proc epsid::deck::cell_netlist {netlist} {
         if {![string match -nocase n* $name]} {
             set name N$name
         }
-        lappend lines [format "%s %s %s %s %s %s L=%s nfin=%s" $name \
+        set line [format "%s %s %s %s %s %s L=%s nfin=%s" $name \
             [dict get $device d] [dict get $device g] [dict get $device s] [dict get $device b] \
             [dict get $device model] [dict get $device l] [dict get $device nfin]]
+        if {[dict exists $device delvtrand]} {
+            append line " delvtrand=[epsid::util::fmt [dict get $device delvtrand] 6]"
+        }
+        lappend lines $line
     }
     foreach resistor [dict get $netlist resistors] {
         lassign $resistor name a b value

@@ -3,10 +3,12 @@ package require epsid::deck
 package require epsid::runner
 package require epsid::structure
 package require epsid::logic
+package require epsid::trip
+package require epsid::timing
 package provide epsid::discovery 0.1
 
 namespace eval epsid::discovery {
-    # times at the reference supply, in seconds
+    # seconds at the nominal supply, scaled with the supply's reference delay
     variable timing [dict create settle 300e-12 ramp 20e-12 period 400e-12]
     variable probe_resistance 1meg
 }
@@ -48,8 +50,8 @@ proc epsid::discovery::index_of {pinList assignment} {
 }
 
 proc epsid::discovery::level {value vdd deck what} {
-    if {$value >= 0.9 * $vdd} { return 1 }
-    if {$value <= 0.1 * $vdd} { return 0 }
+    if {$value >= [epsid::trip::volts upper $vdd]} { return 1 }
+    if {$value <= [epsid::trip::volts lower $vdd]} { return 0 }
     error "discovery: $what is unsettled at [format %.3f $value] V in $deck"
 }
 
@@ -915,8 +917,8 @@ proc epsid::discovery::discover {context} {
         error "discovery: $cell has [llength $inputs] inputs, more than the six the minimiser takes"
     }
 
-    set result [dict create cell $cell inputs $inputs outputs $outputs \
-        power [dict get $netlist rails power] ground [dict get $netlist rails ground]]
+    set result [dict create cell $cell corner [dict get $context corner] vdd [dict get $context vdd] \
+        inputs $inputs outputs $outputs power [dict get $netlist rails power] ground [dict get $netlist rails ground]]
 
     # A clock that is the first pin of the Gray order falls only twice in the
     # truth-table deck, and SDFLx1 captured 0 both times there, so a cell with
@@ -1021,6 +1023,8 @@ proc epsid::discovery::to_json {result} {
         lappend arcs [epsid::util::json_object {*}$pairs stimuli [epsid::util::json_array $stimuli]]
     }
     set fields [list cell [epsid::util::json_string [dict get $result cell]] \
+        corner [epsid::util::json_string [dict get $result corner]] \
+        vdd [epsid::util::json_number [dict get $result vdd]] \
         kind [epsid::util::json_string [dict get $result kind]] \
         inputs [epsid::util::json_strings [dict get $result inputs]] \
         outputs [epsid::util::json_strings [dict get $result outputs]] \
@@ -1076,6 +1080,11 @@ proc epsid::discovery::problems {result} {
                 lappend found "$group: two arcs [describe_key $key]"
             }
             dict set seen $key 1
+            set type [dict get $arc timing_type]
+            set kind [expr {$group eq "arcs" ? "delay" : "check"}]
+            if {![epsid::timing::known $type] || [epsid::timing::kind $type] ne $kind} {
+                lappend found "$name has the timing type '$type', which is no $kind type"
+            }
             foreach field {pin related_pin} {
                 if {[dict get $arc $field] ni $pins} {
                     lappend found "$name has the $field '[dict get $arc $field]', which is no pin of the cell"
@@ -1110,7 +1119,7 @@ proc epsid::discovery::problems {result} {
 proc epsid::discovery::from_json {text} {
     set data [json::json2dict $text]
     set result {}
-    foreach name {cell inputs outputs power ground kind functions clock_pins arcs constraints} {
+    foreach name {cell corner vdd inputs outputs power ground kind functions clock_pins arcs constraints} {
         if {![dict exists $data $name]} {
             error "discovery file has no '$name'"
         }

@@ -4,6 +4,8 @@ package require epsid::netlist
 package require epsid::structure
 package require epsid::cache
 package require epsid::runner
+package require epsid::reference
+package require epsid::tables
 package require epsid::discovery
 package require epsid::nldm
 package require epsid::constraint
@@ -12,8 +14,75 @@ package require epsid::liberty
 package provide epsid::flow 0.1
 
 namespace eval epsid::flow {
-    variable lock ""
+    variable locks {}                   ;# output folder -> flock holding it for this process
     variable conflict 75                ;# flock's status when another run holds the lock
+    variable stages {}
+    variable scales {}
+
+    # Files of a cell, in the order a stage reads them; TAG is the corner tag
+    variable files {
+        netlist     netlist.json
+        structure   structure.json
+        discovery   discovery.json
+        nldm        nldm_TAG.json
+        constraints constraints_TAG.json
+    }
+}
+
+# STAGE TABLE
+# A stage reads the files of each cell that it names, in the order of the file
+# table, and its procedure takes and returns the records of the run. The table
+# gives the commands, their help and the order of a whole run.
+proc epsid::flow::stage {name reads writes procedure help} {
+    variable stages
+    variable files
+    foreach file $reads {
+        if {![dict exists $files $file]} {
+            error "stage $name reads '$file', which is no file of a cell"
+        }
+    }
+    dict set stages $name [dict create reads $reads writes $writes procedure $procedure help $help]
+}
+
+proc epsid::flow::stages {} {
+    variable stages
+    dict keys $stages
+}
+
+proc epsid::flow::stage_field {name field} {
+    variable stages
+    if {![dict exists $stages $name]} {
+        error "unknown stage '$name'"
+    }
+    dict get $stages $name $field
+}
+
+# The stage that writes a file of a cell
+proc epsid::flow::writer {file} {
+    variable stages
+    dict for {name stage} $stages {
+        if {$file in [dict get $stage writes]} {
+            return $name
+        }
+    }
+    error "no stage writes the $file file"
+}
+
+proc epsid::flow::new_record {cell} {
+    dict create cell $cell miss "" constraints {} constraint_misses {}
+}
+
+# Runs stages in their order over the records; a record whose stage fails
+# carries its miss to the end without further work
+proc epsid::flow::run_stages {settings names} {
+    set first [lindex $names 0]
+    set records [lmap cell [dict get $settings cells] {
+        load $settings $cell [stage_field $first reads]
+    }]
+    foreach name $names {
+        set records [{*}[stage_field $name procedure] $settings $records]
+    }
+    return $records
 }
 
 # RUN SETTINGS
@@ -55,16 +124,12 @@ proc epsid::flow::misses_path {settings} {
 }
 
 # STAGE FILES
-proc epsid::flow::stage_file {settings cell stage} {
-    set dir [file join [dict get $settings out] cells $cell]
-    switch -- $stage {
-        netlist   { file join $dir netlist.json }
-        structure { file join $dir structure.json }
-        discovery { file join $dir discovery.json }
-        nldm      { file join $dir nldm_[corner_tag $settings].json }
-        constraints { file join $dir constraints_[corner_tag $settings].json }
-        default   { error "unknown stage '$stage'" }
+proc epsid::flow::stage_file {settings cell file} {
+    variable files
+    if {![dict exists $files $file]} {
+        error "unknown file '$file'"
     }
+    file join [dict get $settings out] cells $cell [string map [list TAG [corner_tag $settings]] [dict get $files $file]]
 }
 
 # STORED FILES
@@ -73,17 +138,17 @@ proc epsid::flow::stage_file {settings cell stage} {
 # missing or wrong leaves its cell out with the file and the field named. The
 # constraint file is read only for the cells of --constrain, and a missing one
 # leaves their constraint arcs out, if they have any.
-proc epsid::flow::load {settings cell stage} {
-    set record [dict create cell $cell miss "" constraints {} constraint_misses {}]
-    set order {netlist structure discovery nldm constraints}
-    foreach name [lrange $order 0 [lsearch -exact $order $stage]] {
+proc epsid::flow::load {settings cell reads} {
+    variable files
+    set record [new_record $cell]
+    foreach name [dict keys $files] {
+        if {$name ni $reads} { continue }
         if {$name eq "constraints" && $cell ni [dict get $settings constrain]} {
             continue
         }
         set path [stage_file $settings $cell $name]
         if {![file exists $path]} {
-            set writer [dict get {netlist netlist structure netlist discovery discover nldm nldm constraints constraints} $name]
-            set text "$cell has no $name file ($path): run 'bin/epsid $writer' on it first"
+            set text "$cell has no $name file ($path): run 'bin/epsid [writer $name]' on it first"
             if {$name eq "constraints"} {
                 if {[llength [dict get $record discovery constraints]] > 0} {
                     dict set record constraint_misses [list $text]
@@ -185,14 +250,21 @@ proc epsid::flow::same_run {settings cell made} {
     }
 }
 
-# Simulation context of a cell at the run's corner and supply
+# Simulation context of a cell at the run's corner and supply. Windows and
+# steps scale with the supply's reference delay, measured once a run.
 proc epsid::flow::context {settings record} {
+    variable scales
     set kit [dict get $settings kit]
     set corner [dict get $settings corner]
+    set vdd [dict get $settings vdd]
+    set key [list $kit $corner $vdd]
+    if {![dict exists $scales $key]} {
+        dict set scales $key [epsid::reference::scale $kit $corner $vdd]
+    }
     set netlist [dict get $record netlist]
-    dict create netlist $netlist structure [dict get $record structure] \
+    dict create netlist $netlist structure [dict get $record structure] corner $corner \
         model [epsid::kit::model_card $kit $corner] temp [epsid::kit::corner_temp $corner] \
-        vdd [dict get $settings vdd] scale 1.0 inputs [epsid::discovery::pins $netlist input]
+        vdd $vdd scale [dict get $scales $key] inputs [epsid::discovery::pins $netlist input]
 }
 
 # STAGES
@@ -240,153 +312,181 @@ proc epsid::flow::discover_cell {settings record} {
     return $record
 }
 
-# Delay and transition tables of every arc and edge, refined in rounds shared by
-# all cells, and the pin capacitances, in one batch for all cells
-proc epsid::flow::characterise_tables {settings records} {
+# TABLE STAGES
+# Tables of every cell run in rounds shared by all of them. BUILD takes a record
+# and returns it with its tables; STORE takes a record and its finished tables.
+proc epsid::flow::by_cell {stage records build store} {
     set tables {}
+    set position 0
+    set records [lmap record $records {
+        lassign [{*}$build $record] record cellTables
+        foreach table $cellTables {
+            lappend tables [dict replace $table owner $position]
+        }
+        incr position
+        set record
+    }]
+
+    set tables [epsid::tables::fill $stage $tables]
+
+    set position 0
+    lmap record $records {
+        set own [lmap table $tables {expr {[dict get $table owner] == $position ? $table : [continue]}}]
+        incr position
+        {*}$store $record $own
+    }
+}
+
+# Finished tables (arc key -> edge -> table) and the misses of those left out
+proc epsid::flow::finished {tables} {
+    set finished {}
+    set misses {}
+    foreach table $tables {
+        dict set finished [dict get $table key] [dict get $table edge] [epsid::tables::finish $table]
+        set miss [epsid::tables::miss $table]
+        if {$miss ne ""} {
+            lappend misses $miss
+        }
+    }
+    list $finished $misses
+}
+
+# Delay and transition tables of every arc and output edge, then the pin
+# capacitances of every cell in one batch
+proc epsid::flow::characterise_tables {settings records} {
+    set records [by_cell nldm $records [list epsid::flow::nldm_tables $settings] epsid::flow::nldm_store]
+
     set chargeJobs {}
     set owners {}
     set position 0
-    set records [lmap record $records {
-        if {[dict get $record miss] eq ""} {
-            if {[catch {
-                set context [context $settings $record]
-                set problems [epsid::discovery::problems [dict get $record discovery]]
-                if {[llength $problems] > 0} {
-                    error [join $problems "; "]
-                }
-                set cellTables {}
-                foreach arc [dict get $record discovery arcs] {
-                    foreach edge {rise fall} {
-                        set stimuli [lmap stimulus [dict get $arc stimuli] {
-                            expr {[dict get $stimulus output_edge] eq $edge ? 1 : [continue]}
-                        }]
-                        if {[llength $stimuli] > 0} {
-                            lappend cellTables [dict replace [epsid::nldm::new_table $context $arc $edge] owner $position]
-                        }
-                    }
-                }
-                set cellJobs [epsid::nldm::capacitance_jobs $context]
-            } message]} {
-                dict set record miss [list "tables: $message"]
-            } else {
-                lappend tables {*}$cellTables
-                foreach job $cellJobs {
-                    lappend chargeJobs $job
-                    lappend owners $position
-                }
+    foreach record $records {
+        if {[dict exists $record charge_jobs]} {
+            foreach job [dict get $record charge_jobs] {
+                lappend chargeJobs $job
+                lappend owners $position
             }
         }
         incr position
-        set record
-    }]
-    set tables [epsid::nldm::fill_tables $tables]
+    }
     set chargeResults [epsid::runner::run capacitance $chargeJobs]
 
     set position 0
-    set result {}
-    foreach record $records {
-        if {[dict get $record miss] ne ""} {
-            lappend result $record
-            incr position
-            continue
-        }
-        set cell [dict get $record cell]
-        set finished {}
-        set misses {}
-        foreach table $tables {
-            if {[dict get $table owner] != $position} { continue }
-            dict set finished [dict get $table key] [dict get $table edge] [epsid::nldm::finish $table]
-            set miss [epsid::nldm::miss $table]
-            if {$miss ne ""} {
-                lappend misses $miss
-            }
-        }
-        set jobs {}
-        set results {}
-        foreach job $chargeJobs owner $owners chargeResult $chargeResults {
-            if {$owner == $position} {
-                lappend jobs $job
-                lappend results $chargeResult
-            }
-        }
-        set capacitances {}
-        if {[catch {epsid::nldm::capacitances [dict get $record discovery inputs] $jobs $results} found]} {
-            lappend misses $found
-        } else {
-            set capacitances $found
-        }
-        dict set record tables $finished
-        dict set record capacitances $capacitances
-        dict set record miss $misses
-        epsid::util::write_json [stage_file $settings $cell nldm] \
-            [epsid::nldm::to_json $cell [corner_tag $settings] [dict get $settings vdd] $finished $capacitances $misses]
-        lappend result $record
-        incr position
-    }
-    return $result
-}
-
-# Constraint tables of the cells in the run's constraint list, refined in
-# rounds shared by all of them. A table that fails leaves its arc out of the
-# library and is listed; the cell stays in.
-proc epsid::flow::characterise_constraints {settings records} {
-    set chosen [dict get $settings constrain]
-    set tables {}
-    set position 0
-    set records [lmap record $records {
-        dict set record constraints {}
-        dict set record constraint_misses {}
-        set cell [dict get $record cell]
-        if {[dict get $record miss] eq "" && $cell in $chosen} {
-            if {[catch {
-                set discovery [dict get $record discovery]
-                set cellTables [epsid::constraint::cell_tables [context $settings $record] $discovery]
-            } message]} {
-                dict set record constraint_misses [list "constraints: $message"]
-            } else {
-                set measured [lmap table $cellTables {dict get $table key}]
-                foreach arc [dict get $discovery constraints] {
-                    set key [epsid::discovery::arc_key $arc]
-                    if {$key ni $measured} {
-                        dict lappend record constraint_misses "[epsid::discovery::describe_key $key]: no trial of it moves or holds an output"
-                    }
-                }
-                foreach table $cellTables {
-                    lappend tables [dict replace $table owner $position]
+    lmap record $records {
+        if {[dict exists $record charge_jobs]} {
+            set jobs {}
+            set results {}
+            foreach job $chargeJobs owner $owners result $chargeResults {
+                if {$owner == $position} {
+                    lappend jobs $job
+                    lappend results $result
                 }
             }
-        } elseif {$cell in $chosen} {
-            file delete [stage_file $settings $cell constraints]
+            set record [nldm_write $settings $record $jobs $results]
         }
         incr position
         set record
-    }]
-    set tables [epsid::constraint::fill_tables $tables]
-    set position 0
-    set result {}
-    foreach record $records {
-        set cell [dict get $record cell]
-        if {[dict get $record miss] eq "" && $cell in $chosen} {
-            set finished {}
-            set misses [dict get $record constraint_misses]
-            foreach table $tables {
-                if {[dict get $table owner] != $position} { continue }
-                dict set finished [dict get $table key] [dict get $table edge] [epsid::constraint::finish $table]
-                set miss [epsid::constraint::miss $table]
-                if {$miss ne ""} {
-                    lappend misses $miss
+    }
+}
+
+proc epsid::flow::nldm_tables {settings record} {
+    if {[dict get $record miss] ne ""} {
+        return [list $record {}]
+    }
+    if {[catch {
+        set context [context $settings $record]
+        set problems [epsid::discovery::problems [dict get $record discovery]]
+        if {[llength $problems] > 0} {
+            error [join $problems "; "]
+        }
+        set tables {}
+        foreach arc [dict get $record discovery arcs] {
+            foreach edge {rise fall} {
+                set edges [lmap stimulus [dict get $arc stimuli] {dict get $stimulus output_edge}]
+                if {$edge in $edges} {
+                    lappend tables [epsid::nldm::new_table $context $arc $edge]
                 }
             }
-            dict set record constraints $finished
-            dict set record constraint_misses $misses
-            epsid::util::write_json [stage_file $settings $cell constraints] \
-                [epsid::constraint::to_json $cell [corner_tag $settings] [dict get $settings vdd] $finished $misses]
         }
-        lappend result $record
-        incr position
+        dict set record charge_jobs [epsid::nldm::capacitance_jobs $context]
+    } message]} {
+        dict set record miss [list "tables: $message"]
+        return [list $record {}]
     }
-    return $result
+    list $record $tables
+}
+
+proc epsid::flow::nldm_store {record tables} {
+    if {![dict exists $record charge_jobs]} {
+        return $record
+    }
+    lassign [finished $tables] finished misses
+    dict set record tables $finished
+    dict set record miss $misses
+}
+
+# A failed charge deck fails the cell's capacitances, which leaves the cell out
+proc epsid::flow::nldm_write {settings record jobs results} {
+    set misses [dict get $record miss]
+    set capacitances {}
+    if {[catch {epsid::nldm::capacitances [dict get $record discovery inputs] $jobs $results} found]} {
+        lappend misses $found
+    } else {
+        set capacitances $found
+    }
+    dict set record capacitances $capacitances
+    dict set record miss $misses
+    dict unset record charge_jobs
+    set cell [dict get $record cell]
+    epsid::util::write_json [stage_file $settings $cell nldm] \
+        [epsid::nldm::to_json $cell [corner_tag $settings] [dict get $settings vdd] [dict get $record tables] $capacitances $misses]
+    return $record
+}
+
+# Constraint tables of the cells of --constrain. A table that fails leaves its
+# arc out of the library and is listed, and the cell stays in.
+proc epsid::flow::characterise_constraints {settings records} {
+    by_cell constraint $records [list epsid::flow::constraint_tables $settings] \
+        [list epsid::flow::constraint_store $settings]
+}
+
+proc epsid::flow::constraint_tables {settings record} {
+    dict set record constraints {}
+    dict set record constraint_misses {}
+    set cell [dict get $record cell]
+    if {$cell ni [dict get $settings constrain]} {
+        return [list $record {}]
+    }
+    if {[dict get $record miss] ne ""} {
+        file delete [stage_file $settings $cell constraints]
+        return [list $record {}]
+    }
+    set discovery [dict get $record discovery]
+    if {[catch {epsid::constraint::cell_tables [context $settings $record] $discovery} tables]} {
+        dict set record constraint_misses [list "constraints: $tables"]
+        return [list $record {}]
+    }
+    set measured [lmap table $tables {dict get $table key}]
+    foreach arc [dict get $discovery constraints] {
+        set key [epsid::discovery::arc_key $arc]
+        if {$key ni $measured} {
+            dict lappend record constraint_misses "[epsid::discovery::describe_key $key]: no trial of it moves or holds an output"
+        }
+    }
+    list $record $tables
+}
+
+proc epsid::flow::constraint_store {settings record tables} {
+    set cell [dict get $record cell]
+    if {[dict get $record miss] ne "" || $cell ni [dict get $settings constrain]} {
+        return $record
+    }
+    lassign [finished $tables] finished misses
+    dict set record constraints $finished
+    dict set record constraint_misses [concat [dict get $record constraint_misses] $misses]
+    epsid::util::write_json [stage_file $settings $cell constraints] \
+        [epsid::constraint::to_json $cell [corner_tag $settings] [dict get $settings vdd] $finished \
+            [dict get $record constraint_misses]]
+    return $record
 }
 
 # Constraint arcs of a cell of --constrain that are written: the record with
@@ -453,14 +553,15 @@ proc epsid::flow::listed {key misses} {
 # LIBERTY
 # Written from the records without a miss, beside misses.txt with a line for
 # every cell and arc left out; the two are written together or not at all. A
-# library with no cell is never written. Returns the misses.txt lines.
-proc epsid::flow::write_liberty {settings records command} {
+# library with no cell is never written. Each record keeps its misses.txt
+# lines as its listing.
+proc epsid::flow::write_liberty {settings records} {
     set tag [corner_tag $settings]
     set pending [dict get $settings pending]
     set leftOut [epsid::pending::left_out $pending]
     set written {}
     set lines {}
-    foreach record $records {
+    set records [lmap record $records {
         set cell [dict get $record cell]
         if {[dict get $record miss] eq ""} {
             set problems [epsid::nldm::problems [dict get $record discovery] [dict get $record tables] \
@@ -470,21 +571,22 @@ proc epsid::flow::write_liberty {settings records command} {
             }
         }
         if {[dict get $record miss] ne ""} {
-            foreach line [dict get $record miss] {
-                lappend lines "$cell/$tag $line"
-            }
-            continue
-        }
-        if {$cell in [dict get $settings constrain]} {
-            lassign [constraint_arcs $record $tag $leftOut $pending] record dropped
-            lappend lines {*}$dropped
+            dict set record listing [lmap line [dict get $record miss] {string cat "$cell/$tag " $line}]
         } else {
-            dict set record constraints {}
+            set dropped {}
+            if {$cell in [dict get $settings constrain]} {
+                lassign [constraint_arcs $record $tag $leftOut $pending] record dropped
+            } else {
+                dict set record constraints {}
+            }
+            dict set record listing $dropped
+            lappend written [dict create discovery [dict get $record discovery] \
+                tables [dict get $record tables] capacitances [dict get $record capacitances] \
+                constraints [dict get $record constraints]]
         }
-        lappend written [dict create discovery [dict get $record discovery] \
-            tables [dict get $record tables] capacitances [dict get $record capacitances] \
-            constraints [dict get $record constraints]]
-    }
+        lappend lines {*}[dict get $record listing]
+        set record
+    }]
     if {[llength $written] == 0} {
         error "every cell was left out, so no library was written and misses.txt was kept as it was:\n[join $lines \n]"
     }
@@ -493,13 +595,30 @@ proc epsid::flow::write_liberty {settings records command} {
         temp [epsid::kit::corner_temp [dict get $settings corner]] operating [operating_name $settings] \
         power [dict get $discovery power] ground [dict get $discovery ground]]
     set path [library_path $settings]
-    set text [epsid::liberty::library [library_name $settings] $conditions $command $written]
+    set text [epsid::liberty::library [library_name $settings] $conditions [command_line $settings] $written]
     set listing [expr {[llength $lines] > 0 ? "[join $lines \n]\n" : ""}]
     epsid::util::write_files [list $path $text [misses_path $settings] $listing]
-    foreach line $lines {
-        puts "left out: $line"
-    }
     puts "wrote $path ([llength $written] of [llength $records] cells)"
+    return $records
+}
+
+# Lines of the cells and arcs that a run left out: the library's listing where
+# the run wrote one, else every miss of the stages
+proc epsid::flow::left_out {records} {
+    set lines {}
+    foreach record $records {
+        if {[dict exists $record listing]} {
+            lappend lines {*}[dict get $record listing]
+            continue
+        }
+        set cell [dict get $record cell]
+        foreach line [dict get $record miss] {
+            lappend lines "$cell $line"
+        }
+        foreach line [dict get $record constraint_misses] {
+            lappend lines "$cell constraint arc left out, $line"
+        }
+    }
     return $lines
 }
 
@@ -543,10 +662,14 @@ proc epsid::flow::summary {started} {
 # OUTPUT FOLDER LOCK
 # A child flock holds the lock for as long as this process lives, so that a
 # run that is killed never leaves a stale lock behind. flock leaves with
-# its conflict status only when another process holds the lock.
+# its conflict status only when another process holds the lock. A process
+# that runs several commands on one folder keeps its first lock.
 proc epsid::flow::lock {out} {
-    variable lock
+    variable locks
     variable conflict
+    if {[dict exists $locks $out]} {
+        return
+    }
     if {[catch {file mkdir $out} message]} {
         error "cannot make the output folder $out: $message"
     }
@@ -556,7 +679,7 @@ proc epsid::flow::lock {out} {
     fconfigure $holder -buffering line
     set line [gets $holder]
     if {$line eq "held"} {
-        set lock $holder
+        dict set locks $out $holder
         return
     }
     set said [string trim "$line\n[read $holder]"]
@@ -576,3 +699,16 @@ proc epsid::flow::lock {out} {
     }
     error "cannot lock the output folder $out with $path: $said"
 }
+
+# STAGES
+# Name, files read, files written, procedure and help, in run order
+epsid::flow::stage netlist {} {netlist structure} epsid::flow::read_netlists \
+    "read each cell from the kit netlist and write its netlist and structure files"
+epsid::flow::stage discover {netlist structure} {discovery} epsid::flow::discover \
+    "find function and arcs by simulation, from the stored structure files"
+epsid::flow::stage nldm {netlist structure discovery} {nldm} epsid::flow::characterise_tables \
+    "delay, slew and pin capacitance tables, from the stored discovery files"
+epsid::flow::stage constraints {netlist structure discovery} {constraints} epsid::flow::characterise_constraints \
+    "setup, hold, recovery, removal and pulse width tables, from the stored discovery files"
+epsid::flow::stage liberty {discovery nldm constraints} {library misses} epsid::flow::write_liberty \
+    "write the Liberty file and misses.txt from the stored discovery, table and constraint files"

@@ -58,6 +58,12 @@ proc epsid::kit::osdi {kit} {
     need [file join [pdk_root] asap7 models osdi bsimcmg.osdi] "OSDI model"
 }
 
+# Devices of the reference delay: n and p model names and the drawn length
+proc epsid::kit::reference_devices {kit} {
+    check $kit
+    list nmos_rvt pmos_rvt 2e-08
+}
+
 proc epsid::kit::corner_names {} {
     variable corners
     dict keys $corners

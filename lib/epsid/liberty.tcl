@@ -1,21 +1,22 @@
 package require epsid::util
+package require epsid::trip
+package require epsid::timing
 package require epsid::discovery
 package require epsid::logic
 package provide epsid::liberty 0.1
 
 namespace eval epsid::liberty {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable digits 5   ;# significant digits of every number written
 }
 
-proc epsid::liberty::number {value} {
-    format %.5g $value
-}
-
+# TABLES
 proc epsid::liberty::quoted_list {values} {
-    return "\"[join [lmap value $values {number $value}] {, }]\""
+    variable digits
+    return "\"[join [lmap value $values {epsid::util::fmt $value $digits}] {, }]\""
 }
 
-# A table with no ys has one index, and its rows are single values
+# One index when ys is empty
 proc epsid::liberty::table {name template xs ys rows indent} {
     set pad [string repeat " " $indent]
     set lines [list "$pad$name ($template) \{"]
@@ -38,7 +39,7 @@ proc epsid::liberty::table {name template xs ys rows indent} {
     join $lines \n
 }
 
-# Tables of a cell in the order they are written: outputs, their arcs, rise then fall
+# Delay tables in written order
 proc epsid::liberty::ordered_tables {discovery tables} {
     set result {}
     foreach pin [dict get $discovery outputs] {
@@ -55,8 +56,9 @@ proc epsid::liberty::ordered_tables {discovery tables} {
     return $result
 }
 
-# Yosys's ABC wants every table's index as long as its template's, so each
-# table size gets its own template, with the index of its first table.
+# TEMPLATES
+# Yosys's ABC wants every index as long as its template's, so each table size
+# gets its own template, with the index of its first table.
 proc epsid::liberty::template_name {xs ys} {
     return delay_template_[llength $xs]x[llength $ys]
 }
@@ -105,15 +107,14 @@ proc epsid::liberty::template_groups {cells} {
 }
 
 # CONSTRAINTS
-# A cell whose constraints were not measured has none
 proc epsid::liberty::constraints_of {cell} {
     expr {[dict exists $cell constraints] ? [dict get $cell constraints] : {}}
 }
 
-# A pulse width table has one index (the pin's own slew); the others have the
-# constrained pin's slew as index_1 and the related pin's as index_2.
+# A pulse width table is indexed by the pin's own slew only. The others take
+# the constrained pin's slew as index_1 and the related pin's as index_2.
 proc epsid::liberty::constraint_axes {table} {
-    if {[lindex [dict get $table key] 2] eq "min_pulse_width"} {
+    if {[epsid::timing::check [lindex [dict get $table key] 2]] eq "pulse_width"} {
         return [list [dict get $table xs] {}]
     }
     list [dict get $table xs] [dict get $table ys]
@@ -127,8 +128,8 @@ proc epsid::liberty::constraint_template {table} {
     list constraint_template_[llength $xs]x[llength $ys] $xs $ys
 }
 
-# Tables of the constraint arcs that are written: an arc is written only when
-# it has a table and every table of it finished its search
+# Constraint tables to write. An arc is left out whole when any of its
+# searches did not finish.
 proc epsid::liberty::written_constraints {discovery constraints} {
     set result {}
     if {[dict size $constraints] == 0} {
@@ -181,9 +182,8 @@ proc epsid::liberty::constraint_groups {discovery constraints pin} {
 }
 
 # LIBRARY
-# Cells are dicts of discovery, tables (arc key -> edge -> table),
-# capacitances and constraints (arc key -> edge -> constraint table). The
-# header comes from our own conditions.
+# Each cell is a dict of discovery, tables and constraints (both keyed by arc
+# and edge) and capacitances.
 proc epsid::liberty::library {name conditions command cells} {
     variable root
     if {[llength $cells] == 0} {
@@ -193,7 +193,8 @@ proc epsid::liberty::library {name conditions command cells} {
     set text [string trimright [string map [list @NAME@ $name @VDD@ [dict get $conditions vdd] \
         @TEMP@ [dict get $conditions temp] @OPERATING@ [dict get $conditions operating] \
         @POWER@ [dict get $conditions power] @GROUND@ [dict get $conditions ground] @COMMAND@ $command \
-        @TEMPLATES@ [template_groups $cells]] $template]]
+        @MIDDLE@ [epsid::trip::percent middle] @LOWER@ [epsid::trip::percent lower] \
+        @UPPER@ [epsid::trip::percent upper] @TEMPLATES@ [template_groups $cells]] $template]]
     foreach cell $cells {
         append text \n [cell [dict get $cell discovery] [dict get $cell tables] [dict get $cell capacitances] \
             [constraints_of $cell]]
@@ -201,39 +202,24 @@ proc epsid::liberty::library {name conditions command cells} {
     append text \n "\}" \n
 }
 
+# CELLS
 proc epsid::liberty::cell {discovery tables capacitances {constraints {}}} {
-    set cell [dict get $discovery cell]
     set power [dict get $discovery power]
     set ground [dict get $discovery ground]
-    set lines [list "  cell ($cell) \{"]
+    set lines [list "  cell ([dict get $discovery cell]) \{"]
     lappend lines "    pg_pin ($power) \{" "      pg_type : primary_power;" "      voltage_name : \"$power\";" "    \}"
     lappend lines "    pg_pin ($ground) \{" "      pg_type : primary_ground;" "      voltage_name : \"$ground\";" "    \}"
+    lassign [state_group $discovery] stateLines roles
+    set limits [table_limits $discovery $tables]
+    lappend lines {*}$stateLines \
+        {*}[input_pins $discovery $capacitances $constraints $limits $roles] \
+        {*}[output_pins $discovery $tables $limits $roles]
+    lappend lines "  \}"
+    join $lines \n
+}
 
-    set state {}
-    if {[dict exists $discovery state]} {
-        set state [dict get $discovery state]
-    }
-    set roles {}
-    switch -- [dict get $discovery kind] {
-        ff {
-            lappend lines "    ff (IQ,IQN) \{" {*}[state_lines $state {clocked_on next_state}] "    \}"
-        }
-        latch {
-            lappend lines "    latch (IQ,IQN) \{" {*}[state_lines $state {enable data_in}] "    \}"
-        }
-        clock_gating {
-            lappend lines "    clock_gating_integrated_cell : [dict get $state gating];"
-            lappend lines {*}[statetable $discovery]
-            lappend lines "    pin (IQ) \{" "      direction : internal;" "      internal_node : \"IQ\";" "    \}"
-            foreach role {clock enable test out} {
-                if {[dict exists $state ${role}_pin]} {
-                    dict set roles [dict get $state ${role}_pin] clock_gate_${role}_pin
-                }
-            }
-        }
-    }
-
-    # table limits: the smallest last index over the tables a pin is part of
+# Smallest last index of the tables of each pin
+proc epsid::liberty::table_limits {discovery tables} {
     set limits {}
     foreach arc [dict get $discovery arcs] {
         set key [epsid::discovery::arc_key $arc]
@@ -248,7 +234,15 @@ proc epsid::liberty::cell {discovery tables capacitances {constraints {}}} {
             }
         }
     }
+    return $limits
+}
 
+# Input pins with their constraint groups
+proc epsid::liberty::input_pins {discovery capacitances constraints limits roles} {
+    variable digits
+    set power [dict get $discovery power]
+    set ground [dict get $discovery ground]
+    set lines {}
     foreach pin [dict get $discovery inputs] {
         set rise [dict get $capacitances $pin rise]
         set fall [dict get $capacitances $pin fall]
@@ -260,15 +254,23 @@ proc epsid::liberty::cell {discovery tables capacitances {constraints {}}} {
             lappend lines "      [dict get $roles $pin] : true;"
         }
         lappend lines "      related_power_pin : $power;" "      related_ground_pin : $ground;" \
-            "      capacitance : [number [expr {max($rise, $fall)}]];" \
-            "      rise_capacitance : [number $rise];" "      fall_capacitance : [number $fall];"
+            "      capacitance : [epsid::util::fmt [expr {max($rise, $fall)}] $digits];" \
+            "      rise_capacitance : [epsid::util::fmt $rise $digits];" \
+            "      fall_capacitance : [epsid::util::fmt $fall $digits];"
         if {[dict exists $limits transition $pin]} {
-            lappend lines "      max_transition : [number [dict get $limits transition $pin]];"
+            lappend lines "      max_transition : [epsid::util::fmt [dict get $limits transition $pin] $digits];"
         }
         lappend lines {*}[constraint_groups $discovery $constraints $pin]
         lappend lines "    \}"
     }
+    return $lines
+}
 
+# Output pins with their delay groups
+proc epsid::liberty::output_pins {discovery tables limits roles} {
+    variable digits
+    set cell [dict get $discovery cell]
+    set lines {}
     foreach pin [dict get $discovery outputs] {
         lappend lines "    pin ($pin) \{" "      direction : output;"
         if {[dict exists $roles $pin]} {
@@ -277,9 +279,10 @@ proc epsid::liberty::cell {discovery tables capacitances {constraints {}}} {
         } else {
             lappend lines "      function : \"[dict get $discovery functions $pin]\";"
         }
-        lappend lines "      related_power_pin : $power;" "      related_ground_pin : $ground;"
+        lappend lines "      related_power_pin : [dict get $discovery power];" \
+            "      related_ground_pin : [dict get $discovery ground];"
         if {[dict exists $limits load $pin]} {
-            lappend lines "      max_capacitance : [number [dict get $limits load $pin]];"
+            lappend lines "      max_capacitance : [epsid::util::fmt [dict get $limits load $pin] $digits];"
         }
         foreach arc [dict get $discovery arcs] {
             if {[dict get $arc pin] ne $pin} { continue }
@@ -304,12 +307,40 @@ proc epsid::liberty::cell {discovery tables capacitances {constraints {}}} {
         }
         lappend lines "    \}"
     }
-    lappend lines "  \}"
-    join $lines \n
+    return $lines
 }
 
 # STATE GROUPS
-# The named attributes first, then clear and preset where discovery found them
+# Group lines and gating roles
+proc epsid::liberty::state_group {discovery} {
+    set state {}
+    if {[dict exists $discovery state]} {
+        set state [dict get $discovery state]
+    }
+    set lines {}
+    set roles {}
+    switch -- [dict get $discovery kind] {
+        ff {
+            lappend lines "    ff (IQ,IQN) \{" {*}[state_lines $state {clocked_on next_state}] "    \}"
+        }
+        latch {
+            lappend lines "    latch (IQ,IQN) \{" {*}[state_lines $state {enable data_in}] "    \}"
+        }
+        clock_gating {
+            lappend lines "    clock_gating_integrated_cell : [dict get $state gating];"
+            lappend lines {*}[statetable $discovery]
+            lappend lines "    pin (IQ) \{" "      direction : internal;" "      internal_node : \"IQ\";" "    \}"
+            foreach role {clock enable test out} {
+                if {[dict exists $state ${role}_pin]} {
+                    dict set roles [dict get $state ${role}_pin] clock_gate_${role}_pin
+                }
+            }
+        }
+    }
+    list $lines $roles
+}
+
+# Named attributes, then clear and preset where found
 proc epsid::liberty::state_lines {state names} {
     set lines {}
     foreach name [concat $names {clear preset clear_preset_var1 clear_preset_var2}] {
@@ -324,8 +355,8 @@ proc epsid::liberty::state_lines {state names} {
     return $lines
 }
 
-# Latch of a gating cell as a statetable: every data vector while the latch is
-# transparent, and N (hold) at the other clock level
+# Gating latch as a statetable. Every data vector is listed for the
+# transparent clock level, and the other level holds (N).
 proc epsid::liberty::statetable {discovery} {
     set state [dict get $discovery state]
     set clock [dict get $state clock_pin]

@@ -1,7 +1,7 @@
 package provide epsid::libread 0.1
 
 namespace eval epsid::libread {
-    # Blank text between statements: white space, continuations, comments
+    # Blank text between statements
     variable blankRE {\A(?:[ \t\r\n\f\v]+|\\\r?\n|/\*(?:[^*]|\*+[^*/])*\*+/|//[^\n]*)+}
 
     # Common statement shapes, matched without captures because a capturing
@@ -342,18 +342,11 @@ proc epsid::libread::SkipGroup {text pos source opened} {
     return $pos
 }
 
-# Node accessors
-#
-# Every group is a dict node:
-#
-#   type        group name (library, cell, pin, timing, ...)
-#   args        list of the group arguments, quotes removed
-#   attributes  dict of simple attributes, quotes removed (a repeated
-#               name keeps its last value)
-#   complex     list of {name args} pairs in file order
-#   groups      list of child nodes in file order
-#
-# parse and parse_file return the top-level node, normally the library.
+# NODES
+# Every group is a dict of type (library, cell, pin, ...), args, attributes,
+# complex ({name args} pairs in file order) and groups (child nodes in file
+# order). Quotes are removed, and a repeated simple attribute keeps its last
+# value.
 
 proc epsid::libread::node_type {node} { dict get $node type }
 proc epsid::libread::node_args {node} { dict get $node args }
@@ -390,12 +383,8 @@ proc epsid::libread::groups {node {type ""}} {
     return $found
 }
 
-# Library
-
+# LIBRARY
 proc epsid::libread::library_name {tree} { node_name $tree }
-
-# Simple attributes of the library group
-proc epsid::libread::header {tree} { dict get $tree attributes }
 
 proc epsid::libread::cells {tree} {
     lmap cell [groups $tree cell] {node_name $cell}
@@ -410,9 +399,8 @@ proc epsid::libread::cell {tree name} {
     error "cell '$name' not found in library '[library_name $tree]'"
 }
 
-# Pins
-
-# Pin names in file order, where one pin group may name several pins
+# PINS
+# Names in file order, where one group may name several pins
 proc epsid::libread::pins {cell} {
     set names {}
     foreach pin [groups $cell pin] {
@@ -430,18 +418,9 @@ proc epsid::libread::pin {cell name} {
     error "pin '$name' not found in cell '[node_name $cell]'"
 }
 
-# Dict of name, direction, function and clock (0 or 1)
-proc epsid::libread::pin_info {cell name} {
-    set pin [pin $cell $name]
-    set clock [attribute $pin clock false]
-    dict create name $name direction [attribute $pin direction] \
-        function [attribute $pin function] \
-        clock [expr {[string is true -strict $clock] ? 1 : 0}]
-}
-
-# Timing groups of a pin, each a dict: related_pin, timing_type
-# (combinational when absent), timing_sense ("" when absent), when
-# ("" when absent) and node
+# Timing groups as dicts of related_pin, timing_type, timing_sense, when and
+# node. An absent timing_type is combinational, and other absent values are
+# empty.
 proc epsid::libread::timing {pin} {
     set result {}
     foreach group [groups $pin timing] {
@@ -451,26 +430,6 @@ proc epsid::libread::timing {pin} {
             timing_sense [attribute $group timing_sense] \
             when [attribute $group when] \
             node $group]
-    }
-    return $result
-}
-
-# Storage
-
-# ff and latch groups of a cell, each a dict: kind, states (the two
-# state names), clocked_on, next_state, enable, data_in, clear, preset,
-# clear_preset_var1 and clear_preset_var2, empty when absent
-proc epsid::libread::storage {cell} {
-    set result {}
-    foreach group [groups $cell] {
-        set kind [node_type $group]
-        if {$kind ni {ff latch ff_bank latch_bank}} continue
-        set entry [dict create kind $kind states [lrange [node_args $group] 0 1]]
-        foreach name {clocked_on next_state enable data_in clear preset
-                      clear_preset_var1 clear_preset_var2} {
-            dict set entry $name [attribute $group $name]
-        }
-        lappend result $entry
     }
     return $result
 }

@@ -8,6 +8,8 @@ foreach {name file} {
     epsid::deck      deck.tcl
     epsid::cache     cache.tcl
     epsid::runner    runner.tcl
+    epsid::reference reference.tcl
+    epsid::tables    tables.tcl
     epsid::logic     logic.tcl
     epsid::discovery discovery.tcl
     epsid::interp    interp.tcl

@@ -193,7 +193,10 @@ proc epsid::util::shell_word {word} {
     return '[string map [list ' '\\'' */ *''/] $word]'
 }
 
-# Number for decks and Liberty
+# NUMBER TEXT
+# %g with DIGITS significant digits, or DIGITS decimals in exponent form where
+# %g gives an exponent. Decks and the Liberty writer share it, and the form
+# must not change because the deck text is the simulation cache key.
 proc epsid::util::fmt {value {digits 6}} {
     set text [format "%.${digits}g" $value]
     if {[string match *e* $text]} {

@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 lappend auto_path [file join $root lib]
 package require epsid::util
 package require epsid::runner
+package require epsid::tables
 package require epsid::nldm
 
 lassign $argv count seed
@@ -57,7 +58,7 @@ for {set deck 0} {$deck < [llength $chosen]} {incr deck} {
         set values [lindex $results [expr {$deck * 3 + $offset}]]
         foreach name {delay transition} {
             set exact [expr {[dict get $reference $name] * 1e12}]
-            set ratio [expr {abs([dict get $values $name] * 1e12 - $exact) / [epsid::nldm::bound $exact]}]
+            set ratio [expr {abs([dict get $values $name] * 1e12 - $exact) / [epsid::tables::bound $exact]}]
             if {$ratio > [dict get $worst $variant $name]} {
                 dict set worst $variant $name $ratio
             }

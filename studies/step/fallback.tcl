@@ -5,6 +5,7 @@ lappend auto_path [file join $root lib]
 package require epsid::util
 package require epsid::kit
 package require epsid::runner
+package require epsid::tables
 package require epsid::nldm
 package require epsid::deck
 package require epsid::cache
@@ -126,7 +127,7 @@ proc compare {reference results} {
             set relative [expr {$value == 0 ? ($difference == 0 ? 0.0 : Inf) : $difference / abs($value)}]
             set share 0.0
             if {$kind in {delay transition}} {
-                set share [expr {$difference * 1e12 / [epsid::nldm::bound [expr {$value * 1e12}]]}]
+                set share [expr {$difference * 1e12 / [epsid::tables::bound [expr {$value * 1e12}]]}]
             }
             if {![dict exists $worst $kind]} {
                 dict set worst $kind {0.0 0.0}

@@ -1,0 +1,487 @@
+package require epsid::util
+package require epsid::runner
+package require epsid::interp
+package require epsid::discovery
+package provide epsid::tables 0.1
+
+# TABLE ENGINE
+# A table holds the values of one arc and edge over two index axes, for each
+# stimulus that may set them, refined in rounds shared by every table of a
+# stage, one runner batch a round. A kind names what differs:
+#   quantities  names of the values a point gives, the first one picks the stimulus
+#   job         command prefix: table index x y -> runner job
+#   accept      command prefix: table key job values -> table with the value stored
+#   name        command prefix: table -> text that names it in a miss
+#   seed        1 to simulate the middle point before any other
+#   counters    whole numbers that accept adds to and the stored table keeps
+# Values are kept as {stimulus index, x, y} -> list of quantities.
+namespace eval epsid::tables {
+    variable kinds {}
+    variable limit 12
+    variable bound_percent 5.0
+    variable bound_ps 2.0
+}
+
+proc epsid::tables::kind {name definition} {
+    variable kinds
+    foreach field {quantities job accept name seed counters} {
+        if {![dict exists $definition $field]} {
+            error "table kind $name has no $field"
+        }
+    }
+    dict set kinds $name $definition
+}
+
+proc epsid::tables::kind_field {table field} {
+    variable kinds
+    set kind [dict get $table kind]
+    if {![dict exists $kinds $kind]} {
+        error "unknown table kind '$kind'"
+    }
+    dict get $kinds $kind $field
+}
+
+proc epsid::tables::new {kind context key edge stimuli xs ys} {
+    variable kinds
+    if {![dict exists $kinds $kind]} {
+        error "unknown table kind '$kind'"
+    }
+    set table [dict create kind $kind context $context key $key edge $edge stimuli $stimuli \
+        xs $xs ys $ys values {} state seed probe {} worst {} failure "" fallbacks 0]
+    foreach counter [dict get $kinds $kind counters] {
+        dict set table $counter 0
+    }
+    if {![dict get $kinds $kind seed]} {
+        dict set table state [after_seed $table]
+    }
+    return $table
+}
+
+proc epsid::tables::after_seed {table} {
+    expr {[llength [dict get $table stimuli]] > 1 && ![flat $table] ? "screen" : "fill"}
+}
+
+# REFINEMENT RULE
+# A centre may miss its interpolated value by half of the bound: 5% of the
+# value, 2 ps at least.
+proc epsid::tables::bound {value} {
+    variable bound_percent
+    variable bound_ps
+    expr {max(abs($value) * $bound_percent / 100.0, $bound_ps)}
+}
+
+proc epsid::tables::midpoint {axis i} {
+    expr {([lindex $axis $i] + [lindex $axis [expr {$i + 1}]]) / 2.0}
+}
+
+# A pulse width table has the one y value 0
+proc epsid::tables::flat {table} {
+    expr {[llength [dict get $table ys]] == 1}
+}
+
+proc epsid::tables::interpolate {xs ys rows x y} {
+    if {[llength $ys] == 1} {
+        set column [lmap row $rows {lindex $row 0}]
+        return [epsid::interp::bilinear $xs {0 1} [lmap value $column {list $value $value}] $x 0]
+    }
+    epsid::interp::bilinear $xs $ys $rows $x $y
+}
+
+# POINTS
+proc epsid::tables::grid_points {table} {
+    set points {}
+    foreach x [dict get $table xs] {
+        foreach y [dict get $table ys] {
+            lappend points [list $x $y]
+        }
+    }
+    return $points
+}
+
+proc epsid::tables::middle_point {table} {
+    set xs [dict get $table xs]
+    set ys [dict get $table ys]
+    list [lindex $xs [expr {[llength $xs] / 2}]] [lindex $ys [expr {[llength $ys] / 2}]]
+}
+
+# The four corners and the middle, where every stimulus is simulated before the fill
+proc epsid::tables::screen_points {table} {
+    set xs [dict get $table xs]
+    set ys [dict get $table ys]
+    set points {}
+    foreach x [list [lindex $xs 0] [lindex $xs end]] {
+        foreach y [list [lindex $ys 0] [lindex $ys end]] {
+            lappend points [list $x $y]
+        }
+    }
+    lappend points [middle_point $table]
+}
+
+proc epsid::tables::centre_points {table} {
+    set xs [dict get $table xs]
+    set ys [dict get $table ys]
+    set points {}
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        if {[flat $table]} {
+            lappend points [list [midpoint $xs $i] [lindex $ys 0]]
+            continue
+        }
+        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
+            lappend points [list [midpoint $xs $i] [midpoint $ys $j]]
+        }
+    }
+    return $points
+}
+
+proc epsid::tables::probe_points {table} {
+    lassign [dict get $table probe] i j
+    set xs [dict get $table xs]
+    set ys [dict get $table ys]
+    list [list [midpoint $xs $i] [lindex $ys $j]] [list [lindex $xs $i] [midpoint $ys $j]]
+}
+
+# Keys {index x y} that the table's state asks for and does not hold yet
+proc epsid::tables::needed {table} {
+    switch -- [dict get $table state] {
+        seed { set points [list [middle_point $table]] }
+        screen { set points [screen_points $table] }
+        fill { set points [grid_points $table] }
+        centres { set points [centre_points $table] }
+        probe { set points [probe_points $table] }
+        default { return {} }
+    }
+    set keys {}
+    for {set index 0} {$index < [llength [dict get $table stimuli]]} {incr index} {
+        foreach point $points {
+            set key [list $index {*}$point]
+            if {![dict exists $table values $key]} {
+                lappend keys $key
+            }
+        }
+    }
+    return $keys
+}
+
+# VALUES
+# The stimulus with the largest first quantity at a point gives every quantity
+# there. Ties keep the first.
+proc epsid::tables::slowest {lists} {
+    if {[llength $lists] == 0} {
+        error "no stimulus to choose from"
+    }
+    set best [lindex $lists 0]
+    foreach item [lrange $lists 1 end] {
+        if {[lindex $item 0] > [lindex $best 0]} {
+            set best $item
+        }
+    }
+    return $best
+}
+
+proc epsid::tables::value_at {table x y} {
+    set lists {}
+    for {set index 0} {$index < [llength [dict get $table stimuli]]} {incr index} {
+        lappend lists [dict get $table values [list $index $x $y]]
+    }
+    slowest $lists
+}
+
+# One grid (rows over xs, columns over ys) for each quantity
+proc epsid::tables::grids {table} {
+    set count [llength [kind_field $table quantities]]
+    set grids [lrepeat $count {}]
+    foreach x [dict get $table xs] {
+        set rows [lrepeat $count {}]
+        foreach y [dict get $table ys] {
+            set quantity 0
+            foreach value [value_at $table $x $y] {
+                lset rows $quantity [linsert [lindex $rows $quantity] end $value]
+                incr quantity
+            }
+        }
+        for {set quantity 0} {$quantity < $count} {incr quantity} {
+            lset grids $quantity [linsert [lindex $grids $quantity] end [lindex $rows $quantity]]
+        }
+    }
+    return $grids
+}
+
+proc epsid::tables::store {table key values} {
+    dict set table values $key $values
+}
+
+# SCREENING
+# The stimulus with the largest first quantity at each point, ties to the
+# first. Values are {stimulus index -> point -> list}.
+proc epsid::tables::contenders {values points count} {
+    set kept {}
+    foreach point $points {
+        set slowest ""
+        for {set index 0} {$index < $count} {incr index} {
+            set value [lindex [dict get $values $index $point] 0]
+            if {$slowest eq "" || $value > $slowest} {
+                set slowest $value
+                set chosen $index
+            }
+        }
+        if {$chosen ni $kept} {
+            lappend kept $chosen
+        }
+    }
+    lsort -integer $kept
+}
+
+# The kept stimuli take new indices, with every value they have
+proc epsid::tables::screen {table} {
+    set points [screen_points $table]
+    set count [llength [dict get $table stimuli]]
+    set byStimulus {}
+    for {set index 0} {$index < $count} {incr index} {
+        foreach point $points {
+            dict set byStimulus $index $point [dict get $table values [list $index {*}$point]]
+        }
+    }
+    set kept [contenders $byStimulus $points $count]
+    set values {}
+    set position 0
+    foreach index $kept {
+        dict for {key value} [dict get $table values] {
+            if {[lindex $key 0] == $index} {
+                dict set values [lreplace $key 0 0 $position] $value
+            }
+        }
+        incr position
+    }
+    dict set table stimuli [lmap index $kept {lindex [dict get $table stimuli] $index}]
+    dict set table values $values
+}
+
+# CENTRES
+# Largest miss of the interpolated grid at a centre, {ratio i j quantity} in
+# shares of the bound, or "" when every centre lies within half of it. Ties
+# keep the first.
+proc epsid::tables::worst_centre {table} {
+    set xs [dict get $table xs]
+    set ys [dict get $table ys]
+    set grids [grids $table]
+    set columns [expr {[flat $table] ? 1 : [llength $ys] - 1}]
+    set worst ""
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        for {set j 0} {$j < $columns} {incr j} {
+            set x [midpoint $xs $i]
+            set y [expr {[flat $table] ? [lindex $ys 0] : [midpoint $ys $j]}]
+            set simulated [value_at $table $x $y]
+            set quantity 0
+            foreach grid $grids value $simulated {
+                set estimate [interpolate $xs $ys $grid $x $y]
+                set ratio [expr {abs($estimate - $value) / [bound $value]}]
+                if {$ratio > 0.5 && ($worst eq "" || $ratio > [lindex $worst 0])} {
+                    set worst [list $ratio $i $j $quantity]
+                }
+                incr quantity
+            }
+        }
+    }
+    return $worst
+}
+
+# A probed cell gets a new index value on the axis whose midpoint misses the
+# line between its ends more, on both where neither misses by a quarter of the
+# bound. Past the limit an axis keeps its old index and the table fails.
+proc epsid::tables::split_cell {table i j lineX alongX lineY alongY} {
+    variable limit
+    set xs [dict get $table xs]
+    set ys [dict get $table ys]
+    set errorX [expr {abs($lineX - $alongX) / [bound $alongX]}]
+    set errorY [expr {abs($lineY - $alongY) / [bound $alongY]}]
+    set insertX [expr {$errorX >= $errorY || max($errorX, $errorY) < 0.25}]
+    set insertY [expr {$errorY > $errorX || max($errorX, $errorY) < 0.25}]
+    if {$insertX} { dict set table xs [lsort -real [linsert $xs end [midpoint $xs $i]]] }
+    if {$insertY} { dict set table ys [lsort -real [linsert $ys end [midpoint $ys $j]]] }
+    if {[llength [dict get $table xs]] > $limit || [llength [dict get $table ys]] > $limit} {
+        dict set table xs $xs
+        dict set table ys $ys
+        dict set table state failed
+    } else {
+        dict set table state fill
+    }
+    return $table
+}
+
+# STATES
+# seed (middle point), screen (corners and middle, every stimulus), fill (the
+# grid), centres, then probe and fill again until done or failed
+proc epsid::tables::advance {table} {
+    variable limit
+    set xs [dict get $table xs]
+    set ys [dict get $table ys]
+    switch -- [dict get $table state] {
+        seed {
+            dict set table state [after_seed $table]
+        }
+        screen {
+            set table [screen $table]
+            dict set table state fill
+        }
+        fill {
+            dict set table state centres
+        }
+        centres {
+            set worst [worst_centre $table]
+            dict set table worst $worst
+            if {$worst eq ""} {
+                dict set table state done
+            } elseif {[flat $table]} {
+                # the centre of a one-axis table becomes its new grid point
+                set i [lindex $worst 1]
+                if {[llength $xs] + 1 > $limit} {
+                    dict set table state failed
+                } else {
+                    dict set table xs [lsort -real [linsert $xs end [midpoint $xs $i]]]
+                    dict set table state fill
+                }
+            } else {
+                dict set table probe [lrange $worst 1 2]
+                dict set table state probe
+            }
+        }
+        probe {
+            lassign [dict get $table probe] i j
+            set quantity [lindex [dict get $table worst] 3]
+            set x0 [lindex $xs $i]
+            set y0 [lindex $ys $j]
+            set corner [lindex [value_at $table $x0 $y0] $quantity]
+            set lineX [expr {($corner + [lindex [value_at $table [lindex $xs [expr {$i + 1}]] $y0] $quantity]) / 2.0}]
+            set lineY [expr {($corner + [lindex [value_at $table $x0 [lindex $ys [expr {$j + 1}]]] $quantity]) / 2.0}]
+            set alongX [lindex [value_at $table [midpoint $xs $i] $y0] $quantity]
+            set alongY [lindex [value_at $table $x0 [midpoint $ys $j]] $quantity]
+            set table [split_cell $table $i $j $lineX $alongX $lineY $alongY]
+        }
+    }
+    return $table
+}
+
+# ROUNDS
+# A deck that fails, or a value that the kind refuses, fails its table with
+# the reason.
+proc epsid::tables::fill {stage tables} {
+    epsid::runner::rounds $stage $tables epsid::tables::requests epsid::tables::accept epsid::tables::advance
+}
+
+proc epsid::tables::requests {table} {
+    set job [kind_field $table job]
+    set pairs {}
+    foreach key [needed $table] {
+        lappend pairs $key [{*}$job $table {*}$key]
+    }
+    return $pairs
+}
+
+proc epsid::tables::accept {table key job values} {
+    {*}[kind_field $table accept] $table $key $job $values
+}
+
+# FINISHED TABLES
+proc epsid::tables::name {table} {
+    {*}[kind_field $table name] $table
+}
+
+# Text of a table that is left out, or "" for a finished one
+proc epsid::tables::miss {table} {
+    if {[dict get $table state] eq "done"} {
+        return ""
+    }
+    if {[dict get $table failure] ne ""} {
+        return "[name $table]: [dict get $table failure]"
+    }
+    return "[name $table]: centre misses by [format %.2f [lindex [dict get $table worst] 0]] of the bound after [llength [dict get $table xs]] x [llength [dict get $table ys]] points"
+}
+
+# What the Liberty writer and the report keep of a table
+proc epsid::tables::finish {table} {
+    set quantities [kind_field $table quantities]
+    if {[catch {grids $table} grids]} {
+        set grids [lrepeat [llength $quantities] {}]
+    }
+    set worst [dict get $table worst]
+    set finished [dict create kind [dict get $table kind] key [dict get $table key] edge [dict get $table edge] \
+        state [dict get $table state] xs [dict get $table xs] ys [dict get $table ys]]
+    foreach quantity $quantities grid $grids {
+        dict set finished $quantity $grid
+    }
+    dict set finished worst_ratio [expr {$worst eq "" ? 0 : [lindex $worst 0]}]
+    dict set finished points [dict size [dict get $table values]]
+    foreach counter [concat fallbacks [kind_field $table counters]] {
+        dict set finished $counter [dict get $table $counter]
+    }
+    dict set finished failure [dict get $table failure]
+}
+
+# STORED FILES
+# A table file holds the cell, corner tag and supply it was made for, the
+# misses, the finished tables and whatever else the kind adds (EXTRA, JSON text
+# by name).
+proc epsid::tables::to_json {kind cell tag vdd tables misses {extra {}}} {
+    variable kinds
+    set definition [dict get $kinds $kind]
+    set items {}
+    dict for {key edges} $tables {
+        dict for {edge table} $edges {
+            set pairs {}
+            foreach name {related_pin pin timing_type timing_sense when} value $key {
+                lappend pairs $name [epsid::util::json_string $value]
+            }
+            foreach name {edge state failure} {
+                lappend pairs $name [epsid::util::json_string [dict get $table $name]]
+            }
+            foreach name {xs ys} {
+                lappend pairs $name [epsid::util::json_numbers [dict get $table $name]]
+            }
+            foreach name [dict get $definition quantities] {
+                lappend pairs $name [epsid::util::json_array [lmap row [dict get $table $name] {epsid::util::json_numbers $row}]]
+            }
+            foreach name [concat worst_ratio points fallbacks [dict get $definition counters]] {
+                lappend pairs $name [epsid::util::json_number [dict get $table $name]]
+            }
+            lappend items [epsid::util::json_object {*}$pairs]
+        }
+    }
+    epsid::util::json_object kind [epsid::util::json_string $kind] cell [epsid::util::json_string $cell] \
+        corner [epsid::util::json_string $tag] vdd [epsid::util::json_number $vdd] {*}$extra \
+        misses [epsid::util::json_strings $misses] tables [epsid::util::json_array $items]
+}
+
+# Tables (arc key -> edge -> table), misses, the cell, corner and supply that
+# the file was made for, and the parsed file itself for the kind's own fields
+proc epsid::tables::from_json {kind text} {
+    variable kinds
+    set definition [dict get $kinds $kind]
+    set data [json::json2dict $text]
+    foreach name {kind cell corner vdd misses tables} {
+        if {![dict exists $data $name]} {
+            error "$kind file has no '$name'"
+        }
+    }
+    if {[dict get $data kind] ne $kind} {
+        error "kind: the file holds '[dict get $data kind]' tables, not $kind tables"
+    }
+    set fields [concat {related_pin pin timing_type timing_sense when edge state failure xs ys} \
+        [dict get $definition quantities] worst_ratio points fallbacks [dict get $definition counters]]
+    set tables {}
+    foreach item [dict get $data tables] {
+        foreach name $fields {
+            if {![dict exists $item $name]} {
+                error "a $kind table of [dict get $data cell] has no '$name'"
+            }
+        }
+        set key [lmap name {related_pin pin timing_type timing_sense when} {dict get $item $name}]
+        set table [dict create kind $kind key $key]
+        foreach name [concat {edge state xs ys} [dict get $definition quantities] worst_ratio points fallbacks \
+                [dict get $definition counters] failure] {
+            dict set table $name [dict get $item $name]
+        }
+        dict set tables $key [dict get $item edge] $table
+    }
+    dict create tables $tables misses [dict get $data misses] data $data \
+        made [dict create cell [dict get $data cell] corner [dict get $data corner] vdd [dict get $data vdd]]
+}

@@ -1,0 +1,260 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require epsid::tables
+
+# Two kinds for the tests: delay and transition at each point, and one value
+epsid::tables::kind pair {quantities {delays transitions} job list accept list name list seed 0 counters {}}
+epsid::tables::kind single {quantities {values} job list accept list name list seed 1 counters {}}
+
+# SLOWEST STIMULUS
+test tables-slowest-1 {the larger first quantity wins with its own second one, in either order} -body {
+    list [epsid::tables::slowest {{10 4} {12 6}}] [epsid::tables::slowest {{12 6} {10 4}}]
+} -result {{12 6} {12 6}}
+
+test tables-slowest-2 {no stimulus} -body {
+    epsid::tables::slowest {}
+} -returnCodes error -result {no stimulus to choose from}
+
+# BOUND
+# 5% of the value, 2 ps at least
+test tables-bound-1 {the floor holds up to 40 ps and the percentage above} -body {
+    lmap value {10 40 60 -60} {format %.6g [epsid::tables::bound $value]}
+} -result {2 2 3 3}
+
+# CENTRES
+# Two cells along x. Delays are 20 ps and transitions 10 ps at every grid
+# point, so the bound at every centre is 2 ps and a miss needs 1 ps.
+proc pair_table {first second} {
+    set table [dict create kind pair xs {0 10 20} ys {0 10} stimuli {a} values {}]
+    foreach x {0 10 20} {
+        foreach y {0 10} {
+            dict set table values [list 0 $x $y] {20 10}
+        }
+    }
+    dict set table values {0 5.0 5.0} $first
+    dict set table values {0 15.0 5.0} $second
+    return $table
+}
+
+proc worst {first second} {
+    set worst [epsid::tables::worst_centre [pair_table $first $second]]
+    if {$worst eq ""} { return none }
+    list [format %.3f [lindex $worst 0]] {*}[lrange $worst 1 end]
+}
+
+test tables-centre-1 {a centre just past half of the bound is a miss, in either quantity} -body {
+    list [worst {21.01 10} {20 10}] [worst {20 10} {20 8.99}]
+} -result {{0.505 0 0 0} {0.505 1 0 1}}
+
+test tables-centre-2 {a centre just inside half of the bound is no miss} -body {
+    list [worst {20.99 10} {20 10}] [worst {20 10} {19.01 10.99}]
+} -result {none none}
+
+test tables-centre-3 {the larger of two misses is reported wherever it lies} -body {
+    list [worst {22 10} {21.5 10}] [worst {21.5 10} {22 10}] \
+        [worst {20 11.5} {22 10}] [worst {22 10} {20 11.5}]
+} -result {{1.000 0 0 0} {1.000 1 0 0} {1.000 1 0 0} {1.000 0 0 0}}
+
+# One-axis tables (pulse width) check their centres along x only
+proc single_table {centre} {
+    set table [dict create kind single stimuli {a} xs {5 40} ys {0} values {}]
+    foreach x {5 40} value {10 20} {
+        dict set table values [list 0 $x 0] [list $value]
+    }
+    dict set table values {0 22.5 0} [list $centre]
+    return $table
+}
+
+test tables-centre-flat-1 {a one-axis centre just past half of the bound is a miss, just inside is not} -body {
+    list [lrange [epsid::tables::worst_centre [single_table 16.01]] 1 2] \
+        [epsid::tables::worst_centre [single_table 15.99]] \
+        [lrange [epsid::tables::worst_centre [single_table 13.99]] 1 2] \
+        [epsid::tables::worst_centre [single_table 14.01]]
+} -result {{0 0} {} {0 0} {}}
+
+test tables-centre-flat-2 {a one-axis table takes its missing centre as a grid point} -body {
+    set table [epsid::tables::advance [dict replace [single_table 17] state centres]]
+    list [dict get $table state] [dict get $table xs] [epsid::tables::needed $table]
+} -result {fill {5 22.5 40} {}}
+
+test tables-centre-flat-3 {the larger of two missed centres is taken, in either order} -body {
+    set table [dict create kind single stimuli {a} xs {5 40 320} ys {0} values {}]
+    foreach x {5 40 320} value {10 20 60} {
+        dict set table values [list 0 $x 0] [list $value]
+    }
+    set first [dict replace $table values [dict merge [dict get $table values] {{0 22.5 0} 17 {0 180.0 0} 44}]]
+    set second [dict replace $table values [dict merge [dict get $table values] {{0 22.5 0} 18 {0 180.0 0} 43}]]
+    list [lrange [epsid::tables::worst_centre $first] 1 2] [lrange [epsid::tables::worst_centre $second] 1 2]
+} -result {{1 0} {0 0}}
+
+# REFINEMENT CAP
+# Twelve values an axis at most. A table whose axis is full fails and keeps its index.
+proc probe_table {count} {
+    set xs {}
+    for {set index 0} {$index < $count} {incr index} { lappend xs [expr {10 * ($index + 1)}] }
+    set ys {1 2}
+    set values {}
+    set points {}
+    foreach x $xs { foreach y $ys { lappend points [list $x $y] } }
+    lappend points [list 15.0 1] [list 10 1.5]
+    foreach point $points {
+        lassign $point x y
+        dict set values [list 0 $x $y] [list [expr {$x * $x / 10.0 + $y}] 1.0]
+    }
+    dict create kind pair xs $xs ys $ys values $values stimuli {one} state probe probe {0 0} worst {2.0 0 0 0}
+}
+
+test tables-cap-1 {eleven slews grow to twelve} -body {
+    set table [epsid::tables::advance [probe_table 11]]
+    list [dict get $table state] [llength [dict get $table xs]]
+} -result {fill 12}
+
+test tables-cap-2 {twelve slews cannot grow and the table fails} -body {
+    set table [epsid::tables::advance [probe_table 12]]
+    list [dict get $table state] [llength [dict get $table xs]]
+} -result {failed 12}
+
+test tables-cap-flat {a one-axis table of 11 values takes a twelfth; one of 12 fails and keeps its index} -body {
+    set found {}
+    foreach count {11 12} {
+        set xs [lmap k [lrange {0 1 2 3 4 5 6 7 8 9 10 11} 0 [expr {$count - 1}]] {expr {5 + 10 * $k}}]
+        set table [dict create kind single stimuli {a} xs $xs ys {0} values {} state centres]
+        foreach x $xs {
+            dict set table values [list 0 $x 0] [list [expr {$x == 5 ? 100 : 10}]]
+        }
+        for {set i 0} {$i < $count - 1} {incr i} {
+            dict set table values [list 0 [epsid::tables::midpoint $xs $i] 0] {10}
+        }
+        set table [epsid::tables::advance $table]
+        lappend found [dict get $table state] [llength [dict get $table xs]]
+    }
+    return $found
+} -result {fill 12 failed 12}
+
+# SCREENING
+proc screen_values {pairs} {
+    set values {}
+    set index 0
+    foreach pair $pairs {
+        dict set values $index {5 1} [list [lindex $pair 0] 1.0]
+        dict set values $index {320 46} [list [lindex $pair 1] 1.0]
+        incr index
+    }
+    return $values
+}
+
+test tables-screen-slower-by-little {a stimulus 0.01 ps faster everywhere is dropped} -body {
+    epsid::tables::contenders [screen_values {{100 200} {99.99 199.99}}] {{5 1} {320 46}} 2
+} -result {0}
+
+test tables-screen-both-orders {the slowest is kept in either position} -body {
+    list [epsid::tables::contenders [screen_values {{90 150} {100 200}}] {{5 1} {320 46}} 2] \
+        [epsid::tables::contenders [screen_values {{100 200} {90 150}}] {{5 1} {320 46}} 2]
+} -result {1 0}
+
+test tables-screen-crossing {a stimulus slowest at one corner only is kept too} -body {
+    list [epsid::tables::contenders [screen_values {{100 150} {90 200}}] {{5 1} {320 46}} 2] \
+        [epsid::tables::contenders [screen_values {{90 200} {100 150}}] {{5 1} {320 46}} 2]
+} -result {{0 1} {0 1}}
+
+test tables-screen-tie {equal values keep the first stimulus} -body {
+    epsid::tables::contenders [screen_values {{100 200} {100 200}}] {{5 1} {320 46}} 2
+} -result {0}
+
+test tables-screen-missing {a stimulus without a screening value fails} -body {
+    epsid::tables::contenders [dict remove [screen_values {{100 200} {90 150}}] 1] {{5 1} {320 46}} 2
+} -returnCodes error -match glob -result {*key*}
+
+test tables-screen-advance {screening keeps the slow stimulus's values under its new index} -body {
+    set table [dict create kind pair xs {5 10 320} ys {1 2 46} stimuli {fast slow} state screen values {}]
+    foreach point [epsid::tables::screen_points $table] {
+        dict set table values [list 0 {*}$point] {10.0 1.0}
+        dict set table values [list 1 {*}$point] {50.0 2.0}
+    }
+    set table [epsid::tables::advance $table]
+    list [dict get $table state] [dict get $table stimuli] [dict get $table values {0 5 1}] [dict size [dict get $table values]]
+} -result {fill slow {50.0 2.0} 5}
+
+# Two stimuli whose values differ; the larger is written at each point
+proc two_stimuli {first second} {
+    set table [dict create kind single stimuli {a b} xs {5 40} ys {5 40} values {}]
+    foreach index {0 1} values [list $first $second] {
+        foreach point {{5 5} {5 40} {40 5} {40 40}} value $values {
+            dict set table values [list $index {*}$point] [list $value]
+        }
+    }
+    return $table
+}
+
+test tables-grid-worst {unequal values of two stimuli: the larger is written, in both orders} -body {
+    list [epsid::tables::grids [two_stimuli {10 12 14 16} {11 11 15 15}]] \
+        [epsid::tables::grids [two_stimuli {11 11 15 15} {10 12 14 16}]]
+} -result {{{{11 12} {15 16}}} {{{11 12} {15 16}}}}
+
+test tables-screen-kept {the stimuli kept after screening are those worst somewhere, ties to the first} -body {
+    set found {}
+    foreach pair {{{10 12 14 16} {11 11 15 15}} {{10 10 10 10} {9 9 9 9}} {{9 9 9 9} {10 10 10 10}} {{10 10 10 10} {10 10 10 10}}} {
+        set table [two_stimuli {*}$pair]
+        dict set table state screen
+        set table [epsid::tables::screen [dict replace $table xs {5 40} ys {5 40}]]
+        lappend found [dict get $table stimuli]
+    }
+    return $found
+} -result {{a b} a b a}
+
+# STATES
+test tables-seed {a seeded kind asks for the middle point first, then screens several stimuli} -body {
+    set table [epsid::tables::new single {} {A Y setup_rising {} {}} rise {s t} {5 40 320} {5 40 320}]
+    set first [epsid::tables::needed $table]
+    foreach key $first {
+        dict set table values $key {1}
+    }
+    set table [epsid::tables::advance $table]
+    list $first [dict get $table state] [llength [epsid::tables::needed $table]]
+} -result {{{0 40 40} {1 40 40}} screen 8}
+
+test tables-unseeded {an unseeded kind with one stimulus fills its grid at once} -body {
+    set table [epsid::tables::new pair {} {A Y combinational {} {}} rise {s} {5 40} {1 2}]
+    list [dict get $table state] [epsid::tables::needed $table]
+} -result {fill {{0 5 1} {0 5 2} {0 40 1} {0 40 2}}}
+
+test tables-unknown-kind {a table of an unknown kind fails} -body {
+    epsid::tables::new nokind {} {A Y combinational {} {}} rise {s} {5 40} {1 2}
+} -returnCodes error -result {unknown table kind 'nokind'}
+
+# INTERPOLATION
+# Tables whose corners all differ, off the grid in both axes and in the last interval
+test tables-interpolate-1 {bilinear between grid points and in the last interval} -body {
+    set xs {5 40 320}
+    set ys {5 40 320}
+    set rows {{1 2 4} {3 5 9} {6 11 20}}
+    list [format %.4f [epsid::tables::interpolate $xs $ys $rows 22.5 22.5]] \
+        [format %.4f [epsid::tables::interpolate $xs $ys $rows 180 180]] \
+        [format %.4f [epsid::tables::interpolate $xs $ys $rows 40 180]]
+} -result {2.7500 11.2500 7.0000}
+
+test tables-interpolate-2 {a one-axis table interpolates along x} -body {
+    set xs {5 40 320}
+    list [format %.4f [epsid::tables::interpolate $xs {0} {{10} {20} {60}} 22.5 0]] \
+        [format %.4f [epsid::tables::interpolate $xs {0} {{10} {20} {60}} 250 0]]
+} -result {15.0000 50.0000}
+
+test tables-interpolate-3 {a point outside the table fails} -body {
+    epsid::tables::interpolate {5 40} {5 40} {{1 2} {3 4}} 400 5
+} -returnCodes error -result {value 400 lies outside the axis 5 to 40}
+
+# STORED TABLES
+test tables-json-1 {a table file keeps its tables, misses and the run it was made for} -body {
+    set table [dict create key {CLK D setup_rising {} !SE} edge rise state done xs {5 40} ys {5 40} \
+        values {{1 2} {3 4}} worst_ratio 0 points 4 fallbacks 0 failure ""]
+    set text [epsid::tables::to_json single C tt_0p70v 0.70 [dict create {CLK D setup_rising {} !SE} [dict create rise $table]] {m}]
+    set back [epsid::tables::from_json single $text]
+    list [dict get $back misses] [dict get $back made] [dict get $back tables {CLK D setup_rising {} !SE} rise values]
+} -result {m {cell C corner tt_0p70v vdd 0.70} {{1 2} {3 4}}}
+
+test tables-json-2 {a file of another kind, or without its tables, fails} -body {
+    set text {{"kind": "pair", "cell": "C", "corner": "tt_0p70v", "vdd": 0.70, "misses": [], "tables": []}}
+    list [catch {epsid::tables::from_json single $text} first] $first \
+        [catch {epsid::tables::from_json single {{"kind": "single", "cell": "C", "corner": "tt", "vdd": 0.7, "misses": []}}} second] $second
+} -result {1 {kind: the file holds 'pair' tables, not single tables} 1 {single file has no 'tables'}}
+
+cleanupTests

@@ -4,7 +4,26 @@ EPSID characterises a cell from its extracted subcircuit in the kit's `asap7sc7p
 
 ## Stages and their files
 
-The stages run in `lib/epsid/flow.tcl` on one record per cell, and `bin/epsid` only checks its options and calls them. Every stage file has a reader beside its writer, so a stage can start from the files of the stage before it, and a table file written, read and written again is the same text. Arcs, tables and Liberty timing groups are joined by the arc's key (related pin, pin, timing type, sense and `when`) and the output edge, never by their position in a list. A cell whose stage fails carries its reason to the end of the run, is left out of the library and is listed in `misses.txt` beside it. A stage that starts from stored files checks each one against its folder's cell and, for table files, the run's corner and exact supply, and checks every value, so a file that is stale, copied or edited leaves its cell out with the file and the field named. The Liberty writer takes its table templates from the finished tables of the cells it writes.
+The stages run in `lib/epsid/flow.tcl` on one record per cell. One table at the end of that file declares each stage with the cell files it reads, the files it writes, its procedure and its help line, and the command line's usage, its commands and the order of `characterise` all come from it. A stage loads only the files it names, so `constraints` needs no NLDM file and `liberty` reads no netlist. Every stage file has a reader beside its writer, so a stage can start from the files of the stage before it, and a table file written, read and written again is the same text. Arcs, tables and Liberty timing groups are joined by the arc's key (related pin, pin, timing type, sense and `when`) and the output edge, never by their position in a list. A cell whose stage fails carries its reason to the end of the run, is left out of the library and is listed in `misses.txt` beside it. A stage that starts from stored files checks each one against its folder's cell and, for table files, the run's corner and exact supply, and checks every value, so a file that is stale, copied or edited leaves its cell out with the file and the field named. The Liberty writer takes its table templates from the finished tables of the cells it writes.
+
+## Table engine
+
+NLDM points and constraint searches run through one engine (`lib/epsid/tables.tcl`). A table kind names the quantities a point gives, its point job, the procedure that takes a result, and whether the middle point is searched first. The engine keeps the stimuli of each table, asks for the points each state needs, screens the stimuli at the four corners and the middle, fills the grid and refines it by the centre rule below, in rounds shared by every table of a stage, one runner batch a round. The stimulus with the largest first quantity at a point gives every quantity there. Table files of both kinds have one layout with the kind, cell, corner tag and supply at the top.
+
+## Supply, windows and trip points
+
+Windows, settling times and largest steps are written for the nominal supply of the typical corner and multiplied by the ratio of a reference delay at the run's corner and supply to the one there. The reference is the falling edge from the first to the third node of a chain of four inverters of one-fin `nmos_rvt` and `pmos_rvt` devices (`templates/reference.sp.tpl`), so it is exactly 1 at TT 0.70 V and the decks there are those of a run without it. A reference window that does not hold the crossing in its first quarter and the settled output at its end is tried again ten times longer, six windows at most (200 ps to 20 us). A probe run of `lib/epsid/reference.tcl` on 2026-12-20 gave these ratios:
+
+| corner, supply | reference delay | ratio |
+| --- | --- | --- |
+| TT 0.70 V | 5.79 ps | 1.000 |
+| TT 0.40 V | 24.0 ps | 4.146 |
+| TT 0.25 V | 549 ps | 94.8 |
+| TT 0.20 V | 2.75 ns | 475 |
+| FF 0.77 V | 4.58 ps | 0.791 |
+| SS 0.63 V | 8.13 ps | 1.405 |
+
+The 10%, 50% and 90% trip points and the 10% rail band are defined once in `lib/epsid/trip.tcl` and feed the delay, charge, constraint and discovery decks and the Liberty header. `discovery.json` records the corner and supply it was made at.
 
 ## Netlist and structure
 
@@ -106,8 +125,8 @@ The `when` is formed from these side states over the other inputs with the clock
 
 ## NLDM tables
 
-- Slews are 5 to 320 ps (10 to 90% of a straight ramp). Loads are 0.18 fF followed by the kit's index, 0.72 to 46.08 fF, or 1.44 to 92.16 fF for drive x2 and up (read from the cell name). The first load lies below the smallest input capacitance of the library (0.32 fF, NAND2xp33 A), so a fanout of one is never extrapolated.
-- The input ramp starts at 100 ps. The window after the ramp is 400 ps plus 40 ps per fF of load at 0.70 V. The output must be within 10% of its final rail two thirds into the window and at its end, or the point fails.
+- Slews are 5 to 320 ps (10 to 90% of a straight ramp). Loads are 0.18 fF followed by the kit's index, 0.72 to 46.08 fF, or 1.44 to 92.16 fF for drive x2 and up. The drive is read from the cell name with any fraction and letters after it (xp33, x2p67DC, x4f), and `tests/nldm.test` checks the index of every cell of the kit netlist. The first load lies below the smallest input capacitance of the library (0.32 fF, NAND2xp33 A), so a fanout of one is never extrapolated.
+- The input ramp starts at 100 ps. The window after the ramp is 400 ps plus 40 ps per fF of load, both at TT 0.70 V and scaled with the reference delay elsewhere. The output must be within 10% of its final rail two thirds into the window and at its end, or the point fails.
 - Where an arc and edge have several stimuli (side states in its `when`), each point keeps the largest delay, with that state's transition. Every stimulus is first simulated at the four corners of the grid and one inside point, and only those that are the slowest at one of these five points fill the grid. Side states that differ only in an input the arc does not pass (SI while SE is low on SDFHx1) give delays within a few hundredths of a picosecond, so most tables keep one or two of them.
 - After the grid is filled, the centre of every cell is simulated. If bilinear interpolation misses a centre by more than half of max(5%, 2 ps), the worst centre is taken and the two edge midpoints of its cell are simulated. The axis whose midpoint misses more gets the new index value, and both axes get one where neither edge shows the miss. An axis may hold 12 values. A table that still misses is left out of the library and listed with its miss.
 - Every table size gets its own `lu_table_template`, because Yosys's ABC asserts that a table's index is as long as its template's.
