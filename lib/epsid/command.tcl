@@ -7,7 +7,7 @@ package provide epsid::command 0.1
 
 namespace eval epsid::command {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    # exit statuses
+    # Exit statuses
     variable done 0
     variable failed 1
     variable misuse 2
@@ -15,7 +15,9 @@ namespace eval epsid::command {
     variable most_jobs 1024
     variable supply_range {0.1 1.0}
 
-    # checked in this order, the cells last because they are looked up in the kit netlist
+    # Checked in this order. The supply needs the kit, --constrain needs the
+    # cells, and the cells follow the cheap checks because they are looked up
+    # in the kit netlist.
     variable options {
         kit    {value KIT        check kit    default asap7 help "process kit"}
         corner {value CORNER     check corner default tt    help "model corner: tt, ff or ss"}
@@ -28,8 +30,7 @@ namespace eval epsid::command {
     }
 }
 
-# COMMANDS
-# One command a stage, and characterise for every stage in order
+# COMMAND TABLE
 proc epsid::command::commands {} {
     set commands {}
     foreach name [epsid::flow::stages] {
@@ -53,7 +54,6 @@ proc epsid::command::usage {options} {
 }
 
 # OPTION PARSING
-# Every option is checked before any folder is made or any deck is written.
 proc epsid::command::parse {options arguments} {
     set given {}
     while {[llength $arguments] > 0} {
@@ -75,6 +75,7 @@ proc epsid::command::parse {options arguments} {
         dict set given $name $value
     }
 
+    # Defaults, then checks in order
     set settings [dict create given [dict keys $given]]
     dict for {name option} $options {
         if {[dict exists $given $name]} {
@@ -104,8 +105,7 @@ proc epsid::command::check_corner {settings name value} {
     return $value
 }
 
-# A plain decimal in volts, to the millivolt, brought to the one form that the
-# file names, cache keys and Liberty header use
+# Supply in canonical form
 proc epsid::command::check_supply {settings name value} {
     variable supply_range
     if {$value eq "" && $name ni [dict get $settings given]} {
@@ -140,7 +140,7 @@ proc epsid::command::check_folder {settings name value} {
     return $path
 }
 
-# Cell names are looked up in the kit netlist before the first simulation
+# Distinct cells of the kit
 proc epsid::command::check_cells {settings name value} {
     if {[catch {llength $value} count] || $count == 0} {
         error "--cells needs at least one cell name"
@@ -163,7 +163,7 @@ proc epsid::command::check_cells {settings name value} {
     return $value
 }
 
-# Cells whose constraint arcs are measured: all, none, or some of --cells
+# Cells to constrain
 proc epsid::command::check_constrain {settings name value} {
     switch -- $value {
         all { return [dict get $settings cells] }
@@ -180,7 +180,7 @@ proc epsid::command::check_constrain {settings name value} {
     return $value
 }
 
-# The pending list that names constraint arcs left out; every row must read
+# Readable pending file
 proc epsid::command::check_pending {settings name value} {
     if {$value eq "" && $name in [dict get $settings given]} {
         error "--pending needs a file name"
@@ -198,7 +198,7 @@ proc epsid::command::check_pending {settings name value} {
     return $path
 }
 
-# DISPATCH
+# COMMAND DISPATCH
 proc epsid::command::main {arguments {options ""}} {
     variable done
     variable failed
@@ -228,7 +228,7 @@ proc epsid::command::main {arguments {options ""}} {
     return [expr {$written ? $done : $left_out}]
 }
 
-# Runs the stages of a command; returns 1 when no cell and no arc was left out
+# Whether nothing was left out
 proc epsid::command::run {settings stages} {
     set started [clock milliseconds]
     epsid::flow::lock [dict get $settings out]

@@ -10,29 +10,25 @@ package require epsid::timing
 package provide epsid::constraint 0.1
 
 # CONSTRAINT ARCS
-# Setup, hold, recovery, removal, the non-sequential checks and pulse width,
-# each by bisection on the offset between two input edges (or on the length of
-# a pulse) inside one ngspice process per search (templates/constraint.sp.tpl).
+# A search bisects the offset between two input edges, or a pulse length,
+# inside one ngspice process (templates/constraint.sp.tpl).
 namespace eval epsid::constraint {
-    variable slews {5 40 320}           ;# constrained pin (index_1) by related pin (index_2)
+    variable slews {5 40 320}           ;# constrained (index_1) by related (index_2)
 
-    # Times at the nominal supply, scaled with the supply's reference delay. The
-    # unit sets the search range and the tail after the last edge.
-    variable unit 100e-12
+    # Nominal-supply times, scaled
+    variable unit 100e-12               ;# search range and tail
     variable settle 50e-12
 
-    # The search stops below 1% of the delay or 0.5 ps. A search whose output
+    # The resolution is 1% of the delay, at least 0.5 ps. A search whose output
     # stays still has no delay of its own and takes DFFHQNx2's clock to QN delay
     # at the smallest load instead (50 ps at the nominal supply, scaled).
     variable floor 0.5e-12
     variable still_reference 50e-12
     variable trials 40
-    variable step_share 0.02            ;# largest step, as a share of the unit
+    variable step_share 0.02            ;# largest step, share of unit
 }
 
 # FUNCTIONAL MODEL
-# The stored state {IQ IQN} and the outputs that the discovered functions give
-# for a sequence of input vectors; it says what each trial is meant to do.
 proc epsid::constraint::model {discovery} {
     set state [dict get $discovery state]
     set model [dict create kind [dict get $discovery kind] outputs [dict get $discovery outputs] functions {}]
@@ -61,7 +57,7 @@ proc epsid::constraint::var_level {value stored} {
     error "clear and preset together give '$value', which the functional model does not take"
 }
 
-# Stored state after the inputs move from previous to levels
+# Next stored state {IQ IQN}
 proc epsid::constraint::step {model previous levels stored} {
     lassign $stored iq iqn
     set clear [expr {[dict exists $model clear] && [epsid::logic::evaluate [dict get $model clear] $levels]}]
@@ -102,8 +98,8 @@ proc epsid::constraint::outputs {model levels stored} {
     return $result
 }
 
-# Output rows before and after each event, from a stored state that the start
-# vector may still force (asynchronous pins, an open latch)
+# The start vector is applied first because it may force the stored state
+# (asynchronous pins, an open latch).
 proc epsid::constraint::trace {model start events stored} {
     set stored [step $model $start $start $stored]
     set levels $start
@@ -119,11 +115,10 @@ proc epsid::constraint::trace {model start events stored} {
 }
 
 # SCENARIOS
-# A scenario is one stimulus of one arc for one constrained edge: the start
-# vector, two events in their relaxed order (the offset x is the time from the
-# first to the second), the stored state to start from, the output judged and
-# the levels it takes. Returns "" where the edge cannot be measured under this
-# stimulus (a clock pulse that moves no output).
+# A scenario is one stimulus of an arc for one constrained edge. Its two events
+# are in their relaxed order, and the offset x runs from the first to the
+# second. Returns "" where the stimulus cannot measure the edge (a clock pulse
+# that moves no output).
 proc epsid::constraint::scenario {model discovery arc stimulus edge} {
     set type [dict get $arc timing_type]
     set pin [dict get $arc pin]
@@ -179,8 +174,8 @@ proc epsid::constraint::scenario {model discovery arc stimulus edge} {
         }
     }
 
-    # The first stored state and output under which an output moves, else the
-    # first (an output that must stay still)
+    # Judge the first output that moves. Where none does, the first output is
+    # judged to stay still.
     set chosen ""
     foreach candidate {{0 1} {1 0}} {
         lassign [trace $model $start $events $candidate] rows
@@ -211,8 +206,7 @@ proc epsid::constraint::scenario {model discovery arc stimulus edge} {
         seeds [dict get $stimulus seeds]
 }
 
-# Loop seeds of the start vector whose switch-level state shows the outputs
-# that the functional model gives for the scenario's stored state
+# Seeds showing the stored state
 proc epsid::constraint::seeds_for {context model scenario} {
     set start [dict get $scenario start]
     set wanted [outputs $model $start [dict get $scenario stored]]
@@ -232,8 +226,7 @@ proc epsid::constraint::seeds_for {context model scenario} {
     error "no storage state of [dict get $context netlist cell] under [epsid::deck::describe_side $start] shows [epsid::deck::describe_side $wanted]"
 }
 
-# DECKS
-# Times of one search point: event slews in ps, settings in seconds
+# SEARCH DECKS
 proc epsid::constraint::timing {context scenario slews} {
     variable unit
     variable settle
@@ -254,8 +247,7 @@ proc epsid::constraint::timing {context scenario slews} {
         tail [expr {2 * $u}] settle [expr {0.5 * $settle * $scale}]
 }
 
-# Slew of each event in ps: the constrained pin's and the related pin's, or
-# the pin's own for both edges of a pulse
+# Slew of each event
 proc epsid::constraint::event_slews {scenario constrained related} {
     if {[dict get $scenario pulse]} {
         return [list $constrained $constrained]
@@ -265,8 +257,8 @@ proc epsid::constraint::event_slews {scenario constrained related} {
     }
 }
 
-# Source lines: side inputs constant, each event pin a ramp whose 50% point
-# moves with xoff (a pulse: both edges on one pin, xoff its width at 50%)
+# The deck parameter xoff moves the 50% points of the event ramps. A pulse has
+# both edges on one pin and is xoff wide at 50%.
 proc epsid::constraint::sources {inputs scenario times vdd} {
     set start [dict get $scenario start]
     set base [epsid::util::fmt [dict get $times base] 9]
@@ -277,7 +269,7 @@ proc epsid::constraint::sources {inputs scenario times vdd} {
         set to [expr {(1 - [dict get $start $pin]) * $vdd}]
         set ramp [epsid::util::fmt [expr {2 * [dict get $times half1]}] 9]
         set begin "($base-[epsid::util::fmt [dict get $times half1] 9])"
-        # below a full ramp the pulse is a triangle of the same 50% width
+        # Below a full ramp the pulse is a triangle of the same 50% width.
         set rise "min($ramp,($ramp+xoff)/2)"
         set fall "max(xoff,$rise+1e-15)"
         set peak "($from+($to-$from)*min(1,($ramp+xoff)/(2*$ramp)))"
@@ -302,7 +294,7 @@ proc epsid::constraint::sources {inputs scenario times vdd} {
     join $lines \n
 }
 
-# Placeholder values of the search block for one point
+# Search block placeholders
 proc epsid::constraint::search_values {scenario times vdd guess step} {
     variable floor
     variable still_reference
@@ -333,20 +325,20 @@ proc epsid::constraint::search_values {scenario times vdd guess step} {
         MIDDLE [epsid::trip::share middle] BAND [epsid::trip::share band]
 }
 
-# Deck text from its parts; tests render it around other circuits
+# Also rendered by tests
 proc epsid::constraint::render {header sources output load ic values} {
     epsid::deck::render [epsid::deck::template constraint] [dict merge $values [dict create \
         HEADER $header SOURCES $sources OUTPUT $output LOAD $load IC $ic]]
 }
 
-# The search job of one scenario at one point; guess and step in seconds
+# Guess and step in seconds
 proc epsid::constraint::search_job {context scenario seeds constrained related guess step} {
     set netlist [dict get $context netlist]
     set vdd [dict get $context vdd]
     set times [timing $context $scenario [event_slews $scenario $constrained $related]]
     set load [lindex [epsid::nldm::load_index [dict get $netlist cell]] 0]
     set label "[dict get $netlist cell] [dict get $scenario type] [dict get $scenario related]->[dict get $scenario pin] [dict get $scenario edge] [epsid::deck::describe_side [dict get $scenario start]] slews $constrained $related ps"
-    # the .ic lines of the start vector, settled once per cell, vector and seeds
+    # Start vector .ic lines
     set start [dict get $scenario start]
     set pin [lindex [dict get $scenario events] 0 0]
     set ic [epsid::nldm::initial_lines $context $start $pin [dict get $start $pin] $seeds]
@@ -358,8 +350,7 @@ proc epsid::constraint::search_job {context scenario seeds constrained related g
         xmin [dict get $times xmin] xmax [dict get $times xmax]
 }
 
-# Value of a finished search in ps: the smallest offset that passed. A search
-# that did not bracket the limit fails with its reason and, where given, its deck.
+# Smallest passing offset in ps
 proc epsid::constraint::search_value {job values {path ""}} {
     set status [dict get $values status]
     set where [dict get $job label]
@@ -383,10 +374,8 @@ proc epsid::constraint::search_value {job values {path ""}} {
 }
 
 # TABLES
-# One table per constraint arc and constrained edge, over the constrained pin's
-# slew (xs) and the related pin's (ys); a pulse width table has ys {0}. The
-# middle point is searched first so that the other searches start from a
-# guess, and the stimuli are screened like the side states of NLDM tables.
+# xs is the constrained pin's slew and ys the related pin's, {0} for a pulse
+# width. The middle point is searched first to give the others a guess.
 epsid::tables::kind constraint {
     quantities {values}
     job epsid::constraint::table_job
@@ -413,7 +402,7 @@ proc epsid::constraint::new_table {context model discovery arc edge} {
         $slews [expr {$pulse ? {0} : $slews}]
 }
 
-# Grid of one stimulus, or "" while a grid point is missing
+# Grid of one stimulus
 proc epsid::constraint::scenario_grid {table index} {
     set rows {}
     foreach x [dict get $table xs] {
@@ -428,10 +417,9 @@ proc epsid::constraint::scenario_grid {table index} {
     return $rows
 }
 
-# Starting guess of a search: {seconds how}, from the interpolated grid of its
-# stimulus where that is known (how: line), else the line between the nearest
-# known points on each side along one axis (line), else the nearest known point
-# (nearest), else none ("")
+# Starting guess as {seconds how}. A line guess comes from the full grid or
+# from two neighbours on one axis, a nearest guess from the closest known
+# point. Returns "" when no point is known.
 proc epsid::constraint::estimate {table index point} {
     lassign $point x y
     set grid [scenario_grid $table $index]
@@ -472,7 +460,7 @@ proc epsid::constraint::estimate {table index point} {
     list [expr {[lindex $best 1] * 1e-12}] nearest
 }
 
-# The first step of the widening search follows the quality of the guess
+# First step by guess quality
 proc epsid::constraint::table_job {table index x y} {
     variable unit
     set context [dict get $table context]
@@ -491,8 +479,7 @@ proc epsid::constraint::table_job {table index x y} {
         [expr {[dict get $scenario pulse] ? $x : $y}] $guess $step
 }
 
-# The deck's path is worked out, and the deck written where a cache hit left
-# none, only for a search that fails
+# Deck path on failure only
 proc epsid::constraint::accept {table key job values} {
     if {[catch {search_value $job $values} value]} {
         error "$value ([epsid::runner::deck_path $job])"
@@ -507,7 +494,7 @@ proc epsid::constraint::name {table} {
     return "[epsid::discovery::describe_key [dict get $table key]] [dict get $table edge]_constraint"
 }
 
-# Every constraint table of a cell: each arc and constrained edge that a stimulus measures
+# Constraint tables of a cell
 proc epsid::constraint::cell_tables {context discovery} {
     if {[llength [dict get $discovery constraints]] == 0} {
         return {}
@@ -525,8 +512,7 @@ proc epsid::constraint::cell_tables {context discovery} {
     return $tables
 }
 
-# What is wrong with a finished table that is to be written, as "FIELD:
-# problem" texts. Setup and hold may be negative; a pulse width may not.
+# Problems as "FIELD problem" texts. Only a pulse width must be positive.
 proc epsid::constraint::problems {table} {
     set pulse [expr {[epsid::timing::check [lindex [dict get $table key] 2]] eq "pulse_width"}]
     set found {}

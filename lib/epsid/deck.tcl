@@ -19,7 +19,7 @@ proc epsid::deck::solver_options {solver} {
     dict get $solvers $solver
 }
 
-# The same deck with another .option line
+# Swap the .option line
 proc epsid::deck::with_options {deck options} {
     set count [regsub -all -line {^\.option .*$} $deck ".option $options" result]
     if {$count != 1} {
@@ -37,7 +37,7 @@ proc epsid::deck::template {name} {
     dict get $templates $name
 }
 
-# Replaces @NAME@ placeholders. A placeholder left over or a value never used is an error.
+# Fill @NAME@ placeholders
 proc epsid::deck::render {text values} {
     set map {}
     dict for {key value} $values {
@@ -53,9 +53,9 @@ proc epsid::deck::render {text values} {
     return $result
 }
 
-# Cell subcircuit for simulation: devices renamed to start with N and without
-# W=, every resistor and capacitor kept. A device may carry its own threshold
-# shift (delvtrand), so the text is remembered by every part that enters it.
+# Devices are renamed to start with N and lose W=. The text is cached by every
+# part that enters it, because a device may carry its own threshold shift
+# (delvtrand).
 proc epsid::deck::cell_netlist {netlist} {
     variable rendered
     set cell [dict get $netlist cell]
@@ -101,7 +101,7 @@ proc epsid::deck::header {netlist model temp vdd title} {
         PORTS [join [dict get $netlist ports]] CELL [dict get $netlist cell]]
 }
 
-# .ic lines for every node of every net with a known level
+# .ic lines of known nets
 proc epsid::deck::initial {netlist levels vdd} {
     set lines {}
     set ports [dict get $netlist ports]
@@ -121,7 +121,7 @@ proc epsid::deck::initial {netlist levels vdd} {
     join $lines \n
 }
 
-# Piecewise-linear source text from a list of time value pairs
+# PWL from time value pairs
 proc epsid::deck::pwl {points} {
     set items {}
     foreach {time value} $points {

@@ -8,7 +8,7 @@ package require epsid::timing
 package provide epsid::discovery 0.1
 
 namespace eval epsid::discovery {
-    # seconds at the nominal supply, scaled with the supply's reference delay
+    # Nominal-supply seconds, scaled
     variable timing [dict create settle 300e-12 ramp 20e-12 period 400e-12]
     variable probe_resistance 1meg
 }
@@ -29,7 +29,7 @@ proc epsid::discovery::gray {count} {
     return $codes
 }
 
-# Bit assignment of an index, first pin most significant
+# First pin is the MSB
 proc epsid::discovery::assign {pinList index} {
     set count [llength $pinList]
     set result {}
@@ -55,7 +55,7 @@ proc epsid::discovery::level {value vdd deck what} {
     error "discovery: $what is unsettled at [format %.3f $value] V in $deck"
 }
 
-# Loop states for one input vector, without duplicates
+# Distinct loop states
 proc epsid::discovery::variants {context vector} {
     set netlist [dict get $context netlist]
     set structure [dict get $context structure]
@@ -75,14 +75,14 @@ proc epsid::discovery::variants {context vector} {
     return $result
 }
 
-# Levels of every net for a vector and seeds, as the switch-level model settles them
+# Switch-level net levels
 proc epsid::discovery::settled {context vector seeds} {
     epsid::structure::defined_levels [dict get $context netlist] [dict get $context structure] $vector $seeds
 }
 
-# DECKS
-# A step is a dict of input levels. Inputs move at the start of a step and every
-# output is sampled just before the next one.
+# SEQUENCE DECKS
+# Inputs move at the start of a step, and outputs are sampled just before the
+# next one.
 proc epsid::discovery::sequence_job {context steps seeds probe label} {
     variable timing
     variable probe_resistance
@@ -96,6 +96,7 @@ proc epsid::discovery::sequence_job {context steps seeds probe label} {
     set outputs [pins $netlist output]
     set rails [dict get $netlist rails]
 
+    # Input ramps
     set sources {}
     foreach pin $inputs {
         set first [dict get [lindex $steps 0] $pin]
@@ -112,12 +113,14 @@ proc epsid::discovery::sequence_job {context steps seeds probe label} {
         lappend sources "vin_$pin $pin 0 [epsid::deck::pwl $points]"
     }
 
+    # Weak probe on each output
     set loads {}
     set target [expr {$probe eq "up" ? [dict get $rails power] : [dict get $rails ground]}]
     foreach pin $outputs {
         lappend loads "rprobe_$pin $pin $target $probe_resistance"
     }
 
+    # Output samples
     set measures {}
     set expect {}
     set samples {}
@@ -142,7 +145,7 @@ proc epsid::discovery::sequence_job {context steps seeds probe label} {
     return [dict create deck $deck expect $expect label $title steps $steps outputs $outputs]
 }
 
-# Sampled output levels of a finished sequence job: list of dicts output -> level
+# Output levels per step
 proc epsid::discovery::levels_of {context job values} {
     set vdd [dict get $context vdd]
     set result {}
@@ -178,14 +181,14 @@ proc epsid::discovery::run_sequences {context stage sequences} {
     return $results
 }
 
-# Gray order forward twice, then backward twice
+# Gray order, twice each way
 proc epsid::discovery::passes {count} {
     set forward [gray $count]
     set backward [lreverse $forward]
     concat $forward $forward $backward $backward
 }
 
-# Per vector index, the set of output rows seen
+# Output rows seen per vector
 proc epsid::discovery::tabulate {indices rows} {
     set seen {}
     foreach index $indices row $rows {
@@ -215,10 +218,10 @@ proc epsid::discovery::truth_table {context} {
 }
 
 # ASYNCHRONOUS PINS
-# Every assignment of the candidates is held while the other inputs run through
-# all vectors. An assignment under which no output moves forces the state.
-# Returns pins (pin -> active level and forced output row), inactive (pin ->
-# level) and both (output row with every pin asserted), all empty without pins.
+# Each assignment of the candidates is held while the other inputs run through
+# every vector, and one under which no output moves forces the state. Returns
+# pins (pin -> active level and forced row), inactive (pin -> level) and both
+# (row with every pin asserted), all empty when no pin forces the state.
 proc epsid::discovery::async_roles {context candidates} {
     set netlist [dict get $context netlist]
     set inputs [pins $netlist input]
@@ -274,7 +277,6 @@ proc epsid::discovery::async_roles {context candidates} {
 }
 
 # CLOCK, EDGE AND NEXT STATE
-# The asynchronous pins are held at their inactive levels (fixed) throughout.
 proc epsid::discovery::clock_role {context clock {fixed {}}} {
     set netlist [dict get $context netlist]
     set inputs [pins $netlist input]
@@ -282,6 +284,7 @@ proc epsid::discovery::clock_role {context clock {fixed {}}} {
     set data [others $inputs [concat [list $clock] [dict keys $fixed]]]
     set indices [passes [llength $data]]
 
+    # Clock held low, then high
     set sequences {}
     foreach clockLevel {0 1} {
         set steps [lmap index $indices {dict merge [assign $data $index] $fixed [list $clock $clockLevel]}]
@@ -289,7 +292,7 @@ proc epsid::discovery::clock_role {context clock {fixed {}}} {
         lappend sequences [list $steps $seeds "$clock held at $clockLevel"]
     }
 
-    # data set while the clock is low, then a rising and a falling clock edge
+    # Clock pulse after each vector
     set edgeSteps {}
     foreach index $indices {
         set vector [dict merge [assign $data $index] $fixed]
@@ -302,6 +305,7 @@ proc epsid::discovery::clock_role {context clock {fixed {}}} {
 
     lassign [run_sequences $context discover $sequences] lowRows highRows edgeRows
 
+    # Behaviour at each clock level
     set behaviour {}
     foreach clockLevel {0 1} rows [list $lowRows $highRows] {
         set seen [tabulate $indices $rows]
@@ -323,6 +327,7 @@ proc epsid::discovery::clock_role {context clock {fixed {}}} {
         }
     }
 
+    # Latch by level
     set common [dict create pin $clock data $data fixed $fixed]
     set low [dict get $behaviour 0]
     set high [dict get $behaviour 1]
@@ -336,6 +341,7 @@ proc epsid::discovery::clock_role {context clock {fixed {}}} {
         return [dict create kind none pin $clock]
     }
 
+    # Flip-flop, else clock gate
     set edge [edge_role $indices $edgeRows]
     if {$edge ne ""} {
         lassign $edge level table
@@ -348,9 +354,8 @@ proc epsid::discovery::clock_role {context clock {fixed {}}} {
     return [dict create kind none pin $clock]
 }
 
-# Clock gating: every output is 0 while the clock is low and shows the value
-# taken while it was low once it is high. Returns the table of that value over
-# the data vectors, or empty.
+# A gated output is 0 while the clock is low and shows the value taken while it
+# was low once it is high. Returns the table of that value, or empty.
 proc epsid::discovery::gating_role {indices edgeRows outputs} {
     check_triples $indices $edgeRows
     set zero {}
@@ -371,15 +376,15 @@ proc epsid::discovery::gating_role {indices edgeRows outputs} {
     return $seen
 }
 
-# Which clock edge takes the data, from rows sampled before, after the rising
-# and after the falling edge of each data vector: {level table}, or empty when
-# neither edge alone does, or one vector is captured two ways.
+# Three rows per pulsed vector
 proc epsid::discovery::check_triples {indices edgeRows} {
     if {[llength $edgeRows] != 3 * [llength $indices]} {
         error "discovery: [llength $edgeRows] rows sampled for [llength $indices] pulsed vectors, not three each"
     }
 }
 
+# Capturing edge as {level table}, or empty when neither edge alone captures
+# or a vector is captured two ways
 proc epsid::discovery::edge_role {indices edgeRows} {
     check_triples $indices $edgeRows
     set afterRise {}
@@ -410,7 +415,7 @@ proc epsid::discovery::single {seen} {
     return 1
 }
 
-# Truth table bits of one output from a tabulation
+# Truth bits of one output
 proc epsid::discovery::bits {seen count output} {
     set result {}
     for {set index 0} {$index < (1 << $count)} {incr index} {
@@ -431,7 +436,7 @@ proc epsid::discovery::negations {expression} {
 }
 
 # STATE FUNCTION
-# IQ is chosen so that next_state or data_in reads with the fewest negations.
+# IQ is chosen so that next_state or data_in has the fewest negations.
 proc epsid::discovery::state_functions {role outputs} {
     set data [dict get $role data]
     set count [llength $data]
@@ -460,7 +465,6 @@ proc epsid::discovery::state_functions {role outputs} {
 }
 
 # SENSITISATION SEARCH
-# Every input, every side assignment, both start levels and every stored state.
 # Only the first edge of a run makes an arc, because its start state is defined.
 proc epsid::discovery::toggle_jobs {context} {
     set netlist [dict get $context netlist]
@@ -520,7 +524,7 @@ proc epsid::discovery::sense_of {pairs} {
     return non_unate
 }
 
-# Condition of a set of side assignments, by the rule for `when`
+# when condition of the sides
 proc epsid::discovery::condition {sides variables} {
     set ones [lsort -integer -unique [lmap levels $sides {index_of $variables $levels}]]
     if {[llength $ones] == (1 << [llength $variables])} {
@@ -541,11 +545,10 @@ proc epsid::discovery::edge_pairs {events} {
     concat {*}[lmap event $events {list [dict get $event input_edge] [dict get $event output_edge]}]
 }
 
-# Arcs of an input that is neither clock nor asynchronous. Side states are
-# grouped by sense. A group whose sides all cause both output edges is one
-# combinational arc. Where some sides cause only one edge, that edge also gets
-# its own arc over every side that causes it (ICGx1's CLK to GCLK fall from a
-# stored 1 while ENA and SE are low).
+# Side states are grouped by sense, one combinational arc a group. Where some
+# sides cause only one output edge, that edge also gets its own arc over every
+# side that causes it (ICGx1's CLK to GCLK fall from a stored 1 while ENA and
+# SE are low).
 proc epsid::discovery::combinational_groups {events variables} {
     set bySide {}
     foreach event $events {
@@ -583,8 +586,8 @@ proc epsid::discovery::combinational_groups {events variables} {
     return $groups
 }
 
-# An asynchronous pin is a preset where it drives the output up and a clear
-# where it drives it down, and can be both (DFFASRHQNx1's SETN)
+# A pin is a preset where it drives the output up and a clear where it drives
+# it down, and can be both (DFFASRHQNx1's SETN).
 proc epsid::discovery::async_groups {events} {
     set groups {}
     foreach edge {rise fall} type {preset clear} {
@@ -618,7 +621,7 @@ proc epsid::discovery::arcs {context role events} {
 
             set variables [lsearch -all -inline -not -exact $inputs $input]
             if {$input eq $clockPin} {
-                # clear and preset override the clock in the state group
+                # Async pins override the clock
                 set variables [lmap pin $variables {expr {$pin in $asyncPins ? [continue] : $pin}}]
                 set edges [lsort -unique [lmap event $mine {dict get $event input_edge}]]
                 if {[llength $edges] != 1} {
@@ -629,7 +632,7 @@ proc epsid::discovery::arcs {context role events} {
             } elseif {$input in $asyncPins} {
                 set groups [async_groups $mine]
             } else {
-                # a latch's own enable level is no side condition
+                # Drop the latch enable
                 if {[dict get $role kind] eq "latch"} {
                     set variables [lsearch -all -inline -not -exact $variables $clockPin]
                 }
@@ -651,7 +654,7 @@ proc epsid::discovery::arcs {context role events} {
     return $arcs
 }
 
-# One stimulus per full side assignment and output edge
+# One per side and edge
 proc epsid::discovery::stimuli {events} {
     set chosen {}
     foreach event $events {
@@ -666,8 +669,8 @@ proc epsid::discovery::stimuli {events} {
 }
 
 # CONSTRAINT ARCS
-# Each is found from a sequence whose two sampled rows differ exactly when the
-# pin matters under that side state. The sequence is stored as the stimulus.
+# Each is found from a sequence whose two compared rows differ exactly when the
+# pin matters under that side state. The sequence is kept as the stimulus.
 proc epsid::discovery::closing_levels {role} {
     set level [dict get $role level]
     switch -- [dict get $role kind] {
@@ -681,8 +684,7 @@ proc epsid::discovery::edge_name {level} {
     expr {$level ? "rising" : "falling"}
 }
 
-# One probe per pin: the blocks of every side state in one deck, each block
-# with its own seeds so that it can be replayed alone
+# All side states, one deck
 proc epsid::discovery::block_search {context name blocks} {
     if {[llength $blocks] == 0} {
         return {}
@@ -721,7 +723,7 @@ proc epsid::discovery::others {inputs excluded} {
     lmap pin $inputs {expr {$pin in $excluded ? [continue] : $pin}}
 }
 
-# One arc per type, or none where no side state made the pin matter
+# One arc per type
 proc epsid::discovery::constraint_arcs {pin related types found variables} {
     if {[llength $found] == 0} {
         return {}
@@ -748,7 +750,7 @@ proc epsid::discovery::constraints {context role events} {
     set edge [edge_name $close]
     set result {}
 
-    # setup and hold: data set before the closing edge, then the other level
+    # Setup and hold
     foreach pin $inputs {
         if {$pin eq $clock || $pin in $asyncPins} { continue }
         set variables [others $inputs [list $pin $clock]]
@@ -765,7 +767,7 @@ proc epsid::discovery::constraints {context role events} {
         lappend result {*}[constraint_arcs $pin $clock [list setup_$edge hold_$edge] $found $variables]
     }
 
-    # recovery and removal: the closing edge after the release moves the state
+    # Recovery and removal
     foreach pin $asyncPins {
         set active [dict get $role async pins $pin level]
         set variables [others $inputs [list $pin $clock]]
@@ -780,7 +782,7 @@ proc epsid::discovery::constraints {context role events} {
         lappend result {*}[constraint_arcs $pin $clock [list recovery_$edge removal_$edge] $found $variables]
     }
 
-    # set against reset: the one released last decides
+    # Set against reset
     foreach first $asyncPins {
         foreach second $asyncPins {
             if {[string compare $first $second] >= 0} { continue }
@@ -803,8 +805,8 @@ proc epsid::discovery::constraints {context role events} {
         }
     }
 
-    # pulse width: the clock wherever it moves an output, an asynchronous pin
-    # wherever its pulse leaves the state it forced
+    # Pulse width. An asynchronous pin counts only where its pulse leaves the
+    # state it forced.
     foreach pin [concat [list $clock] $asyncPins] {
         set mine [lmap event $events {
             expr {[dict get $event input] eq $pin ? $event : [continue]}
@@ -838,7 +840,7 @@ proc epsid::discovery::level_expression {pin level} {
     expr {$level ? $pin : "!$pin"}
 }
 
-# clear and preset by the state each one forces, and the state with both asserted
+# clear, preset and clear_preset_var
 proc epsid::discovery::async_state {async functions} {
     set state {}
     dict for {pin record} [dict get $async pins] {
@@ -853,7 +855,7 @@ proc epsid::discovery::async_state {async functions} {
     return $state
 }
 
-# IQ from an output row, through any output that shows IQ or IQN
+# IQ from an output row
 proc epsid::discovery::stored_value {row functions} {
     dict for {output function} $functions {
         if {$function eq "IQ"} { return [dict get $row $output] }
@@ -862,8 +864,8 @@ proc epsid::discovery::stored_value {row functions} {
     error "discovery: no output shows the stored state"
 }
 
-# The test input of a precontrol gate ORs into the enable exactly as the enable
-# does, so simulation cannot tell the two apart and the scan name decides.
+# The test input of a precontrol gate ORs into the enable just as the enable
+# does. Simulation cannot tell the two apart, and the scan name decides.
 proc epsid::discovery::gating_state {role outputs} {
     set data [dict get $role data]
     set clock [dict get $role pin]
@@ -920,9 +922,9 @@ proc epsid::discovery::discover {context} {
     set result [dict create cell $cell corner [dict get $context corner] vdd [dict get $context vdd] \
         inputs $inputs outputs $outputs power [dict get $netlist rails power] ground [dict get $netlist rails ground]]
 
-    # A clock that is the first pin of the Gray order falls only twice in the
-    # truth-table deck, and SDFLx1 captured 0 both times there, so a cell with
-    # a storage loop gets the role search even when the table looked static.
+    # A cell with a storage loop gets the role search even when its truth table
+    # looks static. A clock that is the first pin of the Gray order falls only
+    # twice in that deck, and SDFLx1 captured 0 both times.
     set table [truth_table $context]
     set role [dict create kind none]
     if {[dict get $table sequential] || [llength [dict get $structure loops]] > 0} {
@@ -978,6 +980,7 @@ proc epsid::discovery::discover {context} {
         dict set result state $state
     }
 
+    # Delay and constraint arcs
     set events [events $context]
     dict set result arcs [arcs $context $role $events]
     dict set result constraints [constraints $context $role $events]
@@ -985,7 +988,6 @@ proc epsid::discovery::discover {context} {
 }
 
 # ARC KEY
-# Tables and Liberty groups find their arc by what it is, never by position
 proc epsid::discovery::arc_key {arc} {
     list [dict get $arc related_pin] [dict get $arc pin] [dict get $arc timing_type] \
         [dict get $arc timing_sense] [dict get $arc when]
@@ -1003,7 +1005,7 @@ proc epsid::discovery::describe_key {key} {
     return $text
 }
 
-# JSON
+# JSON FILES
 proc epsid::discovery::to_json {result} {
     set arcs {}
     foreach arc [dict get $result arcs] {
@@ -1066,8 +1068,7 @@ proc epsid::discovery::fields {item names what cell} {
     return $record
 }
 
-# What is wrong with a discovery result: an arc given twice, a pin that is
-# not one of the cell's, or a stimulus level or edge that is not one
+# Problems of a discovery result
 proc epsid::discovery::problems {result} {
     set found {}
     set pins [concat [dict get $result inputs] [dict get $result outputs]]
@@ -1115,7 +1116,7 @@ proc epsid::discovery::problems {result} {
     return $found
 }
 
-# Result of a discovery.json, with its fields in the order discover gives them
+# Fields in discover's order
 proc epsid::discovery::from_json {text} {
     set data [json::json2dict $text]
     set result {}

@@ -14,12 +14,12 @@ package require epsid::liberty
 package provide epsid::flow 0.1
 
 namespace eval epsid::flow {
-    variable locks {}                   ;# output folder -> flock holding it for this process
-    variable conflict 75                ;# flock's status when another run holds the lock
+    variable locks {}                   ;# output folder -> flock channel
+    variable conflict 75                ;# flock's conflict status
     variable stages {}
     variable scales {}
 
-    # Files of a cell, in the order a stage reads them; TAG is the corner tag
+    # Cell files in load order
     variable files {
         netlist     netlist.json
         structure   structure.json
@@ -30,9 +30,6 @@ namespace eval epsid::flow {
 }
 
 # STAGE TABLE
-# A stage reads the files of each cell that it names, in the order of the file
-# table, and its procedure takes and returns the records of the run. The table
-# gives the commands, their help and the order of a whole run.
 proc epsid::flow::stage {name reads writes procedure help} {
     variable stages
     variable files
@@ -57,7 +54,7 @@ proc epsid::flow::stage_field {name field} {
     dict get $stages $name $field
 }
 
-# The stage that writes a file of a cell
+# Stage that writes FILE
 proc epsid::flow::writer {file} {
     variable stages
     dict for {name stage} $stages {
@@ -72,8 +69,7 @@ proc epsid::flow::new_record {cell} {
     dict create cell $cell miss "" constraints {} constraint_misses {}
 }
 
-# Runs stages in their order over the records; a record whose stage fails
-# carries its miss to the end without further work
+# Load, then run each stage
 proc epsid::flow::run_stages {settings names} {
     set first [lindex $names 0]
     set records [lmap cell [dict get $settings cells] {
@@ -86,7 +82,6 @@ proc epsid::flow::run_stages {settings names} {
 }
 
 # RUN SETTINGS
-# A dict of kit, corner, vdd, cells, jobs and out, checked by the command line.
 proc epsid::flow::configure {settings} {
     set kit [dict get $settings kit]
     set corner [dict get $settings corner]
@@ -97,7 +92,7 @@ proc epsid::flow::configure {settings} {
     epsid::runner::reset
 }
 
-# The supply as the file names and the Liberty header give it (0.70, 0.704)
+# Supply text (0.70, 0.704)
 proc epsid::flow::volts {settings} {
     epsid::util::decimal [dict get $settings vdd]
 }
@@ -133,11 +128,6 @@ proc epsid::flow::stage_file {settings cell file} {
 }
 
 # STORED FILES
-# A stage file must be the one of its folder's cell and, for tables, of the
-# run's corner and exact supply, with every value in range. A file that is
-# missing or wrong leaves its cell out with the file and the field named. The
-# constraint file is read only for the cells of --constrain, and a missing one
-# leaves their constraint arcs out, if they have any.
 proc epsid::flow::load {settings cell reads} {
     variable files
     set record [new_record $cell]
@@ -250,8 +240,7 @@ proc epsid::flow::same_run {settings cell made} {
     }
 }
 
-# Simulation context of a cell at the run's corner and supply. Windows and
-# steps scale with the supply's reference delay, measured once a run.
+# Simulation context of a cell
 proc epsid::flow::context {settings record} {
     variable scales
     set kit [dict get $settings kit]
@@ -267,9 +256,7 @@ proc epsid::flow::context {settings record} {
         vdd $vdd scale [dict get $scales $key] inputs [epsid::discovery::pins $netlist input]
 }
 
-# STAGES
-# Each stage takes and returns the records of the run. A record whose stage
-# fails gets a miss and is carried to the end without further work.
+# RUN STAGES
 proc epsid::flow::read_netlists {settings records} {
     set path [epsid::kit::netlist [dict get $settings kit]]
     lmap record $records {
@@ -313,8 +300,8 @@ proc epsid::flow::discover_cell {settings record} {
 }
 
 # TABLE STAGES
-# Tables of every cell run in rounds shared by all of them. BUILD takes a record
-# and returns it with its tables; STORE takes a record and its finished tables.
+# The tables of every cell share one set of rounds. BUILD returns {record
+# tables}, and STORE gets the record back with its own finished tables.
 proc epsid::flow::by_cell {stage records build store} {
     set tables {}
     set position 0
@@ -329,6 +316,7 @@ proc epsid::flow::by_cell {stage records build store} {
 
     set tables [epsid::tables::fill $stage $tables]
 
+    # Tables back to their cells
     set position 0
     lmap record $records {
         set own [lmap table $tables {expr {[dict get $table owner] == $position ? $table : [continue]}}]
@@ -337,7 +325,7 @@ proc epsid::flow::by_cell {stage records build store} {
     }
 }
 
-# Finished tables (arc key -> edge -> table) and the misses of those left out
+# Finished tables and misses
 proc epsid::flow::finished {tables} {
     set finished {}
     set misses {}
@@ -351,11 +339,11 @@ proc epsid::flow::finished {tables} {
     list $finished $misses
 }
 
-# Delay and transition tables of every arc and output edge, then the pin
-# capacitances of every cell in one batch
+# NLDM tables, then pin capacitances
 proc epsid::flow::characterise_tables {settings records} {
     set records [by_cell nldm $records [list epsid::flow::nldm_tables $settings] epsid::flow::nldm_store]
 
+    # Every charge deck, one batch
     set chargeJobs {}
     set owners {}
     set position 0
@@ -370,6 +358,7 @@ proc epsid::flow::characterise_tables {settings records} {
     }
     set chargeResults [epsid::runner::run capacitance $chargeJobs]
 
+    # Results back to their cells
     set position 0
     lmap record $records {
         if {[dict exists $record charge_jobs]} {
@@ -424,7 +413,7 @@ proc epsid::flow::nldm_store {record tables} {
     dict set record miss $misses
 }
 
-# A failed charge deck fails the cell's capacitances, which leaves the cell out
+# Capacitances and the nldm file
 proc epsid::flow::nldm_write {settings record jobs results} {
     set misses [dict get $record miss]
     set capacitances {}
@@ -442,8 +431,7 @@ proc epsid::flow::nldm_write {settings record jobs results} {
     return $record
 }
 
-# Constraint tables of the cells of --constrain. A table that fails leaves its
-# arc out of the library and is listed, and the cell stays in.
+# Constraint tables of --constrain cells
 proc epsid::flow::characterise_constraints {settings records} {
     by_cell constraint $records [list epsid::flow::constraint_tables $settings] \
         [list epsid::flow::constraint_store $settings]
@@ -489,11 +477,9 @@ proc epsid::flow::constraint_store {settings record tables} {
     return $record
 }
 
-# Constraint arcs of a cell of --constrain that are written: the record with
-# only those, and a misses.txt line for each arc left out. An arc is left out
-# when the pending list names it, or when one of its tables is missing,
-# unfinished or holds a bad value. A table that the constraint stage failed
-# already has its line among the record's misses.
+# Returns the record with only the arcs that are written, and a misses.txt
+# line for each arc left out. The cell stays in. A table that the constraint
+# stage failed is not listed again because its line is already in the misses.
 proc epsid::flow::constraint_arcs {record tag leftOut pending} {
     set cell [dict get $record cell]
     set constraints [dict get $record constraints]
@@ -536,8 +522,7 @@ proc epsid::flow::constraint_arcs {record tag leftOut pending} {
     list $record $lines
 }
 
-# Whether a miss of the constraint stage names an arc: a table of it, or the
-# arc itself when no trial measures it
+# Arc already among the misses
 proc epsid::flow::listed {key misses} {
     set name [epsid::discovery::describe_key $key]
     foreach line $misses {
@@ -550,11 +535,7 @@ proc epsid::flow::listed {key misses} {
     return 0
 }
 
-# LIBERTY
-# Written from the records without a miss, beside misses.txt with a line for
-# every cell and arc left out; the two are written together or not at all. A
-# library with no cell is never written. Each record keeps its misses.txt
-# lines as its listing.
+# LIBERTY FILE
 proc epsid::flow::write_liberty {settings records} {
     set tag [corner_tag $settings]
     set pending [dict get $settings pending]
@@ -602,8 +583,7 @@ proc epsid::flow::write_liberty {settings records} {
     return $records
 }
 
-# Lines of the cells and arcs that a run left out: the library's listing where
-# the run wrote one, else every miss of the stages
+# Cells and arcs left out
 proc epsid::flow::left_out {records} {
     set lines {}
     foreach record $records {
@@ -622,7 +602,7 @@ proc epsid::flow::left_out {records} {
     return $lines
 }
 
-# The command line that the Liberty header names, quoted for a POSIX shell
+# Command line for the header
 proc epsid::flow::command_line {settings} {
     set constrain [dict get $settings constrain]
     if {$constrain eq [dict get $settings cells]} {
@@ -660,10 +640,9 @@ proc epsid::flow::summary {started} {
 }
 
 # OUTPUT FOLDER LOCK
-# A child flock holds the lock for as long as this process lives, so that a
-# run that is killed never leaves a stale lock behind. flock leaves with
-# its conflict status only when another process holds the lock. A process
-# that runs several commands on one folder keeps its first lock.
+# The lock is held by a child flock for the life of this process, to avoid a
+# stale lock after a kill. Only the conflict status means that another run
+# holds it. A second call for the same folder keeps the first lock.
 proc epsid::flow::lock {out} {
     variable locks
     variable conflict
@@ -700,8 +679,7 @@ proc epsid::flow::lock {out} {
     error "cannot lock the output folder $out with $path: $said"
 }
 
-# STAGES
-# Name, files read, files written, procedure and help, in run order
+# STAGES IN RUN ORDER
 epsid::flow::stage netlist {} {netlist structure} epsid::flow::read_netlists \
     "read each cell from the kit netlist and write its netlist and structure files"
 epsid::flow::stage discover {netlist structure} {discovery} epsid::flow::discover \

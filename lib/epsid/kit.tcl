@@ -58,7 +58,7 @@ proc epsid::kit::osdi {kit} {
     need [file join [pdk_root] asap7 models osdi bsimcmg.osdi] "OSDI model"
 }
 
-# Devices of the reference delay: n and p model names and the drawn length
+# Reference delay devices
 proc epsid::kit::reference_devices {kit} {
     check $kit
     list nmos_rvt pmos_rvt 2e-08
@@ -74,7 +74,7 @@ proc epsid::kit::corner_temp {corner} {
     dict get $corners $corner temp
 }
 
-# Shipped sequential Liberty of a corner; its header gives nom_voltage
+# Shipped sequential Liberty
 proc epsid::kit::seq_liberty {kit corner} {
     check $kit
     set model [string toupper $corner]
@@ -82,7 +82,7 @@ proc epsid::kit::seq_liberty {kit corner} {
         "kit Liberty"
 }
 
-# Shipped Liberty files of a corner, for the arc-set comparison only
+# For the arc-set comparison only
 proc epsid::kit::shipped_liberties {kit corner} {
     check $kit
     set model [string toupper $corner]

@@ -9,21 +9,21 @@ package provide epsid::nldm 0.1
 
 namespace eval epsid::nldm {
     variable slews {5 10 20 40 80 160 320}
-    # the kit's load indices, each with 0.18 fF in front so that a fanout of one
+    # Kit load indices with 0.18 fF added in front, so that a fanout of one
     # smallest pin (0.32 fF on NAND2xp33) lies inside every table
     variable small_loads {0.18 0.72 1.44 2.88 5.76 11.52 23.04 46.08}
     variable large_loads {0.18 1.44 2.88 5.76 11.52 23.04 46.08 92.16}
-    variable settle 100e-12             ;# before the input ramp, at the nominal supply
+    variable settle 100e-12             ;# before the ramp, nominal supply
     variable capacitance_slew 20
-    # The print step, and so the largest step, is this fraction of a delay
-    # deck's window, because coarser steps move 10-90% transitions by most of
-    # the 5% / 2 ps bound (measured in doc/method.md).
+    # The print step, which is also the largest step, is the stop time over
+    # this. Coarser steps move 10-90% transitions by most of the 5% / 2 ps bound
+    # (measured in doc/method.md).
     variable steps_per_window 400
     variable initial {}
 }
 
-# Load index by the drive strength in the cell's name, x2 and up taking the
-# larger one. A drive may carry a fraction and letters (xp33, x2p67DC, x4f).
+# Drives of x2 and up take the larger load index. A drive in the cell name may
+# carry a fraction and letters (xp33, x2p67DC, x4f).
 proc epsid::nldm::load_index {cell} {
     variable small_loads
     variable large_loads
@@ -33,7 +33,7 @@ proc epsid::nldm::load_index {cell} {
     return $small_loads
 }
 
-# Input sources: side inputs constant, the related input ramps once at start
+# Input source lines
 proc epsid::nldm::sources {inputs side input startLevel vdd start full} {
     set lines {}
     foreach pin $inputs {
@@ -48,8 +48,7 @@ proc epsid::nldm::sources {inputs side input startLevel vdd start full} {
     join $lines \n
 }
 
-# The switch-level settling behind these lines is the same for every point of a
-# stimulus, so it is done once per stimulus and supply.
+# .ic lines, cached per stimulus
 proc epsid::nldm::initial_lines {context side input startLevel seeds} {
     variable initial
     set netlist [dict get $context netlist]
@@ -62,8 +61,7 @@ proc epsid::nldm::initial_lines {context side input startLevel seeds} {
     dict get $initial $key
 }
 
-# Window after the input ramp, long enough for the slowest point of the grid at
-# the nominal supply, and scaled with the supply's reference delay
+# Fits the slowest grid point
 proc epsid::nldm::window {context loadFf} {
     expr {[dict get $context scale] * (400e-12 + 40e-12 * $loadFf)}
 }
@@ -96,7 +94,7 @@ proc epsid::nldm::point_job {context output stimulus slewPs loadFf} {
         rising $rising vdd $vdd]
 }
 
-# Delay and transition in ps. The output must settle inside the rail band and stay there.
+# Delay and transition in ps
 proc epsid::nldm::point_value {job values} {
     set vdd [dict get $job vdd]
     set target [expr {[dict get $job rising] ? $vdd : 0.0}]
@@ -108,9 +106,7 @@ proc epsid::nldm::point_value {job values} {
     list [expr {[dict get $values delay] * 1e12}] [expr {[dict get $values transition] * 1e12}]
 }
 
-# TABLES
-# One table per arc and output edge over the input slew (xs) and the output
-# load (ys), with the arc's side states as its stimuli
+# DELAY TABLES
 epsid::tables::kind nldm {
     quantities {delays transitions}
     job epsid::nldm::table_job
@@ -145,8 +141,8 @@ proc epsid::nldm::name {table} {
 }
 
 # PIN CAPACITANCE
-# Charge drawn from the input source over a full ramp and the settling after it,
-# divided by the swing, in every side state and stored state. The largest is kept.
+# Source charge over the ramp and the settling after it, divided by the swing.
+# The largest over every side state and stored state is kept.
 proc epsid::nldm::charge_job {context pin side startLevel seeds {write ""}} {
     variable settle
     variable capacitance_slew
@@ -170,8 +166,8 @@ proc epsid::nldm::charge_job {context pin side startLevel seeds {write ""}} {
     dict create deck $deck expect {charge} label $label edge $edge vdd $vdd
 }
 
-# Capacitance in fF from the measured source charge. The source current is
-# negative while it charges the pin, so a rising ramp gives a negative integral.
+# The source current is negative while it charges the pin, so a rising ramp
+# gives a negative integral.
 proc epsid::nldm::capacitance_of {job values} {
     set charge [dict get $values charge]
     set sign [expr {[dict get $job edge] eq "rise" ? -1.0 : 1.0}]
@@ -182,7 +178,7 @@ proc epsid::nldm::capacitance_of {job values} {
     expr {$farads * 1e15}
 }
 
-# Every charge deck of a cell: each pin, side state, start level and stored state
+# Charge decks of a cell
 proc epsid::nldm::capacitance_jobs {context} {
     set inputs [dict get $context inputs]
     set jobs {}
@@ -205,7 +201,6 @@ proc epsid::nldm::capacitance_jobs {context} {
     return $jobs
 }
 
-# Capacitances of a cell from its charge jobs and their results; a failed deck fails the cell
 proc epsid::nldm::capacitances {inputs jobs results} {
     set entries {}
     foreach job $jobs result $results {
@@ -217,7 +212,7 @@ proc epsid::nldm::capacitances {inputs jobs results} {
     largest $inputs $entries
 }
 
-# Largest capacitance of each pin and edge over entries {pin edge fF}
+# Largest per pin and edge
 proc epsid::nldm::largest {inputs entries} {
     set table {}
     foreach entry $entries {
@@ -246,10 +241,7 @@ proc epsid::nldm::to_json {cell tag vdd tables capacitances misses} {
         [list capacitances [epsid::util::json_object {*}$pins]]
 }
 
-# What is wrong with the tables and capacitances of a cell that is to be
-# written, as "FIELD: problem" texts. Every input has both capacitances, every
-# arc and output edge with a stimulus has a finished table, and nothing else
-# stands in them.
+# Problems as "FIELD: problem" texts
 proc epsid::nldm::problems {discovery tables capacitances} {
     set found {}
     set inputs [dict get $discovery inputs]
@@ -271,6 +263,7 @@ proc epsid::nldm::problems {discovery tables capacitances} {
         }
     }
 
+    # Tables against the arcs
     set expected {}
     foreach arc [dict get $discovery arcs] {
         foreach stimulus [dict get $arc stimuli] {
@@ -319,8 +312,7 @@ proc epsid::nldm::problems {discovery tables capacitances} {
     return $found
 }
 
-# Tables (arc key -> edge -> table), capacitances and misses of a stored file,
-# with the cell, corner and supply that it was made for
+# Parse a stored nldm file
 proc epsid::nldm::from_json {text} {
     set stored [epsid::tables::from_json nldm $text]
     if {![dict exists $stored data capacitances]} {

@@ -3,7 +3,7 @@ package provide epsid::pending 0.1
 namespace eval epsid::pending {
     namespace export *
 
-    # signoff checks that compare Liberty figures against ngspice or the kit
+    # Signoff accuracy checks
     variable accuracy_checks {reference arcs}
     variable accuracy_phrases {
         {kit('s)?[\s_-]+median}
@@ -17,7 +17,7 @@ namespace eval epsid::pending {
     variable kinds {setup hold recovery removal non_seq_setup non_seq_hold pulse}
 }
 
-# CHECK of a key NAME:CHECK or NAME:CHECK:ITEM, or "" for the project's own keys
+# CHECK of a signoff key
 proc epsid::pending::check_of {key} {
     variable signoff_key
     if {[regexp $signoff_key $key -> check]} {
@@ -41,10 +41,9 @@ proc epsid::pending::accuracy {key reason} {
 }
 
 # ROWS
-# A row is KEY REASON. KEY is signoff's NAME:CHECK or NAME:CHECK:ITEM, a
-# project key of the same form (charlib:CELL), or the key of a constraint arc
-# left out (see constraint_key). Any other key is refused, so that a mistyped
-# row never drops or keeps an arc unseen.
+# A row is KEY REASON. KEY is signoff's NAME:CHECK[:ITEM], a project key of the
+# same form (charlib:CELL) or a constraint arc key. Any other key is refused, so
+# that a mistyped row never drops or keeps an arc unseen.
 proc epsid::pending::key_problem {key} {
     variable kinds
     variable colon_key
@@ -75,8 +74,7 @@ proc epsid::pending::key_problem {key} {
     return ""
 }
 
-# Rows of a pending file as {line key reason}, and a message for each row
-# that does not read
+# {line key reason} rows, problems
 proc epsid::pending::parse {path} {
     if {[catch {open $path r} channel]} {
         return [list {} [list "cannot read $path: $channel"]]
@@ -87,6 +85,7 @@ proc epsid::pending::parse {path} {
         return [list {} [list "cannot read $path: $text"]]
     }
 
+    # Rows of KEY REASON
     set rows {}
     set problems {}
     set number 0
@@ -110,7 +109,7 @@ proc epsid::pending::parse {path} {
     list $rows $problems
 }
 
-# Rows of a pending file, or an error naming the first row that does not read
+# Rows, or the first problem
 proc epsid::pending::rows {path} {
     lassign [parse $path] rows problems
     if {[llength $problems] > 0} {
@@ -119,7 +118,7 @@ proc epsid::pending::rows {path} {
     return $rows
 }
 
-# Problems with a pending file for make test, one message each; an empty list passes
+# Problems for make test
 proc epsid::pending::problems {path} {
     lassign [parse $path] rows found
     foreach row $rows {
@@ -133,10 +132,9 @@ proc epsid::pending::problems {path} {
 }
 
 # CONSTRAINT ARCS LEFT OUT
-# A constraint arc that signoff finds wrong stands in the pending list under a
-# key without NAME, CELL/CORNER/KIND/RELATED-PIN, with @WHEN (spaces dropped)
-# where the arc has one, as signoff names its items. The Liberty writer leaves
-# every arc so listed out of the library. Returns key -> reason.
+# A constraint arc that signoff finds wrong is listed under its item name
+# CELL/CORNER/KIND/RELATED-PIN, with @WHEN (spaces dropped) where the arc has
+# one and no NAME: in front. The Liberty writer leaves every arc so listed out.
 proc epsid::pending::constraint_key {cell tag arc} {
     set type [dict get $arc timing_type]
     if {$type eq "min_pulse_width"} {
@@ -151,6 +149,7 @@ proc epsid::pending::constraint_key {cell tag arc} {
     return $key
 }
 
+# Arc key -> reason
 proc epsid::pending::left_out {path} {
     set result {}
     variable colon_key

@@ -6,12 +6,11 @@ package require epsid::trip
 package provide epsid::reference 0.1
 
 # REFERENCE DELAY
-# Windows and time steps are set for the nominal supply of the typical corner
-# and scaled by the ratio of a reference delay at the run's corner and supply
-# to the one there. The reference is a falling edge through two inverters of
-# one-fin devices of the kit's reference flavour, driven by a third and loaded
-# by a fourth. A window that is too short for the crossing and the settling
-# after it is tried again ten times longer, a fixed number of times.
+# Windows and time steps are set for tt at the nominal supply and scaled by the
+# reference delay at the run's corner and supply over the one there. The
+# reference is a falling edge through two inverters of one-fin devices of the
+# kit's reference flavour, driven by a third and loaded by a fourth. A window
+# too short for the crossing and its settling is tried again ten times longer.
 namespace eval epsid::reference {
     variable first_window 200e-12
     variable growth 10
@@ -43,8 +42,7 @@ proc epsid::reference::job {kit corner vdd window} {
     dict create deck $deck expect {delay final} label $title vdd $vdd window $window
 }
 
-# The delay in seconds once the crossing lies in the first quarter of the
-# window and the output has settled in the rail band by its end
+# Crossing in the first quarter, settled at the end
 proc epsid::reference::accepted {job values} {
     set delay [dict get $values delay]
     set band [epsid::trip::volts band [dict get $job vdd]]
@@ -62,7 +60,7 @@ proc epsid::reference::delay {kit corner vdd} {
         return [dict get $measured $key]
     }
 
-    # the runner keys its cache by the model card it runs with
+    # The runner keys its cache by its own model card setting.
     set saved [dict get $epsid::runner::settings model]
     epsid::runner::configure -model [epsid::kit::model_card $kit $corner]
     set window $first_window
@@ -88,8 +86,7 @@ proc epsid::reference::delay {kit corner vdd} {
     error "reference delay at $corner $vdd V: no window of the $tries tried holds the edge and its settling ([lindex $reasons end])"
 }
 
-# Ratio of the reference delay at a corner and supply to the one at the
-# typical corner's nominal supply, exactly 1 there
+# Ratio to tt at nominal
 proc epsid::reference::scale {kit corner vdd} {
     set nominal [delay $kit tt [epsid::kit::nominal_voltage $kit]]
     expr {[delay $kit $corner $vdd] / $nominal}

@@ -10,8 +10,8 @@ namespace eval epsid::runner {
     # Far above the 11 NLDM and 18 constraint rounds of the CI run at e6a670f
     variable most_rounds 1000
     variable convergence {timestep too small|singular matrix|gmin stepping failed|source stepping failed|iteration limit reached|transient op failed}
-    # A job's command. Folder names reach the shell only through EPSID_RUN_DIR in
-    # double quotes, and deck names are hashes, so no user path is ever parsed by it.
+    # Folder names reach the shell only through EPSID_RUN_DIR in double quotes,
+    # and deck names are hashes, so the shell never parses a user path.
     variable command {cd "$EPSID_RUN_DIR/slot{%}" && exec ngspice -b "$EPSID_RUN_DIR/decks/{}" > "$EPSID_RUN_DIR/decks/{.}.out" 2>&1}
     # GNU parallel gets SIGTERM when this process dies, and then ends its jobs.
     # The shell in between gives up when its parent is already gone.
@@ -59,7 +59,7 @@ proc epsid::runner::add_stage_time {stage seconds} {
     dict set counts stages $stages
 }
 
-# One folder per worker slot, each with its own .spiceinit
+# Worker slot folders
 proc epsid::runner::slots {dir count} {
     variable settings
     for {set slot 1} {$slot <= $count} {incr slot} {
@@ -70,16 +70,16 @@ proc epsid::runner::slots {dir count} {
     }
 }
 
-# The kit's model cards carry parameters that the OSDI model does not know; ngspice
-# warns about them on every run. Every other warning fails the run, because ngspice
-# drops a malformed element with only a warning and simulates the rest.
+# The kit's model cards carry parameters that the OSDI model does not know, and
+# ngspice warns about them on every run. Every other warning fails the run,
+# because ngspice drops a malformed element with only a warning.
 proc epsid::runner::benign {line} {
     set line [string trim $line]
     expr {[regexp {^Warning: Model issue on line \d+ :$} $line] ||
           [regexp {^unrecognized parameter \(\w+\) - ignored$} $line]}
 }
 
-# Measurements printed as 'name = value'; lines that report an error fail the run
+# Measurements and problems
 proc epsid::runner::parse {text expect} {
     set values {}
     set problems {}
@@ -110,8 +110,7 @@ proc epsid::runner::converges {problems} {
     expr {![regexp -nocase -- $convergence [join $problems \n]]}
 }
 
-# PROGRESS
-# A line is due at the end of a batch and when the decks done pass a hundred
+# PROGRESS LINES
 proc epsid::runner::progress_due {printed done total final} {
     expr {$done > $printed && ($final || $done >= $total || $done / 100 > $printed / 100)}
 }
@@ -121,9 +120,8 @@ proc epsid::runner::progress_line {stage round solver done total} {
     return "$stage round $round$setting: $done of $total decks run"
 }
 
-# Finished decks of a GNU parallel job log, deck file name -> {exit signal
-# seconds}, and none while there is no log. The last line counts only once its
-# newline is there, because GNU parallel may still be writing it.
+# Deck name -> {exit signal seconds}. The last line of the job log counts
+# only once its newline is there, because GNU parallel may still be writing it.
 proc epsid::runner::finished {logFile} {
     if {[catch {epsid::util::read_file $logFile} text]} {
         return {}
@@ -139,7 +137,7 @@ proc epsid::runner::finished {logFile} {
     return $entries
 }
 
-# Prints a line when one is due and returns the decks done that it printed
+# Returns the count last printed
 proc epsid::runner::report {label done total printed {final 0}} {
     variable settings
     set channel [dict get $settings progress]
@@ -152,10 +150,7 @@ proc epsid::runner::report {label done total printed {final 0}} {
     return $done
 }
 
-# BATCH
-# Outcome of one deck of a batch from its job log entry ("" for a deck that
-# never ran) and its output: {values DICT path DECK} or {problems LIST path
-# DECK}. A good one goes into the cache with the batch's solver setting.
+# GNU PARALLEL BATCH
 proc epsid::runner::judge {stage solver key path expect entry} {
     set problems {}
     set values {}
@@ -182,8 +177,7 @@ proc epsid::runner::judge {stage solver key path expect entry} {
     dict create values $values path $path
 }
 
-# Judges the decks of PATHS (key -> deck) that ENTRIES show finished and
-# OUTCOME does not hold yet, and with FINAL set also those that never ran
+# Judge newly finished decks
 proc epsid::runner::collect {stage solver misses paths entries outcome {final 0}} {
     dict for {key path} $paths {
         if {[dict exists $outcome $key]} { continue }
@@ -200,10 +194,8 @@ proc epsid::runner::collect {stage solver misses paths entries outcome {final 0}
     return $outcome
 }
 
-# Runs the decks of a dict key -> job once with the given solver setting and
-# returns a dict key -> outcome in the order of the jobs. Each deck is judged
-# and cached as soon as the job log shows it finished, so that a run killed
-# in the middle of a batch keeps every deck that was done.
+# Each deck is judged and cached as soon as the job log shows it finished, so
+# that a run killed in the middle of a batch keeps every deck that was done.
 proc epsid::runner::simulate {stage round misses solver} {
     variable settings
     variable counts
@@ -214,6 +206,7 @@ proc epsid::runner::simulate {stage round misses solver} {
     file mkdir $deckDir
     set suffix [expr {$solver eq "main" ? "" : ".$solver"}]
 
+    # Decks for this solver setting
     set paths {}
     dict for {key job} $misses {
         set deck [dict get $job deck]
@@ -226,6 +219,7 @@ proc epsid::runner::simulate {stage round misses solver} {
         dict set paths $key $path
     }
 
+    # Start GNU parallel
     set count [expr {min([dict get $settings jobs], [dict size $misses])}]
     slots $dir $count
     dict incr counts batches
@@ -249,9 +243,7 @@ proc epsid::runner::simulate {stage round misses solver} {
         error "stage $stage: GNU parallel did not start: $parallelOutput"
     }
 
-    # Decks finished while the batch runs
-    # GNU parallel is stopped, and its jobs with it, before an error here goes
-    # on, because nothing would read it or wait for it afterwards.
+    # Decks finished during the batch
     fconfigure $channel -blocking 0
     fileevent $channel readable [list set [namespace current]::wake output]
     try {
@@ -265,6 +257,8 @@ proc epsid::runner::simulate {stage round misses solver} {
             after cancel $timer
         }
     } on error {message options} {
+        # GNU parallel and its jobs are stopped before the error goes on, because
+        # nothing would read them or wait for them afterwards.
         catch {exec kill -TERM {*}[pid $channel]}
         fconfigure $channel -blocking 1
         catch {close $channel}
@@ -286,10 +280,8 @@ proc epsid::runner::simulate {stage round misses solver} {
 }
 
 # RUN
-# Runs a list of jobs (dicts with deck, expect and label) through the cache and
-# GNU parallel. Each result is {values DICT solver main|fallback}, or {failure
-# TEXT} for a deck that failed. A deck that does not converge gets one retry
-# with the fallback solver setting, which its result records.
+# Each result is {values DICT solver main|fallback} or {failure TEXT}. A deck
+# that does not converge is retried once with the fallback solver setting.
 proc epsid::runner::run {stage jobList} {
     variable settings
     variable counts
@@ -302,6 +294,7 @@ proc epsid::runner::run {stage jobList} {
         return {}
     }
 
+    # Cache lookups
     set dir [file normalize [dict get $settings dir]]
     set keys [epsid::cache::keys [lmap job $jobList {dict get $job deck}] $model $osdi]
     set known {}
@@ -317,6 +310,7 @@ proc epsid::runner::run {stage jobList} {
     }
     dict incr counts hits [expr {[llength $jobList] - [dict size $misses]}]
 
+    # Simulate, retrying non-converged decks
     set failed {}
     if {[dict size $misses] > 0} {
         set rounds [dict get $counts rounds]
@@ -348,6 +342,7 @@ proc epsid::runner::run {stage jobList} {
         }
     }
 
+    # Results in job order
     set results {}
     foreach key $keys job $jobList {
         if {[dict exists $failed $key]} {
@@ -365,7 +360,7 @@ proc epsid::runner::run {stage jobList} {
     return $results
 }
 
-# Measurements of every result, or an error naming the first failed decks
+# Values or the first failures
 proc epsid::runner::values {stage results} {
     set failures [lmap result $results {
         expr {[dict exists $result failure] ? [dict get $result failure] : [continue]}
@@ -376,8 +371,7 @@ proc epsid::runner::values {stage results} {
     lmap result $results {dict get $result values}
 }
 
-# Path of a job's deck in the run folder, written there when a cache hit left
-# none, so that a message can name a deck that exists
+# Written after a cache hit
 proc epsid::runner::deck_path {job} {
     variable settings
     set key [epsid::cache::key [dict get $job deck] [dict get $settings model] [dict get $settings osdi]]
@@ -389,14 +383,11 @@ proc epsid::runner::deck_path {job} {
 }
 
 # ROUNDS
-# Tables refined in rounds, one batch a round. REQUESTS is a command prefix that
-# gives the jobs a table needs in this round as a list of key job pairs, ACCEPT
-# one that takes a table, a key, a job and the job's values and returns the
-# table with the value stored, and ADVANCE one that moves a table on. A table is
-# finished in state done or failed. A deck that fails, or a value that ACCEPT
-# refuses, fails its table with the reason; no value is put in its place.
-# A round in which no table asks for a deck and ADVANCE changes no table would
-# repeat forever, so it fails every table still open, as does the round limit.
+# One batch a round. REQUESTS gives a table's key job pairs, ACCEPT returns the
+# table with a value stored and ADVANCE moves it on, until done or failed. A
+# failed deck or a refused value fails its table, and no value is put in its
+# place. A round that runs no deck and moves no table would repeat forever, so
+# it fails every open table, as the round limit does.
 proc epsid::runner::rounds {stage tables requests accept advance} {
     variable most_rounds
     for {set round 1} {1} {incr round} {
@@ -422,6 +413,7 @@ proc epsid::runner::rounds {stage tables requests accept advance} {
             break
         }
 
+        # Run and accept the decks
         if {[llength $jobs] > 0} {
             set results [run $stage $jobs]
             foreach owner $owners job $jobs result $results {
@@ -444,6 +436,7 @@ proc epsid::runner::rounds {stage tables requests accept advance} {
             }
         }
 
+        # Move every table on
         set before $tables
         set tables [lmap table $tables {{*}$advance $table}]
         if {[llength $jobs] == 0 && $tables eq $before} {
@@ -454,7 +447,7 @@ proc epsid::runner::rounds {stage tables requests accept advance} {
     return $tables
 }
 
-# Positions of the tables not yet done or failed
+# Positions of open tables
 proc epsid::runner::open_tables {tables} {
     lsearch -all -not -regexp [lmap table $tables {dict get $table state}] {^(done|failed)$}
 }

@@ -5,16 +5,14 @@ package require epsid::discovery
 package provide epsid::tables 0.1
 
 # TABLE ENGINE
-# A table holds the values of one arc and edge over two index axes, for each
-# stimulus that may set them, refined in rounds shared by every table of a
-# stage, one runner batch a round. A kind names what differs:
-#   quantities  names of the values a point gives, the first one picks the stimulus
-#   job         command prefix: table index x y -> runner job
-#   accept      command prefix: table key job values -> table with the value stored
-#   name        command prefix: table -> text that names it in a miss
+# A table holds one arc and edge over two index axes, for every stimulus that
+# may set them, as {stimulus index, x, y} -> quantities. A kind gives:
+#   quantities  values of a point, the first one picks the stimulus
+#   job         table index x y -> runner job
+#   accept      table key job values -> table with the value stored
+#   name        table -> text that names it in a miss
 #   seed        1 to simulate the middle point before any other
 #   counters    whole numbers that accept adds to and the stored table keeps
-# Values are kept as {stimulus index, x, y} -> list of quantities.
 namespace eval epsid::tables {
     variable kinds {}
     variable limit 12
@@ -62,8 +60,8 @@ proc epsid::tables::after_seed {table} {
 }
 
 # REFINEMENT RULE
-# A centre may miss its interpolated value by half of the bound: 5% of the
-# value, 2 ps at least.
+# A centre may miss its interpolated value by half the bound, which is 5% of
+# the value and at least 2 ps.
 proc epsid::tables::bound {value} {
     variable bound_percent
     variable bound_ps
@@ -74,7 +72,7 @@ proc epsid::tables::midpoint {axis i} {
     expr {([lindex $axis $i] + [lindex $axis [expr {$i + 1}]]) / 2.0}
 }
 
-# A pulse width table has the one y value 0
+# One y value (pulse width)
 proc epsid::tables::flat {table} {
     expr {[llength [dict get $table ys]] == 1}
 }
@@ -87,7 +85,7 @@ proc epsid::tables::interpolate {xs ys rows x y} {
     epsid::interp::bilinear $xs $ys $rows $x $y
 }
 
-# POINTS
+# GRID POINTS
 proc epsid::tables::grid_points {table} {
     set points {}
     foreach x [dict get $table xs] {
@@ -104,7 +102,7 @@ proc epsid::tables::middle_point {table} {
     list [lindex $xs [expr {[llength $xs] / 2}]] [lindex $ys [expr {[llength $ys] / 2}]]
 }
 
-# The four corners and the middle, where every stimulus is simulated before the fill
+# Corners and middle
 proc epsid::tables::screen_points {table} {
     set xs [dict get $table xs]
     set ys [dict get $table ys]
@@ -140,7 +138,7 @@ proc epsid::tables::probe_points {table} {
     list [list [midpoint $xs $i] [lindex $ys $j]] [list [lindex $xs $i] [midpoint $ys $j]]
 }
 
-# Keys {index x y} that the table's state asks for and does not hold yet
+# Missing keys {index x y}
 proc epsid::tables::needed {table} {
     switch -- [dict get $table state] {
         seed { set points [list [middle_point $table]] }
@@ -162,9 +160,7 @@ proc epsid::tables::needed {table} {
     return $keys
 }
 
-# VALUES
-# The stimulus with the largest first quantity at a point gives every quantity
-# there. Ties keep the first.
+# POINT VALUES
 proc epsid::tables::slowest {lists} {
     if {[llength $lists] == 0} {
         error "no stimulus to choose from"
@@ -186,7 +182,7 @@ proc epsid::tables::value_at {table x y} {
     slowest $lists
 }
 
-# One grid (rows over xs, columns over ys) for each quantity
+# One grid a quantity, rows over xs
 proc epsid::tables::grids {table} {
     set count [llength [kind_field $table quantities]]
     set grids [lrepeat $count {}]
@@ -210,9 +206,7 @@ proc epsid::tables::store {table key values} {
     dict set table values $key $values
 }
 
-# SCREENING
-# The stimulus with the largest first quantity at each point, ties to the
-# first. Values are {stimulus index -> point -> list}.
+# STIMULUS SCREENING
 proc epsid::tables::contenders {values points count} {
     set kept {}
     foreach point $points {
@@ -231,7 +225,7 @@ proc epsid::tables::contenders {values points count} {
     lsort -integer $kept
 }
 
-# The kept stimuli take new indices, with every value they have
+# Renumber the kept stimuli
 proc epsid::tables::screen {table} {
     set points [screen_points $table]
     set count [llength [dict get $table stimuli]]
@@ -257,9 +251,8 @@ proc epsid::tables::screen {table} {
 }
 
 # CENTRES
-# Largest miss of the interpolated grid at a centre, {ratio i j quantity} in
-# shares of the bound, or "" when every centre lies within half of it. Ties
-# keep the first.
+# Worst centre as {ratio i j quantity}, the ratio being the miss over the
+# bound, or "" when every centre lies within half a bound
 proc epsid::tables::worst_centre {table} {
     set xs [dict get $table xs]
     set ys [dict get $table ys]
@@ -286,8 +279,8 @@ proc epsid::tables::worst_centre {table} {
 }
 
 # A probed cell gets a new index value on the axis whose midpoint misses the
-# line between its ends more, on both where neither misses by a quarter of the
-# bound. Past the limit an axis keeps its old index and the table fails.
+# line between its ends more, or on both where neither misses by a quarter of
+# the bound. Past the limit both axes keep their old index and the table fails.
 proc epsid::tables::split_cell {table i j lineX alongX lineY alongY} {
     variable limit
     set xs [dict get $table xs]
@@ -309,8 +302,8 @@ proc epsid::tables::split_cell {table i j lineX alongX lineY alongY} {
 }
 
 # STATES
-# seed (middle point), screen (corners and middle, every stimulus), fill (the
-# grid), centres, then probe and fill again until done or failed
+# seed (middle point), screen (corners and middle, every stimulus), fill,
+# centres, then probe and fill again until done or failed
 proc epsid::tables::advance {table} {
     variable limit
     set xs [dict get $table xs]
@@ -332,7 +325,7 @@ proc epsid::tables::advance {table} {
             if {$worst eq ""} {
                 dict set table state done
             } elseif {[flat $table]} {
-                # the centre of a one-axis table becomes its new grid point
+                # Centre joins the grid
                 set i [lindex $worst 1]
                 if {[llength $xs] + 1 > $limit} {
                     dict set table state failed
@@ -361,9 +354,7 @@ proc epsid::tables::advance {table} {
     return $table
 }
 
-# ROUNDS
-# A deck that fails, or a value that the kind refuses, fails its table with
-# the reason.
+# REFINEMENT ROUNDS
 proc epsid::tables::fill {stage tables} {
     epsid::runner::rounds $stage $tables epsid::tables::requests epsid::tables::accept epsid::tables::advance
 }
@@ -386,7 +377,7 @@ proc epsid::tables::name {table} {
     {*}[kind_field $table name] $table
 }
 
-# Text of a table that is left out, or "" for a finished one
+# Miss text, "" when done
 proc epsid::tables::miss {table} {
     if {[dict get $table state] eq "done"} {
         return ""
@@ -397,7 +388,7 @@ proc epsid::tables::miss {table} {
     return "[name $table]: centre misses by [format %.2f [lindex [dict get $table worst] 0]] of the bound after [llength [dict get $table xs]] x [llength [dict get $table ys]] points"
 }
 
-# What the Liberty writer and the report keep of a table
+# Finished form of a table
 proc epsid::tables::finish {table} {
     set quantities [kind_field $table quantities]
     if {[catch {grids $table} grids]} {
@@ -418,9 +409,6 @@ proc epsid::tables::finish {table} {
 }
 
 # STORED FILES
-# A table file holds the cell, corner tag and supply it was made for, the
-# misses, the finished tables and whatever else the kind adds (EXTRA, JSON text
-# by name).
 proc epsid::tables::to_json {kind cell tag vdd tables misses {extra {}}} {
     variable kinds
     set definition [dict get $kinds $kind]
@@ -451,8 +439,7 @@ proc epsid::tables::to_json {kind cell tag vdd tables misses {extra {}}} {
         misses [epsid::util::json_strings $misses] tables [epsid::util::json_array $items]
 }
 
-# Tables (arc key -> edge -> table), misses, the cell, corner and supply that
-# the file was made for, and the parsed file itself for the kind's own fields
+# Parse a table file
 proc epsid::tables::from_json {kind text} {
     variable kinds
     set definition [dict get $kinds $kind]

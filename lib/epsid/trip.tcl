@@ -1,9 +1,8 @@
 package provide epsid::trip 0.1
 
 # TRIP POINTS
-# Shares of the supply. Delays are timed at the middle, slews from the lower to
-# the upper point, and an output has settled once it is inside the band of its
-# rail. The decks and the Liberty header both take them from here.
+# Shares of the supply, for the decks and the Liberty header alike. An output
+# has settled once it is inside the band of its rail.
 namespace eval epsid::trip {
     variable shares {middle 0.5 lower 0.1 upper 0.9 band 0.1}
 }
@@ -20,12 +19,12 @@ proc epsid::trip::volts {name vdd} {
     expr {[share $name] * $vdd}
 }
 
-# As the Liberty header gives it (10, 50, 90)
+# Liberty percent (10, 50, 90)
 proc epsid::trip::percent {name} {
     format %g [expr {[share $name] * 100}]
 }
 
-# Whole length of a straight ramp whose lower-to-upper time is SLEW
+# Full ramp length of SLEW
 proc epsid::trip::ramp {slew} {
     expr {$slew / ([share upper] - [share lower])}
 }

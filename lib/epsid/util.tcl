@@ -5,8 +5,8 @@ package provide epsid::util 0.1
 namespace eval epsid::util {}
 
 # PATHS
-# A path made absolute before it reaches open, exec or another program, so that
-# a name starting with |, <, >, - or ~ stays a plain name
+# Paths are made absolute before they reach open, exec or another program, so
+# that a name starting with |, <, >, - or ~ stays a plain name.
 proc epsid::util::absolute {path} {
     if {$path eq ""} {
         error "empty path"
@@ -27,13 +27,13 @@ proc epsid::util::read_file {path} {
     return $text
 }
 
-# Written under a name of this process first, so that a reader never sees half a file
+# One file, replaced atomically
 proc epsid::util::write_file {path text} {
     write_files [list $path $text]
 }
 
-# Files written together: every text goes to its scratch name first, so that
-# a failed write leaves every old file as it was
+# Every text goes to a scratch name first, so that a failed write leaves every
+# old file as it was.
 proc epsid::util::write_files {pairs} {
     set scratches {}
     foreach {path text} $pairs {
@@ -70,14 +70,13 @@ proc epsid::util::write_json {path text} {
 }
 
 # NUMBERS
-# A plain number as ngspice prints one. Tcl's own test also takes NaN, Inf,
+# A plain number as ngspice prints one. Tcl's own test would also take NaN, Inf,
 # hexadecimal, octal, binary and surrounding spaces.
 proc epsid::util::is_number {value} {
     regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $value
 }
 
-# A plain decimal number such as 0.7 in one form, with at least two and at most
-# MOST decimals (0.7, 0.70 and 0.700 all give 0.70)
+# Two to MOST decimals
 proc epsid::util::decimal {value {most 3}} {
     if {![regexp {^([0-9]*)(?:\.([0-9]*))?$} $value -> whole fraction] || "$whole$fraction" eq ""} {
         error "'$value' is not a plain decimal number"
@@ -97,8 +96,6 @@ proc epsid::util::decimal {value {most 3}} {
 }
 
 # STORED TABLES
-# What is wrong with an index of a stored table ("" when nothing is): it must
-# hold positive numbers that rise
 proc epsid::util::index_problem {values} {
     if {[catch {llength $values} count] || $count == 0} {
         return "is empty or not a list"
@@ -116,8 +113,7 @@ proc epsid::util::index_problem {values} {
     return ""
 }
 
-# What is wrong with the values of a stored table: COUNT rows of COLUMNS
-# numbers, each above zero when POSITIVE is set
+# COUNT rows of COLUMNS numbers
 proc epsid::util::rows_problem {rows count columns {positive 1}} {
     if {[catch {llength $rows} found]} {
         return "is not a list"
@@ -195,8 +191,8 @@ proc epsid::util::shell_word {word} {
 
 # NUMBER TEXT
 # %g with DIGITS significant digits, or DIGITS decimals in exponent form where
-# %g gives an exponent. Decks and the Liberty writer share it, and the form
-# must not change because the deck text is the simulation cache key.
+# %g gives an exponent. The form must not change, because the deck text is the
+# simulation cache key.
 proc epsid::util::fmt {value {digits 6}} {
     set text [format "%.${digits}g" $value]
     if {[string match *e* $text]} {

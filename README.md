@@ -17,16 +17,18 @@ No function, pin list or arc list is given to the tool. Discovery, the table met
 
 Each batch of ngspice runs prints one progress line with its stage, round, decks done and decks to run, at most every 100 decks and at the end of the batch.
 
-`bin/epsid` runs the stages behind `make lib`, together or one at a time. Each stage writes its files under `OUT/cells/CELL/` and the next stage can start from them.
+`bin/epsid` runs the stages behind `make lib`, together or one at a time. Each stage writes its files under `OUT/cells/CELL/`, and the next stage can start from them. A stage reads only the files it names in the stage table of `lib/epsid/flow.tcl`, which also gives `bin/epsid help` its commands.
 
 | command | reads | writes |
 | --- | --- | --- |
 | `bin/epsid netlist` | the kit netlist | `netlist.json`, `structure.json` |
-| `bin/epsid discover` | `structure.json` | `discovery.json` |
-| `bin/epsid nldm` | `discovery.json` | `nldm_CORNER.json` (tables, pin capacitance and misses) |
-| `bin/epsid constraints` | `discovery.json`, `nldm_CORNER.json` | `constraints_CORNER.json` (constraint tables and misses) for the cells of `--constrain` |
+| `bin/epsid discover` | `netlist.json`, `structure.json` | `discovery.json` |
+| `bin/epsid nldm` | `netlist.json`, `structure.json`, `discovery.json` | `nldm_CORNER.json` (tables, pin capacitance and misses) |
+| `bin/epsid constraints` | `netlist.json`, `structure.json`, `discovery.json` | `constraints_CORNER.json` (constraint tables and misses) for the cells of `--constrain` |
 | `bin/epsid liberty` | `discovery.json`, `nldm_CORNER.json`, `constraints_CORNER.json` where there is one | `OUT/lib/CORNER/epsid_CORNER.lib` and `misses.txt` |
 | `bin/epsid characterise` | the kit netlist | all of the above |
+
+Windows and time steps are set for TT 0.70 V and scale with the ratio of a reference delay at the run's corner and supply to the one at TT 0.70 V, measured on a chain of one-fin inverters at the start of the first stage that simulates (`doc/method.md`).
 
 Every command takes `--cells "CELL ..."` and the options `--kit`, `--corner`, `--vdd`, `--jobs`, `--out`, `--constrain` and `--pending` that `bin/epsid help` lists with their limits. Every option and cell name is checked before any folder is made. `--vdd` takes a plain decimal in volts to the millivolt (0.7, not 7e-1 or 0x1), and 0.7, 0.70 and 0.700 name one supply, tagged `0p70v` in file names. A supply with a third decimal keeps it in the tag (0.704 V gives `tt_0p704v`). Every row of the pending list must read (`KEY REASON`, with a key of one of the forms below), or the run is refused with the row's line number. Folder and file names are made absolute before use, so a folder named `|x`, `>x` or `-x` is a plain folder. One run at a time may use an output folder, and a second one stops at once with that message; any other failure to take the lock says what failed. A run that is interrupted by a signal ends its GNU parallel and ngspice processes with it. Every deck's result is cached as the deck ends, so a rerun continues from the last finished deck.
 

@@ -153,7 +153,7 @@ The rise or fall constraint is the one whose constrained pin makes that edge (fo
 
 **Pass rule.** The judged output's expected levels come from the model. Before its first triggering edge the output stays within 10% of the swing of its rail. For each expected transition the output crosses 50% (the last crossing for the last transition), enters the 10% band of its new rail after that crossing and before the next triggering edge starts, and stays in it until then or the end; its delay from the triggering edge's 50% point is at most 1.1 times the delay of the relaxed trial. Only ICGx1's high clock pulse has two transitions (GCLK follows CLK up and down), so its width is the narrowest pulse whose GCLK settles at the rail before CLK starts to fall. An output that must stay still (ICGx1's GCLK when ENA falls before CLK, a latch after it closes, a flop after removal) fails on any excursion past 10% of the swing, so a runt pulse that ends at the right level fails (finding S2-2). A latch's setup is timed from D, because its output moves with D while the latch is open.
 
-**Search.** One ngspice process per stimulus and grid point runs the `.control` loop of `templates/constraint.sp.tpl` with `alterparam` and `reset`. The first trial runs at the relaxed offset, u plus both half ramps (u is 100 ps at 0.70 V; a pulse: 2u plus a ramp), and must pass, or the search fails because no offset passes. A guess then brackets the limit by steps that double, from u/4 without a guess, u/8 from the nearest searched point, u/50 from an interpolation of searched points. Bisection stops when the interval is below 1% of the relaxed delay or 0.5 ps, whichever is larger (a still output takes 50 ps, the supply's reference delay at 0.70 V). The written value is the passing end. A search whose smallest offset (minus the relaxed one, or zero for a pulse) still passes fails, as does one that reaches 40 trials; the failure names the deck and leaves the arc out of the library. The output carries the first load of the cell's load index (0.18 fF), and the largest step is u/50.
+**Search.** One ngspice process per stimulus and grid point runs the `.control` loop of `templates/constraint.sp.tpl` with `alterparam` and `reset`. The first trial runs at the relaxed offset, u plus both half ramps (u is 100 ps at 0.70 V; a pulse: 2u plus a ramp), and must pass, or the search fails because no offset passes. A guess then brackets the limit by steps that double, from u/4 without a guess, u/8 from the nearest searched point, u/50 from an interpolation of searched points. Bisection stops when the interval is at most 1% of the relaxed delay or 0.5 ps, whichever is larger (a still output takes 50 ps at 0.70 V, scaled with the reference delay). The written value is the passing end. A search whose smallest offset (minus the relaxed one, or zero for a pulse) still passes fails, as does one that reaches 40 trials; the failure names the deck and leaves the arc out of the library. The output carries the first load of the cell's load index (0.18 fF), and the largest step is u/50.
 
 **Tables.** Index_1 is the constrained pin's slew and index_2 the related pin's, starting from 5, 40 and 320 ps; a pulse width table has the pin's slew only. The middle point is searched first. With several stimuli the four corners follow, and only the stimuli that give the largest value at one of the five points fill the grid. The grid is refined by the NLDM rule above: a centre missed by more than half of max(5%, 2 ps) sends the table to its two edge midpoints and a new index value, up to 12 values an axis. A pulse width table takes its missing centre as a new grid point. Every point writes the largest value over the stimuli.
 
