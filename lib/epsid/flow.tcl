@@ -17,7 +17,6 @@ namespace eval epsid::flow {
     variable locks {}                   ;# output folder -> flock channel
     variable conflict 75                ;# flock's conflict status
     variable stages {}
-    variable scales {}
 
     # Cell files in load order
     variable files {
@@ -242,18 +241,13 @@ proc epsid::flow::same_run {settings cell made} {
 
 # Simulation context of a cell
 proc epsid::flow::context {settings record} {
-    variable scales
     set kit [dict get $settings kit]
     set corner [dict get $settings corner]
     set vdd [dict get $settings vdd]
-    set key [list $kit $corner $vdd]
-    if {![dict exists $scales $key]} {
-        dict set scales $key [epsid::reference::scale $kit $corner $vdd]
-    }
     set netlist [dict get $record netlist]
     dict create netlist $netlist structure [dict get $record structure] corner $corner \
         model [epsid::kit::model_card $kit $corner] temp [epsid::kit::corner_temp $corner] \
-        vdd $vdd scale [dict get $scales $key] inputs [epsid::discovery::pins $netlist input]
+        vdd $vdd scale [epsid::reference::scale $kit $corner $vdd] inputs [epsid::discovery::pins $netlist input]
 }
 
 # RUN STAGES

@@ -56,17 +56,17 @@ Refinement took INVx1 and NAND2xp33 to 8 or 9 slews and 8 or 9 loads. The other 
 
 ## CI steps
 
-The first column is the 2-core run at ef07799 described above. The second is `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a clean clone of 60529fe (2026-12-20, 19:10 to 19:41), after CharLib left CI, and the third the same command at e6a670f (2026-12-20, 20:50 to 21:21), after the repair of bad inputs. The budget lines are those of `tests/ci_budget.txt`, which `tests/ci.tcl` prints beside each step.
+The first column is the 2-core run at ef07799 described above. The second is `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a clean clone of 60529fe (2026-12-20, 19:10 to 19:41), after CharLib left CI, the third the same command at e6a670f (2026-12-20, 20:50 to 21:21), after the repair of bad inputs, and the fourth the same command at e68f8b6 (2026-12-20, 22:52 to 23:24), after the stage table, the table engine and the reference delay. During the first 7 minutes of the fourth run's `lib` step a 0.40 V probe ran on the other six cores. The budget lines are those of `tests/ci_budget.txt`, which `tests/ci.tcl` prints beside each step.
 
-| step | 2 cores at ef07799 | 2 cores at 60529fe | 2 cores at e6a670f | budget line |
-| --- | --- | --- | --- | --- |
-| apt and checks before the steps | about 80 s (with `charlib-env`) | 5 s, the packages already installed | 5 s, the packages already installed | 60 s |
-| `lib` | 1,335 s | 1,463 s (discovery 304, NLDM 1,440, pin charge 86, constraints 922 core-seconds) | 1,417 s (discovery 305, NLDM 1,283, pin charge 86, constraints 990 core-seconds) | 970 s |
-| `charlib` | 480 s | not in CI | not in CI | 0 s |
-| `unit` | 285 s (403 tests) | 275 s (451 tests) | 291 s (524 tests) | 170 s |
-| `sta` and `yosys` | under 1 s | 1 s | 1 s | 1 s each |
-| `signoff` | 105 s (faults 46 s) | 79 s (faults 27 s) | 98 s (faults 28 s) | 45 s |
-| steps in all | 2,206 s | 1,818 s | 1,806 s | 1,187 s for these steps, 2,717 s with the stages not built yet |
+| step | 2 cores at ef07799 | 2 cores at 60529fe | 2 cores at e6a670f | 2 cores at e68f8b6 | budget line |
+| --- | --- | --- | --- | --- | --- |
+| apt and checks before the steps | about 80 s (with `charlib-env`) | 5 s, the packages already installed | 5 s, the packages already installed | 4 s, the packages already installed | 60 s |
+| `lib` | 1,335 s | 1,463 s (discovery 304, NLDM 1,440, pin charge 86, constraints 922 core-seconds) | 1,417 s (discovery 305, NLDM 1,283, pin charge 86, constraints 990 core-seconds) | 1,519 s (discovery 336, NLDM 1,327, pin charge 99, constraints 1,100, reference delay 0.1 core-seconds) | 970 s |
+| `charlib` | 480 s | not in CI | not in CI | not in CI | 0 s |
+| `unit` | 285 s (403 tests) | 275 s (451 tests) | 291 s (524 tests) | 306 s (566 tests) | 170 s |
+| `sta` and `yosys` | under 1 s | 1 s | 1 s | 1 s | 1 s each |
+| `signoff` | 105 s (faults 46 s) | 79 s (faults 27 s) | 98 s (faults 28 s) | 83 s (faults 27 s) | 45 s |
+| steps in all | 2,206 s | 1,818 s | 1,806 s | 1,909 s | 1,187 s for these steps, 2,717 s with the stages not built yet |
 
 The `lib` step ran 2,751 core-seconds at 60529fe against the 1,797 of the budget line's run, with the same 4,584 ngspice runs, so its wall time lies 50% above the line. The progress lines of that commit do not account for it: `bin/epsid characterise` of DFFHQNx2 without constraints, pinned to two cores each, took 54.6 s at a4a16a2 and 54.2 s at 60529fe, run side by side. Per-deck times on this machine vary by that much between runs (the same stage took 2,517 core-seconds at ef07799). Adding the lines of the stages not built yet (1,470 s) to the 1,818 s of steps gives about 55 minutes on two cores, at the limit of `.ci/run`, so the stages still to come must bring savings of their own.
 
