@@ -294,15 +294,29 @@ proc epsid::flow::discover_cell {settings record} {
 }
 
 # TABLE STAGES
+# Items of a batch back to the records they came from, by position
+proc epsid::flow::by_owner {count owners items} {
+    set groups [lrepeat $count {}]
+    foreach owner $owners item $items {
+        if {$owner < 0 || $owner >= $count} {
+            error "batch item of position $owner, beyond the $count records"
+        }
+        lset groups $owner [linsert [lindex $groups $owner] end $item]
+    }
+    return $groups
+}
+
 # The tables of every cell share one set of rounds. BUILD returns {record
 # tables}, and STORE gets the record back with its own finished tables.
 proc epsid::flow::by_cell {stage records build store} {
     set tables {}
+    set owners {}
     set position 0
     set records [lmap record $records {
         lassign [{*}$build $record] record cellTables
         foreach table $cellTables {
-            lappend tables [dict replace $table owner $position]
+            lappend tables $table
+            lappend owners $position
         }
         incr position
         set record
@@ -310,11 +324,7 @@ proc epsid::flow::by_cell {stage records build store} {
 
     set tables [epsid::tables::fill $stage $tables]
 
-    # Tables back to their cells
-    set position 0
-    lmap record $records {
-        set own [lmap table $tables {expr {[dict get $table owner] == $position ? $table : [continue]}}]
-        incr position
+    lmap record $records own [by_owner [llength $records] $owners $tables] {
         {*}$store $record $own
     }
 }
@@ -352,21 +362,11 @@ proc epsid::flow::characterise_tables {settings records} {
     }
     set chargeResults [epsid::runner::run capacitance $chargeJobs]
 
-    # Results back to their cells
-    set position 0
-    lmap record $records {
+    set count [llength $records]
+    lmap record $records jobs [by_owner $count $owners $chargeJobs] results [by_owner $count $owners $chargeResults] {
         if {[dict exists $record charge_jobs]} {
-            set jobs {}
-            set results {}
-            foreach job $chargeJobs owner $owners result $chargeResults {
-                if {$owner == $position} {
-                    lappend jobs $job
-                    lappend results $result
-                }
-            }
             set record [nldm_write $settings $record $jobs $results]
         }
-        incr position
         set record
     }
 }

@@ -12,7 +12,7 @@ NLDM points and constraint searches run through one engine (`lib/epsid/tables.tc
 
 ## Supply, windows and trip points
 
-Windows, settling times and largest steps are written for the nominal supply of the typical corner and multiplied by the ratio of a reference delay at the run's corner and supply to the one there. The reference is the falling edge from the first to the third node of a chain of four inverters of one-fin `nmos_rvt` and `pmos_rvt` devices (`templates/reference.sp.tpl`), so it is exactly 1 at TT 0.70 V and the decks there are those of a run without it. A reference window that does not hold the crossing in its first quarter and the settled output at its end is tried again ten times longer, six windows at most (200 ps to 20 us). A probe run of `lib/epsid/reference.tcl` on 2026-12-20 gave these ratios:
+Windows, settling times and largest steps are written for the nominal supply of the typical corner and multiplied by the ratio of a reference delay at the run's corner and supply to the one there. The reference is the falling edge from the first to the third node of a chain of four inverters of one-fin `nmos_rvt` and `pmos_rvt` devices (`templates/reference.sp.tpl`), so it is exactly 1 at TT 0.70 V and the decks there are those of a run without it. A reference window that does not hold the crossing in its first quarter and the settled output at its end is tried again ten times longer, six windows at most (200 ps to 20 us). A probe run of `epsid::reference::delay` and `scale` at e9eab87 (2026-12-20, its own cache, every corner and supply below in one process) gave these ratios:
 
 | corner, supply | reference delay | ratio |
 | --- | --- | --- |
