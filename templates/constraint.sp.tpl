@@ -30,8 +30,11 @@ let relaxed = floor(@XMAX@ * 1e15 + 0.5) / 1e15
 let guess = @GUESS@
 let stride0 = @STEP0@
 let finest = @FLOOR@
-let stillreference = @STILLREF@
+let stillreference = @STILL_REFERENCE@
 let tail = @TAIL@
+let largeststep = @LARGEST_STEP@
+let tailshare = @TAIL_SHARE@
+let stepshare = @STEP_SHARE@
 let settle = @SETTLE@
 let limit = @LIMIT@
 let pushout = 1.1
@@ -61,6 +64,10 @@ let edge2 = 0
 let lastedge = 0
 let finish = 0
 let timestep = 0
+let runtail = 0
+let lastdelay = 0
+let fitstep = 0
+let fittail = 0
 let valid = 0
 
 * TRIALS
@@ -71,12 +78,23 @@ while stage lt 5
   alterparam xoff = $&offset
   reset
 
+  * Largest step and tail. After the relaxed trial they follow its delay,
+  * the step never finer and the tail never longer than before it. An output
+  * that stays still has no delay and keeps both.
+  let timestep = largeststep
+  let runtail = tail
+  if (stage gt 0) and (count gt 0)
+    let fitstep = stepshare * lastdelay
+    let fittail = tailshare * lastdelay
+    let timestep = largeststep * (largeststep ge fitstep) + fitstep * (fitstep gt largeststep)
+    let runtail = tail * (tail le fittail) + fittail * (fittail lt tail)
+  end
+
   * edge times and run length
   let edge1 = base + (1 - pulse) * (offset lt 0) * (0 - offset)
   let edge2 = base + pulse * offset + (1 - pulse) * (offset gt 0) * offset
   let lastedge = edge1 * (edge1 ge edge2) + edge2 * (edge2 gt edge1)
-  let finish = lastedge + (half1 ge half2) * half1 + (half2 gt half1) * half2 + tail
-  let timestep = @TSTEP@
+  let finish = lastedge + (half1 ge half2) * half1 + (half2 gt half1) * half2 + runtail
   tran $&timestep $&finish uic
 
   * output samples on either side of each time step
@@ -165,7 +183,7 @@ while stage lt 5
   else
     let pass = valid * (delay1 le pushout * reference1) * (delay2 le pushout * reference2)
   end
-  echo "trial $&trials: offset $&offset pass $&pass delays $&delay1 $&delay2"
+  echo "trial $&trials: offset $&offset pass $&pass delays $&delay1 $&delay2 step $&timestep tail $&runtail"
   let trials = trials + 1
 
   * NEXT OFFSET

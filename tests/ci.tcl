@@ -2,6 +2,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 fconfigure stdout -buffering line
 cd $root
 source [file join $root tests budget.tcl]
+source [file join $root tests calibration.tcl]
+lappend auto_path [file join $root lib]
 
 set make [expr {[info exists ::env(MAKE)] && $::env(MAKE) ne "" ? $::env(MAKE) : "make"}]
 set steps [expr {[llength $argv] > 0 ? $argv : {lib unit sta yosys signoff}}]
@@ -13,8 +15,43 @@ proc seconds_since {start} {
     expr {round(([clock milliseconds] - $start) / 1000.0)}
 }
 
+# Output echoed as it comes, and returned
+proc run_step {make step} {
+    set channel [open |[list $make --no-print-directory $step 2>@stderr] r]
+    set text ""
+    while {[gets $channel line] >= 0} {
+        puts $line
+        append text $line\n
+    }
+    close $channel
+    return $text
+}
+
+# CALIBRATION
+# Timed before the lib step, with the jobs the lib step runs
+set calibration ""
+set calibrationRuns 20
+if {"lib" in $steps} {
+    puts "== calibration"
+    set jobs [expr {[info exists ::env(JOBS)] && $::env(JOBS) ne "" ? $::env(JOBS) : [exec nproc]}]
+    if {[catch {
+        package require epsid::kit
+        calibration_runs [file join $root build calibration] [file join $root tests cases calibration delay.sp] \
+            [epsid::kit::model_card asap7 tt] [epsid::kit::osdi asap7] $jobs $calibrationRuns
+    } found]} {
+        puts "calibration failed: $found"
+    } else {
+        set calibration $found
+        puts "calibration: tests/cases/calibration/delay.sp, $calibrationRuns runs at $jobs jobs, median [format %.3f $calibration] s"
+    }
+}
+
 set verdicts {}
+if {"lib" in $steps && $calibration eq ""} {
+    dict set verdicts calibration fail
+}
 set times {}
+set stages {}
 # unit tests passed and failed; a unit step without its count line is one failure
 set unitCount [expr {"unit" in $steps ? {0 1} : {0 0}}]
 set started [clock milliseconds]
@@ -37,7 +74,10 @@ foreach step $steps {
             set unitCount [list $unitPassed $unitFailed]
         }
     } else {
-        set failed [catch {exec $make --no-print-directory $step >@stdout 2>@stderr} message]
+        set failed [catch {run_step $make $step} message]
+        if {!$failed && $step eq "lib"} {
+            set stages [stage_seconds $message]
+        }
     }
     dict set times $step [seconds_since $begin]
     puts "step $step: [dict get $times $step] s"
@@ -64,18 +104,22 @@ dict for {step verdict} $verdicts {
 puts [format "  %-8s %-8s %7s" total "" "[seconds_since $started] s"]
 
 # BUDGET
-# Wall time beside each line, for reading only
-puts "\n== budget, wall seconds on two cores (tests/ci_budget.txt)"
+# Seconds and deck units beside each line, for reading only: wall seconds of
+# each step, core-seconds of each stage of the lib step
+puts "\n== budget in deck units, two cores (tests/ci_budget.txt)"
 if {[catch {read_budget [file join $root tests ci_budget.txt]} lines]} {
     puts "budget: $lines"
     dict set verdicts budget fail
+} elseif {$calibration eq ""} {
+    puts "budget: no calibration, so no deck units"
 } else {
     if {[info exists ::env(EPSID_SETUP_SECONDS)] && [string is integer -strict $::env(EPSID_SETUP_SECONDS)]} {
         dict set times setup $::env(EPSID_SETUP_SECONDS)
     }
-    puts [format "  %-14s %6s %6s  %s" step wall line basis]
-    foreach row [budget_rows $lines $times] {
-        puts [string trimright [format "  %-14s %6s %6s  %s" {*}$row]]
+    puts "deck time [format %.3f $calibration] s"
+    puts [format "  %-16s %7s %7s %7s %7s  %s" step seconds units line "line s" basis]
+    foreach row [budget_rows $lines [dict merge $times $stages] $calibration] {
+        puts [string trimright [format "  %-16s %7s %7s %7s %7s  %s" {*}$row]]
     }
 }
 

@@ -5,16 +5,22 @@ set base [file join $::epsid_root build test ci-[pid]]
 file delete -force $base
 file mkdir $base
 
-# A make that passes every step and prints UNIT_OUTPUT for the unit step
+# A make that passes every step and prints UNIT_OUTPUT for the unit step and
+# a run summary for the lib step
 set make [file join $base make]
 epsid::util::write_file $make {#!/bin/sh
 [ "$2" = unit ] && printf '%s\n' "$UNIT_OUTPUT"
+[ "$2" = lib ] && printf '%s\n' "  nldm           487 runs     49.9 core-seconds"
 exit 0
 }
 file attributes $make -permissions 0755
 
 # Closing count line of tests/ci.tcl run on STEPS
 proc closing {steps unitOutput} {
+    lindex [regexp -inline -line {^total: .*$} [ci_output $steps $unitOutput]] 0
+}
+
+proc ci_output {steps unitOutput} {
     set ::env(MAKE) $::make
     set ::env(UNIT_OUTPUT) $unitOutput
     try {
@@ -22,7 +28,7 @@ proc closing {steps unitOutput} {
     } finally {
         unset ::env(MAKE) ::env(UNIT_OUTPUT)
     }
-    lindex [regexp -inline -line {^total: .*$} $output] 0
+    return $output
 }
 
 test ci-no-unit {a run without the unit step counts no unit test} -body {
@@ -36,6 +42,25 @@ test ci-unit-count {the unit step's count joins the steps'} -body {
 test ci-unit-unread {a unit step without its count line is one failure} -body {
     closing {unit} "no count here"
 } -result {total: 1 passed, 1 failed}
+
+test ci-calibration {the lib step is timed in deck units beside its line} -body {
+    set output [ci_output {lib} ""]
+    list [regexp -line {^calibration: tests/cases/calibration/delay.sp, 20 runs at \d+ jobs, median [0-9.]+ s$} $output] \
+        [regexp -line {^  lib:nldm\s+50\s+\d+\s+\d+\s+\d+  } $output] \
+        [lindex [regexp -inline -line {^total: .*$} $output] 0]
+} -result {1 1 {total: 1 passed, 0 failed}}
+
+test ci-calibration-fails {a calibration that cannot run fails the run} -body {
+    set saved [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+    set ::env(PDK_ROOT) [file join $base nokit]
+    try {
+        set output [ci_output {lib} ""]
+    } finally {
+        if {$saved eq ""} { unset ::env(PDK_ROOT) } else { set ::env(PDK_ROOT) $saved }
+    }
+    list [regexp -line {^calibration failed: model card not found: .*nokit.*$} $output] \
+        [lindex [regexp -inline -line {^total: .*$} $output] 0]
+} -result {1 {total: 1 passed, 1 failed}}
 
 file delete -force $base
 cleanupTests

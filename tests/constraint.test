@@ -148,6 +148,7 @@ proc search {scenario output {guess 0} {step 25e-12} {name deck}} {
     set path [file join $::workDir $name.sp]
     epsid::util::write_file $path $deck
     set text [exec ngspice -b $path 2>@1]
+    set ::searchText $text
     lassign [epsid::runner::parse $text {status lower upper resolution reference1 reference2 trials}] values problems
     if {[llength $problems] > 0} {
         error "ngspice: [join $problems {; }]"
@@ -197,6 +198,44 @@ test constraint-search-6 {an output that settles and then dips past 10% of its r
     set output [list "T2+29p" 0 "T2+31p" 0.7 "T2+60p" 0.7 "T2+65p" $dip "T2+70p" 0.7]
     near [search $moving $output 0] 8
 } -result 1
+
+# Largest step and tail in ps of each trial of the last search
+proc trial_times {} {
+    lmap {whole step tail} [regexp -all -inline -line {^trial \d+: .* step (\S+) tail (\S+)$} $::searchText] {
+        list [format %.3f [expr {$step * 1e12}]] [format %.3f [expr {$tail * 1e12}]]
+    }
+}
+
+# Output rises DELAY ps after the clock, 1.2 times later below 12 ps
+proc delayed {delay} {
+    set late [expr {1.2 * $delay}]
+    list "T2+(xoff >= 12p ? ${delay}p : ${late}p)-1p" 0 "T2+(xoff >= 12p ? ${delay}p : ${late}p)+1p" 0.7
+}
+
+test constraint-search-times {after the relaxed trial, the step is a tenth of its delay and the tail three times it, within the old ones} -body {
+    set found {}
+    foreach delay {19 21 66.6 66.7} {
+        search $moving [delayed $delay] 12e-12 2e-12
+        set times [trial_times]
+        lappend found [lindex $times 0] [lsort -unique [lrange $times 1 end]]
+    }
+    return $found
+} -result {{2.000 200.000} {{2.000 57.000}} {2.000 200.000} {{2.100 63.000}} {2.000 200.000} {{6.660 199.800}} {2.000 200.000} {{6.670 200.000}}}
+
+# The tail runs from the later event, and the dips come only at offsets from
+# 0 to 8 ps, where that is the clock.
+test constraint-search-tail {a dip within the fitted tail fails the trial, one after it is not seen} -body {
+    set dip {(xoff >= 8p || xoff < 0 ? 0.7 : 0.5)}
+    set within [list "T2+29p" 0 "T2+31p" 0.7 "T2+86p" 0.7 "T2+88p" $dip "T2+90p" 0.7]
+    set after [list "T2+29p" 0 "T2+31p" 0.7 "T2+96p" 0.7 "T2+98p" $dip "T2+100p" 0.7]
+    list [near [search $moving $within 0] 8] [catch {search $moving $after 0} message] [string range $message 0 44]
+} -result {1 1 {the trial at the smallest offset of the range}}
+
+test constraint-search-relaxed-tail {the relaxed trial keeps the whole tail} -body {
+    set late [list "T2+29p" 0 "T2+31p" 0.7 "T2+180p" 0.7 "T2+182p" {(xoff >= 100p ? 0.5 : 0.7)} "T2+184p" 0.7]
+    catch {search $moving $late 0} message
+    string range $message 0 36
+} -result {the trial at the relaxed offset 106.3}
 
 test constraint-search-7 {a search that never passes fails its arc} -body {
     search $moving [list "T2+29p" 0 "T2+31p" 0.2] 0
@@ -256,7 +295,7 @@ test constraint-estimate-1 {a guess comes from the line between known neighbours
 # STORED TABLES
 test constraint-json-1 {a constraint file keeps its tables and misses} -body {
     set table [dict create key {CLK D setup_rising {} !SE} edge rise state done xs {5 40} ys {5 40} \
-        values {{1 2} {3 4}} worst_ratio 0 points 4 searches 5 trials 30 fallbacks 0 failure ""]
+        values {{1 2} {3 4}} worst_ratio 0 points 4 searches 5 trials 30 fallbacks 0 reruns 0 failure ""]
     set text [epsid::constraint::to_json C tt_0p70v 0.70 [dict create {CLK D setup_rising {} !SE} [dict create rise $table]] {m}]
     set back [epsid::constraint::from_json $text]
     list [dict get $back constraint_misses] [dict get $back constraints {CLK D setup_rising {} !SE} rise values] \

@@ -91,4 +91,53 @@ test nldm-settle-3 {a falling output 10.1% above ground at the end fails} -body 
     epsid::nldm::point_value [settle_job 0] {delay 1e-11 transition 2e-11 final 0.0707 held 0.0}
 } -returnCodes error -match glob -result {*does not settle*final*}
 
+test nldm-settle-4 {a missing delay or transition is an unsettled point, a garbled value is not} -body {
+    set found {}
+    foreach values {{transition 2e-11 final 0.7 held 0.7} {delay 1e-11 final 0.7 held 0.7}} {
+        catch {epsid::nldm::point_value [settle_job 1] $values} message options
+        lappend found $message [dict get $options -errorcode]
+    }
+    lappend found [catch {epsid::nldm::point_value [settle_job 1] {delay 1e-11 transition 2e-11 final x held 0.7}} message] $message
+} -result {{no delay measured in test} {EPSID UNSETTLED} {no transition measured in test} {EPSID UNSETTLED} 1 {can't use non-numeric string as operand of "-"}}
+
+# FITTED WINDOWS
+# Window after the ramp and largest step in ps at scale SCALE, 5 ps slew
+proc fitted {expected {slew 5} {load 1.0} {scale 1.0}} {
+    lassign [epsid::nldm::timing [dict create scale $scale] $slew $load $expected] start tail step
+    list [format %.4f [expr {$tail * 1e12}]] [format %.4f [expr {$step * 1e12}]]
+}
+
+test nldm-window-long {the long window and its step are those of the screening points} -body {
+    list [fitted ""] [fitted "" 320 46.08]
+} -result {{440.0000 1.3656} {2243.2000 6.8580}}
+
+test nldm-window-share {the window is twice the expected delay and transition, just above its shortest} -body {
+    list [fitted {5 5.01}] [fitted {5 4.99}]
+} -result {{20.0200 1.5000} {20.0000 1.5000}}
+
+test nldm-window-cap {a window just below the long one is kept, one just above is cut to it} -body {
+    list [fitted {150 49.99} 5 0] [fitted {150 50.01} 5 0]
+} -result {{399.9800 2.4995} {400.0000 2.5005}}
+
+test nldm-window-negative {a negative expected delay counts as none} -body {
+    fitted {-30 20}
+} -result {40.0000 1.5000}
+
+test nldm-step-share {the step is a twentieth of the transition just above its shortest, and the shortest below} -body {
+    list [fitted {10 30.02}] [fitted {10 29.98}]
+} -result {{80.0400 1.5010} {79.9600 1.5000}}
+
+test nldm-step-window {the step follows the transition until the window's four-hundredth is coarser} -body {
+    list [fitted {874.9 125} 320 46.08] [fitted {875.1 125} 320 46.08]
+} -result {{1999.8000 6.2500} {2000.2000 6.2505}}
+
+test nldm-window-scale {the shortest window and step scale with the supply} -body {
+    list [fitted {1 1} 5 1.0 4.0] [fitted "" 5 1.0 4.0]
+} -result {{80.0000 6.0000} {1760.0000 5.4156}}
+
+test nldm-window-second {a second simulation scales the window and the step} -body {
+    lassign [epsid::nldm::timing [dict create scale 1.0] 5 1.0 {100 50} 2 0.1] start tail step
+    list [format %.4f [expr {$start * 1e12}]] [format %.4f [expr {$tail * 1e12}]] [format %.4f [expr {$step * 1e12}]]
+} -result {100.0000 600.0000 0.2500}
+
 cleanupTests

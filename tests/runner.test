@@ -175,6 +175,89 @@ test runner-entry-problem {entry checks: a good entry, and a value taken from no
 } -result [list {} {unknown solver 'other'} {no measurement level} {measurements are not an object} \
     {*}[lrepeat 8 {measurement level is not a number}]]
 
+# OPTIONAL MEASUREMENTS
+# A measurement a job names as optional may fail in ngspice, and its error
+# line is then no problem. Any other measure error still is.
+set missedMeasure {cross               =  5.000000e-10 targ=  5.000000e-10 trig=  0.000000e+00
+
+Error: measure  slope  trig(TARG) : out of interval
+ meas tran slope trig v(out) val=0.1 rise=1 targ v(out) val=0.9 rise=1 failed!
+
+level               =  7.500000e-01}
+
+test runner-optional-parse {a failed optional measure leaves its value out, a required one is a problem} -body {
+    list [epsid::runner::parse $missedMeasure {level cross slope} {slope}] \
+        [epsid::runner::parse $missedMeasure {level cross slope} {cross}] \
+        [epsid::runner::parse $missedMeasure {level cross slope}]
+} -result [list {{level 7.500000e-01 cross 5.000000e-10} {}} \
+    {{level 7.500000e-01 cross 5.000000e-10} {{Error: measure  slope  trig(TARG) : out of interval} {no measurement slope}}} \
+    {{level 7.500000e-01 cross 5.000000e-10} {{Error: measure  slope  trig(TARG) : out of interval} {no measurement slope}}}]
+
+test runner-optional-run {a deck whose optional measure fails runs, is cached and comes back without it} -body {
+    set measure "meas tran slope trig v(out) val=2 rise=1 targ v(out) val=3 rise=1"
+    set deck [divider 7k "" $measure]
+    set optional [dict create deck $deck expect {level cross slope} optional {slope} label divider]
+    set first [epsid::runner::run optional [list $optional]]
+    set before [epsid::runner::counts]
+    set second [epsid::runner::run optional [list $optional]]
+    set runs [delta $before runs]
+    set required [epsid::runner::run optional [list [job $deck {level cross slope}]]]
+    list [values [lindex $first 0]] [values [lindex $second 0]] $runs \
+        [string match "*no measurement slope*" [dict get [lindex $required 0] failure]]
+} -result {{level=0.875 cross=4.286e-10} {level=0.875 cross=4.286e-10} 0 1}
+
+test runner-optional-entry {an entry without an optional measurement reads, one with a garbled one is corrupt} -body {
+    set path [file join $testDir optional.json]
+    set found {}
+    foreach text [list {{"solver": "main", "measurements": {"level": 1}}} \
+                      {{"solver": "main", "measurements": {"level": 1, "slope": "NaN"}}} \
+                      {{"solver": "main", "measurements": {"slope": 1}}}] {
+        epsid::util::write_file $path $text
+        lappend found [lindex [epsid::cache::entry_problem $path level slope] 0]
+    }
+    return $found
+} -result {{} {measurement slope is not a number} {no measurement level}}
+
+# SHARED BATCHES
+# Tasks ask for decks in turns; each turn of every task goes into one batch.
+proc levels_task {name lowers} {
+    set found {}
+    foreach lower $lowers {
+        set results [epsid::runner::batch shared [list [job [divider $lower]]]]
+        lappend found [format %.4g [dict get [lindex $results 0] values level]]
+    }
+    return "$name $found"
+}
+
+test runner-together {tasks of unequal length share batches and get their own results back} -body {
+    set before [epsid::runner::counts]
+    set outcomes [epsid::runner::together [list {levels_task a {11k 12k}} {levels_task b {13k}} {levels_task c {}}]]
+    list $outcomes [delta $before batches]
+} -result {{{done {a 0.9167 0.9231}} {done {b 0.9286}} {done {c }}} 2}
+
+proc failing_task {lower} {
+    levels_task c [list $lower]
+    error "task c stops after a batch"
+}
+
+test runner-together-failure {a task that fails is reported and the others finish} -body {
+    epsid::runner::together [list {levels_task a {14k 15k}} {error "task b stops"} {failing_task 16k}]
+} -result {{done {a 0.9333 0.9375}} {failed {task b stops}} {failed {task c stops after a batch}}}
+
+test runner-together-runner-fails {a failed batch fails every task that asked for it} -body {
+    set saved [dict get $epsid::runner::settings model]
+    epsid::runner::configure -model ""
+    try {
+        epsid::runner::together [list {levels_task a {17k}} {levels_task b {18k}}]
+    } finally {
+        epsid::runner::configure -model $saved
+    }
+} -result {{failed {runner has no model card or OSDI file set}} {failed {runner has no model card or OSDI file set}}}
+
+test runner-batch-alone {outside a task, a batch runs at once} -body {
+    levels_task alone {19k}
+} -result {alone 0.95}
+
 # SOLVER FALLBACK
 # A one-ohm resistor to a node held only by a 1e-22 F capacitor and a diode
 # with a steep exponential stops the main setting with "Timestep too small".

@@ -2,8 +2,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require epsid::tables
 
 # Two kinds for the tests: delay and transition at each point, and one value
-epsid::tables::kind pair {quantities {delays transitions} job list accept list name list seed 0 counters {}}
-epsid::tables::kind single {quantities {values} job list accept list name list seed 1 counters {}}
+epsid::tables::kind pair {quantities {delays transitions} job list accept list name list seed 0 fitted 0 counters {}}
+epsid::tables::kind single {quantities {values} job list accept list name list seed 1 fitted 0 counters {}}
 
 # SLOWEST STIMULUS
 test tables-slowest-1 {the larger first quantity wins with its own second one, in either order} -body {
@@ -242,10 +242,173 @@ test tables-interpolate-3 {a point outside the table fails} -body {
     epsid::tables::interpolate {5 40} {5 40} {{1 2} {3 4}} 400 5
 } -returnCodes error -result {value 400 lies outside the axis 5 to 40}
 
+# FITTED WINDOWS
+# A made-up kind whose points the nldm rule judges, run through the rounds by
+# a runner that answers from RESPOND instead of simulating
+package require epsid::nldm
+epsid::tables::kind window {quantities {delays transitions} job window_job accept window_accept name window_name seed 0 fitted 1 counters {}}
+
+proc window_job {table index x y} {
+    set long [epsid::tables::screening $table [list $index $x $y]]
+    dict create deck "point $x $y [expr {$long ? "long" : "fitted"}]" expect {delay transition final held} \
+        optional [expr {$long ? {} : {delay transition}}] label "point $x $y" rising 1 vdd 0.7 x $x y $y long $long
+}
+
+proc window_accept {table key job values} {
+    epsid::tables::store $table $key [epsid::nldm::point_value $job $values]
+}
+
+proc window_name {table} { return "made-up table" }
+
+# Settled values where the delay is x + y ps and the transition half of it
+proc settled {x y} {
+    dict create delay [expr {($x + $y) * 1e-12}] transition [expr {($x + $y) * 0.5e-12}] final 0.7 held 0.7
+}
+
+proc fake_run {stage jobs} {
+    lmap job $jobs {
+        set values [respond [dict get $job x] [dict get $job y] [dict get $job long]]
+        if {[dict exists $values failure]} {
+            set values
+        } else {
+            dict create values $values solver main
+        }
+    }
+}
+
+# Rounds on a 3 x 3 table, with the runner answering from RESPOND
+proc window_rounds {} {
+    rename epsid::runner::run real_run
+    rename fake_run epsid::runner::run
+    try {
+        set table [epsid::tables::new window {} {A Y combinational {} {}} rise {s} {5 10 40} {1 2 4}]
+        lindex [epsid::tables::fill made-up [list $table]] 0
+    } finally {
+        rename epsid::runner::run fake_run
+        rename real_run epsid::runner::run
+    }
+}
+
+test tables-window-screen {a fitted kind with one stimulus screens first, with the long window} -body {
+    set table [epsid::tables::new window {} {A Y combinational {} {}} rise {s} {5 10 40} {1 2 4}]
+    list [dict get $table state] [lmap key [epsid::tables::needed $table] {dict get [window_job $table {*}$key] long}]
+} -result {screen {1 1 1 1 1}}
+
+test tables-window-moving {a point still moving at the end of its fitted window runs again with the long window and is taken} -body {
+    proc respond {x y long} {
+        set values [settled $x $y]
+        if {$x == 5 && $y == 2 && !$long} {
+            dict set values held 0.5
+        }
+        return $values
+    }
+    set table [window_rounds]
+    list [dict get $table state] [dict get $table reruns] [dict get $table long] \
+        [lmap value [dict get $table values {0 5 2}] {format %.4f $value}]
+} -result {done 1 {{0 5 2} 1} {7.0000 3.5000}}
+
+test tables-window-mid-swing {a fitted window that ends mid-swing, with no transition, runs again with the long window} -body {
+    proc respond {x y long} {
+        set values [settled $x $y]
+        if {$x == 40 && $y == 2 && !$long} {
+            dict unset values transition
+        }
+        return $values
+    }
+    set table [window_rounds]
+    list [dict get $table state] [dict get $table reruns] [dict keys [dict get $table long]]
+} -result {done 1 {{0 40 2}}}
+
+test tables-window-long-misses {a point that still misses with the long window fails its table} -body {
+    proc respond {x y long} {
+        set values [settled $x $y]
+        if {$x == 5 && $y == 2} {
+            dict set values final 0.5
+        }
+        return $values
+    }
+    set table [window_rounds]
+    list [dict get $table state] [dict get $table reruns] [dict get $table failure]
+} -result {failed 1 {output does not settle at its rail (final 0.500 V) in point 5 2}}
+
+test tables-window-screen-misses {a screening point that misses fails its table without a rerun} -body {
+    proc respond {x y long} {
+        set values [settled $x $y]
+        if {$x == 5 && $y == 1} {
+            dict set values held 0.5
+        }
+        return $values
+    }
+    set table [window_rounds]
+    list [dict get $table state] [dict get $table reruns] [dict get $table failure]
+} -result {failed 0 {output does not settle at its rail (held 0.500 V) in point 5 1}}
+
+test tables-window-failed-run {a fitted point whose run fails for another reason fails its table} -body {
+    proc respond {x y long} {
+        if {$x == 10 && $y == 4} {
+            return {failure {deck.sp: ngspice exit 1}}
+        }
+        settled $x $y
+    }
+    set table [window_rounds]
+    list [dict get $table state] [dict get $table reruns] [dict get $table failure]
+} -result {failed 0 {deck.sp: ngspice exit 1}}
+
+test tables-window-other-error {a fitted point that fails for another reason than settling is not run again} -body {
+    set table [epsid::tables::new window {} {A Y combinational {} {}} rise {s} {5 10 40} {1 2 4}]
+    dict set table state fill
+    set job [dict create vdd 0.7 rising 1 label x]
+    set unsettled [epsid::tables::accept $table {0 10 2} $job {final 0.7 held 0.7 delay 1e-12}]
+    list [dict get $unsettled long] [catch {epsid::tables::accept $table {0 10 2} $job {delay 1e-12 transition 1e-12 final 0.7}} message] $message
+} -result {{{0 10 2} 1} 1 {key "held" not known in dictionary}}
+
+# Expected values: the nearest box of simulated points around a point
+proc known_table {points} {
+    set table [dict create kind window stimuli {s} xs {} ys {} values {}]
+    foreach {x y delay} $points {
+        dict set table values [list 0 $x $y] [list $delay [expr {$delay / 2.0}]]
+    }
+    return $table
+}
+
+test tables-expected-grid {bilinear off the grid in both axes and in the last interval, on corners that all differ} -body {
+    set table [known_table {5 1 10  5 2 12  5 4 17  10 1 14  10 2 18  10 4 25  40 1 31  40 2 40  40 4 55}]
+    list [lmap value [epsid::tables::expected $table 0 25 3] {format %.4f $value}] \
+        [lmap value [epsid::tables::expected $table 0 7.5 1.5] {format %.4f $value}]
+} -result {{34.5000 17.2500} {13.5000 6.7500}}
+
+test tables-expected-corners {with the corners and middle simulated, a point takes the corner box} -body {
+    set table [known_table {5 1 10  5 4 16  40 1 31  40 4 52  10 2 20}]
+    lmap value [epsid::tables::expected $table 0 5 2] {format %.4f $value}
+} -result {12.0000 6.0000}
+
+test tables-expected-nearest {a box of nearer simulated points is taken before a wider one} -body {
+    set table [known_table {5 1 10  5 4 16  40 1 31  40 4 52  10 1 100  10 4 100}]
+    lmap value [epsid::tables::expected $table 0 20 1] {format %.4f $value}
+} -result {77.0000 38.5000}
+
+# Two boxes of equal reach around 10 2: 5..40 by 1..4 and 5..20 by 1..8
+proc two_boxes {first second} {
+    known_table [list 5 1 10  5 4 10  40 1 10  40 4 $first  5 8 10  20 1 10  20 8 $second]
+}
+
+# The far corner of either box weighs 1/21 at 10 2.
+test tables-expected-larger {of two boxes of equal reach the larger value is taken, in both orders} -body {
+    list [format %.4f [lindex [epsid::tables::expected [two_boxes 100 10] 0 10 2] 0]] \
+        [format %.4f [lindex [epsid::tables::expected [two_boxes 10 100] 0 10 2] 0]] \
+        [format %.4f [lindex [epsid::tables::expected [two_boxes 10 10] 0 10 2] 0]]
+} -result {14.2857 14.2857 10.0000}
+
+test tables-expected-none {no box of simulated points around the point gives no value} -body {
+    list [epsid::tables::expected [known_table {5 1 10  40 4 52}] 0 10 2] \
+        [epsid::tables::expected [known_table {5 1 10  5 4 16  40 1 31  40 4 52}] 0 80 2] \
+        [epsid::tables::expected [known_table {5 1 10}] 1 5 1]
+} -result {{} {} {}}
+
 # STORED TABLES
 test tables-json-1 {a table file keeps its tables, misses and the run it was made for} -body {
     set table [dict create key {CLK D setup_rising {} !SE} edge rise state done xs {5 40} ys {5 40} \
-        values {{1 2} {3 4}} worst_ratio 0 points 4 fallbacks 0 failure ""]
+        values {{1 2} {3 4}} worst_ratio 0 points 4 fallbacks 0 reruns 0 failure ""]
     set text [epsid::tables::to_json single C tt_0p70v 0.70 [dict create {CLK D setup_rising {} !SE} [dict create rise $table]] {m}]
     set back [epsid::tables::from_json single $text]
     list [dict get $back misses] [dict get $back made] [dict get $back tables {CLK D setup_rising {} !SE} rise values]

@@ -59,13 +59,13 @@ proc epsid::cache::path {key} {
 # An entry holds the solver setting that produced it and its measurements.
 # Anything else is corrupt: it is reported by path, deleted and simulated
 # again, and no value is taken from it.
-proc epsid::cache::lookup {key expect} {
+proc epsid::cache::lookup {key expect {optional {}}} {
     variable corrupt
     set path [path $key]
     if {![file exists $path]} {
         return ""
     }
-    lassign [entry_problem $path $expect] problem entry
+    lassign [entry_problem $path $expect $optional] problem entry
     if {$problem eq ""} {
         return $entry
     }
@@ -76,7 +76,7 @@ proc epsid::cache::lookup {key expect} {
 }
 
 # What is wrong with an entry ("" when nothing is) and the entry read
-proc epsid::cache::entry_problem {path expect} {
+proc epsid::cache::entry_problem {path expect {optional {}}} {
     variable solvers
     if {[catch {epsid::util::read_json $path} entry]} {
         return [list "not JSON" {}]
@@ -91,8 +91,9 @@ proc epsid::cache::entry_problem {path expect} {
     if {[catch {dict size $measurements}]} {
         return [list "measurements are not an object" {}]
     }
-    foreach name $expect {
+    foreach name [concat $expect $optional] {
         if {![dict exists $measurements $name]} {
+            if {$name in $optional} { continue }
             return [list "no measurement $name" {}]
         }
         if {![epsid::util::is_number [dict get $measurements $name]]} {

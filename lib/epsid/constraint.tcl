@@ -26,6 +26,10 @@ namespace eval epsid::constraint {
     variable still_reference 50e-12
     variable trials 40
     variable step_share 0.02            ;# largest step, share of unit
+    # After the relaxed trial, the largest step and the tail as shares of
+    # its delay (doc/method.md)
+    variable delay_step_share 0.1
+    variable delay_tail_share 3.0
 }
 
 # FUNCTIONAL MODEL
@@ -300,6 +304,8 @@ proc epsid::constraint::search_values {scenario times vdd guess step} {
     variable still_reference
     variable trials
     variable step_share
+    variable delay_step_share
+    variable delay_tail_share
     set transitions [dict get $scenario transitions]
     set levels [list [dict get $scenario level0] 0 0]
     set triggers {1 1}
@@ -319,9 +325,10 @@ proc epsid::constraint::search_values {scenario times vdd guess step} {
         COUNT [llength $transitions] TRIGGER1 [lindex $triggers 0] TRIGGER2 [lindex $triggers 1] \
         XMIN [epsid::util::fmt $xmin 9] XMAX [epsid::util::fmt $xmax 9] \
         GUESS [epsid::util::fmt [expr {min(max($guess, $xmin), $xmax)}] 9] STEP0 [epsid::util::fmt $step 9] \
-        FLOOR [epsid::util::fmt $floor 6] STILLREF [epsid::util::fmt [expr {$still_reference * $scale}] 6] \
+        FLOOR [epsid::util::fmt $floor 6] STILL_REFERENCE [epsid::util::fmt [expr {$still_reference * $scale}] 6] \
         TAIL [epsid::util::fmt [dict get $times tail] 9] SETTLE [epsid::util::fmt [dict get $times settle] 9] \
-        LIMIT $trials TSTEP [epsid::util::fmt [expr {$step_share * [dict get $times unit]}] 6] \
+        LIMIT $trials LARGEST_STEP [epsid::util::fmt [expr {$step_share * [dict get $times unit]}] 6] \
+        STEP_SHARE $delay_step_share TAIL_SHARE $delay_tail_share \
         MIDDLE [epsid::trip::share middle] BAND [epsid::trip::share band]
 }
 
@@ -382,6 +389,7 @@ epsid::tables::kind constraint {
     accept epsid::constraint::accept
     name epsid::constraint::name
     seed 1
+    fitted 0
     counters {searches trials}
 }
 

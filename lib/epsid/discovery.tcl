@@ -168,7 +168,7 @@ proc epsid::discovery::run_sequences {context stage sequences} {
             lappend jobs [sequence_job $context $steps $seeds $probe "$label, probe $probe"]
         }
     }
-    set values [epsid::runner::values $stage [epsid::runner::run $stage $jobs]]
+    set values [epsid::runner::values $stage [epsid::runner::batch $stage $jobs]]
     set results {}
     foreach {up down} $jobs {upValues downValues} $values {
         set upLevels [levels_of $context $up $upValues]
@@ -494,7 +494,7 @@ proc epsid::discovery::toggle_jobs {context} {
 
 proc epsid::discovery::events {context} {
     lassign [toggle_jobs $context] jobs records
-    set values [epsid::runner::values discover [epsid::runner::run discover $jobs]]
+    set values [epsid::runner::values discover [epsid::runner::batch discover $jobs]]
     set events {}
     foreach job $jobs record $records measured $values {
         set rows [levels_of $context $job $measured]

@@ -271,18 +271,34 @@ proc epsid::flow::read_netlists {settings records} {
     }
 }
 
+# Every cell is discovered at once, so that each round of decks holds the
+# next decks of every cell
 proc epsid::flow::discover {settings records} {
-    lmap record $records {
+    set scripts {}
+    set owners {}
+    set position 0
+    foreach record $records {
         if {[dict get $record miss] eq ""} {
-            set record [discover_cell $settings $record]
+            if {[catch {context $settings $record} context]} {
+                lset records $position [dict set record miss [list "discovery: $context"]]
+                file delete [stage_file $settings [dict get $record cell] discovery]
+            } else {
+                lappend scripts [list epsid::discovery::discover $context]
+                lappend owners $position
+            }
         }
-        set record
+        incr position
     }
+    foreach position $owners outcome [epsid::runner::together $scripts] {
+        lset records $position [discover_store $settings [lindex $records $position] $outcome]
+    }
+    return $records
 }
 
-proc epsid::flow::discover_cell {settings record} {
+proc epsid::flow::discover_store {settings record outcome} {
     set cell [dict get $record cell]
-    if {[catch {epsid::discovery::discover [context $settings $record]} result]} {
+    lassign $outcome status result
+    if {$status ne "done"} {
         dict set record miss [list "discovery: $result"]
         file delete [stage_file $settings $cell discovery]
         return $record

@@ -15,10 +15,16 @@ namespace eval epsid::nldm {
     variable large_loads {0.18 1.44 2.88 5.76 11.52 23.04 46.08 92.16}
     variable settle 100e-12             ;# before the ramp, nominal supply
     variable capacitance_slew 20
-    # The print step, which is also the largest step, is the stop time over
-    # this. Coarser steps move 10-90% transitions by most of the 5% / 2 ps bound
-    # (measured in doc/method.md).
+    # Screening points take the long window, with the stop time over this as
+    # the largest step. Coarser steps move 10-90% transitions by most of the
+    # 5% / 2 ps bound (measured in doc/method.md).
     variable steps_per_window 400
+    # Every later point fits its window after the ramp to its expected delay
+    # and transition, and its largest step to the transition (doc/method.md)
+    variable tail_share 2.0
+    variable step_share 0.05
+    variable shortest_tail 20e-12       ;# nominal supply, scaled
+    variable shortest_step 1.5e-12      ;# nominal supply, scaled
     variable initial {}
 }
 
@@ -66,15 +72,46 @@ proc epsid::nldm::window {context loadFf} {
     expr {[dict get $context scale] * (400e-12 + 40e-12 * $loadFf)}
 }
 
-proc epsid::nldm::point_job {context output stimulus slewPs loadFf} {
+# Settling before the ramp, window after it and largest step, in seconds.
+# EXPECTED is the point's expected delay and transition in ps, or "" for the
+# long window. A fitted window is never longer than the long one, and its
+# step never finer than the long window's share. The settling stays, because
+# 50 ps instead of 100 ps moved delays by up to 0.15 of the bound. A second
+# simulation of a point scales the window by TAIL and the step by STEP.
+proc epsid::nldm::timing {context slewPs loadFf expected {tailScale 1} {stepScale 1}} {
     variable settle
     variable steps_per_window
+    variable tail_share
+    variable step_share
+    variable shortest_tail
+    variable shortest_step
+    set scale [dict get $context scale]
+    set long [window $context $loadFf]
+    set start [expr {$settle * $scale}]
+    if {$expected eq ""} {
+        set stop [expr {$start + [epsid::trip::ramp [expr {$slewPs * 1e-12}]] + $long}]
+        set tail $long
+        set step [expr {$stop / $steps_per_window}]
+    } else {
+        lassign $expected delay transition
+        set transition [expr {max($transition, 0.0) * 1e-12}]
+        set tail [expr {min($long, max($tail_share * (max($delay, 0.0) * 1e-12 + $transition), $shortest_tail * $scale))}]
+        set stop [expr {$start + [epsid::trip::ramp [expr {$slewPs * 1e-12}]] + $tail}]
+        set step [expr {max($step_share * $transition, $shortest_step * $scale, $stop / $steps_per_window)}]
+    }
+    if {$tailScale != 1 || $stepScale != 1} {
+        set tail [expr {$tail * $tailScale}]
+        set step [expr {$step * $stepScale}]
+    }
+    list $start $tail $step
+}
+
+proc epsid::nldm::point_job {context output stimulus slewPs loadFf {expected ""} {tailScale 1} {stepScale 1}} {
     set netlist [dict get $context netlist]
     set vdd [dict get $context vdd]
     set input [dict get $stimulus input]
     set full [epsid::trip::ramp [expr {$slewPs * 1e-12}]]
-    set start [expr {$settle * [dict get $context scale]}]
-    set tail [window $context $loadFf]
+    lassign [timing $context $slewPs $loadFf $expected $tailScale $stepScale] start tail step
     set stop [expr {$start + $full + $tail}]
     set rising [expr {[dict get $stimulus output_edge] eq "rise"}]
     set label "[dict get $netlist cell] $input->$output [dict get $stimulus output_edge] [epsid::deck::describe_side [dict get $stimulus side]] slew $slewPs ps load $loadFf fF"
@@ -83,24 +120,32 @@ proc epsid::nldm::point_job {context output stimulus slewPs loadFf} {
         SOURCES [sources [dict get $context inputs] [dict get $stimulus side] $input [dict get $stimulus start] $vdd $start $full] \
         OUTPUT $output LOAD [epsid::util::fmt [expr {$loadFf * 1e-15}] 8] \
         IC [initial_lines $context [dict get $stimulus side] $input [dict get $stimulus start] [dict get $stimulus seeds]] \
-        STEP [epsid::util::fmt [expr {$stop / $steps_per_window}] 6] STOP [epsid::util::fmt $stop 9] \
+        STEP [epsid::util::fmt $step 6] STOP [epsid::util::fmt $stop 9] \
         HOLD [epsid::util::fmt [expr {$stop - $tail / 3.0}] 9] \
         FINAL [epsid::util::fmt [expr {$stop - $tail / 100.0}] 9] \
         INPUT $input HALF [epsid::trip::volts middle $vdd] START [epsid::util::fmt [expr {$start * 0.5}] 9] \
         INPUT_EDGE [dict get $stimulus input_edge] OUTPUT_EDGE [dict get $stimulus output_edge] \
         FIRST [epsid::trip::volts [expr {$rising ? "lower" : "upper"}] $vdd] \
         SECOND [epsid::trip::volts [expr {$rising ? "upper" : "lower"}] $vdd]]]
-    return [dict create deck $deck expect {delay transition final held} label $label \
+    # A fitted window may end mid-swing, and ngspice then prints no crossing
+    set optional [expr {$expected eq "" ? {} : {delay transition}}]
+    return [dict create deck $deck expect {delay transition final held} optional $optional label $label \
         rising $rising vdd $vdd]
 }
 
-# Delay and transition in ps
+# Delay and transition in ps. A point that did not settle, or lacks its
+# crossing, is unsettled, which the table engine judges by its window.
 proc epsid::nldm::point_value {job values} {
     set vdd [dict get $job vdd]
     set target [expr {[dict get $job rising] ? $vdd : 0.0}]
+    foreach name {delay transition} {
+        if {![dict exists $values $name]} {
+            epsid::tables::unsettled "no $name measured in [dict get $job label]"
+        }
+    }
     foreach name {held final} {
         if {abs([dict get $values $name] - $target) > [epsid::trip::volts band $vdd]} {
-            error "output does not settle at its rail ($name [format %.3f [dict get $values $name]] V) in [dict get $job label]"
+            epsid::tables::unsettled "output does not settle at its rail ($name [format %.3f [dict get $values $name]] V) in [dict get $job label]"
         }
     }
     list [expr {[dict get $values delay] * 1e12}] [expr {[dict get $values transition] * 1e12}]
@@ -113,6 +158,7 @@ epsid::tables::kind nldm {
     accept epsid::nldm::accept
     name epsid::nldm::name
     seed 0
+    fitted 1
     counters {}
 }
 
@@ -129,7 +175,12 @@ proc epsid::nldm::new_table {context arc edge} {
 }
 
 proc epsid::nldm::table_job {table index x y} {
-    point_job [dict get $table context] [lindex [dict get $table key] 1] [lindex [dict get $table stimuli] $index] $x $y
+    set expected ""
+    if {![epsid::tables::screening $table [list $index $x $y]]} {
+        set expected [epsid::tables::expected $table $index $x $y]
+    }
+    point_job [dict get $table context] [lindex [dict get $table key] 1] [lindex [dict get $table stimuli] $index] \
+        $x $y $expected
 }
 
 proc epsid::nldm::accept {table key job values} {

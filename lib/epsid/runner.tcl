@@ -79,11 +79,16 @@ proc epsid::runner::benign {line} {
           [regexp {^unrecognized parameter \(\w+\) - ignored$} $line]}
 }
 
-# Measurements and problems
-proc epsid::runner::parse {text expect} {
+# Measurements and problems. A measurement named in OPTIONAL may be missing:
+# ngspice reports its failed measure as an error line, which is then no
+# problem, and the caller decides what the missing value means.
+proc epsid::runner::parse {text expect {optional {}}} {
     set values {}
     set problems {}
     foreach line [split $text \n] {
+        if {[regexp {^Error: measure\s+(\w+)\s} $line -> measure] && [string tolower $measure] in [string tolower $optional]} {
+            continue
+        }
         if {[regexp -nocase {^\s*(error|fatal)\b|\merror:|timestep too small|singular matrix|simulation interrupted|run simulation\(s\) aborted} $line]} {
             lappend problems [string trim $line]
         } elseif {[regexp -nocase {warning|ignored} $line] && ![benign $line]} {
@@ -97,12 +102,24 @@ proc epsid::runner::parse {text expect} {
     foreach name $expect {
         set key [string tolower $name]
         if {![dict exists $values $key]} {
-            lappend problems "no measurement $name"
+            if {$name ni $optional} {
+                lappend problems "no measurement $name"
+            }
         } else {
             dict set result $name [dict get $values $key]
         }
     }
     return [list $result $problems]
+}
+
+# Measurements a job must have
+proc epsid::runner::required {job} {
+    set optional [expr {[dict exists $job optional] ? [dict get $job optional] : {}}]
+    lmap name [dict get $job expect] {expr {$name in $optional ? [continue] : $name}}
+}
+
+proc epsid::runner::optional {job} {
+    expr {[dict exists $job optional] ? [dict get $job optional] : {}}
 }
 
 proc epsid::runner::converges {problems} {
@@ -151,7 +168,7 @@ proc epsid::runner::report {label done total printed {final 0}} {
 }
 
 # GNU PARALLEL BATCH
-proc epsid::runner::judge {stage solver key path expect entry} {
+proc epsid::runner::judge {stage solver key path job entry} {
     set problems {}
     set values {}
     if {$entry eq ""} {
@@ -167,7 +184,7 @@ proc epsid::runner::judge {stage solver key path expect entry} {
     if {![file exists $out]} {
         lappend problems "no output"
     } else {
-        lassign [parse [epsid::util::read_file $out] $expect] values more
+        lassign [parse [epsid::util::read_file $out] [dict get $job expect] [optional $job]] values more
         lappend problems {*}$more
     }
     if {[llength $problems] > 0} {
@@ -189,7 +206,7 @@ proc epsid::runner::collect {stage solver misses paths entries outcome {final 0}
         } else {
             continue
         }
-        dict set outcome $key [judge $stage $solver $key $path [dict get $misses $key expect] $entry]
+        dict set outcome $key [judge $stage $solver $key $path [dict get $misses $key] $entry]
     }
     return $outcome
 }
@@ -301,7 +318,7 @@ proc epsid::runner::run {stage jobList} {
     set misses {}
     foreach key $keys job $jobList {
         if {[dict exists $known $key] || [dict exists $misses $key]} { continue }
-        set entry [epsid::cache::lookup $key [dict get $job expect]]
+        set entry [epsid::cache::lookup $key [required $job] [optional $job]]
         if {$entry eq ""} {
             dict set misses $key $job
         } else {
@@ -352,7 +369,9 @@ proc epsid::runner::run {stage jobList} {
             set found [dict get $known $key]
             set ordered {}
             foreach name [dict get $job expect] {
-                dict set ordered $name [dict get $found values $name]
+                if {[dict exists $found values $name]} {
+                    dict set ordered $name [dict get $found values $name]
+                }
             }
             lappend results [dict create values $ordered solver [dict get $found solver]]
         }
@@ -460,4 +479,82 @@ proc epsid::runner::fail_open {tables reason} {
         lset tables $position $table
     }
     return $tables
+}
+
+# SHARED BATCHES
+# Each task is a script run in a coroutine of its own. A task asks for decks
+# through epsid::runner::batch, which hands them to the round that every
+# waiting task shares, so one batch holds the next decks of every task. Each
+# result is {done VALUE} or {failed MESSAGE}, in task order. Outside such a
+# task, batch runs its decks at once.
+namespace eval epsid::runner {
+    variable tasks {}
+    variable serial 0
+}
+
+proc epsid::runner::batch {stage jobs} {
+    variable tasks
+    if {![dict exists $tasks [info coroutine]]} {
+        return [run $stage $jobs]
+    }
+    yield [list ask $stage $jobs]
+}
+
+proc epsid::runner::task_body {script} {
+    list done [uplevel #0 $script]
+}
+
+proc epsid::runner::together {scripts} {
+    variable tasks
+    variable serial
+    set names {}
+    set states {}
+    foreach script $scripts {
+        set name [namespace current]::task[incr serial]
+        dict set tasks $name 1
+        lappend names $name
+        if {[catch {coroutine $name [namespace current]::task_body $script} state]} {
+            set state [list failed $state]
+        }
+        lappend states $state
+    }
+
+    # One batch a stage a round, until no task asks
+    while 1 {
+        set stages {}
+        foreach state $states position [lsearch -all $states *] {
+            if {[lindex $state 0] eq "ask"} {
+                dict lappend stages [lindex $state 1] $position
+            }
+        }
+        if {[dict size $stages] == 0} { break }
+        dict for {stage positions} $stages {
+            set jobs {}
+            set owners {}
+            foreach position $positions {
+                foreach job [lindex $states $position 2] {
+                    lappend jobs $job
+                    lappend owners $position
+                }
+            }
+            if {[catch {run $stage $jobs} results]} {
+                foreach position $positions {
+                    catch {rename [lindex $names $position] {}}
+                    lset states $position [list failed $results]
+                }
+                continue
+            }
+            foreach position $positions {
+                set own [lmap owner $owners result $results {expr {$owner == $position ? $result : [continue]}}]
+                if {[catch {[lindex $names $position] $own} state]} {
+                    set state [list failed $state]
+                }
+                lset states $position $state
+            }
+        }
+    }
+    foreach name $names {
+        dict unset tasks $name
+    }
+    return $states
 }

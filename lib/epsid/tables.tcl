@@ -12,6 +12,7 @@ package provide epsid::tables 0.1
 #   accept      table key job values -> table with the value stored
 #   name        table -> text that names it in a miss
 #   seed        1 to simulate the middle point before any other
+#   fitted      1 where a point after screening sets its own window
 #   counters    whole numbers that accept adds to and the stored table keeps
 namespace eval epsid::tables {
     variable kinds {}
@@ -22,7 +23,7 @@ namespace eval epsid::tables {
 
 proc epsid::tables::kind {name definition} {
     variable kinds
-    foreach field {quantities job accept name seed counters} {
+    foreach field {quantities job accept name seed fitted counters} {
         if {![dict exists $definition $field]} {
             error "table kind $name has no $field"
         }
@@ -45,7 +46,7 @@ proc epsid::tables::new {kind context key edge stimuli xs ys} {
         error "unknown table kind '$kind'"
     }
     set table [dict create kind $kind context $context key $key edge $edge stimuli $stimuli \
-        xs $xs ys $ys values {} state seed probe {} worst {} failure "" fallbacks 0]
+        xs $xs ys $ys values {} state seed probe {} worst {} failure "" fallbacks 0 reruns 0 long {}]
     foreach counter [dict get $kinds $kind counters] {
         dict set table $counter 0
     }
@@ -55,8 +56,13 @@ proc epsid::tables::new {kind context key edge stimuli xs ys} {
     return $table
 }
 
+# A fitted kind screens one stimulus too, so that its corners and middle run
+# first with the long window.
 proc epsid::tables::after_seed {table} {
-    expr {[llength [dict get $table stimuli]] > 1 && ![flat $table] ? "screen" : "fill"}
+    if {[flat $table]} {
+        return fill
+    }
+    expr {[llength [dict get $table stimuli]] > 1 || [kind_field $table fitted] ? "screen" : "fill"}
 }
 
 # REFINEMENT RULE
@@ -158,6 +164,80 @@ proc epsid::tables::needed {table} {
         }
     }
     return $keys
+}
+
+# POINT WINDOWS
+# Seed and screening points, and every point of a kind that does not fit its
+# windows, run with the long window. So does a point whose fitted window
+# missed once.
+proc epsid::tables::screening {table key} {
+    expr {![kind_field $table fitted] || [dict get $table state] in {seed screen}
+          || [dict exists $table long $key]}
+}
+
+# Simulated coordinates at and below VALUE, nearest first, and those at and
+# above it
+proc epsid::tables::around {coordinates value} {
+    set below [lsort -real -decreasing [lmap coordinate $coordinates {
+        expr {$coordinate <= $value ? $coordinate : [continue]}
+    }]]
+    set above [lsort -real [lmap coordinate $coordinates {
+        expr {$coordinate >= $value ? $coordinate : [continue]}
+    }]]
+    list $below $above
+}
+
+proc epsid::tables::box_value {known x0 x1 y0 y1 x y} {
+    set corners {}
+    foreach point [list [list $x0 $y0] [list $x0 $y1] [list $x1 $y0] [list $x1 $y1]] {
+        if {![dict exists $known $point]} {
+            return ""
+        }
+        lappend corners [dict get $known $point]
+    }
+    set along [expr {$x1 > $x0 ? ($x - $x0) / double($x1 - $x0) : 0.0}]
+    set across [expr {$y1 > $y0 ? ($y - $y0) / double($y1 - $y0) : 0.0}]
+    lassign $corners lowLow lowHigh highLow highHigh
+    lmap a $lowLow b $lowHigh c $highLow d $highHigh {
+        expr {(1 - $along) * ((1 - $across) * $a + $across * $b) + $along * ((1 - $across) * $c + $across * $d)}
+    }
+}
+
+# Expected quantities of stimulus INDEX at x y: bilinear over the nearest box
+# of simulated points that holds the point. A box reaches past the k-th
+# nearest coordinate on no side, for the smallest k that gives one, and where
+# several boxes of that reach exist each quantity takes its largest value.
+# Returns "" when no simulated box holds the point.
+proc epsid::tables::expected {table index x y} {
+    set known {}
+    dict for {key value} [dict get $table values] {
+        if {[lindex $key 0] == $index} {
+            dict set known [lrange $key 1 2] $value
+        }
+    }
+    lassign [around [lsort -unique [lmap point [dict keys $known] {lindex $point 0}]] $x] lefts rights
+    lassign [around [lsort -unique [lmap point [dict keys $known] {lindex $point 1}]] $y] lows highs
+    set most [expr {max([llength $lefts], [llength $rights], [llength $lows], [llength $highs])}]
+    for {set reach 0} {$reach < $most} {incr reach} {
+        set best ""
+        for {set i 0} {$i <= min($reach, [llength $lefts] - 1)} {incr i} {
+            for {set j 0} {$j <= min($reach, [llength $rights] - 1)} {incr j} {
+                for {set k 0} {$k <= min($reach, [llength $lows] - 1)} {incr k} {
+                    for {set l 0} {$l <= min($reach, [llength $highs] - 1)} {incr l} {
+                        if {max($i, $j, $k, $l) < $reach} { continue }
+                        set values [box_value $known [lindex $lefts $i] [lindex $rights $j] \
+                            [lindex $lows $k] [lindex $highs $l] $x $y]
+                        if {$values eq ""} { continue }
+                        set best [expr {$best eq "" ? $values : [lmap old $best new $values {expr {max($old, $new)}}]}]
+                    }
+                }
+            }
+        }
+        if {$best ne ""} {
+            return $best
+        }
+    }
+    return ""
 }
 
 # POINT VALUES
@@ -308,6 +388,11 @@ proc epsid::tables::advance {table} {
     variable limit
     set xs [dict get $table xs]
     set ys [dict get $table ys]
+
+    # A state moves on only once every point it asked for has its value
+    if {[dict get $table state] ni {done failed} && [llength [needed $table]] > 0} {
+        return $table
+    }
     switch -- [dict get $table state] {
         seed {
             dict set table state [after_seed $table]
@@ -368,8 +453,23 @@ proc epsid::tables::requests {table} {
     return $pairs
 }
 
+# A kind's accept throws the error code EPSID UNSETTLED for a point whose
+# output did not settle or lacks a measurement. A fitted window then gets one
+# more run with the long window, and a long window fails the table.
 proc epsid::tables::accept {table key job values} {
-    {*}[kind_field $table accept] $table $key $job $values
+    if {![catch {{*}[kind_field $table accept] $table $key $job $values} accepted options]} {
+        return $accepted
+    }
+    if {[dict get $options -errorcode] ne {EPSID UNSETTLED} || [screening $table $key]} {
+        return -options $options $accepted
+    }
+    dict set table long $key 1
+    dict incr table reruns
+    return $table
+}
+
+proc epsid::tables::unsettled {message} {
+    return -code error -errorcode {EPSID UNSETTLED} $message
 }
 
 # FINISHED TABLES
@@ -402,7 +502,7 @@ proc epsid::tables::finish {table} {
     }
     dict set finished worst_ratio [expr {$worst eq "" ? 0 : [lindex $worst 0]}]
     dict set finished points [dict size [dict get $table values]]
-    foreach counter [concat fallbacks [kind_field $table counters]] {
+    foreach counter [concat fallbacks reruns [kind_field $table counters]] {
         dict set finished $counter [dict get $table $counter]
     }
     dict set finished failure [dict get $table failure]
@@ -428,7 +528,7 @@ proc epsid::tables::to_json {kind cell tag vdd tables misses {extra {}}} {
             foreach name [dict get $definition quantities] {
                 lappend pairs $name [epsid::util::json_array [lmap row [dict get $table $name] {epsid::util::json_numbers $row}]]
             }
-            foreach name [concat worst_ratio points fallbacks [dict get $definition counters]] {
+            foreach name [concat worst_ratio points fallbacks reruns [dict get $definition counters]] {
                 lappend pairs $name [epsid::util::json_number [dict get $table $name]]
             }
             lappend items [epsid::util::json_object {*}$pairs]
@@ -453,7 +553,7 @@ proc epsid::tables::from_json {kind text} {
         error "kind: the file holds '[dict get $data kind]' tables, not $kind tables"
     }
     set fields [concat {related_pin pin timing_type timing_sense when edge state failure xs ys} \
-        [dict get $definition quantities] worst_ratio points fallbacks [dict get $definition counters]]
+        [dict get $definition quantities] worst_ratio points fallbacks reruns [dict get $definition counters]]
     set tables {}
     foreach item [dict get $data tables] {
         foreach name $fields {
@@ -464,7 +564,7 @@ proc epsid::tables::from_json {kind text} {
         set key [lmap name {related_pin pin timing_type timing_sense when} {dict get $item $name}]
         set table [dict create kind $kind key $key]
         foreach name [concat {edge state xs ys} [dict get $definition quantities] worst_ratio points fallbacks \
-                [dict get $definition counters] failure] {
+                reruns [dict get $definition counters] failure] {
             dict set table $name [dict get $item $name]
         }
         dict set tables $key [dict get $item edge] $table
