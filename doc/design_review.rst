@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the method looked for faults of three kinds: in ordinary operation (R), in limits, errors and mode changes (L), and in the CI budget (B). Each row below gives the case that failed, its severity, the fix and the test or run that covers it. The fix column says which part of the fix is built and which is not. A second reading of the method gave five more cases (S2-1 to S2-5). All five lie in parts that are not built yet, so none was simulated. Their figures were recomputed and hold for the method as written, and their fix column is the rule the part must follow, given here and nowhere else. A third reading of the changes of 2026-12-20 gave four more (T3-1 to T3-4). A row whose check is not built yet is also listed in ``signoff/pending``.
+The design review of the method looked for faults of three kinds: in ordinary operation (R), in limits, errors and mode changes (L), and in the CI budget (B). Each row below gives the case that failed, its severity, the fix and the test or run that covers it. The fix column says which part of the fix is built and which is not. A second reading of the method gave five more cases (S2-1 to S2-5). All five lie in parts that are not built yet, so none was simulated. Their figures were recomputed and hold for the method as written, and their fix column is the rule the part must follow, given here and nowhere else. A third reading of the changes of 2026-12-20 gave four more (T3-1 to T3-4), and a fourth reading of the changes of 2026-12-21 eight (F4-1 to F4-8), of which this table holds those that are built. A row whose check is not built yet is also listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,18 @@ The design review of the method looked for faults of three kinds: in ordinary op
      - low
      - Built: every load index starts at 0.18 fF.
      - ``tests/liberty.test`` (``coverage-sample-library`` on the committed library, ``coverage-just-above`` and ``coverage-at-limit`` on made-up tables).
+   * - F4-1
+     - The same 4,584 ngspice runs took 1,909 s and 1,122 s of two-core CI steps at e68f8b6 and 80b1c3a (lib 1.63, unit 2.19, signoff 1.98 times apart), so a budget with a margin of 1.5 would pass the 55-minute guard on one machine and fail it on another.
+     - high
+     - Built: ``tests/ci.tcl`` times the committed calibration deck ``tests/cases/calibration/delay.sp`` 20 times before the ``lib`` step and prints every step in wall seconds and deck units, and every stage of the ``lib`` step in core-seconds and deck units, beside the lines of ``tests/ci_budget.txt``, which hold deck units and the seconds of the run they came from. The budget's ceiling is 55 / 1.7 minutes, about 1,940 s, at the quicker pace. A missing or garbled calibration fails the run, and a line gates nothing.
+     - ``tests/budget.test`` (budget lines, stage figures, the median of the calibration runs in both orders, and six garbled or failed calibrations), ``tests/ci.test`` (``ci-calibration`` and ``ci-calibration-fails``), and the two-core CI run of every issue against its lines (``doc/results.md``).
+   * - F4-2
+     - NLDM is 46% and constraints 38% of the ``lib`` step, so taking them to 0.65 and 0.8 gives 711 s, not 650 s, and 265 core-seconds at 0.40 V cannot run in 100 s on two cores.
+     - medium
+     - Built: the rows read 711 s and 92 s with their bases. The point rule and the delay-based constraint step are built, and their saving is measured side by side (``doc/results.md``).
+     - The side-by-side two-core run of 80b1c3a and this change, and the equal-load runs of ``doc/results.md``. The 0.40 V line waits for the supply issue.
+   * - F4-4
+     - A fitted window that ends mid-swing prints no ``transition`` line, and the runner failed every run that lacked an expected measurement, so the table failed and the cell left the library instead of taking its rerun.
+     - medium
+     - Built: a delay point with a fitted window names its delay and transition as optional measurements. ngspice's error line for such a measure is then no problem, the point counts as unsettled, and it runs once more with the long window. Only a point that misses there, or a run that fails for another reason, fails its table.
+     - ``tests/tables.test`` on a made-up table kind through the rounds: ``tables-window-moving``, ``tables-window-mid-swing``, ``tables-window-long-misses``, ``tables-window-screen-misses`` and ``tables-window-failed-run``. ``tests/runner.test``: ``runner-optional-parse``, ``runner-optional-run`` and ``runner-optional-entry``.

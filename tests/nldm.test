@@ -111,25 +111,25 @@ test nldm-window-long {the long window and its step are those of the screening p
     list [fitted ""] [fitted "" 320 46.08]
 } -result {{440.0000 1.3656} {2243.2000 6.8580}}
 
-test nldm-window-share {the window is twice the expected delay and transition, just above its shortest} -body {
-    list [fitted {5 5.01}] [fitted {5 4.99}]
-} -result {{20.0200 1.5000} {20.0000 1.5000}}
+test nldm-window-share {the window is 1.5 times the expected delay and transition, just above its shortest} -body {
+    list [fitted {5 8.34}] [fitted {5 8.32}]
+} -result {{20.0100 1.5000} {20.0000 1.5000}}
 
 test nldm-window-cap {a window just below the long one is kept, one just above is cut to it} -body {
-    list [fitted {150 49.99} 5 0] [fitted {150 50.01} 5 0]
-} -result {{399.9800 2.4995} {400.0000 2.5005}}
+    list [fitted {200 66.66} 5 0] [fitted {200 66.68} 5 0]
+} -result {{399.9900 3.3330} {400.0000 3.3340}}
 
 test nldm-window-negative {a negative expected delay counts as none} -body {
     fitted {-30 20}
-} -result {40.0000 1.5000}
+} -result {30.0000 1.5000}
 
 test nldm-step-share {the step is a twentieth of the transition just above its shortest, and the shortest below} -body {
     list [fitted {10 30.02}] [fitted {10 29.98}]
-} -result {{80.0400 1.5010} {79.9600 1.5000}}
+} -result {{60.0300 1.5010} {59.9700 1.5000}}
 
 test nldm-step-window {the step follows the transition until the window's four-hundredth is coarser} -body {
-    list [fitted {874.9 125} 320 46.08] [fitted {875.1 125} 320 46.08]
-} -result {{1999.8000 6.2500} {2000.2000 6.2505}}
+    list [fitted {1208.2 125} 320 46.08] [fitted {1208.5 125} 320 46.08]
+} -result {{1999.8000 6.2500} {2000.2500 6.2506}}
 
 test nldm-window-scale {the shortest window and step scale with the supply} -body {
     list [fitted {1 1} 5 1.0 4.0] [fitted "" 5 1.0 4.0]
@@ -138,6 +138,6 @@ test nldm-window-scale {the shortest window and step scale with the supply} -bod
 test nldm-window-second {a second simulation scales the window and the step} -body {
     lassign [epsid::nldm::timing [dict create scale 1.0] 5 1.0 {100 50} 2 0.1] start tail step
     list [format %.4f [expr {$start * 1e12}]] [format %.4f [expr {$tail * 1e12}]] [format %.4f [expr {$step * 1e12}]]
-} -result {100.0000 600.0000 0.2500}
+} -result {100.0000 450.0000 0.2500}
 
 cleanupTests

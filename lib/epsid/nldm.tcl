@@ -21,7 +21,7 @@ namespace eval epsid::nldm {
     variable steps_per_window 400
     # Every later point fits its window after the ramp to its expected delay
     # and transition, and its largest step to the transition (doc/method.md)
-    variable tail_share 2.0
+    variable tail_share 1.5
     variable step_share 0.05
     variable shortest_tail 20e-12       ;# nominal supply, scaled
     variable shortest_step 1.5e-12      ;# nominal supply, scaled

@@ -28,7 +28,7 @@ Each batch of ngspice runs prints one progress line with its stage, round, decks
 | `bin/epsid liberty` | `discovery.json`, `nldm_CORNER.json`, `constraints_CORNER.json` where there is one | `OUT/lib/CORNER/epsid_CORNER.lib` and `misses.txt` |
 | `bin/epsid characterise` | the kit netlist | all of the above |
 
-Windows and time steps are set for TT 0.70 V and scale with the ratio of a reference delay at the run's corner and supply to the one at TT 0.70 V, measured on a chain of one-fin inverters at the start of the first stage that simulates (`doc/method.md`).
+Windows and time steps are set for TT 0.70 V and scale with the ratio of a reference delay at the run's corner and supply to the one at TT 0.70 V, measured on a chain of one-fin inverters at the start of the first stage that simulates. The corners and middle of a delay table run with that long window, and every later point fits its window and largest step to the delay and transition that the points around it give, with one rerun in the long window where its output has not settled (`doc/method.md`). Discovery runs every cell at once, so that each batch holds the next decks of every cell.
 
 Every command takes `--cells "CELL ..."` and the options `--kit`, `--corner`, `--vdd`, `--jobs`, `--out`, `--constrain` and `--pending` that `bin/epsid help` lists with their limits. Every option and cell name is checked before any folder is made. `--vdd` takes a plain decimal in volts to the millivolt (0.7, not 7e-1 or 0x1), and 0.7, 0.70 and 0.700 name one supply, tagged `0p70v` in file names. A supply with a third decimal keeps it in the tag (0.704 V gives `tt_0p704v`). Every row of the pending list must read (`KEY REASON`, with a key of one of the forms below), or the run is refused with the row's line number. Folder and file names are made absolute before use, so a folder named `|x`, `>x` or `-x` is a plain folder. One run at a time may use an output folder, and a second one stops at once with that message; any other failure to take the lock says what failed. A run that is interrupted by a signal ends its GNU parallel and ngspice processes with it. Every deck's result is cached as the deck ends, so a rerun continues from the last finished deck.
 
@@ -70,7 +70,7 @@ The machine image must provide ngspice 45 with OSDI, OpenSTA (`sta`), Yosys, `si
 | `yosys` | `tests/flow/two_flop.v` maps with `dfflibmap` and `abc` to library cells alone, with exactly two flip-flops |
 | `signoff` | `signoff run signoff/epsid.toml` exits with status 0 |
 
-After the summary, `tests/ci.tcl` prints each step's wall time beside its line of the two-core budget in `tests/ci_budget.txt`, and the setup time that `.ci/run` measures. The budget is for reading only, and no step fails on a time.
+Before the `lib` step, `tests/ci.tcl` runs the committed calibration deck `tests/cases/calibration/delay.sp` 20 times, as many at once as the `lib` step runs, and takes the median run time as the deck unit of this machine. After the summary it prints each step's wall seconds and each `lib` stage's core-seconds, both also in deck units, beside the lines of the two-core budget in `tests/ci_budget.txt`, and the setup time that `.ci/run` measures. The budget is for reading only, and no step fails on a time. A calibration that cannot run, or a garbled budget file, fails the run.
 
 Every limit of the flow and the tests is a count, except the guards below. Each guards against a hang, lies far above what a run needs, and fails its step when it expires.
 

@@ -8,7 +8,7 @@ The stages run in `lib/epsid/flow.tcl` on one record per cell. One table at the 
 
 ## Table engine
 
-NLDM points and constraint searches run through one engine (`lib/epsid/tables.tcl`). A table kind names the quantities a point gives, its point job, the procedure that takes a result, and whether the middle point is searched first. The engine keeps the stimuli of each table, asks for the points each state needs, screens the stimuli at the four corners and the middle, fills the grid and refines it by the centre rule below, in rounds shared by every table of a stage, one runner batch a round. The stimulus with the largest first quantity at a point gives every quantity there. Table files of both kinds have one layout with the kind, cell, corner tag and supply at the top.
+NLDM points and constraint searches run through one engine (`lib/epsid/tables.tcl`). A table kind names the quantities a point gives, its point job, the procedure that takes a result, and whether the middle point is searched first. The engine keeps the stimuli of each table, asks for the points each state needs, screens the stimuli at the four corners and the middle, fills the grid and refines it by the centre rule below, in rounds shared by every table of a stage, one runner batch a round. A state moves on only when every point it asked for has a value. The stimulus with the largest first quantity at a point gives every quantity there. Table files of both kinds have one layout with the kind, cell, corner tag and supply at the top.
 
 ## Supply, windows and trip points
 
@@ -39,7 +39,7 @@ Every deck starts with `uic` and an `.ic` on every RC node of every net whose le
 
 ## Simulator settings
 
-Every deck and signoff's own runs (through `[spice] options` in `signoff/epsid.toml`) use `klu method=gear reltol=1e-3 chgtol=1e-18 abstol=1e-10`. The default charge tolerance of 1e-14 C is larger than the whole charge of most extracted nodes (a few fF at 0.7 V). `tclsh studies/step/options.tcl` (run on 2026-12-19) repeats the discovery of INVx1, NAND2xp33, DFFHQNx2 and DHLx1 at six edge timings from an empty cache, and runs stopped with "Timestep too small" near input edges in 17 of the 24 passes with the default tolerance, 9 with 1e-16, 2 with 1e-17 and none with 1e-18. The step is left to truncation control with breakpoints at the source corners, below a largest step of a fiftieth of the window in discovery decks, a hundredth in capacitance decks and a four-hundredth in delay decks. In `tclsh studies/step/accuracy.tcl 40 1` (run on 2026-12-19 over the decks that `make lib` wrote with this step), 40 random delay decks at a hundredth of the window read 10-90% transitions up to 0.93 of the 5% / 2 ps bound away from runs with a 0.1 ps step, and at a four-hundredth at most 0.17 of it (delays 0.30 and 0.02). Decks with a small load and a slow input ramp are worse: the fallback study below found up to 0.31 of the bound on transitions at a four-hundredth.
+Every deck and signoff's own runs (through `[spice] options` in `signoff/epsid.toml`) use `klu method=gear reltol=1e-3 chgtol=1e-18 abstol=1e-10`. The default charge tolerance of 1e-14 C is larger than the whole charge of most extracted nodes (a few fF at 0.7 V). `tclsh studies/step/options.tcl` (run on 2026-12-19) repeats the discovery of INVx1, NAND2xp33, DFFHQNx2 and DHLx1 at six edge timings from an empty cache, and runs stopped with "Timestep too small" near input edges in 17 of the 24 passes with the default tolerance, 9 with 1e-16, 2 with 1e-17 and none with 1e-18. The step is left to truncation control with breakpoints at the source corners, below a largest step of a fiftieth of the window in discovery decks, a hundredth in capacitance decks and a four-hundredth in the delay decks of screening points (later points take theirs from the expected transition, under NLDM tables). In `tclsh studies/step/accuracy.tcl 40 1` (run on 2026-12-19 over the decks that `make lib` wrote with this step), 40 random delay decks at a hundredth of the window read 10-90% transitions up to 0.93 of the 5% / 2 ps bound away from runs with a 0.1 ps step, and at a four-hundredth at most 0.17 of it (delays 0.30 and 0.02). Decks with a small load and a slow input ramp are worse: the fallback study below found up to 0.31 of the bound on transitions at a four-hundredth.
 
 A run fails when ngspice exits non-zero, prints an error, any warning other than the model card's unknown-parameter notices, or lacks an expected measurement. ngspice drops a malformed element with only a warning and simulates the rest, so a warning is never passed over. A failed run is never cached and never gets a value. Its failure names the deck's path and goes to the stage that asked for it: discovery and pin capacitance fail the cell, and a delay point fails its table, which leaves the cell out.
 
@@ -126,10 +126,35 @@ The `when` is formed from these side states over the other inputs with the clock
 ## NLDM tables
 
 - Slews are 5 to 320 ps (10 to 90% of a straight ramp). Loads are 0.18 fF followed by the kit's index, 0.72 to 46.08 fF, or 1.44 to 92.16 fF for drive x2 and up. The drive is read from the cell name with any fraction and letters after it (xp33, x2p67DC, x4f), and `tests/nldm.test` checks the index of every cell of the kit netlist. The first load lies below the smallest input capacitance of the library (0.32 fF, NAND2xp33 A), so a fanout of one is never extrapolated.
-- The input ramp starts at 100 ps. The window after the ramp is 400 ps plus 40 ps per fF of load, both at TT 0.70 V and scaled with the reference delay elsewhere. The output must be within 10% of its final rail two thirds into the window and at its end, or the point fails.
+- The input ramp starts at 100 ps. The output must be within 10% of its final rail two thirds into the window after the ramp and at its end. Windows and largest steps are set point by point, as the next section gives.
 - Where an arc and edge have several stimuli (side states in its `when`), each point keeps the largest delay, with that state's transition. Every stimulus is first simulated at the four corners of the grid and one inside point, and only those that are the slowest at one of these five points fill the grid. Side states that differ only in an input the arc does not pass (SI while SE is low on SDFHx1) give delays within a few hundredths of a picosecond, so most tables keep one or two of them.
 - After the grid is filled, the centre of every cell is simulated. If bilinear interpolation misses a centre by more than half of max(5%, 2 ps), the worst centre is taken and the two edge midpoints of its cell are simulated. The axis whose midpoint misses more gets the new index value, and both axes get one where neither edge shows the miss. An axis may hold 12 values. A table that still misses is left out of the library and listed with its miss.
 - Every table size gets its own `lu_table_template`, because Yosys's ABC asserts that a table's index is as long as its template's.
+
+### Windows and steps of a point
+
+The screening points of a table (its four corners and middle, for every stimulus) run with the long window: 400 ps plus 40 ps per fF of load after the ramp, both at TT 0.70 V and scaled with the reference delay elsewhere, and a largest step of a four-hundredth of the run. A table with one stimulus is screened too, so that these five points run first.
+
+Every later point fits its window to the delay d and transition t that the points already simulated around it give. They are read by bilinear interpolation over the nearest box of simulated points of the same stimulus that holds the point: in the fill round that is the table's corner box, and from then on the grid cell around it. Where two boxes of the same reach hold it, each quantity takes the larger value.
+
+| quantity | fitted point, at TT 0.70 V | scaled elsewhere |
+| --- | --- | --- |
+| settling before the ramp | 100 ps, as on screening points | yes |
+| window after the ramp | 1.5 (d + t), at least 20 ps and at most the long window | the two limits |
+| largest step | t / 20, at least 1.5 ps and at least a four-hundredth of the run | the 1.5 ps |
+
+A negative expected delay counts as zero. A fitted point whose output has not settled two thirds into its window or at its end, or that lacks its delay or transition measurement (a window that ends mid-swing prints no `transition` line), is run once more with the long window, and the table counts it as a rerun. A point that misses there, or a run that fails for another reason, fails its table as before. No point is given a value.
+
+The shares come from `tclsh studies/step/window.tcl`, which renders grid points of a finished run with the expected values of the fill round (the worst estimate, from corners and middle only) and compares each variant with a run at a tenth of its step and twice its window. Over 300 random points of the nine cells at 80b1c3a (seed 4, four jobs, its own cache per variant):
+
+| variant (window share / step share / shortest step) | reruns | worst delay | worst transition | core-seconds |
+| --- | --- | --- | --- | --- |
+| long window | 0 | 0.033 | 0.320 | 68.2 |
+| 2 / 0.05 / 1 ps | 0 | 0.093 | 0.219 | 47.7 |
+| 2 / 0.05 / 1.5 ps | 0 | 0.093 | 0.226 | 41.0 |
+| 2 / 0.05 / 2 ps | 0 | 0.093 | 0.331 | 45.3 |
+
+Distances are shares of the 5% / 2 ps bound. The worst transition of the long window is DHLx1 CLK to Q fall at 320 ps and 0.18 fF, and the fitted variants' worst delay is NAND2xp33 B to Y fall at 80 ps and 11.52 fF. In earlier passes of the same study, a step share of 0.1 moved transitions by up to 0.44 of the bound, a window share of 1.5 left no point unsettled, and a settling time of 50 ps instead of 100 ps moved delays by up to 0.15 of the bound, so the settling stays. Run times vary by about 10% between passes of the same variant on this machine.
 
 Pin capacitance is the charge the input source delivers from half the settling time to the end of the window, over a 20 ps ramp, divided by the swing. Every side state and stored state is run for both edges, and the largest of each edge is written as `rise_capacitance` and `fall_capacitance`, with the larger of the two as `capacitance`.
 
@@ -153,7 +178,7 @@ The rise or fall constraint is the one whose constrained pin makes that edge (fo
 
 **Pass rule.** The judged output's expected levels come from the model. Before its first triggering edge the output stays within 10% of the swing of its rail. For each expected transition the output crosses 50% (the last crossing for the last transition), enters the 10% band of its new rail after that crossing and before the next triggering edge starts, and stays in it until then or the end; its delay from the triggering edge's 50% point is at most 1.1 times the delay of the relaxed trial. Only ICGx1's high clock pulse has two transitions (GCLK follows CLK up and down), so its width is the narrowest pulse whose GCLK settles at the rail before CLK starts to fall. An output that must stay still (ICGx1's GCLK when ENA falls before CLK, a latch after it closes, a flop after removal) fails on any excursion past 10% of the swing, so a runt pulse that ends at the right level fails (finding S2-2). A latch's setup is timed from D, because its output moves with D while the latch is open.
 
-**Search.** One ngspice process per stimulus and grid point runs the `.control` loop of `templates/constraint.sp.tpl` with `alterparam` and `reset`. The first trial runs at the relaxed offset, u plus both half ramps (u is 100 ps at 0.70 V; a pulse: 2u plus a ramp), and must pass, or the search fails because no offset passes. A guess then brackets the limit by steps that double, from u/4 without a guess, u/8 from the nearest searched point, u/50 from an interpolation of searched points. Bisection stops when the interval is at most 1% of the relaxed delay or 0.5 ps, whichever is larger (a still output takes 50 ps at 0.70 V, scaled with the reference delay). The written value is the passing end. A search whose smallest offset (minus the relaxed one, or zero for a pulse) still passes fails, as does one that reaches 40 trials; the failure names the deck and leaves the arc out of the library. The output carries the first load of the cell's load index (0.18 fF), and the largest step is u/50.
+**Search.** One ngspice process per stimulus and grid point runs the `.control` loop of `templates/constraint.sp.tpl` with `alterparam` and `reset`. The first trial runs at the relaxed offset, u plus both half ramps (u is 100 ps at 0.70 V; a pulse: 2u plus a ramp), and must pass, or the search fails because no offset passes. A guess then brackets the limit by steps that double, from u/4 without a guess, u/8 from the nearest searched point, u/50 from an interpolation of searched points. Bisection stops when the interval is at most 1% of the relaxed delay or 0.5 ps, whichever is larger (a still output takes 50 ps at 0.70 V, scaled with the reference delay). The written value is the passing end. A search whose smallest offset (minus the relaxed one, or zero for a pulse) still passes fails, as does one that reaches 40 trials; the failure names the deck and leaves the arc out of the library. The output carries the first load of the cell's load index (0.18 fF). The relaxed trial runs with a largest step of u/50 and a tail of 2u after the last event. Every later trial takes a tenth of the relaxed trial's delay as its step and three times it as its tail, but never a finer step or a longer tail than the relaxed trial's, because a trial that passes crosses within 1.1 times that delay. A search whose output must stay still has no delay and keeps both.
 
 **Tables.** Index_1 is the constrained pin's slew and index_2 the related pin's, starting from 5, 40 and 320 ps; a pulse width table has the pin's slew only. The middle point is searched first. With several stimuli the four corners follow, and only the stimuli that give the largest value at one of the five points fill the grid. The grid is refined by the NLDM rule above: a centre missed by more than half of max(5%, 2 ps) sends the table to its two edge midpoints and a new index value, up to 12 values an axis. A pulse width table takes its missing centre as a new grid point. Every point writes the largest value over the stimuli.
 
