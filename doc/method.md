@@ -91,6 +91,8 @@ Each NLDM point is a deck of its own rather than one load of a `.control` loop, 
 | Sensitisation | every input, side assignment, start level and stored state | delay arcs with type, sense, `when` and stimuli |
 | Constraint search | one deck per data or asynchronous pin, and one per pair of asynchronous pins, over every side assignment | constraint arcs with `when` and stimuli |
 
+The cells of a run are discovered together. Each cell's discovery runs in a coroutine of its own and hands the decks it needs next to a round that every waiting cell shares (`epsid::runner::together`), so a round is as wide as the cells allow. A cell whose discovery fails is left out, and the others go on.
+
 Outputs are sampled at the end of each step and must lie within 10% of a rail. Each vector deck runs twice, with a 1 MOhm probe to either rail on every output, and an output that follows the probe is three-state, which stops discovery until such cells are supported. IQ is chosen so that `next_state` or `data_in` reads with the fewest negations (DFFHQNx2 gives `next_state : "D"` and `QN : "IQN"`).
 
 ### Roles
