@@ -147,16 +147,17 @@ Every later point fits its window to the delay d and transition t that the point
 
 A negative expected delay counts as zero. A fitted point whose output has not settled two thirds into its window or at its end, or that lacks its delay or transition measurement (a window that ends mid-swing prints no `transition` line), is run once more with the long window, and the table counts it as a rerun. A point that misses there, or a run that fails for another reason, fails its table as before. No point is given a value.
 
-The shares come from `tclsh studies/step/window.tcl`, which renders grid points of a finished run with the expected values of the fill round (the worst estimate, from corners and middle only) and compares each variant with a run at a tenth of its step and twice its window. Over 300 random points of the nine cells at 80b1c3a (seed 4, four jobs, its own cache per variant):
+The shares come from `tclsh studies/step/window.tcl`, which renders grid points of a finished run with the expected values of the fill round (the worst estimate, from corners and middle only) and compares each variant with a run at a tenth of its step and twice its window. `taskset -c 4-7 tclsh studies/step/window.tcl -jobs 4 -count 300 -seed 4 BUILD long 1.5/0.05/1.5 2/0.05/1.5 1.5/0.1/1.5 1.5/0.05/2` at c26ebb4 (2026-12-21), on the tables of a cold `make lib CONSTRAIN=sample` at 4754da7, took 300 random points of the nine cells, each variant from an empty cache of its own:
 
 | variant (window share / step share / shortest step) | reruns | worst delay | worst transition | core-seconds |
 | --- | --- | --- | --- | --- |
-| long window | 0 | 0.033 | 0.320 | 68.2 |
-| 2 / 0.05 / 1 ps | 0 | 0.093 | 0.219 | 47.7 |
-| 2 / 0.05 / 1.5 ps | 0 | 0.093 | 0.226 | 41.0 |
-| 2 / 0.05 / 2 ps | 0 | 0.093 | 0.331 | 45.3 |
+| long window | 0 | 0.033 | 0.320 | 76.2 |
+| 1.5 / 0.05 / 1.5 ps (the rule) | 0 | 0.078 | 0.240 | 46.8 |
+| 2 / 0.05 / 1.5 ps | 0 | 0.093 | 0.221 | 50.2 |
+| 1.5 / 0.1 / 1.5 ps | 0 | 0.123 | 0.353 | 37.6 |
+| 1.5 / 0.05 / 2 ps | 0 | 0.078 | 0.327 | 39.6 |
 
-Distances are shares of the 5% / 2 ps bound. The worst transition of the long window is DHLx1 CLK to Q fall at 320 ps and 0.18 fF, and the fitted variants' worst delay is NAND2xp33 B to Y fall at 80 ps and 11.52 fF. In earlier passes of the same study, a step share of 0.1 moved transitions by up to 0.44 of the bound, a window share of 1.5 left no point unsettled, and a settling time of 50 ps instead of 100 ps moved delays by up to 0.15 of the bound, so the settling stays. Run times vary by about 10% between passes of the same variant on this machine.
+Distances are shares of the 5% / 2 ps bound. The long window's worst transition is DHLx1 CLK to Q fall at 320 ps and 0.18 fF, a table corner, which therefore keeps that error in the library (`tests/window.test` and `signoff/pending`). The rule's worst delay is NAND2xp33 B to Y fall at 80 ps and 11.52 fF. A step share of 0.1 or a shortest step of 2 ps would put the worst transition above the long window's. A probe with an earlier form of the study (80 points, 2026-12-21, before the settling was fixed at 100 ps) moved delays by up to 0.15 of the bound with 50 ps of settling, so the settling stays. Run times of the same variant vary by about 10% between passes on this machine, so the window share was chosen on whole NLDM stages run side by side under equal load (`doc/results.md`).
 
 Pin capacitance is the charge the input source delivers from half the settling time to the end of the window, over a 20 ps ramp, divided by the swing. Every side state and stored state is run for both edges, and the largest of each edge is written as `rise_capacitance` and `fall_capacitance`, with the larger of the two as `capacitance`.
 

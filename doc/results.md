@@ -40,6 +40,55 @@ Both arcs stand in `signoff/pending` with these figures, and the Liberty writer 
 
 The CI library carries the constraint arcs of DFFHQNx2 and DHLx1 only, and signoff's liberty check notes the setup and hold arcs that the other cells lack there. `make release` writes them all.
 
+## Windows and steps that follow each point
+
+Delay points after screening fit their window and largest step to their expected delay and transition, and constraint trials after the relaxed one take their step and tail from its delay (`doc/method.md`). The two were measured against 80b1c3a, whose every delay point ran the long window.
+
+**Side by side.** Clean clones of 80b1c3a and 4754da7 ran `make lib CONSTRAIN=sample JOBS=2` at once from cold caches on 2026-12-21 (05:05 to 05:23), pinned to cores 0 and 1 and to cores 2 and 3, with nothing else on the machine. Core-seconds are the sums of GNU parallel's run times.
+
+| stage | 80b1c3a | 4754da7 | ratio |
+| --- | --- | --- | --- |
+| discovery | 206.6 (40 batches) | 203.7 (11 batches) | 0.99 |
+| NLDM | 941.3 | 590.4 | 0.627 |
+| pin charge (the same decks) | 64.7 | 56.1 | 0.87 |
+| constraint sample | 730.5 (473 searches) | 538.5 (447 searches) | 0.737 |
+| wall time of the run | 1,039 s | 751 s | 0.72 |
+
+The newer run ended first, so the last six minutes of the older one's constraint stage ran alone on the machine. The pin charge decks are the same text in both runs and still took 13% less time in the newer one, which shows the size of that noise. An earlier pair at 6818ce0, with a window share of 2, gave 0.661 for NLDM and 0.824 for the constraints, the older run again ending alone.
+
+**Equal load.** To compare rules without that bias, four variants of one stage ran at once, each on two cores of its own (cores 0-1, 2-3, 4-5 and 6-7), from the stored discovery files of the 4754da7 run and empty caches, with the code of 6818ce0 and the shares set by a wrapper script:
+
+| NLDM stage, nine cells | core-seconds | ratio to the long window |
+| --- | --- | --- |
+| long window at every point (as 80b1c3a) | 991.4 | 1 |
+| window share 2, step share 0.05 | 641.6 | 0.647 |
+| the same again, on other cores | 660.3 | 0.666 |
+| window share 1.5, step share 0.05 (taken) | 620.9 | 0.626 |
+
+| constraint sample | core-seconds | searches | ratio |
+| --- | --- | --- | --- |
+| step u/50 and tail 2u in every trial (as 80b1c3a) | 615.4 | 473 | 1 |
+| step a tenth of the delay, tail three times it (taken) | 459.1 | 447 | 0.746 |
+| step a fifth of the delay, tail three times it | 480.7 | 458 | 0.781 |
+| step a tenth of the delay, tail twice it | 462.0 | 447 | 0.751 |
+
+No point of any variant was run again with the long window. A fifth of the delay as the step gave no saving, because three tables took more refinement points. Twice the delay as the tail saved little, and a tail of three times the delay keeps `constraint-search-6`'s dip 35 ps after a 30 ps crossing in view.
+
+**Accuracy.** signoff's report of the 4754da7 library gives the same verdict as that of 80b1c3a in every check but `rebuilt`, which compares with the committed sample and passes once it is written anew:
+
+| figure | 80b1c3a | 4754da7 |
+| --- | --- | --- |
+| liberty, logic, reference, arcs, faults | pass | pass |
+| kit median error of delays and slews | 3.352% | 3.353% |
+| worst arcs error at a grid point | 0.766 of the bound, DFFASRHQNx1 CLK to QN fall at 5 ps and 0.72 fF | 0.766, the same item |
+| worst arcs error between grid points | 0.486 of the bound, DFFHQNx2 CLK to QN fall at 60 ps and 2.16 fF | 0.488, the same item |
+
+Against 80b1c3a's tables, the largest change of an NLDM value is 0.36 ps, 0.18 of its bound (BUFx2 A to Y fall transition at 320 ps and 2.88 fF, 24.26 ps to 23.90 ps), and of a constraint value 1.00 ps, 0.46 of its bound (DFFHQNx2 D fall hold at CLK 180 ps and D 320 ps, 43.36 ps to 42.36 ps). Three constraint tables refined to another grid (DFFHQNx2 D rise hold from 4 x 5 to 4 x 4, its low clock pulse from 8 to 7 slews, DHLx1 D fall setup from 6 x 6 to 6 x 5), and no NLDM table did. Every table written has the grid of the other run or a refined one, and `liberty/epsid_tt_0p70v.lib` was written anew by its header command from a cold cache on eight cores, byte for byte the library of the two-core run.
+
+`tests/window.test` simulates 30 points of INVx1, DFFHQNx2 and DHLx1 again at a tenth of their step and twice their window. On the tables of the 4754da7 run the largest distance was 0.32 of the bound, at DHLx1 CLK to Q fall at 320 ps and 0.18 fF, a corner that keeps the long window. It is the one point past a fifth of the bound and stands in `signoff/pending`.
+
+**Discovery.** Every cell is now discovered in shared rounds. In a cold `make lib CONSTRAIN=sample JOBS=8` at 80b1c3a (2026-12-21 03:39, nothing else running) discovery took 40 batches, 212.6 core-seconds and 89.6 s from its first deck's start to its last deck's end. The same command at 6818ce0 (03:57) took 11 batches, 205.2 core-seconds and 62.8 s. Its length is now set by the longest chain of decks that one cell needs in turn (SDFHx1 and DFFASRHQNx1, with their fallback reruns).
+
 ## Discovery on the kit's other sequential cells
 
 `bin/epsid`'s discovery ran on the other 27 DFF, DHL, DLL, ICG and SDF cells of the kit on 2026-12-20, and its delay and constraint arcs were compared with the kit's. 26 give the kit's arc set. SDFLx1 to SDFLx4 needed the rule that a cell with a storage loop goes to the role search, and the five ICG...DC gates needed loops without pass devices to be left out of the clock test. SDFHx3 is left out, because its truth-table deck does not converge with either solver setting (row `method:cell:SDFHx3_ASAP7_75t_R` of `signoff/pending`).
