@@ -24,14 +24,15 @@ proc calibration_runs {folder deck model osdi jobs count} {
         puts $channel "set num_threads=1\nosdi $osdi"
         close $channel
     }
-    set ::env(OMP_NUM_THREADS) 1
-    set ::env(EPSID_CALIBRATION_DIR) $folder
+    # The environment goes to GNU parallel alone, because nproc reads
+    # OMP_NUM_THREADS and the lib step after this takes its jobs from nproc.
     set command {cd "$EPSID_CALIBRATION_DIR/slot{%}" && exec ngspice -b "$EPSID_CALIBRATION_DIR/delay.sp" > "$EPSID_CALIBRATION_DIR/run{}.out" 2>&1}
     set numbers {}
     for {set run 1} {$run <= $count} {incr run} {
         lappend numbers $run
     }
-    exec parallel --will-cite -j $jobs --joblog [file join $folder joblog] $command ::: {*}$numbers </dev/null
+    exec env OMP_NUM_THREADS=1 EPSID_CALIBRATION_DIR=$folder \
+        parallel --will-cite -j $jobs --joblog [file join $folder joblog] $command ::: {*}$numbers </dev/null
     calibration_seconds $folder $count
 }
 

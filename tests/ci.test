@@ -10,7 +10,7 @@ file mkdir $base
 set make [file join $base make]
 epsid::util::write_file $make {#!/bin/sh
 [ "$2" = unit ] && printf '%s\n' "$UNIT_OUTPUT"
-[ "$2" = lib ] && printf '%s\n' "  nldm           487 runs     49.9 core-seconds"
+[ "$2" = lib ] && printf '%s\n' "  nldm           487 runs     49.9 core-seconds" "lib sees $(nproc) processing units"
 exit 0
 }
 file attributes $make -permissions 0755
@@ -43,12 +43,15 @@ test ci-unit-unread {a unit step without its count line is one failure} -body {
     closing {unit} "no count here"
 } -result {total: 1 passed, 1 failed}
 
-test ci-calibration {the lib step is timed in deck units beside its line} -body {
+# nproc reads OMP_NUM_THREADS, so the calibration must leave the lib step
+# every core it had.
+test ci-calibration {the lib step is timed in deck units beside its line, and keeps its cores} -body {
     set output [ci_output {lib} ""]
     list [regexp -line {^calibration: tests/cases/calibration/delay.sp, 20 runs at \d+ jobs, median [0-9.]+ s$} $output] \
         [regexp -line {^  lib:nldm\s+50\s+\d+\s+\d+\s+\d+  } $output] \
+        [lindex [regexp -inline -line {^lib sees \d+ processing units$} $output] 0] \
         [lindex [regexp -inline -line {^total: .*$} $output] 0]
-} -result {1 1 {total: 1 passed, 0 failed}}
+} -result [list 1 1 "lib sees [exec nproc] processing units" {total: 1 passed, 0 failed}]
 
 test ci-calibration-fails {a calibration that cannot run fails the run} -body {
     set saved [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]

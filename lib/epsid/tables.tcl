@@ -187,6 +187,7 @@ proc epsid::tables::around {coordinates value} {
     list $below $above
 }
 
+# A box of no width on an axis is read along the other one.
 proc epsid::tables::box_value {known x0 x1 y0 y1 x y} {
     set corners {}
     foreach point [list [list $x0 $y0] [list $x0 $y1] [list $x1 $y0] [list $x1 $y1]] {
@@ -195,11 +196,11 @@ proc epsid::tables::box_value {known x0 x1 y0 y1 x y} {
         }
         lappend corners [dict get $known $point]
     }
-    set along [expr {$x1 > $x0 ? ($x - $x0) / double($x1 - $x0) : 0.0}]
-    set across [expr {$y1 > $y0 ? ($y - $y0) / double($y1 - $y0) : 0.0}]
+    set xs [list $x0 [expr {$x1 > $x0 ? $x1 : $x0 + 1.0}]]
+    set ys [list $y0 [expr {$y1 > $y0 ? $y1 : $y0 + 1.0}]]
     lassign $corners lowLow lowHigh highLow highHigh
     lmap a $lowLow b $lowHigh c $highLow d $highHigh {
-        expr {(1 - $along) * ((1 - $across) * $a + $across * $b) + $along * ((1 - $across) * $c + $across * $d)}
+        epsid::interp::bilinear $xs $ys [list [list $a $b] [list $c $d]] $x $y
     }
 }
 
