@@ -87,7 +87,9 @@ Against 80b1c3a's tables, the largest change of an NLDM value is 0.36 ps, 0.18 o
 
 `tests/window.test` simulates 30 points of INVx1, DFFHQNx2 and DHLx1 again at a tenth of their step and twice their window. On the tables of the 4754da7 run the largest distance was 0.32 of the bound, at DHLx1 CLK to Q fall at 320 ps and 0.18 fF, a corner that keeps the long window. It is the one point past a fifth of the bound and stands in `signoff/pending`.
 
-**Discovery.** Every cell is now discovered in shared rounds. In a cold `make lib CONSTRAIN=sample JOBS=8` at 80b1c3a (2026-12-21 03:39, nothing else running) discovery took 40 batches, 212.6 core-seconds and 89.6 s from its first deck's start to its last deck's end. The same command at 6818ce0 (03:57) took 11 batches, 205.2 core-seconds and 62.8 s. Its length is now set by the longest chain of decks that one cell needs in turn (SDFHx1 and DFFASRHQNx1, with their fallback reruns).
+**Discovery.** Every cell is now discovered in shared rounds. On eight cores with nothing else running, a cold `make lib CONSTRAIN=sample JOBS=8` at 80b1c3a (2026-12-21 03:39) spent 40 batches, 212.6 core-seconds and 89.6 s from its first discovery deck's start to its last one's end. The `lib` step of `.ci/run` at 4b68805 (05:49) spent 11 batches, 166.2 core-seconds and 53.7 s. Its length is now set by the longest chain of decks that one cell needs in turn (SDFHx1 and DFFASRHQNx1, with their fallback reruns).
+
+The side-by-side and equal-load runs were made before 4b68805, whose expected values go through `epsid::interp` instead of a bilinear formula of their own. That moved the last digits of 78 of the 3,421 delay decks' time settings, and a `make lib CONSTRAIN=sample` on the 4754da7 cache with that change wrote the committed sample byte for byte.
 
 ## Discovery on the kit's other sequential cells
 
@@ -97,25 +99,28 @@ Against 80b1c3a's tables, the largest change of an NLDM value is 0.36 ps, 0.18 o
 
 | item | value |
 | --- | --- |
-| ngspice runs from a cold cache | 4,111: 390 discovery, 3,421 delay points, 300 pin charge |
+| ngspice runs from a cold cache | 4,111: 390 discovery, 3,421 delay points, 300 pin charge, and 447 constraint searches in CI |
 | decks that needed the fallback solver setting | 4, all in discovery (three of SDFHx1, one of DFFASRHQNx1) |
-| simulation core-seconds (job logs, 2-core run) | 304 discovery, 1,488 delay points, 65 pin charge |
+| delay points run again with the long window | none |
+| simulation core-seconds (job logs, the 2-core CI run at 4b68805) | 156 discovery, 502 delay points, 50 pin charge, 394 constraint searches |
 
 Refinement took INVx1 and NAND2xp33 to 8 or 9 slews and 8 or 9 loads. The other tables stayed at 7 slews and 8 loads. Screening the side states of a table at five points (`doc/method.md`) left most tables of the later cells with one or two of them.
 
 ## CI steps
 
-The first column is the 2-core run at ef07799 described above. The second is `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a clean clone of 60529fe (2026-12-20, 19:10 to 19:41), after CharLib left CI, the third the same command at e6a670f (2026-12-20, 20:50 to 21:21), after the repair of bad inputs, and the fourth the same command at e68f8b6 (2026-12-20, 22:52 to 23:24), after the stage table, the table engine and the reference delay. During the first 7 minutes of the fourth run's `lib` step a 0.40 V probe ran on the other six cores. The budget lines are those of `tests/ci_budget.txt`, which `tests/ci.tcl` prints beside each step.
+The last two columns are `HOME=$(mktemp -d) CI=true bash .ci/run` in clean clones of 4b68805 on 2026-12-21, pinned to cores 0 and 1 with nothing else running (05:57 to 06:11), and on all eight cores (05:49 to 05:56). Both ended in SIGNOFF PASS with 609 unit tests passed. Their deck time, the median of the calibration deck, was 0.350 s and 0.349 s. The first column is the 2-core run at ef07799 described above. The second is `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a clean clone of 60529fe (2026-12-20, 19:10 to 19:41), after CharLib left CI, the third the same command at e6a670f (2026-12-20, 20:50 to 21:21), after the repair of bad inputs, and the fourth the same command at e68f8b6 (2026-12-20, 22:52 to 23:24), after the stage table, the table engine and the reference delay. During the first 7 minutes of the fourth run's `lib` step a 0.40 V probe ran on the other six cores.
 
-| step | 2 cores at ef07799 | 2 cores at 60529fe | 2 cores at e6a670f | 2 cores at e68f8b6 | budget line |
-| --- | --- | --- | --- | --- | --- |
-| apt and checks before the steps | about 80 s (with `charlib-env`) | 5 s, the packages already installed | 5 s, the packages already installed | 4 s, the packages already installed | 60 s |
-| `lib` | 1,335 s | 1,463 s (discovery 304, NLDM 1,440, pin charge 86, constraints 922 core-seconds) | 1,417 s (discovery 305, NLDM 1,283, pin charge 86, constraints 990 core-seconds) | 1,519 s (discovery 336, NLDM 1,327, pin charge 99, constraints 1,100, reference delay 0.1 core-seconds) | 970 s |
-| `charlib` | 480 s | not in CI | not in CI | not in CI | 0 s |
-| `unit` | 285 s (403 tests) | 275 s (451 tests) | 291 s (524 tests) | 306 s (566 tests) | 170 s |
-| `sta` and `yosys` | under 1 s | 1 s | 1 s | 1 s | 1 s each |
-| `signoff` | 105 s (faults 46 s) | 79 s (faults 27 s) | 98 s (faults 28 s) | 83 s (faults 27 s) | 45 s |
-| steps in all | 2,206 s | 1,818 s | 1,806 s | 1,909 s | 1,187 s for these steps, 2,717 s with the stages not built yet |
+| step | 2 cores at ef07799 | 2 cores at 60529fe | 2 cores at e6a670f | 2 cores at e68f8b6 | 2 cores at 4b68805 | 8 cores at 4b68805 |
+| --- | --- | --- | --- | --- | --- | --- |
+| apt and checks before the steps | about 80 s (with `charlib-env`) | 5 s, the packages already installed | 5 s, the packages already installed | 4 s, the packages already installed | 3 s, installed | 3 s, installed |
+| `lib` | 1,335 s | 1,463 s (discovery 304, NLDM 1,440, pin charge 86, constraints 922 core-seconds) | 1,417 s (discovery 305, NLDM 1,283, pin charge 86, constraints 990 core-seconds) | 1,519 s (discovery 336, NLDM 1,327, pin charge 99, constraints 1,100, reference delay 0.1 core-seconds) | 598 s, 1,706 deck units (discovery 156, NLDM 502, pin charge 50, constraints 394 core-seconds) | 219 s, 628 deck units (discovery 166, NLDM 546, pin charge 56, constraints 473 core-seconds) |
+| `charlib` | 480 s | not in CI | not in CI | not in CI | not in CI | not in CI |
+| `unit` | 285 s (403 tests) | 275 s (451 tests) | 291 s (524 tests) | 306 s (566 tests) | 193 s (609 tests) | 174 s (609 tests) |
+| `sta` and `yosys` | under 1 s | 1 s | 1 s | 1 s | under 1 s | under 1 s |
+| `signoff` | 105 s (faults 46 s) | 79 s (faults 27 s) | 98 s (faults 28 s) | 83 s (faults 27 s) | 46 s (faults 17 s) | 37 s |
+| steps in all | 2,206 s | 1,818 s | 1,806 s | 1,909 s | 840 s, 2,397 deck units | 433 s |
+
+The lines of `tests/ci_budget.txt` now come from the 2-core run at 4b68805. That run's machine was quiet and quick (its `lib` step took 1,102 core-seconds, against 1,740 at 80b1c3a in the quicker of the plan's two runs, whose deck time was not measured), so only the side-by-side ratios above compare the two commits. With the projected lines of the stages not built yet (1,112 s at this deck time), the total comes to about 2,010 s, 70 s above the ceiling of 1,940 s. The unit step's 193 s against its earlier line of 140 s is most of that gap.
 
 The `lib` step ran 2,751 core-seconds at 60529fe against the 1,797 of the budget line's run, with the same 4,584 ngspice runs, so its wall time lies 50% above the line. The progress lines of that commit do not account for it: `bin/epsid characterise` of DFFHQNx2 without constraints, pinned to two cores each, took 54.6 s at a4a16a2 and 54.2 s at 60529fe, run side by side. Per-deck times on this machine vary by that much between runs (the same stage took 2,517 core-seconds at ef07799). Adding the lines of the stages not built yet (1,470 s) to the 1,818 s of steps gives about 55 minutes on two cores, at the limit of `.ci/run`, so the stages still to come must bring savings of their own.
 
