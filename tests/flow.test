@@ -172,8 +172,8 @@ test flow-two-arcs {a discovery with one arc twice leaves its cell out and runs 
 # Batch items go back to the records they came from, in their order, and a
 # record with none gets an empty list
 test flow-by-owner {items of one batch are grouped by their record's position} -body {
-    list [epsid::flow::by_owner 3 {2 0 2 0} {a b c d}] [epsid::flow::by_owner 2 {} {}] \
-        [catch {epsid::flow::by_owner 2 {2} {a}}]
+    list [epsid::runner::by_owner 3 {2 0 2 0} {a b c d}] [epsid::runner::by_owner 2 {} {}] \
+        [catch {epsid::runner::by_owner 2 {2} {a}}]
 } -result {{{b d} {} {a c}} {{} {}} 1}
 
 file delete -force $base

@@ -310,18 +310,6 @@ proc epsid::flow::discover_store {settings record outcome} {
 }
 
 # TABLE STAGES
-# Items of a batch back to the records they came from, by position
-proc epsid::flow::by_owner {count owners items} {
-    set groups [lrepeat $count {}]
-    foreach owner $owners item $items {
-        if {$owner < 0 || $owner >= $count} {
-            error "batch item of position $owner, beyond the $count records"
-        }
-        lset groups $owner [linsert [lindex $groups $owner] end $item]
-    }
-    return $groups
-}
-
 # The tables of every cell share one set of rounds. BUILD returns {record
 # tables}, and STORE gets the record back with its own finished tables.
 proc epsid::flow::by_cell {stage records build store} {
@@ -340,7 +328,7 @@ proc epsid::flow::by_cell {stage records build store} {
 
     set tables [epsid::tables::fill $stage $tables]
 
-    lmap record $records own [by_owner [llength $records] $owners $tables] {
+    lmap record $records own [epsid::runner::by_owner [llength $records] $owners $tables] {
         {*}$store $record $own
     }
 }
@@ -379,7 +367,7 @@ proc epsid::flow::characterise_tables {settings records} {
     set chargeResults [epsid::runner::run capacitance $chargeJobs]
 
     set count [llength $records]
-    lmap record $records jobs [by_owner $count $owners $chargeJobs] results [by_owner $count $owners $chargeResults] {
+    lmap record $records jobs [epsid::runner::by_owner $count $owners $chargeJobs] results [epsid::runner::by_owner $count $owners $chargeResults] {
         if {[dict exists $record charge_jobs]} {
             set record [nldm_write $settings $record $jobs $results]
         }

@@ -112,14 +112,14 @@ proc epsid::runner::parse {text expect {optional {}}} {
     return [list $result $problems]
 }
 
-# Measurements a job must have
-proc epsid::runner::required {job} {
-    set optional [expr {[dict exists $job optional] ? [dict get $job optional] : {}}]
-    lmap name [dict get $job expect] {expr {$name in $optional ? [continue] : $name}}
-}
-
+# Measurements a job may lack, and those it must have
 proc epsid::runner::optional {job} {
     expr {[dict exists $job optional] ? [dict get $job optional] : {}}
+}
+
+proc epsid::runner::required {job} {
+    set optional [optional $job]
+    lmap name [dict get $job expect] {expr {$name in $optional ? [continue] : $name}}
 }
 
 proc epsid::runner::converges {problems} {
@@ -481,6 +481,18 @@ proc epsid::runner::fail_open {tables reason} {
     return $tables
 }
 
+# Items of a batch back to the records they came from, by position
+proc epsid::runner::by_owner {count owners items} {
+    set groups [lrepeat $count {}]
+    foreach owner $owners item $items {
+        if {$owner < 0 || $owner >= $count} {
+            error "batch item of position $owner, beyond the $count records"
+        }
+        lset groups $owner [linsert [lindex $groups $owner] end $item]
+    }
+    return $groups
+}
+
 # SHARED BATCHES
 # Each task is a script run in a coroutine of its own. A task asks for decks
 # through epsid::runner::batch, which hands them to the round that every
@@ -544,9 +556,9 @@ proc epsid::runner::together {scripts} {
                 }
                 continue
             }
+            set groups [by_owner [llength $states] $owners $results]
             foreach position $positions {
-                set own [lmap owner $owners result $results {expr {$owner == $position ? $result : [continue]}}]
-                if {[catch {[lindex $names $position] $own} state]} {
+                if {[catch {[lindex $names $position] [lindex $groups $position]} state]} {
                     set state [list failed $state]
                 }
                 lset states $position $state
