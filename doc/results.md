@@ -120,6 +120,8 @@ The last two columns are `HOME=$(mktemp -d) CI=true bash .ci/run` in clean clone
 | `signoff` | 105 s (faults 46 s) | 79 s (faults 27 s) | 98 s (faults 28 s) | 83 s (faults 27 s) | 46 s (faults 17 s) | 37 s |
 | steps in all | 2,206 s | 1,818 s | 1,806 s | 1,909 s | 840 s, 2,397 deck units | 433 s |
 
+The same two commands at a32fde7, which groups the shared batches through the runner's `by_owner` and changes no deck, were green too (8 cores 06:17 to 06:23, steps 376 s; 2 cores 06:24 to 06:37, steps 815 s: lib 560, unit 209, signoff 44, discovery 137, NLDM 427, pin charge 36 and constraints 431 core-seconds). Their deck times were 0.305 s and 0.206 s. So across the four runs of this change the calibration read 0.206 to 0.350 s, a ratio of 1.7, while the two-core `lib` steps took 560 s and 598 s. Twenty runs of a 0.3 s deck at the start of the step do not yet measure the pace of the minutes after it, and deck units of different runs compare no better than seconds. In the eight-core run at a32fde7 the NLDM and constraint stages came within 5% of the two-core lines in deck units (1,427 against 1,432 and 1,178 against 1,124), and discovery 28% above its line (570 against 446).
+
 The lines of `tests/ci_budget.txt` now come from the 2-core run at 4b68805. That run's machine was quiet and quick (its `lib` step took 1,102 core-seconds, against 1,740 at 80b1c3a in the quicker of the two earlier clean-clone runs, whose deck time was not measured), so only the side-by-side ratios above compare the two commits. With the projected lines of the stages not built yet (1,112 s at this deck time), the total comes to about 2,010 s, 70 s above the ceiling of 1,940 s. The unit step's 193 s against its earlier line of 140 s is most of that gap.
 
 The `lib` step ran 2,751 core-seconds at 60529fe against the 1,797 of the budget line's run, with the same 4,584 ngspice runs, so its wall time lies 50% above the line. The progress lines of that commit do not account for it: `bin/epsid characterise` of DFFHQNx2 without constraints, pinned to two cores each, took 54.6 s at a4a16a2 and 54.2 s at 60529fe, run side by side. Per-deck times on this machine vary by that much between runs (the same stage took 2,517 core-seconds at ef07799). Adding the lines of the stages not built yet (1,470 s) to the 1,818 s of steps gives about 55 minutes on two cores, at the limit of `.ci/run`, so the stages still to come must bring savings of their own.
