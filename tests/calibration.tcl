@@ -1,7 +1,9 @@
 # CALIBRATION DECK
 # The committed delay deck is run COUNT times, JOBS at a time as the stages
 # run theirs, and the median of GNU parallel's run times is the machine's
-# deck time. Budget lines divide core-seconds by it (deck units).
+# deck time. Budget lines divide core-seconds by it (deck units). The slot
+# folders are the runner's, with its .spiceinit.
+package require epsid::runner
 
 proc calibration_runs {folder deck model osdi jobs count} {
     if {![file readable $deck]} {
@@ -18,12 +20,8 @@ proc calibration_runs {folder deck model osdi jobs count} {
     set channel [open [file join $folder delay.sp] w]
     puts -nonewline $channel [string map [list @MODEL@ $model] $text]
     close $channel
-    for {set slot 1} {$slot <= $jobs} {incr slot} {
-        file mkdir [file join $folder slot$slot]
-        set channel [open [file join $folder slot$slot .spiceinit] w]
-        puts $channel "set num_threads=1\nosdi $osdi"
-        close $channel
-    }
+    epsid::runner::configure -osdi $osdi
+    epsid::runner::slots $folder $jobs
     # The environment goes to GNU parallel alone, because nproc reads
     # OMP_NUM_THREADS and the lib step after this takes its jobs from nproc.
     set command {cd "$EPSID_CALIBRATION_DIR/slot{%}" && exec ngspice -b "$EPSID_CALIBRATION_DIR/delay.sp" > "$EPSID_CALIBRATION_DIR/run{}.out" 2>&1}

@@ -1,9 +1,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 fconfigure stdout -buffering line
 cd $root
+lappend auto_path [file join $root lib]
 source [file join $root tests budget.tcl]
 source [file join $root tests calibration.tcl]
-lappend auto_path [file join $root lib]
 
 set make [expr {[info exists ::env(MAKE)] && $::env(MAKE) ne "" ? $::env(MAKE) : "make"}]
 set steps [expr {[llength $argv] > 0 ? $argv : {lib unit sta yosys signoff}}]

@@ -75,9 +75,9 @@ proc epsid::nldm::window {context loadFf} {
 # Settling before the ramp, window after it and largest step, in seconds.
 # EXPECTED is the point's expected delay and transition in ps, or "" for the
 # long window. A fitted window is never longer than the long one, and its
-# step never finer than the long window's share. The settling stays, because
-# 50 ps instead of 100 ps moved delays by up to 0.15 of the bound. A second
-# simulation of a point scales the window by TAIL and the step by STEP.
+# step never finer than the long window's share. Both keep the screening
+# points' settling, because a shorter one moves delays (doc/method.md). A
+# second simulation of a point scales the window by TAIL and the step by STEP.
 proc epsid::nldm::timing {context slewPs loadFf expected {tailScale 1} {stepScale 1}} {
     variable settle
     variable steps_per_window
@@ -99,11 +99,7 @@ proc epsid::nldm::timing {context slewPs loadFf expected {tailScale 1} {stepScal
         set stop [expr {$start + [epsid::trip::ramp [expr {$slewPs * 1e-12}]] + $tail}]
         set step [expr {max($step_share * $transition, $shortest_step * $scale, $stop / $steps_per_window)}]
     }
-    if {$tailScale != 1 || $stepScale != 1} {
-        set tail [expr {$tail * $tailScale}]
-        set step [expr {$step * $stepScale}]
-    }
-    list $start $tail $step
+    list $start [expr {$tail * $tailScale}] [expr {$step * $stepScale}]
 }
 
 proc epsid::nldm::point_job {context output stimulus slewPs loadFf {expected ""} {tailScale 1} {stepScale 1}} {
