@@ -20,8 +20,12 @@ proc leftovers {folder} {
     set count 0
     foreach entry [glob -nocomplain -directory /proc -type d {[0-9]*}] {
         if {[catch {open [file join $entry cmdline] r} channel]} { continue }
-        set line [string map {\0 " "} [read $channel]]
-        close $channel
+        # A process that ends between open and read fails the read, and it is
+        # no longer running.
+        set failed [catch {read $channel} text]
+        catch {close $channel}
+        if {$failed} { continue }
+        set line [string map {\0 " "} $text]
         if {[string first $folder $line] >= 0 && [regexp {ngspice|parallel|epsid} $line]} {
             incr count
         }
@@ -152,8 +156,10 @@ proc simulations {folder} {
     set count 0
     foreach entry [glob -nocomplain -directory /proc -type d {[0-9]*}] {
         if {[catch {open [file join $entry cmdline] r} channel]} { continue }
-        set line [string map {\0 " "} [read $channel]]
-        close $channel
+        set failed [catch {read $channel} text]
+        catch {close $channel}
+        if {$failed} { continue }
+        set line [string map {\0 " "} $text]
         if {[string first $folder $line] >= 0 && [string match {*ngspice -b *} $line]} {
             incr count
         }

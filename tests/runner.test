@@ -302,8 +302,12 @@ proc processes {folder} {
     set count 0
     foreach entry [glob -nocomplain -directory /proc -type d {[0-9]*}] {
         if {[catch {open [file join $entry cmdline] r} channel]} { continue }
-        set line [string map {\0 " "} [read $channel]]
-        close $channel
+        # A process that ends between open and read fails the read, and it is
+        # no longer running.
+        set failed [catch {read $channel} text]
+        catch {close $channel}
+        if {$failed} { continue }
+        set line [string map {\0 " "} $text]
         if {[string first $folder $line] >= 0} {
             incr count
         }
