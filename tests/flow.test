@@ -155,19 +155,96 @@ test flow-garbled-file {a garbled or incomplete stage file leaves its cell out w
         [llength $second] [string match {*netlist file has no 'ports'*} [lindex $second 0]]
 } -result {1 1 1 1}
 
-# An arc given twice in a discovery result leaves its cell out before any deck
-# is written for it, and the run goes on.
-test flow-two-arcs {a discovery with one arc twice leaves its cell out and runs no deck} -body {
+# An arc given twice in a stored discovery file leaves its cell out before any
+# deck is written for it
+test flow-two-arcs {a discovery file with one arc twice leaves its cell out and runs no deck} -body {
     lassign [sim::discovered INVx1_ASAP7_75t_R] context result
     set settings [settings two-arcs INVx1_ASAP7_75t_R]
     epsid::flow::configure $settings
+    set cell INVx1_ASAP7_75t_R
+    epsid::util::write_json [epsid::flow::stage_file $settings $cell netlist] [epsid::netlist::to_json [dict get $context netlist]]
+    epsid::util::write_json [epsid::flow::stage_file $settings $cell structure] \
+        [epsid::structure::to_json $cell [dict get $context structure]]
     dict set result arcs [concat [dict get $result arcs] [lrange [dict get $result arcs] 0 0]]
-    set record [dict create cell INVx1_ASAP7_75t_R miss "" netlist [dict get $context netlist] \
-        structure [dict get $context structure] discovery $result]
-    set failed [catch {epsid::flow::characterise_tables $settings [list $record]} records]
-    list $failed [string match {tables: arcs: two arcs A->Y combinational negative_unate} [lindex [dict get [lindex $records 0] miss] 0]] \
-        [dict get [epsid::runner::counts] runs]
-} -result {0 1 0}
+    epsid::util::write_json [epsid::flow::stage_file $settings $cell discovery] [epsid::discovery::to_json $result]
+    set records [epsid::flow::run_stages $settings nldm]
+    list [string match {cannot read the discovery file of * arcs: two arcs A->Y combinational negative_unate*} \
+        [lindex [dict get [lindex $records 0] miss] 0]] [dict get [epsid::runner::counts] runs]
+} -result {1 0}
+
+# FILE KINDS
+proc probe_read {text} {
+    dict create probe [string trim $text] made [dict create cell INVx1_ASAP7_75t_R]
+}
+
+proc probe_write {fields made} {
+    dict get $fields probe
+}
+
+proc probe_check {fields record settings} {
+    incr ::checks
+    if {[dict get $fields probe] ne "good"} {
+        return [list "probe: '[dict get $fields probe]' is not good"]
+    }
+    return {}
+}
+
+set probeKind {file probe.json conditions cell fields probe read probe_read write probe_write check probe_check}
+
+test flow-kind-check-once {a made-up file kind is read by its declaration, and its check runs once a load} -body {
+    epsid::filekind::declare probe $probeKind
+    set settings [settings kind-once INVx1_ASAP7_75t_R]
+    set path [epsid::flow::stage_file $settings INVx1_ASAP7_75t_R probe]
+    set found {}
+    foreach text {good bad} {
+        set ::checks 0
+        epsid::util::write_file $path $text
+        set record [epsid::flow::load $settings INVx1_ASAP7_75t_R probe]
+        lappend found $::checks [dict get $record miss] [expr {[dict exists $record probe] ? [dict get $record probe] : ""}]
+    }
+    list [file tail $path] {*}$found
+} -cleanup {
+    dict unset epsid::filekind::kinds probe
+} -result [list probe.json 1 {} good 1 [list "cannot read the probe file of INVx1_ASAP7_75t_R ([file join $base kind-once cells INVx1_ASAP7_75t_R probe.json]): probe: 'bad' is not good"] {}]
+
+test flow-kind-write {a stage writes a kind's file only when its check passes} -body {
+    epsid::filekind::declare probe $probeKind
+    set settings [settings kind-write INVx1_ASAP7_75t_R]
+    set record [epsid::flow::new_record INVx1_ASAP7_75t_R]
+    set ::checks 0
+    set path [epsid::flow::stage_file $settings INVx1_ASAP7_75t_R probe]
+    set first [epsid::flow::write_stage $settings $record probe {probe bad}]
+    set written [file exists $path]
+    set second [epsid::flow::write_stage $settings $record probe {probe good}]
+    list $first $written $second [string trim [epsid::util::read_file $path]] $::checks
+} -cleanup {
+    dict unset epsid::filekind::kinds probe
+} -result {{{probe: 'bad' is not good}} 0 {} good 2}
+
+test flow-kind-declare {a declaration without a field, with a field or condition unknown, or with a taken file is refused} -body {
+    lmap definition [list [dict remove $probeKind check] [dict replace $probeKind colour red] \
+        [dict replace $probeKind conditions weekly] [dict replace $probeKind file netlist.json] \
+        [dict replace $probeKind file "probe json"] {file}] {
+        catch {epsid::filekind::declare probe $definition} message
+        set message
+    }
+} -cleanup {
+    dict unset epsid::filekind::kinds probe
+} -result {{file kind probe has no 'check'} {file kind probe has the unknown field 'colour'} {file kind probe: conditions must be one of cell, nominal, run} {file kind probe: netlist.json is already the file of netlist} {file kind probe: 'probe json' is not a plain file name} {file kind probe: the definition is not a dictionary}}
+
+test flow-kind-reader-fields {a reader that gives fields other than its declaration's fails the load} -body {
+    epsid::filekind::declare probe [dict replace $probeKind fields {probe extra}]
+    set settings [settings kind-fields INVx1_ASAP7_75t_R]
+    epsid::util::write_file [epsid::flow::stage_file $settings INVx1_ASAP7_75t_R probe] good
+    dict get [epsid::flow::load $settings INVx1_ASAP7_75t_R probe] miss
+} -cleanup {
+    dict unset epsid::filekind::kinds probe
+} -match glob -result {{cannot read the probe file of * the reader of probe files gave probe, made, not probe, extra, made}}
+
+test flow-stage-unknown-kind {a stage that reads a kind nobody declared is refused} -body {
+    catch {epsid::flow::stage nokind {netlist probe} {} list "reads a kind not declared"} message
+    set message
+} -result {stage nokind reads 'probe', which is no kind of stage file}
 
 # Batch items go back to the records they came from, in their order, and a
 # record with none gets an empty list

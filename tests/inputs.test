@@ -14,16 +14,20 @@ set latch DHLx1_ASAP7_75t_R
 
 # STORED RUN
 # One run of three cells that the other tests copy. Its cache is the one of make
-# lib, which CI runs first, so that the run needs no deck of its own there.
+# lib, which CI runs first, so that the run needs no deck of its own there. It
+# runs in the first test, and a test that copies it without it stops there.
 set shared [file join $::epsid_root build cache]
 file mkdir $shared
 set stored [file join $base stored]
 file mkdir $stored
 file link -symbolic [file join $stored cache] $shared
-set storedRun [epsid characterise --cells "$inverter $nand $latch" --constrain $latch --out $stored]
+set storedRun {}
 
 # Copy of the stored stage files in a folder of its own
 proc copy_of {name} {
+    if {[lindex $::storedRun 0] ne "0"} {
+        error "no stored run to copy, see inputs-stored-run"
+    }
     set out [file join $::base $name]
     file mkdir $out
     file copy [file join $::stored cells] [file join $out cells]
@@ -65,11 +69,12 @@ proc edit_constraints {path script} {
     set stored [epsid::constraint::from_json [epsid::util::read_file $path]]
     set tables [dict get $stored constraints]
     set misses [dict get $stored constraint_misses]
+    set listed [dict get $stored constraint_listed]
     set cell [dict get $stored made cell]
     set tag [dict get $stored made corner]
     set vdd [dict get $stored made vdd]
     eval $script
-    epsid::util::write_json $path [epsid::constraint::to_json $cell $tag $vdd $tables $misses]
+    epsid::util::write_json $path [epsid::constraint::to_json $cell $tag $vdd $tables $misses $listed]
 }
 
 # Key of the first table of a stored file, and of a table of a timing type
@@ -87,6 +92,7 @@ proc key_of_type {tables type} {
 }
 
 test inputs-stored-run {the stored run of INVx1, NAND2xp33 and DHLx1 writes all three} -body {
+    set ::storedRun [epsid characterise --cells "$inverter $nand $latch" --constrain $latch --out $stored]
     list [lindex $storedRun 0] [regexp -all {\n  cell \(} [epsid::util::read_file [library_of $stored]]]
 } -result {0 3}
 
@@ -389,6 +395,154 @@ test inputs-stage-discovery-levels {a discovery file whose stimulus sets a level
     lassign [epsid liberty --cells $latch --out $out] status output
     list $status [string match "*cannot read the discovery file of $latch ($path): arcs: CLK->Q rising_edge non_unate has a stimulus that sets $node to '2', not 0 or 1*" $output]
 } -result {1 1}
+
+# NUMBERS OUT OF RANGE
+# Tcl reads 1e999 as infinity, so each edit is made in the file's text
+proc replace_number {path anchor field value} {
+    set text [epsid::util::read_file $path]
+    set start [string first $anchor $text]
+    if {$start < 0} {
+        error "no '$anchor' in $path"
+    }
+    if {![regexp -indices -start $start "\"$field\"\\s*:\\s*\\\[*(\[^,\\\]\\s\]+)" $text -> number]} {
+        error "no $field after '$anchor' in $path"
+    }
+    epsid::util::write_file $path [string replace $text {*}$number $value]
+}
+
+foreach {name anchor field value} {
+    delay       {"tables"} delays 1e999
+    index       {"tables"} xs 1e999
+    capacitance {"capacitances"} rise 1e999
+} {
+    test inputs-overflow-nldm-$name "a $name of $value leaves INVx1 out and writes NAND2xp33" -body {
+        set out [copy_of overflow-nldm-$name]
+        set path [nldm_path $out $inverter]
+        replace_number $path $anchor $field $value
+        lassign [epsid liberty --cells "$inverter $nand" --constrain none --out $out] status output
+        set text [epsid::util::read_file [library_of $out]]
+        list $status [string match "*$inverter/tt_0p70v cannot read the nldm file of $inverter ($path): *$field*$value*" $output] \
+            [regexp -all {\n  cell \(} $text] [regexp -nocase {\minf\M} $text]
+    } -result {3 1 1 0}
+}
+
+foreach {name type field value} {
+    setup       setup_falling   values -1e999
+    pulse-width min_pulse_width values 1e999
+} {
+    test inputs-overflow-constraints-$name "a $type value of $value leaves DHLx1 out and writes INVx1" -body {
+        set out [copy_of overflow-constraints-$name]
+        set path [constraints_path $out $latch]
+        replace_number $path "\"timing_type\"  : \"$type\"" $field $value
+        lassign [epsid liberty --cells "$inverter $latch" --constrain $latch --out $out] status output
+        set text [epsid::util::read_file [library_of $out]]
+        list $status [string match "*$latch/tt_0p70v cannot read the constraints file of $latch ($path): *$value*" $output] \
+            [regexp -all {\n  cell \(} $text] [regexp -nocase {\minf\M} $text]
+    } -result {3 1 1 0}
+}
+
+# DISCOVERY FILE
+# Each edit leaves INVx1 out with its file named, and NAND2xp33 is written
+proc edit_discovery {path script} {
+    set discovery [epsid::discovery::from_json [epsid::util::read_file $path]]
+    eval $script
+    epsid::util::write_json $path [epsid::discovery::to_json $discovery]
+}
+
+foreach {name script} {
+    function-open        {dict set discovery functions Y "!(A"}
+    function-foreign-pin {dict set discovery functions Y B}
+    function-sense       {dict set discovery functions Y A}
+    function-injection   {dict set discovery functions Y {!A" ; bogus : "1}}
+    power-name           {dict set discovery power "VDD) \{ x"}
+    outputs              {dict set discovery outputs {Y Z}}
+    corner               {dict set discovery corner nokit}
+    supply               {dict set discovery vdd 0.20}
+} {
+    test inputs-discovery-file-$name "an INVx1 discovery file with a bad $name leaves INVx1 out and writes NAND2xp33" -body {
+        set out [copy_of discovery-$name]
+        set path [file join $out cells $inverter discovery.json]
+        edit_discovery $path $script
+        lassign [epsid liberty --cells "$inverter $nand" --constrain none --out $out] status output
+        set text [epsid::util::read_file [library_of $out]]
+        list $status [string match "*$inverter/tt_0p70v cannot read the discovery file of $inverter ($path): *" $output] \
+            [regexp -all {\n  cell \(} $text] [regexp {bogus|VDD\) } $text]
+    } -result {3 1 1 0}
+}
+
+test inputs-discovery-file-supply-text {a discovery file whose supply is text leaves its cell out} -body {
+    set out [copy_of discovery-supply-text]
+    set path [file join $out cells $inverter discovery.json]
+    set text [epsid::util::read_file $path]
+    epsid::util::write_file $path [regsub {"vdd"\s*:\s*[0-9.]+} $text {"vdd" : "banana"}]
+    lassign [epsid liberty --cells "$inverter $nand" --constrain none --out $out] status output
+    list $status [string match "*cannot read the discovery file of $inverter ($path): vdd: the file is of 'banana' V, not of the nominal 0.70 V*" $output]
+} -result {3 1}
+
+# NETLIST FILE
+proc edit_netlist {path script} {
+    set netlist [epsid::netlist::from_json [epsid::util::read_file $path]]
+    eval $script
+    epsid::util::write_json $path [epsid::netlist::to_json $netlist]
+}
+
+foreach {name script} {
+    negative-resistor {
+        dict set netlist resistors [lreplace [dict get $netlist resistors] 0 0 [lreplace [lindex [dict get $netlist resistors] 0] 3 3 -1.0]]
+    }
+    nfin-text {
+        dict set netlist devices [lreplace [dict get $netlist devices] 0 0 [dict replace [lindex [dict get $netlist devices] 0] nfin "2 x"]]
+    }
+    length-text {
+        dict set netlist devices [lreplace [dict get $netlist devices] 0 0 [dict replace [lindex [dict get $netlist devices] 0] l "20n x"]]
+    }
+    model {
+        dict set netlist devices [lreplace [dict get $netlist devices] 0 0 [dict replace [lindex [dict get $netlist devices] 0] model nokit_nmos]]
+    }
+} {
+    test inputs-netlist-file-$name "an INVx1 netlist file with $name leaves INVx1 out and writes NAND2xp33" -body {
+        set out [copy_of netlist-$name]
+        set path [file join $out cells $inverter netlist.json]
+        edit_netlist $path $script
+        lassign [epsid liberty --cells "$inverter $nand" --constrain none --out $out] status output
+        list $status [string match "*$inverter/tt_0p70v cannot read the netlist file of $inverter ($path): *" $output] \
+            [regexp -all {\n  cell \(} [epsid::util::read_file [library_of $out]]]
+    } -result {3 1 1}
+}
+
+# DISCOVERY AT THE NOMINAL SUPPLY
+# Discovery runs with the typical model at the kit's nominal voltage whatever
+# the run's corner and supply. The stored run made every deck it needs, so a
+# discovery that used another model or supply would run decks.
+foreach {name options} {
+    supply {--vdd 0.20}
+    corner {--corner ss}
+} {
+    test inputs-discovery-nominal-$name "discover $options runs at TT 0.70 V and keeps the nominal file" -body {
+        set out [copy_of discovery-nominal-$name]
+        file link -symbolic [file join $out cache] $::shared
+        set path [file join $out cells $inverter discovery.json]
+        set before [epsid::util::read_file $path]
+        lassign [epsid discover --cells $inverter {*}$options --out $out] status output
+        lassign [epsid liberty --cells $inverter {*}$options --constrain none --out $out] second listing
+        list $status [regexp {ngspice runs 0,} $output] [expr {[epsid::util::read_file $path] eq $before}] \
+            $second [string match "*$inverter has no nldm file*" $listing]
+    } -result {0 1 1 1 1}
+}
+
+test inputs-discovery-failed-keeps {a discovery that fails keeps the file it had} -body {
+    set out [copy_of discovery-failed]
+    file link -symbolic [file join $out cache] $::shared
+    set path [file join $out cells $latch discovery.json]
+    set before [epsid::util::read_file $path]
+    set structurePath [file join $out cells $latch structure.json]
+    set structure [epsid::structure::from_json [epsid::util::read_file $structurePath]]
+    dict set structure clock_candidates {}
+    epsid::util::write_json $structurePath [epsid::structure::to_json $latch $structure]
+    lassign [epsid discover --cells $latch --out $out] status output
+    list $status [string match "*left out: $latch discovery: *no clock candidate*" $output] \
+        [expr {[epsid::util::read_file $path] eq $before}]
+} -result {3 1 1}
 
 # CONSTRAINT OPTION
 test inputs-constrain-none {bin/epsid liberty --constrain none writes no constraint arc and says so} -body {

@@ -9,9 +9,8 @@ package require sha256
 package provide epsid::charlib 0.1
 
 namespace eval epsid::charlib {
-    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable cases [file join $root tests cases charlib]
-    variable fixtures [file join $root tests fixtures charlib]
+    variable cases [epsid::util::project tests cases charlib]
+    variable fixtures [epsid::util::project tests fixtures charlib]
     variable library charlib_tt_0p70v
     # A guard against a hang, not an outcome: CharLib is left to finish
     variable guard 3600
@@ -50,7 +49,6 @@ proc epsid::charlib::liberty_path {dir} {
 # path; the model card and the OSDI file are hashed as files.
 proc epsid::charlib::inputs {cell guard} {
     variable cases
-    variable root
     set cellConfig [file join $cases $cell.yml]
     if {![file readable $cellConfig]} {
         error "no CharLib configuration for $cell in $cases"
@@ -61,7 +59,7 @@ proc epsid::charlib::inputs {cell guard} {
         settings [epsid::util::read_file [file join $cases library.yml]] \
         subcircuit [epsid::deck::cell_netlist $netlist] \
         options ".option [epsid::deck::solver_options main]" \
-        adapter [epsid::util::read_file [file join $root tests charlib charlib_shared.py]] \
+        adapter [epsid::util::read_file [epsid::util::project tests charlib charlib_shared.py]] \
         guard $guard
 }
 
@@ -139,9 +137,8 @@ proc epsid::charlib::versions {venv} {
 # Command that runs CharLib in the current folder. timeout puts it in a process
 # group of its own, so setpriv's death signal ends it with its parent.
 proc epsid::charlib::command {venv seconds} {
-    variable root
     list setpriv --pdeathsig TERM -- timeout $seconds [python $venv] \
-        [file join $root tests charlib charlib_shared.py] run .
+        [epsid::util::project tests charlib charlib_shared.py] run .
 }
 
 # FIXTURES

@@ -6,7 +6,6 @@ package require epsid::util
 package provide epsid::command 0.1
 
 namespace eval epsid::command {
-    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     # Exit statuses
     variable done 0
     variable failed 1
@@ -186,7 +185,7 @@ proc epsid::command::check_pending {settings name value} {
         error "--pending needs a file name"
     }
     if {$value eq ""} {
-        set value [file join $epsid::command::root signoff pending]
+        set value [epsid::util::project signoff pending]
     }
     set path [epsid::util::absolute $value]
     if {![file isfile $path] || ![file readable $path]} {

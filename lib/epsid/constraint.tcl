@@ -7,6 +7,7 @@ package require epsid::nldm
 package require epsid::tables
 package require epsid::trip
 package require epsid::timing
+package require epsid::filekind
 package provide epsid::constraint 0.1
 
 # CONSTRAINT ARCS
@@ -550,12 +551,83 @@ proc epsid::constraint::problems {table} {
 }
 
 # STORED TABLES
-proc epsid::constraint::to_json {cell tag vdd tables misses} {
-    epsid::tables::to_json constraint $cell $tag $vdd $tables $misses
+# LISTED holds the keys of the arcs that the misses name
+proc epsid::constraint::to_json {cell tag vdd tables misses listed} {
+    set keys [lmap key $listed {epsid::util::json_strings $key}]
+    epsid::tables::to_json constraint $cell $tag $vdd $tables $misses [list listed [epsid::util::json_array $keys]]
 }
 
 proc epsid::constraint::from_json {text} {
     set stored [epsid::tables::from_json constraint $text]
+    if {![dict exists $stored data listed]} {
+        error "constraint file has no 'listed'"
+    }
     dict create constraints [dict get $stored tables] constraint_misses [dict get $stored misses] \
-        made [dict get $stored made]
+        constraint_listed [dict get $stored data listed] made [dict get $stored made]
+}
+
+# STAGE FILE
+proc epsid::constraint::file_text {fields made} {
+    to_json [dict get $made cell] [dict get $made corner] [dict get $made vdd] [dict get $fields constraints] \
+        [dict get $fields constraint_misses] [dict get $fields constraint_listed]
+}
+
+proc epsid::constraint::file_problems {fields record settings} {
+    set arcs {}
+    foreach arc [dict get $record discovery constraints] {
+        lappend arcs [epsid::discovery::arc_key $arc]
+    }
+    set found {}
+    foreach field {constraint_misses constraint_listed} {
+        if {[catch {llength [dict get $fields $field]}]} {
+            lappend found "$field: not a list"
+        }
+    }
+    if {[catch {dict size [dict get $fields constraints]}]} {
+        lappend found "tables: not a dictionary"
+    }
+    if {[llength $found] > 0} {
+        return $found
+    }
+    foreach key [dict get $fields constraint_listed] {
+        if {$key ni $arcs} {
+            lappend found "listed: '$key' is not a constraint arc of the discovery file"
+        }
+    }
+    dict for {key edges} [dict get $fields constraints] {
+        if {$key ni $arcs} {
+            lappend found "tables: [epsid::discovery::describe_key $key] is not a constraint arc of the discovery file"
+            continue
+        }
+        dict for {edge table} $edges {
+            if {$edge ni {rise fall}} {
+                lappend found "tables: [epsid::discovery::describe_key $key] has the edge '$edge'"
+                continue
+            }
+            if {[dict get $table state] ne "done"} { continue }
+            foreach problem [problems $table] {
+                lappend found "tables: [name $table] $problem"
+            }
+        }
+    }
+    return $found
+}
+
+# Only the cells of --constrain read their file, and a missing one leaves
+# their constraint arcs out
+proc epsid::constraint::wanted {settings cell} {
+    expr {$cell in [dict get $settings constrain]}
+}
+
+proc epsid::constraint::absent {record text} {
+    if {[llength [dict get $record discovery constraints]] > 0} {
+        dict set record constraint_misses [list $text]
+    }
+    return $record
+}
+
+epsid::filekind::declare constraints {
+    file constraints_TAG.json conditions run fields {constraints constraint_misses constraint_listed}
+    read epsid::constraint::from_json write epsid::constraint::file_text check epsid::constraint::file_problems
+    wanted epsid::constraint::wanted absent epsid::constraint::absent
 }

@@ -2,7 +2,6 @@ package require epsid::util
 package provide epsid::deck 0.1
 
 namespace eval epsid::deck {
-    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable solvers {
         main     "klu method=gear reltol=1e-3 chgtol=1e-18 abstol=1e-10 noinit"
         fallback "klu method=gear reltol=1e-3 chgtol=1e-18 abstol=1e-10 trtol=1 ramptime=1e-12 noinit"
@@ -29,10 +28,9 @@ proc epsid::deck::with_options {deck options} {
 }
 
 proc epsid::deck::template {name} {
-    variable root
     variable templates
     if {![dict exists $templates $name]} {
-        dict set templates $name [epsid::util::read_file [file join $root templates $name.sp.tpl]]
+        dict set templates $name [epsid::util::read_file [epsid::util::project templates $name.sp.tpl]]
     }
     dict get $templates $name
 }

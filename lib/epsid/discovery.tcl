@@ -5,6 +5,7 @@ package require epsid::structure
 package require epsid::logic
 package require epsid::trip
 package require epsid::timing
+package require epsid::filekind
 package provide epsid::discovery 0.1
 
 namespace eval epsid::discovery {
@@ -1156,4 +1157,30 @@ proc epsid::discovery::from_json {text} {
     }
     dict set result constraints $constraints
     return $result
+}
+
+# STAGE FILE
+proc epsid::discovery::file_fields {text} {
+    set discovery [from_json $text]
+    set made {}
+    foreach name {cell corner vdd} {
+        dict set made $name [dict get $discovery $name]
+    }
+    dict create discovery $discovery made $made
+}
+
+proc epsid::discovery::file_text {fields made} {
+    to_json [dict merge [dict get $fields discovery] $made]
+}
+
+proc epsid::discovery::file_problems {fields record settings} {
+    if {![dict exists $record netlist]} {
+        return [list "netlist: the discovery check needs the netlist file, read before it"]
+    }
+    problems [dict get $fields discovery] [dict get $record netlist]
+}
+
+epsid::filekind::declare discovery {
+    file discovery.json conditions nominal fields discovery read epsid::discovery::file_fields
+    write epsid::discovery::file_text check epsid::discovery::file_problems
 }

@@ -1,4 +1,5 @@
 package require epsid::util
+package require epsid::filekind
 package require epsid::kit
 package require epsid::netlist
 package require epsid::structure
@@ -17,24 +18,15 @@ namespace eval epsid::flow {
     variable locks {}                   ;# output folder -> flock channel
     variable conflict 75                ;# flock's conflict status
     variable stages {}
-
-    # Cell files in load order
-    variable files {
-        netlist     netlist.json
-        structure   structure.json
-        discovery   discovery.json
-        nldm        nldm_TAG.json
-        constraints constraints_TAG.json
-    }
+    variable discovery_corner tt        ;# with the kit's nominal voltage
 }
 
 # STAGE TABLE
 proc epsid::flow::stage {name reads writes procedure help} {
     variable stages
-    variable files
-    foreach file $reads {
-        if {![dict exists $files $file]} {
-            error "stage $name reads '$file', which is no file of a cell"
+    foreach kind $reads {
+        if {![epsid::filekind::known $kind]} {
+            error "stage $name reads '$kind', which is no kind of stage file"
         }
     }
     dict set stages $name [dict create reads $reads writes $writes procedure $procedure help $help]
@@ -53,19 +45,19 @@ proc epsid::flow::stage_field {name field} {
     dict get $stages $name $field
 }
 
-# Stage that writes FILE
-proc epsid::flow::writer {file} {
+# Stage that writes KIND
+proc epsid::flow::writer {kind} {
     variable stages
     dict for {name stage} $stages {
-        if {$file in [dict get $stage writes]} {
+        if {$kind in [dict get $stage writes]} {
             return $name
         }
     }
-    error "no stage writes the $file file"
+    error "no stage writes the $kind file"
 }
 
 proc epsid::flow::new_record {cell} {
-    dict create cell $cell miss "" constraints {} constraint_misses {}
+    dict create cell $cell miss "" constraints {} constraint_misses {} constraint_listed {}
 }
 
 # Load, then run each stage
@@ -118,37 +110,56 @@ proc epsid::flow::misses_path {settings} {
 }
 
 # STAGE FILES
-proc epsid::flow::stage_file {settings cell file} {
-    variable files
-    if {![dict exists $files $file]} {
-        error "unknown file '$file'"
+proc epsid::flow::stage_file {settings cell kind} {
+    set name [epsid::filekind::field $kind file]
+    file join [dict get $settings out] cells $cell [string map [list TAG [corner_tag $settings]] $name]
+}
+
+# Settings of discovery, which runs at one corner and supply for all
+proc epsid::flow::nominal {settings} {
+    variable discovery_corner
+    dict replace $settings corner $discovery_corner vdd [epsid::kit::nominal_voltage [dict get $settings kit]]
+}
+
+# Cell, corner and supply that a file of KIND records
+proc epsid::flow::made {settings kind cell} {
+    switch -- [epsid::filekind::field $kind conditions] {
+        cell {
+            dict create cell $cell
+        }
+        nominal {
+            set nominal [nominal $settings]
+            dict create cell $cell corner [dict get $nominal corner] vdd [volts $nominal]
+        }
+        run {
+            dict create cell $cell corner [corner_tag $settings] vdd [volts $settings]
+        }
     }
-    file join [dict get $settings out] cells $cell [string map [list TAG [corner_tag $settings]] [dict get $files $file]]
 }
 
 # STORED FILES
+# A kind's check runs once as its file is read, and once before a stage
+# writes one.
 proc epsid::flow::load {settings cell reads} {
-    variable files
     set record [new_record $cell]
-    foreach name [dict keys $files] {
-        if {$name ni $reads} { continue }
-        if {$name eq "constraints" && $cell ni [dict get $settings constrain]} {
+    foreach kind $reads {
+        set wanted [epsid::filekind::field $kind wanted]
+        if {$wanted ne "" && ![{*}$wanted $settings $cell]} {
             continue
         }
-        set path [stage_file $settings $cell $name]
+        set path [stage_file $settings $cell $kind]
         if {![file exists $path]} {
-            set text "$cell has no $name file ($path): run 'bin/epsid [writer $name]' on it first"
-            if {$name eq "constraints"} {
-                if {[llength [dict get $record discovery constraints]] > 0} {
-                    dict set record constraint_misses [list $text]
-                }
+            set text "$cell has no $kind file ($path): run 'bin/epsid [writer $kind]' on it first"
+            set absent [epsid::filekind::field $kind absent]
+            if {$absent ne ""} {
+                set record [{*}$absent $record $text]
                 continue
             }
             dict set record miss [list $text]
             return $record
         }
-        if {[catch {read_stage $settings $record $name $path} found]} {
-            dict set record miss [list "cannot read the $name file of $cell ($path): $found"]
+        if {[catch {read_stage $settings $record $kind $path} found]} {
+            dict set record miss [list "cannot read the $kind file of $cell ($path): $found"]
             return $record
         }
         set record $found
@@ -159,67 +170,31 @@ proc epsid::flow::load {settings cell reads} {
     return $record
 }
 
-proc epsid::flow::read_stage {settings record name path} {
-    set cell [dict get $record cell]
-    set text [epsid::util::read_file $path]
-    switch -- $name {
-        netlist {
-            set netlist [epsid::netlist::from_json $text]
-            same_cell $cell [dict get $netlist cell]
-            dict set record netlist $netlist
-        }
-        structure {
-            set structure [epsid::structure::from_json $text]
-            same_cell $cell [dict get [json::json2dict $text] cell]
-            dict set record structure $structure
-        }
-        discovery {
-            set discovery [epsid::discovery::from_json $text]
-            same_cell $cell [dict get $discovery cell]
-            set problems [epsid::discovery::problems $discovery]
-            if {[llength $problems] > 0} {
-                error [join $problems "; "]
-            }
-            dict set record discovery $discovery
-        }
-        nldm {
-            set stored [epsid::nldm::from_json $text]
-            same_run $settings $cell [dict get $stored made]
-            if {[llength [dict get $stored miss]] == 0} {
-                set problems [epsid::nldm::problems [dict get $record discovery] [dict get $stored tables] \
-                    [dict get $stored capacitances]]
-                if {[llength $problems] > 0} {
-                    error [join $problems "; "]
-                }
-            }
-            foreach field {tables capacitances miss} {
-                dict set record $field [dict get $stored $field]
-            }
-        }
-        constraints {
-            set stored [epsid::constraint::from_json $text]
-            same_run $settings $cell [dict get $stored made]
-            set known [lmap arc [dict get $record discovery constraints] {epsid::discovery::arc_key $arc}]
-            dict for {key edges} [dict get $stored constraints] {
-                if {$key ni $known} {
-                    error "tables: [epsid::discovery::describe_key $key] is not a constraint arc of the discovery file"
-                }
-                dict for {edge table} $edges {
-                    if {$edge ni {rise fall}} {
-                        error "tables: [epsid::discovery::describe_key $key] has the edge '$edge'"
-                    }
-                    if {[dict get $table state] ne "done"} { continue }
-                    foreach problem [epsid::constraint::problems $table] {
-                        error "tables: [epsid::constraint::name $table] $problem"
-                    }
-                }
-            }
-            foreach field {constraints constraint_misses} {
-                dict set record $field [dict get $stored $field]
-            }
-        }
+proc epsid::flow::read_stage {settings record kind path} {
+    set fields [{*}[epsid::filekind::field $kind read] [epsid::util::read_file $path]]
+    set expected [concat [epsid::filekind::field $kind fields] made]
+    if {[lsort [dict keys $fields]] ne [lsort $expected]} {
+        error "the reader of $kind files gave [join [dict keys $fields] {, }], not [join $expected {, }]"
     }
-    return $record
+    same_run $settings $kind [dict get $record cell] [dict get $fields made]
+    set fields [dict remove $fields made]
+    set problems [{*}[epsid::filekind::field $kind check] $fields $record $settings]
+    if {[llength $problems] > 0} {
+        error [join $problems "; "]
+    }
+    dict merge $record $fields
+}
+
+# Problems that keep a stage from writing its file, or ""
+proc epsid::flow::write_stage {settings record kind fields} {
+    set problems [{*}[epsid::filekind::field $kind check] $fields $record $settings]
+    if {[llength $problems] > 0} {
+        return $problems
+    }
+    set cell [dict get $record cell]
+    epsid::util::write_json [stage_file $settings $cell $kind] \
+        [{*}[epsid::filekind::field $kind write] $fields [made $settings $kind $cell]]
+    return {}
 }
 
 proc epsid::flow::same_cell {cell found} {
@@ -228,14 +203,25 @@ proc epsid::flow::same_cell {cell found} {
     }
 }
 
-proc epsid::flow::same_run {settings cell made} {
-    same_cell $cell [dict get $made cell]
-    set tag [corner_tag $settings]
-    if {[dict get $made corner] ne $tag} {
-        error "corner: the file is of '[dict get $made corner]', not of the run's $tag"
+proc epsid::flow::same_run {settings kind cell made} {
+    if {[catch {dict get $made cell} found]} {
+        error "cell: the file names no cell"
     }
-    if {[catch {epsid::util::decimal [dict get $made vdd]} vdd] || $vdd ne [volts $settings]} {
-        error "vdd: the file is of '[dict get $made vdd]' V, not of the run's [volts $settings] V"
+    same_cell $cell $found
+    set expected [made $settings $kind $cell]
+    if {![dict exists $expected corner]} {
+        return
+    }
+    set whose [expr {[epsid::filekind::field $kind conditions] eq "run" ? "the run's" : "the nominal"}]
+    set corner [dict get $expected corner]
+    if {![dict exists $made corner] || [dict get $made corner] ne $corner} {
+        set found [expr {[dict exists $made corner] ? "'[dict get $made corner]'" : "no corner"}]
+        error "corner: the file is of $found, not of $whose $corner"
+    }
+    set vdd [dict get $expected vdd]
+    if {![dict exists $made vdd] || [catch {epsid::util::decimal [dict get $made vdd]} found] || $found ne $vdd} {
+        set found [expr {[dict exists $made vdd] ? "'[dict get $made vdd]' V" : "no supply"}]
+        error "vdd: the file is of $found, not of $whose $vdd V"
     }
 }
 
@@ -259,29 +245,38 @@ proc epsid::flow::read_netlists {settings records} {
             set netlist [epsid::netlist::read $path $cell]
             set structure [epsid::structure::analyse $netlist]
         } message]} {
-            dict set record miss [list "netlist: $message"]
+            set problems [list "netlist: $message"]
+        } else {
+            set problems [write_stage $settings $record netlist [dict create netlist $netlist]]
+            if {[llength $problems] == 0} {
+                dict set record netlist $netlist
+                set problems [write_stage $settings $record structure [dict create structure $structure]]
+            }
+        }
+        if {[llength $problems] > 0} {
+            dict set record miss $problems
             file delete [stage_file $settings $cell netlist] [stage_file $settings $cell structure]
         } else {
-            dict set record netlist $netlist
             dict set record structure $structure
-            epsid::util::write_json [stage_file $settings $cell netlist] [epsid::netlist::to_json $netlist]
-            epsid::util::write_json [stage_file $settings $cell structure] [epsid::structure::to_json $cell $structure]
         }
         set record
     }
 }
 
 # Every cell is discovered at once, so that each round of decks holds the
-# next decks of every cell
+# next decks of every cell. Discovery runs with the typical model at the
+# nominal voltage whatever the run's corner and supply, and every corner's
+# tables read its file. A discovery that fails keeps the file it had.
 proc epsid::flow::discover {settings records} {
+    set nominal [nominal $settings]
+    set kit [dict get $settings kit]
     set scripts {}
     set owners {}
     set position 0
     foreach record $records {
         if {[dict get $record miss] eq ""} {
-            if {[catch {context $settings $record} context]} {
+            if {[catch {context $nominal $record} context]} {
                 lset records $position [dict set record miss [list "discovery: $context"]]
-                file delete [stage_file $settings [dict get $record cell] discovery]
             } else {
                 lappend scripts [list epsid::discovery::discover $context]
                 lappend owners $position
@@ -289,7 +284,13 @@ proc epsid::flow::discover {settings records} {
         }
         incr position
     }
-    foreach position $owners outcome [epsid::runner::together $scripts] {
+    epsid::runner::configure -model [epsid::kit::model_card $kit [dict get $nominal corner]]
+    try {
+        set outcomes [epsid::runner::together $scripts]
+    } finally {
+        epsid::runner::configure -model [epsid::kit::model_card $kit [dict get $settings corner]]
+    }
+    foreach position $owners outcome $outcomes {
         lset records $position [discover_store $settings [lindex $records $position] $outcome]
     }
     return $records
@@ -300,11 +301,14 @@ proc epsid::flow::discover_store {settings record outcome} {
     lassign $outcome status result
     if {$status ne "done"} {
         dict set record miss [list "discovery: $result"]
-        file delete [stage_file $settings $cell discovery]
+        return $record
+    }
+    set problems [write_stage $settings $record discovery [dict create discovery $result]]
+    if {[llength $problems] > 0} {
+        dict set record miss [lmap problem $problems {string cat "discovery: " $problem}]
         return $record
     }
     dict set record discovery $result
-    epsid::util::write_json [stage_file $settings $cell discovery] [epsid::discovery::to_json $result]
     puts "discovery $cell: [dict get $result kind], [llength [dict get $result arcs]] delay arcs, [llength [dict get $result constraints]] constraint arcs"
     return $record
 }
@@ -333,18 +337,23 @@ proc epsid::flow::by_cell {stage records build store} {
     }
 }
 
-# Finished tables and misses
+# Finished tables, misses and the keys of the tables missed
 proc epsid::flow::finished {tables} {
     set finished {}
     set misses {}
+    set keys {}
     foreach table $tables {
-        dict set finished [dict get $table key] [dict get $table edge] [epsid::tables::finish $table]
+        set key [dict get $table key]
+        dict set finished $key [dict get $table edge] [epsid::tables::finish $table]
         set miss [epsid::tables::miss $table]
         if {$miss ne ""} {
             lappend misses $miss
+            if {$key ni $keys} {
+                lappend keys $key
+            }
         }
     }
-    list $finished $misses
+    list $finished $misses $keys
 }
 
 # NLDM tables, then pin capacitances
@@ -381,10 +390,6 @@ proc epsid::flow::nldm_tables {settings record} {
     }
     if {[catch {
         set context [context $settings $record]
-        set problems [epsid::discovery::problems [dict get $record discovery]]
-        if {[llength $problems] > 0} {
-            error [join $problems "; "]
-        }
         set tables {}
         foreach arc [dict get $record discovery arcs] {
             foreach edge {rise fall} {
@@ -420,13 +425,17 @@ proc epsid::flow::nldm_write {settings record jobs results} {
     } else {
         set capacitances $found
     }
-    dict set record capacitances $capacitances
-    dict set record miss $misses
     dict unset record charge_jobs
-    set cell [dict get $record cell]
-    epsid::util::write_json [stage_file $settings $cell nldm] \
-        [epsid::nldm::to_json $cell [corner_tag $settings] [dict get $settings vdd] [dict get $record tables] $capacitances $misses]
-    return $record
+    set fields [dict create tables [dict get $record tables] capacitances $capacitances miss $misses]
+    set problems [write_stage $settings $record nldm $fields]
+    if {[llength $problems] > 0} {
+        dict set fields miss [concat $misses $problems]
+        set problems [write_stage $settings $record nldm $fields]
+        if {[llength $problems] > 0} {
+            error "cannot write the nldm file of [dict get $record cell]: [join $problems {; }]"
+        }
+    }
+    dict merge $record $fields
 }
 
 # Constraint tables of --constrain cells
@@ -438,6 +447,7 @@ proc epsid::flow::characterise_constraints {settings records} {
 proc epsid::flow::constraint_tables {settings record} {
     dict set record constraints {}
     dict set record constraint_misses {}
+    dict set record constraint_listed {}
     set cell [dict get $record cell]
     if {$cell ni [dict get $settings constrain]} {
         return [list $record {}]
@@ -456,6 +466,7 @@ proc epsid::flow::constraint_tables {settings record} {
         set key [epsid::discovery::arc_key $arc]
         if {$key ni $measured} {
             dict lappend record constraint_misses "[epsid::discovery::describe_key $key]: no trial of it moves or holds an output"
+            dict lappend record constraint_listed $key
         }
     }
     list $record $tables
@@ -466,13 +477,30 @@ proc epsid::flow::constraint_store {settings record tables} {
     if {[dict get $record miss] ne "" || $cell ni [dict get $settings constrain]} {
         return $record
     }
-    lassign [finished $tables] finished misses
-    dict set record constraints $finished
-    dict set record constraint_misses [concat [dict get $record constraint_misses] $misses]
-    epsid::util::write_json [stage_file $settings $cell constraints] \
-        [epsid::constraint::to_json $cell [corner_tag $settings] [dict get $settings vdd] $finished \
-            [dict get $record constraint_misses]]
-    return $record
+    lassign [finished $tables] finished misses keys
+    set misses [concat [dict get $record constraint_misses] $misses]
+    set listed [concat [dict get $record constraint_listed] $keys]
+
+    # A finished table that fails its check is left out with its arc
+    dict for {key edges} $finished {
+        dict for {edge table} $edges {
+            if {[dict get $table state] ne "done"} { continue }
+            set problems [epsid::constraint::problems $table]
+            if {[llength $problems] == 0} { continue }
+            dict unset finished $key $edge
+            lappend misses "[epsid::constraint::name $table]: [join $problems {; }]"
+            if {$key ni $listed} {
+                lappend listed $key
+            }
+        }
+    }
+
+    set fields [dict create constraints $finished constraint_misses $misses constraint_listed $listed]
+    set problems [write_stage $settings $record constraints $fields]
+    if {[llength $problems] > 0} {
+        error "cannot write the constraint file of $cell: [join $problems {; }]"
+    }
+    dict merge $record $fields
 }
 
 # Returns the record with only the arcs that are written, and a misses.txt
@@ -481,8 +509,7 @@ proc epsid::flow::constraint_store {settings record tables} {
 proc epsid::flow::constraint_arcs {record tag leftOut pending} {
     set cell [dict get $record cell]
     set constraints [dict get $record constraints]
-    set misses [dict get $record constraint_misses]
-    set lines [lmap line $misses {string cat "$cell/$tag constraint arc left out, " $line}]
+    set lines [lmap line [dict get $record constraint_misses] {string cat "$cell/$tag constraint arc left out, " $line}]
     foreach arc [dict get $record discovery constraints] {
         set key [epsid::discovery::arc_key $arc]
         set item [epsid::pending::constraint_key $cell $tag $arc]
@@ -502,35 +529,17 @@ proc epsid::flow::constraint_arcs {record tag leftOut pending} {
                 if {[dict get $table state] ne "done"} {
                     set complete 0
                     lappend reasons "$name is in state [dict get $table state], not done"
-                    continue
-                }
-                foreach problem [epsid::constraint::problems $table] {
-                    set complete 0
-                    lappend reasons "$name $problem"
                 }
             }
         }
         if {$complete} { continue }
         dict unset constraints $key
-        if {![listed $key $misses]} {
+        if {$key ni [dict get $record constraint_listed]} {
             lappend lines "$cell/$tag constraint arc left out, [epsid::discovery::describe_key $key]: [join $reasons {; }]"
         }
     }
     dict set record constraints $constraints
     list $record $lines
-}
-
-# Arc already among the misses
-proc epsid::flow::listed {key misses} {
-    set name [epsid::discovery::describe_key $key]
-    foreach line $misses {
-        foreach prefix [list "$name: " "$name rise_constraint: " "$name fall_constraint: "] {
-            if {[string first $prefix $line] == 0} {
-                return 1
-            }
-        }
-    }
-    return 0
 }
 
 # LIBERTY FILE
@@ -542,13 +551,6 @@ proc epsid::flow::write_liberty {settings records} {
     set lines {}
     set records [lmap record $records {
         set cell [dict get $record cell]
-        if {[dict get $record miss] eq ""} {
-            set problems [epsid::nldm::problems [dict get $record discovery] [dict get $record tables] \
-                [dict get $record capacitances]]
-            if {[llength $problems] > 0} {
-                dict set record miss $problems
-            }
-        }
         if {[dict get $record miss] ne ""} {
             dict set record listing [lmap line [dict get $record miss] {string cat "$cell/$tag " $line}]
         } else {
@@ -678,13 +680,14 @@ proc epsid::flow::lock {out} {
 }
 
 # STAGES IN RUN ORDER
+# Kinds are read in the order given, so a check sees the kinds before its own
 epsid::flow::stage netlist {} {netlist structure} epsid::flow::read_netlists \
     "read each cell from the kit netlist and write its netlist and structure files"
 epsid::flow::stage discover {netlist structure} {discovery} epsid::flow::discover \
-    "find function and arcs by simulation, from the stored structure files"
+    "find function and arcs by simulation at TT and the nominal supply, from the stored structure files"
 epsid::flow::stage nldm {netlist structure discovery} {nldm} epsid::flow::characterise_tables \
     "delay, slew and pin capacitance tables, from the stored discovery files"
 epsid::flow::stage constraints {netlist structure discovery} {constraints} epsid::flow::characterise_constraints \
     "setup, hold, recovery, removal and pulse width tables, from the stored discovery files"
-epsid::flow::stage liberty {discovery nldm constraints} {library misses} epsid::flow::write_liberty \
-    "write the Liberty file and misses.txt from the stored discovery, table and constraint files"
+epsid::flow::stage liberty {netlist discovery nldm constraints} {library misses} epsid::flow::write_liberty \
+    "write the Liberty file and misses.txt from the stored netlist, discovery, table and constraint files"

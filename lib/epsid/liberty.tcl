@@ -6,7 +6,6 @@ package require epsid::logic
 package provide epsid::liberty 0.1
 
 namespace eval epsid::liberty {
-    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable digits 5   ;# significant digits of every number written
 }
 
@@ -185,11 +184,10 @@ proc epsid::liberty::constraint_groups {discovery constraints pin} {
 # Each cell is a dict of discovery, tables and constraints (both keyed by arc
 # and edge) and capacitances.
 proc epsid::liberty::library {name conditions command cells} {
-    variable root
     if {[llength $cells] == 0} {
         error "library $name has no cell"
     }
-    set template [epsid::util::read_file [file join $root templates library.lib.tpl]]
+    set template [epsid::util::read_file [epsid::util::project templates library.lib.tpl]]
     set text [string trimright [string map [list @NAME@ $name @VDD@ [dict get $conditions vdd] \
         @TEMP@ [dict get $conditions temp] @OPERATING@ [dict get $conditions operating] \
         @POWER@ [dict get $conditions power] @GROUND@ [dict get $conditions ground] @COMMAND@ $command \

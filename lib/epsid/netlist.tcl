@@ -1,4 +1,6 @@
 package require epsid::util
+package require epsid::filekind
+package require epsid::kit
 package provide epsid::netlist 0.1
 
 namespace eval epsid::netlist {
@@ -483,4 +485,24 @@ proc epsid::netlist::from_json {text} {
         dict set result $name [dict get $data $name]
     }
     return $result
+}
+
+# STAGE FILE
+proc epsid::netlist::file_fields {text} {
+    set netlist [from_json $text]
+    dict create netlist $netlist made [dict create cell [dict get $netlist cell]]
+}
+
+proc epsid::netlist::file_text {fields made} {
+    to_json [dict get $fields netlist]
+}
+
+proc epsid::netlist::file_problems {fields record settings} {
+    problems [dict get $fields netlist] \
+        [epsid::kit::device_models [dict get $settings kit] [dict get $settings corner]]
+}
+
+epsid::filekind::declare netlist {
+    file netlist.json conditions cell fields netlist read epsid::netlist::file_fields
+    write epsid::netlist::file_text check epsid::netlist::file_problems
 }

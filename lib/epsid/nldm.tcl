@@ -5,6 +5,7 @@ package require epsid::structure
 package require epsid::discovery
 package require epsid::tables
 package require epsid::trip
+package require epsid::filekind
 package provide epsid::nldm 0.1
 
 namespace eval epsid::nldm {
@@ -367,4 +368,27 @@ proc epsid::nldm::from_json {text} {
     }
     dict create tables [dict get $stored tables] capacitances [dict get $stored data capacitances] \
         miss [dict get $stored misses] made [dict get $stored made]
+}
+
+# STAGE FILE
+proc epsid::nldm::file_text {fields made} {
+    to_json [dict get $made cell] [dict get $made corner] [dict get $made vdd] [dict get $fields tables] \
+        [dict get $fields capacitances] [dict get $fields miss]
+}
+
+# A file that lists misses leaves its cell out, so only its misses are read
+proc epsid::nldm::file_problems {fields record settings} {
+    set misses [dict get $fields miss]
+    if {[catch {llength $misses}]} {
+        return [list "misses: not a list"]
+    }
+    if {[llength $misses] > 0} {
+        return {}
+    }
+    problems [dict get $record discovery] [dict get $fields tables] [dict get $fields capacitances]
+}
+
+epsid::filekind::declare nldm {
+    file nldm_TAG.json conditions run fields {tables capacitances miss} read epsid::nldm::from_json
+    write epsid::nldm::file_text check epsid::nldm::file_problems
 }

@@ -1,6 +1,7 @@
 foreach {name file} {
     epsid::util      util.tcl
     epsid::kit       kit.tcl
+    epsid::filekind  filekind.tcl
     epsid::trip      trip.tcl
     epsid::timing    timing.tcl
     epsid::netlist   netlist.tcl

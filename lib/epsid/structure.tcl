@@ -1,4 +1,5 @@
 package require epsid::util
+package require epsid::filekind
 package provide epsid::structure 0.1
 
 namespace eval epsid::structure {}
@@ -379,4 +380,26 @@ proc epsid::structure::from_json {text} {
         dict set result $name [dict get $data $name]
     }
     return $result
+}
+
+# STAGE FILE
+proc epsid::structure::file_fields {text} {
+    set structure [from_json $text]
+    dict create structure $structure made [dict create cell [dict get [json::json2dict $text] cell]]
+}
+
+proc epsid::structure::file_text {fields made} {
+    to_json [dict get $made cell] [dict get $fields structure]
+}
+
+proc epsid::structure::file_problems {fields record settings} {
+    if {![dict exists $record netlist]} {
+        return [list "netlist: the structure check needs the netlist file, read before it"]
+    }
+    problems [dict get $fields structure] [dict get $record netlist]
+}
+
+epsid::filekind::declare structure {
+    file structure.json conditions cell fields structure read epsid::structure::file_fields
+    write epsid::structure::file_text check epsid::structure::file_problems
 }

@@ -2,9 +2,16 @@ package require json
 package require json::write
 package provide epsid::util 0.1
 
-namespace eval epsid::util {}
+namespace eval epsid::util {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
 
 # PATHS
+proc epsid::util::project {args} {
+    variable root
+    file join $root {*}$args
+}
+
 # Paths are made absolute before they reach open, exec or another program, so
 # that a name starting with |, <, >, - or ~ stays a plain name.
 proc epsid::util::absolute {path} {

@@ -17,24 +17,24 @@ No function, pin list or arc list is given to the tool. Discovery, the table met
 
 Each batch of ngspice runs prints one progress line with its stage, round, decks done and decks to run, at most every 100 decks and at the end of the batch.
 
-`bin/epsid` runs the stages behind `make lib`, together or one at a time. Each stage writes its files under `OUT/cells/CELL/`, and the next stage can start from them. A stage reads only the files it names in the stage table of `lib/epsid/flow.tcl`, which also gives `bin/epsid help` its commands.
+`bin/epsid` runs the stages behind `make lib`, together or one at a time. Each stage writes its files under `OUT/cells/CELL/`, and the next stage can start from them. A stage reads only the kinds of file it names in the stage table of `lib/epsid/flow.tcl`, which also gives `bin/epsid help` its commands. Each kind of file is declared once, with its reader, writer and check, in the package of the stage that writes it.
 
 | command | reads | writes |
 | --- | --- | --- |
 | `bin/epsid netlist` | the kit netlist | `netlist.json`, `structure.json` |
-| `bin/epsid discover` | `netlist.json`, `structure.json` | `discovery.json` |
+| `bin/epsid discover` | `netlist.json`, `structure.json` | `discovery.json`, made at TT and the kit's nominal voltage whatever `--corner` and `--vdd` say |
 | `bin/epsid nldm` | `netlist.json`, `structure.json`, `discovery.json` | `nldm_CORNER.json` (tables, pin capacitance and misses) |
 | `bin/epsid constraints` | `netlist.json`, `structure.json`, `discovery.json` | `constraints_CORNER.json` (constraint tables and misses) for the cells of `--constrain` |
-| `bin/epsid liberty` | `discovery.json`, `nldm_CORNER.json`, `constraints_CORNER.json` where there is one | `OUT/lib/CORNER/epsid_CORNER.lib` and `misses.txt` |
+| `bin/epsid liberty` | `netlist.json`, `discovery.json`, `nldm_CORNER.json`, `constraints_CORNER.json` where there is one | `OUT/lib/CORNER/epsid_CORNER.lib` and `misses.txt` |
 | `bin/epsid characterise` | the kit netlist | all of the above |
 
 Windows and time steps are set for TT 0.70 V and scale with the ratio of a reference delay at the run's corner and supply to the one at TT 0.70 V, measured on a chain of one-fin inverters at the start of the first stage that simulates. The corners and middle of a delay table run with that long window, and every later point fits its window and largest step to the delay and transition that the points around it give, with one rerun in the long window where its output has not settled (`doc/method.md`). Discovery runs every cell at once, so that each batch holds the next decks of every cell.
 
-Every command takes `--cells "CELL ..."` and the options `--kit`, `--corner`, `--vdd`, `--jobs`, `--out`, `--constrain` and `--pending` that `bin/epsid help` lists with their limits. Every option and cell name is checked before any folder is made. `--vdd` takes a plain decimal in volts to the millivolt (0.7, not 7e-1 or 0x1), and 0.7, 0.70 and 0.700 name one supply, tagged `0p70v` in file names. A supply with a third decimal keeps it in the tag (0.704 V gives `tt_0p704v`). Every row of the pending list must read (`KEY REASON`, with a key of one of the forms below), or the run is refused with the row's line number. Folder and file names are made absolute before use, so a folder named `|x`, `>x` or `-x` is a plain folder. One run at a time may use an output folder, and a second one stops at once with that message; any other failure to take the lock says what failed. A run that is interrupted by a signal ends its GNU parallel and ngspice processes with it. Every deck's result is cached as the deck ends, so a rerun continues from the last finished deck.
+Every command takes `--cells "CELL ..."` and the options `--kit`, `--corner`, `--vdd`, `--jobs`, `--out`, `--constrain` and `--pending` that `bin/epsid help` lists with their limits. Every option and cell name is checked before any folder is made. `--vdd` takes a plain decimal in volts to the millivolt (0.7, not 7e-1 or 0x1), and 0.7, 0.70 and 0.700 name one supply, tagged `0p70v` in file names. A supply with a third decimal keeps it in the tag (0.704 V gives `tt_0p704v`). Every row of the pending list must read (`KEY REASON`, with a key of one of the forms below), or the run is refused with the row's line number. Folder and file names are made absolute before use, so a folder named `|x`, `>x` or `-x` is a plain folder. One run at a time may use an output folder, and a second one stops at once with that message. Any other failure to take the lock says what failed. A run that is interrupted by a signal ends its GNU parallel and ngspice processes with it. Every deck's result is cached as the deck ends, so a rerun continues from the last finished deck.
 
-A stage that starts from stored files checks them first. Each file must be of its folder's cell, and a table file of the run's corner and exact supply. Every number must be finite, delays, transitions, capacitances, slews and pulse widths must be positive, every row must be as long as its index, and the table file must hold a finished table for every arc and output edge that the discovery file lists. A file that fails leaves its cell out, listed with the file and the field. `bin/epsid liberty` reads the constraint file of the cells of `--constrain` only, and a missing one leaves their constraint arcs out.
+A stage that starts from stored files checks each of them once as it reads it, and a stage checks its own file before writing it. Each file must be of its folder's cell, the discovery file of TT at the nominal voltage, and a table file of the run's corner and exact supply. Every number must be finite after conversion (Tcl reads `1e999` as infinity). Resistances, capacitances, lengths, delays, transitions, slews and pulse widths must be positive, fin counts positive whole numbers, and every row as long as its index. Every device model must be one of the kit's model card, and every name must be a name. A function must parse over the cell's pins and the state variables of its group (IQ, IQN), and agree with the sense of each arc it decides. Pins and rails must be ports of the cell's netlist, and the table file must hold a finished table for every arc and output edge that the discovery file lists. A file that fails leaves its cell out, listed with the file and the field. A discovery that fails keeps the file it had. `bin/epsid liberty` reads the constraint file of the cells of `--constrain` only, and a missing one leaves their constraint arcs out.
 
-A cell whose discovery, table or pin capacitance fails is left out of the library and listed with its reason and deck in `misses.txt`. A constraint arc whose search fails (no offset passes, the smallest one still passes, or the trial limit is reached) or whose table does not refine is left out with its whole timing group, and listed there as a constraint arc left out; its cell stays in the library. So is a constraint arc that `signoff/pending` (or the file of `--pending`) lists under a key `CELL/CORNER/KIND/RELATED-PIN@WHEN`, the name signoff gives the item with our corner tag and without the edge: that is how an arc that signoff finds wrong is left out and listed with its measured figure until it passes. Every cell and arc left out has its line in `misses.txt`, and the library and `misses.txt` are written together or not at all. The exit status is 0 when every cell and arc is written, 3 when some cells or constraint arcs are left out, 1 when no cell is written or the run fails (the library and `misses.txt` of the run before are kept then), and 2 for a bad command or option. `make lib` accepts status 3, so that the library of the other cells is judged, and `signoff/pending` must name each cell left out.
+A cell whose discovery, table or pin capacitance fails is left out of the library and listed with its reason and deck in `misses.txt`. A constraint arc whose search fails (no offset passes, the smallest one still passes, or the trial limit is reached) or whose table does not refine is left out with its whole timing group, and listed there as a constraint arc left out. Its cell stays in the library. So is a constraint arc that `signoff/pending` (or the file of `--pending`) lists under a key `CELL/CORNER/KIND/RELATED-PIN@WHEN`, the name signoff gives the item with our corner tag and without the edge. That is how an arc that signoff finds wrong is left out and listed with its measured figure until it passes. Every cell and arc left out has its line in `misses.txt`, and the library and `misses.txt` are written together or not at all. The exit status is 0 when every cell and arc is written, 3 when some cells or constraint arcs are left out, 1 when no cell is written or the run fails (the library and `misses.txt` of the run before are kept then), and 2 for a bad command or option. `make lib` accepts status 3, so that the library of the other cells is judged, and `signoff/pending` must name each cell left out.
 
 The default cell set:
 

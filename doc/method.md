@@ -43,11 +43,11 @@ Every deck and signoff's own runs (through `[spice] options` in `signoff/epsid.t
 
 A run fails when ngspice exits non-zero, prints an error, any warning other than the model card's unknown-parameter notices, or lacks an expected measurement. ngspice drops a malformed element with only a warning and simulates the rest, so a warning is never passed over. A failed run is never cached and never gets a value. Its failure names the deck's path and goes to the stage that asked for it: discovery and pin capacitance fail the cell, and a delay point fails its table, which leaves the cell out.
 
-The current tolerance is raised from ngspice's 1 pA to 100 pA because SDFHx1 decks spent about 24 Newton iterations per time point on it: one CLK to QN deck took 20.6 s with the default and 0.8 s with `abstol=1e-10`, and its delay moved by 0.004%. `tclsh studies/step/fallback.tcl -jobs 5` (run on 2026-12-20) over 400 decks drawn from a `characterise` run of DFFLQNx1, ICGx1, SDFHx1 and DFFASRHQNx1 took 565 core-seconds with the old setting and 290 with the new one, and moved delays by at most 0.066% (0.007 of the 5% / 2 ps bound), 10-90% transitions by at most 0.78% (0.033 of the bound) and no discovery level. Over 290 decks of the five first cells (all 40 capacitance decks and 250 others, six jobs, the same day) it moved delays by at most 0.020 of the bound, transitions by 0.033 of it and pin charge by 0.18%, and changed no level.
+The current tolerance is raised from ngspice's 1 pA to 100 pA because SDFHx1 decks spent about 24 Newton iterations per time point on it: one CLK to QN deck took 20.6 s with the default and 0.8 s with `abstol=1e-10`, and its delay moved by 0.004%. `tclsh studies/step/fallback.tcl -jobs 5` (run on 2026-12-20) over 400 decks drawn from a `characterise` run of DFFLQNx1, ICGx1, SDFHx1 and DFFASRHQNx1 took 565 core-seconds with the old setting and 290 with the new one, and moved delays by at most 0.066% (0.007 of the 5% / 2 ps bound), 10-90% transitions by at most 0.78% (0.033 of the bound) and no discovery level. Over 290 decks of INVx1, BUFx2, NAND2xp33, DFFHQNx2 and DHLx1 (all 40 capacitance decks and 250 others, six jobs, the same day) it moved delays by at most 0.020 of the bound, transitions by 0.033 of it and pin charge by 0.18%, and changed no level.
 
 A deck that stops with a convergence message ("Timestep too small", a singular matrix, failed gmin or source stepping) is run once more with one fixed fallback setting, the main one with `trtol=1 ramptime=1e-12` added. Its cached result records the setting, and the run prints every deck that needed it. A deck that fails both ways fails as above, with both messages. The main setting stays the one that signoff shares.
 
-The fallback was chosen with `tclsh studies/step/fallback.tcl` (run on 2026-12-20, four jobs) over 23 decks that fail with the main setting and the 1,767 decks of a cold `make lib` of the five cells. The failing decks came from `characterise` runs of the runner without a fallback on 28 kit cells outside the release set, which stopped at the first failing batch: 18 discovery decks of AND4x1, AO211x2, AO22x1, AOI22xp5, NAND3x1, NAND3xp33, NAND4xp25, OA211x2, OA21x2 and OAI22xp5, and five delay decks of AO21x1 and AND3x1. Every one printed "Timestep too small". Ten of the discovery decks fail at the first time point on a series-stack node without an `.ic`, and `ramptime` is what rescues them.
+The fallback was chosen with `tclsh studies/step/fallback.tcl` (run on 2026-12-20, four jobs) over 23 decks that fail with the main setting and the 1,767 decks of a cold `make lib` at eaa6abd, whose default set was then INVx1, BUFx2, NAND2xp33, DFFHQNx2 and DHLx1. The failing decks came from `characterise` runs of the runner without a fallback on 28 kit cells outside the release set, which stopped at the first failing batch: 18 discovery decks of AND4x1, AO211x2, AO22x1, AOI22xp5, NAND3x1, NAND3xp33, NAND4xp25, OA211x2, OA21x2 and OAI22xp5, and five delay decks of AO21x1 and AND3x1. Every one printed "Timestep too small". Ten of the discovery decks fail at the first time point on a series-stack node without an `.ic`, and `ramptime` is what rescues them.
 
 | change to the main setting | convergence failures of the 23 |
 | --- | --- |
@@ -65,7 +65,7 @@ The fallback was chosen with `tclsh studies/step/fallback.tcl` (run on 2026-12-2
 | `maxord=1 ramptime=1e-11` | 0 |
 | `maxord=1 reltol=1e-4 ramptime=1e-11` | 0 |
 
-Over the 1,767 release decks, which pass both ways, the chosen setting moves delays by at most 0.54% (0.031 of the 5% / 2 ps bound) and 10-90% transitions by at most 5.6% (0.245 of the bound), and changes no discovery level. Backward Euler (`maxord=1`) lengthens transitions by about 2.7% throughout, up to 0.66 of the bound, so it was not taken. Against runs with a 0.1 ps step on 25 delay decks (the worst of each candidate and the five rescued ones), the chosen setting lies within 0.014 of the bound on delays and 0.096 on transitions, and the main setting within 0.028 and 0.312. The setting is narrow: `trtol=1` with a ramp time of 2, 5 or 10 ps leaves one to three AND3x1 decks unconverged. With the fallback in place, `bin/epsid characterise` on 14 of these cells (2026-12-20, six jobs) needed it for 19 decks, 18 in discovery and the AO21x1 point, and each converged. A cold `make lib` of the five cells needs it for none. These figures were measured before `abstol=1e-10` joined both settings. With it, the fallback moved delays on the 400 decks of the four later cells by at most 0.038 of the bound and transitions by 0.249 of it against the main setting, and converged on all of them.
+Over those 1,767 decks of eaa6abd, which pass both ways, the chosen setting moves delays by at most 0.54% (0.031 of the 5% / 2 ps bound) and 10-90% transitions by at most 5.6% (0.245 of the bound), and changes no discovery level. Backward Euler (`maxord=1`) lengthens transitions by about 2.7% throughout, up to 0.66 of the bound, so it was not taken. Against runs with a 0.1 ps step on 25 delay decks (the worst of each candidate and the five rescued ones), the chosen setting lies within 0.014 of the bound on delays and 0.096 on transitions, and the main setting within 0.028 and 0.312. The setting is narrow: `trtol=1` with a ramp time of 2, 5 or 10 ps leaves one to three AND3x1 decks unconverged. With the fallback in place, `bin/epsid characterise` on 14 of these cells (2026-12-20, six jobs) needed it for 19 decks, 18 in discovery and the AO21x1 point, and each converged. A cold `make lib` of those five cells at eaa6abd needed it for none. These figures were measured before `abstol=1e-10` joined both settings. With it, the fallback moved delays on the 400 decks of the four later cells by at most 0.038 of the bound and transitions by 0.249 of it against the main setting, and converged on all of them.
 
 ## Runs, cache and interruption
 
