@@ -314,25 +314,301 @@ test discovery-json-constraints {constraint arcs and their sequences come back f
     list [expr {[dict get $back constraints] eq [dict get $result constraints]}] [dict get $back state]
 } -result {1 {enable !CLK data_in {ENA | SE} clock_pin CLK out_pin GCLK gating latch_posedge_precontrol test_pin SE enable_pin ENA}}
 
-test discovery-json-no-compare {a constraint stimulus without its compared steps fails} -body {
-    lassign [sim::discovered DFFHQNx2_ASAP7_75t_R] context result
-    set text [epsid::discovery::to_json $result]
+# FILE CHECK
+# The nine cells' discovery.json as bin/epsid characterise (make lib in the
+# main worktree at fcf4033) wrote them, each with its netlist.json less the
+# devices, resistors, capacitors and cccs, which the check does not read.
+set stored_cases [file join $::epsid_root tests cases discovery]
+
+proc stored {cell} {
+    set directory [file join $::stored_cases $cell]
+    list [epsid::discovery::from_json [epsid::util::read_file [file join $directory discovery.json]]] \
+        [epsid::netlist::from_json [epsid::util::read_file [file join $directory netlist.json]]]
+}
+
+# Problems of a stored file with top-level fields replaced
+proc problems_with {cell args} {
+    lassign [stored $cell] result netlist
+    epsid::discovery::problems [dict replace $result {*}$args] $netlist
+}
+
+# Problems with fields of one arc replaced. Each arc is named by its related
+# pin and timing type.
+proc arc_problems {cell group related type args} {
+    lassign [stored $cell] result netlist
+    set arcs [lmap arc [dict get $result $group] {
+        if {[dict get $arc related_pin] eq $related && [dict get $arc timing_type] eq $type} {
+            set arc [dict replace $arc {*}$args]
+        }
+        set arc
+    }]
+    epsid::discovery::problems [dict replace $result $group $arcs] $netlist
+}
+
+# Problems with fields of the first stimulus of one arc replaced
+proc stimulus_problems {cell group related type args} {
+    lassign [stored $cell] result netlist
+    set arcs [lmap arc [dict get $result $group] {
+        if {[dict get $arc related_pin] eq $related && [dict get $arc timing_type] eq $type} {
+            set stimuli [dict get $arc stimuli]
+            dict set arc stimuli [lreplace $stimuli 0 0 [dict replace [lindex $stimuli 0] {*}$args]]
+        }
+        set arc
+    }]
+    epsid::discovery::problems [dict replace $result $group $arcs] $netlist
+}
+
+set stored_cells {BUFx2_ASAP7_75t_R DFFASRHQNx1_ASAP7_75t_R DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R
+    ICGx1_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp33_ASAP7_75t_R SDFHx1_ASAP7_75t_R}
+
+test check-nine-cells {the discovery files of the nine cells pass} -body {
+    lmap cell $stored_cells {
+        lassign [stored $cell] result netlist
+        list $cell [epsid::discovery::problems $result $netlist]
+    }
+} -result [lmap cell $stored_cells {list $cell {}}]
+
+test check-state-variables {IQN of a flop, IQ of a latch and CLK & IQ of a gate pass} -body {
+    lmap cell {DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R ICGx1_ASAP7_75t_R} {
+        lassign [stored $cell] result netlist
+        list [dict get $result functions] [epsid::discovery::problems $result $netlist]
+    }
+} -result {{{QN IQN} {}} {{Q IQ} {}} {{GCLK {CLK & IQ}} {}}}
+
+test check-function-unbalanced {a function that does not parse fails} -body {
+    problems_with INVx1_ASAP7_75t_R functions {Y {!(A}}
+} -match glob -result {{functions: Y is '!(A', which does not parse: *unbalanced*}}
+
+test check-function-foreign-pin {a function over a pin the cell does not have fails} -body {
+    problems_with INVx1_ASAP7_75t_R functions {Y B}
+} -result {{functions: Y is 'B', which uses B, not among the inputs (A) of a combinational cell}}
+
+test check-function-quote {a function carrying Liberty text fails before it reaches the library} -body {
+    problems_with INVx1_ASAP7_75t_R functions [list Y {!A" ; bogus : "1}]
+} -match glob -result {{functions: Y is '!A" ; bogus : "1', which does not parse: *unknown character '"'*}}
+
+test check-function-against-arc {a function A against a negative-unate arc fails} -body {
+    problems_with INVx1_ASAP7_75t_R functions {Y A}
+} -result {{arcs: A->Y combinational negative_unate has the timing sense 'negative_unate', but the function of Y makes it positive_unate}}
+
+test check-function-non-unate {an XOR function makes both NAND2 arcs non_unate} -body {
+    problems_with NAND2xp33_ASAP7_75t_R functions {Y {A ^ B}}
+} -result {{arcs: A->Y combinational negative_unate has the timing sense 'negative_unate', but the function of Y makes it non_unate} {arcs: B->Y combinational negative_unate has the timing sense 'negative_unate', but the function of Y makes it non_unate}}
+
+test check-function-state-of-other-kind {IQ on a combinational cell and IQN on a clock gate fail} -body {
+    list [problems_with INVx1_ASAP7_75t_R functions {Y IQ}] [problems_with ICGx1_ASAP7_75t_R functions {GCLK {CLK & !IQN}}]
+} -result {{{functions: Y is 'IQ', which uses IQ, not among the inputs (A) of a combinational cell}} {{functions: GCLK is 'CLK & !IQN', which uses IQN, not among the inputs (ENA, SE, CLK) and the state variables of a clock_gating cell (IQ)}}}
+
+test check-functions-per-output {an output without a function and a function of no output fail} -body {
+    list [problems_with INVx1_ASAP7_75t_R functions {}] [problems_with INVx1_ASAP7_75t_R functions {Y !A Z A}]
+} -result {{{functions: the output Y has none}} {{functions: 'Z' is no output of the netlist}}}
+
+test check-power-name {a power pin that is no name, or the other rail, fails} -body {
+    list [problems_with INVx1_ASAP7_75t_R power "VDD) \{ x"] [problems_with INVx1_ASAP7_75t_R power VSS] \
+        [problems_with INVx1_ASAP7_75t_R ground VDD] [problems_with INVx1_ASAP7_75t_R cell INVx2_ASAP7_75t_R]
+} -result [list [list "power: 'VDD) \{ x' is not a name"] {{power: 'VSS' is not VDD, the netlist's power rail}} \
+    {{ground: 'VDD' is not VSS, the netlist's ground rail}} {{cell: 'INVx2_ASAP7_75t_R' is not INVx1_ASAP7_75t_R, the netlist's cell}}]
+
+test check-names {a name may start with a letter or an underscore, not a digit} -body {
+    list [problems_with INVx1_ASAP7_75t_R corner _tt] [problems_with INVx1_ASAP7_75t_R corner 1tt]
+} -result {{} {{corner: '1tt' is not a name}}}
+
+test check-ports {an extra output, a missing input and a repeated input fail} -body {
+    list [problems_with INVx1_ASAP7_75t_R outputs {Y Z}] [problems_with INVx1_ASAP7_75t_R inputs {}] \
+        [problems_with INVx1_ASAP7_75t_R inputs {A A}]
+} -result {{{outputs: Z is no output of the netlist}} {{inputs: the netlist's input A is missing}} {{inputs: A is listed twice}}}
+
+test check-vdd-limits {a supply of three decimals passes, four or none above 0 fail} -body {
+    list [problems_with INVx1_ASAP7_75t_R vdd 0.704] [problems_with INVx1_ASAP7_75t_R vdd 0.7041] \
+        [problems_with INVx1_ASAP7_75t_R vdd 0] [problems_with INVx1_ASAP7_75t_R vdd 7e-1]
+} -result {{} {{vdd: '0.7041' has more than 3 decimals}} {{vdd: '0' is not above 0}} {{vdd: '7e-1' is not a plain decimal number}}}
+
+test check-kind {a kind discovery never writes fails} -body {
+    problems_with INVx1_ASAP7_75t_R kind nokit_kind
+} -result {{kind: 'nokit_kind' is not one of combinational, ff, latch, clock_gating}}
+
+test check-clock-count {one clock pin for a flop, none for a gate of logic; one past either fails} -body {
+    list [problems_with DFFHQNx2_ASAP7_75t_R clock_pins {CLK D}] [problems_with DFFHQNx2_ASAP7_75t_R clock_pins {}] \
+        [problems_with INVx1_ASAP7_75t_R clock_pins A] [problems_with DFFHQNx2_ASAP7_75t_R clock_pins QN]
+} -match glob -result {{{clock_pins: holds 2 pins, where a ff cell has 1} *} {{clock_pins: holds 0 pins, where a ff cell has 1} *} {{clock_pins: holds 1 pins, where a combinational cell has 0}} {{clock_pins: QN is no input of the netlist} *}}
+
+test check-state-fields {a state group holds exactly the fields of its kind} -body {
+    lassign [stored DFFASRHQNx1_ASAP7_75t_R] result
+    set state [dict get $result state]
+    list [problems_with DFFASRHQNx1_ASAP7_75t_R state [dict replace $state enable CLK]] \
+        [problems_with DFFASRHQNx1_ASAP7_75t_R state [dict remove $state next_state]] \
+        [problems_with DFFASRHQNx1_ASAP7_75t_R state [dict remove $state preset]] \
+        [problems_with DFFASRHQNx1_ASAP7_75t_R state [dict remove $state clear_preset_var2]] \
+        [problems_with INVx1_ASAP7_75t_R state {clocked_on A next_state A}] \
+        [problems_with DHLx1_ASAP7_75t_R state x]
+} -result {{{state: 'enable' is not a field of a ff cell}} {{state: next_state is missing}} {{state: clear_preset_var1 without both clear and preset} {state: clear_preset_var2 without both clear and preset}} {{state: clear_preset_var1 and clear_preset_var2 come together}} {{state: a combinational cell has no state group}} {{state: 'x' is not a set of fields}}}
+
+test check-state-values {the clear and preset value, the clock expression and the gate's pins are checked} -body {
+    lassign [stored DFFASRHQNx1_ASAP7_75t_R] result
+    set flop [dict get $result state]
+    lassign [stored ICGx1_ASAP7_75t_R] result
+    set gate [dict get $result state]
+    list [problems_with DFFASRHQNx1_ASAP7_75t_R state [dict replace $flop clear_preset_var1 N]] \
+        [problems_with DFFASRHQNx1_ASAP7_75t_R state [dict replace $flop clear_preset_var1 0]] \
+        [problems_with DFFASRHQNx1_ASAP7_75t_R state [dict replace $flop next_state {D &}]] \
+        [problems_with DFFASRHQNx1_ASAP7_75t_R state [dict replace $flop clocked_on D]] \
+        [problems_with ICGx1_ASAP7_75t_R state [dict remove $gate test_pin]] \
+        [problems_with ICGx1_ASAP7_75t_R state [dict replace $gate out_pin CLK]]
+} -match glob -result {{} {{state: clear_preset_var1 is '0', not one of L, H, N, T, X}} {{state: next_state is 'D &', which does not parse: *}} {{state: clocked_on is 'D', which is not over the clock pin CLK alone}} {{state: a latch_posedge_precontrol gate needs a test_pin}} {{state: out_pin is 'CLK', which is not an output}}}
+
+test check-latch-data-sense {a latch's D to Q arc goes through data_in into IQ, and a wrong sense fails} -body {
+    list [arc_problems DHLx1_ASAP7_75t_R arcs D combinational timing_sense negative_unate] \
+        [problems_with DHLx1_ASAP7_75t_R state {enable CLK data_in !D}] \
+        [problems_with DHLx1_ASAP7_75t_R functions {Q IQN}]
+} -result [list {{arcs: D->Q combinational negative_unate has the timing sense 'negative_unate', but the function of Q makes it positive_unate}} \
+    {{arcs: D->Q combinational positive_unate has the timing sense 'positive_unate', but the function of Q makes it negative_unate}} \
+    {{arcs: D->Q combinational positive_unate has the timing sense 'positive_unate', but the function of Q makes it negative_unate}}]
+
+test check-clear-sense {the asynchronous arcs go through clear, preset and both asserted} -body {
+    list [arc_problems DFFASRHQNx1_ASAP7_75t_R arcs SETN clear timing_sense negative_unate] \
+        [arc_problems DFFASRHQNx1_ASAP7_75t_R arcs RESETN preset timing_sense positive_unate] \
+        [arc_problems DFFASRHQNx1_ASAP7_75t_R arcs SETN preset timing_sense negative_unate]
+} -result {{{arcs: SETN->QN clear negative_unate has the timing sense 'negative_unate', but the function of QN makes it positive_unate}} {{arcs: RESETN->QN preset positive_unate when SETN has the timing sense 'positive_unate', but the function of QN makes it negative_unate}} {{arcs: SETN->QN preset negative_unate when !RESETN has the timing sense 'negative_unate', but the function of QN makes it positive_unate}}}
+
+# With both asserted IQ is 1 (H). Under L, SETN rising with RESETN low leaves
+# IQ at 0 and QN never rises.
+test check-both-asserted {the preset arc under reset depends on clear_preset_var1} -body {
+    lassign [stored DFFASRHQNx1_ASAP7_75t_R] result
+    problems_with DFFASRHQNx1_ASAP7_75t_R state [dict replace [dict get $result state] clear_preset_var1 L clear_preset_var2 H]
+} -result {{arcs: SETN->QN preset positive_unate when !RESETN: the function of QN never rises with SETN where its when holds}}
+
+test check-edge-sense {an edge arc must be non_unate in either direction, and come from the clock} -body {
+    list [arc_problems DFFHQNx2_ASAP7_75t_R arcs CLK rising_edge timing_sense positive_unate] \
+        [arc_problems DFFHQNx2_ASAP7_75t_R arcs CLK rising_edge timing_sense negative_unate] \
+        [arc_problems DHLx1_ASAP7_75t_R arcs D combinational timing_type rising_edge timing_sense non_unate]
+} -result {{{arcs: CLK->QN rising_edge positive_unate has the timing sense 'positive_unate', where an edge arc is non_unate}} {{arcs: CLK->QN rising_edge negative_unate has the timing sense 'negative_unate', where an edge arc is non_unate}} {{arcs: D->Q rising_edge non_unate is an edge arc from D, which is not the clock pin}}}
+
+test check-when {a when that blocks the arc, never holds, does not parse or uses the related pin fails} -body {
+    list [arc_problems NAND2xp33_ASAP7_75t_R arcs A combinational when B] \
+        [arc_problems NAND2xp33_ASAP7_75t_R arcs A combinational when !B] \
+        [arc_problems NAND2xp33_ASAP7_75t_R arcs A combinational when {B & !B}] \
+        [arc_problems NAND2xp33_ASAP7_75t_R arcs A combinational when {B &}] \
+        [arc_problems NAND2xp33_ASAP7_75t_R arcs A combinational when A]
+} -match glob -result {{} {{arcs: A->Y combinational negative_unate when !B has a stimulus whose side B=1 is outside its when}} {{arcs: A->Y combinational negative_unate when B & !B: when is 'B & !B', which is never true}} {{arcs: A->Y combinational negative_unate when B &: when is 'B &', which does not parse: *}} {{arcs: A->Y combinational negative_unate when A: when is 'A', which uses its own A}}}
+
+test check-when-blocks {a when under which the output never moves fails} -body {
+    lassign [stored NAND2xp33_ASAP7_75t_R] result netlist
+    set arcs [lmap arc [dict get $result arcs] {
+        if {[dict get $arc related_pin] eq "A"} {
+            set arc [dict replace $arc when !B stimuli [list [dict create input A start 0 side {B 0} seeds {} \
+                input_edge rise output_edge fall]]]
+        }
+        set arc
+    }]
+    epsid::discovery::problems [dict replace $result arcs $arcs] $netlist
+} -result {{arcs: A->Y combinational negative_unate when !B: the function of Y never moves with A where its when holds}}
+
+# With the gate's latch open while CLK is low, GCLK = !CLK & IQ falls as CLK
+# rises and rises as CLK falls
+test check-one-edge {a combinational_fall arc counts falling outputs only, and its stimuli fall} -body {
+    list [stimulus_problems ICGx1_ASAP7_75t_R arcs CLK combinational_fall output_edge rise] \
+        [problems_with ICGx1_ASAP7_75t_R functions {GCLK {!CLK & IQ}}]
+} -result {{{arcs: CLK->GCLK combinational_fall positive_unate has a stimulus whose output_edge is 'rise', where a combinational_fall arc has fall only}} {{arcs: CLK->GCLK combinational positive_unate has the timing sense 'positive_unate', but the function of GCLK makes it negative_unate} {arcs: CLK->GCLK combinational_fall positive_unate has the timing sense 'positive_unate', but the function of GCLK makes it negative_unate}}}
+
+test check-delay-types {a three-state or check type on a delay arc fails} -body {
+    list [arc_problems INVx1_ASAP7_75t_R arcs A combinational timing_type three_state_enable] \
+        [arc_problems INVx1_ASAP7_75t_R arcs A combinational timing_type setup_rising]
+} -result {{{arcs: A->Y three_state_enable negative_unate has the timing type 'three_state_enable', which discovery never writes}} {{arcs: A->Y setup_rising negative_unate has the timing type 'setup_rising', which is no delay type}}}
+
+test check-arc-pins {a delay arc runs from an input to an output, a constraint between inputs} -body {
+    list [arc_problems INVx1_ASAP7_75t_R arcs A combinational pin A] \
+        [arc_problems DFFHQNx2_ASAP7_75t_R constraints CLK setup_rising pin QN] \
+        [arc_problems DFFHQNx2_ASAP7_75t_R constraints CLK setup_rising timing_sense positive_unate]
+} -result {{{arcs: A->A combinational negative_unate has the pin 'A', which is no output of the cell}} {{constraints: CLK->QN setup_rising has the pin 'QN', which is no input of the cell}} {{constraints: CLK->D setup_rising positive_unate has the timing sense 'positive_unate', where a constraint has none}}}
+
+test check-delay-stimulus {a stimulus toggles its related pin from a full side state and known seeds} -body {
+    list [stimulus_problems NAND2xp33_ASAP7_75t_R arcs A combinational input B] \
+        [stimulus_problems NAND2xp33_ASAP7_75t_R arcs A combinational side {}] \
+        [stimulus_problems NAND2xp33_ASAP7_75t_R arcs A combinational side {B 1 C 0}] \
+        [stimulus_problems NAND2xp33_ASAP7_75t_R arcs A combinational side {B 2}] \
+        [stimulus_problems NAND2xp33_ASAP7_75t_R arcs A combinational input_edge fall] \
+        [stimulus_problems DHLx1_ASAP7_75t_R arcs CLK rising_edge seeds {nokit_node 1}] \
+        [stimulus_problems DHLx1_ASAP7_75t_R arcs CLK rising_edge seeds {N_7_1 2}]
+} -result {{{arcs: A->Y combinational negative_unate has a stimulus that toggles 'B', not its related_pin}} {{arcs: A->Y combinational negative_unate has a stimulus whose side leaves B unset}} {{arcs: A->Y combinational negative_unate has a stimulus whose side sets 'C', which is not another input}} {{arcs: A->Y combinational negative_unate has a stimulus that sets B to '2', not 0 or 1}} {{arcs: A->Y combinational negative_unate has a stimulus whose input_edge 'fall' does not start at 0}} {{arcs: CLK->Q rising_edge non_unate has a stimulus whose seeds sets 'nokit_node', which is not a net of the netlist}} {{arcs: CLK->Q rising_edge non_unate has a stimulus that sets N_7_1 to '2', not 0 or 1}}}
+
+test check-compare-limits {two compared steps in order and inside the sequence; one past each limit fails} -body {
+    lmap compare {{1 3} {1 4} {0 3} {3 1} {1 1} {1 3 0} {1} {-1 3}} {
+        stimulus_problems DFFHQNx2_ASAP7_75t_R constraints CLK setup_rising compare $compare
+    }
+} -result {{} {{constraints: CLK->D setup_rising has a stimulus that compares step '4' of 4}} {} {{constraints: CLK->D setup_rising has a stimulus that compares step 3 with the step 1 before or at it}} {{constraints: CLK->D setup_rising has a stimulus that compares step 1 with the step 1 before or at it}} {{constraints: CLK->D setup_rising has a stimulus that compares 3 steps, not two}} {{constraints: CLK->D setup_rising has a stimulus that compares 1 steps, not two}} {{constraints: CLK->D setup_rising has a stimulus that compares step '-1' of 4}}}
+
+test check-sequence-steps {every step of a constraint sequence sets every input to 0 or 1} -body {
+    list [stimulus_problems DFFHQNx2_ASAP7_75t_R constraints CLK setup_rising steps {{D 0 CLK 0} {D 0 CLK 1} {D 1} {D 1 CLK 1}}] \
+        [stimulus_problems DFFHQNx2_ASAP7_75t_R constraints CLK setup_rising steps {{D 0 CLK 0} {D 0 CLK 0.5} {D 1 CLK 0} {D 1 CLK 1}}] \
+        [stimulus_problems DFFHQNx2_ASAP7_75t_R constraints CLK setup_rising steps "\{"]
+} -result [list {{constraints: CLK->D setup_rising has a stimulus whose step leaves CLK unset}} \
+    {{constraints: CLK->D setup_rising has a stimulus that sets CLK to '0.5', not 0 or 1}} \
+    [list "constraints: CLK->D setup_rising has a stimulus whose steps '\{' are not a list"]]
+
+test check-garbled-types {garbled fields give problems that name them, and no error} -body {
+    set cell INVx1_ASAP7_75t_R
+    lassign [stored $cell] result netlist
+    set arc [lindex [dict get $result arcs] 0]
+    set cases [list [list outputs "\{Y"] [list functions x] [list arcs word] [list arcs "\{"] \
+        [list arcs [list [dict replace $arc stimuli word]]] [list arcs [list [dict remove $arc when]]] \
+        [list arcs [list [dict replace $arc stimuli "\{"]]] [list arcs [list [dict replace $arc stimuli {}]]] \
+        [list clock_pins "\{"] [list inputs {{A B}}]]
+    set found [lmap change $cases {
+        list [catch {epsid::discovery::problems [dict replace $result {*}$change] $netlist} problems] $problems
+    }]
+    lappend found [list [catch {epsid::discovery::problems "\{" $netlist} problems] $problems] \
+        [list [catch {epsid::discovery::problems $result [dict replace $netlist rails x]} problems] $problems] \
+        [list [catch {epsid::discovery::problems [dict remove $result arcs] $netlist} problems] $problems]
+} -result [list [list 0 [list "outputs: '\{Y' is not a list"]] {0 {{functions: 'x' is not a set of output functions}}} \
+    {0 {{arcs: item 1 is 'word', not a set of fields}}} [list 0 [list "arcs: '\{' is not a list"]] \
+    {0 {{arcs: A->Y combinational negative_unate has a stimulus 'word' that is not a set of fields}}} {0 {{arcs: item 1 has no when}}} \
+    [list 0 [list "arcs: A->Y combinational negative_unate has the stimuli '\{', which is not a list"]] \
+    {0 {{arcs: A->Y combinational negative_unate has no stimulus}}} [list 0 [list "clock_pins: '\{' is not a list"]] \
+    {0 {{inputs: 'A B' is not a name} {inputs: the netlist's input A is missing}}} \
+    [list 0 [list "the discovery result '\{' is not a set of fields"]] {0 {{discovery check stopped: missing value to go with key}}} \
+    {0 {{arcs: missing}}}]
+
+test check-two-arcs {an arc given twice fails} -body {
+    lassign [stored INVx1_ASAP7_75t_R] result netlist
+    set arc [lindex [dict get $result arcs] 0]
+    epsid::discovery::problems [dict replace $result arcs [list $arc $arc]] $netlist
+} -result {{arcs: two arcs A->Y combinational negative_unate}}
+
+# JSON READER
+proc stored_text {cell} {
+    epsid::util::read_file [file join $::stored_cases $cell discovery.json]
+}
+
+test discovery-json-round-trip {a stored file reads back into the text it came from} -body {
+    set text [stored_text DFFASRHQNx1_ASAP7_75t_R]
+    expr {"[epsid::discovery::to_json [epsid::discovery::from_json $text]]\n" eq $text}
+} -result 1
+
+test discovery-json-bare-arc {an arc that is a bare word reads and is then named by the check} -body {
+    set text [stored_text INVx1_ASAP7_75t_R]
+    regsub {"arcs"\s*:\s*\[} $text {"arcs": ["word", } text
+    lassign [stored INVx1_ASAP7_75t_R] - netlist
+    epsid::discovery::problems [epsid::discovery::from_json $text] $netlist
+} -result {{arcs: item 1 is 'word', not a set of fields}}
+
+test discovery-json-no-compare {a constraint stimulus without its compared steps fails the check} -body {
+    set text [stored_text DFFHQNx2_ASAP7_75t_R]
     regsub {"compare"\s*:} $text {"kompare":} text
-    epsid::discovery::from_json $text
-} -returnCodes error -match glob -result {*constraint stimulus of DFFHQNx2_ASAP7_75t_R has no 'compare'*}
+    lassign [stored DFFHQNx2_ASAP7_75t_R] - netlist
+    epsid::discovery::problems [epsid::discovery::from_json $text] $netlist
+} -result {{constraints: CLK->D setup_rising has a stimulus without compare}}
 
-test discovery-json-three-compared {a constraint stimulus comparing three steps fails} -body {
-    lassign [sim::discovered DFFHQNx2_ASAP7_75t_R] context result
-    set text [epsid::discovery::to_json $result]
+test discovery-json-three-compared {a constraint stimulus comparing three steps fails the check} -body {
+    set text [stored_text DFFHQNx2_ASAP7_75t_R]
     regsub {("compare"\s*:\s*\[)} $text {\10,} text
-    epsid::discovery::from_json $text
-} -returnCodes error -match glob -result {*compares 3 steps, not two*}
+    lassign [stored DFFHQNx2_ASAP7_75t_R] - netlist
+    epsid::discovery::problems [epsid::discovery::from_json $text] $netlist
+} -result {{constraints: CLK->D setup_rising has a stimulus that compares 3 steps, not two}}
 
-test discovery-json-no-constraints {a file without the constraint list fails} -body {
-    lassign [sim::discovered DFFHQNx2_ASAP7_75t_R] context result
-    set text [epsid::discovery::to_json $result]
+test discovery-json-no-constraints {a file without the constraint list fails to read} -body {
+    set text [stored_text DFFHQNx2_ASAP7_75t_R]
     regsub {"constraints"\s*:} $text {"constrains":} text
     epsid::discovery::from_json $text
-} -returnCodes error -match glob -result {*discovery file has no 'constraints'*}
+} -returnCodes error -result {discovery file has no 'constraints'}
 
 cleanupTests

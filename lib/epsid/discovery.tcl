@@ -1057,66 +1057,623 @@ proc epsid::discovery::to_json {result} {
     epsid::util::json_object {*}$fields
 }
 
-proc epsid::discovery::fields {item names what cell} {
-    set record {}
-    foreach name $names {
-        if {![dict exists $item $name]} {
-            error "discovery file: $what of $cell has no '$name'"
-        }
-        dict set record $name [dict get $item $name]
-    }
-    return $record
+# FILE CHECK
+namespace eval epsid::discovery {
+    variable name_pattern {^[A-Za-z_][A-Za-z0-9_]*$}
+    variable kinds {combinational ff latch clock_gating}
+    variable delay_types {combinational combinational_rise combinational_fall rising_edge falling_edge preset clear}
+    variable senses {positive_unate negative_unate non_unate}
+    variable preset_values {L H N T X}
+    variable one_edge {combinational_rise rise combinational_fall fall preset rise clear fall}
 }
 
-# Problems of a discovery result
-proc epsid::discovery::problems {result} {
+proc epsid::discovery::is_dict {value} {
+    expr {![catch {dict size $value}]}
+}
+
+proc epsid::discovery::is_name {value} {
+    variable name_pattern
+    regexp $name_pattern $value
+}
+
+# Problems of a discovery result against the netlist of its cell. No field is
+# trusted to have its type, and an error inside the check comes back as a
+# problem rather than a pass.
+proc epsid::discovery::problems {result netlist} {
+    if {[catch {check_result $result $netlist} found]} {
+        return [list "discovery check stopped: $found"]
+    }
+    return $found
+}
+
+proc epsid::discovery::check_result {result netlist} {
+    variable kinds
+    if {![is_dict $result]} {
+        return [list "the discovery result '$result' is not a set of fields"]
+    }
+    if {![is_dict $netlist]} {
+        return [list "netlist: '$netlist' is not a set of fields"]
+    }
+    foreach name {cell rails directions net_nodes} {
+        if {![dict exists $netlist $name]} {
+            return [list "netlist: no '$name' to check the discovery result against"]
+        }
+    }
+    set missing [lmap name {cell corner vdd kind inputs outputs power ground functions clock_pins arcs constraints} {
+        expr {[dict exists $result $name] ? [continue] : $name}
+    }]
+    if {[llength $missing] > 0} {
+        return [lmap name $missing {string cat "$name: missing"}]
+    }
+    set inputs [pins $netlist input]
+    set outputs [pins $netlist output]
     set found {}
-    set pins [concat [dict get $result inputs] [dict get $result outputs]]
+
+    # Cell and supplies
+    foreach {name expected what} [list cell [dict get $netlist cell] cell \
+        power [dict get $netlist rails power] "power rail" ground [dict get $netlist rails ground] "ground rail"] {
+        set value [dict get $result $name]
+        if {![is_name $value]} {
+            lappend found "$name: '$value' is not a name"
+        } elseif {$value ne $expected} {
+            lappend found "$name: '$value' is not $expected, the netlist's $what"
+        }
+    }
+
+    # The loader compares these with the run
+    set corner [dict get $result corner]
+    if {![is_name $corner]} {
+        lappend found "corner: '$corner' is not a name"
+    }
+    set vdd [dict get $result vdd]
+    if {[catch {epsid::util::decimal $vdd} message]} {
+        lappend found "vdd: $message"
+    } elseif {$vdd <= 0} {
+        lappend found "vdd: '$vdd' is not above 0"
+    }
+
+    # Ports
+    lappend found {*}[check_pins inputs [dict get $result inputs] $inputs input 1]
+    lappend found {*}[check_pins outputs [dict get $result outputs] $outputs output 1]
+
+    # Kind and clock
+    set kind [dict get $result kind]
+    if {$kind ni $kinds} {
+        lappend found "kind: '$kind' is not one of [join $kinds {, }]"
+        set kind ""
+    }
+    set clocks [dict get $result clock_pins]
+    set clockProblems [check_pins clock_pins $clocks $inputs input 0]
+    lappend found {*}$clockProblems
+    set clock ""
+    if {$kind ne "" && [llength $clockProblems] == 0} {
+        set wanted [expr {$kind eq "combinational" ? 0 : 1}]
+        if {[llength $clocks] != $wanted} {
+            lappend found "clock_pins: holds [llength $clocks] pins, where a $kind cell has $wanted"
+        } else {
+            set clock [lindex $clocks 0]
+        }
+    }
+
+    # Functions and state
+    lassign [check_functions [dict get $result functions] $inputs $outputs $kind] problems functions
+    lappend found {*}$problems
+    lassign [check_state $result $kind $inputs $outputs $clock] problems model
+    lappend found {*}$problems
+
+    # Arcs
+    set context [dict create inputs $inputs outputs $outputs clock $clock \
+        nets [dict keys [dict get $netlist net_nodes]] functions $functions model $model]
     foreach group {arcs constraints} {
+        set arcs [dict get $result $group]
+        if {[catch {llength $arcs}]} {
+            lappend found "$group: '$arcs' is not a list"
+            continue
+        }
         set seen {}
-        foreach arc [dict get $result $group] {
+        set number 0
+        foreach arc $arcs {
+            incr number
+            set problems [check_arc $group $number $arc $context]
+            lappend found {*}$problems
+            if {[llength $problems] > 0} { continue }
             set key [arc_key $arc]
-            set name "$group: [describe_key $key]"
             if {[dict exists $seen $key]} {
                 lappend found "$group: two arcs [describe_key $key]"
             }
             dict set seen $key 1
-            set type [dict get $arc timing_type]
-            set kind [expr {$group eq "arcs" ? "delay" : "check"}]
-            if {![epsid::timing::known $type] || [epsid::timing::kind $type] ne $kind} {
-                lappend found "$name has the timing type '$type', which is no $kind type"
-            }
-            foreach field {pin related_pin} {
-                if {[dict get $arc $field] ni $pins} {
-                    lappend found "$name has the $field '[dict get $arc $field]', which is no pin of the cell"
-                }
-            }
-            foreach stimulus [dict get $arc stimuli] {
-                set levels [dict get $stimulus seeds]
-                if {$group eq "arcs"} {
-                    lappend levels start [dict get $stimulus start] {*}[dict get $stimulus side]
-                    foreach field {input_edge output_edge} {
-                        if {[dict get $stimulus $field] ni {rise fall}} {
-                            lappend found "$name has a stimulus whose $field is '[dict get $stimulus $field]'"
-                        }
-                    }
-                } else {
-                    foreach step [dict get $stimulus steps] {
-                        lappend levels {*}$step
-                    }
-                }
-                foreach {node level} $levels {
-                    if {$level ni {0 1}} {
-                        lappend found "$name has a stimulus that sets $node to '$level', not 0 or 1"
-                    }
-                }
+        }
+    }
+
+    # Every stimulus of an arc can repeat a problem
+    set unique {}
+    foreach problem $found {
+        if {$problem ni $unique} {
+            lappend unique $problem
+        }
+    }
+    return $unique
+}
+
+# Names of a pin list. With all set, the list holds exactly the expected pins.
+proc epsid::discovery::check_pins {name value expected direction all} {
+    if {[catch {llength $value}]} {
+        return [list "$name: '$value' is not a list"]
+    }
+    set found {}
+    set seen {}
+    foreach item $value {
+        if {![is_name $item]} {
+            lappend found "$name: '$item' is not a name"
+        } elseif {$item in $seen} {
+            lappend found "$name: $item is listed twice"
+        } elseif {$item ni $expected} {
+            lappend found "$name: $item is no $direction of the netlist"
+        }
+        lappend seen $item
+    }
+    if {$all} {
+        foreach pin $expected {
+            if {$pin ni $value} {
+                lappend found "$name: the netlist's $direction $pin is missing"
             }
         }
     }
     return $found
 }
 
-# Fields in discover's order
+proc epsid::discovery::state_variables {kind} {
+    switch -- $kind {
+        combinational { return {} }
+        clock_gating { return {IQ} }
+        default { return {IQ IQN} }
+    }
+}
+
+# Parsed expression, or a problem. The expression may use the variables
+# given and none of the excluded ones.
+proc epsid::discovery::expression {label text variables {excluded {}} {what ""}} {
+    if {[catch {epsid::logic::parse $text} ast]} {
+        return [list 0 "$label is '$text', which does not parse: $ast"]
+    }
+    set used [epsid::logic::vars $ast]
+    set unknown [lmap name $used {expr {$name in $variables ? [continue] : $name}}]
+    if {[llength $unknown] > 0} {
+        if {$what eq ""} {
+            set what [join $variables {, }]
+        }
+        return [list 0 "$label is '$text', which uses [join $unknown {, }], not among $what"]
+    }
+    set own [lmap name $used {expr {$name in $excluded ? $name : [continue]}}]
+    if {[llength $own] > 0} {
+        return [list 0 "$label is '$text', which uses its own [join $own {, }]"]
+    }
+    list 1 $ast
+}
+
+# Parsed function of each output
+proc epsid::discovery::check_functions {functions inputs outputs kind} {
+    if {![is_dict $functions]} {
+        return [list [list "functions: '$functions' is not a set of output functions"] {}]
+    }
+    set states [state_variables [expr {$kind eq "" ? "ff" : $kind}]]
+    set variables [concat $inputs $states]
+    set what "the inputs ([join $inputs {, }])"
+    if {$kind eq "combinational"} {
+        append what " of a combinational cell"
+    } elseif {$kind ne ""} {
+        append what " and the state variables of a $kind cell ([join $states {, }])"
+    }
+    set found {}
+    set parsed {}
+    dict for {output text} $functions {
+        if {$output ni $outputs} {
+            lappend found "functions: '$output' is no output of the netlist"
+            continue
+        }
+        lassign [expression "functions: $output" $text $variables {} $what] ok value
+        if {$ok} {
+            dict set parsed $output $value
+        } else {
+            lappend found $value
+        }
+    }
+    foreach output $outputs {
+        if {![dict exists $functions $output]} {
+            lappend found "functions: the output $output has none"
+        }
+    }
+    list $found $parsed
+}
+
+# STATE GROUP
+# Fields a kind may hold as {required optional}
+proc epsid::discovery::state_layout {kind} {
+    set async {clear preset clear_preset_var1 clear_preset_var2}
+    switch -- $kind {
+        ff { return [list {clocked_on next_state} $async] }
+        latch { return [list {enable data_in} $async] }
+        clock_gating { return {{enable data_in clock_pin out_pin gating enable_pin} {test_pin}} }
+    }
+}
+
+# Problems and the stored-state model of the sense check. The model is empty
+# where the state cannot be used.
+proc epsid::discovery::check_state {result kind inputs outputs clock} {
+    variable preset_values
+    set model [dict create clear "" preset "" both "" enable "" data_in ""]
+    set exists [dict exists $result state]
+    if {$kind eq ""} {
+        return [list {} ""]
+    }
+    if {$kind eq "combinational"} {
+        if {$exists} {
+            return [list [list "state: a combinational cell has no state group"] ""]
+        }
+        return [list {} $model]
+    }
+    if {!$exists} {
+        return [list [list "state: missing, where a $kind cell has one"] ""]
+    }
+    set state [dict get $result state]
+    if {![is_dict $state]} {
+        return [list [list "state: '$state' is not a set of fields"] ""]
+    }
+
+    # Field names
+    lassign [state_layout $kind] required optional
+    set found {}
+    dict for {name value} $state {
+        if {$name ni [concat $required $optional]} {
+            lappend found "state: '$name' is not a field of a $kind cell"
+        }
+    }
+    foreach name $required {
+        if {![dict exists $state $name]} {
+            lappend found "state: $name is missing"
+        }
+    }
+    if {$kind eq "clock_gating" && [dict exists $state gating]} {
+        set gating [dict get $state gating]
+        if {$gating ni {latch_posedge latch_posedge_precontrol}} {
+            lappend found "state: gating is '$gating', not latch_posedge or latch_posedge_precontrol"
+        } elseif {($gating eq "latch_posedge_precontrol") != [dict exists $state test_pin]} {
+            lappend found "state: a $gating gate [expr {[dict exists $state test_pin] ? {has no} : {needs a}}] test_pin"
+        }
+    }
+    set both [expr {[dict exists $state clear] && [dict exists $state preset]}]
+    foreach name {clear_preset_var1 clear_preset_var2} {
+        if {![dict exists $state $name]} { continue }
+        if {!$both} {
+            lappend found "state: $name without both clear and preset"
+        } elseif {[dict get $state $name] ni $preset_values} {
+            lappend found "state: $name is '[dict get $state $name]', not one of [join $preset_values {, }]"
+        }
+    }
+    if {[dict exists $state clear_preset_var1] != [dict exists $state clear_preset_var2]} {
+        lappend found "state: clear_preset_var1 and clear_preset_var2 come together"
+    }
+    if {[llength $found] > 0} {
+        return [list $found ""]
+    }
+
+    # Expressions over the inputs
+    foreach name {clocked_on next_state enable data_in clear preset} {
+        if {![dict exists $state $name]} { continue }
+        set text [dict get $state $name]
+        lassign [expression "state: $name" $text $inputs] ok ast
+        if {!$ok} {
+            lappend found $ast
+            continue
+        }
+        if {$name in {clocked_on enable} && $clock ne "" && [epsid::logic::vars $ast] ne [list $clock]} {
+            lappend found "state: $name is '$text', which is not over the clock pin $clock alone"
+        }
+        if {$name in {enable data_in clear preset}} {
+            dict set model $name $ast
+        }
+    }
+
+    # Pins of a gate
+    if {$kind eq "clock_gating"} {
+        foreach {name expected what} [list clock_pin [list $clock] "the clock pin" out_pin $outputs "an output" \
+            enable_pin $inputs "an input" test_pin $inputs "an input"] {
+            if {![dict exists $state $name]} { continue }
+            if {[dict get $state $name] ni $expected} {
+                lappend found "state: $name is '[dict get $state $name]', which is not $what"
+            }
+        }
+    }
+    if {[dict exists $state clear_preset_var1]} {
+        dict set model both [dict get $state clear_preset_var1]
+    }
+    if {[llength $found] > 0} {
+        return [list $found ""]
+    }
+    list {} $model
+}
+
+# ARCS
+proc epsid::discovery::check_arc {group number arc context} {
+    variable delay_types
+    variable senses
+    variable one_edge
+    set inputs [dict get $context inputs]
+    set outputs [dict get $context outputs]
+    if {![is_dict $arc]} {
+        return [list "$group: item $number is '$arc', not a set of fields"]
+    }
+    set missing [lmap name {pin related_pin timing_type timing_sense when stimuli} {
+        expr {[dict exists $arc $name] ? [continue] : $name}
+    }]
+    if {[llength $missing] > 0} {
+        return [list "$group: item $number has no [join $missing {, }]"]
+    }
+    set name "$group: [describe_key [arc_key $arc]]"
+    set pin [dict get $arc pin]
+    set related [dict get $arc related_pin]
+    set type [dict get $arc timing_type]
+    set sense [dict get $arc timing_sense]
+    set delay [expr {$group eq "arcs"}]
+    set found {}
+
+    # Type and sense
+    set kind [expr {$delay ? "delay" : "check"}]
+    if {![epsid::timing::known $type] || [epsid::timing::kind $type] ne $kind} {
+        lappend found "$name has the timing type '$type', which is no $kind type"
+    } elseif {$delay && $type ni $delay_types} {
+        lappend found "$name has the timing type '$type', which discovery never writes"
+    }
+    if {$delay && $sense ni $senses} {
+        lappend found "$name has the timing sense '$sense', not one of [join $senses {, }]"
+    } elseif {!$delay && $sense ne ""} {
+        lappend found "$name has the timing sense '$sense', where a constraint has none"
+    }
+
+    # Pins
+    foreach field {pin related_pin} value [list $pin $related] {
+        set wanted [expr {$delay && $field eq "pin" ? "output" : "input"}]
+        if {$value ni [concat $inputs $outputs]} {
+            lappend found "$name has the $field '$value', which is no pin of the cell"
+        } elseif {$value ni [expr {$wanted eq "input" ? $inputs : $outputs}]} {
+            lappend found "$name has the $field '$value', which is no $wanted of the cell"
+        }
+    }
+
+    # when
+    set when [dict get $arc when]
+    set condition ""
+    if {$when ne ""} {
+        lassign [expression "$name: when" $when $inputs [list $pin $related]] ok condition
+        if {!$ok} {
+            lappend found $condition
+            set condition "invalid"
+        } elseif {1 ni [epsid::logic::truth $when [epsid::logic::vars $condition]]} {
+            lappend found "$name: when is '$when', which is never true"
+            set condition "invalid"
+        }
+    }
+
+    # Stimuli
+    set stimuli [dict get $arc stimuli]
+    if {[catch {llength $stimuli}]} {
+        lappend found "$name has the stimuli '$stimuli', which is not a list"
+    } elseif {[llength $stimuli] == 0} {
+        lappend found "$name has no stimulus"
+    } else {
+        foreach stimulus $stimuli {
+            if {$delay} {
+                lappend found {*}[check_toggle $name $stimulus $arc $condition $context]
+            } else {
+                lappend found {*}[check_sequence $name $stimulus $context]
+            }
+        }
+    }
+    if {!$delay || [llength $found] > 0} {
+        return $found
+    }
+
+    # Edge arcs stand apart from the function
+    if {$type in {rising_edge falling_edge}} {
+        if {$sense ne "non_unate"} {
+            lappend found "$name has the timing sense '$sense', where an edge arc is non_unate"
+        }
+        if {$related ne [dict get $context clock]} {
+            lappend found "$name is an edge arc from $related, which is not the clock pin"
+        }
+        return $found
+    }
+
+    # Sense from the function
+    set model [dict get $context model]
+    if {$model eq "" || ![dict exists $context functions $pin]} {
+        return $found
+    }
+    set only [expr {[dict exists $one_edge $type] ? [dict get $one_edge $type] : ""}]
+    set computed [function_sense [dict get $context functions $pin] $model $related $inputs $condition $only]
+    if {$computed eq ""} {
+        lappend found "$name: the function of $pin never [expr {$only eq "" ? "moves" : "${only}s"}] with $related where its when holds"
+    } elseif {$computed ne $sense} {
+        lappend found "$name has the timing sense '$sense', but the function of $pin makes it $computed"
+    }
+    return $found
+}
+
+# Levels of a dict of pins or nodes, keyed by the names given
+proc epsid::discovery::check_levels {name what levels names {exact 1}} {
+    if {![is_dict $levels]} {
+        return [list "$name has a stimulus whose $what is '$levels', not a set of levels"]
+    }
+    set found {}
+    dict for {node level} $levels {
+        if {$node ni $names} {
+            lappend found "$name has a stimulus whose $what sets '$node', which is not [expr {$exact ? "another input" : "a net of the netlist"}]"
+        } elseif {$level ni {0 1}} {
+            lappend found "$name has a stimulus that sets $node to '$level', not 0 or 1"
+        }
+    }
+    if {$exact} {
+        foreach node $names {
+            if {![dict exists $levels $node]} {
+                lappend found "$name has a stimulus whose $what leaves $node unset"
+            }
+        }
+    }
+    return $found
+}
+
+# A delay stimulus toggles the related pin once from a full side state
+proc epsid::discovery::check_toggle {name stimulus arc condition context} {
+    variable one_edge
+    if {![is_dict $stimulus]} {
+        return [list "$name has a stimulus '$stimulus' that is not a set of fields"]
+    }
+    set missing [lmap field {input start side seeds input_edge output_edge} {
+        expr {[dict exists $stimulus $field] ? [continue] : $field}
+    }]
+    if {[llength $missing] > 0} {
+        return [list "$name has a stimulus without [join $missing {, }]"]
+    }
+    set related [dict get $arc related_pin]
+    set inputs [dict get $context inputs]
+    set found {}
+    if {$related in $inputs && [dict get $stimulus input] ne $related} {
+        lappend found "$name has a stimulus that toggles '[dict get $stimulus input]', not its related_pin"
+    }
+    set start [dict get $stimulus start]
+    if {$start ni {0 1}} {
+        lappend found "$name has a stimulus that sets start to '$start', not 0 or 1"
+    }
+    foreach field {input_edge output_edge} {
+        if {[dict get $stimulus $field] ni {rise fall}} {
+            lappend found "$name has a stimulus whose $field is '[dict get $stimulus $field]'"
+        }
+    }
+    if {$start in {0 1} && [dict get $stimulus input_edge] ne [expr {$start ? "fall" : "rise"}]} {
+        lappend found "$name has a stimulus whose input_edge '[dict get $stimulus input_edge]' does not start at $start"
+    }
+    set type [dict get $arc timing_type]
+    if {[dict exists $one_edge $type] && [dict get $stimulus output_edge] ne [dict get $one_edge $type]} {
+        lappend found "$name has a stimulus whose output_edge is '[dict get $stimulus output_edge]', where a $type arc has [dict get $one_edge $type] only"
+    }
+    set side [dict get $stimulus side]
+    set sideProblems {}
+    if {$related in $inputs} {
+        set sideProblems [check_levels $name side $side [others $inputs [list $related]]]
+    }
+    lappend found {*}$sideProblems
+    lappend found {*}[check_levels $name seeds [dict get $stimulus seeds] [dict get $context nets] 0]
+    if {$related in $inputs && [llength $sideProblems] == 0 && $condition ni {"" invalid}
+        && ![epsid::logic::evaluate $condition $side]} {
+        lappend found "$name has a stimulus whose side [epsid::deck::describe_side $side] is outside its when"
+    }
+    return $found
+}
+
+# A constraint stimulus is a sequence of full input vectors, two of them compared
+proc epsid::discovery::check_sequence {name stimulus context} {
+    if {![is_dict $stimulus]} {
+        return [list "$name has a stimulus '$stimulus' that is not a set of fields"]
+    }
+    set missing [lmap field {steps seeds compare} {
+        expr {[dict exists $stimulus $field] ? [continue] : $field}
+    }]
+    if {[llength $missing] > 0} {
+        return [list "$name has a stimulus without [join $missing {, }]"]
+    }
+    set found {}
+    set steps [dict get $stimulus steps]
+    if {[catch {llength $steps}]} {
+        return [list "$name has a stimulus whose steps '$steps' are not a list"]
+    }
+    foreach step $steps {
+        lappend found {*}[check_levels $name step $step [dict get $context inputs]]
+    }
+    lappend found {*}[check_levels $name seeds [dict get $stimulus seeds] [dict get $context nets] 0]
+    set compare [dict get $stimulus compare]
+    if {[catch {llength $compare}] || [llength $compare] != 2} {
+        lappend found "$name has a stimulus that compares [expr {[catch {llength $compare} count] ? "'$compare'" : $count}] steps, not two"
+        return $found
+    }
+    set outside [lmap index $compare {
+        expr {[string is digit -strict $index] && $index < [llength $steps] ? [continue] : $index}
+    }]
+    if {[llength $outside] > 0} {
+        lappend found "$name has a stimulus that compares step '[lindex $outside 0]' of [llength $steps]"
+    } elseif {[lindex $compare 0] >= [lindex $compare 1]} {
+        lappend found "$name has a stimulus that compares step [lindex $compare 0] with the step [lindex $compare 1] before or at it"
+    }
+    return $found
+}
+
+# SENSE OF A FUNCTION
+# Every vector of the other inputs where when holds is taken with the related
+# pin rising and falling, from either stored value. The stored value follows
+# clear, preset and an open latch, and is held otherwise (a flop's edge is not
+# modelled). The arc is positive_unate where the output only moves with the
+# pin, negative_unate where it only moves against it and non_unate where it
+# does both. Only output edges of the given direction count when one is given.
+# Empty where the output never moves.
+proc epsid::discovery::function_sense {function model related inputs condition only} {
+    set others [others $inputs [list $related]]
+    set pairs {}
+    foreach side [side_assignments $others] {
+        if {$condition ne "" && ![epsid::logic::evaluate $condition $side]} { continue }
+        foreach start {0 1} {
+            set before [dict replace $side $related $start]
+            set after [dict replace $side $related [expr {!$start}]]
+            foreach previous {0 1} {
+                foreach first [stored_values $model $before $previous] {
+                    foreach second [stored_values $model $after $first] {
+                        set from [output_value $function $before $first]
+                        set to [output_value $function $after $second]
+                        if {$from == $to} { continue }
+                        set edge [expr {$to ? "rise" : "fall"}]
+                        if {$only ne "" && $edge ne $only} { continue }
+                        lappend pairs [expr {$start ? "fall" : "rise"}] $edge
+                    }
+                }
+            }
+        }
+    }
+    if {[llength $pairs] == 0} {
+        return ""
+    }
+    sense_of $pairs
+}
+
+proc epsid::discovery::asserted {model name vector} {
+    expr {[dict get $model $name] ne "" && [epsid::logic::evaluate [dict get $model $name] $vector]}
+}
+
+# Stored values possible under a vector after the previous one. T and X with
+# clear and preset both asserted can leave either value.
+proc epsid::discovery::stored_values {model vector previous} {
+    set clear [asserted $model clear $vector]
+    set preset [asserted $model preset $vector]
+    if {$clear && $preset} {
+        switch -- [dict get $model both] {
+            L { return 0 }
+            H { return 1 }
+            N { return $previous }
+            default { return {0 1} }
+        }
+    }
+    if {$clear} { return 0 }
+    if {$preset} { return 1 }
+    if {[asserted $model enable $vector]} {
+        return [epsid::logic::evaluate [dict get $model data_in] $vector]
+    }
+    return $previous
+}
+
+proc epsid::discovery::output_value {function vector stored} {
+    epsid::logic::evaluate $function [dict merge $vector [list IQ $stored IQN [expr {!$stored}]]]
+}
+
+# JSON READER
+# Fields in discover's order. Only a missing top-level field fails here, and
+# an arc or stimulus of another shape is kept as it is for problems to name.
 proc epsid::discovery::from_json {text} {
     set data [json::json2dict $text]
     set result {}
@@ -1131,29 +1688,45 @@ proc epsid::discovery::from_json {text} {
     if {[dict exists $data state]} {
         dict set result state [dict get $data state]
     }
-    set cell [dict get $data cell]
-    set arcs {}
-    foreach arc [dict get $data arcs] {
-        set record [fields $arc {pin related_pin timing_type timing_sense when} "an arc" $cell]
-        dict set record stimuli [lmap stimulus [dict get $arc stimuli] {
-            fields $stimulus {input start side seeds input_edge output_edge} "a stimulus" $cell
-        }]
-        lappend arcs $record
-    }
-    dict set result arcs $arcs
-    set constraints {}
-    foreach arc [dict get $data constraints] {
-        set record [fields $arc {pin related_pin timing_type when stimuli} "a constraint arc" $cell]
-        set record [dict merge [dict remove $record when stimuli] [dict create timing_sense "" when [dict get $record when]]]
-        dict set record stimuli [lmap stimulus [dict get $arc stimuli] {
-            set item [fields $stimulus {steps seeds compare} "a constraint stimulus" $cell]
-            if {[llength [dict get $item compare]] != 2} {
-                error "discovery file: a constraint stimulus of $cell compares [llength [dict get $item compare]] steps, not two"
-            }
-            set item
-        }]
-        lappend constraints $record
-    }
-    dict set result constraints $constraints
+    dict set result arcs [records [dict get $data arcs] {input start side seeds input_edge output_edge} 0]
+    dict set result constraints [records [dict get $data constraints] {steps seeds compare} 1]
     return $result
+}
+
+# A constraint arc has no sense in the file and an empty one in the result
+proc epsid::discovery::records {items stimulusFields constraint} {
+    if {[catch {llength $items}]} {
+        return $items
+    }
+    lmap item $items {
+        if {![is_dict $item]} {
+            set item
+        } else {
+            if {$constraint} {
+                dict set item timing_sense ""
+            }
+            set record [pick $item {pin related_pin timing_type timing_sense when}]
+            if {[dict exists $item stimuli]} {
+                set stimuli [dict get $item stimuli]
+                if {![catch {llength $stimuli}]} {
+                    set stimuli [lmap stimulus $stimuli {pick $stimulus $stimulusFields}]
+                }
+                dict set record stimuli $stimuli
+            }
+            set record
+        }
+    }
+}
+
+proc epsid::discovery::pick {item names} {
+    if {![is_dict $item]} {
+        return $item
+    }
+    set record {}
+    foreach name $names {
+        if {[dict exists $item $name]} {
+            dict set record $name [dict get $item $name]
+        }
+    }
+    return $record
 }
