@@ -254,15 +254,20 @@ test inputs-constraint-problems {negative setup and hold pass; a pulse width at 
         [epsid::constraint::problems [dict replace $setup values {{-1.5 x} {3 -4}}]]
 } -result {{} {} {{values row 2 holds 0, not a positive number}} {{ys holds '5 40', not the 0 of a pulse width table}} {{ys does not rise at 5}} {{values row 1 holds 'x', not a number}}}
 
+set discoveryOne [epsid::discovery::from_json [epsid::util::read_file \
+    [file join $::epsid_root tests cases discovery $inverter discovery.json]]]
+set netlistOne [epsid::netlist::from_json [epsid::util::read_file \
+    [file join $::epsid_root tests cases discovery $inverter netlist.json]]]
+
 test inputs-discovery-problems {a discovery check finds a foreign pin, a bad edge, a bad level and a bad timing type} -body {
-    set arc [lindex [dict get $cellOne arcs] 0]
+    set arc [lindex [dict get $discoveryOne arcs] 0]
     set stimulus [lindex [dict get $arc stimuli] 0]
     lmap changed [list \
         $arc [dict replace $arc related_pin B] \
         [dict replace $arc stimuli [list [dict replace $stimulus output_edge up]]] \
         [dict replace $arc stimuli [list [dict replace $stimulus start 0.5]]] \
         [dict replace $arc timing_type nokit_arc] [dict replace $arc timing_type setup_rising]] {
-        epsid::discovery::problems [dict replace $cellOne arcs [list $changed]]
+        epsid::discovery::problems [dict replace $discoveryOne arcs [list $changed]] $netlistOne
     }
 } -result {{} {{arcs: B->Y combinational negative_unate has the related_pin 'B', which is no pin of the cell}} {{arcs: A->Y combinational negative_unate has a stimulus whose output_edge is 'up'}} {{arcs: A->Y combinational negative_unate has a stimulus that sets start to '0.5', not 0 or 1}} {{arcs: A->Y nokit_arc negative_unate has the timing type 'nokit_arc', which is no delay type}} {{arcs: A->Y setup_rising negative_unate has the timing type 'setup_rising', which is no delay type}}}
 
