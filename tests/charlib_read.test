@@ -10,7 +10,7 @@ set cell INVx1_ASAP7_75t_R
 # Made-up input hashes, one digit each
 set today {}
 set digit 0
-foreach name $epsid::charlib::inputNames {
+foreach name $epsid::charlib::input_names {
     dict set today $name [string repeat [incr digit] 64]
 }
 set finished [dict create generator "make charlib (tests/charlib/run.tcl)" date 2026-12-20 \
@@ -201,9 +201,11 @@ test charlib-pending-3 {listed lines that are all seen leave nothing} -body {
     epsid::charlib::unmatched [seen_in [case_folder good $finished]] [epsid::charlib::listed [file join $cases pending_demo] $cell]
 } -result {{} {}}
 
-test charlib-pending-4 {no CharLib difference passes only with no row} -body {
-    epsid::charlib::unmatched {} {}
-} -result {{} {}}
+test charlib-pending-4 {with no CharLib difference seen, every listed row of the cell is refused as stale and nothing as unlisted} -body {
+    set rows [epsid::charlib::listed [file join $cases pending_demo] $cell]
+    list [epsid::charlib::unmatched {} {}] [epsid::charlib::unmatched {} $rows] \
+        [epsid::charlib::unmatched {} [lrange $rows 1 1]]
+} -result {{{} {}} {{} {{against the kit, Y from A (combinational) only in charlib, when 1} {against the kit, Y from A (combinational, negative_unate) only in kit, when 1}}} {{} {{against the kit, Y from A (combinational, negative_unate) only in kit, when 1}}}}
 
 test charlib-pending-guard {a run the guard stopped fails unless a row names its cell} -body {
     set fields [dict replace $failedFields outcome guard message "stopped by the 3600 s guard"]

@@ -125,7 +125,7 @@ test flow-round-trip-tables {a table file survives a round trip, failed tables a
     set done [dict create kind nldm key $key edge fall state done xs {5 10.5} ys {0.18 0.72} \
         delays {{1.25 2.5} {3 4.125}} transitions {{1 2} {3 4}} worst_ratio 0.31 points 8 fallbacks 1 reruns 2 failure ""]
     set failed [dict create kind nldm key $key edge rise state failed xs {5 10.5} ys {0.18 0.72} \
-        delays {} transitions {} worst_ratio 0 points 3 fallbacks 0 reruns 0 failure "deck x.sp (label): no output"]
+        points 3 fallbacks 0 reruns 0 failure "deck x.sp (label): no output"]
     set tables [dict create $key [dict create fall $done rise $failed]]
     set capacitances {A {rise 0.5123 fall 0.498}}
     set misses {{A->Y combinational negative_unate rise: deck x.sp (label): no output}}

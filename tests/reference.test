@@ -29,9 +29,36 @@ test reference-accepted {a delay just past a quarter of the window, or an end ju
 } -result {1 0 0 0 0}
 
 # MEASURED DELAYS
-test reference-nominal {the ratio is exactly 1 at the typical corner's nominal supply} -body {
-    epsid::reference::scale asap7 tt [epsid::kit::nominal_voltage asap7]
-} -result 1.0
+# The chain as a deck of its own, outside the reference's deck, windows and
+# memo. Its input rises and falls once, so both edges are measured.
+proc chain_job {vdd} {
+    set half [expr {$vdd / 2.0}]
+    set lines [list "* reference chain at $vdd V, both edges" \
+        ".include \"[epsid::kit::model_card asap7 tt]\"" ".temp [epsid::kit::corner_temp tt]" \
+        ".option [epsid::deck::solver_options main]" "vpower supply 0 $vdd" \
+        "vin in 0 pwl(0 0 10p 0 20p $vdd 300p $vdd 310p 0)"]
+    set nodes {in first second third fourth}
+    for {set stage 1} {$stage < [llength $nodes]} {incr stage} {
+        set input [lindex $nodes [expr {$stage - 1}]]
+        set output [lindex $nodes $stage]
+        lappend lines "Nn$stage $output $input 0 0 nmos_rvt L=20n nfin=1" \
+            "Np$stage $output $input supply supply pmos_rvt L=20n nfin=1"
+    }
+    lappend lines .control "tran 0.1p 600p" \
+        "meas tran falling trig v(first) val=$half fall=1 targ v(third) val=$half fall=1" \
+        "meas tran rising trig v(first) val=$half rise=1 targ v(third) val=$half rise=1" .endc .end
+    dict create deck "[join $lines \n]\n" expect {falling rising} label "reference chain at $vdd V"
+}
+
+# The ratios of the two edges differ by more than the 1% allowed, so a swapped
+# edge fails as well as a wrong supply or corner.
+test reference-ratio {the ratio at 0.50 V is that of the falling edge of the chain run on its own, within 1%, and not that of the rising edge} -body {
+    set ratio [epsid::reference::scale asap7 tt 0.50]
+    lassign [epsid::runner::values reference [epsid::runner::run reference [list [chain_job 0.70] [chain_job 0.50]]]] nominal low
+    set falling [expr {[dict get $low falling] / [dict get $nominal falling]}]
+    set rising [expr {[dict get $low rising] / [dict get $nominal rising]}]
+    list [expr {abs($ratio / $falling - 1) < 0.01}] [expr {abs($ratio / $rising - 1) < 0.01}]
+} -result {1 0}
 
 # A second simulation of the same chain with a step ten times finer
 test reference-finer-step {the reference delay at 0.70 V agrees with a run at a tenth of the step within 1%} -body {

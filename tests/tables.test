@@ -10,6 +10,10 @@ test tables-slowest-1 {the larger first quantity wins with its own second one, i
     list [epsid::tables::slowest {{10 4} {12 6}}] [epsid::tables::slowest {{12 6} {10 4}}]
 } -result {{12 6} {12 6}}
 
+test tables-slowest-tie {equal first quantities keep the first stimulus, in either order} -body {
+    list [epsid::tables::slowest {{10 4} {10 6}}] [epsid::tables::slowest {{10 6} {10 4}}]
+} -result {{10 4} {10 6}}
+
 test tables-slowest-2 {no stimulus} -body {
     epsid::tables::slowest {}
 } -returnCodes error -result {no stimulus to choose from}
@@ -129,6 +133,22 @@ test tables-cap-flat {a one-axis table of 11 values takes a twelfth; one of 12 f
     }
     return $found
 } -result {fill 12 failed 12}
+
+# CELL SPLIT
+# Values near 20 ps, so the bound is 2 ps and a quarter of it 0.5 ps
+proc split_at {missX missY} {
+    set table [dict create kind pair xs {0 10 20} ys {0 10 20} state probe]
+    set table [epsid::tables::split_cell $table 0 0 [expr {20 + $missX}] 20 [expr {20 + $missY}] 20]
+    list [dict get $table xs] [dict get $table ys]
+}
+
+test tables-split-larger {the axis whose midpoint misses more by a quarter of the bound or more gets the new value, in either order} -body {
+    list [split_at 0.52 0.2] [split_at 0.2 0.52]
+} -result {{{0 5.0 10 20} {0 10 20}} {{0 10 20} {0 5.0 10 20}}}
+
+test tables-split-both {both axes get a new value when neither misses by a quarter of the bound} -body {
+    list [split_at 0.48 0.2] [split_at 0.2 0.48]
+} -result {{{0 5.0 10 20} {0 5.0 10 20}} {{0 5.0 10 20} {0 5.0 10 20}}}
 
 # SCREENING
 proc screen_values {pairs} {
@@ -361,6 +381,117 @@ test tables-window-other-error {a fitted point that fails for another reason tha
     set unsettled [epsid::tables::accept $table {0 10 2} $job {final 0.7 held 0.7 delay 1e-12}]
     list [dict get $unsettled long] [catch {epsid::tables::accept $table {0 10 2} $job {delay 1e-12 transition 1e-12 final 0.7}} message] $message
 } -result {{{0 10 2} 1} 1 {key "held" not known in dictionary}}
+
+# FINISHED TABLES
+# A 2 x 2 table of the made-up kind as the rounds leave it
+proc left {state failure values worst} {
+    dict create kind window key {A Y combinational negative_unate {}} edge rise stimuli {s} xs {5 40} ys {1 2} \
+        values $values state $state worst $worst failure $failure fallbacks 0 reruns 1 long {}
+}
+
+set grid {{0 5 1} {20 10} {0 5 2} {22 11} {0 40 1} {30 15} {0 40 2} {34 17}}
+set unread [left done "" [lrange $grid 0 5] ""]
+set unfilled [left failed "deck x.sp (label): no output" [lrange $grid 0 3] ""]
+set unrefined [left failed "" $grid {0.834 0 0 0}]
+set complete [left done "" $grid ""]
+set open [left fill "" [lrange $grid 0 3] ""]
+
+proc figures {table} {
+    lmap name {delays transitions worst_ratio} {expr {[dict exists $table $name] ? $name : [continue]}}
+}
+
+test tables-finish-failed {a table whose grid cannot be read, one that never reached its centres, one past its limit and one left open keep their failure and no figure} -body {
+    lmap table [list $unread $unfilled $unrefined $open] {
+        set finished [epsid::tables::finish $table]
+        list [dict get $finished state] [dict get $finished failure] [figures $finished] [dict get $finished points]
+    }
+} -result {{failed {stimulus 0 has no value at 40 2} {} 3} {failed {deck x.sp (label): no output} {} 2} {failed {centre misses by 0.83 of the bound after 2 x 2 points} {} 4} {failed {left open in state fill} {} 2}}
+
+test tables-finish-done {a done table keeps its grids and a worst ratio of 0} -body {
+    set finished [epsid::tables::finish $complete]
+    lmap name {state delays transitions worst_ratio points reruns failure} {dict get $finished $name}
+} -result {done {{20 22} {30 34}} {{10 11} {15 17}} 0 4 1 {}}
+
+test tables-finish-miss {every failed table is a miss and a done one is not} -body {
+    lmap table [list $unread $unfilled $unrefined $complete] {epsid::tables::miss $table}
+} -result {{made-up table: stimulus 0 has no value at 40 2} {made-up table: deck x.sp (label): no output} {made-up table: centre misses by 0.83 of the bound after 2 x 2 points} {}}
+
+# Four finished tables of one cell, one of them done
+proc finished_tables {} {
+    set tables {}
+    foreach pin {A B C D} table [list $::unread $::unfilled $::unrefined $::complete] {
+        set key [list $pin Y combinational negative_unate {}]
+        dict set tables $key rise [dict replace [epsid::tables::finish $table] key $key]
+    }
+    return $tables
+}
+
+test tables-json-failed {failed tables are stored with their failure and without figures, and read back the same} -body {
+    set tables [finished_tables]
+    set text [epsid::tables::to_json window C tt_0p70v 0.70 $tables {}]
+    set back [dict get [epsid::tables::from_json window $text] tables]
+    list [expr {$back eq $tables}] [expr {[epsid::tables::to_json window C tt_0p70v 0.70 $back {}] eq $text}] \
+        [regexp -all {"worst_ratio"} $text] [regexp -all {"delays"} $text] \
+        [lmap pin {A B C D} {figures [dict get $back [list $pin Y combinational negative_unate {}] rise]}]
+} -result {1 1 1 1 {{} {} {} {delays transitions worst_ratio}}}
+
+# The stored text of the tables with one table's fields changed
+proc edited_file {pin changes {drop {}}} {
+    set tables [finished_tables]
+    set key [list $pin Y combinational negative_unate {}]
+    set table [dict merge [dict get $tables $key rise] $changes]
+    foreach name $drop {
+        dict unset table $name
+    }
+    dict set tables $key rise $table
+    epsid::tables::to_json window C tt_0p70v 0.70 $tables {}
+}
+
+# A file that to_json would refuse, made by editing a good one where PATTERN
+# matches once
+proc forced_file {pattern replacement} {
+    set text [epsid::tables::to_json window C tt_0p70v 0.70 [finished_tables] {}]
+    if {[regsub -all $pattern $text $replacement text] != 1} {
+        error "'$pattern' does not match the stored tables once"
+    }
+    return $text
+}
+
+test tables-json-failed-form {a failed table with a figure or without a failure, and a done or open one without a grid, are refused both ways} -body {
+    set found {}
+    foreach {pin changes drop} {
+        B {delays {} transitions {} worst_ratio 0} {}
+        B {failure ""} {}
+        D {} delays
+        D {failure "late"} {}
+        A {state fill} {}
+    } {
+        lappend found [catch {edited_file $pin $changes $drop} message] $message
+    }
+    foreach {pattern replacement} {
+        {("failure"\s*:\s*"deck x\.sp \(label\): no output",)} {\1 "worst_ratio": 0,}
+        {"failure"\s*:\s*"deck x\.sp \(label\): no output"} {"failure": ""}
+        {"state"\s*:\s*"done"} {"state": "failed"}
+    } {
+        lappend found [catch {epsid::tables::from_json window [forced_file $pattern $replacement]} message] $message
+    }
+    join $found \n
+} -result {1
+a window table of C, B->Y combinational negative_unate rise, has failed and still has 'delays'
+1
+a window table of C, B->Y combinational negative_unate rise, has failed with no failure
+1
+a window table of C, D->Y combinational negative_unate rise, is in state done and has no 'delays'
+1
+a window table of C, D->Y combinational negative_unate rise, is done and has the failure 'late'
+1
+a window table of C, A->Y combinational negative_unate rise, is in state fill and has no 'delays'
+1
+a window table of C, B->Y combinational negative_unate rise, has failed and still has 'worst_ratio'
+1
+a window table of C, B->Y combinational negative_unate rise, has failed with no failure
+1
+a window table of C, D->Y combinational negative_unate rise, has failed and still has 'delays'}
 
 # Expected values: the nearest box of simulated points around a point
 proc known_table {points} {

@@ -15,8 +15,8 @@ namespace eval epsid::charlib {
     variable library charlib_tt_0p70v
     # A guard against a hang, not an outcome: CharLib is left to finish
     variable guard 3600
-    variable inputNames {configuration settings subcircuit options model osdi adapter guard}
-    variable fieldNames {generator date charlib pyspice outcome status seconds command message}
+    variable input_names {configuration settings subcircuit options model osdi adapter guard}
+    variable field_names {generator date charlib pyspice outcome status seconds command message}
 }
 
 # RUN FOLDER
@@ -67,10 +67,10 @@ proc epsid::charlib::inputs {cell guard} {
 
 # SHA-256 of every input, in the order of the header
 proc epsid::charlib::hashes {inputs} {
-    variable inputNames
+    variable input_names
     set files [dict create model [epsid::kit::model_card asap7 tt] osdi [epsid::kit::osdi asap7]]
     set hashes {}
-    foreach name $inputNames {
+    foreach name $input_names {
         if {[dict exists $files $name]} {
             dict set hashes $name [epsid::cache::file_sha256 [dict get $files $name]]
         } else {
@@ -153,9 +153,9 @@ proc epsid::charlib::fixture_paths {dir cell} {
 # FIELDS holds generator, date, charlib, pyspice, outcome, status and seconds,
 # and command and message for a failed run.
 proc epsid::charlib::fixture_text {cell fields hashes {liberty ""}} {
-    variable fieldNames
+    variable field_names
     set lines [list "/* CharLib fixture of $cell"]
-    foreach name $fieldNames {
+    foreach name $field_names {
         if {[dict exists $fields $name]} {
             set value [dict get $fields $name]
             if {[regexp {[\n\r]|\*/} $value]} {
@@ -178,8 +178,8 @@ proc epsid::charlib::fixture_text {cell fields hashes {liberty ""}} {
 # Reads the fixture of a cell: a dict of path, fields and inputs (name to
 # SHA-256). A missing, doubled or garbled fixture fails with its path.
 proc epsid::charlib::fixture {dir cell} {
-    variable inputNames
-    variable fieldNames
+    variable input_names
+    variable field_names
     lassign [fixture_paths $dir $cell] liberty failed
     set present [lmap path [list $liberty $failed] {expr {[file exists $path] ? $path : [continue]}}]
     if {[llength $present] == 0} {
@@ -205,11 +205,11 @@ proc epsid::charlib::fixture {dir cell} {
             break
         }
         if {[regexp {^ \* input (\S+) (\S+)$} $line -> name hash]} {
-            if {$name ni $inputNames || [dict exists $inputs $name] || ![regexp {^[0-9a-f]{64}$} $hash]} {
+            if {$name ni $input_names || [dict exists $inputs $name] || ![regexp {^[0-9a-f]{64}$} $hash]} {
                 error "$garbled: line $number: $line"
             }
             dict set inputs $name $hash
-        } elseif {[regexp {^ \* (\S+) (\S.*)$} $line -> name value] && $name in $fieldNames
+        } elseif {[regexp {^ \* (\S+) (\S.*)$} $line -> name value] && $name in $field_names
                 && ![dict exists $fields $name]} {
             dict set fields $name $value
         } else {
@@ -229,7 +229,7 @@ proc epsid::charlib::fixture {dir cell} {
             error "$garbled: no $name"
         }
     }
-    foreach name $inputNames {
+    foreach name $input_names {
         if {![dict exists $inputs $name]} {
             error "$garbled: no input $name"
         }

@@ -235,20 +235,20 @@ proc epsid::constraint::timing {context scenario slews} {
     variable unit
     variable settle
     set scale [dict get $context scale]
-    set u [expr {$unit * $scale}]
+    set scaledUnit [expr {$unit * $scale}]
     lassign $slews first second
     set half1 [expr {[epsid::trip::ramp [expr {$first * 1e-12}]] * [epsid::trip::share middle]}]
     set half2 [expr {[epsid::trip::ramp [expr {$second * 1e-12}]] * [epsid::trip::share middle]}]
     set base [expr {$settle * $scale + max($half1, $half2)}]
     if {[dict get $scenario pulse]} {
         set xmin 0.0
-        set xmax [expr {2 * $u + 2 * $half1}]
+        set xmax [expr {2 * $scaledUnit + 2 * $half1}]
     } else {
-        set xmax [expr {$u + $half1 + $half2}]
+        set xmax [expr {$scaledUnit + $half1 + $half2}]
         set xmin [expr {-$xmax}]
     }
-    dict create unit $u half1 $half1 half2 $half2 base $base xmin $xmin xmax $xmax \
-        tail [expr {2 * $u}] settle [expr {0.5 * $settle * $scale}]
+    dict create unit $scaledUnit half1 $half1 half2 $half2 base $base xmin $xmin xmax $xmax \
+        tail [expr {2 * $scaledUnit}] settle [expr {0.5 * $settle * $scale}]
 }
 
 # Slew of each event
@@ -458,8 +458,8 @@ proc epsid::constraint::estimate {table index point} {
     }
     set best ""
     foreach item $known {
-        lassign $item kx ky value
-        set distance [expr {abs(log(double($kx) / $x)) + ($y > 0 ? abs(log(double($ky) / $y)) : 0)}]
+        lassign $item knownX knownY value
+        set distance [expr {abs(log(double($knownX) / $x)) + ($y > 0 ? abs(log(double($knownY) / $y)) : 0)}]
         if {$best eq "" || $distance < [lindex $best 0]} {
             set best [list $distance $value]
         }
@@ -472,15 +472,15 @@ proc epsid::constraint::estimate {table index point} {
 proc epsid::constraint::table_job {table index x y} {
     variable unit
     set context [dict get $table context]
-    set u [expr {$unit * [dict get $context scale]}]
+    set scaledUnit [expr {$unit * [dict get $context scale]}]
     set scenario [lindex [dict get $table stimuli] $index]
     lassign [estimate $table $index [list $x $y]] guess how
     switch -- $how {
-        line { set step [expr {$u / 50}] }
-        nearest { set step [expr {$u / 8}] }
+        line { set step [expr {$scaledUnit / 50}] }
+        nearest { set step [expr {$scaledUnit / 8}] }
         default {
-            set guess [expr {[dict get $scenario pulse] ? $u / 2 + [epsid::trip::ramp [expr {$x * 1e-12}]] : 0.0}]
-            set step [expr {$u / 4}]
+            set guess [expr {[dict get $scenario pulse] ? $scaledUnit / 2 + [epsid::trip::ramp [expr {$x * 1e-12}]] : 0.0}]
+            set step [expr {$scaledUnit / 4}]
         }
     }
     search_job $context $scenario [dict get $scenario seeds] $x \

@@ -6,11 +6,6 @@ package require epsid::trip
 package provide epsid::reference 0.1
 
 # REFERENCE DELAY
-# Windows and time steps are set for tt at the nominal supply and scaled by the
-# reference delay at the run's corner and supply over the one there. The
-# reference is a falling edge through two inverters of one-fin devices of the
-# kit's reference flavour, driven by a third and loaded by a fourth. A window
-# too short for the crossing and its settling is tried again ten times longer.
 namespace eval epsid::reference {
     variable first_window 200e-12
     variable growth 10
@@ -20,6 +15,8 @@ namespace eval epsid::reference {
     variable measured {}
 }
 
+# A falling edge through two inverters of one-fin devices of the kit's
+# reference flavour, driven by a third and loaded by a fourth
 proc epsid::reference::job {kit corner vdd window} {
     variable steps_per_window
     variable ramp
@@ -49,6 +46,8 @@ proc epsid::reference::accepted {job values} {
     expr {$delay > 0 && $delay <= [dict get $job window] / 4.0 && abs([dict get $values final]) <= $band}
 }
 
+# A window too short for the crossing and its settling is tried again ten
+# times longer.
 proc epsid::reference::delay {kit corner vdd} {
     variable measured
     variable first_window
@@ -86,7 +85,8 @@ proc epsid::reference::delay {kit corner vdd} {
     error "reference delay at $corner $vdd V: no window of the $tries tried holds the edge and its settling ([lindex $reasons end])"
 }
 
-# Ratio to tt at nominal
+# Reference delay over the one at tt and the nominal supply. Windows and time
+# steps are set for tt at the nominal supply and scaled by this ratio.
 proc epsid::reference::scale {kit corner vdd} {
     set nominal [delay $kit tt [epsid::kit::nominal_voltage $kit]]
     expr {[delay $kit $corner $vdd] / $nominal}

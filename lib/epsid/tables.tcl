@@ -258,6 +258,9 @@ proc epsid::tables::slowest {lists} {
 proc epsid::tables::value_at {table x y} {
     set lists {}
     for {set index 0} {$index < [llength [dict get $table stimuli]]} {incr index} {
+        if {![dict exists $table values [list $index $x $y]]} {
+            error "stimulus $index has no value at $x $y"
+        }
         lappend lists [dict get $table values [list $index $x $y]]
     }
     slowest $lists
@@ -478,35 +481,80 @@ proc epsid::tables::name {table} {
     {*}[kind_field $table name] $table
 }
 
-# Miss text, "" when done
-proc epsid::tables::miss {table} {
-    if {[dict get $table state] eq "done"} {
-        return ""
-    }
-    if {[dict get $table failure] ne ""} {
-        return "[name $table]: [dict get $table failure]"
-    }
-    return "[name $table]: centre misses by [format %.2f [lindex [dict get $table worst] 0]] of the bound after [llength [dict get $table xs]] x [llength [dict get $table ys]] points"
-}
-
-# Finished form of a table
-proc epsid::tables::finish {table} {
-    set quantities [kind_field $table quantities]
-    if {[catch {grids $table} grids]} {
-        set grids [lrepeat [llength $quantities] {}]
+# Failure of a table, "" when done. A table that ran out of index values has
+# no failure text of its own, so its worst centre is named instead.
+proc epsid::tables::failure {table} {
+    set failure [dict get $table failure]
+    if {$failure ne "" || [dict get $table state] eq "done"} {
+        return $failure
     }
     set worst [dict get $table worst]
-    set finished [dict create kind [dict get $table kind] key [dict get $table key] edge [dict get $table edge] \
-        state [dict get $table state] xs [dict get $table xs] ys [dict get $table ys]]
-    foreach quantity $quantities grid $grids {
-        dict set finished $quantity $grid
+    if {$worst eq ""} {
+        return "left open in state [dict get $table state]"
     }
-    dict set finished worst_ratio [expr {$worst eq "" ? 0 : [lindex $worst 0]}]
+    return "centre misses by [format %.2f [lindex $worst 0]] of the bound after [llength [dict get $table xs]] x [llength [dict get $table ys]] points"
+}
+
+# Miss text, "" when done
+proc epsid::tables::miss {table} {
+    set failure [dict get [finish $table] failure]
+    if {$failure eq ""} {
+        return ""
+    }
+    return "[name $table]: $failure"
+}
+
+# Finished form of a table, done or failed. A failed table keeps its failure
+# and counts but no grid or worst ratio, and a table whose grids cannot be
+# read has failed.
+proc epsid::tables::finish {table} {
+    set quantities [kind_field $table quantities]
+    set failure [failure $table]
+    if {$failure eq "" && [catch {grids $table} grids]} {
+        set failure $grids
+    }
+    set finished [dict create kind [dict get $table kind] key [dict get $table key] edge [dict get $table edge] \
+        state [expr {$failure eq "" ? "done" : "failed"}] xs [dict get $table xs] ys [dict get $table ys]]
+    if {$failure eq ""} {
+        foreach quantity $quantities grid $grids {
+            dict set finished $quantity $grid
+        }
+        set worst [dict get $table worst]
+        dict set finished worst_ratio [expr {$worst eq "" ? 0 : [lindex $worst 0]}]
+    }
     dict set finished points [dict size [dict get $table values]]
     foreach counter [concat fallbacks reruns [kind_field $table counters]] {
         dict set finished $counter [dict get $table $counter]
     }
-    dict set finished failure [dict get $table failure]
+    dict set finished failure $failure
+}
+
+# Problem with the fields of a stored table, "" when none. A failed table has
+# its failure and no grid or worst ratio. A table in any other state has them
+# all, and the readers name one that is not done.
+proc epsid::tables::form_problem {definition table} {
+    set figures [concat [dict get $definition quantities] worst_ratio]
+    set state [dict get $table state]
+    if {$state eq "failed"} {
+        foreach name $figures {
+            if {[dict exists $table $name]} {
+                return "has failed and still has '$name'"
+            }
+        }
+        if {[dict get $table failure] eq ""} {
+            return "has failed with no failure"
+        }
+        return ""
+    }
+    foreach name $figures {
+        if {![dict exists $table $name]} {
+            return "is in state $state and has no '$name'"
+        }
+    }
+    if {$state eq "done" && [dict get $table failure] ne ""} {
+        return "is done and has the failure '[dict get $table failure]'"
+    }
+    return ""
 }
 
 # STORED FILES
@@ -516,6 +564,10 @@ proc epsid::tables::to_json {kind cell tag vdd tables misses {extra {}}} {
     set items {}
     dict for {key edges} $tables {
         dict for {edge table} $edges {
+            set problem [form_problem $definition $table]
+            if {$problem ne ""} {
+                error "a $kind table of $cell, [epsid::discovery::describe_key $key] $edge, $problem"
+            }
             set pairs {}
             foreach name {related_pin pin timing_type timing_sense when} value $key {
                 lappend pairs $name [epsid::util::json_string $value]
@@ -526,10 +578,13 @@ proc epsid::tables::to_json {kind cell tag vdd tables misses {extra {}}} {
             foreach name {xs ys} {
                 lappend pairs $name [epsid::util::json_numbers [dict get $table $name]]
             }
-            foreach name [dict get $definition quantities] {
-                lappend pairs $name [epsid::util::json_array [lmap row [dict get $table $name] {epsid::util::json_numbers $row}]]
+            if {[dict get $table state] ne "failed"} {
+                foreach name [dict get $definition quantities] {
+                    lappend pairs $name [epsid::util::json_array [lmap row [dict get $table $name] {epsid::util::json_numbers $row}]]
+                }
+                lappend pairs worst_ratio [epsid::util::json_number [dict get $table worst_ratio]]
             }
-            foreach name [concat worst_ratio points fallbacks reruns [dict get $definition counters]] {
+            foreach name [concat points fallbacks reruns [dict get $definition counters]] {
                 lappend pairs $name [epsid::util::json_number [dict get $table $name]]
             }
             lappend items [epsid::util::json_object {*}$pairs]
@@ -554,7 +609,8 @@ proc epsid::tables::from_json {kind text} {
         error "kind: the file holds '[dict get $data kind]' tables, not $kind tables"
     }
     set fields [concat {related_pin pin timing_type timing_sense when edge state failure xs ys} \
-        [dict get $definition quantities] worst_ratio points fallbacks reruns [dict get $definition counters]]
+        points fallbacks reruns [dict get $definition counters]]
+    set figures [concat [dict get $definition quantities] worst_ratio]
     set tables {}
     foreach item [dict get $data tables] {
         foreach name $fields {
@@ -563,10 +619,15 @@ proc epsid::tables::from_json {kind text} {
             }
         }
         set key [lmap name {related_pin pin timing_type timing_sense when} {dict get $item $name}]
+        set problem [form_problem $definition $item]
+        if {$problem ne ""} {
+            error "a $kind table of [dict get $data cell], [epsid::discovery::describe_key $key] [dict get $item edge], $problem"
+        }
         set table [dict create kind $kind key $key]
-        foreach name [concat {edge state xs ys} [dict get $definition quantities] worst_ratio points fallbacks \
-                reruns [dict get $definition counters] failure] {
-            dict set table $name [dict get $item $name]
+        foreach name [concat {edge state xs ys} $figures points fallbacks reruns [dict get $definition counters] failure] {
+            if {[dict exists $item $name]} {
+                dict set table $name [dict get $item $name]
+            }
         }
         dict set tables $key [dict get $item edge] $table
     }

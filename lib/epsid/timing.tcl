@@ -40,7 +40,7 @@ namespace eval epsid::timing {
     }
 }
 
-proc epsid::timing::Entry {type} {
+proc epsid::timing::entry {type} {
     variable table
     if {![dict exists $table $type]} {
         error "unknown timing type '$type'"
@@ -54,20 +54,20 @@ proc epsid::timing::known {type} {
 }
 
 proc epsid::timing::kind {type} {
-    lindex [Entry $type] 0
+    lindex [entry $type] 0
 }
 
 proc epsid::timing::edge {type} {
-    lindex [Entry $type] 1
+    lindex [entry $type] 1
 }
 
 # Empty for a delay type
 proc epsid::timing::check {type} {
-    lindex [Entry $type] 2
+    lindex [entry $type] 2
 }
 
 proc epsid::timing::event {type} {
-    lindex [Entry $type] 3
+    lindex [entry $type] 3
 }
 
 proc epsid::timing::types {kind} {
