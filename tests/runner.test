@@ -138,6 +138,9 @@ foreach {name text} [list \
     minus-inf {{"solver": "main", "measurements": {"level": "-Inf", "cross": 5e-10}}} \
     hex       {{"solver": "main", "measurements": {"level": "0x10", "cross": 5e-10}}} \
     bare-nan  {{"solver": "main", "measurements": {"level": NaN, "cross": 5e-10}}} \
+    too-large {{"solver": "main", "measurements": {"level": 0.75, "cross": 1e999}}} \
+    too-negative {{"solver": "main", "measurements": {"level": -1e999, "cross": 5e-10}}} \
+    too-small {{"solver": "main", "measurements": {"level": 0.75, "cross": 5e-999}}} \
 ] {
     test runner-corrupt-$name "a $name cache entry is reported, simulated again and replaced" -body {
         set deck [divider 5k]

@@ -35,7 +35,9 @@ proc epsid::cache::fixed_part {model osdi} {
 
 # KEYS
 # tcllib's SHA-256 runs in C only with its critcl accelerator from the
-# tcllib-critcl package. The Tcl version takes about 90 ms a deck.
+# tcllib-critcl package. On every hundredth deck of a make lib run at fcf4033
+# (38 decks of 30 kB on average, 8-core AMD EPYC host, three runs) the pure Tcl
+# version took 60 to 122 ms a deck and the accelerator under 0.5 ms.
 proc epsid::cache::keys {decks model osdi} {
     if {!$::sha2::accel(critcl)} {
         error "tcllib's sha256 has no critcl accelerator: install the Debian package tcllib-critcl"

@@ -71,9 +71,19 @@ proc epsid::util::write_json {path text} {
 
 # NUMBERS
 # A plain number as ngspice prints one. Tcl's own test would also take NaN, Inf,
-# hexadecimal, octal, binary and surrounding spaces.
+# hexadecimal, octal, binary and surrounding spaces. A text past the double
+# range reads as Inf and one below it as zero, so both are refused, as is a
+# whole number with a leading zero, which expr reads as octal.
 proc epsid::util::is_number {value} {
-    regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $value
+    if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $value]
+        || [regexp {^[-+]?0[0-9]+$} $value]} {
+        return 0
+    }
+    set number [scan $value %g]
+    if {!(abs($number) <= 1.7976931348623157e308)} {
+        return 0
+    }
+    expr {$number != 0 || ![regexp {^[^eE]*[1-9]} $value]}
 }
 
 # Two to MOST decimals
