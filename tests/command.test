@@ -58,6 +58,8 @@ foreach {arguments message} [list \
     [list --cells "$inverter NOPE_cell"]       {*--cells: NOPE_cell not found*} \
     [list --cells "$inverter $inverter"]       {*--cells names INVx1_ASAP7_75t_R twice*} \
     [list --cells "$inverter x;y"]             {*--cells: 'x;y' is not a cell name*} \
+    {--cells invx1_asap7_75t_r}                {*--cells: invx1_asap7_75t_r is spelled INVx1_ASAP7_75t_R in the kit netlist*} \
+    [list --cells "$inverter Nand2XP33_asap7_75T_R"] {*--cells: Nand2XP33_asap7_75T_R is spelled NAND2xp33_ASAP7_75t_R in the kit netlist*} \
     {--cells {}}              {*--cells needs at least one cell name*} \
     [list $inverter]          {*unexpected argument*} \
     {--constrain DHLx1_ASAP7_75t_R} {*--constrain names DHLx1_ASAP7_75t_R, which is not in --cells*} \
@@ -75,6 +77,52 @@ foreach {arguments message} [list \
         list $status [string match $message $output] [file exists $out]
     } -result {2 1 0}
 }
+
+# A kit root that ngspice cannot read is refused before any folder is made. The
+# same names with a space or a ';' run.
+proc linked_kit {name} {
+    set root [file join $::base kits $name]
+    file mkdir [file join $root asap7]
+    foreach entry [glob -directory [file join [epsid::kit::pdk_root] asap7] *] {
+        file link -symbolic [file join $root asap7 [file tail $entry]] $entry
+    }
+    return $root
+}
+
+proc with_pdk_root {root script} {
+    set saved [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+    set ::env(PDK_ROOT) $root
+    try {
+        uplevel 1 $script
+    } finally {
+        if {$saved eq ""} { unset ::env(PDK_ROOT) } else { set ::env(PDK_ROOT) $saved }
+    }
+}
+
+set number 0
+foreach {name character} [list "it's" ' {dq"x} \" {a$b} \$ {a`b} ` "a\{b" "\{"] {
+    incr number
+    test command-kit-refused-$number "a PDK_ROOT holding $character is refused with status 2" -body {
+        set root [linked_kit $name]
+        set out [file join $base kit-refused-$number]
+        with_pdk_root $root {
+            lassign [epsid netlist --cells $inverter --out $out] status output
+        }
+        list $status [string first "epsid: PDK_ROOT holds the character $character ($root)," $output] [file exists $out]
+    } -result {2 0 0}
+}
+
+test command-kit-taken {a PDK_ROOT with a space or a ';' reads the kit netlist} -body {
+    lmap name {"kit with space" "kit;x"} {
+        set root [linked_kit $name]
+        set out [file join $base "kit-taken [string length $name]"]
+        with_pdk_root $root {
+            lassign [epsid netlist --cells $inverter --out $out] status output
+        }
+        list $status [dict get [epsid::util::read_json [file join $out cells $inverter netlist.json]] source]
+    }
+} -result [list [list 0 "$base/kits/kit with space/asap7/netlist/asap7sc7p5t_28_R.sp"] \
+    [list 0 "$base/kits/kit;x/asap7/netlist/asap7sc7p5t_28_R.sp"]]
 
 test command-refused-no-value {an option without its value does not take the next option} -body {
     set out [file join $base refused-no-value]

@@ -2,6 +2,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require epsid::kit
 package require epsid::netlist
 package require epsid::deck
+package require epsid::cache
+package require epsid::runner
 
 set inverter [epsid::netlist::read [epsid::kit::netlist asap7] INVx1_ASAP7_75t_R]
 
@@ -91,5 +93,81 @@ test deck-initial-1 {every node of a net gets a line, a port by its top-level na
         [lsearch -all -inline -glob $lines {*v(A)*}] [lsearch -all -inline -glob $lines {*v(Y)*}] \
         [llength [lsearch -all -glob $lines {*V[DS][DS]*}]]
 } -result {38 1 {{.ic v(A)=0}} {{.ic v(Y)=0.7}} 0}
+
+# KIT PATHS
+# The kit is linked into folders with awkward names. The model card path is
+# part of every deck and so of its cache key, so these decks run in a cache
+# of their own.
+set kitBase [file join $::epsid_root build test deck-[pid]]
+file delete -force $kitBase
+set kitRoot [epsid::kit::pdk_root]
+
+proc linked_kit {name} {
+    set root [file join $::kitBase $name]
+    file mkdir [file join $root asap7]
+    foreach entry [glob -directory [file join $::kitRoot asap7] *] {
+        file link -symbolic [file join $root asap7 [file tail $entry]] $entry
+    }
+    return $root
+}
+
+proc with_pdk_root {root script} {
+    set saved [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+    set ::env(PDK_ROOT) $root
+    try {
+        uplevel 1 $script
+    } finally {
+        if {$saved eq ""} { unset ::env(PDK_ROOT) } else { set ::env(PDK_ROOT) $saved }
+    }
+}
+
+test deck-kit-space {a kit in a folder named with a space runs an inverter deck} -body {
+    set root [linked_kit "kit with space"]
+    with_pdk_root $root {
+        set model [epsid::kit::model_card asap7 tt]
+        set osdi [epsid::kit::osdi asap7]
+    }
+    epsid::cache::configure [file join $kitBase cache]
+    epsid::runner::configure -jobs 1 -dir [file join $kitBase runs] -model $model -osdi $osdi
+    set deck [epsid::deck::header $inverter $model 25 0.7 "inverter from a kit path with a space"]
+    append deck "\nvin A 0 0\n.control\ntran 1p 20p\nmeas tran level find v(Y) at=10p\n.endc\n.end\n"
+    set result [lindex [epsid::runner::run kit [list [dict create deck $deck expect level label inverter]]] 0]
+    list [string match "$root/*" $model] [lindex [split $deck \n] 1] \
+        [expr {[dict exists $result failure] ? [dict get $result failure] : ""}] \
+        [format %.2f [dict get $result values level]]
+} -cleanup {
+    epsid::cache::configure build/cache
+} -result [list 1 ".include \"$kitBase/kit with space/asap7/models/ngspice/7nm_TT.pm\"" {} 0.70]
+
+test deck-kit-refused {a kit root with a character ngspice cannot read is refused before any path is given} -body {
+    set found {}
+    foreach name {"it's" {dq"x} {a$b} {a`b} "a\{b" "a\}b" "a\nb" "a\rb"} {
+        set root [linked_kit $name]
+        with_pdk_root $root {
+            lappend found [catch {epsid::kit::check asap7} message] $message \
+                [catch {epsid::kit::osdi asap7}] [catch {epsid::kit::model_card asap7 tt}]
+        }
+    }
+    return $found
+} -result [list \
+    1 "PDK_ROOT holds the character ' ($kitBase/it's), which ngspice cannot read in a file path" 1 1 \
+    1 "PDK_ROOT holds the character \" ($kitBase/dq\"x), which ngspice cannot read in a file path" 1 1 \
+    1 "PDK_ROOT holds the character \$ ($kitBase/a\$b), which ngspice cannot read in a file path" 1 1 \
+    1 "PDK_ROOT holds the character ` ($kitBase/a`b), which ngspice cannot read in a file path" 1 1 \
+    1 "PDK_ROOT holds the character \{ ($kitBase/a\{b), which ngspice cannot read in a file path" 1 1 \
+    1 "PDK_ROOT holds the character \} ($kitBase/a\}b), which ngspice cannot read in a file path" 1 1 \
+    1 "PDK_ROOT holds a line break ($kitBase/a\nb), which ngspice cannot read in a file path" 1 1 \
+    1 "PDK_ROOT holds a carriage return ($kitBase/a\rb), which ngspice cannot read in a file path" 1 1]
+
+test deck-kit-taken {a kit root with a space, a tab, a backslash or other punctuation is taken} -body {
+    lmap name [list "a b" "a\tb" {a\b} {a;b} {a*b} {a|b} {a(b)} {a!b} {a#b} {a~b}] {
+        set root [linked_kit $name]
+        with_pdk_root $root {
+            expr {[epsid::kit::osdi asap7] eq "$root/asap7/models/osdi/bsimcmg.osdi"}
+        }
+    }
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+file delete -force $kitBase
 
 cleanupTests

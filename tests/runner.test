@@ -221,6 +221,15 @@ test runner-optional-entry {an entry without an optional measurement reads, one 
     return $found
 } -result {{} {measurement slope is not a number} {no measurement level}}
 
+# The runner writes the OSDI path into .spiceinit and takes decks that include
+# the model card, and refuses a path that ngspice would misread
+test runner-path-refused {a model card or OSDI path with a quote or a $ is refused and the old one kept} -body {
+    list [catch {epsid::runner::configure -osdi "/tmp/it's/bsimcmg.osdi"} message] $message \
+        [catch {epsid::runner::configure -model {/tmp/a"b/7nm_TT.pm}} message] $message \
+        [catch {epsid::runner::configure -osdi {/tmp/a$b/bsimcmg.osdi}} message] $message \
+        [expr {[dict get $epsid::runner::settings osdi] eq $osdi && [dict get $epsid::runner::settings model] eq $model}]
+} -result {1 {runner osdi path /tmp/it's/bsimcmg.osdi holds the character ', which ngspice cannot read in a file path} 1 {runner model path /tmp/a"b/7nm_TT.pm holds the character ", which ngspice cannot read in a file path} 1 {runner osdi path /tmp/a$b/bsimcmg.osdi holds the character $, which ngspice cannot read in a file path} 1}
+
 # SHARED BATCHES
 # Tasks ask for decks in turns; each turn of every task goes into one batch.
 proc levels_task {name lowers} {

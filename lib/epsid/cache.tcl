@@ -35,9 +35,10 @@ proc epsid::cache::fixed_part {model osdi} {
 
 # KEYS
 # tcllib's SHA-256 runs in C only with its critcl accelerator from the
-# tcllib-critcl package. On every hundredth deck of a make lib run at fcf4033
-# (38 decks of 30 kB on average, 8-core AMD EPYC host, three runs) the pure Tcl
-# version took 60 to 122 ms a deck and the accelerator under 0.5 ms.
+# tcllib-critcl package. Timed on every hundredth deck of the make lib run at
+# fcf4033 (38 decks, 30 kB on average) on the 8-core AMD EPYC build host while
+# that run went on, the pure Tcl version took 60 to 122 ms a deck over three
+# runs and the accelerator under 0.5 ms.
 proc epsid::cache::keys {decks model osdi} {
     if {!$::sha2::accel(critcl)} {
         error "tcllib's sha256 has no critcl accelerator: install the Debian package tcllib-critcl"

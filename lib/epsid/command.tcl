@@ -140,7 +140,7 @@ proc epsid::command::check_folder {settings name value} {
     return $path
 }
 
-# Distinct cells of the kit
+# Distinct cells of the kit, spelled as in its netlist
 proc epsid::command::check_cells {settings name value} {
     if {[catch {llength $value} count] || $count == 0} {
         error "--cells needs at least one cell name"
@@ -159,6 +159,15 @@ proc epsid::command::check_cells {settings name value} {
     set absent [epsid::netlist::absent $path $value]
     if {[llength $absent] > 0} {
         error "--cells: [join $absent {, }] not found in $path"
+    }
+
+    # Later stages match cell names exactly, so a name must be written as the
+    # kit writes it, although ngspice and the search above ignore case.
+    foreach cell $value {
+        set spelled [epsid::netlist::spelling $path $cell]
+        if {$spelled ne $cell} {
+            error "--cells: $cell is spelled $spelled in the kit netlist"
+        }
     }
     return $value
 }

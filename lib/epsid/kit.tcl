@@ -3,6 +3,7 @@ package provide epsid::kit 0.1
 
 namespace eval epsid::kit {
     variable known {asap7}
+    variable models {}                  ;# model card path -> its .model names
     variable corners {
         tt {model TT temp 25}
         ff {model FF temp 0}
@@ -10,11 +11,35 @@ namespace eval epsid::kit {
     }
 }
 
+# The kit root must not hold a character that ngspice cannot read in the
+# paths of the OSDI model and the model card
 proc epsid::kit::pdk_root {} {
+    set root /opt/pdk
     if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-        return [epsid::util::absolute $::env(PDK_ROOT)]
+        set root [epsid::util::absolute $::env(PDK_ROOT)]
     }
-    return /opt/pdk
+    set character [path_character $root]
+    if {$character ne ""} {
+        error "PDK_ROOT holds $character ($root), which ngspice cannot read in a file path"
+    }
+    return $root
+}
+
+# SPICE PATHS
+# ngspice 45 reads the OSDI path of .spiceinit in single quotes and the model
+# card of .include in double quotes. Tried with the kit linked into folders of
+# other names: a space, a tab, \ and the other punctuation work, but osdi fails
+# on ' $ ` { } (it expands $ and runs ` through sh even inside the quotes) and
+# .include fails on ". A line break would end the line.
+proc epsid::kit::path_character {path} {
+    if {![regexp {['"$`{}\n\r]} $path character]} {
+        return ""
+    }
+    switch -- $character {
+        \n { return "a line break" }
+        \r { return "a carriage return" }
+    }
+    return "the character $character"
 }
 
 proc epsid::kit::flow_home {} {
@@ -29,6 +54,8 @@ proc epsid::kit::check {kit} {
     if {$kit ni $known} {
         error "unknown kit '$kit': EPSID characterises [join $known {, }] only"
     }
+    pdk_root
+    return
 }
 
 proc epsid::kit::need {path what} {
@@ -51,6 +78,23 @@ proc epsid::kit::model_card {kit corner} {
     }
     set model [dict get $corners $corner model]
     need [file join [pdk_root] asap7 models ngspice 7nm_$model.pm] "model card"
+}
+
+# Names of the .model lines of the corner's model card, read once a card
+proc epsid::kit::device_models {kit corner} {
+    variable models
+    set path [model_card $kit $corner]
+    if {![dict exists $models $path]} {
+        set names {}
+        foreach {line name} [regexp -all -inline -line -nocase {^[ \t]*\.model[ \t]+([^ \t\r]+)} [epsid::util::read_file $path]] {
+            lappend names $name
+        }
+        if {[llength $names] == 0} {
+            error "model card $path defines no .model"
+        }
+        dict set models $path $names
+    }
+    dict get $models $path
 }
 
 proc epsid::kit::osdi {kit} {

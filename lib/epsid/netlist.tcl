@@ -96,6 +96,16 @@ proc epsid::netlist::absent {path cells} {
     }
 }
 
+# Name of a cell as the file writes it, "" when the file does not hold it
+proc epsid::netlist::spelling {path cell} {
+    lassign [library $path] text blocks
+    set key [string tolower $cell]
+    if {![dict exists $blocks $key]} {
+        return ""
+    }
+    dict get $blocks $key name
+}
+
 # The cell and its PM_ blocks: name as written in the file, and the blocks
 proc epsid::netlist::blocks {path cell} {
     lassign [library $path] text index
@@ -483,4 +493,333 @@ proc epsid::netlist::from_json {text} {
         dict set result $name [dict get $data $name]
     }
     return $result
+}
+
+# STORED NETLIST CHECK
+# A node named 0 would be ngspice's ground inside the subcircuit
+proc epsid::netlist::is_name {text} {
+    expr {[regexp {^[A-Za-z0-9_]+$} $text] && $text ne "0"}
+}
+
+proc epsid::netlist::is_object {value} {
+    expr {![catch {dict size $value}]}
+}
+
+proc epsid::netlist::is_list {value} {
+    expr {![catch {llength $value}]}
+}
+
+# Problems of a netlist read from its file, each naming its field. MODELS are
+# the device models of the kit's model card. A file may hold any type in any
+# field, so every part is tested for its type before it is taken apart.
+proc epsid::netlist::problems {netlist models} {
+    if {![is_object $netlist]} {
+        return [list "netlist: not an object"]
+    }
+    set found {}
+    foreach field {cell source ports rails directions devices resistors capacitors net_nodes cccs} {
+        if {![dict exists $netlist $field]} {
+            lappend found "$field: missing"
+        }
+    }
+    if {[llength $found] > 0} {
+        return $found
+    }
+
+    # Cell and source
+    set cell [dict get $netlist cell]
+    if {![is_name $cell]} {
+        lappend found "cell: '$cell' is not a cell name"
+    }
+    set source [dict get $netlist source]
+    if {[string index $source 0] ne "/" || [regexp {[\n\r]} $source]} {
+        lappend found "source: '$source' is not an absolute path"
+    }
+
+    # Ports
+    set ports [dict get $netlist ports]
+    if {![is_list $ports] || [llength $ports] == 0} {
+        lappend found "ports: not a list of names"
+        set ports {}
+    }
+    set seen {}
+    foreach port $ports {
+        if {![is_name $port]} {
+            lappend found "ports: '$port' is not a name"
+        } elseif {[string tolower $port] in $seen} {
+            lappend found "ports: $port is given twice"
+        }
+        lappend seen [string tolower $port]
+    }
+
+    # Nets and their nodes
+    set nets {}
+    set netOf {}
+    set netNodes [dict get $netlist net_nodes]
+    if {![is_object $netNodes] || [dict size $netNodes] == 0} {
+        lappend found "net_nodes: not an object of nets"
+        set netNodes {}
+    }
+    dict for {net members} $netNodes {
+        if {![is_name $net]} {
+            lappend found "net_nodes: '$net' is not a net name"
+            continue
+        }
+        lappend nets $net
+        if {![is_list $members] || [string tolower $net] ni [lmap member $members {string tolower $member}]} {
+            lappend found "net_nodes: $net is not a list of nodes that holds $net"
+            continue
+        }
+        foreach node $members {
+            set key [string tolower $node]
+            if {![is_name $node]} {
+                lappend found "net_nodes: $net holds '$node', which is not a node name"
+            } elseif {[dict exists $netOf $key]} {
+                lappend found "net_nodes: node $node is in $net and in [dict get $netOf $key]"
+            } else {
+                dict set netOf $key $net
+            }
+        }
+    }
+    foreach port $ports {
+        if {[is_name $port] && $port ni $nets} {
+            lappend found "net_nodes: port $port is no net"
+        }
+    }
+
+    # Rails and directions
+    set rails [dict get $netlist rails]
+    set railNets {}
+    set railsKnown 0
+    if {![is_object $rails] || [lsort [dict keys $rails]] ne {ground power}} {
+        lappend found "rails: not an object of power and ground"
+        set rails {}
+    } else {
+        set railsKnown 1
+        foreach key {power ground} {
+            set rail [dict get $rails $key]
+            if {$rail ni $ports} {
+                lappend found "rails: $key '$rail' is not a port"
+                set railsKnown 0
+            }
+            lappend railNets $rail
+        }
+        if {[dict get $rails power] eq [dict get $rails ground]} {
+            lappend found "rails: power and ground are the same net [dict get $rails power]"
+            set railsKnown 0
+        }
+    }
+    set directions [dict get $netlist directions]
+    if {![is_object $directions]} {
+        lappend found "directions: not an object"
+        set directions {}
+    }
+    dict for {port direction} $directions {
+        if {$port ni $ports || $port in $railNets} {
+            lappend found "directions: '$port' is not a signal port"
+        } elseif {$direction ni {input output inout}} {
+            lappend found "directions: $port is '$direction', not input, output or inout"
+        }
+    }
+    # Only known rails tell which ports need a direction
+    foreach port [expr {$railsKnown ? $ports : {}}] {
+        if {$port ni $railNets && ![dict exists $directions $port]} {
+            lappend found "directions: port $port has none"
+        }
+    }
+
+    # Transistors
+    set lowerModels [lmap model $models {string tolower $model}]
+    set devices [dict get $netlist devices]
+    if {![is_list $devices] || [llength $devices] == 0} {
+        lappend found "devices: not a list of transistors"
+        set devices {}
+    }
+    set deviceNames {}
+    set index 0
+    foreach device $devices {
+        incr index
+        if {![is_object $device]} {
+            lappend found "devices: transistor $index is not an object"
+            continue
+        }
+        set missing {}
+        foreach key {name type model d g s b l nfin net_d net_g net_s net_b} {
+            if {![dict exists $device $key]} { lappend missing $key }
+        }
+        if {[llength $missing] > 0} {
+            lappend found "devices: transistor $index has no [join $missing {, }]"
+            continue
+        }
+        set name [dict get $device name]
+        if {![is_name $name]} {
+            lappend found "devices: transistor $index has the name '$name'"
+            continue
+        }
+        if {[string tolower $name] in [lmap known $deviceNames {string tolower $known}]} {
+            lappend found "devices: $name is given twice"
+        }
+        lappend deviceNames $name
+        set type [dict get $device type]
+        set model [dict get $device model]
+        if {$type ni {n p}} {
+            lappend found "devices: $name has the type '$type', not n or p"
+        }
+        if {[string tolower $model] ni $lowerModels} {
+            lappend found "devices: $name has the model '$model', which the model card does not define"
+        } elseif {$type in {n p} && ![string match -nocase ${type}mos* $model]} {
+            lappend found "devices: $name of type $type has the model $model"
+        }
+        set l [dict get $device l]
+        if {![epsid::util::is_number $l] || $l <= 0} {
+            lappend found "devices: $name has l '$l', not a positive number"
+        }
+        set nfin [dict get $device nfin]
+        if {![regexp {^[1-9][0-9]*$} $nfin]} {
+            lappend found "devices: $name has nfin '$nfin', not a positive whole number"
+        }
+        foreach terminal {d g s b} {
+            set node [dict get $device $terminal]
+            set net [dict get $device net_$terminal]
+            if {![is_name $node]} {
+                lappend found "devices: $name has the $terminal node '$node'"
+            } elseif {$net ni $nets} {
+                lappend found "devices: $name has net_$terminal '$net', which is no net"
+            } elseif {![dict exists $netOf [string tolower $node]] || [dict get $netOf [string tolower $node]] ne $net} {
+                lappend found "devices: $name has the $terminal node $node, which is not a node of net_$terminal $net"
+            }
+        }
+    }
+
+    # Resistors and capacitors
+    foreach kind {resistors capacitors} {
+        set elements [dict get $netlist $kind]
+        if {![is_list $elements]} {
+            lappend found "$kind: not a list"
+            continue
+        }
+        set seen {}
+        set index 0
+        foreach element $elements {
+            incr index
+            if {![is_list $element] || [llength $element] != 4} {
+                lappend found "$kind: element $index is not a name, two nodes and a value"
+                continue
+            }
+            lassign $element name a b value
+            if {![is_name $name]} {
+                lappend found "$kind: element $index has the name '$name'"
+                continue
+            }
+            if {[string tolower $name] in $seen} {
+                lappend found "$kind: $name is given twice"
+            }
+            lappend seen [string tolower $name]
+            if {![epsid::util::is_number $value] || $value <= 0} {
+                lappend found "$kind: $name has the value '$value', not a positive number"
+            }
+            set ends {}
+            foreach node [list $a $b] {
+                if {![is_name $node]} {
+                    lappend found "$kind: $name has the node '$node'"
+                } elseif {![dict exists $netOf [string tolower $node]]} {
+                    lappend found "$kind: $name has the node $node, which is in no net"
+                } else {
+                    lappend ends [dict get $netOf [string tolower $node]]
+                }
+            }
+            if {$kind eq "resistors" && [llength $ends] == 2 && [lindex $ends 0] ne [lindex $ends 1]} {
+                lappend found "resistors: $name joins the nets [join $ends { and }]"
+            }
+        }
+    }
+
+    # Channel-connected components
+    set cccs [dict get $netlist cccs]
+    if {![is_list $cccs]} {
+        lappend found "cccs: not a list"
+        set cccs {}
+    }
+    set owner {}
+    set index 0
+    foreach ccc $cccs {
+        incr index
+        set lists [expr {[is_object $ccc] && [lsort [dict keys $ccc]] eq {devices inputs nets outputs}}]
+        foreach key {nets devices inputs outputs} {
+            if {$lists && ![is_list [dict get $ccc $key]]} { set lists 0 }
+        }
+        if {!$lists} {
+            lappend found "cccs: component $index is not an object of the lists nets, devices, inputs and outputs"
+            continue
+        }
+        foreach net [dict get $ccc nets] {
+            if {$net ni $nets || $net in $railNets} {
+                lappend found "cccs: component $index holds '$net', which is no signal net"
+            } elseif {[dict exists $owner net $net]} {
+                lappend found "cccs: net $net is in components [dict get $owner net $net] and $index"
+            } else {
+                dict set owner net $net $index
+            }
+        }
+        foreach device [dict get $ccc devices] {
+            if {$device ni $deviceNames} {
+                lappend found "cccs: component $index holds '$device', which is no transistor"
+            } elseif {[dict exists $owner device $device]} {
+                lappend found "cccs: transistor $device is in components [dict get $owner device $device] and $index"
+            } else {
+                dict set owner device $device $index
+            }
+        }
+        foreach net [dict get $ccc inputs] {
+            if {$net ni $nets} {
+                lappend found "cccs: component $index has the input '$net', which is no net"
+            }
+        }
+        foreach net [dict get $ccc outputs] {
+            if {$net ni [dict get $ccc nets]} {
+                lappend found "cccs: component $index has the output '$net', which is none of its nets"
+            }
+        }
+    }
+
+    # Derived fields against the transistors and resistors they come from
+    if {[llength $found] == 0} {
+        set parent {}
+        foreach resistor [dict get $netlist resistors] {
+            set a [find parent [string tolower [lindex $resistor 1]]]
+            set b [find parent [string tolower [lindex $resistor 2]]]
+            if {$a ne $b} { dict set parent $a $b }
+        }
+        dict for {net members} $netNodes {
+            set roots [lsort -unique [lmap member $members {find parent [string tolower $member]}]]
+            if {[llength $roots] > 1} {
+                lappend found "net_nodes: the nodes of $net are not joined by resistors"
+            }
+        }
+
+        if {[catch {rails $devices $ports} derived]} {
+            lappend found "rails: $derived"
+        } elseif {[dict get $derived power] ne [dict get $rails power] || [dict get $derived ground] ne [dict get $rails ground]} {
+            lappend found "rails: power [dict get $rails power] and ground [dict get $rails ground] are not the bulk nets [dict get $derived power] and [dict get $derived ground]"
+        } elseif {[catch {directions $devices $ports $rails} derived]} {
+            lappend found "directions: $derived"
+        } else {
+            foreach {port direction} $derived {
+                if {[dict get $directions $port] ne $direction} {
+                    lappend found "directions: $port is [dict get $directions $port], but the transistors make it $direction"
+                }
+            }
+            if {[catch {ccc_form [cccs $devices $ports $rails]} derived] || $derived ne [ccc_form $cccs]} {
+                lappend found "cccs: not the components of the transistors"
+            }
+        }
+    }
+    return $found
+}
+
+# Components compared without order
+proc epsid::netlist::ccc_form {cccs} {
+    lsort [lmap ccc $cccs {
+        lmap key {nets devices inputs outputs} {lsort [dict get $ccc $key]}
+    }]
 }

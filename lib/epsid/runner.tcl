@@ -1,6 +1,7 @@
 package require epsid::util
 package require epsid::cache
 package require epsid::deck
+package require epsid::kit
 package provide epsid::runner 0.1
 
 namespace eval epsid::runner {
@@ -38,6 +39,9 @@ proc epsid::runner::configure {args} {
         if {$key eq "progress" && $value ne "" && $value ni [chan names]} {
             error "runner progress channel '$value' is not open"
         }
+        if {$key in {model osdi} && [set character [epsid::kit::path_character $value]] ne ""} {
+            error "runner $key path $value holds $character, which ngspice cannot read in a file path"
+        }
         dict set settings $key $value
     }
 }
@@ -65,8 +69,9 @@ proc epsid::runner::slots {dir count} {
     for {set slot 1} {$slot <= $count} {incr slot} {
         set folder [file join $dir slot$slot]
         file mkdir $folder
+        # ngspice's osdi command strips single quotes but keeps double ones
         epsid::util::write_file [file join $folder .spiceinit] \
-            "set num_threads=1\nosdi [dict get $settings osdi]\n"
+            "set num_threads=1\nosdi '[dict get $settings osdi]'\n"
     }
 }
 

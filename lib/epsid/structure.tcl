@@ -380,3 +380,150 @@ proc epsid::structure::from_json {text} {
     }
     return $result
 }
+
+# STORED STRUCTURE CHECK
+# Problems of a structure read from its file against the netlist of the cell,
+# each naming its field
+proc epsid::structure::problems {structure netlist} {
+    if {[catch {
+        set nets [dict keys [dict get $netlist net_nodes]]
+        set gates {}
+        foreach device [dict get $netlist devices] {
+            dict set gates [dict get $device name] [dict get $device net_g]
+        }
+        set inputs {}
+        dict for {port direction} [dict get $netlist directions] {
+            if {$direction eq "input"} { lappend inputs $port }
+        }
+        set cccCount [llength [dict get $netlist cccs]]
+    }]} {
+        return [list "netlist: cannot be read, so the structure cannot be checked against it"]
+    }
+    if {[catch {dict size $structure}]} {
+        return [list "structure: not an object"]
+    }
+    set found {}
+    foreach field {loops clock_candidates async_candidates inverters} {
+        if {![dict exists $structure $field]} {
+            lappend found "$field: missing"
+        }
+    }
+    if {[llength $found] > 0} {
+        return $found
+    }
+
+    # Storage loops
+    set loops [dict get $structure loops]
+    if {[catch {llength $loops}]} {
+        lappend found "loops: not a list"
+        set loops {}
+    }
+    set taken {}
+    set index 0
+    foreach loop $loops {
+        incr index
+        set fields {cccs nodes pass_devices pull_devices pass_gates pull_gates}
+        set lists [expr {![catch {dict size $loop}] && [lsort [dict keys $loop]] eq [lsort $fields]}]
+        foreach key $fields {
+            if {$lists && [catch {llength [dict get $loop $key]}]} { set lists 0 }
+        }
+        if {!$lists} {
+            lappend found "loops: loop $index is not an object of the lists [join $fields {, }]"
+            continue
+        }
+        if {[llength [dict get $loop cccs]] == 0} {
+            lappend found "loops: loop $index has no components"
+        }
+        foreach which [dict get $loop cccs] {
+            if {![regexp {^(0|[1-9][0-9]*)$} $which] || $which >= $cccCount} {
+                lappend found "loops: loop $index has the component '$which', not a whole number below $cccCount"
+            } elseif {[dict exists $taken $which]} {
+                lappend found "loops: component $which is in loops [dict get $taken $which] and $index"
+            } else {
+                dict set taken $which $index
+            }
+        }
+        if {[llength [dict get $loop nodes]] == 0} {
+            lappend found "loops: loop $index has no nodes"
+        }
+        foreach key {nodes pass_gates pull_gates} {
+            foreach net [dict get $loop $key] {
+                if {$net ni $nets} {
+                    lappend found "loops: loop $index has '$net' in $key, which is no net of the netlist"
+                }
+            }
+        }
+        foreach kind {pass pull} {
+            set known 1
+            foreach name [dict get $loop ${kind}_devices] {
+                if {![dict exists $gates $name]} {
+                    lappend found "loops: loop $index has '$name' in ${kind}_devices, which is no transistor of the netlist"
+                    set known 0
+                }
+            }
+            if {$known} {
+                set expected [lsort -unique [lmap name [dict get $loop ${kind}_devices] {dict get $gates $name}]]
+                if {[lsort -unique [dict get $loop ${kind}_gates]] ne $expected} {
+                    lappend found "loops: loop $index has ${kind}_gates [dict get $loop ${kind}_gates], but its ${kind}_devices are gated by $expected"
+                }
+            }
+        }
+    }
+
+    # Candidates and inverters
+    foreach field {clock_candidates async_candidates} {
+        set candidates [dict get $structure $field]
+        if {[catch {llength $candidates}]} {
+            lappend found "$field: not a list"
+            continue
+        }
+        set seen {}
+        foreach pin $candidates {
+            if {$pin ni $inputs} {
+                lappend found "$field: '$pin' is not an input port"
+            } elseif {$pin in $seen} {
+                lappend found "$field: $pin is given twice"
+            }
+            lappend seen $pin
+        }
+    }
+    set inverters [dict get $structure inverters]
+    if {[catch {dict size $inverters}]} {
+        lappend found "inverters: not an object"
+        set inverters {}
+    }
+    dict for {from to} $inverters {
+        foreach net [list $from $to] {
+            if {$net ni $nets} {
+                lappend found "inverters: '$net' is no net of the netlist"
+            }
+        }
+        if {$from eq $to} {
+            lappend found "inverters: $from drives itself"
+        }
+    }
+
+    # The file holds nothing but the analysis of the netlist, so any other
+    # content is from another netlist or was edited
+    if {[llength $found] == 0 && ![catch {analyse $netlist} derived]} {
+        foreach field {loops clock_candidates async_candidates inverters} {
+            if {[stored_form $field [dict get $structure $field]] ne [stored_form $field [dict get $derived $field]]} {
+                lappend found "$field: not what the netlist gives ([dict get $derived $field])"
+            }
+        }
+    }
+    return $found
+}
+
+# A field compared without order
+proc epsid::structure::stored_form {field value} {
+    switch -- $field {
+        loops {
+            lsort [lmap loop $value {
+                lmap key {cccs nodes pass_devices pull_devices pass_gates pull_gates} {lsort [dict get $loop $key]}
+            }]
+        }
+        inverters { lsort -stride 2 -index 0 $value }
+        default { lsort $value }
+    }
+}
