@@ -138,6 +138,9 @@ foreach {name text} [list \
     minus-inf {{"solver": "main", "measurements": {"level": "-Inf", "cross": 5e-10}}} \
     hex       {{"solver": "main", "measurements": {"level": "0x10", "cross": 5e-10}}} \
     bare-nan  {{"solver": "main", "measurements": {"level": NaN, "cross": 5e-10}}} \
+    too-large {{"solver": "main", "measurements": {"level": 0.75, "cross": 1e999}}} \
+    too-negative {{"solver": "main", "measurements": {"level": -1e999, "cross": 5e-10}}} \
+    too-small {{"solver": "main", "measurements": {"level": 0.75, "cross": 5e-999}}} \
 ] {
     test runner-corrupt-$name "a $name cache entry is reported, simulated again and replaced" -body {
         set deck [divider 5k]
@@ -217,6 +220,15 @@ test runner-optional-entry {an entry without an optional measurement reads, one 
     }
     return $found
 } -result {{} {measurement slope is not a number} {no measurement level}}
+
+# The runner writes the OSDI path into .spiceinit and takes decks that include
+# the model card, and refuses a path that ngspice would misread
+test runner-path-refused {a model card or OSDI path with a quote or a $ is refused and the old one kept} -body {
+    list [catch {epsid::runner::configure -osdi "/tmp/it's/bsimcmg.osdi"} message] $message \
+        [catch {epsid::runner::configure -model {/tmp/a"b/7nm_TT.pm}} message] $message \
+        [catch {epsid::runner::configure -osdi {/tmp/a$b/bsimcmg.osdi}} message] $message \
+        [expr {[dict get $epsid::runner::settings osdi] eq $osdi && [dict get $epsid::runner::settings model] eq $model}]
+} -result {1 {runner osdi path /tmp/it's/bsimcmg.osdi holds the character ', which ngspice cannot read in a file path} 1 {runner model path /tmp/a"b/7nm_TT.pm holds the character ", which ngspice cannot read in a file path} 1 {runner osdi path /tmp/a$b/bsimcmg.osdi holds the character $, which ngspice cannot read in a file path} 1}
 
 # SHARED BATCHES
 # Tasks ask for decks in turns; each turn of every task goes into one batch.
