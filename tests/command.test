@@ -263,7 +263,7 @@ test command-stored-stages {table and Liberty stages from the stored files write
 
 test command-stored-missing {a stage without the files of the one before names the command to run} -body {
     epsid liberty --cells BUFx2_ASAP7_75t_R --out [file join $base signal-TERM]
-} -match glob -result {1 {*BUFx2_ASAP7_75t_R has no discovery file*run 'bin/epsid discover' on it first*}}
+} -match glob -result {1 {*BUFx2_ASAP7_75t_R has no netlist file*run 'bin/epsid netlist' on it first*}}
 
 # LEFT OUT CELLS
 # AO333x1 has nine inputs, more than discovery takes, so it is left out.
@@ -313,9 +313,9 @@ test command-stage-registered {a registered stage runs through the usage, dispat
 } -match glob -output {*left out: INVx1_ASAP7_75t_R INVx1_ASAP7_75t_R has no netlist file*run 'bin/epsid netlist' on it first*} \
     -result {1 3 0 0 {INVx1_ASAP7_75t_R 4} {netlist discover nldm constraints liberty ports}}
 
-test command-stage-unknown-file {a stage that reads no file of a cell is refused} -body {
+test command-stage-unknown-file {a stage that reads no kind of stage file is refused} -body {
     epsid::flow::stage nofile {nokit} {} count_ports "reads a file that no stage writes"
-} -returnCodes error -result {stage nofile reads 'nokit', which is no file of a cell}
+} -returnCodes error -result {stage nofile reads 'nokit', which is no kind of stage file}
 
 file delete -force $base
 cleanupTests

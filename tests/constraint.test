@@ -293,18 +293,23 @@ test constraint-estimate-1 {a guess comes from the line between known neighbours
 } -result {20 line 8 line 10 nearest {}}
 
 # STORED TABLES
-test constraint-json-1 {a constraint file keeps its tables and misses} -body {
+test constraint-json-1 {a constraint file keeps its tables, misses and the keys of the arcs missed} -body {
     set table [dict create key {CLK D setup_rising {} !SE} edge rise state done xs {5 40} ys {5 40} \
         values {{1 2} {3 4}} worst_ratio 0 points 4 searches 5 trials 30 fallbacks 0 reruns 0 failure ""]
-    set text [epsid::constraint::to_json C tt_0p70v 0.70 [dict create {CLK D setup_rising {} !SE} [dict create rise $table]] {m}]
+    set text [epsid::constraint::to_json C tt_0p70v 0.70 [dict create {CLK D setup_rising {} !SE} [dict create rise $table]] \
+        {m} {{CLK D hold_rising {} !SE}}]
     set back [epsid::constraint::from_json $text]
     list [dict get $back constraint_misses] [dict get $back constraints {CLK D setup_rising {} !SE} rise values] \
-        [dict get $back constraints {CLK D setup_rising {} !SE} rise trials]
-} -result {m {{1 2} {3 4}} 30}
+        [dict get $back constraints {CLK D setup_rising {} !SE} rise trials] [dict get $back constraint_listed]
+} -result {m {{1 2} {3 4}} 30 {{CLK D hold_rising {} !SE}}}
 
 test constraint-json-2 {a constraint file without tables fails} -body {
     epsid::constraint::from_json {{"kind": "constraint", "cell": "C", "corner": "tt", "vdd": 0.7, "misses": []}}
 } -returnCodes error -result {constraint file has no 'tables'}
+
+test constraint-json-3 {a constraint file without the keys of the arcs missed fails} -body {
+    epsid::constraint::from_json {{"kind": "constraint", "cell": "C", "corner": "tt", "vdd": 0.7, "misses": [], "tables": []}}
+} -returnCodes error -result {constraint file has no 'listed'}
 
 # ARCS LEFT OUT BY THE PENDING LIST
 set finished {state done xs {5 40} ys {5 40} values {{-1.5 2} {3 4}}}

@@ -55,10 +55,10 @@ proc trial {context scenario offset {slews {5 5}}} {
     set label "[dict get $netlist cell] [dict get $scenario type] trial at [format %.3f [expr {$offset * 1e12}]] ps"
     set deck [epsid::deck::render [epsid::deck::template transient] [dict create \
         HEADER [epsid::deck::header $netlist [dict get $context model] [dict get $context temp] $vdd $label] \
-        SOURCES ".param xoff=[epsid::util::fmt $offset 9]\n[epsid::constraint::sources [dict get $context inputs] $scenario $times $vdd]" \
-        LOADS "cload $output 0 [epsid::util::fmt [expr {[lindex [epsid::nldm::load_index [dict get $netlist cell]] 0] * 1e-15}] 8]" \
+        SOURCES ".param xoff=[epsid::util::format_number $offset 9]\n[epsid::constraint::sources [dict get $context inputs] $scenario $times $vdd]" \
+        LOADS "cload $output 0 [epsid::util::format_number [expr {[lindex [epsid::nldm::load_index [dict get $netlist cell]] 0] * 1e-15}] 8]" \
         IC [epsid::deck::initial $netlist $levels $vdd] \
-        STEP 0.5e-12 STOP [epsid::util::fmt $stop 9] MEASURES [join $measures \n]]]
+        STEP 0.5e-12 STOP [epsid::util::format_number $stop 9] MEASURES [join $measures \n]]]
     set expect [expr {$trigger > 0 ? {high low final crossing} : {high low final}}]
     set result [lindex [epsid::runner::run constraint_test [list [dict create deck $deck expect $expect label $label]]] 0]
     if {[dict exists $result failure]} {

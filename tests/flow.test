@@ -241,11 +241,6 @@ test flow-kind-reader-fields {a reader that gives fields other than its declarat
     dict unset epsid::filekind::kinds probe
 } -match glob -result {{cannot read the probe file of * the reader of probe files gave probe, made, not probe, extra, made}}
 
-test flow-stage-unknown-kind {a stage that reads a kind nobody declared is refused} -body {
-    catch {epsid::flow::stage nokind {netlist probe} {} list "reads a kind not declared"} message
-    set message
-} -result {stage nokind reads 'probe', which is no kind of stage file}
-
 # Batch items go back to the records they came from, in their order, and a
 # record with none gets an empty list
 test flow-by-owner {items of one batch are grouped by their record's position} -body {

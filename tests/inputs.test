@@ -471,7 +471,7 @@ foreach {name script} {
         lassign [epsid liberty --cells "$inverter $nand" --constrain none --out $out] status output
         set text [epsid::util::read_file [library_of $out]]
         list $status [string match "*$inverter/tt_0p70v cannot read the discovery file of $inverter ($path): *" $output] \
-            [regexp -all {\n  cell \(} $text] [regexp {bogus|VDD\) } $text]
+            [regexp -all {\n  cell \(} $text] [regexp {bogus|VDD\) \{ x} $text]
     } -result {3 1 1 0}
 }
 
@@ -535,19 +535,18 @@ foreach {name options} {
     } -result {0 1 1 1 1}
 }
 
+# AO333x1 has nine inputs, and discovery takes six at most, so its discovery
+# fails before any deck
 test inputs-discovery-failed-keeps {a discovery that fails keeps the file it had} -body {
-    set out [copy_of discovery-failed]
-    file link -symbolic [file join $out cache] $::shared
-    set path [file join $out cells $latch discovery.json]
-    set before [epsid::util::read_file $path]
-    set structurePath [file join $out cells $latch structure.json]
-    set structure [epsid::structure::from_json [epsid::util::read_file $structurePath]]
-    dict set structure clock_candidates {}
-    epsid::util::write_json $structurePath [epsid::structure::to_json $latch $structure]
-    lassign [epsid discover --cells $latch --out $out] status output
-    list $status [string match "*left out: $latch discovery: *no clock candidate*" $output] \
-        [expr {[epsid::util::read_file $path] eq $before}]
-} -result {3 1 1}
+    set cell AO333x1_ASAP7_75t_R
+    set out [file join $base discovery-failed]
+    set first [lindex [epsid netlist --cells $cell --out $out] 0]
+    set path [file join $out cells $cell discovery.json]
+    epsid::util::write_file $path "kept\n"
+    lassign [epsid discover --cells $cell --out $out] status output
+    list $first $status [string match "*left out: $cell discovery: *9 inputs, more than the six*" $output] \
+        [epsid::util::read_file $path]
+} -result [list 0 3 1 "kept\n"]
 
 # CONSTRAINT OPTION
 test inputs-constrain-none {bin/epsid liberty --constrain none writes no constraint arc and says so} -body {

@@ -63,12 +63,12 @@ proc preset_under_reset {slewPs loadFf clock data} {
     set label "DFFASRHQNx1_ASAP7_75t_R SETN->QN rise under reset, CLK=$clock D=$data, second simulation, slew $slewPs ps load $loadFf fF"
     set deck [epsid::deck::render [epsid::deck::template delay] [dict create \
         HEADER [epsid::deck::header $netlist [dict get $context model] [dict get $context temp] $vdd $label] \
-        SOURCES [join $sources \n] OUTPUT QN LOAD [epsid::util::fmt [expr {$loadFf * 1e-15}] 8] \
+        SOURCES [join $sources \n] OUTPUT QN LOAD [epsid::util::format_number [expr {$loadFf * 1e-15}] 8] \
         IC [epsid::deck::initial $netlist [epsid::structure::defined_levels $netlist [dict get $context structure] \
             $levels $start] $vdd] \
-        STEP [epsid::util::fmt [expr {$stop / 2000.0}] 6] STOP [epsid::util::fmt $stop 9] \
-        HOLD [epsid::util::fmt [expr {$stop - 100e-12}] 9] FINAL [epsid::util::fmt [expr {$stop - 5e-12}] 9] \
-        INPUT SETN HALF [expr {$vdd / 2.0}] START [epsid::util::fmt [expr {$release - 10e-12}] 9] \
+        STEP [epsid::util::format_number [expr {$stop / 2000.0}] 6] STOP [epsid::util::format_number $stop 9] \
+        HOLD [epsid::util::format_number [expr {$stop - 100e-12}] 9] FINAL [epsid::util::format_number [expr {$stop - 5e-12}] 9] \
+        INPUT SETN HALF [expr {$vdd / 2.0}] START [epsid::util::format_number [expr {$release - 10e-12}] 9] \
         INPUT_EDGE rise OUTPUT_EDGE rise FIRST [expr {0.1 * $vdd}] SECOND [expr {0.9 * $vdd}]]]
     set job [dict create deck $deck expect {delay transition final held} label $label rising 1 vdd $vdd]
     set result [lindex [epsid::runner::run second [list $job]] 0]
@@ -180,7 +180,7 @@ proc release_both {first second offset clock data} {
         SOURCES [join $sources \n] LOADS "cload QN 0 1.8e-16" \
         IC [epsid::deck::initial $netlist [epsid::structure::defined_levels $netlist [dict get $context structure] \
             $levels [vector $levels]] $vdd] \
-        STEP 0.5e-12 STOP [epsid::util::fmt $stop 9] \
+        STEP 0.5e-12 STOP [epsid::util::format_number $stop 9] \
         MEASURES [join [list "meas tran high max v(QN) from=$from to=[expr {$stop - 1e-12}]" \
             "meas tran low min v(QN) from=$from to=[expr {$stop - 1e-12}]" \
             "meas tran final find v(QN) at=[expr {$stop - 1e-12}]"] \n]]]
@@ -248,7 +248,7 @@ proc gate_pulse {width side} {
         SOURCES [join $sources \n] LOADS "cload GCLK 0 1.8e-16" \
         IC [epsid::deck::initial $netlist [epsid::structure::defined_levels $netlist [dict get $context structure] \
             $levels [dict get [lindex [epsid::discovery::variants $context $levels] 0] seeds]] $vdd] \
-        STEP 0.5e-12 STOP [epsid::util::fmt $stop 9] \
+        STEP 0.5e-12 STOP [epsid::util::format_number $stop 9] \
         MEASURES [join [list "meas tran settled when v(GCLK)=[expr {0.9 * $vdd}] rise=1" \
             "meas tran final find v(GCLK) at=[expr {$stop - 1e-12}]"] \n]]]
     set result [lindex [epsid::runner::run second [list [dict create deck $deck expect {settled final} label $label]]] 0]

@@ -95,7 +95,7 @@ proc epsid::charlib::prepare {cell dir inputs} {
     epsid::util::write_file [file join $dir charlib.yml] $settings
     epsid::util::write_file [file join $dir $cell.yml] [dict get $inputs configuration]
     epsid::util::write_file [file join $dir .spiceinit] \
-        "set num_threads=1\nosdi [epsid::kit::osdi asap7]\n"
+        "set num_threads=1\nosdi '[epsid::kit::osdi asap7]'\n"
     return $dir
 }
 

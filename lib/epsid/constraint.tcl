@@ -266,14 +266,14 @@ proc epsid::constraint::event_slews {scenario constrained related} {
 # both edges on one pin and is xoff wide at 50%.
 proc epsid::constraint::sources {inputs scenario times vdd} {
     set start [dict get $scenario start]
-    set base [epsid::util::fmt [dict get $times base] 9]
+    set base [epsid::util::format_number [dict get $times base] 9]
     set lines {}
     if {[dict get $scenario pulse]} {
         set pin [lindex [dict get $scenario events] 0 0]
         set from [expr {[dict get $start $pin] * $vdd}]
         set to [expr {(1 - [dict get $start $pin]) * $vdd}]
-        set ramp [epsid::util::fmt [expr {2 * [dict get $times half1]}] 9]
-        set begin "($base-[epsid::util::fmt [dict get $times half1] 9])"
+        set ramp [epsid::util::format_number [expr {2 * [dict get $times half1]}] 9]
+        set begin "($base-[epsid::util::format_number [dict get $times half1] 9])"
         # Below a full ramp the pulse is a triangle of the same 50% width.
         set rise "min($ramp,($ramp+xoff)/2)"
         set fall "max(xoff,$rise+1e-15)"
@@ -292,7 +292,7 @@ proc epsid::constraint::sources {inputs scenario times vdd} {
             continue
         }
         set to [lindex [dict get $scenario events] $position 1]
-        set half [epsid::util::fmt [dict get $times half[expr {$position + 1}]] 9]
+        set half [epsid::util::format_number [dict get $times half[expr {$position + 1}]] 9]
         set centre [expr {$position == 0 ? "($base+max(0,-xoff))" : "($base+max(0,xoff))"}]
         lappend lines "vin_$pin $pin 0 pwl(0 [expr {$level * $vdd}] {$centre-$half} [expr {$level * $vdd}] {$centre+$half} [expr {$to * $vdd}])"
     }
@@ -320,15 +320,15 @@ proc epsid::constraint::search_values {scenario times vdd guess step} {
     set xmin [dict get $times xmin]
     set xmax [dict get $times xmax]
     set scale [expr {[dict get $times unit] / $epsid::constraint::unit}]
-    dict create VDD $vdd BASE [epsid::util::fmt [dict get $times base] 9] PULSE [dict get $scenario pulse] \
-        HALF1 [epsid::util::fmt [dict get $times half1] 9] HALF2 [epsid::util::fmt [dict get $times half2] 9] \
+    dict create VDD $vdd BASE [epsid::util::format_number [dict get $times base] 9] PULSE [dict get $scenario pulse] \
+        HALF1 [epsid::util::format_number [dict get $times half1] 9] HALF2 [epsid::util::format_number [dict get $times half2] 9] \
         LEVEL0 [lindex $levels 0] LEVEL1 [lindex $levels 1] LEVEL2 [lindex $levels 2] \
         COUNT [llength $transitions] TRIGGER1 [lindex $triggers 0] TRIGGER2 [lindex $triggers 1] \
-        XMIN [epsid::util::fmt $xmin 9] XMAX [epsid::util::fmt $xmax 9] \
-        GUESS [epsid::util::fmt [expr {min(max($guess, $xmin), $xmax)}] 9] STEP0 [epsid::util::fmt $step 9] \
-        FLOOR [epsid::util::fmt $floor 6] STILL_REFERENCE [epsid::util::fmt [expr {$still_reference * $scale}] 6] \
-        TAIL [epsid::util::fmt [dict get $times tail] 9] SETTLE [epsid::util::fmt [dict get $times settle] 9] \
-        LIMIT $trials LARGEST_STEP [epsid::util::fmt [expr {$step_share * [dict get $times unit]}] 6] \
+        XMIN [epsid::util::format_number $xmin 9] XMAX [epsid::util::format_number $xmax 9] \
+        GUESS [epsid::util::format_number [expr {min(max($guess, $xmin), $xmax)}] 9] STEP0 [epsid::util::format_number $step 9] \
+        FLOOR [epsid::util::format_number $floor 6] STILL_REFERENCE [epsid::util::format_number [expr {$still_reference * $scale}] 6] \
+        TAIL [epsid::util::format_number [dict get $times tail] 9] SETTLE [epsid::util::format_number [dict get $times settle] 9] \
+        LIMIT $trials LARGEST_STEP [epsid::util::format_number [expr {$step_share * [dict get $times unit]}] 6] \
         STEP_SHARE $delay_step_share TAIL_SHARE $delay_tail_share \
         MIDDLE [epsid::trip::share middle] BAND [epsid::trip::share band]
 }
@@ -352,7 +352,7 @@ proc epsid::constraint::search_job {context scenario seeds constrained related g
     set ic [epsid::nldm::initial_lines $context $start $pin [dict get $start $pin] $seeds]
     set deck [render [epsid::deck::header $netlist [dict get $context model] [dict get $context temp] $vdd $label] \
         [sources [dict get $context inputs] $scenario $times $vdd] [dict get $scenario output] \
-        [epsid::util::fmt [expr {$load * 1e-15}] 8] $ic \
+        [epsid::util::format_number [expr {$load * 1e-15}] 8] $ic \
         [search_values $scenario $times $vdd $guess $step]]
     dict create deck $deck expect {status lower upper resolution reference1 reference2 trials} label $label \
         xmin [dict get $times xmin] xmax [dict get $times xmax]

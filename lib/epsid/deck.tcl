@@ -71,19 +71,19 @@ proc epsid::deck::cell_netlist {netlist} {
             [dict get $device d] [dict get $device g] [dict get $device s] [dict get $device b] \
             [dict get $device model] [dict get $device l] [dict get $device nfin]]
         if {[dict exists $device delvtrand]} {
-            append line " delvtrand=[epsid::util::fmt [dict get $device delvtrand] 6]"
+            append line " delvtrand=[epsid::util::format_number [dict get $device delvtrand] 6]"
         }
         lappend lines $line
     }
     foreach resistor [dict get $netlist resistors] {
         lassign $resistor name a b value
         if {![string match -nocase r* $name]} { set name R$name }
-        lappend lines "$name $a $b [epsid::util::fmt $value 8]"
+        lappend lines "$name $a $b [epsid::util::format_number $value 8]"
     }
     foreach capacitor [dict get $netlist capacitors] {
         lassign $capacitor name a b value
         if {![string match -nocase c* $name]} { set name C$name }
-        lappend lines "$name $a $b [epsid::util::fmt $value 8]"
+        lappend lines "$name $a $b [epsid::util::format_number $value 8]"
     }
     lappend lines ".ends $cell"
     dict set rendered $key [join $lines \n]
@@ -123,7 +123,7 @@ proc epsid::deck::initial {netlist levels vdd} {
 proc epsid::deck::pwl {points} {
     set items {}
     foreach {time value} $points {
-        lappend items "[epsid::util::fmt $time 9] [epsid::util::fmt $value 6]"
+        lappend items "[epsid::util::format_number $time 9] [epsid::util::format_number $value 6]"
     }
     return "pwl([join $items { }])"
 }

@@ -130,7 +130,7 @@ proc epsid::discovery::sequence_job {context steps seeds probe label} {
         lappend samples $time
         foreach pin $outputs {
             set name s${step}_[string tolower $pin]
-            lappend measures "meas tran $name find v($pin) at=[epsid::util::fmt $time 9]"
+            lappend measures "meas tran $name find v($pin) at=[epsid::util::format_number $time 9]"
             lappend expect $name
         }
     }
@@ -141,7 +141,7 @@ proc epsid::discovery::sequence_job {context steps seeds probe label} {
         HEADER [epsid::deck::header $netlist [dict get $context model] [dict get $context temp] $vdd $title] \
         SOURCES [join $sources \n] LOADS [join $loads \n] \
         IC [epsid::deck::initial $netlist $levels $vdd] \
-        STEP [epsid::util::fmt [expr {$stop / 50.0}] 6] STOP [epsid::util::fmt $stop 9] \
+        STEP [epsid::util::format_number [expr {$stop / 50.0}] 6] STOP [epsid::util::format_number $stop 9] \
         MEASURES [join $measures \n]]]
     return [dict create deck $deck expect $expect label $title steps $steps outputs $outputs]
 }

@@ -12,7 +12,7 @@ namespace eval epsid::liberty {
 # TABLES
 proc epsid::liberty::quoted_list {values} {
     variable digits
-    return "\"[join [lmap value $values {epsid::util::fmt $value $digits}] {, }]\""
+    return "\"[join [lmap value $values {epsid::util::format_number $value $digits}] {, }]\""
 }
 
 # One index when ys is empty
@@ -252,11 +252,11 @@ proc epsid::liberty::input_pins {discovery capacitances constraints limits roles
             lappend lines "      [dict get $roles $pin] : true;"
         }
         lappend lines "      related_power_pin : $power;" "      related_ground_pin : $ground;" \
-            "      capacitance : [epsid::util::fmt [expr {max($rise, $fall)}] $digits];" \
-            "      rise_capacitance : [epsid::util::fmt $rise $digits];" \
-            "      fall_capacitance : [epsid::util::fmt $fall $digits];"
+            "      capacitance : [epsid::util::format_number [expr {max($rise, $fall)}] $digits];" \
+            "      rise_capacitance : [epsid::util::format_number $rise $digits];" \
+            "      fall_capacitance : [epsid::util::format_number $fall $digits];"
         if {[dict exists $limits transition $pin]} {
-            lappend lines "      max_transition : [epsid::util::fmt [dict get $limits transition $pin] $digits];"
+            lappend lines "      max_transition : [epsid::util::format_number [dict get $limits transition $pin] $digits];"
         }
         lappend lines {*}[constraint_groups $discovery $constraints $pin]
         lappend lines "    \}"
@@ -280,7 +280,7 @@ proc epsid::liberty::output_pins {discovery tables limits roles} {
         lappend lines "      related_power_pin : [dict get $discovery power];" \
             "      related_ground_pin : [dict get $discovery ground];"
         if {[dict exists $limits load $pin]} {
-            lappend lines "      max_capacitance : [epsid::util::fmt [dict get $limits load $pin] $digits];"
+            lappend lines "      max_capacitance : [epsid::util::format_number [dict get $limits load $pin] $digits];"
         }
         foreach arc [dict get $discovery arcs] {
             if {[dict get $arc pin] ne $pin} { continue }

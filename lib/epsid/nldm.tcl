@@ -115,12 +115,12 @@ proc epsid::nldm::point_job {context output stimulus slewPs loadFf {expected ""}
     set deck [epsid::deck::render [epsid::deck::template delay] [dict create \
         HEADER [epsid::deck::header $netlist [dict get $context model] [dict get $context temp] $vdd $label] \
         SOURCES [sources [dict get $context inputs] [dict get $stimulus side] $input [dict get $stimulus start] $vdd $start $full] \
-        OUTPUT $output LOAD [epsid::util::fmt [expr {$loadFf * 1e-15}] 8] \
+        OUTPUT $output LOAD [epsid::util::format_number [expr {$loadFf * 1e-15}] 8] \
         IC [initial_lines $context [dict get $stimulus side] $input [dict get $stimulus start] [dict get $stimulus seeds]] \
-        STEP [epsid::util::fmt $step 6] STOP [epsid::util::fmt $stop 9] \
-        HOLD [epsid::util::fmt [expr {$stop - $tail / 3.0}] 9] \
-        FINAL [epsid::util::fmt [expr {$stop - $tail / 100.0}] 9] \
-        INPUT $input HALF [epsid::trip::volts middle $vdd] START [epsid::util::fmt [expr {$start * 0.5}] 9] \
+        STEP [epsid::util::format_number $step 6] STOP [epsid::util::format_number $stop 9] \
+        HOLD [epsid::util::format_number [expr {$stop - $tail / 3.0}] 9] \
+        FINAL [epsid::util::format_number [expr {$stop - $tail / 100.0}] 9] \
+        INPUT $input HALF [epsid::trip::volts middle $vdd] START [epsid::util::format_number [expr {$start * 0.5}] 9] \
         INPUT_EDGE [dict get $stimulus input_edge] OUTPUT_EDGE [dict get $stimulus output_edge] \
         FIRST [epsid::trip::volts [expr {$rising ? "lower" : "upper"}] $vdd] \
         SECOND [epsid::trip::volts [expr {$rising ? "upper" : "lower"}] $vdd]]]
@@ -209,8 +209,8 @@ proc epsid::nldm::charge_job {context pin side startLevel seeds {write ""}} {
         HEADER [epsid::deck::header $netlist [dict get $context model] [dict get $context temp] $vdd $label] \
         SOURCES [sources [dict get $context inputs] $side $pin $startLevel $vdd $start $full] \
         IC [initial_lines $context $side $pin $startLevel $seeds] PIN $pin \
-        STEP [epsid::util::fmt [expr {$stop / 100.0}] 6] STOP [epsid::util::fmt $stop 9] \
-        START [epsid::util::fmt [expr {$start * 0.5}] 9] WRITE $writeLine]]
+        STEP [epsid::util::format_number [expr {$stop / 100.0}] 6] STOP [epsid::util::format_number $stop 9] \
+        START [epsid::util::format_number [expr {$start * 0.5}] 9] WRITE $writeLine]]
     dict create deck $deck expect {charge} label $label edge $edge vdd $vdd
 }
 

@@ -29,12 +29,12 @@ proc epsid::reference::job {kit corner vdd window} {
         lappend chain "Nn$stage $output $input 0 0 $nmos L=$length nfin=1" \
             "Np$stage $output $input supply supply $pmos L=$length nfin=1"
     }
-    set title "reference delay at $corner [epsid::util::decimal $vdd] V, window [epsid::util::fmt $window 3] s"
+    set title "reference delay at $corner [epsid::util::decimal $vdd] V, window [epsid::util::format_number $window 3] s"
     set deck [epsid::deck::render [epsid::deck::template reference] [dict create \
         TITLE $title MODEL [epsid::kit::model_card $kit $corner] TEMP [epsid::kit::corner_temp $corner] \
-        OPTIONS [epsid::deck::solver_options main] VDD $vdd START [epsid::util::fmt $ramp 9] \
-        END [epsid::util::fmt [expr {2 * $ramp}] 9] CHAIN [join $chain \n] \
-        STEP [epsid::util::fmt [expr {$window / $steps_per_window}] 6] STOP [epsid::util::fmt $window 9] \
+        OPTIONS [epsid::deck::solver_options main] VDD $vdd START [epsid::util::format_number $ramp 9] \
+        END [epsid::util::format_number [expr {2 * $ramp}] 9] CHAIN [join $chain \n] \
+        STEP [epsid::util::format_number [expr {$window / $steps_per_window}] 6] STOP [epsid::util::format_number $window 9] \
         HALF [epsid::trip::volts middle $vdd]]]
     dict create deck $deck expect {delay final} label $title vdd $vdd window $window
 }
@@ -75,7 +75,7 @@ proc epsid::reference::delay {kit corner vdd} {
             if {[dict exists $result failure]} {
                 lappend reasons [dict get $result failure]
             } else {
-                lappend reasons "window [epsid::util::fmt $window 3] s: delay [dict get $result values delay] s, final [dict get $result values final] V"
+                lappend reasons "window [epsid::util::format_number $window 3] s: delay [dict get $result values delay] s, final [dict get $result values final] V"
             }
             set window [expr {$window * $growth}]
         }

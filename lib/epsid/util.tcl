@@ -210,7 +210,7 @@ proc epsid::util::shell_word {word} {
 # %g with DIGITS significant digits, or DIGITS decimals in exponent form where
 # %g gives an exponent. The form must not change, because the deck text is the
 # simulation cache key.
-proc epsid::util::fmt {value {digits 6}} {
+proc epsid::util::format_number {value {digits 6}} {
     set text [format "%.${digits}g" $value]
     if {[string match *e* $text]} {
         set text [format "%.${digits}e" $value]

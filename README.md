@@ -30,7 +30,7 @@ Each batch of ngspice runs prints one progress line with its stage, round, decks
 
 Windows and time steps are set for TT 0.70 V and scale with the ratio of a reference delay at the run's corner and supply to the one at TT 0.70 V, measured on a chain of one-fin inverters at the start of the first stage that simulates. The corners and middle of a delay table run with that long window, and every later point fits its window and largest step to the delay and transition that the points around it give, with one rerun in the long window where its output has not settled (`doc/method.md`). Discovery runs every cell at once, so that each batch holds the next decks of every cell.
 
-Every command takes `--cells "CELL ..."` and the options `--kit`, `--corner`, `--vdd`, `--jobs`, `--out`, `--constrain` and `--pending` that `bin/epsid help` lists with their limits. Every option and cell name is checked before any folder is made. `--vdd` takes a plain decimal in volts to the millivolt (0.7, not 7e-1 or 0x1), and 0.7, 0.70 and 0.700 name one supply, tagged `0p70v` in file names. A supply with a third decimal keeps it in the tag (0.704 V gives `tt_0p704v`). Every row of the pending list must read (`KEY REASON`, with a key of one of the forms below), or the run is refused with the row's line number. Folder and file names are made absolute before use, so a folder named `|x`, `>x` or `-x` is a plain folder. One run at a time may use an output folder, and a second one stops at once with that message. Any other failure to take the lock says what failed. A run that is interrupted by a signal ends its GNU parallel and ngspice processes with it. Every deck's result is cached as the deck ends, so a rerun continues from the last finished deck.
+Every command takes `--cells "CELL ..."` and the options `--kit`, `--corner`, `--vdd`, `--jobs`, `--out`, `--constrain` and `--pending` that `bin/epsid help` lists with their limits. Every option and cell name is checked before any folder is made, and a cell name must be spelled as in the kit netlist (the message gives the kit's spelling). `--vdd` takes a plain decimal in volts to the millivolt (0.7, not 7e-1 or 0x1), and 0.7, 0.70 and 0.700 name one supply, tagged `0p70v` in file names. A supply with a third decimal keeps it in the tag (0.704 V gives `tt_0p704v`). Every row of the pending list must read (`KEY REASON`, with a key of one of the forms below), or the run is refused with the row's line number. Folder and file names are made absolute before use, so a folder named `|x`, `>x` or `-x` is a plain folder. One run at a time may use an output folder, and a second one stops at once with that message. Any other failure to take the lock says what failed. A run that is interrupted by a signal ends its GNU parallel and ngspice processes with it. Every deck's result is cached as the deck ends, so a rerun continues from the last finished deck.
 
 A stage that starts from stored files checks each of them once as it reads it, and a stage checks its own file before writing it. Each file must be of its folder's cell, the discovery file of TT at the nominal voltage, and a table file of the run's corner and exact supply. Every number must be finite after conversion (Tcl reads `1e999` as infinity). Resistances, capacitances, lengths, delays, transitions, slews and pulse widths must be positive, fin counts positive whole numbers, and every row as long as its index. Every device model must be one of the kit's model card, and every name must be a name. A function must parse over the cell's pins and the state variables of its group (IQ, IQN), and agree with the sense of each arc it decides. Pins and rails must be ports of the cell's netlist, and the table file must hold a finished table for every arc and output edge that the discovery file lists. A file that fails leaves its cell out, listed with the file and the field. A discovery that fails keeps the file it had. `bin/epsid liberty` reads the constraint file of the cells of `--constrain` only, and a missing one leaves their constraint arcs out.
 
@@ -56,7 +56,7 @@ The installed kit is release 28, which has no ASYNC_DFFHx1. DFFASRHQNx1_ASAP7_75
 
 ## Requirements
 
-The machine image must provide ngspice 45 with OSDI, OpenSTA (`sta`), Yosys, `signoff`, `setpriv` and `flock` from util-linux, the ASAP7 kit under `$PDK_ROOT` (default `/opt/pdk`) and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`). The flow's shipped ASAP7 Liberty is read for two things only: `nom_voltage` from the header of the sequential TT file, and the arc sets that the tests compare with. No table of it is used.
+The machine image must provide ngspice 45 with OSDI, OpenSTA (`sta`), Yosys, `signoff`, `setpriv` and `flock` from util-linux, the ASAP7 kit under `$PDK_ROOT` (default `/opt/pdk`, whose path may hold spaces but none of the characters `'`, `"`, `$`, `` ` ``, `{`, `}` or a line break, which ngspice's `osdi` and `.include` lines cannot take) and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`). The flow's shipped ASAP7 Liberty is read for two things only: `nom_voltage` from the header of the sequential TT file, and the arc sets that the tests compare with. No table of it is used.
 
 ## Tests and sign-off
 
