@@ -38,7 +38,7 @@ foreach index $chosen {
     regexp -line {^tran (\S+) (\S+) uic$} $text -> step stop
     foreach variant $variants {
         set newStep [expr {$variant eq "fine" ? 1e-13 : $stop / double($variant)}]
-        regsub -line {^tran \S+ (\S+) uic$} $text "tran [epsid::util::fmt $newStep 6] \\1 uic" deck
+        regsub -line {^tran \S+ (\S+) uic$} $text "tran [epsid::util::format_number $newStep 6] \\1 uic" deck
         lappend jobs [dict create deck "$deck\n* step $variant" expect {delay transition} label "[lindex [split $text \n] 0] step $variant"]
     }
 }
