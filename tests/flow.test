@@ -172,6 +172,32 @@ test flow-two-arcs {a discovery file with one arc twice leaves its cell out and 
         [lindex [dict get [lindex $records 0] miss] 0]] [dict get [epsid::runner::counts] runs]
 } -result {1 0}
 
+# CONSTRAINT TABLES BEFORE THEIR FILE
+set pulseKey {CLK CLK min_pulse_width {} {}}
+set setupKey {CLK D setup_rising {} {}}
+set goodPulse {state done xs {5 40} ys 0 values {{20} {18}}}
+set badPulse {state done xs {5 40} ys 0 values {{20} {0}}}
+set goodSetup {state done xs {5 40} ys {5 40} values {{-1.5 2} {3 -4}}}
+
+test flow-checked-constraints {a table that fails its check takes its whole arc out, in either edge, and lists the arc once} -body {
+    set found {}
+    set setup [dict create $setupKey [dict create rise [dict replace $goodSetup key $setupKey edge rise]]]
+    foreach {rise fall} [list $badPulse $goodPulse $goodPulse $badPulse $badPulse $badPulse] {
+        set edges [dict create rise [dict replace $rise key $pulseKey edge rise] fall [dict replace $fall key $pulseKey edge fall]]
+        set checked [epsid::flow::checked_constraints [dict merge [dict create $pulseKey $edges] $setup] {earlier} [list $pulseKey]]
+        lappend found [dict keys [dict get $checked constraints]] [llength [dict get $checked constraint_misses]] \
+            [dict get $checked constraint_listed]
+    }
+    set checked [epsid::flow::checked_constraints $setup {} {}]
+    lappend found [dict keys [dict get $checked constraints]] [dict get $checked constraint_misses] [dict get $checked constraint_listed]
+} -result [list [list $setupKey] 2 [list $pulseKey] [list $setupKey] 2 [list $pulseKey] [list $setupKey] 3 [list $pulseKey] \
+    [list $setupKey] {} {}]
+
+test flow-checked-constraints-miss {the miss line names the table and its problem} -body {
+    set checked [epsid::flow::checked_constraints [dict create $pulseKey [dict create fall [dict replace $badPulse key $pulseKey edge fall]]] {} {}]
+    dict get $checked constraint_misses
+} -result {{CLK->CLK min_pulse_width fall_constraint: values row 2 holds 0, not a positive number}}
+
 # FILE KINDS
 proc probe_read {text} {
     dict create probe [string trim $text] made [dict create cell INVx1_ASAP7_75t_R]

@@ -413,7 +413,7 @@ test tables-finish-done {a done table keeps its grids and a worst ratio of 0} -b
 } -result {done {{20 22} {30 34}} {{10 11} {15 17}} 0 4 1 {}}
 
 test tables-finish-miss {every failed table is a miss and a done one is not} -body {
-    lmap table [list $unread $unfilled $unrefined $complete] {epsid::tables::miss $table}
+    lmap table [list $unread $unfilled $unrefined $complete] {epsid::tables::miss [epsid::tables::finish $table]}
 } -result {{made-up table: stimulus 0 has no value at 40 2} {made-up table: deck x.sp (label): no output} {made-up table: centre misses by 0.83 of the bound after 2 x 2 points} {}}
 
 # Four finished tables of one cell, one of them done

@@ -344,8 +344,9 @@ proc epsid::flow::finished {tables} {
     set keys {}
     foreach table $tables {
         set key [dict get $table key]
-        dict set finished $key [dict get $table edge] [epsid::tables::finish $table]
-        set miss [epsid::tables::miss $table]
+        set result [epsid::tables::finish $table]
+        dict set finished $key [dict get $table edge] $result
+        set miss [epsid::tables::miss $result]
         if {$miss ne ""} {
             lappend misses $miss
             if {$key ni $keys} {
@@ -481,26 +482,35 @@ proc epsid::flow::constraint_store {settings record tables} {
     set misses [concat [dict get $record constraint_misses] $misses]
     set listed [concat [dict get $record constraint_listed] $keys]
 
-    # A finished table that fails its check is left out with its arc
-    dict for {key edges} $finished {
-        dict for {edge table} $edges {
-            if {[dict get $table state] ne "done"} { continue }
-            set problems [epsid::constraint::problems $table]
-            if {[llength $problems] == 0} { continue }
-            dict unset finished $key $edge
-            lappend misses "[epsid::constraint::name $table]: [join $problems {; }]"
-            if {$key ni $listed} {
-                lappend listed $key
-            }
-        }
-    }
-
-    set fields [dict create constraints $finished constraint_misses $misses constraint_listed $listed]
+    set fields [checked_constraints $finished $misses $listed]
     set problems [write_stage $settings $record constraints $fields]
     if {[llength $problems] > 0} {
         error "cannot write the constraint file of $cell: [join $problems {; }]"
     }
     dict merge $record $fields
+}
+
+# A finished table that fails its check is left out with its whole arc, and
+# its arc is listed
+proc epsid::flow::checked_constraints {finished misses listed} {
+    dict for {key edges} $finished {
+        set failed 0
+        dict for {edge table} $edges {
+            if {[dict get $table state] ne "done"} { continue }
+            set problems [epsid::constraint::problems $table]
+            if {[llength $problems] > 0} {
+                lappend misses "[epsid::constraint::name $table]: [join $problems {; }]"
+                set failed 1
+            }
+        }
+        if {$failed} {
+            dict unset finished $key
+            if {$key ni $listed} {
+                lappend listed $key
+            }
+        }
+    }
+    dict create constraints $finished constraint_misses $misses constraint_listed $listed
 }
 
 # Returns the record with only the arcs that are written, and a misses.txt

@@ -495,13 +495,13 @@ proc epsid::tables::failure {table} {
     return "centre misses by [format %.2f [lindex $worst 0]] of the bound after [llength [dict get $table xs]] x [llength [dict get $table ys]] points"
 }
 
-# Miss text, "" when done
-proc epsid::tables::miss {table} {
-    set failure [dict get [finish $table] failure]
+# Miss text of a finished table, "" when done
+proc epsid::tables::miss {finished} {
+    set failure [dict get $finished failure]
     if {$failure eq ""} {
         return ""
     }
-    return "[name $table]: $failure"
+    return "[name $finished]: $failure"
 }
 
 # Finished form of a table, done or failed. A failed table keeps its failure
