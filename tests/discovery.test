@@ -483,6 +483,13 @@ test check-edge-sense {an edge arc must be non_unate in either direction, and co
         [arc_problems DHLx1_ASAP7_75t_R arcs D combinational timing_type rising_edge timing_sense non_unate]
 } -result {{{arcs: CLK->QN rising_edge positive_unate has the timing sense 'positive_unate', where an edge arc is non_unate}} {{arcs: CLK->QN rising_edge negative_unate has the timing sense 'negative_unate', where an edge arc is non_unate}} {{arcs: D->Q rising_edge non_unate is an edge arc from D, which is not the clock pin}}}
 
+test check-edge-level {an edge arc must be of the edge that the flop's clock or the latch's enable gives} -body {
+    list [arc_problems DFFHQNx2_ASAP7_75t_R arcs CLK rising_edge timing_type falling_edge] \
+        [arc_problems DFFLQNx1_ASAP7_75t_R arcs CLK falling_edge timing_type rising_edge] \
+        [arc_problems DHLx1_ASAP7_75t_R arcs CLK rising_edge timing_type falling_edge] \
+        [arc_problems DFFLQNx1_ASAP7_75t_R arcs CLK falling_edge]
+} -result {{{arcs: CLK->QN falling_edge non_unate is a falling_edge arc, where the state group's clock gives rising_edge}} {{arcs: CLK->QN rising_edge non_unate is a rising_edge arc, where the state group's clock gives falling_edge}} {{arcs: CLK->Q falling_edge non_unate is a falling_edge arc, where the state group's clock gives rising_edge}} {}}
+
 test check-when {a when that blocks the arc, never holds, does not parse or uses the related pin fails} -body {
     list [arc_problems NAND2xp33_ASAP7_75t_R arcs A combinational when B] \
         [arc_problems NAND2xp33_ASAP7_75t_R arcs A combinational when !B] \

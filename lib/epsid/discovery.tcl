@@ -1162,8 +1162,18 @@ proc epsid::discovery::check_result {result netlist} {
     lassign [check_state $result $kind $inputs $outputs $clock] problems model
     lappend found {*}$problems
 
+    # Edge of a flop's clock or a latch's opening
+    set edge ""
+    foreach name {clocked_on enable} {
+        if {$kind in {ff latch} && $clock ne "" && [dict exists $result state] \
+                && [is_dict [dict get $result state]] && [dict exists $result state $name]} {
+            switch -- [string map {" " ""} [dict get $result state $name]] \
+                $clock { set edge rising_edge } "!$clock" { set edge falling_edge }
+        }
+    }
+
     # Arcs
-    set context [dict create inputs $inputs outputs $outputs clock $clock \
+    set context [dict create inputs $inputs outputs $outputs clock $clock edge $edge \
         nets [dict keys [dict get $netlist net_nodes]] functions $functions model $model]
     foreach group {arcs constraints} {
         set arcs [dict get $result $group]
@@ -1481,6 +1491,8 @@ proc epsid::discovery::check_arc {group number arc context} {
         }
         if {$related ne [dict get $context clock]} {
             lappend found "$name is an edge arc from $related, which is not the clock pin"
+        } elseif {[dict get $context edge] ni [list "" $type]} {
+            lappend found "$name is a $type arc, where the state group's clock gives [dict get $context edge]"
         }
         return $found
     }
