@@ -95,6 +95,10 @@ The side-by-side and equal-load runs were made before 4b68805, whose expected va
 
 `bin/epsid`'s discovery ran on the other 27 DFF, DHL, DLL, ICG and SDF cells of the kit on 2026-12-20, and its delay and constraint arcs were compared with the kit's. 26 give the kit's arc set. SDFLx1 to SDFLx4 needed the rule that a cell with a storage loop goes to the role search, and the five ICG...DC gates needed loops without pass devices to be left out of the clock test. SDFHx3 is left out, because its truth-table deck does not converge with either solver setting (row `method:cell:SDFHx3_ASAP7_75t_R` of `signoff/pending`).
 
+## Stage-file checks on every kit cell
+
+`bin/epsid netlist` and then `bin/epsid discover` ran on all 208 cells of the kit netlist at a3852dd (2026-12-21, eight jobs, 332 s and 2,049 core-seconds for discovery, 130 decks on the fallback setting). Every netlist and structure file passed its check. Discovery wrote 182 cells, and each of their files passed the discovery check before it was written and again when `epsid::flow::load` read it back with the netlist and structure files. The 26 cells left out are those that discovery does not take yet: 21 with seven to nine inputs, FAx1, HAxp5, TIEHIx1 and TIELOx1, which have bidirectional pins that discovery does not characterise yet, and SDFHx3, whose truth-table deck does not converge.
+
 ## Cost of `make lib`
 
 | item | value |
@@ -121,6 +125,8 @@ The last two columns are `HOME=$(mktemp -d) CI=true bash .ci/run` in clean clone
 | steps in all | 2,206 s | 1,818 s | 1,806 s | 1,909 s | 840 s, 2,397 deck units | 433 s |
 
 The same two commands at a32fde7, which groups the shared batches through the runner's `by_owner` and changes no deck, were green too (8 cores 06:17 to 06:23, steps 376 s; 2 cores 06:24 to 06:37, steps 815 s: lib 560, unit 209, signoff 44, discovery 137, NLDM 427, pin charge 36 and constraints 431 core-seconds). Their deck times were 0.305 s and 0.206 s. So across the four runs of this change the calibration read 0.206 to 0.350 s, a ratio of 1.7, while the two-core `lib` steps took 560 s and 598 s. Twenty runs of a 0.3 s deck at the start of the step do not yet measure the pace of the minutes after it, and deck units of different runs compare no better than seconds. In the eight-core run at a32fde7 the NLDM and constraint stages came within 5% of the two-core lines in deck units (1,427 against 1,432 and 1,178 against 1,124), and discovery 28% above its line (570 against 446).
+
+The stage-file checks of issue 28 changed no deck. At a3852dd the same two commands were green on 2026-12-21, pinned to two cores with nothing else running (08:37 to 08:52) and on eight (08:54 to 09:04), each with 723 unit tests passed and SIGNOFF PASS, and the library of each run equal to the committed sample byte for byte. The two-core steps took 862 s (lib 619, unit 200, signoff 43) against the 837 s of the measured lines, with discovery 183, NLDM 493, pin charge 55 and constraints 406 core-seconds, and a deck time of 0.241 s. The eight-core steps took 512 s (lib 255, unit 216, signoff 41). An earlier two-core run at 817dab8 (08:08 to 08:25), one commit before, took 1,007 s (lib 685, unit 255, signoff 66) at a deck time of 0.344 s, so the two differ by 1.17 in wall time while the calibration deck read them 1.43 apart. The unit step holds 114 more tests than the 609 of the line, and `timing.test` now reads the kit's shipped Liberty, which took 7.7 s on eight cores. Adding the projected lines (3,178 deck units) at each run's own deck time gives 1,631 s and 2,103 s, one on each side of the ceiling of 1,940 s, so these two runs do not settle whether the stages still to come fit.
 
 The lines of `tests/ci_budget.txt` now come from the 2-core run at 4b68805. That run's machine was quiet and quick (its `lib` step took 1,102 core-seconds, against 1,740 at 80b1c3a in the quicker of the two earlier clean-clone runs, whose deck time was not measured), so only the side-by-side ratios above compare the two commits. With the projected lines of the stages not built yet (1,112 s at this deck time), the total comes to about 2,010 s, 70 s above the ceiling of 1,940 s. The unit step's 193 s against its earlier line of 140 s is most of that gap.
 
