@@ -347,6 +347,10 @@ test structure-problems-analysis {loops, candidates and inverters must be those 
         [lindex [epsid::structure::problems $latchStructure [stored INVx1_ASAP7_75t_R netlist]] 0]
 } -result {{{loops: not what the netlist gives ({cccs {0 3} nodes {N_7_1 N_8_1} pass_devices {M11 M12 M3 M4} pull_devices {} pass_gates {N_4_1 N_6_1} pull_gates {}})}} {{clock_candidates: not what the netlist gives (CLK)}} {{async_candidates: not what the netlist gives ()}} {{inverters: not what the netlist gives (CLK N_4_1 N_4_1 N_6_1 N_8_1 Q)}} {} {} {loops: loop 1 has the component '3', not a whole number below 1}}
 
+test structure-problems-no-analysis {a netlist that cannot be analysed fails the structure check rather than skipping its comparison} -body {
+    epsid::structure::problems $latchStructure [dict remove $storedLatch rails]
+} -match glob -result {{netlist: cannot be analysed, so the structure cannot be compared with it: *}}
+
 test netlist-problems-joined {every net's nodes are joined by its resistors} -body {
     set resistors [dict get $storedInverter resistors]
     list [epsid::netlist::problems [dict replace $storedInverter resistors [lrange $resistors 1 end]] $models] \

@@ -74,4 +74,8 @@ test util-constraint-overflow {a setup value of -1e999 fails the constraint file
         [epsid::constraint::problems [dict replace $setup values {{-1.5 2} {3 1e999}}]]
 } -result {{} {{values row 1 holds '-1e999', not a number}} {{values row 2 holds '1e999', not a number}}}
 
+test util-is-dict {a value is a dictionary only where it reads as pairs} -body {
+    lmap value [list {a 1 b 2} {} {a 1 b} "\{" {a {1 2}}] {epsid::util::is_dict $value}
+} -result {1 1 0 0 1}
+
 cleanupTests

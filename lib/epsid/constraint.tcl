@@ -583,7 +583,7 @@ proc epsid::constraint::file_problems {fields record settings} {
             lappend found "$field: not a list"
         }
     }
-    if {[catch {dict size [dict get $fields constraints]}]} {
+    if {![epsid::util::is_dict [dict get $fields constraints]]} {
         lappend found "tables: not a dictionary"
     }
     if {[llength $found] > 0} {

@@ -1068,10 +1068,6 @@ namespace eval epsid::discovery {
     variable one_edge {combinational_rise rise combinational_fall fall preset rise clear fall}
 }
 
-proc epsid::discovery::is_dict {value} {
-    expr {![catch {dict size $value}]}
-}
-
 proc epsid::discovery::is_name {value} {
     variable name_pattern
     regexp $name_pattern $value
@@ -1089,10 +1085,10 @@ proc epsid::discovery::problems {result netlist} {
 
 proc epsid::discovery::check_result {result netlist} {
     variable kinds
-    if {![is_dict $result]} {
+    if {![epsid::util::is_dict $result]} {
         return [list "the discovery result '$result' is not a set of fields"]
     }
-    if {![is_dict $netlist]} {
+    if {![epsid::util::is_dict $netlist]} {
         return [list "netlist: '$netlist' is not a set of fields"]
     }
     foreach name {cell rails directions net_nodes} {
@@ -1166,7 +1162,7 @@ proc epsid::discovery::check_result {result netlist} {
     set edge ""
     foreach name {clocked_on enable} {
         if {$kind in {ff latch} && $clock ne "" && [dict exists $result state] \
-                && [is_dict [dict get $result state]] && [dict exists $result state $name]} {
+                && [epsid::util::is_dict [dict get $result state]] && [dict exists $result state $name]} {
             switch -- [string map {" " ""} [dict get $result state $name]] \
                 $clock { set edge rising_edge } "!$clock" { set edge falling_edge }
         }
@@ -1264,7 +1260,7 @@ proc epsid::discovery::expression {label text variables {excluded {}} {what ""}}
 
 # Parsed function of each output
 proc epsid::discovery::check_functions {functions inputs outputs kind} {
-    if {![is_dict $functions]} {
+    if {![epsid::util::is_dict $functions]} {
         return [list [list "functions: '$functions' is not a set of output functions"] {}]
     }
     set states [state_variables [expr {$kind eq "" ? "ff" : $kind}]]
@@ -1327,7 +1323,7 @@ proc epsid::discovery::check_state {result kind inputs outputs clock} {
         return [list [list "state: missing, where a $kind cell has one"] ""]
     }
     set state [dict get $result state]
-    if {![is_dict $state]} {
+    if {![epsid::util::is_dict $state]} {
         return [list [list "state: '$state' is not a set of fields"] ""]
     }
 
@@ -1411,7 +1407,7 @@ proc epsid::discovery::check_arc {group number arc context} {
     variable one_edge
     set inputs [dict get $context inputs]
     set outputs [dict get $context outputs]
-    if {![is_dict $arc]} {
+    if {![epsid::util::is_dict $arc]} {
         return [list "$group: item $number is '$arc', not a set of fields"]
     }
     set missing [lmap name {pin related_pin timing_type timing_sense when stimuli} {
@@ -1514,7 +1510,7 @@ proc epsid::discovery::check_arc {group number arc context} {
 
 # Levels of a dict of pins or nodes, keyed by the names given
 proc epsid::discovery::check_levels {name what levels names {exact 1}} {
-    if {![is_dict $levels]} {
+    if {![epsid::util::is_dict $levels]} {
         return [list "$name has a stimulus whose $what is '$levels', not a set of levels"]
     }
     set found {}
@@ -1538,7 +1534,7 @@ proc epsid::discovery::check_levels {name what levels names {exact 1}} {
 # A delay stimulus toggles the related pin once from a full side state
 proc epsid::discovery::check_toggle {name stimulus arc condition context} {
     variable one_edge
-    if {![is_dict $stimulus]} {
+    if {![epsid::util::is_dict $stimulus]} {
         return [list "$name has a stimulus '$stimulus' that is not a set of fields"]
     }
     set missing [lmap field {input start side seeds input_edge output_edge} {
@@ -1585,7 +1581,7 @@ proc epsid::discovery::check_toggle {name stimulus arc condition context} {
 
 # A constraint stimulus is a sequence of full input vectors, two of them compared
 proc epsid::discovery::check_sequence {name stimulus context} {
-    if {![is_dict $stimulus]} {
+    if {![epsid::util::is_dict $stimulus]} {
         return [list "$name has a stimulus '$stimulus' that is not a set of fields"]
     }
     set missing [lmap field {steps seeds compare} {
@@ -1712,7 +1708,7 @@ proc epsid::discovery::records {items stimulusFields constraint} {
         return $items
     }
     lmap item $items {
-        if {![is_dict $item]} {
+        if {![epsid::util::is_dict $item]} {
             set item
         } else {
             if {$constraint} {
@@ -1732,7 +1728,7 @@ proc epsid::discovery::records {items stimulusFields constraint} {
 }
 
 proc epsid::discovery::pick {item names} {
-    if {![is_dict $item]} {
+    if {![epsid::util::is_dict $item]} {
         return $item
     }
     set record {}

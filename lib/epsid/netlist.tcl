@@ -503,10 +503,6 @@ proc epsid::netlist::is_name {text} {
     expr {[regexp {^[A-Za-z0-9_]+$} $text] && $text ne "0"}
 }
 
-proc epsid::netlist::is_object {value} {
-    expr {![catch {dict size $value}]}
-}
-
 proc epsid::netlist::is_list {value} {
     expr {![catch {llength $value}]}
 }
@@ -515,7 +511,7 @@ proc epsid::netlist::is_list {value} {
 # the device models of the kit's model card. A file may hold any type in any
 # field, so every part is tested for its type before it is taken apart.
 proc epsid::netlist::problems {netlist models} {
-    if {![is_object $netlist]} {
+    if {![epsid::util::is_dict $netlist]} {
         return [list "netlist: not an object"]
     }
     set found {}
@@ -558,7 +554,7 @@ proc epsid::netlist::problems {netlist models} {
     set nets {}
     set netOf {}
     set netNodes [dict get $netlist net_nodes]
-    if {![is_object $netNodes] || [dict size $netNodes] == 0} {
+    if {![epsid::util::is_dict $netNodes] || [dict size $netNodes] == 0} {
         lappend found "net_nodes: not an object of nets"
         set netNodes {}
     }
@@ -593,7 +589,7 @@ proc epsid::netlist::problems {netlist models} {
     set rails [dict get $netlist rails]
     set railNets {}
     set railsKnown 0
-    if {![is_object $rails] || [lsort [dict keys $rails]] ne {ground power}} {
+    if {![epsid::util::is_dict $rails] || [lsort [dict keys $rails]] ne {ground power}} {
         lappend found "rails: not an object of power and ground"
         set rails {}
     } else {
@@ -612,7 +608,7 @@ proc epsid::netlist::problems {netlist models} {
         }
     }
     set directions [dict get $netlist directions]
-    if {![is_object $directions]} {
+    if {![epsid::util::is_dict $directions]} {
         lappend found "directions: not an object"
         set directions {}
     }
@@ -641,7 +637,7 @@ proc epsid::netlist::problems {netlist models} {
     set index 0
     foreach device $devices {
         incr index
-        if {![is_object $device]} {
+        if {![epsid::util::is_dict $device]} {
             lappend found "devices: transistor $index is not an object"
             continue
         }
@@ -746,7 +742,7 @@ proc epsid::netlist::problems {netlist models} {
     set index 0
     foreach ccc $cccs {
         incr index
-        set lists [expr {[is_object $ccc] && [lsort [dict keys $ccc]] eq {devices inputs nets outputs}}]
+        set lists [expr {[epsid::util::is_dict $ccc] && [lsort [dict keys $ccc]] eq {devices inputs nets outputs}}]
         foreach key {nets devices inputs outputs} {
             if {$lists && ![is_list [dict get $ccc $key]]} { set lists 0 }
         }

@@ -400,7 +400,7 @@ proc epsid::structure::problems {structure netlist} {
     }]} {
         return [list "netlist: cannot be read, so the structure cannot be checked against it"]
     }
-    if {[catch {dict size $structure}]} {
+    if {![epsid::util::is_dict $structure]} {
         return [list "structure: not an object"]
     }
     set found {}
@@ -424,7 +424,7 @@ proc epsid::structure::problems {structure netlist} {
     foreach loop $loops {
         incr index
         set fields {cccs nodes pass_devices pull_devices pass_gates pull_gates}
-        set lists [expr {![catch {dict size $loop}] && [lsort [dict keys $loop]] eq [lsort $fields]}]
+        set lists [expr {[epsid::util::is_dict $loop] && [lsort [dict keys $loop]] eq [lsort $fields]}]
         foreach key $fields {
             if {$lists && [catch {llength [dict get $loop $key]}]} { set lists 0 }
         }
@@ -489,7 +489,7 @@ proc epsid::structure::problems {structure netlist} {
         }
     }
     set inverters [dict get $structure inverters]
-    if {[catch {dict size $inverters}]} {
+    if {![epsid::util::is_dict $inverters]} {
         lappend found "inverters: not an object"
         set inverters {}
     }
@@ -506,11 +506,15 @@ proc epsid::structure::problems {structure netlist} {
 
     # The file holds nothing but the analysis of the netlist, so any other
     # content is from another netlist or was edited
-    if {[llength $found] == 0 && ![catch {analyse $netlist} derived]} {
-        foreach field {loops clock_candidates async_candidates inverters} {
-            if {[stored_form $field [dict get $structure $field]] ne [stored_form $field [dict get $derived $field]]} {
-                lappend found "$field: not what the netlist gives ([dict get $derived $field])"
-            }
+    if {[llength $found] > 0} {
+        return $found
+    }
+    if {[catch {analyse $netlist} derived]} {
+        return [list "netlist: cannot be analysed, so the structure cannot be compared with it: $derived"]
+    }
+    foreach field {loops clock_candidates async_candidates inverters} {
+        if {[stored_form $field [dict get $structure $field]] ne [stored_form $field [dict get $derived $field]]} {
+            lappend found "$field: not what the netlist gives ([dict get $derived $field])"
         }
     }
     return $found

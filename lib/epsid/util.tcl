@@ -93,6 +93,11 @@ proc epsid::util::is_number {value} {
     expr {$number != 0 || ![regexp {^[^eE]*[1-9]} $value]}
 }
 
+# A value that reads as a dictionary, whatever its field types
+proc epsid::util::is_dict {value} {
+    expr {![catch {dict size $value}]}
+}
+
 # Two to MOST decimals
 proc epsid::util::decimal {value {most 3}} {
     if {![regexp {^([0-9]*)(?:\.([0-9]*))?$} $value -> whole fraction] || "$whole$fraction" eq ""} {
