@@ -463,6 +463,7 @@ foreach {name script} {
     outputs              {dict set discovery outputs {Y Z}}
     corner               {dict set discovery corner nokit}
     supply               {dict set discovery vdd 0.20}
+    supply-just-past     {dict set discovery vdd 0.701}
 } {
     test inputs-discovery-file-$name "an INVx1 discovery file with a bad $name leaves INVx1 out and writes NAND2xp33" -body {
         set out [copy_of discovery-$name]
