@@ -8,13 +8,17 @@ package require epsid::tables
 package require epsid::trip
 package require epsid::timing
 package require epsid::filekind
+package require epsid::reference
+package require epsid::liberty
 package provide epsid::constraint 0.1
 
 # CONSTRAINT ARCS
 # A search bisects the offset between two input edges, or a pulse length,
 # inside one ngspice process (templates/constraint.sp.tpl).
 namespace eval epsid::constraint {
-    variable slews {5 40 320}           ;# constrained (index_1) by related (index_2)
+    # constrained (index_1) by related (index_2), at TT and the nominal
+    # supply, and scaled like the NLDM slew index elsewhere
+    variable slews {5 40 320}
 
     # Nominal-supply times, scaled
     variable unit 100e-12               ;# search range and tail
@@ -396,6 +400,7 @@ epsid::tables::kind constraint {
 
 proc epsid::constraint::new_table {context model discovery arc edge} {
     variable slews
+    set index [epsid::reference::slew_index $slews [dict get $context scale] $epsid::liberty::digits]
     set scenarios {}
     foreach stimulus [dict get $arc stimuli] {
         set scenario [scenario $model $discovery $arc $stimulus $edge]
@@ -408,7 +413,7 @@ proc epsid::constraint::new_table {context model discovery arc edge} {
     }
     set pulse [dict get [lindex $scenarios 0] pulse]
     epsid::tables::new constraint $context [epsid::discovery::arc_key $arc] $edge $scenarios \
-        $slews [expr {$pulse ? {0} : $slews}]
+        $index [expr {$pulse ? {0} : $index}]
 }
 
 # Grid of one stimulus

@@ -6,16 +6,20 @@ package require epsid::discovery
 package require epsid::tables
 package require epsid::trip
 package require epsid::filekind
+package require epsid::reference
+package require epsid::liberty
 package provide epsid::nldm 0.1
 
 namespace eval epsid::nldm {
+    # Slew index at TT and the nominal supply, scaled at every other corner
+    # and supply by the reference ratio (slew_index)
     variable slews {5 10 20 40 80 160 320}
     # Kit load indices with 0.18 fF added in front, so that a fanout of one
     # smallest pin (0.32 fF on NAND2xp33) lies inside every table
     variable small_loads {0.18 0.72 1.44 2.88 5.76 11.52 23.04 46.08}
     variable large_loads {0.18 1.44 2.88 5.76 11.52 23.04 46.08 92.16}
     variable settle 100e-12             ;# before the ramp, nominal supply
-    variable capacitance_slew 20
+    variable capacitance_slew 20        ;# nominal supply, scaled like the index
     # Screening points take the long window, with the stop time over this as
     # the largest step. Coarser steps move 10-90% transitions by most of the
     # 5% / 2 ps bound (measured in doc/method.md).
@@ -159,8 +163,13 @@ epsid::tables::kind nldm {
     counters {}
 }
 
-proc epsid::nldm::new_table {context arc edge} {
+# Slew index of the context's corner and supply, in ps
+proc epsid::nldm::slew_index {context} {
     variable slews
+    epsid::reference::slew_index $slews [dict get $context scale] $epsid::liberty::digits
+}
+
+proc epsid::nldm::new_table {context arc edge} {
     set stimuli [lmap stimulus [dict get $arc stimuli] {
         expr {[dict get $stimulus output_edge] eq $edge ? $stimulus : [continue]}
     }]
@@ -168,7 +177,7 @@ proc epsid::nldm::new_table {context arc edge} {
         error "arc [dict get $arc related_pin]->[dict get $arc pin] of [dict get $context netlist cell] has no stimulus for a $edge output"
     }
     epsid::tables::new nldm $context [epsid::discovery::arc_key $arc] $edge $stimuli \
-        $slews [load_index [dict get $context netlist cell]]
+        [slew_index $context] [load_index [dict get $context netlist cell]]
 }
 
 proc epsid::nldm::table_job {table index x y} {
@@ -196,7 +205,8 @@ proc epsid::nldm::charge_job {context pin side startLevel seeds {write ""}} {
     variable capacitance_slew
     set netlist [dict get $context netlist]
     set vdd [dict get $context vdd]
-    set full [epsid::trip::ramp [expr {$capacitance_slew * 1e-12}]]
+    set slew [epsid::reference::slew_index [list $capacitance_slew] [dict get $context scale] $epsid::liberty::digits]
+    set full [epsid::trip::ramp [expr {$slew * 1e-12}]]
     set start [expr {$settle * [dict get $context scale]}]
     set stop [expr {$start + $full + [window $context 0]}]
     set edge [expr {$startLevel ? "fall" : "rise"}]

@@ -91,3 +91,14 @@ proc epsid::reference::scale {kit corner vdd} {
     set nominal [delay $kit tt [epsid::kit::nominal_voltage $kit]]
     expr {[delay $kit $corner $vdd] / $nominal}
 }
+
+# Slew index of a corner and supply: the index at TT and the nominal supply
+# times the ratio above, to the significant DIGITS that the Liberty writer
+# writes, so that the slew simulated is the slew written. Loads stay in fF at
+# every supply (design review R4).
+proc epsid::reference::slew_index {nominal scale digits} {
+    if {![epsid::util::is_number $scale] || $scale <= 0} {
+        error "slew index: the reference ratio is '$scale', not a positive number"
+    }
+    lmap slew $nominal {format %.*g $digits [expr {$slew * $scale}]}
+}
