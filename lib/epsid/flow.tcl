@@ -8,6 +8,7 @@ package require epsid::runner
 package require epsid::reference
 package require epsid::tables
 package require epsid::discovery
+package require epsid::vth
 package require epsid::nldm
 package require epsid::constraint
 package require epsid::pending
@@ -284,16 +285,23 @@ proc epsid::flow::discover {settings records} {
         }
         incr position
     }
-    epsid::runner::configure -model [epsid::kit::model_card $kit [dict get $nominal corner]]
-    try {
-        set outcomes [epsid::runner::together $scripts]
-    } finally {
-        epsid::runner::configure -model [epsid::kit::model_card $kit [dict get $settings corner]]
-    }
+    set outcomes [at_nominal $settings [list epsid::runner::together $scripts]]
     foreach position $owners outcome $outcomes {
         lset records $position [discover_store $settings [lindex $records $position] $outcome]
     }
     return $records
+}
+
+# Runs COMMAND with the runner on the model card of the nominal corner, and
+# gives the run's own card back after it
+proc epsid::flow::at_nominal {settings command} {
+    set kit [dict get $settings kit]
+    epsid::runner::configure -model [epsid::kit::model_card $kit [dict get [nominal $settings] corner]]
+    try {
+        uplevel 1 $command
+    } finally {
+        epsid::runner::configure -model [epsid::kit::model_card $kit [dict get $settings corner]]
+    }
 }
 
 proc epsid::flow::discover_store {settings record outcome} {
@@ -311,6 +319,67 @@ proc epsid::flow::discover_store {settings record outcome} {
     dict set record discovery $result
     puts "discovery $cell: [dict get $result kind], [llength [dict get $result arcs]] delay arcs, [llength [dict get $result constraints]] constraint arcs"
     return $record
+}
+
+# THRESHOLDS
+# The devices of every cell are swept once, with the typical model and the
+# nominal supply as |V_DS| whatever the run's corner and supply. Each cell's
+# file holds its own devices and the supply list that they give.
+proc epsid::flow::thresholds {settings records} {
+    set nominal [nominal $settings]
+    set kit [dict get $settings kit]
+    set vdd [volts $nominal]
+    set devices {}
+    foreach record $records {
+        if {[dict get $record miss] ne ""} { continue }
+        lappend devices {*}[epsid::vth::devices [dict get $record netlist]]
+    }
+    set devices [lsort -unique $devices]
+    set measured {}
+    foreach item [at_nominal $settings [list epsid::vth::measure $kit [dict get $nominal corner] $devices $vdd]] {
+        lassign $item device entry failure
+        dict set measured $device [list $entry $failure]
+    }
+    set records [lmap record $records {threshold_store $settings $record $measured $vdd}]
+    set all {}
+    foreach record $records {
+        if {[dict get $record miss] ne ""} { continue }
+        foreach entry [dict get $record thresholds] {
+            if {$entry ni $all} { lappend all $entry }
+        }
+    }
+    if {[llength $all] > 0} {
+        puts [join [epsid::vth::describe $all $vdd] \n]
+    }
+    return $records
+}
+
+proc epsid::flow::threshold_store {settings record measured vdd} {
+    if {[dict get $record miss] ne ""} {
+        return $record
+    }
+    set entries {}
+    set failures {}
+    foreach device [epsid::vth::devices [dict get $record netlist]] {
+        lassign [dict get $measured $device] entry failure
+        if {$failure ne ""} {
+            lappend failures "vth: $failure"
+        } else {
+            lappend entries $entry
+        }
+    }
+    if {[llength $failures] == 0 && [catch {epsid::vth::supplies $vdd [epsid::vth::largest $entries]} supplies]} {
+        lappend failures "vth: $supplies"
+    }
+    if {[llength $failures] == 0} {
+        set fields [dict create thresholds $entries supplies $supplies]
+        set failures [lmap problem [write_stage $settings $record vth $fields] {string cat "vth: " $problem}]
+    }
+    if {[llength $failures] > 0} {
+        dict set record miss $failures
+        return $record
+    }
+    dict merge $record $fields
 }
 
 # TABLE STAGES
@@ -695,6 +764,8 @@ epsid::flow::stage netlist {} {netlist structure} epsid::flow::read_netlists \
     "read each cell from the kit netlist and write its netlist and structure files"
 epsid::flow::stage discover {netlist structure} {discovery} epsid::flow::discover \
     "find function and arcs by simulation at TT and the nominal supply, from the stored structure files"
+epsid::flow::stage vth {netlist} {vth} epsid::flow::thresholds \
+    "threshold voltages of each device the cells use, by DC sweeps at TT and the nominal supply, and the supply list"
 epsid::flow::stage nldm {netlist structure discovery} {nldm} epsid::flow::characterise_tables \
     "delay, slew and pin capacitance tables, from the stored discovery files"
 epsid::flow::stage constraints {netlist structure discovery} {constraints} epsid::flow::characterise_constraints \

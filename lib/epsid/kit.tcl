@@ -4,6 +4,7 @@ package provide epsid::kit 0.1
 namespace eval epsid::kit {
     variable known {asap7}
     variable models {}                  ;# model card path -> its .model names
+    variable parameters {}              ;# {model card path, model} -> its parameters
     variable corners {
         tt {model TT temp 25}
         ff {model FF temp 0}
@@ -97,6 +98,59 @@ proc epsid::kit::device_models {kit corner} {
     dict get $models $path
 }
 
+# Parameters of one .model of the corner's model card, names in lower case,
+# read once a card and model
+proc epsid::kit::model_parameters {kit corner model} {
+    variable parameters
+    set path [model_card $kit $corner]
+    set key [list $path [string tolower $model]]
+    if {![dict exists $parameters $key]} {
+        set found ""
+        set inside 0
+        foreach line [split [epsid::util::read_file $path] \n] {
+            if {[regexp -nocase {^[ \t]*\.model[ \t]+([^ \t\r]+)[ \t]+[^ \t\r]+(.*)$} $line -> name rest]} {
+                if {$inside} {
+                    break
+                }
+                set inside [expr {[string tolower $name] eq [lindex $key 1]}]
+                set line $rest
+            } elseif {$inside && [regexp {^[ \t]*\+(.*)$} $line -> rest]} {
+                set line $rest
+            } elseif {$inside && [string trim $line] ne "" && ![regexp {^[ \t]*\*} $line]} {
+                break
+            } else {
+                continue
+            }
+            if {$inside} {
+                append found " " $line
+            }
+        }
+        if {$found eq ""} {
+            error "model card $path has no .model $model"
+        }
+        set values {}
+        foreach {all name value} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([^\s=]+)} $found] {
+            dict set values [string tolower $name] $value
+        }
+        dict set parameters $key $values
+    }
+    dict get $parameters $key
+}
+
+# One parameter of a model, a finite number
+proc epsid::kit::model_number {kit corner model name} {
+    set values [model_parameters $kit $corner $model]
+    set name [string tolower $name]
+    if {![dict exists $values $name]} {
+        error ".model $model of [model_card $kit $corner] has no parameter $name"
+    }
+    set value [dict get $values $name]
+    if {![epsid::util::is_number $value]} {
+        error ".model $model of [model_card $kit $corner] gives $name as '$value', not a number"
+    }
+    return $value
+}
+
 proc epsid::kit::osdi {kit} {
     check $kit
     need [file join [pdk_root] asap7 models osdi bsimcmg.osdi] "OSDI model"
@@ -143,12 +197,26 @@ proc epsid::kit::shipped_liberties {kit corner} {
 }
 
 proc epsid::kit::nominal_voltage {kit} {
-    set path [seq_liberty $kit tt]
+    header_voltage [seq_liberty $kit tt]
+}
+
+# The one nom_voltage of a Liberty header, in volts to the millivolt
+proc epsid::kit::header_voltage {path} {
     set channel [open $path r]
     set head [read $channel 20000]
     close $channel
-    if {![regexp {nom_voltage\s*:\s*([0-9.]+)\s*;} $head -> volts] || [catch {epsid::util::decimal $volts} canonical]} {
-        error "no nom_voltage in volts in the header of $path"
+    set values [lsort -unique [lmap {all value} [regexp -all -inline {nom_voltage\s*:\s*([^;\n]*);} $head] {
+        string trim $value
+    }]]
+    if {[llength $values] == 0} {
+        error "no nom_voltage in the header of $path"
+    }
+    if {[llength $values] > 1} {
+        error "the header of $path gives nom_voltage as [join $values { and }]"
+    }
+    set value [lindex $values 0]
+    if {[catch {epsid::util::decimal $value} canonical] || $canonical <= 0} {
+        error "nom_voltage '$value' in the header of $path is not a supply in volts"
     }
     return $canonical
 }

@@ -10,6 +10,7 @@ foreach {name file} {
     epsid::cache     cache.tcl
     epsid::runner    runner.tcl
     epsid::reference reference.tcl
+    epsid::vth       vth.tcl
     epsid::tables    tables.tcl
     epsid::logic     logic.tcl
     epsid::discovery discovery.tcl

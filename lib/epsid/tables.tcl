@@ -19,6 +19,7 @@ namespace eval epsid::tables {
     variable limit 12
     variable bound_percent 5.0
     variable bound_ps 2.0
+    variable index_digits 5             ;# as epsid::liberty::digits
 }
 
 proc epsid::tables::kind {name definition} {
@@ -74,8 +75,16 @@ proc epsid::tables::bound {value} {
     expr {max(abs($value) * $bound_percent / 100.0, $bound_ps)}
 }
 
+# Centre of an interval of an index, to the significant digits that the
+# Liberty writer writes, so that the point simulated is the point written.
+# Where rounding would not fall strictly inside, the centre stays unrounded.
 proc epsid::tables::midpoint {axis i} {
-    expr {([lindex $axis $i] + [lindex $axis [expr {$i + 1}]]) / 2.0}
+    variable index_digits
+    set low [lindex $axis $i]
+    set high [lindex $axis [expr {$i + 1}]]
+    set middle [expr {($low + $high) / 2.0}]
+    set rounded [expr {double([format %.*g $index_digits $middle])}]
+    expr {$rounded > $low && $rounded < $high ? $rounded : $middle}
 }
 
 # One y value (pulse width)
