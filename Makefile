@@ -15,6 +15,13 @@ CONSTRAINED = $(if $(filter sample,$(CONSTRAIN)),$(SAMPLE_CONSTRAIN),$(CONSTRAIN
 LIBRARY ?= epsid_$(CORNER)_$(subst .,p,$(VDD))v
 LIB     ?= $(OUT)/lib/$(CORNER)_$(subst .,p,$(VDD))v/$(LIBRARY).lib
 
+# The second supply of CI: five cells at TT 0.40 V, NLDM only, judged by
+# signoff/epsid-0p40v.toml
+LOW_VDD     := 0.40
+LOW_CELLS   := INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R
+LOW_LIBRARY := epsid_tt_$(subst .,p,$(LOW_VDD))v
+LOW_LIB     := $(OUT)/lib/tt_$(subst .,p,$(LOW_VDD))v/$(LOW_LIBRARY).lib
+
 # GNU parallel reads its options from PARALLEL; this keeps the citation
 # notice from waiting on a terminal without writing to HOME.
 PARALLEL ?= --will-cite
@@ -24,7 +31,7 @@ PYTHON        ?= python3
 CHARLIB_VENV  ?= $(OUT)/charlib-venv
 CHARLIB_JOBS  ?= $(JOBS)
 
-.PHONY: setup charlib-env charlib lib unit sta yosys signoff test release clean
+.PHONY: setup charlib-env charlib lib lib_0p40v unit sta yosys signoff signoff_0p40v test bottom release clean
 
 # Debian packages the flow runs; the rest comes with the machine image
 setup:
@@ -61,24 +68,47 @@ lib: setup
 	if [ $$status -eq 3 ]; then echo "lib: cells left out, listed in $(dir $(LIB))misses.txt"; \
 	elif [ $$status -ne 0 ]; then exit $$status; fi
 
+lib_0p40v: setup
+	@status=0; bin/epsid characterise --kit $(KIT) --corner tt --vdd $(LOW_VDD) \
+	    --cells "$(LOW_CELLS)" --constrain none --jobs $(JOBS) --out $(OUT) || status=$$?; \
+	if [ $$status -eq 3 ]; then echo "lib_0p40v: cells left out, listed in $(dir $(LOW_LIB))misses.txt"; \
+	elif [ $$status -ne 0 ]; then exit $$status; fi
+
 unit:
 	tclsh tests/all.tcl
 
 sta:
 	tclsh tests/flow/check_sta.tcl $(LIB) $(LIBRARY) "$(CELLS)"
+	tclsh tests/flow/check_sta.tcl $(LOW_LIB) $(LOW_LIBRARY) "$(LOW_CELLS)"
 
 # ABC hangs under a long TMPDIR when TERM is unset or dumb, as it is in CI.
 yosys:
 	@mkdir -p $(OUT)/flow
 	TMPDIR=/tmp EPSID_LIB=$(LIB) timeout 600 \
 	    yosys -q -l $(OUT)/flow/map.log -c tests/flow/map.tcl
+	TMPDIR=/tmp EPSID_LIB=$(LOW_LIB) timeout 600 \
+	    yosys -q -l $(OUT)/flow/map_0p40v.log -c tests/flow/map.tcl
 
 signoff:
 	signoff run signoff/epsid.toml
 
+signoff_0p40v:
+	signoff run signoff/epsid-0p40v.toml
+
 test: setup
 	rm -rf $(OUT)/cache
-	CONSTRAIN=sample tclsh tests/ci.tcl lib unit sta yosys signoff
+	CONSTRAIN=sample tclsh tests/ci.tcl lib lib_0p40v unit sta yosys signoff signoff_0p40v
+
+# The bottom of the supply list, outside CI: INVx1, DFFHQNx2 and DHLx1 at TT
+# 0.20 V into build/bottom, NLDM only, judged by signoff/epsid-0p20v.toml. A
+# cell that signoff/pending lists as left out of tt_0p20v is not written.
+BOTTOM_CELLS := INVx1_ASAP7_75t_R DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R
+bottom: setup
+	@status=0; bin/epsid characterise --kit $(KIT) --corner tt --vdd 0.20 \
+	    --cells "$(BOTTOM_CELLS)" --constrain none --jobs $(JOBS) --out build/bottom || status=$$?; \
+	if [ $$status -eq 3 ]; then echo "bottom: cells left out, listed in build/bottom/lib/tt_0p20v/misses.txt"; \
+	elif [ $$status -ne 0 ]; then exit $$status; fi
+	signoff run signoff/epsid-0p20v.toml
 
 # Every cell with every constraint arc into build/release, judged by
 # signoff/epsid-release.toml; outside CI, since its constraint stage alone takes

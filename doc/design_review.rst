@@ -30,8 +30,8 @@ The design review of the method looked for faults of three kinds: in ordinary op
    * - R4
      - Scaling the load index with supply makes the DFFHQNx2 axis start at 14.7 fF at 0.35 V. Extrapolating to 1.44 fF then misses simulation by up to 14%, the Monte Carlo reference load becomes 58.8 fF, and one NLDM point at 995 fF ran for over 900 s.
      - high
-     - Built: the load index is in fF and starts at 0.18 fF at 0.70 V. Not built yet: the slew index scaled with supply, the supplies below 0.70 V, and the Monte Carlo reference load taken from the load index.
-     - ``tests/liberty.test`` at 0.70 V (first load index 0.18 fF against the smallest input capacitance, 0.32 fF on NAND2xp33 A). The same test and signoff's arcs check on the 0.40 V library. Not built yet, and listed in ``signoff/pending``.
+     - Built: the load index is in fF at every supply and starts at 0.18 fF; only the slew index scales, by the reference ratio (``epsid::reference::slew_index``). Not built yet: the Monte Carlo reference load taken from the load index, which comes with the Monte Carlo stage.
+     - ``tests/liberty.test``: ``coverage-sample-library`` and ``coverage-sample-0p40v`` (the first load index of every table of the committed 0.70 V and 0.40 V libraries against their smallest input capacitance, 0.32 fF on NAND2xp33 A at 0.70 V), and signoff's arcs check on the 0.40 V library in ``make test`` (``signoff/epsid-0p40v.toml``).
    * - R5
      - The DFFASRHQNx1 SETN pin raises QN (40.6 ps) while RESETN is held low, a ``preset`` beside the ``clear``. Written as ``clear`` alone, OpenSTA drops the rising edge without a warning. ICGx1 has both ``combinational`` and ``combinational_fall`` from CLK to GCLK.
      - medium
@@ -95,8 +95,8 @@ The design review of the method looked for faults of three kinds: in ordinary op
    * - S2-5
      - The five cells at 0.40 V need a signoff configuration of their own, because signoff judges every listed cell at every corner, yet ``make test`` runs signoff only on ``signoff/epsid.toml``. A change that breaks the slew scaling or the tables at 0.40 V alone leaves CI green, and no low-supply table is judged before the release run.
      - medium
-     - Not built yet: the 0.40 V configuration is its own file (``signoff/epsid-0p40v.toml``). ``make test`` runs ``signoff run`` on both files and requires from each the verdict it requires from ``signoff/epsid.toml``.
-     - The signoff step of ``make test`` on both files, once the 0.40 V library exists. Not built yet, and listed in ``signoff/pending``.
+     - Built: the 0.40 V configuration is its own file (``signoff/epsid-0p40v.toml``, with ``unlike_kit`` and its reason and a ``[[rebuilt]]`` entry for ``liberty/epsid_tt_0p40v.lib``). ``make test`` builds the library in its ``lib_0p40v`` step and runs ``signoff run`` on it in its ``signoff_0p40v`` step, which must exit with status 0 like the ``signoff`` step.
+     - ``make test`` (``tests/ci.tcl``), whose ``tests/ci.test`` case ``ci-needs`` shows that a failed ``lib_0p40v`` step fails the run and stops the steps that read its library. The CI runs that took it are in ``doc/results.md``.
    * - T3-1
      - SDFHx1 reached CharLib's old 300 s limit on eight busy cores and ended with a CharLib error at 282 s on two quiet ones, so a CI run on two cores failed on a row that expected the limit. A fixture written on the busy machine would carry the same input hashes as one written on the quiet machine and would drop SDFHx1 from the comparison without a word.
      - high
@@ -137,6 +137,11 @@ The design review of the method looked for faults of three kinds: in ordinary op
      - medium
      - Built: a delay point with a fitted window names its delay and transition as optional measurements. ngspice's error line for such a measure is then no problem, the point counts as unsettled, and it runs once more with the long window. Only a point that misses there, or a run that fails for another reason, fails its table.
      - ``tests/tables.test`` on a made-up table kind through the rounds: ``tables-window-moving``, ``tables-window-mid-swing``, ``tables-window-long-misses``, ``tables-window-screen-misses`` and ``tables-window-failed-run``. ``tests/runner.test``: ``runner-optional-parse``, ``runner-optional-run`` and ``runner-optional-entry``.
+   * - F4-6
+     - The 0.20 V and 0.40 V figures of 80b1c3a were taken on a slew index of 5 to 320 ps at every supply, which the plan replaces by the index scaled with the reference ratio (4.146 at 0.40 V, 475 at 0.20 V), and a finer step and a longer settling in EPSID's deck alone could not show whether signoff's run or EPSID's differed.
+     - medium
+     - Built: both runs repeated on the scaled index, and EPSID's deck compared with signoff's own deck. At 0.20 V the DFFHQNx2 clock to QN fall misses came from the start of EPSID's decks: a p stack node with no level started at 0 V and stayed there below threshold, while signoff's clocked history leaves it at VDD. Such nodes now start at their rail (``doc/method.md``, Defined storage states).
+     - ``make test`` at 0.40 V, ``make bottom`` at 0.20 V outside CI, and the runs in ``doc/results.md``.
    * - F4-7
      - At 80b1c3a, ``bin/epsid discover --vdd 0.20`` on INVx1 failed on its probe level and deleted the stored nominal ``discovery.json``, after which ``liberty`` at 0.20 V stopped with "has no discovery file". A ``discover --corner ss`` that succeeded would have replaced the file that every corner's tables read.
      - high

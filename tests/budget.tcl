@@ -25,12 +25,13 @@ proc read_budget {path} {
     return $lines
 }
 
-# Stage core-seconds from the summary that bin/epsid prints
-proc stage_seconds {text} {
+# Stage core-seconds from the summary that bin/epsid prints in the lib step
+# STEP, as STEP:STAGE
+proc stage_seconds {text {step lib}} {
     set stages {}
     foreach line [split $text \n] {
         if {[regexp {^  (\S+)\s+\d+ runs\s+([0-9.]+) core-seconds$} $line -> stage seconds]} {
-            dict set stages lib:$stage $seconds
+            dict set stages $step:$stage $seconds
         }
     }
     return $stages

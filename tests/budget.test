@@ -48,6 +48,10 @@ test budget-stages {stage core-seconds are read from the run summary of bin/epsi
     stage_seconds "ngspice runs 12, cache hits 0, wall time 3.0 s\n  reference        1 runs      0.1 core-seconds\n  nldm           487 runs     49.9 core-seconds\nnldm round 2: 5 of 5 decks run"
 } -result {lib:reference 0.1 lib:nldm 49.9}
 
+test budget-stages-step {the stages of another lib step are named after it} -body {
+    stage_seconds "  nldm           301 runs     20.4 core-seconds" lib_0p40v
+} -result {lib_0p40v:nldm 20.4}
+
 # CALIBRATION
 # A job log of RUNS as {seconds exit output}, written with each run's output
 proc calibration_folder {name runs} {

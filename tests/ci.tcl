@@ -6,10 +6,10 @@ source [file join $root tests budget.tcl]
 source [file join $root tests calibration.tcl]
 
 set make [expr {[info exists ::env(MAKE)] && $::env(MAKE) ne "" ? $::env(MAKE) : "make"}]
-set steps [expr {[llength $argv] > 0 ? $argv : {lib unit sta yosys signoff}}]
+set steps [expr {[llength $argv] > 0 ? $argv : {lib lib_0p40v unit sta yosys signoff signoff_0p40v}}]
 
-# steps that read the Liberty that lib writes
-set needs {sta lib yosys lib signoff lib}
+# steps that read the Liberty files that the lib steps write
+set needs {sta {lib lib_0p40v} yosys {lib lib_0p40v} signoff lib signoff_0p40v lib_0p40v}
 
 proc seconds_since {start} {
     expr {round(([clock milliseconds] - $start) / 1000.0)}
@@ -56,13 +56,19 @@ set stages {}
 set unitCount [expr {"unit" in $steps ? {0 1} : {0 0}}]
 set started [clock milliseconds]
 foreach step $steps {
+    set blocked ""
     if {[dict exists $needs $step]} {
-        set before [dict get $needs $step]
-        if {[dict exists $verdicts $before] && [dict get $verdicts $before] ne "pass"} {
-            puts "step $step: not run, $before failed"
-            dict set verdicts $step "not run"
-            continue
+        foreach before [dict get $needs $step] {
+            if {[dict exists $verdicts $before] && [dict get $verdicts $before] ne "pass"} {
+                set blocked $before
+                break
+            }
         }
+    }
+    if {$blocked ne ""} {
+        puts "step $step: not run, $blocked failed"
+        dict set verdicts $step "not run"
+        continue
     }
 
     puts "== $step"
@@ -75,8 +81,8 @@ foreach step $steps {
         }
     } else {
         set failed [catch {run_step $make $step} message]
-        if {!$failed && $step eq "lib"} {
-            set stages [stage_seconds $message]
+        if {!$failed && $step in {lib lib_0p40v}} {
+            set stages [dict merge $stages [stage_seconds $message $step]]
         }
     }
     dict set times $step [seconds_since $begin]

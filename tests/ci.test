@@ -5,12 +5,14 @@ set base [file join $::epsid_root build test ci-[pid]]
 file delete -force $base
 file mkdir $base
 
-# A make that passes every step and prints UNIT_OUTPUT for the unit step and
-# a run summary for the lib step
+# A make that passes every step but FAIL_STEP, and prints UNIT_OUTPUT for the
+# unit step and a run summary for each lib step
 set make [file join $base make]
 epsid::util::write_file $make {#!/bin/sh
+[ -n "$FAIL_STEP" ] && [ "$2" = "$FAIL_STEP" ] && exit 2
 [ "$2" = unit ] && printf '%s\n' "$UNIT_OUTPUT"
 [ "$2" = lib ] && printf '%s\n' "  nldm           487 runs     49.9 core-seconds" "lib sees $(nproc) processing units"
+[ "$2" = lib_0p40v ] && printf '%s\n' "  nldm           301 runs     20.4 core-seconds"
 exit 0
 }
 file attributes $make -permissions 0755
@@ -64,6 +66,25 @@ test ci-calibration-fails {a calibration that cannot run fails the run} -body {
     list [regexp -line {^calibration failed: model card not found: .*nokit.*$} $output] \
         [lindex [regexp -inline -line {^total: .*$} $output] 0]
 } -result {1 {total: 1 passed, 1 failed}}
+
+# The 0.40 V library is a lib step of its own, with its own stage lines
+test ci-second-lib {the stages of both lib steps are read, each under its own step} -body {
+    set output [ci_output {lib lib_0p40v} ""]
+    list [regexp -line {^  lib:nldm\s+50\s} $output] [regexp -line {^  lib_0p40v:nldm\s+20\s} $output] \
+        [lindex [regexp -inline -line {^total: .*$} $output] 0]
+} -result {1 1 {total: 2 passed, 0 failed}}
+
+# sta and yosys read both libraries, and each signoff step its own
+test ci-needs {a failed 0.40 V lib step stops the steps that read its library and no other} -body {
+    set ::env(FAIL_STEP) lib_0p40v
+    try {
+        set output [ci_output {lib lib_0p40v signoff signoff_0p40v sta} ""]
+    } finally {
+        unset ::env(FAIL_STEP)
+    }
+    list [regexp -line {^  signoff\s+pass} $output] [regexp -line {^step signoff_0p40v: not run, lib_0p40v failed$} $output] \
+        [regexp -line {^step sta: not run, lib_0p40v failed$} $output] [lindex [regexp -inline -line {^total: .*$} $output] 0]
+} -result {1 1 1 {total: 2 passed, 3 failed}}
 
 file delete -force $base
 cleanupTests

@@ -311,7 +311,7 @@ test command-stage-registered {a registered stage runs through the usage, dispat
         dict unset epsid::flow::stages ports
     }
 } -match glob -output {*left out: INVx1_ASAP7_75t_R INVx1_ASAP7_75t_R has no netlist file*run 'bin/epsid netlist' on it first*} \
-    -result {1 3 0 0 {INVx1_ASAP7_75t_R 4} {netlist discover nldm constraints liberty ports}}
+    -result {1 3 0 0 {INVx1_ASAP7_75t_R 4} {netlist discover vth nldm constraints liberty ports}}
 
 test command-stage-unknown-file {a stage that reads no kind of stage file is refused} -body {
     epsid::flow::stage nofile {nokit} {} count_ports "reads a file that no stage writes"

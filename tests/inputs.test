@@ -289,7 +289,7 @@ test inputs-nominal-voltage {the kit's nominal voltage must be a plain decimal i
     }
     if {$saved eq ""} { unset ::env(FLOW_HOME) } else { set ::env(FLOW_HOME) $saved }
     return $found
-} -match glob -result {0 0.70 1 {no nom_voltage in volts*} 1 {no nom_voltage in volts*} 1 {no nom_voltage in volts*}}
+} -match glob -result {0 0.70 1 {nom_voltage '7e-1' in the header of * is not a supply in volts} 1 {nom_voltage '0.7041' in the header of * is not a supply in volts} 1 {no nom_voltage in the header of *}}
 
 # Discovery is the first stage that reads the netlist file
 test inputs-stage-other-cell {a netlist file of INVx1 in the folder of NAND2xp33 leaves NAND2xp33 out} -body {
@@ -590,6 +590,18 @@ test inputs-left-out-pending {an arc dropped through a given pending list gives 
     list $status [regexp -all {timing_type : hold_falling} [epsid::util::read_file [library_of $out]]] \
         [epsid::util::read_file [misses_of $out]]
 } -result [list 3 0 "$latch/tt_0p70v constraint arc left out, $latch/tt_0p70v/hold/CLK-D as [file join $base left-out-pending my-pending] lists it: the test drops it\n"]
+
+# A cell listed as signoff asks for one left out of a corner is left out of
+# that corner's library alone
+test inputs-left-out-cell {a cell whose present row names the run's corner is left out and listed with the reason} -body {
+    set out [copy_of left-out-cell]
+    set list [file join $out my-pending]
+    epsid::util::write_file $list "epsid-0p40v:liberty:$inverter/tt_0p70v/present   the test drops it\nepsid:liberty:$latch/tt_0p40v/present   another corner\n"
+    lassign [epsid liberty --cells "$inverter $latch" --constrain none --pending $list --out $out] status output
+    set text [epsid::util::read_file [library_of $out]]
+    list $status [regexp -all "cell \\($inverter\\)" $text] [regexp -all "cell \\($latch\\)" $text] \
+        [epsid::util::read_file [misses_of $out]] [string match "*left out: $inverter/tt_0p70v left out as*" $output]
+} -result [list 3 0 1 "$inverter/tt_0p70v left out as [file join $base left-out-cell my-pending] lists it: the test drops it\n" 1]
 
 test inputs-left-out-not-done {a constraint table not finished gives status 3 and a line} -body {
     set out [copy_of left-out-not-done]

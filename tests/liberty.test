@@ -2,6 +2,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $::epsid_root tests sim.tcl]
 package require epsid::libread
 package require epsid::liberty
+package require epsid::reference
+package require epsid::nldm
 
 proc coverage {name} {
     epsid::liberty::load_coverage [epsid::libread::parse_file [file join $::epsid_root tests cases liberty $name.lib]]
@@ -14,6 +16,40 @@ test coverage-sample-library {every table of the committed library starts at or 
     set path [file join $::epsid_root liberty epsid_tt_0p70v.lib]
     epsid::liberty::load_coverage [epsid::libread::parse_file $path]
 } -result {}
+
+# R4 at the second supply: the load index stays in fF below the nominal supply
+test coverage-sample-0p40v {every table of the committed 0.40 V library starts at or below the smallest pin} -body {
+    set path [file join $::epsid_root liberty epsid_tt_0p40v.lib]
+    epsid::liberty::load_coverage [epsid::libread::parse_file $path]
+} -result {}
+
+# The slew index at 0.40 V is the nominal one times the reference ratio, to
+# the five significant digits written: every index_1 of the committed library
+# holds the seven scaled values, and a refined value between them
+proc index_lines {path} {
+    lmap {all values} [regexp -all -inline {index_1 \("([^"]*)"\)} [epsid::util::read_file $path]] {
+        lmap value [split $values ,] {string trim $value}
+    }
+}
+
+test slew-index-0p40v {each slew index of the 0.40 V library holds the nominal index times the ratio, as written} -body {
+    set ratio [epsid::reference::scale asap7 tt 0.40]
+    set scaled [lmap slew $epsid::nldm::slews {epsid::util::format_number [expr {$slew * $ratio}] 5}]
+    set lines [index_lines [file join $::epsid_root liberty epsid_tt_0p40v.lib]]
+    set missing 0
+    foreach values $lines {
+        foreach value $scaled {
+            if {$value ni $values} { incr missing }
+        }
+    }
+    list [expr {[llength $lines] > 10}] $missing [lindex $scaled 0] [lindex $scaled end]
+} -result {1 0 20.728 1326.6}
+
+test slew-index-0p40v-first {the 0.40 V index starts at the 0.70 V one times a ratio from 2 to 10, not at 5 ps} -body {
+    set first [lindex [index_lines [file join $::epsid_root liberty epsid_tt_0p40v.lib]] 0 0]
+    set nominal [lindex [index_lines [file join $::epsid_root liberty epsid_tt_0p70v.lib]] 0 0]
+    list $nominal [expr {$first / $nominal > 2 && $first / $nominal < 10}]
+} -result {5 1}
 
 test coverage-just-above {a first load of 0.33 fF above a 0.32 fF pin is reported} -body {
     llength [coverage coverage_above]

@@ -395,4 +395,32 @@ test kit-device-models-card {a card is read once, and a card without .model is r
     }
 } -match glob -result {{nmos_rvt pmos_rvt} {nmos_rvt pmos_rvt} 1 {model card */7nm_SS.pm defines no .model}}
 
+# STACK NODES
+# A NAND2-like stack: n devices from Y through X to VSS, p devices from VDD to
+# Y, and a p pair from VDD through P to Y. X and P have no level of their own.
+proc stack_netlist {} {
+    set devices {}
+    foreach {name type d g s} {
+        M0 n Y A X   M1 n X B VSS   M2 p Y A VDD   M3 p Y B VDD   M4 p P A VDD   M5 p Y B P
+    } {
+        lappend devices [dict create name $name type $type net_d $d net_g $g net_s $s net_b [expr {$type eq "n" ? "VSS" : "VDD"}]]
+    }
+    dict create cell STACK rails {power VDD ground VSS} ports {VSS VDD A B Y} devices $devices
+}
+
+test structure-stack-levels {an unset inner node of an n stack takes 0 and of a p stack 1} -body {
+    epsid::structure::stack_levels [stack_netlist] {A 0 B 0 Y 1}
+} -result {A 0 B 0 Y 1 X 0 P 1}
+
+test structure-stack-levels-kept {a level the logic gives is kept, 0 and 1 on either stack} -body {
+    list [epsid::structure::stack_levels [stack_netlist] {X 1 P 0}] [epsid::structure::stack_levels [stack_netlist] {P 0 X 1}]
+} -result {{X 1 P 0} {P 0 X 1}}
+
+test structure-stack-levels-open {an X level is replaced; a net of both types, a gate net or a port stays unset} -body {
+    set netlist [stack_netlist]
+    dict lappend netlist devices [dict create name M6 type n net_d P net_g A net_s VSS net_b VSS] \
+        [dict create name M7 type n net_d G net_g A net_s VSS net_b VSS] [dict create name M8 type n net_d Y net_g G net_s VSS net_b VSS]
+    epsid::structure::stack_levels $netlist {X X}
+} -result {X 0}
+
 cleanupTests

@@ -139,6 +139,23 @@ foreach {row message} {
     } -result {1 1 1}
 }
 
+# CELLS LEFT OUT OF ONE CORNER
+test pending-cells-left-out {cells are left out of the corner that their present row names, under any configuration name} -body {
+    set path [pending_file cells [join {
+        "epsid-0p20v:liberty:DFFHQNx2_ASAP7_75t_R/tt_0p20v/present   the slew misses signoff's run by -6.5%"
+        "epsid-*:liberty:INVx1_ASAP7_75t_R/tt_0p20v/present          a table does not refine"
+        "epsid:liberty:DHLx1_ASAP7_75t_R/tt_0p40v/present            another corner"
+        "epsid:liberty:BUFx2_ASAP7_75t_R/tt_0p20v/area               another item"
+        "epsid:arcs:NAND2xp33_ASAP7_75t_R/tt_0p20v/present           another check"
+    } \n]]
+    set found [epsid::pending::cells_left_out $path tt_0p20v]
+    list [dict keys $found] [dict get $found DFFHQNx2_ASAP7_75t_R] [dict keys [epsid::pending::cells_left_out $path tt_0p70v]]
+} -result {{DFFHQNx2_ASAP7_75t_R INVx1_ASAP7_75t_R} {the slew misses signoff's run by -6.5%} {}}
+
+test pending-cells-left-out-missing {a missing pending list fails} -body {
+    epsid::pending::cells_left_out [file join [temporaryDirectory] no_such_list] tt_0p20v
+} -returnCodes error -match glob -result {cannot read *no_such_list*}
+
 test pending-left-out-missing {a missing pending list fails} -body {
     epsid::pending::left_out [file join [temporaryDirectory] no_such_list]
 } -returnCodes error -match glob -result {cannot read *no_such_list*}

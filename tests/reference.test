@@ -106,4 +106,29 @@ test reference-windows {delay windows and constraint units at 0.40 V are those a
             [dict get [epsid::constraint::timing $nominal $scenario {5 5}] unit] / $ratio}]]
 } -result {1 1 1 1.000000 1.000000}
 
+# SLEW INDEX BY SUPPLY
+# The ratios are those of 0.40 V and 0.20 V at a2d7dc9 (4.1457 and 475.26)
+test reference-slew-index {the slew index is the nominal one times the ratio, to five significant digits} -body {
+    list [epsid::reference::slew_index {5 10 320} 1.0 5] [epsid::reference::slew_index {5 10 320} 4.145663454410674 5] \
+        [epsid::reference::slew_index {5 320} 475.26143766014934 5]
+} -result {{5 10 320} {20.728 41.457 1326.6} {2376.3 1.5208e+05}}
+
+foreach {name scale} {zero 0 negative -1.5 word abc infinite 1e999} {
+    test reference-slew-index-$name "a reference ratio of $scale fails" -body {
+        epsid::reference::slew_index {5 10} $scale 5
+    } -returnCodes error -result "slew index: the reference ratio is '$scale', not a positive number"
+}
+
+# The NLDM tables of a context take the scaled index, and at TT 0.70 V the
+# nominal one unchanged
+test reference-slew-tables {at 0.40 V the NLDM slew index is the nominal one times the context's ratio} -body {
+    set record [dict create netlist [dict get [sim::context INVx1_ASAP7_75t_R] netlist] \
+        structure [dict get [sim::context INVx1_ASAP7_75t_R] structure]]
+    set low [epsid::flow::context {kit asap7 corner tt vdd 0.40} $record]
+    set ratio [dict get $low scale]
+    list [expr {[epsid::nldm::slew_index $low] eq [epsid::reference::slew_index $epsid::nldm::slews $ratio 5]}] \
+        [lindex [epsid::nldm::slew_index $low] end] \
+        [expr {[epsid::nldm::slew_index [epsid::flow::context {kit asap7 corner tt vdd 0.70} $record]] eq $epsid::nldm::slews}]
+} -result {1 1326.6 1}
+
 cleanupTests

@@ -142,6 +142,18 @@ proc split_at {missX missY} {
     list [dict get $table xs] [dict get $table ys]
 }
 
+# A new index value is written with five significant digits, so it is
+# simulated with them
+test tables-midpoint-written {a centre is rounded to five significant digits, and stays unrounded where rounding would leave its interval} -body {
+    list [epsid::tables::midpoint {80 160} 0] [epsid::tables::midpoint {2376.3 4752.6 9505.2} 1] \
+        [epsid::tables::midpoint {76042 1.5208e+05} 0] [epsid::tables::midpoint {1 1.00001} 0]
+} -result {120.0 7128.9 114060.0 1.000005}
+
+test tables-midpoint-digits {the tables' digits are the Liberty writer's} -body {
+    package require epsid::liberty
+    expr {$epsid::tables::index_digits == $epsid::liberty::digits}
+} -result 1
+
 test tables-split-larger {the axis whose midpoint misses more by a quarter of the bound or more gets the new value, in either order} -body {
     list [split_at 0.52 0.2] [split_at 0.2 0.52]
 } -result {{{0 5.0 10 20} {0 10 20}} {{0 10 20} {0 5.0 10 20}}}

@@ -626,11 +626,14 @@ proc epsid::flow::write_liberty {settings records} {
     set tag [corner_tag $settings]
     set pending [dict get $settings pending]
     set leftOut [epsid::pending::left_out $pending]
+    set cellsOut [epsid::pending::cells_left_out $pending $tag]
     set written {}
     set lines {}
     set records [lmap record $records {
         set cell [dict get $record cell]
-        if {[dict get $record miss] ne ""} {
+        if {[dict exists $cellsOut $cell]} {
+            dict set record listing [list "$cell/$tag left out as $pending lists it: [dict get $cellsOut $cell]"]
+        } elseif {[dict get $record miss] ne ""} {
             dict set record listing [lmap line [dict get $record miss] {string cat "$cell/$tag " $line}]
         } else {
             set dropped {}

@@ -205,18 +205,21 @@ proc epsid::kit::header_voltage {path} {
     set channel [open $path r]
     set head [read $channel 20000]
     close $channel
-    set values [lsort -unique [lmap {all value} [regexp -all -inline {nom_voltage\s*:\s*([^;\n]*);} $head] {
-        string trim $value
-    }]]
+    set values {}
+    foreach {all value} [regexp -all -inline {nom_voltage\s*:\s*([^;\n]*);} $head] {
+        set value [string trim $value]
+        if {[catch {epsid::util::decimal $value} canonical] || $canonical <= 0} {
+            error "nom_voltage '$value' in the header of $path is not a supply in volts"
+        }
+        if {$canonical ni $values} {
+            lappend values $canonical
+        }
+    }
     if {[llength $values] == 0} {
         error "no nom_voltage in the header of $path"
     }
     if {[llength $values] > 1} {
         error "the header of $path gives nom_voltage as [join $values { and }]"
     }
-    set value [lindex $values 0]
-    if {[catch {epsid::util::decimal $value} canonical] || $canonical <= 0} {
-        error "nom_voltage '$value' in the header of $path is not a supply in volts"
-    }
-    return $canonical
+    lindex $values 0
 }

@@ -161,3 +161,20 @@ proc epsid::pending::left_out {path} {
     }
     return $result
 }
+
+# CELLS LEFT OUT
+# A cell whose model misses at one corner is listed as signoff asks for it,
+# under NAME:liberty:CELL/CORNER/present, CORNER being signoff's name of the
+# corner, which is the library's corner tag (tt_0p20v). The Liberty writer
+# leaves every cell so listed out of that corner's library. Returns cell ->
+# reason.
+proc epsid::pending::cells_left_out {path tag} {
+    set result {}
+    foreach row [rows $path] {
+        lassign $row number key reason
+        if {[regexp {^[A-Za-z0-9_.*-]+:liberty:([A-Za-z0-9_]+)/([^/]+)/present$} $key -> cell corner] && $corner eq $tag} {
+            dict set result $cell $reason
+        }
+    }
+    return $result
+}

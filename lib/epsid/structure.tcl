@@ -306,12 +306,44 @@ proc epsid::structure::fixpoint {netlist values} {
 # Levels of every net for an input vector and loop seeds. Every loop node must
 # come out at 0 or 1, because a deck must start from a defined storage state.
 proc epsid::structure::defined_levels {netlist structure vector seeds} {
-    set levels [fixpoint $netlist [dict merge $vector $seeds]]
+    set levels [stack_levels $netlist [fixpoint $netlist [dict merge $vector $seeds]]]
     foreach loop [dict get $structure loops] {
         foreach node [dict get $loop nodes] {
             if {![dict exists $levels $node] || [dict get $levels $node] ni {0 1}} {
                 error "storage node $node of [dict get $netlist cell] has no defined level for [join [lmap {pin value} $vector {string cat $pin = $value}] { }]"
             }
+        }
+    }
+    return $levels
+}
+
+# A net that the logic leaves without a level and that only the channels of
+# one device type reach, gates and ports aside, is the inner node of a series
+# stack whose devices are all off. It takes the level of its type's rail (1
+# for p, 0 for n), the level it keeps after the rail side was last on.
+# Without it the node starts at 0 V under uic, and below threshold it stays
+# near there for microseconds: DFFHQNx2's p stack node N_13_1 held 4.5 mV at
+# the clock edge of a 0.20 V deck and 0.19 V after a clocked history, and the
+# clock to QN fall slew read 14.34 ns against 15.06 ns with the node at the
+# rail and 15.15 ns in signoff's run (doc/method.md).
+proc epsid::structure::stack_levels {netlist levels} {
+    set fixed [concat [dict values [dict get $netlist rails]] [dict get $netlist ports]]
+    set reach {}
+    set gates {}
+    foreach device [dict get $netlist devices] {
+        foreach terminal {net_d net_s} {
+            dict lappend reach [dict get $device $terminal] [dict get $device type]
+        }
+        lappend gates [dict get $device net_g]
+    }
+    dict for {net types} $reach {
+        if {$net in $fixed || $net in $gates} { continue }
+        if {[dict exists $levels $net] && [dict get $levels $net] in {0 1}} { continue }
+        set types [lsort -unique $types]
+        if {$types eq "p"} {
+            dict set levels $net 1
+        } elseif {$types eq "n"} {
+            dict set levels $net 0
         }
     }
     return $levels

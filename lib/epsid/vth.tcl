@@ -73,8 +73,8 @@ proc epsid::vth::threshold {job result} {
     }
     set values [dict get $result values]
     if {![dict exists $values threshold]} {
-        error "[dict get $job label]: the drain current never reaches the criterion\
-            [epsid::util::format_number [dict get $job criterion] 4] A (at most [epsid::util::format_number [dict get $values most] 4] A)"
+        error [format "%s: the drain current never reaches the criterion %.4g nA (at most %.4g nA)" [dict get $job label] \
+            [expr {[dict get $job criterion] * 1e9}] [expr {[dict get $values most] * 1e9}]]
     }
     dict get $values threshold
 }

@@ -23,6 +23,18 @@ Windows, settling times and largest steps are written for the nominal supply of 
 | FF 0.77 V | 4.58 ps | 0.791 |
 | SS 0.63 V | 8.13 ps | 1.405 |
 
+The slew index of the NLDM tables (5 to 320 ps at TT 0.70 V), the constraint index (5, 40 and 320 ps) and the 20 ps ramp of the pin charge decks are multiplied by the same ratio at every other corner and supply, and rounded to the five significant digits that the Liberty writer writes, so that the slew simulated is the slew written. The load index stays in fF at every supply (design review R4). An index value that refinement inserts is rounded to the same five digits. At TT 0.40 V the ratio is 4.1457 and the slew index runs from 20.728 to 1326.6 ps, and at TT 0.20 V (475.26) from 2376.3 ps to 152.08 ns. At TT 0.70 V the ratio is exactly 1 and the index and every deck are those of a run without the scaling.
+
+### Thresholds and the supply list
+
+The `vth` stage (`lib/epsid/vth.tcl`, `templates/vth.sp.tpl`) sweeps the gate of a one-fin device of each model and length that a cell uses in DC, with the TT card at 25 C, from 0 to the nominal voltage in 1 mV steps, source and bulk at ground and the drain at the nominal voltage (a p device takes negative voltages). The threshold is the gate voltage at which the drain current reaches 100 nA x W_eff / L, W_eff = 2 hfin + tfin of the model card (352.5 nA for the rvt devices at 20 nm). The linear threshold is the same criterion at 50 mV. A sweep whose current never reaches the criterion fails with the largest current it saw, and so does a card whose `type` is not the device's. The nominal voltage is the one `nom_voltage` of the header of the kit's TT Liberty; a header without it, with a value that is not a plain decimal, or with two values fails. The supply list runs from it down in 50 mV steps to the first supply at least 50 mV below the larger saturation threshold. Each cell's `vth.json` records TT and the nominal voltage, whatever the run's corner and supply, and its check recomputes the criterion and the list. `bin/epsid characterise --vdd 0.20 --cells "INVx1_ASAP7_75t_R DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R"` at 4cfc2e0 (2026-12-21) printed:
+
+    threshold nmos_rvt L 20 nm: 283.5 mV at |V_DS| 0.70 V, 301.6 mV at 50 mV; sigma_t 45.4 mV (16% as one sigma), 15.1 mV (as three)
+    threshold pmos_rvt L 20 nm: 272.2 mV at |V_DS| 0.70 V, 299.7 mV at 50 mV; sigma_t 43.6 mV (16% as one sigma), 14.5 mV (as three)
+    supplies: 0.70, 0.65, 0.60, 0.55, 0.50, 0.45, 0.40, 0.35, 0.30, 0.25, 0.20 V (to at least 50 mV below 283.5 mV)
+
+The 16% is the threshold deviation that the thesis on energy efficiency and process variation in 45 nm cites from the ITRS roadmap (Section 5.3). `tests/vth.test` repeats both sweeps at a step ten times finer (within 1 mV) and checks each threshold by an operating point, which must draw the criterion current at its own drain voltage within 2% and not at the other one.
+
 The 10%, 50% and 90% trip points and the 10% rail band are defined once in `lib/epsid/trip.tcl` and feed the delay, charge, constraint and discovery decks and the Liberty header. `discovery.json` records the corner and supply it was made at.
 
 ## Netlist and structure
@@ -37,6 +49,8 @@ The 10%, 50% and 90% trip points and the 10% rail band are defined once in `lib/
 
 Every deck starts with `uic` and an `.ic` on every RC node of every net whose level is known. The levels come from a switch-level evaluation of the CCCs: a net is 1 when an on path reaches power and no possible path reaches ground, and the reverse for 0. The inputs are set first. Then the first loop node left undefined takes a seed of 0 and of 1 in turn, until every loop node is defined (four seeds at most), and the states are kept without duplicates. A deck whose loop would still be open is refused. Simulation alone decides every role, so the switch-level model only writes initial conditions.
 
+A net that the evaluation leaves without a level and that only the channels of one device type reach, gates and ports aside, is the inner node of a series stack whose devices are all off. It takes the level of its type's rail (1 for p, 0 for n), the level it keeps after its rail side was last on (`epsid::structure::stack_levels`). Before, such a node had no `.ic` and started at 0 V under `uic`. Below threshold it leaks so little that it stays there: in DFFHQNx2's clock to QN fall deck at 0.20 V, 76.04 ns and 1.44 fF, the p stack node `N_13_1` (between M18 from VDD and M17) held 4.5 mV at the clock edge, and 0.19 V in the same deck driven through signoff's clocked history instead of the `.ic` lines. The slew read 14.34 ns from the old start, 15.06 ns with that node at VDD, 15.21 ns after the clocked history, and 15.33 ns in signoff's run (15.15 ns with signoff's deck at a tenth of its largest step); the delays were 69.2, 71.5, 72.5 and 72.1 ns (72.5 ns). A 500 ns longer settling from the old start moved them by 0.2 and 0.13 ns only. These decks are edits of the deck that `characterise --vdd 0.20` wrote at 4cfc2e0, each run alone with ngspice on 2026-12-21.
+
 ## Simulator settings
 
 Every deck and signoff's own runs (through `[spice] options` in `signoff/epsid.toml`) use `klu method=gear reltol=1e-3 chgtol=1e-18 abstol=1e-10`. The default charge tolerance of 1e-14 C is larger than the whole charge of most extracted nodes (a few fF at 0.7 V). `tclsh studies/step/options.tcl` (run on 2026-12-19) repeats the discovery of INVx1, NAND2xp33, DFFHQNx2 and DHLx1 at six edge timings from an empty cache, and runs stopped with "Timestep too small" near input edges in 17 of the 24 passes with the default tolerance, 9 with 1e-16, 2 with 1e-17 and none with 1e-18. The step is left to truncation control with breakpoints at the source corners, below a largest step of a fiftieth of the window in discovery decks, a hundredth in capacitance decks and a four-hundredth in the delay decks of screening points (later points take theirs from the expected transition, under NLDM tables). In `tclsh studies/step/accuracy.tcl 40 1` (run on 2026-12-19 over the decks that `make lib` wrote with this step), 40 random delay decks at a hundredth of the window read 10-90% transitions up to 0.93 of the 5% / 2 ps bound away from runs with a 0.1 ps step, and at a four-hundredth at most 0.17 of it (delays 0.30 and 0.02). Decks with a small load and a slow input ramp are worse: the fallback study below found up to 0.31 of the bound on transitions at a four-hundredth.
@@ -45,7 +59,7 @@ A run fails when ngspice exits non-zero, prints an error, any warning other than
 
 The current tolerance is raised from ngspice's 1 pA to 100 pA because SDFHx1 decks spent about 24 Newton iterations per time point on it: one CLK to QN deck took 20.6 s with the default and 0.8 s with `abstol=1e-10`, and its delay moved by 0.004%. `tclsh studies/step/fallback.tcl -jobs 5` (run on 2026-12-20) over 400 decks drawn from a `characterise` run of DFFLQNx1, ICGx1, SDFHx1 and DFFASRHQNx1 took 565 core-seconds with the old setting and 290 with the new one, and moved delays by at most 0.066% (0.007 of the 5% / 2 ps bound), 10-90% transitions by at most 0.78% (0.033 of the bound) and no discovery level. Over 290 decks of INVx1, BUFx2, NAND2xp33, DFFHQNx2 and DHLx1 (all 40 capacitance decks and 250 others, six jobs, the same day) it moved delays by at most 0.020 of the bound, transitions by 0.033 of it and pin charge by 0.18%, and changed no level.
 
-A deck that stops with a convergence message ("Timestep too small", a singular matrix, failed gmin or source stepping) is run once more with one fixed fallback setting, the main one with `trtol=1 ramptime=1e-12` added. Its cached result records the setting, and the run prints every deck that needed it. A deck that fails both ways fails as above, with both messages. The main setting stays the one that signoff shares.
+A deck that stops with a convergence message ("Timestep too small", a singular matrix, failed gmin or source stepping) is run once more with one fixed fallback setting, the main one with `trtol=1 ramptime=1e-12` added and its current tolerance back at 1 pA (`abstol=1e-12`). The tolerance came back on 2026-12-21 for the DHLx1 clock to Q rise deck at 0.20 V, 7128.9 ps and 34.56 fF, which stopped with "Timestep too small" on `x1.n_m0_g` with both earlier settings: at 0.20 V the currents of the cell are a few nA, so 100 pA is no longer small beside them. Run alone with ngspice and edited options, that deck converged with `abstol` at 1e-11 or 1e-12 beside `trtol=1 ramptime=1e-12` (delay 92.54 and 92.55 ns), with `abstol=1e-12` alone (92.03 ns), with a 1 ns largest step (92.39 ns) and with the trapezoidal method (91.71 ns). Its cached result records the setting, and the run prints every deck that needed it. A deck that fails both ways fails as above, with both messages. The main setting stays the one that signoff shares.
 
 The fallback was chosen with `tclsh studies/step/fallback.tcl` (run on 2026-12-20, four jobs) over 23 decks that fail with the main setting and the 1,767 decks of a cold `make lib` at eaa6abd, whose default set was then INVx1, BUFx2, NAND2xp33, DFFHQNx2 and DHLx1. The failing decks came from `characterise` runs of the runner without a fallback on 28 kit cells outside the release set, which stopped at the first failing batch: 18 discovery decks of AND4x1, AO211x2, AO22x1, AOI22xp5, NAND3x1, NAND3xp33, NAND4xp25, OA211x2, OA21x2 and OAI22xp5, and five delay decks of AO21x1 and AND3x1. Every one printed "Timestep too small". Ten of the discovery decks fail at the first time point on a series-stack node without an `.ic`, and `ramptime` is what rescues them.
 
