@@ -144,7 +144,10 @@ proc scenario_of {cell type pin edge stimulus} {
     error "$cell has no $type arc on $pin"
 }
 
-test release-removal-setn {DFFASRHQNx1 SETN removal at CLK 40 ps and SETN 5 ps: QN stays within 10% of 0 at 33.59 and 35.59 ps} -body {
+# Until 47dd8e5 the trial kept QN within 10% of 0 at both offsets, where
+# signoff's run saw it move at 35.59 ps. With the inner stack nodes started at
+# their rail, QN leaves the band at both, as in signoff's run.
+test release-removal-setn {DFFASRHQNx1 SETN removal at CLK 40 ps and SETN 5 ps: QN leaves 10% of 0 at 33.59 and 35.59 ps} -body {
     lassign [scenario_of DFFASRHQNx1_ASAP7_75t_R removal_rising SETN rise 0] context scenario
     set found {}
     foreach offset {33.59e-12 35.59e-12} {
@@ -152,7 +155,7 @@ test release-removal-setn {DFFASRHQNx1 SETN removal at CLK 40 ps and SETN 5 ps: 
         lappend found [expr {[dict get $values high] < 0.07 && [dict get $values final] < 0.07}]
     }
     list [dict get $scenario events] $found
-} -result {{{CLK 1} {SETN 1}} {1 1}}
+} -result {{{CLK 1} {SETN 1}} {0 0}}
 
 test release-hold-sdfh {SDFHx1 D fall hold under SE=0 SI=0 at CLK 110 ps and D 40 ps: QN falls within 10% of its relaxed delay at 16.41 ps} -body {
     lassign [scenario_of SDFHx1_ASAP7_75t_R hold_rising D fall 0] context scenario

@@ -4,7 +4,7 @@ package provide epsid::deck 0.1
 namespace eval epsid::deck {
     variable solvers {
         main     "klu method=gear reltol=1e-3 chgtol=1e-18 abstol=1e-10 noinit"
-        fallback "klu method=gear reltol=1e-3 chgtol=1e-18 abstol=1e-12 trtol=1 ramptime=1e-12 noinit"
+        fallback "klu method=gear reltol=1e-3 chgtol=1e-18 abstol=1e-10 trtol=1 ramptime=1e-12 noinit"
     }
     variable rendered {}
     variable templates {}

@@ -631,10 +631,10 @@ proc epsid::flow::write_liberty {settings records} {
     set lines {}
     set records [lmap record $records {
         set cell [dict get $record cell]
-        if {[dict exists $cellsOut $cell]} {
-            dict set record listing [list "$cell/$tag left out as $pending lists it: [dict get $cellsOut $cell]"]
-        } elseif {[dict get $record miss] ne ""} {
+        if {[dict get $record miss] ne ""} {
             dict set record listing [lmap line [dict get $record miss] {string cat "$cell/$tag " $line}]
+        } elseif {[dict exists $cellsOut $cell]} {
+            dict set record listing [list "$cell/$tag left out as $pending lists it: [dict get $cellsOut $cell]"]
         } else {
             set dropped {}
             if {$cell in [dict get $settings constrain]} {

@@ -318,9 +318,10 @@ proc epsid::structure::defined_levels {netlist structure vector seeds} {
 }
 
 # A net that the logic leaves without a level and that only the channels of
-# one device type reach, gates and ports aside, is the inner node of a series
-# stack whose devices are all off. It takes the level of its type's rail (1
-# for p, 0 for n), the level it keeps after the rail side was last on.
+# one device type reach, gates and ports aside, is an inner node of a stack
+# whose devices are all off. It takes the level of its type's rail (1 for p,
+# 0 for n): devices of one type pull a node fully to their own rail only, so
+# that is the level it keeps after a path to the rail was last on.
 # Without it the node starts at 0 V under uic, and below threshold it stays
 # near there for microseconds: DFFHQNx2's p stack node N_13_1 held 4.5 mV at
 # the clock edge of a 0.20 V deck and 0.19 V after a clocked history, and the

@@ -59,7 +59,7 @@ A run fails when ngspice exits non-zero, prints an error, any warning other than
 
 The current tolerance is raised from ngspice's 1 pA to 100 pA because SDFHx1 decks spent about 24 Newton iterations per time point on it: one CLK to QN deck took 20.6 s with the default and 0.8 s with `abstol=1e-10`, and its delay moved by 0.004%. `tclsh studies/step/fallback.tcl -jobs 5` (run on 2026-12-20) over 400 decks drawn from a `characterise` run of DFFLQNx1, ICGx1, SDFHx1 and DFFASRHQNx1 took 565 core-seconds with the old setting and 290 with the new one, and moved delays by at most 0.066% (0.007 of the 5% / 2 ps bound), 10-90% transitions by at most 0.78% (0.033 of the bound) and no discovery level. Over 290 decks of INVx1, BUFx2, NAND2xp33, DFFHQNx2 and DHLx1 (all 40 capacitance decks and 250 others, six jobs, the same day) it moved delays by at most 0.020 of the bound, transitions by 0.033 of it and pin charge by 0.18%, and changed no level.
 
-A deck that stops with a convergence message ("Timestep too small", a singular matrix, failed gmin or source stepping) is run once more with one fixed fallback setting, the main one with `trtol=1 ramptime=1e-12` added and its current tolerance back at 1 pA (`abstol=1e-12`). The tolerance came back on 2026-12-21 for the DHLx1 clock to Q rise deck at 0.20 V, 7128.9 ps and 34.56 fF, which stopped with "Timestep too small" on `x1.n_m0_g` with both earlier settings: at 0.20 V the currents of the cell are a few nA, so 100 pA is no longer small beside them. Run alone with ngspice and edited options, that deck converged with `abstol` at 1e-11 or 1e-12 beside `trtol=1 ramptime=1e-12` (delay 92.54 and 92.55 ns), with `abstol=1e-12` alone (92.03 ns), with a 1 ns largest step (92.39 ns) and with the trapezoidal method (91.71 ns). Its cached result records the setting, and the run prints every deck that needed it. A deck that fails both ways fails as above, with both messages. The main setting stays the one that signoff shares.
+A deck that stops with a convergence message ("Timestep too small", a singular matrix, failed gmin or source stepping) is run once more with one fixed fallback setting, the main one with `trtol=1 ramptime=1e-12` added. At 4cfc2e0 the fallback took `abstol=1e-12` as well, because the DHLx1 clock to Q rise deck at 0.20 V, 7128.9 ps and 34.56 fF, stopped with "Timestep too small" on `x1.n_m0_g` with both settings. That cost SDFLx1, a kit cell outside the set, its discovery: one deck that needs the fallback then stopped with it too (`role-SDFLx1-static-table` in `tests/discovery.test`), so the fallback is back at `abstol=1e-10`. Once the inner stack nodes start at their rail (Defined storage states, above), the DHLx1 deck converges with the main setting. Its cached result records the setting, and the run prints every deck that needed it. A deck that fails both ways fails as above, with both messages. The main setting stays the one that signoff shares.
 
 The fallback was chosen with `tclsh studies/step/fallback.tcl` (run on 2026-12-20, four jobs) over 23 decks that fail with the main setting and the 1,767 decks of a cold `make lib` at eaa6abd, whose default set was then INVx1, BUFx2, NAND2xp33, DFFHQNx2 and DHLx1. The failing decks came from `characterise` runs of the runner without a fallback on 28 kit cells outside the release set, which stopped at the first failing batch: 18 discovery decks of AND4x1, AO211x2, AO22x1, AOI22xp5, NAND3x1, NAND3xp33, NAND4xp25, OA211x2, OA21x2 and OAI22xp5, and five delay decks of AO21x1 and AND3x1. Every one printed "Timestep too small". Ten of the discovery decks fail at the first time point on a series-stack node without an `.ic`, and `ramptime` is what rescues them.
 

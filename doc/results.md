@@ -34,7 +34,7 @@ The core-seconds of the release run were taken on six cores while CI used the ot
 signoff re-simulates each setup, hold, recovery, removal and pulse width item at one grid point, where the cell must work at the written value plus max(5%, 2 ps) and be disturbed 30% short of it. Two items of the release library failed:
 
 - SDFHx1 D fall hold under `!SE` at CLK 110 ps and D 40 ps: the table gives 14.41 ps, and signoff finds the cell still failing at 16.41 ps from SE=0 D=1 SI=0. EPSID's own trial at 16.41 ps has QN falling 3.5% later than with a relaxed offset, inside the 10% limit (`release-hold-sdfh` in `tests/constraint_cells.test`).
-- DFFASRHQNx1 SETN removal under `!D & RESETN` at CLK 40 ps and SETN 5 ps: the table gives 33.59 ps, and signoff finds QN moving by its whole swing at 35.59 ps. EPSID's trial keeps QN within 10% of 0 at both (`release-removal-setn`).
+- DFFASRHQNx1 SETN removal under `!D & RESETN` at CLK 40 ps and SETN 5 ps: the table gives 33.59 ps, and signoff finds QN moving by its whole swing at 35.59 ps. EPSID's trial kept QN within 10% of 0 at both (`release-removal-setn`). At 47dd8e5, with the inner stack nodes started at their rail (`doc/method.md`, Defined storage states), the same trial sees QN leave that band at both offsets, as signoff did, so the 33.59 ps written then is no longer EPSID's figure; the release run that measures the arc again has not been made.
 
 Both arcs stand in `signoff/pending` with these figures, and the Liberty writer leaves them out, so the release library has no SDFHx1 D hold group and no DFFASRHQNx1 SETN removal group. signoff does not simulate `non_seq_setup`, `non_seq_hold` or ICGx1's high clock pulse; `tests/unsimulated.test` checks one point of each with a plain transient of its own. signoff's reference check notes that the constraints lie 14% from the kit's at the median (the kit's definition is not known), which it does not judge.
 
