@@ -16,6 +16,16 @@ signoff compared 100 delay and slew items of the nine cells, one at a grid point
 
 Every delay and constraint arc that discovery finds for the nine cells equals the kit's shipped TT arc set, tuple and condition (`tests/arcset_kit.test`). Both planted faults were caught in signoff's `faults` check: with the scan-enable `when` dropped, `tests/arcset_kit.test` failed on SDFHx1 (and ICGx1), and with DHLx1's D to Q sense flipped, signoff's `liberty` check failed on that cell's senses.
 
+## Supplies below the nominal voltage
+
+**Thresholds and the supply list.** The `vth` stage at 4cfc2e0 and every later run (2026-12-21) gave 283.5 mV for `nmos_rvt` and 272.2 mV for `pmos_rvt` at |V_DS| = 0.70 V, and 301.6 and 299.7 mV at 50 mV, by the criterion of 352.5 nA for a one-fin device of 20 nm. With the larger threshold, the list runs from 0.70 V down to 0.20 V in 50 mV steps, eleven supplies. The sigma of the threshold shift is 45.4 and 43.6 mV when the thesis's 16% is read as one sigma, and 15.1 and 14.5 mV when it is read as three. The reference ratio (the chain delay over the one at TT 0.70 V) is 4.1457 at 0.40 V and 475.26 at 0.20 V, so the slew index runs from 20.728 to 1326.6 ps at 0.40 V and from 2376.3 ps to 152.08 ns at 0.20 V.
+
+**TT 0.40 V, the CI library.** `bin/epsid characterise --vdd 0.40 --cells "INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R" --constrain none` at 0cce624 (2026-12-21, four jobs) wrote all five cells, and `signoff run signoff/epsid-0p40v.toml` on it ended in SIGNOFF PASS. Of the 56 delay and slew items (one at a grid point and one between points for each table), the worst at a grid point was DFFHQNx2's clock to QN fall at 20.73 ps and 2.88 fF, 355.8 ps against 366.5 ps in signoff's run (-2.9%, 0.58 of the 5% or 2 ps bound), and the worst between points the same arc at 248.7 ps and 17.28 fF, 615.5 against 629.8 ps (-2.3%, 0.45 of the bound). Before inner stack nodes started at their rail (4cfc2e0), the same two items read 351.2 ps (0.82 of the bound) and 610.5 ps (0.61). Its NLDM stage ran 1,730 decks and 146 core-seconds from a warm discovery at 4cfc2e0. `liberty/epsid_tt_0p40v.lib` is that library, and `make test` rebuilds it and holds it to the committed one.
+
+**TT 0.20 V, the bottom of the list.** `make bottom` (the same command at 0.20 V for INVx1, DFFHQNx2 and DHLx1) at 0cce624 wrote DFFHQNx2 and DHLx1, and `signoff run signoff/epsid-0p20v.toml` on it ended in SIGNOFF OPEN: its arcs check passed all 28 items (24 delay and slew items, the worst at a grid point DFFHQNx2's clock to QN fall slew at 76.04 ns and 1.44 fF, 15.06 ns against 15.33 ns, -1.8%, 0.36 of the bound, and the worst between points the same arc's delay at 57.03 ns and 4.32 fF, 69.57 against 70.75 ns, 0.33 of the bound), and the open item is INVx1, which the run left out because its A to Y rise table misses its centre by 1.04 of the bound after 12 x 10 points, listed in `signoff/pending`. At 4cfc2e0, before the inner stack nodes started at their rail, the same DFFHQNx2 slew read 14.34 ns (-6.5%) and failed signoff's arcs check, and DHLx1's clock to Q rise deck at 7128.9 ps and 34.56 fF did not converge with the main setting. At 80b1c3a, on the unscaled slew index, the figure that failed was the clock to QN fall delay at 160 ps and 11.52 fF (52.6 against 55.8 ns); the cause is the start of the decks, described in `doc/method.md` under Defined storage states.
+
+**TT 0.70 V after the change.** Starting inner stack nodes at their rail changed the committed 0.70 V library (0cce624 against 4cfc2e0): delay and slew entries of DFFASRHQNx1, DFFHQNx2, DFFLQNx1, DHLx1 and ICGx1 by at most 2.5% or 1.08 ps, constraint entries of DFFHQNx2 by at most 3.51 ps and of DHLx1 by 0.40 ps, and the grid of one constraint table of each; INVx1, BUFx2, NAND2xp33 and SDFHx1 did not change. `signoff run signoff/epsid.toml` on it at 47dd8e5 passed its arcs check (132 of 132 items), with a kit median error of 3.50% (3.35% before), the worst item at a grid point DFFASRHQNx1's clock to QN fall at 5 ps and 0.72 fF, 54.24 against 55.98 ps (0.62 of the bound, 0.77 before), and between points DHLx1's D to Q rise at 120 ps and 4.32 fF, 57.86 against 59.18 ps (0.44). Four discovery decks (three of SDFHx1, one of DFFASRHQNx1) now need the fallback setting, where none did before.
+
 ## Constraint arcs at TT, 0.70 V, 25 C
 
 | figure | CI sample (DFFHQNx2, DHLx1) | `make release` (all nine cells) |
@@ -127,6 +137,8 @@ The last two columns are `HOME=$(mktemp -d) CI=true bash .ci/run` in clean clone
 The same two commands at a32fde7, which groups the shared batches through the runner's `by_owner` and changes no deck, were green too (8 cores 06:17 to 06:23, steps 376 s; 2 cores 06:24 to 06:37, steps 815 s: lib 560, unit 209, signoff 44, discovery 137, NLDM 427, pin charge 36 and constraints 431 core-seconds). Their deck times were 0.305 s and 0.206 s. So across the four runs of this change the calibration read 0.206 to 0.350 s, a ratio of 1.7, while the two-core `lib` steps took 560 s and 598 s. Twenty runs of a 0.3 s deck at the start of the step do not yet measure the pace of the minutes after it, and deck units of different runs compare no better than seconds. In the eight-core run at a32fde7 the NLDM and constraint stages came within 5% of the two-core lines in deck units (1,427 against 1,432 and 1,178 against 1,124), and discovery 28% above its line (570 against 446).
 
 The stage-file checks of issue 28 changed no deck. At a3852dd the same two commands were green on 2026-12-21, pinned to two cores with nothing else running (08:37 to 08:52) and on eight (08:54 to 09:04), each with 723 unit tests passed and SIGNOFF PASS, and the library of each run equal to the committed sample byte for byte. The two-core steps took 862 s (lib 619, unit 200, signoff 43) against the 837 s of the measured lines, with discovery 183, NLDM 493, pin charge 55 and constraints 406 core-seconds, and a deck time of 0.241 s. The eight-core steps took 512 s (lib 255, unit 216, signoff 41). An earlier two-core run at 817dab8 (08:08 to 08:25), one commit before, took 1,007 s (lib 685, unit 255, signoff 66) at a deck time of 0.344 s, so the two differ by 1.17 in wall time while the calibration deck read them 1.43 apart. The unit step holds 114 more tests than the 609 of the line, and `timing.test` now reads the kit's shipped Liberty, which took 7.7 s on eight cores. Adding the projected lines (3,178 deck units) at each run's own deck time gives 1,631 s and 2,103 s, one on each side of the ceiling of 1,940 s, so these two runs do not settle whether the stages still to come fit.
+
+With the 0.40 V library in CI, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a clean clone of 6e66de2 (2026-12-21, 10:11 to 10:31, nothing else running) was green: 787 unit tests passed, SIGNOFF PASS from `signoff/epsid.toml` and from `signoff/epsid-0p40v.toml`, and both libraries equal to the committed samples byte for byte. The steps took 1,144 s at a deck time of 0.331 s: lib 720 s (discovery 200, NLDM 589, pin charge 54, constraints 482 core-seconds, the same 390, 3,421, 300 and 460 runs as before but for 13 more constraint trials), lib_0p40v 79 s or 239 deck units against the projected line of 263 (NLDM 126 and pin charge 4 core-seconds, 1,730 runs), unit 272 s, signoff 68 s and signoff_0p40v 5 s. The measured steps came to 3,474 deck units. The lines of the stages not built yet, with the faults of the 0.40 V signoff step, add 2,900, so the whole would take about 2,110 s at this run's deck time and 1,540 s at that of a3852dd (0.241 s), again one on each side of the ceiling of 1,940 s.
 
 The lines of `tests/ci_budget.txt` now come from the 2-core run at 4b68805. That run's machine was quiet and quick (its `lib` step took 1,102 core-seconds, against 1,740 at 80b1c3a in the quicker of the two earlier clean-clone runs, whose deck time was not measured), so only the side-by-side ratios above compare the two commits. With the projected lines of the stages not built yet (1,112 s at this deck time), the total comes to about 2,010 s, 70 s above the ceiling of 1,940 s. The unit step's 193 s against its earlier line of 140 s is most of that gap.
 
