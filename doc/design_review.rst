@@ -138,7 +138,7 @@ The design review of the method looked for faults of three kinds: in ordinary op
      - Built: a delay point with a fitted window names its delay and transition as optional measurements. ngspice's error line for such a measure is then no problem, the point counts as unsettled, and it runs once more with the long window. Only a point that misses there, or a run that fails for another reason, fails its table.
      - ``tests/tables.test`` on a made-up table kind through the rounds: ``tables-window-moving``, ``tables-window-mid-swing``, ``tables-window-long-misses``, ``tables-window-screen-misses`` and ``tables-window-failed-run``. ``tests/runner.test``: ``runner-optional-parse``, ``runner-optional-run`` and ``runner-optional-entry``.
    * - F4-6
-     - The 0.20 V and 0.40 V figures of 80b1c3a were taken on a slew index of 5 to 320 ps at every supply, which the plan replaces by the index scaled with the reference ratio (4.146 at 0.40 V, 475 at 0.20 V), and a finer step and a longer settling in EPSID's deck alone could not show whether signoff's run or EPSID's differed.
+     - The 0.20 V and 0.40 V figures of 80b1c3a were taken on a slew index of 5 to 320 ps at every supply, while the slew index of a lower supply is the nominal one times the reference ratio (4.146 at 0.40 V, 475 at 0.20 V), and a finer step and a longer settling in EPSID's deck alone could not show whether signoff's run or EPSID's differed.
      - medium
      - Built: both runs repeated on the scaled index, and EPSID's deck compared with signoff's own deck. At 0.20 V the DFFHQNx2 clock to QN fall misses came from the start of EPSID's decks: a p stack node with no level started at 0 V and stayed there below threshold, while signoff's clocked history leaves it at VDD. Such nodes now start at their rail (``doc/method.md``, Defined storage states).
      - ``make test`` at 0.40 V, ``make bottom`` at 0.20 V outside CI, and the runs in ``doc/results.md``.

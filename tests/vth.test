@@ -27,8 +27,8 @@ test vth-finer-step {thresholds of both types at a step ten times finer lie with
     }
 } -result {{nmos_rvt 1 1} {pmos_rvt 1 1}}
 
-# The criterion by hand: 100 nA x (2 x 32 nm + 6.5 nm) / 20 nm, with hfin
-# and tfin of the TT card
+# The criterion worked out from hfin and tfin of the TT card:
+# 100 nA x (2 x 32 nm + 6.5 nm) / 20 nm = 352.5 nA
 test vth-criterion-hand {the criterion of a one-fin rvt device is 352.5 nA} -body {
     set w_eff [epsid::vth::fin_width asap7 tt nmos_rvt n]
     list [format %.4g $w_eff] [format %.5g [epsid::vth::criterion $w_eff 2e-08]] \
@@ -97,6 +97,30 @@ test vth-card-parameters {parameters come from the named .model only, and a miss
         [string match {*has no parameter nokit_parameter} $message]
 } -result {3.2e-008 -1 1 1}
 
+# A card of a made-up root: parameters of the named .model only, over
+# continuation lines and comments; a garbled value and a model the card lacks
+# fail
+test vth-card-garbled {a parameter that is not a number, or a .model the card lacks, fails} -body {
+    set saved [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+    set root [file join $::base nokit-root]
+    epsid::util::write_file [file join $root asap7 models ngspice 7nm_FF.pm] [join {
+        "* made-up card"
+        ".model nokit_nmos bsimcmg_va type = 1"
+        "*  comment inside the model"
+        "+hfin = 3.2e-008   tfin = abc"
+        ".model nokit_pmos bsimcmg_va type = -1"
+        "+hfin = 4e-008   tfin = 7e-009"
+    } \n]
+    set ::env(PDK_ROOT) $root
+    try {
+        list [epsid::kit::model_number asap7 ff nokit_nmos hfin] [epsid::kit::model_number asap7 ff nokit_pmos hfin] \
+            [catch {epsid::kit::model_number asap7 ff nokit_nmos tfin} garbled] [string match {*gives tfin as 'abc', not a number} $garbled] \
+            [catch {epsid::kit::model_number asap7 ff nokit_lvt hfin} absent] [string match {*has no .model nokit_lvt} $absent]
+    } finally {
+        if {$saved eq ""} { unset ::env(PDK_ROOT) } else { set ::env(PDK_ROOT) $saved }
+    }
+} -result {3.2e-008 4e-008 1 1 1 1}
+
 # DEVICES OF A CELL
 test vth-devices {INVx1 uses one rvt device of each type, at 20 nm} -body {
     epsid::vth::devices [dict get [sim::context INVx1_ASAP7_75t_R] netlist]
@@ -137,7 +161,7 @@ test vth-largest {the larger of two thresholds, in both orders} -body {
 } -result {0.28 0.28 1}
 
 # SIGMA
-# By hand: 16% of 283.5 mV is 45.36 mV, and a third of it 15.12 mV
+# Worked out: 16% of 283.5 mV is 45.36 mV, and a third of it 15.12 mV
 test vth-sigma {16% read as one sigma and as three} -body {
     list [format %.2f [expr {[epsid::vth::sigma 0.2835 one] * 1e3}]] \
         [format %.2f [expr {[epsid::vth::sigma 0.2835 three] * 1e3}]] [catch {epsid::vth::sigma 0.2835 two}]

@@ -138,7 +138,7 @@ The same two commands at a32fde7, which groups the shared batches through the ru
 
 The stage-file checks of issue 28 changed no deck. At a3852dd the same two commands were green on 2026-12-21, pinned to two cores with nothing else running (08:37 to 08:52) and on eight (08:54 to 09:04), each with 723 unit tests passed and SIGNOFF PASS, and the library of each run equal to the committed sample byte for byte. The two-core steps took 862 s (lib 619, unit 200, signoff 43) against the 837 s of the measured lines, with discovery 183, NLDM 493, pin charge 55 and constraints 406 core-seconds, and a deck time of 0.241 s. The eight-core steps took 512 s (lib 255, unit 216, signoff 41). An earlier two-core run at 817dab8 (08:08 to 08:25), one commit before, took 1,007 s (lib 685, unit 255, signoff 66) at a deck time of 0.344 s, so the two differ by 1.17 in wall time while the calibration deck read them 1.43 apart. The unit step holds 114 more tests than the 609 of the line, and `timing.test` now reads the kit's shipped Liberty, which took 7.7 s on eight cores. Adding the projected lines (3,178 deck units) at each run's own deck time gives 1,631 s and 2,103 s, one on each side of the ceiling of 1,940 s, so these two runs do not settle whether the stages still to come fit.
 
-With the 0.40 V library in CI, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a clean clone of 6e66de2 (2026-12-21, 10:11 to 10:31, nothing else running) was green: 787 unit tests passed, SIGNOFF PASS from `signoff/epsid.toml` and from `signoff/epsid-0p40v.toml`, and both libraries equal to the committed samples byte for byte. The steps took 1,144 s at a deck time of 0.331 s: lib 720 s (discovery 200, NLDM 589, pin charge 54, constraints 482 core-seconds, the same 390, 3,421, 300 and 460 runs as before but for 13 more constraint trials), lib_0p40v 79 s or 239 deck units against the projected line of 263 (NLDM 126 and pin charge 4 core-seconds, 1,730 runs), unit 272 s, signoff 68 s and signoff_0p40v 5 s. The measured steps came to 3,474 deck units. The lines of the stages not built yet, with the faults of the 0.40 V signoff step, add 2,900, so the whole would take about 2,110 s at this run's deck time and 1,540 s at that of a3852dd (0.241 s), again one on each side of the ceiling of 1,940 s.
+With the 0.40 V library in CI, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a clean clone of 6e66de2 (2026-12-21, 10:11 to 10:31, nothing else running) was green: 787 unit tests passed, SIGNOFF PASS from `signoff/epsid.toml` and from `signoff/epsid-0p40v.toml`, and both libraries equal to the committed samples byte for byte. The steps took 1,144 s at a deck time of 0.331 s: lib 720 s (discovery 200, NLDM 589, pin charge 54, constraints 482 core-seconds, 390 discovery, 3,421 delay, 300 pin charge and 460 constraint runs, 13 constraint runs more than at a3852dd), lib_0p40v 79 s or 239 deck units against the projected line of 263 (NLDM 126 and pin charge 4 core-seconds, 1,730 runs), unit 272 s, signoff 68 s and signoff_0p40v 5 s. The measured steps came to 3,474 deck units. The lines of the stages not built yet, with the faults of the 0.40 V signoff step, add 2,900, so the whole would take about 2,110 s at this run's deck time and 1,540 s at that of a3852dd (0.241 s), again one on each side of the ceiling of 1,940 s.
 
 The lines of `tests/ci_budget.txt` now come from the 2-core run at 4b68805. That run's machine was quiet and quick (its `lib` step took 1,102 core-seconds, against 1,740 at 80b1c3a in the quicker of the two earlier clean-clone runs, whose deck time was not measured), so only the side-by-side ratios above compare the two commits. With the projected lines of the stages not built yet (1,112 s at this deck time), the total comes to about 2,010 s, 70 s above the ceiling of 1,940 s. The unit step's 193 s against its earlier line of 140 s is most of that gap.
 
