@@ -22,7 +22,7 @@ Every delay and constraint arc that discovery finds for the nine cells equals th
 
 **TT 0.40 V, the CI library.** `bin/epsid characterise --vdd 0.40 --cells "INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R DFFHQNx2_ASAP7_75t_R DHLx1_ASAP7_75t_R" --constrain none` at 0cce624 (2026-12-21, four jobs) wrote all five cells, and `signoff run signoff/epsid-0p40v.toml` on it ended in SIGNOFF PASS. Of the 56 delay and slew items (one at a grid point and one between points for each table), the worst at a grid point was DFFHQNx2's clock to QN fall at 20.73 ps and 2.88 fF, 355.8 ps against 366.5 ps in signoff's run (-2.9%, 0.58 of the 5% or 2 ps bound), and the worst between points the same arc at 248.7 ps and 17.28 fF, 615.5 against 629.8 ps (-2.3%, 0.45 of the bound). Before inner stack nodes started at their rail (4cfc2e0), the same two items read 351.2 ps (0.82 of the bound) and 610.5 ps (0.61). Its NLDM stage ran 1,730 decks and 146 core-seconds from a warm discovery at 4cfc2e0. `liberty/epsid_tt_0p40v.lib` is that library, and `make test` rebuilds it and holds it to the committed one.
 
-**TT 0.20 V, the bottom of the list.** `make bottom` (the same command at 0.20 V for INVx1, DFFHQNx2 and DHLx1) at 0cce624 wrote DFFHQNx2 and DHLx1, and `signoff run signoff/epsid-0p20v.toml` on it ended in SIGNOFF OPEN: its arcs check passed all 28 items (24 delay and slew items, the worst at a grid point DFFHQNx2's clock to QN fall slew at 76.04 ns and 1.44 fF, 15.06 ns against 15.33 ns, -1.8%, 0.36 of the bound, and the worst between points the same arc's delay at 57.03 ns and 4.32 fF, 69.57 against 70.75 ns, 0.33 of the bound), and the open item is INVx1, which the run left out because its A to Y rise table misses its centre by 1.04 of the bound after 12 x 10 points, listed in `signoff/pending`. At 4cfc2e0, before the inner stack nodes started at their rail, the same DFFHQNx2 slew read 14.34 ns (-6.5%) and failed signoff's arcs check, and DHLx1's clock to Q rise deck at 7128.9 ps and 34.56 fF did not converge with the main setting. At 80b1c3a, on the unscaled slew index, the figure that failed was the clock to QN fall delay at 160 ps and 11.52 fF (52.6 against 55.8 ns); the cause is the start of the decks, described in `doc/method.md` under Defined storage states.
+**TT 0.20 V, the bottom of the list.** `make bottom` (the same command at 0.20 V for INVx1, DFFHQNx2 and DHLx1) at 0cce624 wrote DFFHQNx2 and DHLx1, and `signoff run signoff/epsid-0p20v.toml` on it ended in SIGNOFF OPEN: its arcs check passed all 28 items (24 delay and slew items, the worst at a grid point DFFHQNx2's clock to QN fall slew at 76.04 ns and 1.44 fF, 15.06 ns against 15.33 ns, -1.8%, 0.36 of the bound, and the worst between points the same arc's delay at 57.03 ns and 4.32 fF, 69.57 against 70.75 ns, 0.33 of the bound), and the open item is INVx1, which the run left out because its A to Y rise table misses its centre by 1.04 of the bound after 12 x 10 points, listed in `signoff/pending`. Its worst centres over the rounds missed by 0.98, 0.91, 0.80, 0.77, 0.76 and 0.58 of the bound, each split in turn. The last split, at 14258 ps and 0.315 fF, halved the load interval under the 4752.6 to 9505.2 ps slew interval, and the new centre there (7128.9 ps, 0.2475 fF) missed the transition by 1.04 of the bound with the slew index already at twelve values. At the smallest loads the output transition stays near 1.6 to 1.8 ns up to an input slew of about 5 ns and then grows with it, and that bend lies inside the interval (traced from the cached decks of the run). At 4cfc2e0, before the inner stack nodes started at their rail, the same DFFHQNx2 slew read 14.34 ns (-6.5%) and failed signoff's arcs check, and DHLx1's clock to Q rise deck at 7128.9 ps and 34.56 fF did not converge with the main setting. At 80b1c3a, on the unscaled slew index, the figure that failed was the clock to QN fall delay at 160 ps and 11.52 fF (52.6 against 55.8 ns); the cause is the start of the decks, described in `doc/method.md` under Defined storage states.
 
 **TT 0.70 V after the change.** Starting inner stack nodes at their rail changed the committed 0.70 V library (0cce624 against 4cfc2e0): delay and slew entries of DFFASRHQNx1, DFFHQNx2, DFFLQNx1, DHLx1 and ICGx1 by at most 2.5% or 1.08 ps, constraint entries of DFFHQNx2 by at most 3.51 ps and of DHLx1 by 0.40 ps, and the grid of one constraint table of each; INVx1, BUFx2, NAND2xp33 and SDFHx1 did not change. `signoff run signoff/epsid.toml` on it at 47dd8e5 passed its arcs check (132 of 132 items), with a kit median error of 3.50% (3.35% before), the worst item at a grid point DFFASRHQNx1's clock to QN fall at 5 ps and 0.72 fF, 54.24 against 55.98 ps (0.62 of the bound, 0.77 before), and between points DHLx1's D to Q rise at 120 ps and 4.32 fF, 57.86 against 59.18 ps (0.44). Four discovery decks (three of SDFHx1, one of DFFASRHQNx1) now need the fallback setting, where none did before.
 
@@ -107,7 +107,7 @@ The side-by-side and equal-load runs were made before 4b68805, whose expected va
 
 ## Stage-file checks on every kit cell
 
-`bin/epsid netlist` and then `bin/epsid discover` ran on all 208 cells of the kit netlist at a3852dd (2026-12-21, eight jobs, 332 s and 2,049 core-seconds for discovery, 130 decks on the fallback setting). Every netlist and structure file passed its check. Discovery wrote 182 cells, and each of their files passed the discovery check before it was written and again when `epsid::flow::load` read it back with the netlist and structure files. The 26 cells left out are those that discovery does not take yet: 21 with seven to nine inputs, FAx1, HAxp5, TIEHIx1 and TIELOx1, which have bidirectional pins that discovery does not characterise yet, and SDFHx3, whose truth-table deck does not converge.
+`bin/epsid netlist` and then `bin/epsid discover` ran on all 208 cells of the kit netlist at a3852dd (2026-12-21, eight jobs, 332 s and 2,049 core-seconds for discovery, 130 decks on the fallback setting). Every netlist and structure file passed its check. Discovery wrote 182 cells, and each of their files passed the discovery check before it was written and again when `epsid::flow::load` read it back with the netlist and structure files. The 26 cells left out are those that discovery does not take yet: 21 with seven to nine inputs, FAx1, HAxp5, TIEHIx1 and TIELOx1, which have bidirectional pins that discovery does not characterise yet, and SDFHx3, whose truth-table deck does not converge. The same two commands at 9d034d1 (2026-12-21, eight jobs, 352 s and 2,082 core-seconds for discovery), after inner stack nodes began to start at their rail, wrote the same 182 cells, left out the same 26 and needed the fallback setting for 130 decks, as before.
 
 ## Cost of `make lib`
 
