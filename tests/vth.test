@@ -209,6 +209,17 @@ test vth-check-just-below {a threshold a millivolt below the nominal voltage pas
     epsid::vth::problems $entries {0.70 0.65 0.60} $inverter 0.70
 } -result {}
 
+# The stored criterion may differ from 100 nA x W_eff / L by rounding only
+test vth-check-criterion-limit {a criterion 0.5e-9 off its value passes and one 2e-9 off fails} -body {
+    set results {}
+    foreach share {5e-10 2e-9 -2e-9} {
+        set entries [good_entries]
+        lset entries 0 [dict replace [lindex $entries 0] criterion [expr {3.525e-07 * (1 + $share)}]]
+        lappend results [llength [epsid::vth::problems $entries $trial $inverter 0.70]]
+    }
+    return $results
+} -result {0 1 1}
+
 foreach {name script expected} {
     at-nominal  {lset entries 0 [dict replace [lindex $entries 0] saturation 0.70]; set supplies 0.70}
                 {*nmos_rvt saturation threshold 0.70 V is not below the nominal 0.70 V*}
