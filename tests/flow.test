@@ -267,6 +267,39 @@ test flow-kind-reader-fields {a reader that gives fields other than its declarat
     dict unset epsid::filekind::kinds probe
 } -match glob -result {{cannot read the probe file of * the reader of probe files gave probe, made, not probe, extra, made}}
 
+# A kind whose check needs a field of an earlier kind: a record without it
+# is refused before the check runs, at a load and at a write, and a stage
+# table entry that would give it none is refused
+test flow-kind-needs {a check's needed field missing from the record fails the read and the write without running the check} -body {
+    epsid::filekind::declare probe [dict replace $probeKind needs netlist]
+    set settings [settings kind-needs INVx1_ASAP7_75t_R]
+    epsid::util::write_file [epsid::flow::stage_file $settings INVx1_ASAP7_75t_R probe] good
+    set ::checks 0
+    set read [dict get [epsid::flow::load $settings INVx1_ASAP7_75t_R probe] miss]
+    set written [epsid::flow::write_stage $settings [epsid::flow::new_record INVx1_ASAP7_75t_R] probe {probe good}]
+    set withNetlist [epsid::flow::write_stage $settings [dict replace [epsid::flow::new_record INVx1_ASAP7_75t_R] netlist {}] probe {probe good}]
+    list [string match {*netlist: the probe check needs it, from a file read before the probe file} [lindex $read 0]] $written $withNetlist $::checks
+} -cleanup {
+    dict unset epsid::filekind::kinds probe
+} -result {1 {{netlist: the probe check needs it, from a file read before the probe file}} {} 1}
+
+test flow-kind-needs-stage {a stage that reads or writes a kind before any kind that fills its needed field is refused} -body {
+    epsid::filekind::declare probe [dict replace $probeKind needs netlist]
+    lmap entry {
+        {early {probe netlist} {}}
+        {unfed {} {probe}}
+        {fed {netlist probe} {}}
+        {self {} {netlist probe}}
+    } {
+        lassign $entry name reads writes
+        set failed [catch {epsid::flow::stage $name $reads $writes count_ports "probe"} message]
+        dict unset epsid::flow::stages $name
+        expr {$failed ? $message : "ok"}
+    }
+} -cleanup {
+    dict unset epsid::filekind::kinds probe
+} -result {{stage early reads probe, whose check needs netlist, before any kind that fills it} {stage unfed writes probe, whose check needs netlist, and reads or writes no kind before it that fills it} ok ok}
+
 # Batch items go back to the records they came from, in their order, and a
 # record with none gets an empty list
 test flow-by-owner {items of one batch are grouped by their record's position} -body {

@@ -245,6 +245,16 @@ test netlist-problems-model {a model must be in the model card and of the transi
         [epsid::netlist::problems $storedInverter {}]
 } -result {{} {{devices: M0 has the model 'nmos_hvt', which the model card does not define}} {{devices: M0 of type n has the model pmos_rvt}} {{devices: M0 has the type 'x', not n or p}} {{devices: M1 has the model 'pmos_rvt', which the model card does not define}} {{devices: M0 has the model 'nmos_rvt', which the model card does not define} {devices: M1 has the model 'pmos_rvt', which the model card does not define}}}
 
+# Each signal net and each transistor belongs to one component, in either
+# order of the two components that claim it
+test netlist-problems-cccs {a rail in a component, and a net or transistor in two components, are refused} -body {
+    set one {nets Y devices {M0 M1} inputs A outputs Y}
+    set other {nets Y devices M0 inputs A outputs Y}
+    list [epsid::netlist::problems [dict replace $storedInverter cccs [list {nets {Y VSS} devices {M0 M1} inputs A outputs Y}]] $models] \
+        [epsid::netlist::problems [dict replace $storedInverter cccs [list $one $other]] $models] \
+        [epsid::netlist::problems [dict replace $storedInverter cccs [list $other $one]] $models]
+} -result {{{cccs: component 1 holds 'VSS', which is no signal net}} {{cccs: net Y is in components 1 and 2} {cccs: transistor M0 is in components 1 and 2}} {{cccs: net Y is in components 1 and 2} {cccs: transistor M0 is in components 1 and 2}}}
+
 test netlist-problems-names {device, node, element, port and net names must be names} -body {
     set renamedNet [dict replace $storedInverter net_nodes [dict replace [dict get $storedInverter net_nodes] {A;x} {}]]
     list [epsid::netlist::problems [with_device $storedInverter 0 name {M 0}] $models] \

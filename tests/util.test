@@ -78,4 +78,8 @@ test util-is-dict {a value is a dictionary only where it reads as pairs} -body {
     lmap value [list {a 1 b 2} {} {a 1 b} "\{" {a {1 2}}] {epsid::util::is_dict $value}
 } -result {1 1 0 0 1}
 
+test util-missing-keys {the keys a dictionary lacks, in the order asked, and none for a full one} -body {
+    list [epsid::util::missing_keys {b 2} {a b c}] [epsid::util::missing_keys {c 3 a 1} {a c}] [epsid::util::missing_keys {} {}]
+} -result {{a c} {} {}}
+
 cleanupTests

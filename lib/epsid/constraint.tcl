@@ -634,5 +634,5 @@ proc epsid::constraint::absent {record text} {
 epsid::filekind::declare constraints {
     file constraints_TAG.json conditions run fields {constraints constraint_misses constraint_listed}
     read epsid::constraint::from_json write epsid::constraint::file_text check epsid::constraint::file_problems
-    wanted epsid::constraint::wanted absent epsid::constraint::absent
+    wanted epsid::constraint::wanted absent epsid::constraint::absent needs discovery
 }

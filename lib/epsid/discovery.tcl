@@ -1096,9 +1096,7 @@ proc epsid::discovery::check_result {result netlist} {
             return [list "netlist: no '$name' to check the discovery result against"]
         }
     }
-    set missing [lmap name {cell corner vdd kind inputs outputs power ground functions clock_pins arcs constraints} {
-        expr {[dict exists $result $name] ? [continue] : $name}
-    }]
+    set missing [epsid::util::missing_keys $result {cell corner vdd kind inputs outputs power ground functions clock_pins arcs constraints}]
     if {[llength $missing] > 0} {
         return [lmap name $missing {string cat "$name: missing"}]
     }
@@ -1410,9 +1408,7 @@ proc epsid::discovery::check_arc {group number arc context} {
     if {![epsid::util::is_dict $arc]} {
         return [list "$group: item $number is '$arc', not a set of fields"]
     }
-    set missing [lmap name {pin related_pin timing_type timing_sense when stimuli} {
-        expr {[dict exists $arc $name] ? [continue] : $name}
-    }]
+    set missing [epsid::util::missing_keys $arc {pin related_pin timing_type timing_sense when stimuli}]
     if {[llength $missing] > 0} {
         return [list "$group: item $number has no [join $missing {, }]"]
     }
@@ -1537,9 +1533,7 @@ proc epsid::discovery::check_toggle {name stimulus arc condition context} {
     if {![epsid::util::is_dict $stimulus]} {
         return [list "$name has a stimulus '$stimulus' that is not a set of fields"]
     }
-    set missing [lmap field {input start side seeds input_edge output_edge} {
-        expr {[dict exists $stimulus $field] ? [continue] : $field}
-    }]
+    set missing [epsid::util::missing_keys $stimulus {input start side seeds input_edge output_edge}]
     if {[llength $missing] > 0} {
         return [list "$name has a stimulus without [join $missing {, }]"]
     }
@@ -1584,9 +1578,7 @@ proc epsid::discovery::check_sequence {name stimulus context} {
     if {![epsid::util::is_dict $stimulus]} {
         return [list "$name has a stimulus '$stimulus' that is not a set of fields"]
     }
-    set missing [lmap field {steps seeds compare} {
-        expr {[dict exists $stimulus $field] ? [continue] : $field}
-    }]
+    set missing [epsid::util::missing_keys $stimulus {steps seeds compare}]
     if {[llength $missing] > 0} {
         return [list "$name has a stimulus without [join $missing {, }]"]
     }
@@ -1755,13 +1747,10 @@ proc epsid::discovery::file_text {fields made} {
 }
 
 proc epsid::discovery::file_problems {fields record settings} {
-    if {![dict exists $record netlist]} {
-        return [list "netlist: the discovery check needs the netlist file, read before it"]
-    }
     problems [dict get $fields discovery] [dict get $record netlist]
 }
 
 epsid::filekind::declare discovery {
     file discovery.json conditions nominal fields discovery read epsid::discovery::file_fields
-    write epsid::discovery::file_text check epsid::discovery::file_problems
+    write epsid::discovery::file_text check epsid::discovery::file_problems needs netlist
 }

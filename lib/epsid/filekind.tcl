@@ -3,7 +3,7 @@ package provide epsid::filekind 0.1
 namespace eval epsid::filekind {
     variable kinds {}
     variable required {file conditions fields read write check}
-    variable optional {wanted absent}
+    variable optional {wanted absent needs}
     variable conditions {cell nominal run}
 }
 
@@ -18,6 +18,9 @@ namespace eval epsid::filekind {
 #   write       fields made -> text
 #   check       fields record settings -> problem texts, with the record
 #               holding the kinds read before this one
+#   needs       optional, record fields that the check reads, which a kind
+#               read or written before this one must fill; the flow refuses
+#               a record without them before the check runs
 #   wanted      optional, settings cell -> whether a cell reads the file
 #   absent      optional, record text -> record for a file that is not
 #               there (without it a missing file leaves the cell out)

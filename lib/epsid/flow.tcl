@@ -25,10 +25,28 @@ namespace eval epsid::flow {
 # STAGE TABLE
 proc epsid::flow::stage {name reads writes procedure help} {
     variable stages
+    set filled {}
     foreach kind $reads {
         if {![epsid::filekind::known $kind]} {
             error "stage $name reads '$kind', which is no kind of stage file"
         }
+        foreach field [epsid::filekind::field $kind needs] {
+            if {$field ni $filled} {
+                error "stage $name reads $kind, whose check needs $field, before any kind that fills it"
+            }
+        }
+        lappend filled {*}[epsid::filekind::field $kind fields]
+    }
+    # A stage writes its kinds in the order given, so one it writes first
+    # fills fields for the next (netlist, then structure)
+    foreach kind $writes {
+        if {![epsid::filekind::known $kind]} { continue }
+        foreach field [epsid::filekind::field $kind needs] {
+            if {$field ni $filled} {
+                error "stage $name writes $kind, whose check needs $field, and reads or writes no kind before it that fills it"
+            }
+        }
+        lappend filled {*}[epsid::filekind::field $kind fields]
     }
     dict set stages $name [dict create reads $reads writes $writes procedure $procedure help $help]
 }
@@ -179,16 +197,27 @@ proc epsid::flow::read_stage {settings record kind path} {
     }
     same_run $settings $kind [dict get $record cell] [dict get $fields made]
     set fields [dict remove $fields made]
-    set problems [{*}[epsid::filekind::field $kind check] $fields $record $settings]
+    set problems [check_kind $settings $record $kind $fields]
     if {[llength $problems] > 0} {
         error [join $problems "; "]
     }
     dict merge $record $fields
 }
 
+# Problems of a kind's fields: the record fields its check needs, then the
+# check itself
+proc epsid::flow::check_kind {settings record kind fields} {
+    foreach field [epsid::filekind::field $kind needs] {
+        if {![dict exists $record $field]} {
+            return [list "$field: the $kind check needs it, from a file read before the $kind file"]
+        }
+    }
+    {*}[epsid::filekind::field $kind check] $fields $record $settings
+}
+
 # Problems that keep a stage from writing its file, or ""
 proc epsid::flow::write_stage {settings record kind fields} {
-    set problems [{*}[epsid::filekind::field $kind check] $fields $record $settings]
+    set problems [check_kind $settings $record $kind $fields]
     if {[llength $problems] > 0} {
         return $problems
     }

@@ -738,6 +738,7 @@ proc epsid::netlist::problems {netlist models} {
         lappend found "cccs: not a list"
         set cccs {}
     }
+    set signalNets [lmap net $nets {expr {$net in $railNets ? [continue] : $net}}]
     set owner {}
     set index 0
     foreach ccc $cccs {
@@ -750,22 +751,17 @@ proc epsid::netlist::problems {netlist models} {
             lappend found "cccs: component $index is not an object of the lists nets, devices, inputs and outputs"
             continue
         }
-        foreach net [dict get $ccc nets] {
-            if {$net ni $nets || $net in $railNets} {
-                lappend found "cccs: component $index holds '$net', which is no signal net"
-            } elseif {[dict exists $owner net $net]} {
-                lappend found "cccs: net $net is in components [dict get $owner net $net] and $index"
-            } else {
-                dict set owner net $net $index
-            }
-        }
-        foreach device [dict get $ccc devices] {
-            if {$device ni $deviceNames} {
-                lappend found "cccs: component $index holds '$device', which is no transistor"
-            } elseif {[dict exists $owner device $device]} {
-                lappend found "cccs: transistor $device is in components [dict get $owner device $device] and $index"
-            } else {
-                dict set owner device $device $index
+        # Each signal net and each transistor in one component
+        foreach {key known what none} [list nets $signalNets net "no signal net" \
+                devices $deviceNames transistor "no transistor"] {
+            foreach item [dict get $ccc $key] {
+                if {$item ni $known} {
+                    lappend found "cccs: component $index holds '$item', which is $none"
+                } elseif {[dict exists $owner $key $item]} {
+                    lappend found "cccs: $what $item is in components [dict get $owner $key $item] and $index"
+                } else {
+                    dict set owner $key $item $index
+                }
             }
         }
         foreach net [dict get $ccc inputs] {

@@ -400,5 +400,5 @@ proc epsid::nldm::file_problems {fields record settings} {
 
 epsid::filekind::declare nldm {
     file nldm_TAG.json conditions run fields {tables capacitances miss} read epsid::nldm::from_json
-    write epsid::nldm::file_text check epsid::nldm::file_problems
+    write epsid::nldm::file_text check epsid::nldm::file_problems needs discovery
 }

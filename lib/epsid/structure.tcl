@@ -577,13 +577,10 @@ proc epsid::structure::file_text {fields made} {
 }
 
 proc epsid::structure::file_problems {fields record settings} {
-    if {![dict exists $record netlist]} {
-        return [list "netlist: the structure check needs the netlist file, read before it"]
-    }
     problems [dict get $fields structure] [dict get $record netlist]
 }
 
 epsid::filekind::declare structure {
     file structure.json conditions cell fields structure read epsid::structure::file_fields
-    write epsid::structure::file_text check epsid::structure::file_problems
+    write epsid::structure::file_text check epsid::structure::file_problems needs netlist
 }

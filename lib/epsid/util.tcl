@@ -98,6 +98,11 @@ proc epsid::util::is_dict {value} {
     expr {![catch {dict size $value}]}
 }
 
+# Keys of NAMES that the dictionary VALUE lacks, in the order of NAMES
+proc epsid::util::missing_keys {value names} {
+    lmap name $names {expr {[dict exists $value $name] ? [continue] : $name}}
+}
+
 # Two to MOST decimals
 proc epsid::util::decimal {value {most 3}} {
     if {![regexp {^([0-9]*)(?:\.([0-9]*))?$} $value -> whole fraction] || "$whole$fraction" eq ""} {

@@ -304,14 +304,11 @@ proc epsid::vth::file_text {fields made} {
 
 # The sweeps take the nominal supply as |V_DS|, whatever the run's supply
 proc epsid::vth::file_problems {fields record settings} {
-    if {![dict exists $record netlist]} {
-        return [list "netlist: the vth check needs the netlist file, read before it"]
-    }
     problems [dict get $fields thresholds] [dict get $fields supplies] [dict get $record netlist] \
         [epsid::kit::nominal_voltage [dict get $settings kit]]
 }
 
 epsid::filekind::declare vth {
     file vth.json conditions nominal fields {thresholds supplies} read epsid::vth::file_fields
-    write epsid::vth::file_text check epsid::vth::file_problems
+    write epsid::vth::file_text check epsid::vth::file_problems needs netlist
 }
