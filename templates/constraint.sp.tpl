@@ -7,7 +7,7 @@
 * output load
 cload @OUTPUT@ 0 @LOAD@
 
-* storage state
+* starting state, held for the operating point of each trial
 @IC@
 
 .control
@@ -34,7 +34,6 @@ let stillreference = @STILL_REFERENCE@
 let tail = @TAIL@
 let largeststep = @LARGEST_STEP@
 let tailshare = @TAIL_SHARE@
-let stepshare = @STEP_SHARE@
 let settle = @SETTLE@
 let limit = @LIMIT@
 let pushout = 1.1
@@ -66,7 +65,6 @@ let finish = 0
 let timestep = 0
 let runtail = 0
 let lastdelay = 0
-let fitstep = 0
 let fittail = 0
 let valid = 0
 
@@ -78,15 +76,14 @@ while stage lt 5
   alterparam xoff = $&offset
   reset
 
-  * Largest step and tail. After the relaxed trial they follow its delay,
-  * the step never finer and the tail never longer than before it. An output
-  * that stays still has no delay and keeps both.
+  * Every trial takes the relaxed trial's largest step, so that the push-out
+  * compares delays read at one step. After the relaxed trial the tail follows
+  * its delay and is never longer than before. An output that stays still has
+  * no delay and keeps the tail.
   let timestep = largeststep
   let runtail = tail
   if (stage gt 0) and (count gt 0)
-    let fitstep = stepshare * lastdelay
     let fittail = tailshare * lastdelay
-    let timestep = largeststep * (largeststep ge fitstep) + fitstep * (fitstep gt largeststep)
     let runtail = tail * (tail le fittail) + fittail * (fittail lt tail)
   end
 
@@ -95,7 +92,7 @@ while stage lt 5
   let edge2 = base + pulse * offset + (1 - pulse) * (offset gt 0) * offset
   let lastedge = edge1 * (edge1 ge edge2) + edge2 * (edge2 gt edge1)
   let finish = lastedge + (half1 ge half2) * half1 + (half2 gt half1) * half2 + runtail
-  tran $&timestep $&finish uic
+  tran $&timestep $&finish
 
   * output samples on either side of each time step
   let wave = v(@OUTPUT@)

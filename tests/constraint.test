@@ -13,8 +13,8 @@ set setreset [dict create kind ff outputs {QN} functions {QN IQN} \
     state {clocked_on CLK next_state D clear !RESETN preset !SETN clear_preset_var1 H clear_preset_var2 L}]
 
 proc run_model {record start events stored} {
-    set model [epsid::constraint::model $record]
-    lassign [epsid::constraint::trace $model $start $events $stored] rows stored
+    set model [epsid::history::model $record]
+    lassign [epsid::history::trace $model $start $events $stored] rows stored
     list [lmap row $rows {dict values $row}] $stored
 }
 
@@ -52,7 +52,7 @@ test constraint-model-6 {a function that names a pin the trial does not set fail
 # SCENARIOS
 
 proc scenario_of {record arc steps edge} {
-    set model [epsid::constraint::model $record]
+    set model [epsid::history::model $record]
     if {![dict exists $record clock_pins]} { dict set record clock_pins {CLK} }
     set result [epsid::constraint::scenario $model $record $arc [dict create steps $steps seeds {} compare {1 3}] $edge]
     if {$result eq ""} { return none }
@@ -212,7 +212,7 @@ proc delayed {delay} {
     list "T2+(xoff >= 12p ? ${delay}p : ${late}p)-1p" 0 "T2+(xoff >= 12p ? ${delay}p : ${late}p)+1p" 0.7
 }
 
-test constraint-search-times {after the relaxed trial, the step is a tenth of its delay and the tail three times it, within the old ones} -body {
+test constraint-search-times {every trial takes the relaxed trial's step, and after it the tail is three times its delay, within the old one} -body {
     set found {}
     foreach delay {19 21 66.6 66.7} {
         search $moving [delayed $delay] 12e-12 2e-12
@@ -220,7 +220,7 @@ test constraint-search-times {after the relaxed trial, the step is a tenth of it
         lappend found [lindex $times 0] [lsort -unique [lrange $times 1 end]]
     }
     return $found
-} -result {{2.000 200.000} {{2.000 57.000}} {2.000 200.000} {{2.100 63.000}} {2.000 200.000} {{6.660 199.800}} {2.000 200.000} {{6.670 200.000}}}
+} -result {{1.000 200.000} {{1.000 57.000}} {1.000 200.000} {{1.000 63.000}} {1.000 200.000} {{1.000 199.800}} {1.000 200.000} {{1.000 200.000}}}
 
 # The tail runs from the later event, and the dips come only at offsets from
 # 0 to 8 ps, where that is the clock.

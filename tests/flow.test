@@ -33,11 +33,11 @@ test flow-fallback-NAND3xp33 {NAND3xp33 discovery converges with the fallback, w
     list [dict get $record miss] [epsid::logic::equal $function {!(A & B & C)} {A B C}] [fallback_labels] $solvers
 } -result {{} 1 {{NAND3xp33_ASAP7_75t_R discovery: all vectors in two orders, probe down}} fallback}
 
-# The AO21x1 point converges with the main setting since abstol=1e-10 joined
-# it, and stops with "Timestep too small" under the setting before that one.
-# The test puts the earlier setting in as the main one, so that the point must
-# be rescued by the product's fallback.
-test flow-fallback-AO21x1 {the AO21x1 B to Y fall point at 15 ps and 8.64 fF converges with the fallback} -body {
+# The AO21x1 point stopped with "Timestep too small" under the setting before
+# abstol=1e-10 joined the main one, while it started from .ic levels with uic.
+# From the operating point it converges with that earlier setting too, so the
+# fallback is not needed.
+test flow-fallback-AO21x1 {the AO21x1 B to Y fall point at 15 ps and 8.64 fF converges from the operating point with the setting that once needed the fallback} -body {
     set saved $epsid::deck::solvers
     dict set epsid::deck::solvers main "klu method=gear reltol=1e-3 chgtol=1e-18 noinit"
     try {
@@ -59,7 +59,7 @@ test flow-fallback-AO21x1 {the AO21x1 B to Y fall point at 15 ps and 8.64 fF con
     }
     lassign [epsid::nldm::point_value $job [dict get $result values]] delay transition
     list [dict get $result solver] [expr {$delay > 5 && $delay < 100}] [expr {$transition > 5 && $transition < 100}]
-} -result {fallback 1 1}
+} -result {main 1 1}
 
 # A DECK THAT FAILS BOTH WAYS
 # The test sets the fallback equal to the main setting, so that the NAND3xp33

@@ -229,16 +229,22 @@ test writer-constraints-4 {a constraint arc without a stimulus is never written}
     epsid::liberty::cell $discovery {} {CLK {rise 0.4 fall 0.4} D {rise 0.5 fall 0.5}} $constraints
 } -returnCodes error -match glob -result {*has no stimulus*}
 
-# DEFINED STORAGE STATES
-# Every delay and charge deck of a sequential cell sets each node of each loop
-# net with .ic and starts from it with uic.
+# STARTING STATES
+# Every delay deck of a sequential cell holds each node of each loop net at
+# its history's end level for the operating point (.ic without uic). Every
+# charge deck sets them with .ic and starts from them with uic.
 proc defined_states {cell} {
     lassign [sim::discovered $cell] context result
     set netlist [dict get $context netlist]
+    set model [epsid::history::model $result]
     set decks {}
     foreach arc [dict get $result arcs] {
-        foreach stimulus [dict get $arc stimuli] {
-            lappend decks [dict get [epsid::nldm::point_job $context [dict get $arc pin] $stimulus 20 1.44] deck]
+        foreach edge {rise fall} {
+            if {$edge ni [lmap stimulus [dict get $arc stimuli] {dict get $stimulus output_edge}]} { continue }
+            set table [lindex [epsid::tables::histories [list [epsid::nldm::new_table $context $arc $edge $model]]] 0]
+            foreach stimulus [dict get $table stimuli] {
+                lappend decks [list delay [dict get [epsid::nldm::point_job $context [dict get $arc pin] $stimulus 20 1.44] deck]]
+            }
         }
     }
     foreach pin [dict get $context inputs] {
@@ -247,13 +253,17 @@ proc defined_states {cell} {
             if {$other ne $pin} { dict set side $other 0 }
         }
         foreach state [epsid::discovery::variants $context [dict replace $side $pin 0]] {
-            lappend decks [dict get [epsid::nldm::charge_job $context $pin $side 0 [dict get $state seeds]] deck]
+            lappend decks [list charge [dict get [epsid::nldm::charge_job $context $pin $side 0 [dict get $state seeds]] deck]]
         }
     }
     set missing {}
-    foreach deck $decks {
-        if {![regexp -line {^tran .* uic$} $deck]} {
-            lappend missing "no uic"
+    foreach item $decks {
+        lassign $item kind deck
+        set uic [regexp -line {^tran .* uic$} $deck]
+        if {$kind eq "delay" && $uic} {
+            lappend missing "uic in a delay deck"
+        } elseif {$kind eq "charge" && !$uic} {
+            lappend missing "no uic in a charge deck"
         }
         foreach loop [dict get $context structure loops] {
             foreach net [dict get $loop nodes] {

@@ -127,13 +127,39 @@ test nldm-step-share {the step is a twentieth of the transition just above its s
     list [fitted {10 30.02}] [fitted {10 29.98}]
 } -result {{60.0300 1.5010} {59.9700 1.5000}}
 
-test nldm-step-window {the step follows the transition until the window's four-hundredth is coarser} -body {
+test nldm-step-window {the step follows the transition however long the window, where a four-hundredth of the run is coarser} -body {
     list [fitted {1208.2 125} 320 46.08] [fitted {1208.5 125} 320 46.08]
-} -result {{1999.8000 6.2500} {2000.2500 6.2506}}
+} -result {{1999.8000 6.2500} {2000.2500 6.2500}}
 
-test nldm-window-scale {the shortest window and step scale with the supply} -body {
-    list [fitted {1 1} 5 1.0 4.0] [fitted "" 5 1.0 4.0]
-} -result {{80.0000 6.0000} {1760.0000 5.4156}}
+test nldm-window-scale {the shortest window scales with the supply, the shortest step does not} -body {
+    list [fitted {1 1} 5 1.0 4.0] [fitted {1 40} 5 1.0 4.0] [fitted "" 5 1.0 4.0]
+} -result {{80.0000 1.5000} {80.0000 2.0000} {1760.0000 5.4156}}
+
+test nldm-step-finer {a given step replaces the rule's, and a second simulation scales it} -body {
+    lassign [epsid::nldm::timing [dict create scale 1.0] 320 0.18 "" 1 1 0.4e-12] start tail step
+    lassign [epsid::nldm::timing [dict create scale 1.0] 320 0.18 {50 10} 2 0.1 0.4e-12] start tail second
+    list [format %.4f [expr {$step * 1e12}]] [format %.4f [expr {$second * 1e12}]]
+} -result {0.4000 0.0400}
+
+# COARSE STEPS
+# A point whose step is more than twice the twentieth of its own transition,
+# or than the shortest step where that is larger, runs again at the
+# twentieth, never below the shortest step
+proc finer {step transition} {
+    epsid::nldm::finer_step [dict create step $step] $transition
+}
+
+test nldm-coarse-share {a step just past a tenth of the transition asks for a twentieth, one at it does not} -body {
+    list [finer 4.006e-12 40] [finer 4.0e-12 40] [finer 2.27e-12 9.142]
+} -result {2.000000e-12 {} 1.500000e-12}
+
+test nldm-coarse-shortest {below 30 ps of transition the shortest step is the limit and the step asked for} -body {
+    list [finer 1.502e-12 10] [finer 1.5e-12 10]
+} -result {1.500000e-12 {}}
+
+test nldm-coarse-garbled {a job without its step fails} -body {
+    epsid::nldm::finer_step {} 40
+} -returnCodes error -result {key "step" not known in dictionary}
 
 test nldm-window-second {a second simulation scales the window and the step} -body {
     lassign [epsid::nldm::timing [dict create scale 1.0] 5 1.0 {100 50} 2 0.1] start tail step

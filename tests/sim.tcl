@@ -25,6 +25,16 @@ proc sim::context {cell} {
         [dict create netlist $netlist structure [epsid::structure::analyse $netlist]]
 }
 
+# A constraint scenario with the end state of its history
+proc sim::started {context model scenario} {
+    set request [epsid::constraint::history_request $context $model $scenario]
+    set result [lindex [epsid::history::run history [list [list $context $request]]] 0]
+    if {[dict exists $result failure]} {
+        error [dict get $result failure]
+    }
+    dict replace $scenario history $request state [dict get $result state]
+}
+
 # Context and discovery result of a cell, computed once
 proc sim::discovered {cell} {
     variable found

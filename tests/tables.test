@@ -282,12 +282,23 @@ epsid::tables::kind window {quantities {delays transitions} job window_job accep
 
 proc window_job {table index x y} {
     set long [epsid::tables::screening $table [list $index $x $y]]
-    dict create deck "point $x $y [expr {$long ? "long" : "fitted"}]" expect {delay transition final held} \
-        optional [expr {$long ? {} : {delay transition}}] label "point $x $y" rising 1 vdd 0.7 x $x y $y long $long
+    set finer [epsid::tables::finer $table [list $index $x $y]]
+    dict create deck "point $x $y [expr {$long ? "long" : "fitted"}] $finer" expect {delay transition final held} \
+        optional [expr {$long ? {} : {delay transition}}] label "point $x $y" rising 1 vdd 0.7 x $x y $y long $long \
+        finer $finer
 }
 
+# COARSE names the points whose step the made-up rule calls coarse, and AGAIN
+# those it calls coarse a second time
+set coarse {}
+set again {}
 proc window_accept {table key job values} {
-    epsid::tables::store $table $key [epsid::nldm::point_value $job $values]
+    set value [epsid::nldm::point_value $job $values]
+    set point [lrange $key 1 2]
+    if {$point in $::coarse && ([dict get $job finer] eq "" || $point in $::again)} {
+        epsid::tables::coarse 0.25e-12 "coarse step at $point"
+    }
+    epsid::tables::store $table $key $value
 }
 
 proc window_name {table} { return "made-up table" }
@@ -393,6 +404,41 @@ test tables-window-other-error {a fitted point that fails for another reason tha
     set unsettled [epsid::tables::accept $table {0 10 2} $job {final 0.7 held 0.7 delay 1e-12}]
     list [dict get $unsettled long] [catch {epsid::tables::accept $table {0 10 2} $job {delay 1e-12 transition 1e-12 final 0.7}} message] $message
 } -result {{{0 10 2} 1} 1 {key "held" not known in dictionary}}
+
+test tables-coarse-again {a point whose step is coarse runs once more with the step it asks for, in its own window, and is taken} -body {
+    proc respond {x y long} { settled $x $y }
+    set ::coarse {{5 1} {10 2}}
+    try {
+        set table [window_rounds]
+    } finally {
+        set ::coarse {}
+    }
+    list [dict get $table state] [dict get $table reruns] [dict get $table fine] [dict keys [dict get $table long]]
+} -result {done 2 {{0 5 1} 0.25e-12 {0 10 2} 0.25e-12} {}}
+
+test tables-coarse-twice {a point still coarse at the step it asked for fails its table} -body {
+    proc respond {x y long} { settled $x $y }
+    set ::coarse {{10 2}}
+    set ::again {{10 2}}
+    try {
+        set table [window_rounds]
+    } finally {
+        set ::coarse {}
+        set ::again {}
+    }
+    list [dict get $table state] [dict get $table reruns] [dict get $table failure]
+} -result {failed 1 {coarse step at 10 2}}
+
+test tables-coarse-garbled {an error code of a coarse step without its step is a failure} -body {
+    set table [epsid::tables::new window {} {A Y combinational {} {}} rise {s} {5 10 40} {1 2 4}]
+    dict set table state fill
+    epsid::tables::kind garbled {quantities {delays transitions} job window_job accept garbled_accept name window_name seed 0 fitted 1 counters {}}
+    proc garbled_accept {table key job values} {
+        return -code error -errorcode {EPSID COARSE} "no step given"
+    }
+    dict set table kind garbled
+    epsid::tables::accept $table {0 10 2} {} {}
+} -returnCodes error -result {no step given}
 
 # FINISHED TABLES
 # A 2 x 2 table of the made-up kind as the rounds leave it

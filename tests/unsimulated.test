@@ -130,7 +130,7 @@ proc non_seq_value {type pin} {
 # and the start vector of the stimulus that gives it
 proc searched_value {cell type pin edge} {
     lassign [sim::discovered $cell] context result
-    set model [epsid::constraint::model $result]
+    set model [epsid::history::model $result]
     foreach arc [dict get $result constraints] {
         if {[dict get $arc timing_type] ne $type || [dict get $arc pin] ne $pin} { continue }
         set values {}
@@ -138,7 +138,8 @@ proc searched_value {cell type pin edge} {
             set scenario [epsid::constraint::scenario $model $result $arc $stimulus $edge]
             if {$scenario eq ""} { continue }
             dict set scenario seeds [epsid::constraint::seeds_for $context $model $scenario]
-            set job [epsid::constraint::search_job $context $scenario [dict get $scenario seeds] 5 5 0.0 25e-12]
+            set scenario [sim::started $context $model $scenario]
+            set job [epsid::constraint::search_job $context $scenario 5 5 0.0 25e-12]
             set found [lindex [epsid::runner::run second [list $job]] 0]
             if {[dict exists $found failure]} {
                 error [dict get $found failure]

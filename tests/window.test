@@ -19,6 +19,7 @@ proc second_jobs {cell} {
         error "$cell: [join [dict get $record miss] {; }] (run make lib first)"
     }
     set context [epsid::flow::context $::settings $record]
+    set model [epsid::history::model [dict get $record discovery]]
     set arc [lindex [dict get $record discovery arcs] 0]
     set key [epsid::discovery::arc_key $arc]
     set points {}
@@ -26,7 +27,7 @@ proc second_jobs {cell} {
         set stored [dict get $record tables $key $edge]
         set xs [dict get $stored xs]
         set ys [dict get $stored ys]
-        set table [epsid::nldm::new_table $context $arc $edge]
+        set table [lindex [epsid::tables::histories [list [epsid::nldm::new_table $context $arc $edge $model]]] 0]
         set stimulus [lindex [dict get $table stimuli] 0]
         if {[llength [dict get $table stimuli]] > 1} {
             error "$cell [epsid::nldm::name $table] has [llength [dict get $table stimuli]] stimuli, where the test takes one"

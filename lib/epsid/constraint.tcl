@@ -1,7 +1,7 @@
 package require epsid::util
 package require epsid::deck
 package require epsid::runner
-package require epsid::logic
+package require epsid::history
 package require epsid::discovery
 package require epsid::nldm
 package require epsid::tables
@@ -30,97 +30,11 @@ namespace eval epsid::constraint {
     variable floor 0.5e-12
     variable still_reference 50e-12
     variable trials 40
-    variable step_share 0.02            ;# largest step, share of unit
-    # After the relaxed trial, the largest step and the tail as shares of
-    # its delay (doc/method.md)
-    variable delay_step_share 0.1
+    # Largest step of every trial, as a share of the unit. A coarser one
+    # moves the push-out, and with it the limit (doc/method.md).
+    variable step_share 0.01
+    # After the relaxed trial, the tail as a share of its delay
     variable delay_tail_share 3.0
-}
-
-# FUNCTIONAL MODEL
-proc epsid::constraint::model {discovery} {
-    set state [dict get $discovery state]
-    set model [dict create kind [dict get $discovery kind] outputs [dict get $discovery outputs] functions {}]
-    dict for {output text} [dict get $discovery functions] {
-        dict set model functions $output [epsid::logic::parse $text]
-    }
-    foreach key {clocked_on next_state enable data_in clear preset} {
-        if {[dict exists $state $key]} {
-            dict set model $key [epsid::logic::parse [dict get $state $key]]
-        }
-    }
-    foreach key {clear_preset_var1 clear_preset_var2} {
-        if {[dict exists $state $key]} {
-            dict set model $key [dict get $state $key]
-        }
-    }
-    return $model
-}
-
-proc epsid::constraint::var_level {value stored} {
-    switch -- $value {
-        H { return 1 }
-        L { return 0 }
-        N { return $stored }
-    }
-    error "clear and preset together give '$value', which the functional model does not take"
-}
-
-# Next stored state {IQ IQN}
-proc epsid::constraint::step {model previous levels stored} {
-    lassign $stored iq iqn
-    set clear [expr {[dict exists $model clear] && [epsid::logic::evaluate [dict get $model clear] $levels]}]
-    set preset [expr {[dict exists $model preset] && [epsid::logic::evaluate [dict get $model preset] $levels]}]
-    if {$clear && $preset} {
-        return [list [var_level [dict get $model clear_preset_var1] $iq] [var_level [dict get $model clear_preset_var2] $iqn]]
-    }
-    if {$clear} { return {0 1} }
-    if {$preset} { return {1 0} }
-    switch -- [dict get $model kind] {
-        ff {
-            set clock [dict get $model clocked_on]
-            if {![epsid::logic::evaluate $clock $previous] && [epsid::logic::evaluate $clock $levels]} {
-                set iq [epsid::logic::evaluate [dict get $model next_state] $levels]
-                return [list $iq [expr {!$iq}]]
-            }
-        }
-        latch - clock_gating {
-            if {[epsid::logic::evaluate [dict get $model enable] $levels]} {
-                set iq [epsid::logic::evaluate [dict get $model data_in] $levels]
-                return [list $iq [expr {!$iq}]]
-            }
-        }
-        default {
-            error "the functional model has no storage rule for a [dict get $model kind] cell"
-        }
-    }
-    return $stored
-}
-
-proc epsid::constraint::outputs {model levels stored} {
-    lassign $stored iq iqn
-    set assignment [dict merge $levels [dict create IQ $iq IQN $iqn]]
-    set result {}
-    dict for {output ast} [dict get $model functions] {
-        dict set result $output [epsid::logic::evaluate $ast $assignment]
-    }
-    return $result
-}
-
-# The start vector is applied first because it may force the stored state
-# (asynchronous pins, an open latch).
-proc epsid::constraint::trace {model start events stored} {
-    set stored [step $model $start $start $stored]
-    set levels $start
-    set rows [list [outputs $model $levels $stored]]
-    foreach event $events {
-        lassign $event pin level
-        set next [dict replace $levels $pin $level]
-        set stored [step $model $levels $next $stored]
-        set levels $next
-        lappend rows [outputs $model $levels $stored]
-    }
-    list $rows $stored
 }
 
 # SCENARIOS
@@ -187,8 +101,8 @@ proc epsid::constraint::scenario {model discovery arc stimulus edge} {
     # judged to stay still.
     set chosen ""
     foreach candidate {{0 1} {1 0}} {
-        lassign [trace $model $start $events $candidate] rows
-        set initial [step $model $start $start $candidate]
+        lassign [epsid::history::trace $model $start $events $candidate] rows
+        set initial [epsid::history::step $model $start $start $candidate]
         foreach output [dict get $model outputs] {
             set levels [lmap row $rows {dict get $row $output}]
             if {[llength [lsort -unique $levels]] > 1} {
@@ -200,9 +114,9 @@ proc epsid::constraint::scenario {model discovery arc stimulus edge} {
     }
     if {$chosen eq ""} {
         if {$pulse} { return "" }
-        set initial [step $model $start $start {0 1}]
+        set initial [epsid::history::step $model $start $start {0 1}]
         set output [lindex [dict get $model outputs] 0]
-        lassign [trace $model $start $events $initial] rows
+        lassign [epsid::history::trace $model $start $events $initial] rows
         set chosen [list $initial $output [lmap row $rows {dict get $row $output}]]
     }
     lassign $chosen initial output levels
@@ -218,7 +132,7 @@ proc epsid::constraint::scenario {model discovery arc stimulus edge} {
 # Seeds showing the stored state
 proc epsid::constraint::seeds_for {context model scenario} {
     set start [dict get $scenario start]
-    set wanted [outputs $model $start [dict get $scenario stored]]
+    set wanted [epsid::history::outputs $model $start [dict get $scenario stored]]
     foreach variant [epsid::discovery::variants $context $start] {
         set levels [epsid::discovery::settled $context $start [dict get $variant seeds]]
         set shown 1
@@ -233,6 +147,14 @@ proc epsid::constraint::seeds_for {context model scenario} {
         }
     }
     error "no storage state of [dict get $context netlist cell] under [epsid::deck::describe_side $start] shows [epsid::deck::describe_side $wanted]"
+}
+
+# A search starts from the state that a history leaves at the start vector,
+# with the output loaded as in the search
+proc epsid::constraint::history_request {context model scenario} {
+    set load [expr {[lindex [epsid::nldm::load_index [dict get $context netlist cell]] 0] * 1e-15}]
+    epsid::history::request $context $model [dict get $scenario start] [dict get $scenario stored] \
+        [dict get $scenario seeds] $load
 }
 
 # SEARCH DECKS
@@ -309,7 +231,6 @@ proc epsid::constraint::search_values {scenario times vdd guess step} {
     variable still_reference
     variable trials
     variable step_share
-    variable delay_step_share
     variable delay_tail_share
     set transitions [dict get $scenario transitions]
     set levels [list [dict get $scenario level0] 0 0]
@@ -333,7 +254,7 @@ proc epsid::constraint::search_values {scenario times vdd guess step} {
         FLOOR [epsid::util::format_number $floor 6] STILL_REFERENCE [epsid::util::format_number [expr {$still_reference * $scale}] 6] \
         TAIL [epsid::util::format_number [dict get $times tail] 9] SETTLE [epsid::util::format_number [dict get $times settle] 9] \
         LIMIT $trials LARGEST_STEP [epsid::util::format_number [expr {$step_share * [dict get $times unit]}] 6] \
-        STEP_SHARE $delay_step_share TAIL_SHARE $delay_tail_share \
+        TAIL_SHARE $delay_tail_share \
         MIDDLE [epsid::trip::share middle] BAND [epsid::trip::share band]
 }
 
@@ -344,19 +265,18 @@ proc epsid::constraint::render {header sources output load ic values} {
 }
 
 # Guess and step in seconds
-proc epsid::constraint::search_job {context scenario seeds constrained related guess step} {
+proc epsid::constraint::search_job {context scenario constrained related guess step} {
     set netlist [dict get $context netlist]
     set vdd [dict get $context vdd]
     set times [timing $context $scenario [event_slews $scenario $constrained $related]]
     set load [lindex [epsid::nldm::load_index [dict get $netlist cell]] 0]
     set label "[dict get $netlist cell] [dict get $scenario type] [dict get $scenario related]->[dict get $scenario pin] [dict get $scenario edge] [epsid::deck::describe_side [dict get $scenario start]] slews $constrained $related ps"
-    # Start vector .ic lines
-    set start [dict get $scenario start]
-    set pin [lindex [dict get $scenario events] 0 0]
-    set ic [epsid::nldm::initial_lines $context $start $pin [dict get $start $pin] $seeds]
+    if {![dict exists $scenario state]} {
+        error "the history of [dict get $scenario history label] has not run: $label"
+    }
     set deck [render [epsid::deck::header $netlist [dict get $context model] [dict get $context temp] $vdd $label] \
         [sources [dict get $context inputs] $scenario $times $vdd] [dict get $scenario output] \
-        [epsid::util::format_number [expr {$load * 1e-15}] 8] $ic \
+        [epsid::util::format_number [expr {$load * 1e-15}] 8] [epsid::history::initial [dict get $scenario state]] \
         [search_values $scenario $times $vdd $guess $step]]
     dict create deck $deck expect {status lower upper resolution reference1 reference2 trials} label $label \
         xmin [dict get $times xmin] xmax [dict get $times xmax]
@@ -406,6 +326,7 @@ proc epsid::constraint::new_table {context model discovery arc edge} {
         set scenario [scenario $model $discovery $arc $stimulus $edge]
         if {$scenario eq ""} { continue }
         dict set scenario seeds [seeds_for $context $model $scenario]
+        dict set scenario history [history_request $context $model $scenario]
         lappend scenarios $scenario
     }
     if {[llength $scenarios] == 0} {
@@ -489,7 +410,7 @@ proc epsid::constraint::table_job {table index x y} {
             set step [expr {$scaledUnit / 4}]
         }
     }
-    search_job $context $scenario [dict get $scenario seeds] $x \
+    search_job $context $scenario $x \
         [expr {[dict get $scenario pulse] ? $x : $y}] $guess $step
 }
 
@@ -513,7 +434,7 @@ proc epsid::constraint::cell_tables {context discovery} {
     if {[llength [dict get $discovery constraints]] == 0} {
         return {}
     }
-    set model [model $discovery]
+    set model [epsid::history::model $discovery]
     set tables {}
     foreach arc [dict get $discovery constraints] {
         foreach edge {rise fall} {

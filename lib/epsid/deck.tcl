@@ -99,8 +99,8 @@ proc epsid::deck::header {netlist model temp vdd title} {
         PORTS [join [dict get $netlist ports]] CELL [dict get $netlist cell]]
 }
 
-# .ic lines of known nets
-proc epsid::deck::initial {netlist levels vdd} {
+# .ic lines of known nets, or lines of another CARD such as .nodeset
+proc epsid::deck::initial {netlist levels vdd {card .ic}} {
     set lines {}
     set ports [dict get $netlist ports]
     set rails [dict values [dict get $netlist rails]]
@@ -110,9 +110,9 @@ proc epsid::deck::initial {netlist levels vdd} {
         foreach node [dict get $netlist net_nodes $net] {
             set port [lsearch -exact -inline -nocase $ports $node]
             if {$port ne ""} {
-                lappend lines ".ic v($port)=$volts"
+                lappend lines "$card v($port)=$volts"
             } else {
-                lappend lines ".ic v(x1.$node)=$volts"
+                lappend lines "$card v(x1.$node)=$volts"
             }
         }
     }

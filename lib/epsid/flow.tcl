@@ -489,12 +489,13 @@ proc epsid::flow::nldm_tables {settings record} {
     }
     if {[catch {
         set context [context $settings $record]
+        set model [epsid::history::model [dict get $record discovery]]
         set tables {}
         foreach arc [dict get $record discovery arcs] {
             foreach edge {rise fall} {
                 set edges [lmap stimulus [dict get $arc stimuli] {dict get $stimulus output_edge}]
                 if {$edge in $edges} {
-                    lappend tables [epsid::nldm::new_table $context $arc $edge]
+                    lappend tables [epsid::nldm::new_table $context $arc $edge $model]
                 }
             }
         }

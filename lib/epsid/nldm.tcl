@@ -4,6 +4,7 @@ package require epsid::runner
 package require epsid::structure
 package require epsid::discovery
 package require epsid::tables
+package require epsid::history
 package require epsid::trip
 package require epsid::filekind
 package require epsid::reference
@@ -29,7 +30,8 @@ namespace eval epsid::nldm {
     variable tail_share 1.5
     variable step_share 0.05
     variable shortest_tail 20e-12       ;# nominal supply, scaled
-    variable shortest_step 1.5e-12      ;# nominal supply, scaled
+    # Not scaled, because the bound's 2 ps is not
+    variable shortest_step 1.5e-12
     variable initial {}
 }
 
@@ -59,17 +61,44 @@ proc epsid::nldm::sources {inputs side input startLevel vdd start full} {
     join $lines \n
 }
 
-# .ic lines, cached per stimulus
-proc epsid::nldm::initial_lines {context side input startLevel seeds} {
+# .ic or .nodeset lines of the logic levels, cached per stimulus
+proc epsid::nldm::initial_lines {context side input startLevel seeds {card .ic}} {
     variable initial
     set netlist [dict get $context netlist]
     set vector [dict replace $side $input $startLevel]
-    set key [list [dict get $netlist cell] [dict get $netlist source] $vector $seeds [dict get $context vdd]]
+    set key [list [dict get $netlist cell] [dict get $netlist source] $vector $seeds [dict get $context vdd] $card]
     if {![dict exists $initial $key]} {
         set levels [epsid::structure::defined_levels $netlist [dict get $context structure] $vector $seeds]
-        dict set initial $key [epsid::deck::initial $netlist $levels [dict get $context vdd]]
+        dict set initial $key [epsid::deck::initial $netlist $levels [dict get $context vdd] $card]
     }
     dict get $initial $key
+}
+
+# Starting state of a point. A stimulus with a history starts from the
+# history's end state. Any other starts from the operating point, which the
+# logic levels only guide, because under uic the devices' inner nodes start
+# at 0 V and take charge from the stack nodes.
+proc epsid::nldm::start_lines {context stimulus} {
+    if {[dict exists $stimulus history]} {
+        if {![dict exists $stimulus state]} {
+            error "the history of [dict get $stimulus history label] has not run"
+        }
+        return [epsid::history::initial [dict get $stimulus state]]
+    }
+    if {[llength [dict get $context structure loops]] > 0} {
+        error "[dict get $context netlist cell] has storage loops, so its points start from a history, which this stimulus lacks"
+    }
+    initial_lines $context [dict get $stimulus side] [dict get $stimulus input] [dict get $stimulus start] \
+        [dict get $stimulus seeds] .nodeset
+}
+
+# History request of a sequential cell's stimulus, with its output loaded by
+# the first load of the index
+proc epsid::nldm::history_request {context model stimulus output} {
+    set vector [dict replace [dict get $stimulus side] [dict get $stimulus input] [dict get $stimulus start]]
+    set load [expr {[lindex [load_index [dict get $context netlist cell]] 0] * 1e-15}]
+    epsid::history::request $context $model $vector [epsid::history::stored_before $model $stimulus $output] \
+        [dict get $stimulus seeds] $load
 }
 
 # Fits the slowest grid point
@@ -79,11 +108,12 @@ proc epsid::nldm::window {context loadFf} {
 
 # Settling before the ramp, window after it and largest step, in seconds.
 # EXPECTED is the point's expected delay and transition in ps, or "" for the
-# long window. A fitted window is never longer than the long one, and its
-# step never finer than the long window's share. Both keep the screening
-# points' settling, because a shorter one moves delays (doc/method.md). A
-# second simulation of a point scales the window by TAIL and the step by STEP.
-proc epsid::nldm::timing {context slewPs loadFf expected {tailScale 1} {stepScale 1}} {
+# long window. A fitted window is never longer than the long one. Both keep
+# the screening points' settling, because a shorter one moves delays
+# (doc/method.md). STEP, where given, is the step that the point's own
+# transition asks for. A second simulation of a point scales the window by
+# TAIL and the step by STEP.
+proc epsid::nldm::timing {context slewPs loadFf expected {tailScale 1} {stepScale 1} {finer ""}} {
     variable settle
     variable steps_per_window
     variable tail_share
@@ -102,17 +132,20 @@ proc epsid::nldm::timing {context slewPs loadFf expected {tailScale 1} {stepScal
         set transition [expr {max($transition, 0.0) * 1e-12}]
         set tail [expr {min($long, max($tail_share * (max($delay, 0.0) * 1e-12 + $transition), $shortest_tail * $scale))}]
         set stop [expr {$start + [epsid::trip::ramp [expr {$slewPs * 1e-12}]] + $tail}]
-        set step [expr {max($step_share * $transition, $shortest_step * $scale, $stop / $steps_per_window)}]
+        set step [expr {max($step_share * $transition, $shortest_step)}]
+    }
+    if {$finer ne ""} {
+        set step $finer
     }
     list $start [expr {$tail * $tailScale}] [expr {$step * $stepScale}]
 }
 
-proc epsid::nldm::point_job {context output stimulus slewPs loadFf {expected ""} {tailScale 1} {stepScale 1}} {
+proc epsid::nldm::point_job {context output stimulus slewPs loadFf {expected ""} {tailScale 1} {stepScale 1} {finer ""}} {
     set netlist [dict get $context netlist]
     set vdd [dict get $context vdd]
     set input [dict get $stimulus input]
     set full [epsid::trip::ramp [expr {$slewPs * 1e-12}]]
-    lassign [timing $context $slewPs $loadFf $expected $tailScale $stepScale] start tail step
+    lassign [timing $context $slewPs $loadFf $expected $tailScale $stepScale $finer] start tail step
     set stop [expr {$start + $full + $tail}]
     set rising [expr {[dict get $stimulus output_edge] eq "rise"}]
     set label "[dict get $netlist cell] $input->$output [dict get $stimulus output_edge] [epsid::deck::describe_side [dict get $stimulus side]] slew $slewPs ps load $loadFf fF"
@@ -120,7 +153,7 @@ proc epsid::nldm::point_job {context output stimulus slewPs loadFf {expected ""}
         HEADER [epsid::deck::header $netlist [dict get $context model] [dict get $context temp] $vdd $label] \
         SOURCES [sources [dict get $context inputs] [dict get $stimulus side] $input [dict get $stimulus start] $vdd $start $full] \
         OUTPUT $output LOAD [epsid::util::format_number [expr {$loadFf * 1e-15}] 8] \
-        IC [initial_lines $context [dict get $stimulus side] $input [dict get $stimulus start] [dict get $stimulus seeds]] \
+        IC [start_lines $context $stimulus] \
         STEP [epsid::util::format_number $step 6] STOP [epsid::util::format_number $stop 9] \
         HOLD [epsid::util::format_number [expr {$stop - $tail / 3.0}] 9] \
         FINAL [epsid::util::format_number [expr {$stop - $tail / 100.0}] 9] \
@@ -131,7 +164,7 @@ proc epsid::nldm::point_job {context output stimulus slewPs loadFf {expected ""}
     # A fitted window may end mid-swing, and ngspice then prints no crossing
     set optional [expr {$expected eq "" ? {} : {delay transition}}]
     return [dict create deck $deck expect {delay transition final held} optional $optional label $label \
-        rising $rising vdd $vdd]
+        rising $rising vdd $vdd step [epsid::util::format_number $step 6]]
 }
 
 # Delay and transition in ps. A point that did not settle, or lacks its
@@ -152,6 +185,19 @@ proc epsid::nldm::point_value {job values} {
     list [expr {[dict get $values delay] * 1e12}] [expr {[dict get $values transition] * 1e12}]
 }
 
+# Step that the transition TRANSITION (ps) asks for, where the point ran with
+# one more than twice as coarse, else ""
+proc epsid::nldm::finer_step {job transition} {
+    variable step_share
+    variable shortest_step
+    set wanted [expr {max($step_share * $transition * 1e-12, $shortest_step)}]
+    set limit [expr {max(2 * $step_share * $transition * 1e-12, $shortest_step)}]
+    if {[dict get $job step] > $limit * 1.001} {
+        return [epsid::util::format_number $wanted 6]
+    }
+    return ""
+}
+
 # DELAY TABLES
 epsid::tables::kind nldm {
     quantities {delays transitions}
@@ -169,28 +215,59 @@ proc epsid::nldm::slew_index {context} {
     epsid::reference::slew_index $slews [dict get $context scale] $epsid::liberty::digits
 }
 
-proc epsid::nldm::new_table {context arc edge} {
+# A sequential cell's stimuli carry the request of their history (MODEL is
+# the cell's functional model). A stimulus whose request cannot be made fails
+# its table.
+proc epsid::nldm::new_table {context arc edge model} {
     set stimuli [lmap stimulus [dict get $arc stimuli] {
         expr {[dict get $stimulus output_edge] eq $edge ? $stimulus : [continue]}
     }]
     if {[llength $stimuli] == 0} {
         error "arc [dict get $arc related_pin]->[dict get $arc pin] of [dict get $context netlist cell] has no stimulus for a $edge output"
     }
-    epsid::tables::new nldm $context [epsid::discovery::arc_key $arc] $edge $stimuli \
-        [slew_index $context] [load_index [dict get $context netlist cell]]
+    set failure ""
+    if {[epsid::history::sequential $model]} {
+        set stimuli [lmap stimulus $stimuli {
+            if {[catch {history_request $context $model $stimulus [dict get $arc pin]} request]} {
+                if {$failure eq ""} {
+                    set failure $request
+                }
+                set stimulus
+            } else {
+                dict set stimulus history $request
+            }
+        }]
+    }
+    set table [epsid::tables::new nldm $context [epsid::discovery::arc_key $arc] $edge $stimuli \
+        [slew_index $context] [load_index [dict get $context netlist cell]]]
+    if {$failure ne ""} {
+        dict set table state failed
+        dict set table failure $failure
+    }
+    return $table
 }
 
 proc epsid::nldm::table_job {table index x y} {
+    set key [list $index $x $y]
     set expected ""
-    if {![epsid::tables::screening $table [list $index $x $y]]} {
+    if {![epsid::tables::screening $table $key]} {
         set expected [epsid::tables::expected $table $index $x $y]
     }
     point_job [dict get $table context] [lindex [dict get $table key] 1] [lindex [dict get $table stimuli] $index] \
-        $x $y $expected
+        $x $y $expected 1 1 [epsid::tables::finer $table $key]
 }
 
+# A point whose step was coarse for its own transition runs once more with
+# the step it asks for
 proc epsid::nldm::accept {table key job values} {
-    epsid::tables::store $table $key [point_value $job $values]
+    set value [point_value $job $values]
+    if {[epsid::tables::finer $table $key] eq ""} {
+        set step [finer_step $job [lindex $value 1]]
+        if {$step ne ""} {
+            epsid::tables::coarse $step "step [dict get $job step] s is coarse for a transition of [format %.3f [lindex $value 1]] ps in [dict get $job label]"
+        }
+    }
+    epsid::tables::store $table $key $value
 }
 
 proc epsid::nldm::name {table} {

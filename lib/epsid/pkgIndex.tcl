@@ -15,6 +15,7 @@ foreach {name file} {
     epsid::logic     logic.tcl
     epsid::discovery discovery.tcl
     epsid::interp    interp.tcl
+    epsid::history   history.tcl
     epsid::nldm      nldm.tcl
     epsid::liberty   liberty.tcl
     epsid::libread   libread.tcl

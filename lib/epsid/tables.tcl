@@ -2,6 +2,7 @@ package require epsid::util
 package require epsid::runner
 package require epsid::interp
 package require epsid::discovery
+package require epsid::history
 package provide epsid::tables 0.1
 
 # TABLE ENGINE
@@ -47,7 +48,7 @@ proc epsid::tables::new {kind context key edge stimuli xs ys} {
         error "unknown table kind '$kind'"
     }
     set table [dict create kind $kind context $context key $key edge $edge stimuli $stimuli \
-        xs $xs ys $ys values {} state seed probe {} worst {} failure "" fallbacks 0 reruns 0 long {}]
+        xs $xs ys $ys values {} state seed probe {} worst {} failure "" fallbacks 0 reruns 0 long {} fine {}]
     foreach counter [dict get $kinds $kind counters] {
         dict set table $counter 0
     }
@@ -454,7 +455,46 @@ proc epsid::tables::advance {table} {
 
 # REFINEMENT ROUNDS
 proc epsid::tables::fill {stage tables} {
+    set tables [histories $tables]
     epsid::runner::rounds $stage $tables epsid::tables::requests epsid::tables::accept epsid::tables::advance
+}
+
+# A stimulus that carries a history request takes the history's end state as
+# its starting state, before the first round. Histories of every table run in
+# one batch. A state that its history does not reach fails the table, and no
+# point of it runs.
+proc epsid::tables::histories {tables} {
+    set items {}
+    set owners {}
+    set position 0
+    foreach table $tables {
+        set index 0
+        foreach stimulus [dict get $table stimuli] {
+            if {[dict exists $stimulus history] && ![dict exists $stimulus state]} {
+                lappend items [list [dict get $table context] [dict get $stimulus history]]
+                lappend owners [list $position $index]
+            }
+            incr index
+        }
+        incr position
+    }
+    foreach owner $owners result [epsid::history::run history $items] {
+        lassign $owner position index
+        set table [lindex $tables $position]
+        set stimuli [dict get $table stimuli]
+        set stimulus [lindex $stimuli $index]
+        if {[dict exists $result failure]} {
+            if {[dict get $table failure] eq ""} {
+                dict set table failure "the history of [dict get $stimulus history label] does not reach its state, [dict get $result failure]"
+            }
+            dict set table state failed
+        } else {
+            lset stimuli $index [dict replace $stimulus state [dict get $result state]]
+            dict set table stimuli $stimuli
+        }
+        lset tables $position $table
+    }
+    return $tables
 }
 
 proc epsid::tables::requests {table} {
@@ -468,12 +508,20 @@ proc epsid::tables::requests {table} {
 
 # A kind's accept throws the error code EPSID UNSETTLED for a point whose
 # output did not settle or lacks a measurement. A fitted window then gets one
-# more run with the long window, and a long window fails the table.
+# more run with the long window, and a long window fails the table. The code
+# EPSID COARSE STEP asks for one more run of the point with the largest step
+# STEP, in the window it had.
 proc epsid::tables::accept {table key job values} {
     if {![catch {{*}[kind_field $table accept] $table $key $job $values} accepted options]} {
         return $accepted
     }
-    if {[dict get $options -errorcode] ne {EPSID UNSETTLED} || [screening $table $key]} {
+    set code [dict get $options -errorcode]
+    if {[lrange $code 0 1] eq {EPSID COARSE} && [llength $code] == 3 && [finer $table $key] eq ""} {
+        dict set table fine $key [lindex $code 2]
+        dict incr table reruns
+        return $table
+    }
+    if {$code ne {EPSID UNSETTLED} || [screening $table $key]} {
         return -options $options $accepted
     }
     dict set table long $key 1
@@ -483,6 +531,18 @@ proc epsid::tables::accept {table key job values} {
 
 proc epsid::tables::unsettled {message} {
     return -code error -errorcode {EPSID UNSETTLED} $message
+}
+
+proc epsid::tables::coarse {step message} {
+    return -code error -errorcode [list EPSID COARSE $step] $message
+}
+
+# Step a point asked for after a coarse run, else ""
+proc epsid::tables::finer {table key} {
+    if {[dict exists $table fine $key]} {
+        return [dict get $table fine $key]
+    }
+    return ""
 }
 
 # FINISHED TABLES

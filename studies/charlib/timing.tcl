@@ -58,11 +58,19 @@ set discoverySeconds [seconds_since $start]
 
 set start [clock milliseconds]
 set jobList {}
+set model [epsid::history::model $discovery]
 foreach arc [dict get $discovery arcs] {
-    foreach stimulus [dict get $arc stimuli] {
-        foreach slew $slews {
-            foreach load $loads {
-                lappend jobList [epsid::nldm::point_job $context [dict get $arc pin] $stimulus $slew $load]
+    foreach edge {rise fall} {
+        if {$edge ni [lmap stimulus [dict get $arc stimuli] {dict get $stimulus output_edge}]} { continue }
+        set table [lindex [epsid::tables::histories [list [epsid::nldm::new_table $context $arc $edge $model]]] 0]
+        if {[dict get $table failure] ne ""} {
+            error [dict get $table failure]
+        }
+        foreach stimulus [dict get $table stimuli] {
+            foreach slew $slews {
+                foreach load $loads {
+                    lappend jobList [epsid::nldm::point_job $context [dict get $arc pin] $stimulus $slew $load]
+                }
             }
         }
     }

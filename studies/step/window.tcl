@@ -61,12 +61,13 @@ foreach folder [lsort [glob -directory [file join $build cells] -type d *]] {
         continue
     }
     set context [epsid::flow::context $settings $record]
+    set model [epsid::history::model [dict get $record discovery]]
     foreach arc [dict get $record discovery arcs] {
         set key [epsid::discovery::arc_key $arc]
         if {![dict exists $record tables $key]} { continue }
         dict for {edge stored} [dict get $record tables $key] {
             if {[dict get $stored state] ne "done"} { continue }
-            set table [epsid::nldm::new_table $context $arc $edge]
+            set table [lindex [epsid::tables::histories [list [epsid::nldm::new_table $context $arc $edge $model]]] 0]
             set xs [dict get $stored xs]
             set ys [dict get $stored ys]
             set screened [dict create xs $xs ys $ys]

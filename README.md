@@ -30,7 +30,7 @@ Each batch of ngspice runs prints one progress line with its stage, round, decks
 | `bin/epsid liberty` | `netlist.json`, `discovery.json`, `nldm_CORNER.json`, `constraints_CORNER.json` where there is one | `OUT/lib/CORNER/epsid_CORNER.lib` and `misses.txt` |
 | `bin/epsid characterise` | the kit netlist | all of the above |
 
-Windows and time steps are set for TT 0.70 V and scale with the ratio of a reference delay at the run's corner and supply to the one at TT 0.70 V, measured on a chain of one-fin inverters at the start of the first stage that simulates. The slew indices of the NLDM and constraint tables scale by the same ratio, to the five significant digits written (20.728 to 1326.6 ps at TT 0.40 V in the runs from 4cfc2e0 on), and the load index stays in fF at every supply. The corners and middle of a delay table run with that long window, and every later point fits its window and largest step to the delay and transition that the points around it give, with one rerun in the long window where its output has not settled (`doc/method.md`). Discovery runs every cell at once, so that each batch holds the next decks of every cell.
+Windows and time steps are set for TT 0.70 V and scale with the ratio of a reference delay at the run's corner and supply to the one at TT 0.70 V, measured on a chain of one-fin inverters at the start of the first stage that simulates. The slew indices of the NLDM and constraint tables scale by the same ratio, to the five significant digits written (20.728 to 1326.6 ps at TT 0.40 V in the runs from 4cfc2e0 on), and the load index stays in fF at every supply. The corners and middle of a delay table run with that long window, and every later point fits its window and largest step to the delay and transition that the points around it give, with one rerun in the long window where its output has not settled, and one at a finer step where its step was coarse for its own transition (`doc/method.md`). The points and constraint searches of a flip-flop, latch or clock gate start from the state that a clocked history of input moves leaves, run once per state, and those of other cells from the DC operating point. Discovery runs every cell at once, so that each batch holds the next decks of every cell.
 
 Every command takes `--cells "CELL ..."` and the options `--kit`, `--corner`, `--vdd`, `--jobs`, `--out`, `--constrain` and `--pending` that `bin/epsid help` lists with their limits. Every option and cell name is checked before any folder is made, and a cell name must be spelled as in the kit netlist (the message gives the kit's spelling). `--vdd` takes a plain decimal in volts to the millivolt (0.7, not 7e-1 or 0x1), and 0.7, 0.70 and 0.700 name one supply, tagged `0p70v` in file names. A supply with a third decimal keeps it in the tag (0.704 V gives `tt_0p704v`). Every row of the pending list must read (`KEY REASON`, with a key of one of the forms below), or the run is refused with the row's line number. Folder and file names are made absolute before use, so a folder named `|x`, `>x` or `-x` is a plain folder. One run at a time may use an output folder, and a second one stops at once with that message. Any other failure to take the lock says what failed. A run that is interrupted by a signal ends its GNU parallel and ngspice processes with it. Every deck's result is cached as the deck ends, so a rerun continues from the last finished deck.
 

@@ -47,19 +47,35 @@ The 10%, 50% and 90% trip points and the 10% rail band are defined once in `lib/
 
 ## Defined storage states
 
-Every deck starts with `uic` and an `.ic` on every RC node of every net whose level is known. The levels come from a switch-level evaluation of the CCCs: a net is 1 when an on path reaches power and no possible path reaches ground, and the reverse for 0. The inputs are set first. Then the first loop node left undefined takes a seed of 0 and of 1 in turn, until every loop node is defined (four seeds at most), and the states are kept without duplicates. A deck whose loop would still be open is refused. Simulation alone decides every role, so the switch-level model only writes initial conditions.
+Discovery and pin charge decks start with `uic` and an `.ic` on every RC node of every net whose level is known. The levels come from a switch-level evaluation of the CCCs: a net is 1 when an on path reaches power and no possible path reaches ground, and the reverse for 0. The inputs are set first. Then the first loop node left undefined takes a seed of 0 and of 1 in turn, until every loop node is defined (four seeds at most), and the states are kept without duplicates. A deck whose loop would still be open is refused. Simulation alone decides every role, so the switch-level model only writes initial conditions.
 
-A net that the evaluation leaves without a level and that only the channels of one device type reach, gates and ports aside, is the inner node of a series stack whose devices are all off. It takes the level of its type's rail (1 for p, 0 for n), the level it keeps after its rail side was last on (`epsid::structure::stack_levels`). Before, such a node had no `.ic` and started at 0 V under `uic`. Below threshold it leaks so little that it stays there: in DFFHQNx2's clock to QN fall deck at 0.20 V, 76.04 ns and 1.44 fF, the p stack node `N_13_1` (between M18 from VDD and M17) held 4.5 mV at the clock edge, and 0.19 V in the same deck driven through signoff's clocked history instead of the `.ic` lines. The slew read 14.34 ns from the old start, 15.06 ns with that node at VDD, 15.21 ns after the clocked history, and 15.33 ns in signoff's run (15.15 ns with signoff's deck at a tenth of its largest step); the delays were 69.2, 71.5, 72.5 and 72.1 ns (72.5 ns). A 500 ns longer settling from the old start moved them by 0.2 and 0.13 ns only. These decks are edits of the deck that `characterise --vdd 0.20` wrote at 4cfc2e0, each run alone with ngspice on 2026-12-21.
+A net that the evaluation leaves without a level and that only the channels of one device type reach, gates and ports aside, is the inner node of a series stack whose devices are all off. It takes the level of its type's rail (1 for p, 0 for n), the level it keeps after its rail side was last on (`epsid::structure::stack_levels`).
+
+Table points and constraint searches do not start from these levels. Under `uic` the devices' inner drain nodes (`#di` of the OSDI model) start at 0 V and take charge from the stack nodes they touch, and a floating stack node of a flop holds charge that earlier clock edges coupled in, which no logic level predicts. At TT 0.40 V NAND2xp33's stack node between M0 and M1 fell from its `.ic` of 0.40 V to 0.11 V within 0.1 ps, against 0.376 V at the operating point. At TT 0.70 V DFFHQNx2's p stack node between M18 and M17 sits at 0.54 V from the `.ic` start and at 0.81 V, above VDD, after a clock cycle.
+
+- A point of a cell without a storage loop starts from the DC operating point. Its deck gives the logic levels as `.nodeset` lines and runs without `uic`, so the levels only guide the solution.
+- A point or search of a sequential cell (a flip-flop, latch or clock gate) starts from the end state of a clocked history of its stimulus (`lib/epsid/history.tcl`).
+
+**Histories.** The functional model of the discovered state group (`clocked_on` and `next_state`, or `enable` and `data_in`, with `clear`, `preset` and the two variables) plans the input moves. From the stimulus's start vector and stored value, a breadth-first search over single-pin moves finds the shortest run that stores the opposite value and then the shortest run back to the start vector with the stimulus's stored value. Data pins are tried before the clock, so that data moves while the clock holds, and asynchronous pins move only where the state cannot be changed without them. The stored value of a delay stimulus is the one under which its edge moves the output as the stimulus says, and that of a search is the scenario's.
+
+| cell, state | moves |
+| --- | --- |
+| DFFHQNx2, CLK=0 D=1 IQ=0 | CLK rise, D fall, CLK fall, CLK rise, D rise, CLK fall |
+| DHLx1, CLK=0 D=0 IQ=1 | CLK rise, D rise, CLK fall, D fall |
+| ICGx1, CLK=1 ENA=0 SE=0 IQ=1 | CLK fall, ENA rise, CLK rise, ENA fall |
+| DFFASRHQNx1, RESETN=0 SETN=0 IQ=1 | SETN rise, SETN fall |
+
+The history deck starts from the `.ic` levels above with `uic`. Each move is a 5 ps ramp followed by a hold of 400 ps, with 100 ps before the first move, a largest step of a fiftieth of the hold, and every output loaded with the first load of its index (all scaled with the reference delay). At its end every node of every loop net and every output must lie within 10% of the swing of the level that the stimulus's seeds and stored value give, at the end and half a hold before, and must have moved by less than 1% of the supply between the two. A history that misses runs again with every hold four times longer, three runs in all, and one that still misses fails its table by name, with the node and its level, so that no point runs from it. The end voltage of every node of every net but the rails and the inputs is read with six digits and given to each point or search of that state as `.ic` lines, and the point runs without `uic`. ngspice then solves the operating point with those nodes held and releases them for the transient, so the inner drain nodes take values that agree with them. A history's deck names its state alone, so stimuli of one state share one run. `tests/history.test` compares the DFFHQNx2 clock to QN fall at 320 ps and 0.18 fF from the stored state with one run through the history's moves and the edge, and the two agree within 0.001 ps.
 
 ## Simulator settings
 
-Every deck and signoff's own runs (through `[spice] options` in `signoff/epsid.toml`) use `klu method=gear reltol=1e-3 chgtol=1e-18 abstol=1e-10`. The default charge tolerance of 1e-14 C is larger than the whole charge of most extracted nodes (a few fF at 0.7 V). `tclsh studies/step/options.tcl` (run on 2026-12-19) repeats the discovery of INVx1, NAND2xp33, DFFHQNx2 and DHLx1 at six edge timings from an empty cache, and runs stopped with "Timestep too small" near input edges in 17 of the 24 passes with the default tolerance, 9 with 1e-16, 2 with 1e-17 and none with 1e-18. The step is left to truncation control with breakpoints at the source corners, below a largest step of a fiftieth of the window in discovery decks, a hundredth in capacitance decks and a four-hundredth in the delay decks of screening points (later points take theirs from the expected transition, under NLDM tables). In `tclsh studies/step/accuracy.tcl 40 1` (run on 2026-12-19 over the decks that `make lib` wrote with this step), 40 random delay decks at a hundredth of the window read 10-90% transitions up to 0.93 of the 5% / 2 ps bound away from runs with a 0.1 ps step, and at a four-hundredth at most 0.17 of it (delays 0.30 and 0.02). Decks with a small load and a slow input ramp are worse: the fallback study below found up to 0.31 of the bound on transitions at a four-hundredth.
+Every deck and signoff's own runs (through `[spice] options` in `signoff/epsid.toml`) use `klu method=gear reltol=1e-3 chgtol=1e-18 abstol=1e-10`. The default charge tolerance of 1e-14 C is larger than the whole charge of most extracted nodes (a few fF at 0.7 V). `tclsh studies/step/options.tcl` (run on 2026-12-19) repeats the discovery of INVx1, NAND2xp33, DFFHQNx2 and DHLx1 at six edge timings from an empty cache, and runs stopped with "Timestep too small" near input edges in 17 of the 24 passes with the default tolerance, 9 with 1e-16, 2 with 1e-17 and none with 1e-18. The step is left to truncation control with breakpoints at the source corners, below a largest step of a fiftieth of the window in discovery decks, a fiftieth of the hold in history decks, a hundredth in capacitance decks and a four-hundredth in the delay decks of screening points (later points take theirs from the expected transition, under NLDM tables). In `tclsh studies/step/accuracy.tcl 40 1` (run on 2026-12-19 over the decks that `make lib` wrote with this step), 40 random delay decks at a hundredth of the window read 10-90% transitions up to 0.93 of the 5% / 2 ps bound away from runs with a 0.1 ps step, and at a four-hundredth at most 0.17 of it (delays 0.30 and 0.02). Decks with a small load and a slow input ramp are worse: the fallback study below found up to 0.31 of the bound on transitions at a four-hundredth.
 
 A run fails when ngspice exits non-zero, prints an error, any warning other than the model card's unknown-parameter notices, or lacks an expected measurement. ngspice drops a malformed element with only a warning and simulates the rest, so a warning is never passed over. A failed run is never cached and never gets a value. Its failure names the deck's path and goes to the stage that asked for it: discovery and pin capacitance fail the cell, and a delay point fails its table, which leaves the cell out.
 
 The current tolerance is raised from ngspice's 1 pA to 100 pA because SDFHx1 decks spent about 24 Newton iterations per time point on it: one CLK to QN deck took 20.6 s with the default and 0.8 s with `abstol=1e-10`, and its delay moved by 0.004%. `tclsh studies/step/fallback.tcl -jobs 5` (run on 2026-12-20) over 400 decks drawn from a `characterise` run of DFFLQNx1, ICGx1, SDFHx1 and DFFASRHQNx1 took 565 core-seconds with the old setting and 290 with the new one, and moved delays by at most 0.066% (0.007 of the 5% / 2 ps bound), 10-90% transitions by at most 0.78% (0.033 of the bound) and no discovery level. Over 290 decks of INVx1, BUFx2, NAND2xp33, DFFHQNx2 and DHLx1 (all 40 capacitance decks and 250 others, six jobs, the same day) it moved delays by at most 0.020 of the bound, transitions by 0.033 of it and pin charge by 0.18%, and changed no level.
 
-A deck that stops with a convergence message ("Timestep too small", a singular matrix, failed gmin or source stepping) is run once more with one fixed fallback setting, the main one with `trtol=1 ramptime=1e-12` added. At 4cfc2e0 the fallback took `abstol=1e-12` as well, because the DHLx1 clock to Q rise deck at 0.20 V, 7128.9 ps and 34.56 fF, stopped with "Timestep too small" on `x1.n_m0_g` with both settings. That cost SDFLx1, a kit cell outside the set, its discovery: one deck that needs the fallback then stopped with it too (`role-SDFLx1-static-table` in `tests/discovery.test`), so the fallback is back at `abstol=1e-10`. Once the inner stack nodes start at their rail (Defined storage states, above), the DHLx1 deck converges with the main setting. Its cached result records the setting, and the run prints every deck that needed it. A deck that fails both ways fails as above, with both messages. The main setting stays the one that signoff shares.
+A deck that stops with a convergence message ("Timestep too small", a singular matrix, failed gmin or source stepping) is run once more with one fixed fallback setting, the main one with `trtol=1 ramptime=1e-12` added. At 4cfc2e0 the fallback took `abstol=1e-12` as well, because the DHLx1 clock to Q rise deck at 0.20 V, 7128.9 ps and 34.56 fF, stopped with "Timestep too small" on `x1.n_m0_g` with both settings. That cost SDFLx1, a kit cell outside the set, its discovery: one deck that needs the fallback then stopped with it too (`role-SDFLx1-static-table` in `tests/discovery.test`), so the fallback is back at `abstol=1e-10`. With the inner stack nodes started at their rail (Defined storage states, above), the DHLx1 deck converges with the main setting. Its cached result records the setting, and the run prints every deck that needed it. A deck that fails both ways fails as above, with both messages. The main setting stays the one that signoff shares.
 
 The fallback was chosen with `tclsh studies/step/fallback.tcl` (run on 2026-12-20, four jobs) over 23 decks that fail with the main setting and the 1,767 decks of a cold `make lib` at eaa6abd, whose default set was then INVx1, BUFx2, NAND2xp33, DFFHQNx2 and DHLx1. The failing decks came from `characterise` runs of the runner without a fallback on 28 kit cells outside the release set, which stopped at the first failing batch: 18 discovery decks of AND4x1, AO211x2, AO22x1, AOI22xp5, NAND3x1, NAND3xp33, NAND4xp25, OA211x2, OA21x2 and OAI22xp5, and five delay decks of AO21x1 and AND3x1. Every one printed "Timestep too small". Ten of the discovery decks fail at the first time point on a series-stack node without an `.ic`, and `ramptime` is what rescues them.
 
@@ -157,11 +173,15 @@ Every later point fits its window to the delay d and transition t that the point
 | --- | --- | --- |
 | settling before the ramp | 100 ps, as on screening points | yes |
 | window after the ramp | 1.5 (d + t), at least 20 ps and at most the long window | the two limits |
-| largest step | t / 20, at least 1.5 ps and at least a four-hundredth of the run | the 1.5 ps |
+| largest step | t / 20, at least 1.5 ps | no |
+
+The shortest step is not scaled, because the 2 ps of the bound is not. Scaled, it was 6.2 ps at TT 0.40 V, a sixth of NAND2xp33's 40 ps A to Y fall transition at 165.83 ps and 0.18 fF, and that point read 0.58 ps more than at a tenth of the step.
 
 A negative expected delay counts as zero. A fitted point whose output has not settled two thirds into its window or at its end, or that lacks its delay or transition measurement (a window that ends mid-swing prints no `transition` line), is run once more with the long window, and the table counts it as a rerun. A point that misses there, or a run that fails for another reason, fails its table as before. No point is given a value.
 
-The shares come from `tclsh studies/step/window.tcl`, which renders grid points of a finished run with the expected values of the fill round (the worst estimate, from corners and middle only) and compares each variant with a run at a tenth of its step and twice its window. `taskset -c 4-7 tclsh studies/step/window.tcl -jobs 4 -count 300 -seed 4 BUILD long 1.5/0.05/1.5 2/0.05/1.5 1.5/0.1/1.5 1.5/0.05/2` at c26ebb4 (2026-12-21), on the tables of a cold `make lib CONSTRAIN=sample` at 4754da7, took 300 random points of the nine cells, each variant from an empty cache of its own:
+Every point's step is then checked against its own measured transition t. A step larger than t / 10, or than 1.5 ps where that is larger, is coarse for it, and the point runs once more in the same window with a step of t / 20, at least 1.5 ps. Its value is that run's, and the table counts it as a rerun. The check mostly reruns screening points with a slow ramp and a small load, whose long window's four-hundredth exceeds a short transition.
+
+The shares come from `tclsh studies/step/window.tcl`, which renders grid points of a finished run with the expected values of the fill round (the worst estimate, from corners and middle only) and compares each variant with a run at a tenth of its step and twice its window. `taskset -c 4-7 tclsh studies/step/window.tcl -jobs 4 -count 300 -seed 4 BUILD long 1.5/0.05/1.5 2/0.05/1.5 1.5/0.1/1.5 1.5/0.05/2` at c26ebb4 (2026-12-21), on the tables of a cold `make lib CONSTRAIN=sample` at 4754da7, took 300 random points of the nine cells, each variant from an empty cache of its own. The rule of that commit also kept every step at a four-hundredth of the run or more, which at TT 0.70 V lies near 1.5 ps, and had no step check:
 
 | variant (window share / step share / shortest step) | reruns | worst delay | worst transition | core-seconds |
 | --- | --- | --- | --- | --- |
@@ -171,7 +191,7 @@ The shares come from `tclsh studies/step/window.tcl`, which renders grid points 
 | 1.5 / 0.1 / 1.5 ps | 0 | 0.123 | 0.353 | 37.6 |
 | 1.5 / 0.05 / 2 ps | 0 | 0.078 | 0.327 | 39.6 |
 
-Distances are shares of the 5% / 2 ps bound. The long window's worst transition is DHLx1 CLK to Q fall at 320 ps and 0.18 fF, a table corner, which therefore keeps that error in the library (`tests/window.test` and `signoff/pending`). The rule's worst delay is NAND2xp33 B to Y fall at 80 ps and 11.52 fF. A step share of 0.1 or a shortest step of 2 ps would put the worst transition above the long window's. A probe with an earlier form of the study (80 points, 2026-12-21, before the settling was fixed at 100 ps) moved delays by up to 0.15 of the bound with 50 ps of settling, so the settling stays. Run times of the same variant vary by about 10% between passes on this machine, so the window share was chosen on whole NLDM stages run side by side under equal load (`doc/results.md`).
+Distances are shares of the 5% / 2 ps bound. The long window's worst transition is DHLx1 CLK to Q fall at 320 ps and 0.18 fF, a table corner, which the step check now runs again at 1.5 ps. The rule's worst delay is NAND2xp33 B to Y fall at 80 ps and 11.52 fF. A step share of 0.1 or a shortest step of 2 ps would put the worst transition above the long window's. A probe with an earlier form of the study (80 points, 2026-12-21, before the settling was fixed at 100 ps) moved delays by up to 0.15 of the bound with 50 ps of settling, so the settling stays. Run times of the same variant vary by about 10% between passes on this machine, so the window share was chosen on whole NLDM stages run side by side under equal load (`doc/results.md`).
 
 Pin capacitance is the charge the input source delivers from half the settling time to the end of the window, over a 20 ps ramp, divided by the swing. Every side state and stored state is run for both edges, and the largest of each edge is written as `rise_capacitance` and `fall_capacitance`, with the larger of the two as `capacitance`.
 
@@ -195,7 +215,7 @@ The rise or fall constraint is the one whose constrained pin makes that edge (fo
 
 **Pass rule.** The judged output's expected levels come from the model. Before its first triggering edge the output stays within 10% of the swing of its rail. For each expected transition the output crosses 50% (the last crossing for the last transition), enters the 10% band of its new rail after that crossing and before the next triggering edge starts, and stays in it until then or the end; its delay from the triggering edge's 50% point is at most 1.1 times the delay of the relaxed trial. Only ICGx1's high clock pulse has two transitions (GCLK follows CLK up and down), so its width is the narrowest pulse whose GCLK settles at the rail before CLK starts to fall. An output that must stay still (ICGx1's GCLK when ENA falls before CLK, a latch after it closes, a flop after removal) fails on any excursion past 10% of the swing, so a runt pulse that ends at the right level fails (finding S2-2). A latch's setup is timed from D, because its output moves with D while the latch is open.
 
-**Search.** One ngspice process per stimulus and grid point runs the `.control` loop of `templates/constraint.sp.tpl` with `alterparam` and `reset`. The first trial runs at the relaxed offset, u plus both half ramps (u is 100 ps at 0.70 V; a pulse: 2u plus a ramp), and must pass, or the search fails because no offset passes. A guess then brackets the limit by steps that double, from u/4 without a guess, u/8 from the nearest searched point, u/50 from an interpolation of searched points. Bisection stops when the interval is at most 1% of the relaxed delay or 0.5 ps, whichever is larger (a still output takes 50 ps at 0.70 V, scaled with the reference delay). The written value is the passing end. A search whose smallest offset (minus the relaxed one, or zero for a pulse) still passes fails, as does one that reaches 40 trials; the failure names the deck and leaves the arc out of the library. The output carries the first load of the cell's load index (0.18 fF). The relaxed trial runs with a largest step of u/50 and a tail of 2u after the last event. Every later trial takes a tenth of the relaxed trial's delay as its step and three times it as its tail, but never a finer step or a longer tail than the relaxed trial's, because a trial that passes crosses within 1.1 times that delay. A search whose output must stay still has no delay and keeps both.
+**Search.** One ngspice process per stimulus and grid point runs the `.control` loop of `templates/constraint.sp.tpl` with `alterparam` and `reset`. The first trial runs at the relaxed offset, u plus both half ramps (u is 100 ps at 0.70 V; a pulse: 2u plus a ramp), and must pass, or the search fails because no offset passes. A guess then brackets the limit by steps that double, from u/4 without a guess, u/8 from the nearest searched point, u/50 from an interpolation of searched points. Bisection stops when the interval is at most 1% of the relaxed delay or 0.5 ps, whichever is larger (a still output takes 50 ps at 0.70 V, scaled with the reference delay). The written value is the passing end. A search whose smallest offset (minus the relaxed one, or zero for a pulse) still passes fails, as does one that reaches 40 trials; the failure names the deck and leaves the arc out of the library. The output carries the first load of the cell's load index (0.18 fF). Every trial starts from the end state of the history of the scenario's start vector and stored value (Defined storage states), held for the operating point of each trial. Every trial runs with a largest step of u/100, so that the push-out compares delays read at one step. The relaxed trial has a tail of 2u after the last event, and every later trial three times the relaxed trial's delay, never more than 2u, because a trial that passes crosses within 1.1 times that delay. A search whose output must stay still has no delay and keeps the tail of 2u. The search deck of DFFHQNx2's D fall hold at 320 ps and 320 ps, run alone with ngspice on 2026-12-21 with the steps edited, wrote 43.36 ps when later trials took a tenth of the relaxed delay (10 ps) as their step and 44.92 ps when every trial took 1 ps. A run of that trial after one clock cycle, bisected to 0.1 ps, puts the limit at 44.31 ps with a 0.2 ps step and 44.25 ps with 1 ps (`tests/state.test` holds the table to it).
 
 **Tables.** Index_1 is the constrained pin's slew and index_2 the related pin's, starting from 5, 40 and 320 ps; a pulse width table has the pin's slew only. The middle point is searched first. With several stimuli the four corners follow, and only the stimuli that give the largest value at one of the five points fill the grid. The grid is refined by the NLDM rule above: a centre missed by more than half of max(5%, 2 ps) sends the table to its two edge midpoints and a new index value, up to 12 values an axis. A pulse width table takes its missing centre as a new grid point. Every point writes the largest value over the stimuli.
 
