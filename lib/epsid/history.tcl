@@ -7,13 +7,9 @@ package require epsid::trip
 package provide epsid::history 0.1
 
 # CLOCKED HISTORY
-# A sequential cell's table points and constraint searches start from the
-# state that a run of input moves leaves: one capture of the opposite stored
-# value, then the moves that store the wanted one and set the start vector.
-# The end state of every node is read once per state and given to each point
-# as .ic lines without uic, so that ngspice solves the devices' inner nodes
-# for it. Floating stack nodes keep the charge that the clock edges coupled
-# in, which no logic level predicts.
+# The end state goes to each point as .ic lines without uic, so that ngspice
+# solves the devices' inner nodes for it. Under uic they start at 0 V and take
+# charge from the stack nodes.
 namespace eval epsid::history {
     # Nominal-supply times, scaled with the reference delay
     variable settle 100e-12             ;# before the first move
@@ -26,7 +22,7 @@ namespace eval epsid::history {
     # A settled node moves by less than this share of the supply over the
     # last half hold
     variable still 0.01
-    variable depth 12
+    variable depth 12                   ;# moves of one search at most
 }
 
 # FUNCTIONAL MODEL
@@ -164,13 +160,14 @@ proc epsid::history::roles {model} {
 # that DONE accepts, as {moves vector stored}, or "". Moves are tried in the
 # order of PINS.
 proc epsid::history::search {model pins vector stored done} {
+    variable depth
     set queue [list [list {} $vector $stored]]
     set seen [dict create [list $vector $stored] 1]
     while {[llength $queue] > 0} {
         set next {}
         foreach item $queue {
             lassign $item moves levels state
-            if {[llength $moves] >= $epsid::history::depth} { continue }
+            if {[llength $moves] >= $depth} { continue }
             foreach pin $pins {
                 set moved [dict replace $levels $pin [expr {![dict get $levels $pin]}]]
                 set after [step $model $levels $moved $state]
