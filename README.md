@@ -108,4 +108,4 @@ Run `make charlib` again, and commit the fixtures and the `charlib:` rows it cal
 
 CharLib 1.0.0 has no form for a latch or a clock gate. DHLx1 and ICGx1 are therefore given to it as flops on the rising edge of their enable, and the comparison shows what that costs.
 
-`liberty/epsid_tt_0p70v.lib` and `liberty/epsid_tt_0p40v.lib` are committed samples written by `make lib` and `make lib_0p40v`. The first line of each gives the command, and signoff's `rebuilt` check of each configuration compares it with the library the run builds. Measured figures and the runs that produced them are in `doc/results.md`.
+`liberty/epsid_tt_0p70v.lib` is the library of `make lib CONSTRAIN=sample`, as CI builds it, so it has constraint arcs for DFFHQNx2 and DHLx1 only and leaves the data, scan, enable and asynchronous pins of the other sequential cells untimed. `liberty/epsid_tt_0p40v.lib` is written by `make lib_0p40v`. The first line of each gives the command, and signoff's `rebuilt` check of each configuration compares it with the library the run builds. Measured figures and the runs that produced them are in `doc/results.md`.
