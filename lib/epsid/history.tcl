@@ -246,17 +246,21 @@ proc epsid::history::request {context model vector stored seeds load} {
         moves [plan $model $vector $stored] loops $loops outputs [outputs $model $vector $stored]
 }
 
+# A port keeps its own name in the deck, and every other node is inside x1
+proc epsid::history::deck_name {netlist node} {
+    set port [lsearch -exact -inline -nocase [dict get $netlist ports] $node]
+    expr {$port ne "" ? $port : "x1.$node"}
+}
+
 # Deck names of the nodes whose end levels make the state: every node of a
 # net that is neither a rail nor an input
 proc epsid::history::state_nodes {netlist inputs} {
-    set ports [dict get $netlist ports]
     set skipped [concat [dict values [dict get $netlist rails]] $inputs]
     set names {}
     dict for {net nodes} [dict get $netlist net_nodes] {
         if {$net in $skipped} { continue }
         foreach node $nodes {
-            set port [lsearch -exact -inline -nocase $ports $node]
-            lappend names [expr {$port ne "" ? $port : "x1.$node"}]
+            lappend names [deck_name $netlist $node]
         }
     }
     return $names
@@ -268,7 +272,7 @@ proc epsid::history::checked_nodes {netlist request} {
     set checked {}
     dict for {net level} [dict get $request loops] {
         foreach node [dict get $netlist net_nodes $net] {
-            dict set checked x1.$node $level
+            dict set checked [deck_name $netlist $node] $level
         }
     }
     dict for {output level} [dict get $request outputs] {
@@ -334,12 +338,12 @@ proc epsid::history::job {context request {factor 1}} {
     }
 
     set label "[dict get $netlist cell] history of [dict get $request label], [llength $moves] moves, hold [format %.4g [expr {$length * 1e12}]] ps"
-    set levels [epsid::structure::defined_levels $netlist [dict get $context structure] \
+    set known [epsid::structure::defined_levels $netlist [dict get $context structure] \
         [dict get $request vector] [dict get $request seeds]]
     set deck [epsid::deck::render [epsid::deck::template transient] [dict create \
         HEADER [epsid::deck::header $netlist [dict get $context model] [dict get $context temp] $vdd $label] \
         SOURCES [join $sources \n] LOADS [join $loads \n] \
-        IC [epsid::deck::initial $netlist $levels $vdd] \
+        IC [epsid::deck::initial $netlist $known $vdd] \
         STEP [epsid::util::format_number [expr {$length / $steps_per_hold}] 6] \
         STOP [epsid::util::format_number [expr {$stop + $length / $steps_per_hold}] 9] \
         MEASURES [join $measures \n]]]

@@ -110,9 +110,9 @@ proc epsid::nldm::window {context loadFf} {
 # EXPECTED is the point's expected delay and transition in ps, or "" for the
 # long window. A fitted window is never longer than the long one. Both keep
 # the screening points' settling, because a shorter one moves delays
-# (doc/method.md). STEP, where given, is the step that the point's own
-# transition asks for. A second simulation of a point scales the window by
-# TAIL and the step by STEP.
+# (doc/method.md). FINER, where given, replaces the step by the one that the
+# point's own transition asked for. A second simulation of a point scales the
+# window by TAIL and the step by STEP.
 proc epsid::nldm::timing {context slewPs loadFf expected {tailScale 1} {stepScale 1} {finer ""}} {
     variable settle
     variable steps_per_window
@@ -185,8 +185,9 @@ proc epsid::nldm::point_value {job values} {
     list [expr {[dict get $values delay] * 1e12}] [expr {[dict get $values transition] * 1e12}]
 }
 
-# Step that the transition TRANSITION (ps) asks for, where the point ran with
-# one more than twice as coarse, else ""
+# A twentieth of the measured TRANSITION (ps), at least the shortest step,
+# where the point ran with a step over a tenth of it, or over the shortest
+# step where that is larger, else ""
 proc epsid::nldm::finer_step {job transition} {
     variable step_share
     variable shortest_step
