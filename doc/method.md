@@ -51,7 +51,7 @@ Discovery and pin charge decks start with `uic` and an `.ic` on every RC node of
 
 A net that the evaluation leaves without a level and that only the channels of one device type reach, gates and ports aside, is the inner node of a series stack whose devices are all off. It takes the level of its type's rail (1 for p, 0 for n), the level it keeps after its rail side was last on (`epsid::structure::stack_levels`).
 
-Table points and constraint searches do not start from these levels. Under `uic` the devices' inner drain nodes (`#di` of the OSDI model) start at 0 V and take charge from the stack nodes they touch, and a floating stack node of a flop holds charge that earlier clock edges coupled in, which no logic level predicts. At TT 0.40 V NAND2xp33's stack node between M0 and M1 fell from its `.ic` of 0.40 V to 0.11 V within 0.1 ps, against 0.376 V at the operating point. At TT 0.70 V DFFHQNx2's p stack node between M18 and M17 sits at 0.54 V from the `.ic` start and at 0.81 V, above VDD, after a clock cycle.
+Table points and constraint searches do not start from these levels. Under `uic` the devices' inner drain nodes (`#di` of the OSDI model) start at 0 V and take charge from the stack nodes they touch, and a floating stack node of a flop holds charge that earlier clock edges coupled in, which no logic level predicts. In the TT 0.40 V point decks that fb9350d wrote, NAND2xp33's stack node between M0 and M1 fell from its `.ic` of 0.40 V to 0.11 V within 0.1 ps, against 0.376 V at the operating point. In DFFHQNx2's TT 0.70 V decks of that commit the p stack node between M18 and M17 sat at 0.54 V before the measured clock edge, and at the end of the history of CLK=0 D=1 IQ=0 at 2ac07b1 it sits at 0.81 V, above VDD.
 
 - A point of a cell without a storage loop starts from the DC operating point. Its deck gives the logic levels as `.nodeset` lines and runs without `uic`, so the levels only guide the solution.
 - A point or search of a sequential cell (a flip-flop, latch or clock gate) starts from the end state of a clocked history of its stimulus (`lib/epsid/history.tcl`).
@@ -65,7 +65,7 @@ Table points and constraint searches do not start from these levels. Under `uic`
 | ICGx1, CLK=1 ENA=0 SE=0 IQ=1 | CLK fall, ENA rise, CLK rise, ENA fall |
 | DFFASRHQNx1, RESETN=0 SETN=0 IQ=1 | SETN rise, SETN fall |
 
-The history deck starts from the `.ic` levels above with `uic`. Each move is a 5 ps ramp followed by a hold of 400 ps, with 100 ps before the first move, a largest step of a fiftieth of the hold, and every output loaded with the first load of its index (all scaled with the reference delay). At its end every node of every loop net and every output must lie within 10% of the swing of the level that the stimulus's seeds and stored value give, at the end and half a hold before, and must have moved by less than 1% of the supply between the two. A history that misses runs again with every hold four times longer, three runs in all, and one that still misses fails its table by name, with the node and its level, so that no point runs from it. The end voltage of every node of every net but the rails and the inputs is read with six digits and given to each point or search of that state as `.ic` lines, and the point runs without `uic`. ngspice then solves the operating point with those nodes held and releases them for the transient, so the inner drain nodes take values that agree with them. A history's deck names its state alone, so stimuli of one state share one run. `tests/history.test` compares the DFFHQNx2 clock to QN fall at 320 ps and 0.18 fF from the stored state with one run through the history's moves and the edge, and the two agree within 0.001 ps.
+The history deck starts from the `.ic` levels above with `uic`. Each move is a 5 ps ramp followed by a hold of 400 ps, with 100 ps before the first move, a largest step of a fiftieth of the hold, and every output loaded with the first load of its index (all scaled with the reference delay). At its end every node of every loop net and every output must lie within 10% of the swing of the level that the stimulus's seeds and stored value give, at the end and half a hold before, and must have moved by less than 1% of the supply between the two. A history that misses runs again with every hold four times longer, three runs in all, and one that still misses fails its table by name, with the node and its level, so that no point runs from it. The end voltage of every node of every net but the rails and the inputs is read with six digits and given to each point or search of that state as `.ic` lines, and the point runs without `uic`. ngspice then solves the operating point with those nodes held and releases them for the transient, so the inner drain nodes take values that agree with them. A history's deck names its state alone, so stimuli of one state share one run. `tests/history.test` compares the DFFHQNx2 clock to QN fall at 320 ps and 0.18 fF from the stored state with one run through the history's moves and the edge, within 0.05 ps (`doc/results.md` gives the figures).
 
 ## Simulator settings
 
@@ -175,7 +175,7 @@ Every later point fits its window to the delay d and transition t that the point
 | window after the ramp | 1.5 (d + t), at least 20 ps and at most the long window | the two limits |
 | largest step | t / 20, at least 1.5 ps | no |
 
-The shortest step is not scaled, because the 2 ps of the bound is not. Scaled, it was 6.2 ps at TT 0.40 V, a sixth of NAND2xp33's 40 ps A to Y fall transition at 165.83 ps and 0.18 fF, and that point read 0.58 ps more than at a tenth of the step.
+The shortest step is not scaled, because the 2 ps of the bound is not. Scaled, it was 6.2 ps at TT 0.40 V, a sixth of NAND2xp33's 40 ps A to Y fall transition at 165.83 ps and 0.18 fF, and that point deck of fb9350d read 0.58 ps more than at a tenth of its step.
 
 A negative expected delay counts as zero. A fitted point whose output has not settled two thirds into its window or at its end, or that lacks its delay or transition measurement (a window that ends mid-swing prints no `transition` line), is run once more with the long window, and the table counts it as a rerun. A point that misses there, or a run that fails for another reason, fails its table as before. No point is given a value.
 
