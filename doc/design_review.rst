@@ -148,7 +148,7 @@ The design review of the method looked for faults of three kinds: in ordinary op
      - Built: discovery runs with the TT model at the kit's nominal voltage whatever ``--corner`` and ``--vdd`` say, its file records that corner and supply, the loader refuses a file of any other, and a discovery that fails keeps the file it had.
      - ``tests/inputs.test``: ``inputs-discovery-nominal-supply`` and ``inputs-discovery-nominal-corner`` (no ngspice run, the file unchanged), ``inputs-discovery-file-corner``, ``inputs-discovery-file-supply`` and ``inputs-discovery-failed-keeps``.
    * - G5-6
-     - Points and searches started from ``.ic`` levels, so DFFHQNx2 hold read up to 4.4 ps optimistic.
+     - Points and searches started from ``.ic`` levels, so DFFHQNx2 hold read up to 4.4 ps optimistic at fb9350d.
      - high
      - Built: sequential cells start from a clocked history's end state, others from the operating point.
      - ``tests/state.test``, ``tests/history.test``

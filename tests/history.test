@@ -2,6 +2,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $::epsid_root tests sim.tcl]
 package require epsid::history
 package require epsid::tables
+package require epsid::constraint
 
 # MOVES
 # Discovery records as the nine cells have them
@@ -182,6 +183,39 @@ test history-table-fails {a table whose stimulus history does not reach its stat
     list [dict get $table state] [string match {the history of D=1 CLK=0 IQ=0 does not reach its state, after 1 run(s): *} \
         [dict get $table failure]] [epsid::tables::needed $table]
 } -result {failed 1 {}}
+
+# STARTING LINES OF A POINT
+# A gate's point starts from the operating point, guided by .nodeset lines;
+# a sequential cell's point needs its history's state
+test history-start-gate {an INVx1 point deck holds .nodeset lines, no .ic, and runs without uic} -body {
+    lassign [sim::discovered INVx1_ASAP7_75t_R] context result
+    set arc [lindex [dict get $result arcs] 0]
+    set table [epsid::nldm::new_table $context $arc rise [epsid::history::model $result]]
+    set deck [dict get [epsid::nldm::point_job $context Y [lindex [dict get $table stimuli] 0] 20 1.44] deck]
+    list [expr {[regexp -all -line {^\.nodeset } $deck] > 0}] [regexp -line {^\.ic } $deck] \
+        [regexp -line {^tran \S+ \S+$} $deck] [dict exists [lindex [dict get $table stimuli] 0] history]
+} -result {1 0 1 0}
+
+test history-start-no-state {a point of a stimulus whose history has not run is refused} -body {
+    lassign [sim::discovered DFFHQNx2_ASAP7_75t_R] context result
+    set table [epsid::nldm::new_table $context [lindex [dict get $result arcs] 0] fall [epsid::history::model $result]]
+    epsid::nldm::point_job $context QN [lindex [dict get $table stimuli] 0] 20 1.44
+} -returnCodes error -result {the history of D=1 CLK=0 IQ=0 has not run}
+
+test history-start-no-history {a stimulus of a cell with storage loops and no history request is refused} -body {
+    lassign [sim::discovered DFFHQNx2_ASAP7_75t_R] context result
+    epsid::nldm::point_job $context QN [lindex [dict get [lindex [dict get $result arcs] 0] stimuli] 0] 20 1.44
+} -returnCodes error -result {DFFHQNx2_ASAP7_75t_R has storage loops, so its points start from a history, which this stimulus lacks}
+
+test history-search-no-state {a constraint search of a scenario whose history has not run is refused} -body {
+    lassign [sim::discovered DHLx1_ASAP7_75t_R] context result
+    set model [epsid::history::model $result]
+    set arc [lindex [dict get $result constraints] 0]
+    set scenario [epsid::constraint::scenario $model $result $arc [lindex [dict get $arc stimuli] 0] rise]
+    dict set scenario seeds [epsid::constraint::seeds_for $context $model $scenario]
+    dict set scenario history [epsid::constraint::history_request $context $model $scenario]
+    epsid::constraint::search_job $context $scenario 5 5 0.0 25e-12
+} -returnCodes error -match glob -result {the history of * has not run: DHLx1_ASAP7_75t_R *}
 
 # SECOND SIMULATION
 # The clock to QN fall of DFFHQNx2 at 320 ps and 0.18 fF, from the history's

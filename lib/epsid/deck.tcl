@@ -99,21 +99,21 @@ proc epsid::deck::header {netlist model temp vdd title} {
         PORTS [join [dict get $netlist ports]] CELL [dict get $netlist cell]]
 }
 
+# A port keeps its own name in the deck, and every other node is inside x1
+proc epsid::deck::node_name {netlist node} {
+    set port [lsearch -exact -inline -nocase [dict get $netlist ports] $node]
+    expr {$port ne "" ? $port : "x1.$node"}
+}
+
 # .ic lines of known nets, or lines of another CARD such as .nodeset
 proc epsid::deck::initial {netlist levels vdd {card .ic}} {
     set lines {}
-    set ports [dict get $netlist ports]
     set rails [dict values [dict get $netlist rails]]
     dict for {net level} $levels {
         if {$level ni {0 1} || $net in $rails} { continue }
         set volts [expr {$level ? $vdd : 0}]
         foreach node [dict get $netlist net_nodes $net] {
-            set port [lsearch -exact -inline -nocase $ports $node]
-            if {$port ne ""} {
-                lappend lines "$card v($port)=$volts"
-            } else {
-                lappend lines "$card v(x1.$node)=$volts"
-            }
+            lappend lines "$card v([node_name $netlist $node])=$volts"
         }
     }
     join $lines \n

@@ -246,12 +246,6 @@ proc epsid::history::request {context model vector stored seeds load} {
         moves [plan $model $vector $stored] loops $loops outputs [outputs $model $vector $stored]
 }
 
-# A port keeps its own name in the deck, and every other node is inside x1
-proc epsid::history::deck_name {netlist node} {
-    set port [lsearch -exact -inline -nocase [dict get $netlist ports] $node]
-    expr {$port ne "" ? $port : "x1.$node"}
-}
-
 # Deck names of the nodes whose end levels make the state: every node of a
 # net that is neither a rail nor an input
 proc epsid::history::state_nodes {netlist inputs} {
@@ -260,7 +254,7 @@ proc epsid::history::state_nodes {netlist inputs} {
     dict for {net nodes} [dict get $netlist net_nodes] {
         if {$net in $skipped} { continue }
         foreach node $nodes {
-            lappend names [deck_name $netlist $node]
+            lappend names [epsid::deck::node_name $netlist $node]
         }
     }
     return $names
@@ -272,7 +266,7 @@ proc epsid::history::checked_nodes {netlist request} {
     set checked {}
     dict for {net level} [dict get $request loops] {
         foreach node [dict get $netlist net_nodes $net] {
-            dict set checked [deck_name $netlist $node] $level
+            dict set checked [epsid::deck::node_name $netlist $node] $level
         }
     }
     dict for {output level} [dict get $request outputs] {

@@ -31,7 +31,7 @@ From 2ac07b1 on, the points and constraint searches of the sequential cells star
 - At TT 0.70 V the constraint tables moved most. DFFHQNx2's D fall hold at CLK 180 ps and D 320 ps went from 24.36 to 29.74 ps (2.69 of the bound), its D fall setup at 320 ps and 320 ps from -16.01 to -12.89 ps, and DHLx1's D fall setup at CLK 320 ps and D 75 ps from 19.88 to 17.42 ps. DFFHQNx2's D rise setup and hold and DHLx1's D fall setup refined to another grid (4 x 5 to 5 x 5, 4 x 4 to 4 x 5, 5 x 5 to 7 x 5). The largest NLDM change was DFFASRHQNx1's clock to QN fall at 5 ps and 0.18 fF, 48.31 to 49.83 ps (0.61 of the bound), and NAND2xp33's A to Y fall transition at 240 ps and 0.18 fF, 35.92 to 34.77 ps (0.57).
 - At TT 0.40 V NAND2xp33's A to Y fall transition at 1326.6 ps and 0.18 fF went from 199.46 to 182.00 ps (1.92 of the bound), DHLx1's clock to Q transitions at the same point by 1.2 and 1.3 of the bound, and DFFHQNx2's clock to QN fall at 20.728 ps and 0.18 fF from 283.48 to 293.42 ps. INVx1's tables refined from 10 x 8 to 11 x 9 and 11 x 8 points.
 
-**Second simulations.** `tests/state.test` runs DFFHQNx2's D fall hold after one clock cycle at a 0.5 ps step, bisected to 0.1 ps, and NAND2xp33 at 0.40 V from the operating point at a 0.15 ps step. The same runs at the points of the fault (2026-12-21, this commit's library):
+**Second simulations.** `tests/state.test` runs DFFHQNx2's D fall hold after one clock cycle at a 0.5 ps step, bisected to 0.1 ps, and NAND2xp33 at 0.40 V from the operating point at a 0.15 ps step. The same runs at the points of the fault, against the libraries of fb9350d and 2ac07b1 (2026-12-21):
 
 | entry | fb9350d | 2ac07b1 | second simulation | share of the bound now |
 | --- | --- | --- | --- | --- |
